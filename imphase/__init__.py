@@ -1,0 +1,1 @@
+"""imphase receiver lane: bench and model code."""

@@ -1,0 +1,129 @@
+"""ngspice runs on ASAP7 at a named corner."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "imphase.limits.toml"
+
+# lines of an ngspice log that void a run
+FATAL = re.compile(
+    r"(^\s*error\b|\berror:|timestep too small|singular matrix|aborted|"
+    r"could not find|unknown subckt|no such vector|fatal|"
+    r"simulation\(s\) aborted|cannot open)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SpiceError("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+def corners(limits=LIMITS):
+    with open(limits, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(corner, overrides=None, limits=LIMITS):
+    """Header text of a corner, in the form that signoff writes."""
+    table = corners(limits)
+    if corner not in table:
+        raise SpiceError(f"no corner '{corner}' in {limits}")
+    entry = table[corner]
+    process = entry["process"].upper()
+    params = dict(entry.get("params", {}))
+    params.update(overrides or {})
+    lines = [
+        f"* {corner}",
+        f".include {pdk_root() / 'asap7' / 'models' / 'ngspice' / f'7nm_{process}.pm'}",
+        ".option seed=1",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    Path(folder, ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {osdi}\n"
+    )
+
+
+def check_log(text):
+    """Raise on any line that voids a run."""
+    match = FATAL.search(text)
+    if match:
+        start = text.rfind("\n", 0, match.start()) + 1
+        end = text.find("\n", match.end())
+        raise SpiceError("ngspice: " + text[start:end if end > 0 else None].strip())
+
+
+def run(decks, folder, header_text=None, header_file=None, timeout=3600):
+    """Run ngspice in batch on the header and decks, in folder; return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    if header_file is None:
+        header_file = folder / "header.spice"
+        header_file.write_text(header_text)
+    command = ["ngspice", "-b", str(Path(header_file).resolve())]
+    command += [str(Path(deck).resolve()) for deck in decks]
+    try:
+        result = subprocess.run(
+            command, cwd=folder, capture_output=True, text=True, timeout=timeout
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"ngspice timed out after {timeout} s") from exc
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode}; see {folder}/ngspice.log")
+    check_log(log)
+    return log
+
+
+def measures(log):
+    """Values of 'name = number' lines that .meas and print leave in a log."""
+    found = {}
+    for match in re.finditer(
+        r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", log, re.MULTILINE
+    ):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a deck at a corner")
+    parser.add_argument("deck", nargs="+")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--out", help="run folder (default build/run/DECK-CORNER)")
+    args = parser.parse_args(argv)
+
+    overrides = dict(item.split("=", 1) for item in args.set)
+    name = Path(args.deck[-1]).stem
+    folder = Path(args.out or ROOT / "build" / "run" / f"{name}-{args.corner}")
+    print(f"running {name} at {args.corner} in {folder}", flush=True)
+    log = run(args.deck, folder, header(args.corner, overrides))
+    for key, value in measures(log).items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
