@@ -107,6 +107,24 @@ def measures(log):
     return found
 
 
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no waveform file {path}")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as exc:
+            raise SpiceError(f"garbled waveform file {path}: {exc}") from exc
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise SpiceError(f"waveform file {path} has no data or a bad header")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a deck at a corner")
     parser.add_argument("deck", nargs="+")

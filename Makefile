@@ -1,0 +1,41 @@
+# imphase receiver lane
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLBACKEND := Agg
+
+CORNER ?= tt
+CONFIG := signoff/imphase.toml
+
+.PHONY: setup test lane channel plots signoff clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# short tests of every measurement the project writes
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the lane on transistors at one corner
+lane: setup
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+channel: setup
+	signoff sim $(CONFIG) channel --corner tt
+
+# plots for the documentation
+plots: setup
+	$(PYTHON) benches/channel.py --plot doc/img/channel_loss.png
+	$(PYTHON) benches/lane.py --corner tt --plot doc/img/eye_ctle_tt.png
+
+signoff: setup
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Lane bench: PRBS7 through the channel into the transistor lane."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from imphase import code, eye, lane, spice  # noqa: E402
+
+# The data slicers' sampling instant after their clock crossing. Until the
+# slicer bench measures it at each corner, margins are read at the crossing.
+SAMPLE_DELAY = 0.0
+
+
+def place_code(corner, vdd, folder, files, standins, attempts=4):
+    """Stand-in for training: put the data sampling instants at the eye centre.
+
+    Short transistor runs of the whole lane locate the eye at the CTLE output
+    and the data-clock crossings, and the code moves by the offset between them.
+    """
+    value = 0
+    offset = None
+    for attempt in range(attempts):
+        setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=48)
+        table, _ = lane.run(setup, folder / f"place{attempt}", *files, standins=standins)
+        offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=1.5e-9)
+        print(f"placing code: code {value} leaves the eye centre {offset * 1e12:+.2f} ps away",
+              flush=True)
+        shift = round(offset / (code.STEP_PS * 1e-12))
+        if shift == 0:
+            break
+        value = (value + shift) % code.CODES
+    return value, offset
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--code", type=int, help="data phase code; skips the placement runs")
+    parser.add_argument("--bits", type=int, default=320, help="bits simulated in the lane run")
+    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by stand-ins")
+    parser.add_argument("--plot", help="write the eye at the CTLE output to this PNG")
+    parser.add_argument("--out", help="run folder")
+    args = parser.parse_args(argv)
+
+    header_file, netlist_file = lane.signoff_files()
+    standins = tuple(name for name in args.standin.split(",") if name)
+    if header_file and standins:
+        raise SystemExit("stand-ins are never used in a signoff run")
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or lane.ROOT / "build" / "run" / f"lane-{args.corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[args.corner]["vdd"])
+    header_text = None if header_file else spice.header(args.corner)
+    files = (header_file, header_text, netlist_file)
+    print(f"lane at {args.corner}, vdd {vdd} V, in {folder}", flush=True)
+
+    if args.code is None:
+        code_d, offset = place_code(args.corner, vdd, folder, files, standins)
+    else:
+        code_d, offset = args.code, float("nan")
+    print(f"lane run: data code {code_d}, edge code {code.edge_code(code_d)}, {args.bits} bits", flush=True)
+
+    setup = lane.Setup(corner=args.corner, vdd=vdd, code_d=code_d, bits=args.bits)
+    table, _ = lane.run(setup, folder / "lane", *files, standins=standins)
+    errors, bits, window, shift = lane.compare(table, vdd)
+    energy = lane.supply_energy(table, vdd, window)
+    margin = lane.margin(table, vdd, window, SAMPLE_DELAY)
+    print(f"compared {bits} bits from {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns "
+          f"at pattern shift {shift}", flush=True)
+
+    if args.plot:
+        t, v = lane.differential(table)
+        eye.plot(t, v, args.plot, ui=lane.UI, settle=lane.SETTLE,
+                 title=f"CTLE output, lane at {args.corner}, code {code_d}")
+
+    print(f"code_d = {code_d}")
+    print(f"code_e = {code.edge_code(code_d)}")
+    print(f"code_offset_ps = {offset * 1e12:.3f}")
+    print(f"bits = {bits}")
+    print(f"errors = {errors}")
+    print(f"energy_pj = {energy * 1e12:.4f}")
+    print(f"margin_mv = {margin * 1e3:.2f}")
+    print(f"cpu_s = {lane.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

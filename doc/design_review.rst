@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan of the lane was reviewed before any circuit existed, and the findings
+below were fixed in the plan. Each row names the failing case, its severity, the
+fix and the test or run that covers it. A row whose test needs a part that is not
+built yet says so, and the same item stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Each demux retimed ``div_rst`` on its own clock, so a release between a
+       ``ck_d`` edge and the next ``ck_e`` edge started the edge dividers one 8 GHz
+       cycle early, and a race between D0 and D1 swapped the bit order.
+     - fatal
+     - One release chain: a two-flop synchroniser in every demux, D0 on rising
+       ``ck_d``, then D1, E0 and E1 each retiming the reset of the one before. One
+       bit map (``imphase/bitmap.py``) for the logic, the model and the lane bench.
+     - Bench ``dividers`` releases ``div_rst`` at 16 points across one period at
+       ss and ff and counts bit-map changes. The lane bench decodes its words with
+       the same bit map. Random release phases in the model and the logic bench
+       wait for those parts (pending).
+   * - R2
+     - Turning on n legs for ``code[1:0]`` = n made in-level steps go backwards,
+       and Q leading I put the edge clock before the data clock.
+     - fatal
+     - A base leg and ``3 - code[1:0]`` switched legs in ``dcdb``, and Q lagging I
+       at the reference.
+     - The phase measurement of the lane's clock paths gives the mean step for
+       each ``code[1:0]`` and the spacing of ``ck_e`` after ``ck_d`` at codes 0, 64,
+       128 and 192 at tt.
+   * - R3
+     - The voltage and timing budgets spent the same eye twice, and calibration
+       left the CTLE pair's offset untrimmed.
+     - serious
+     - One mask at the slicer (13 mV over 12.2 ps about the lock point), and
+       series switches in ``ctle`` that tie its input gates to ``vcm_in`` during
+       calibration.
+     - The ``ctle`` design benches show the switches' pole and the gates at
+       ``vcm_in`` with ``cal`` high. The half opening over 12.2 ps waits for bench
+       ``ctle`` (pending), and the lock runs at the worst residual for the model
+       (pending).
+   * - R4
+     - An open-loop transistor lane on codes from a model that knows only code
+       steps misses the eye centre at the slow and fast corners.
+     - serious
+     - Absolute delays from the ``phase``, ``ctle`` and ``slicer`` benches place
+       the model's sampling instant.
+     - Waits for the model (pending). Until then the lane places its code from
+       short transistor runs of its own.
+   * - R5
+     - 31 trim steps of 1.3 mV gave 0.3 mV of margin on the 40 mV range, and a
+       search ending at code 31 could not tell a trimmed offset from an
+       untrimmed one.
+     - serious
+     - Smallest step of 1.45 mV over corners and seeds, and a last check at the
+       end code.
+     - The slicer design benches print the step and both ranges at each corner.
+       Bench ``slicer`` with its seeds and the logic bench's cases 1 mV inside and
+       outside the range wait for those parts (pending).
+   * - R6
+     - Equal interpolator cells give levels of 1.32 to 2.47 ps, and a phase bench
+       with one interpolator on the reference buffer is not the lane's circuit.
+     - serious
+     - Cells sized to the tangent law and a shaping capacitor at the
+       interpolator output, every level between 1.46 and 3.66 ps, and a phase
+       bench with both paths and their loads.
+     - The phase design benches print the smallest and largest level steps.
+       Bench ``phase`` over all 256 codes, with doubled wire loads, is pending.
+   * - R7
+     - A code change across a quadrant lets the interpolator visit a code a
+       quarter period away while the decode settles.
+     - serious
+     - Every interpolator and delay pin driven straight from a register.
+     - Bench ``codestep`` at ss and ff (pending, waits for the logic's decode
+       register).
+   * - R8
+     - The recovered domain resumed with stale lock state, and an
+       ``rclk``-synchronous reset cannot act while ``rclk`` is stopped.
+     - serious
+     - Asynchronous reset from ``clk_ctl``, with the frequency register and phase
+       accumulator outside it, and lock accepted only after a Gray-coded count
+       of fresh words.
+     - The logic bench and the Icarus reset test (pending).
+   * - R9
+     - A 257-setting phase sweep and a 64-decision trim search over 20 seeds
+       overran their CPU budgets.
+     - minor
+     - 400 s for a phase sweep, one decision a step in the noiseless trim
+       search, and CPU seconds printed by every bench.
+     - Every bench prints ``cpu_s``. The lane's figure at tt is read against its
+       900 s budget in the README.
+   * - R10
+     - ``vcm_in`` reached the CTLE through no port, and the drift over 100 us at
+       300 ppm was given as 240 UI.
+     - minor
+     - ``vcm_in`` is a port of ``ctle`` from ``rx_term``, and the drift is 480 UI.
+     - The lane netlist elaborates with every port connected in every lane run,
+       and the ``ctle`` calibration bench shows the gates at ``vcm_in``.

@@ -1,0 +1,234 @@
+"""Whole-lane transient: deck, run and comparison with the bits sent."""
+
+import os
+import resource
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from imphase import bitmap, code, eye, measure, prbs, spice
+
+ROOT = spice.ROOT
+LEAVES = ["rx_term", "ctle", "slicer", "refbuf", "pi", "cml2cmos", "dcdb", "demux", "bias"]
+UI = 62.5e-12
+PERIOD = 2 * UI
+SLICERS = ("d0", "d1", "e0", "e1")
+
+# lane timing
+RELEASE = 0.8e-9
+SETTLE = 2.5e-9
+LOGIC_LOAD = 0.5e-15
+
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    code_d: int
+    bits: int = 320
+    trims: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
+    saves: tuple = ()
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def netlist_text(standins=()):
+    """Leaf netlists for a run outside signoff, with named stand-ins swapped in."""
+    parts = []
+    for leaf in LEAVES:
+        if leaf in standins:
+            path = ROOT / "benches" / "standins" / f"{leaf}.sp"
+        else:
+            path = ROOT / "spice" / f"{leaf}.sp"
+        if not path.is_file():
+            raise spice.SpiceError(f"no netlist for {leaf} at {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def _pin(name, level):
+    node = "hi" if level else "lo"
+    return f"R{name} {name} {node} 1k"
+
+
+def _trim_pins(slicer, value):
+    if not -31 <= value <= 31:
+        raise ValueError(f"trim {value} of slicer {slicer} is outside -31..31")
+    magnitude = abs(value)
+    bits = [1 if value < 0 else 0] + [(magnitude >> k) & 1 for k in range(4, -1, -1)]
+    return [(f"trim_{slicer}_{5 - k}", bit) for k, bit in enumerate(bits)]
+
+
+def _code_pins(path, value):
+    sgn_i, sgn_q, th, dl = code.decode(value)
+    pins = [(f"sgn_i_{path}", sgn_i), (f"sgn_q_{path}", sgn_q)]
+    pins += [(f"th_{path}{k}", th[k]) for k in range(16)]
+    pins += [(f"dl_{path}{k}", dl[k]) for k in range(3)]
+    return pins
+
+
+def lane_ports():
+    text = (ROOT / "spice" / "rx_lane.sp").read_text()
+    start = text.index(".subckt rx_lane")
+    lines = []
+    for line in text[start:].splitlines():
+        if lines and not line.startswith("+"):
+            break
+        lines.append(line.lstrip("+"))
+    return " ".join(lines).split()[2:]
+
+
+def deck_text(setup, netlist_file, waveform_file):
+    """Lane bench deck: transmitter, channel, reference, lane, static controls."""
+    tstop = SETTLE + setup.bits * UI + 4 * PERIOD
+    pattern = prbs.prbs7(int(np.ceil(tstop / UI)) + 8)
+
+    pins = [("pd", 0), ("cal", 0)]
+    pins += _code_pins("d", setup.code_d)
+    pins += _code_pins("e", code.edge_code(setup.code_d))
+    for slicer in SLICERS:
+        pins += _trim_pins(slicer, setup.trims[slicer])
+
+    lines = [
+        "* imphase lane, PRBS7 through the channel",
+        f".include {netlist_file}",
+        f".include {ROOT / 'spice' / 'rx_lane.sp'}",
+        f".include {ROOT / 'benches' / 'parts' / 'channel.sp'}",
+        f".include {ROOT / 'benches' / 'parts' / 'refclk.sp'}",
+        "",
+        "* supplies",
+        "Vlane vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+        "Iref vbench ibias {20u/res_scale}",
+        "",
+        "* transmitter and channel",
+        prbs.tx_lines(pattern, 0.0, "tx", "txp", "txn"),
+        "Xchan txp txn padp padn channel",
+        "",
+        "* reference",
+        "Xrefclk ri_p ri_n rq_p rq_n refclk",
+        "",
+        "* divider reset from a logic register",
+        f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
+        "Rrst div_rst rst_src 1k",
+        "",
+        "* static controls",
+    ]
+    lines += [_pin(name, level) for name, level in pins]
+    lines += ["", "* logic inputs on the demux outputs"]
+    outputs = [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["ck2g_d", "ck2g_e"]
+    lines += [f"Cl_{name} {name} 0 {LOGIC_LOAD:.3e}" for name in outputs]
+    lines += ["", "Xlane " + " ".join("0" if port == "vss" else port for port in lane_ports()) + " rx_lane"]
+
+    probes = ["v(xlane.dp)", "v(xlane.dn)", "v(xlane.ck_dp)", "v(xlane.ck_dn)",
+              "v(xlane.ck_ep)", "v(xlane.ck_en)", "i(vlane)"]
+    probes += [f"v({name})" for name in outputs]
+    probes += list(setup.saves)
+    lines += [
+        "",
+        f".tran 1p {tstop:.4e}",
+        ".save " + " ".join(probes),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "run",
+        f"wrdata {waveform_file} " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", pattern
+
+
+def run(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
+    """Run the lane at setup's codes in folder; return the waveform table and pattern."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist_file is None:
+        netlist_file = folder / "cells.spice"
+        netlist_file.write_text(netlist_text(standins))
+    waveform = folder / "lane.txt"
+    if waveform.exists():
+        waveform.unlink()
+    text, pattern = deck_text(setup, Path(netlist_file).resolve(), waveform.name)
+    deck = folder / "lane.sp"
+    deck.write_text(text)
+    spice.run([deck], folder, header_text=header_text, header_file=header_file)
+    return spice.read_table(waveform), pattern
+
+
+def differential(table):
+    return table["time"], table["v(xlane.dp)"] - table["v(xlane.dn)"]
+
+
+def data_words(table, vdd):
+    """Data words of dq[7:0] sampled just before each rising edge of ck2g_d."""
+    t = table["time"]
+    edges = measure.crossings(t, table["v(ck2g_d)"], vdd / 2, "rise")
+    edges = edges[(edges > RELEASE + 8 * PERIOD) & (edges < t[-1])]
+    if edges.size < 2:
+        raise ValueError("ck2g_d does not run after the divider release")
+    before = edges - 2e-12
+    words = np.stack(
+        [measure.logic_level(measure.sample(t, table[f"v(dq{k})"], before), vdd) for k in range(8)],
+        axis=1,
+    )
+    return edges, words
+
+
+def compare(table, vdd, settle=SETTLE):
+    """Errors, compared bits and the window of the comparison."""
+    edges, words = data_words(table, vdd)
+    keep = edges > settle
+    edges, words = edges[keep], words[keep]
+    stream = measure.serialize(words, bitmap.DATA_OFFSETS)
+    errors, shift = measure.pattern_errors(stream, prbs.prbs7(127))
+    return errors, stream.size, (edges[0], edges[-1]), shift
+
+
+def sampling_instants(table, vdd, sample_delay):
+    """Times at which the data slicers sample: clock crossings plus their delay."""
+    t = table["time"]
+    d0 = measure.crossings(t, table["v(xlane.ck_dp)"], vdd / 2, "rise")
+    d1 = measure.crossings(t, table["v(xlane.ck_dn)"], vdd / 2, "rise")
+    return np.sort(np.concatenate((d0, d1))) + sample_delay
+
+
+def margin(table, vdd, window, sample_delay):
+    """Smallest |v(dp)-v(dn)| at the data slicers' sampling instants in window."""
+    t, v = differential(table)
+    instants = sampling_instants(table, vdd, sample_delay)
+    instants = instants[(instants > window[0]) & (instants < window[1])]
+    if instants.size == 0:
+        raise ValueError("no sampling instant in the compared window")
+    return float(np.min(np.abs(measure.sample(t, v, instants))))
+
+
+def eye_centre_offset(table, vdd, sample_delay, start):
+    """Time from the data sampling instants to the eye centre, folded into one UI."""
+    t, v = differential(table)
+    centre = eye.measure(t, v, UI, settle=start).lock_phase
+    instants = sampling_instants(table, vdd, sample_delay)
+    instants = instants[instants > start]
+    sampled = measure.phase_mod(instants, UI)
+    return float(measure.wrap(centre - sampled, UI))
+
+
+def supply_energy(table, vdd, window):
+    return measure.energy_per_bit(table["time"], -table["i(vlane)"], vdd, window[0], window[1], UI)
+
+
+def signoff_files():
+    """Header and netlist that signoff hands a command bench, if it does."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if bool(header) != bool(netlist):
+        raise spice.SpiceError("signoff gave only one of SIGNOFF_HEADER and SIGNOFF_NETLIST")
+    return header, netlist

@@ -1,0 +1,68 @@
+import pytest
+
+from imphase import spice
+
+
+def test_header_of_slow_corner(monkeypatch, tmp_path):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = spice.header("ss", {"wire_scale": 2.0})
+    assert "7nm_SS.pm" in text
+    assert ".temp 125" in text
+    assert ".param vdd=0.665" in text
+    assert ".param res_scale=1.2" in text
+    assert ".param wire_scale=2.0" in text
+
+
+def test_header_of_unknown_corner_raises(monkeypatch, tmp_path):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError):
+        spice.header("nokit")
+
+
+def test_missing_kit_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(spice.SpiceError):
+        spice.header("tt")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: xfoo",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "ngspice.c: simulation(s) aborted",
+    "Error on line 12 : r1 a b",
+])
+def test_fatal_log_lines_raise(line):
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("Circuit: x\n" + line + "\nDone\n")
+
+
+def test_clean_log_passes():
+    spice.check_log("Circuit: x\nNo. of Data Rows : 338\nt1 = 1.7e-11\n")
+
+
+def test_measures_read_values():
+    found = spice.measures("tpd                 =  1.678333e-11 targ=  1.5e-10\nloss_db = 6.15\n")
+    assert found["tpd"] == pytest.approx(1.678333e-11)
+    assert found["loss_db"] == pytest.approx(6.15)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(a) v(b)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    table = spice.read_table(path)
+    assert list(table["v(b)"]) == [0.2, 0.4]
+    assert table["time"][1] == 1e-12
+
+
+def test_read_table_garbled_or_missing(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(tmp_path / "none.txt")
+    path = tmp_path / "bad.txt"
+    path.write_text(" time v(a)\n 0 abc\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(path)
+    path.write_text(" time v(a)\n 0 1 2\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(path)
