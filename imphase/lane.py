@@ -109,7 +109,7 @@ def deck_text(setup, netlist_file, waveform_file):
         "Iref vbench ibias {20u/res_scale}",
         "",
         "* transmitter and channel",
-        prbs.tx_lines(pattern, 0.0, "tx", "txp", "txn"),
+        prbs.tx_lines(pattern, 50e-12, "tx", "txp", "txn"),
         "Xchan txp txn padp padn channel",
         "",
         "* reference",
@@ -188,7 +188,10 @@ def compare(table, vdd, settle=SETTLE):
     edges, words = data_words(table, vdd)
     keep = edges > settle
     edges, words = edges[keep], words[keep]
-    stream = measure.serialize(words, bitmap.DATA_OFFSETS)
+    names = [f"dq{k}" for k in range(8)]
+    offsets = [int(bitmap.BITMAP[name][0]) for name in names]
+    lags = [bitmap.BITMAP[name][1] for name in names]
+    stream = measure.serialize(words, offsets, lags)
     errors, shift = measure.pattern_errors(stream, prbs.prbs7(127))
     return errors, stream.size, (edges[0], edges[-1]), shift
 

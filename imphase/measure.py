@@ -57,18 +57,28 @@ def wrap(delta, period):
     return (np.asarray(delta) + period / 2) % period - period / 2
 
 
-def serialize(words, offsets):
-    """Serial bits from words whose bit j sits at UI offset offsets[j]."""
+def serialize(words, offsets, lags=None):
+    """Serial bits from captured words.
+
+    Bit j of capture c belongs to word c - lags[j], at UI offset offsets[j]
+    within it. Only words that every output covers are returned.
+    """
     words = np.asarray(words, dtype=int)
     offsets = list(offsets)
     width = len(offsets)
-    if sorted(offsets) != list(range(width)):
-        raise ValueError("bit offsets must cover 0..width-1 once each")
+    lags = [0] * width if lags is None else list(lags)
+    if sorted(offsets) != list(range(width)) or len(lags) != width:
+        raise ValueError("bit offsets must cover 0..width-1 once each, with one lag a bit")
     if words.ndim != 2 or words.shape[1] != width:
         raise ValueError(f"words must be N x {width}")
-    stream = np.empty(words.shape[0] * width, dtype=int)
-    for j, offset in enumerate(offsets):
-        stream[offset::width] = words[:, j]
+    first = max(-lag for lag in lags)
+    last = min(words.shape[0] - 1 - lag for lag in lags)
+    if last < first:
+        raise ValueError("too few captures for one whole word")
+    count = last - first + 1
+    stream = np.empty(count * width, dtype=int)
+    for j, (offset, lag) in enumerate(zip(offsets, lags)):
+        stream[offset::width] = words[first + lag:first + lag + count, j]
     return stream
 
 

@@ -56,6 +56,15 @@ def test_serialize_places_each_bit_at_its_offset():
         measure.serialize([[1, 0]], [0, 1, 2])
 
 
+def test_serialize_takes_lagging_bits_from_the_next_capture():
+    # bit 1 of each word arrives one capture early
+    words = [[1, 0], [0, 1], [1, 1]]
+    assert list(measure.serialize(words, [0, 1], [0, -1])) == [0, 0, 1, 1]
+    assert list(measure.serialize(words, [0, 1], [-1, 0])) == [1, 1, 0, 1]
+    with pytest.raises(ValueError):
+        measure.serialize([[1, 0]], [0, 1], [0, -1])
+
+
 def test_pattern_errors_finds_shift_and_counts():
     pattern = np.array([1, 1, 0, 1, 0, 0, 0])
     stream = np.roll(np.tile(pattern, 3), -3)
