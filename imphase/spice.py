@@ -122,7 +122,15 @@ def read_table(path):
             raise SpiceError(f"garbled waveform file {path}: {exc}") from exc
     if not names or data.size == 0 or data.shape[1] != len(names):
         raise SpiceError(f"waveform file {path} has no data or a bad header")
-    return {name.lower(): data[:, k] for k, name in enumerate(names)}
+    table = {name.lower(): data[:, k] for k, name in enumerate(names)}
+    if "time" in table:
+        # ngspice repeats a time point at some breakpoints; keep the later value
+        step = np.diff(table["time"])
+        if np.any(step < 0):
+            raise SpiceError(f"time runs backwards in {path}")
+        keep = np.append(step > 0, True)
+        table = {name: column[keep] for name, column in table.items()}
+    return table
 
 
 def main(argv=None):

@@ -66,3 +66,14 @@ def test_read_table_garbled_or_missing(tmp_path):
     path.write_text(" time v(a)\n 0 1 2\n")
     with pytest.raises(spice.SpiceError):
         spice.read_table(path)
+
+
+def test_read_table_drops_repeated_time_points(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.3\n 2e-12 0.4\n")
+    table = spice.read_table(path)
+    assert list(table["time"]) == [0, 1e-12, 2e-12]
+    assert list(table["v(a)"]) == [0.1, 0.3, 0.4]
+    path.write_text(" time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(path)

@@ -25,7 +25,9 @@ Roqb oqb qb 100
 Bsup vdd vss i = v(nb_trim,vss) > 0.1 ? 100u : 0
 Rnb nb_trim vss 1g
 
-.model slicer_sign adc_bridge (in_low=0 in_high=0 rise_delay=1e-15 fall_delay=1e-15)
+* A 2 mV dead band keeps a resting input from toggling the bridge at every
+* time step, which collapses the step to its 1 fs delay.
+.model slicer_sign adc_bridge (in_low=-1m in_high=1m rise_delay=1e-15 fall_delay=1e-15)
 .model slicer_clock adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15)
 .model slicer_ff d_dff (rise_delay=1e-15 fall_delay=1e-15 clk_delay=17.45p set_delay=1p reset_delay=1p ic=0)
 .model slicer_dac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p)
