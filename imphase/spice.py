@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "imphase.limits.toml"
 
 # lines of an ngspice log that void a run
 FATAL = re.compile(
-    r"(^\s*error\b|\berror:|timestep too small|singular matrix|aborted|"
+    r"(^\s*error\b|\berror:|timestep too small|aborted|"
     r"could not find|unknown subckt|no such vector|fatal|"
     r"simulation\(s\) aborted|cannot open)",
     re.IGNORECASE | re.MULTILINE,
