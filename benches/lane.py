@@ -15,18 +15,20 @@ from imphase import code, eye, lane, spice  # noqa: E402
 SAMPLE_DELAY = 0.0
 
 
-def place_code(corner, vdd, folder, files, standins, attempts=4):
+def place_code(corner, vdd, folder, files, standins, attempts=3):
     """Stand-in for training: put the data sampling instants at the eye centre.
 
     Short transistor runs of the whole lane locate the eye at the CTLE output
     and the data-clock crossings, and the code moves by the offset between them.
+    The dividers stay in reset in these runs, because only the CTLE output and
+    the clocks at the slicer pins are read.
     """
     value = 0
     offset = None
     for attempt in range(attempts):
-        setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=48)
+        setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=32, release=False)
         table, _ = lane.run(setup, folder / f"place{attempt}", *files, standins=standins)
-        offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=1.5e-9)
+        offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=lane.PLACE_SETTLE)
         print(f"placing code: code {value} leaves the eye centre {offset * 1e12:+.2f} ps away",
               flush=True)
         shift = round(offset / (code.STEP_PS * 1e-12))

@@ -18,6 +18,7 @@ SLICERS = ("d0", "d1", "e0", "e1")
 # lane timing
 RELEASE = 0.8e-9
 SETTLE = 2.5e-9
+PLACE_SETTLE = 1.2e-9
 LOGIC_LOAD = 0.5e-15
 
 
@@ -27,6 +28,7 @@ class Setup:
     vdd: float
     code_d: int
     bits: int = 320
+    release: bool = True
     trims: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
     saves: tuple = ()
 
@@ -85,7 +87,8 @@ def lane_ports():
 
 def deck_text(setup, netlist_file, waveform_file):
     """Lane bench deck: transmitter, channel, reference, lane, static controls."""
-    tstop = SETTLE + setup.bits * UI + 4 * PERIOD
+    settle = SETTLE if setup.release else PLACE_SETTLE
+    tstop = settle + setup.bits * UI + 4 * PERIOD
     pattern = prbs.prbs7(int(np.ceil(tstop / UI)) + 8)
 
     pins = [("pd", 0), ("cal", 0)]
@@ -116,7 +119,8 @@ def deck_text(setup, netlist_file, waveform_file):
         "Xrefclk ri_p ri_n rq_p rq_n refclk",
         "",
         "* divider reset from a logic register",
-        f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
+        (f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)"
+         if setup.release else "Vrst rst_src 0 {vdd}"),
         "Rrst div_rst rst_src 1k",
         "",
         "* static controls",
