@@ -1,0 +1,201 @@
+Phase interpolator path
+=======================
+
+The clock of each phase path comes from the shared reference buffer
+(``refbuf``), through an interpolator (``pi``) and a converter (``cml2cmos``)
+into the delay buffer. The design testbench ``benches/design/phase_sweep.sp``
+holds the reference source (``benches/parts/refclk.sp``), ``refbuf`` with both
+paths on it, each ``pi`` driving its ``cml2cmos``, and each ``cml2cmos``
+loaded by a real ``dcdb`` with all three legs on. The wire loads are those of
+the lane (15 fF on each reference line, 6 fF from ``refbuf`` to each ``pi``,
+2 fF from ``pi`` to ``cml2cmos``, 10 fF on each ``dcdb`` clock). The deck is
+written by ``python3 -m imphase.phase --deck`` and run with
+``python3 -m imphase.phase --corner tt``.
+
+The sweep steps both paths through the 64 interpolator levels in one
+transient. The edge path runs 16 levels ahead of the data path. After 1 ns of
+settling each level is held for four reference periods and the last one is
+measured. The delay of a level is taken from the rising differential crossing
+of the reference pins to the next rising differential crossing of the
+``cml2cmos`` outputs. The step from level 63 wraps to level 0 one period
+later. The INL is the distance of each level from the line of slope
+125 ps / 64 through the mean, in degrees. The duty-cycle error is the worst of
+the differential high time and of each output's high time at ``vdd/2``, less
+62.5 ps.
+
+refbuf
+------
+
+Each of the I and Q buffers is an ``nmos_slvt`` pair of 40 fins on a 55-fin
+tail from ``nb_ref`` (0.5 mA), with 750 Ohm loads and 10 fF on each drain. A
+300 Ohm resistor from each drain to its output makes a second pole near 9 GHz
+with the gates and wire of the two interpolators. The outputs sit at a common mode near 0.51 V with 0.37 V of
+switched swing, so the interpolator pairs switch fully at every level.
+
+The first cut had 400 Ohm loads and a single pole. Its outputs were
+triangle-like (third harmonic 0.14 of the fundamental at tt), and 0.19 V of
+swing left the interpolator pair that carried most of the current short of full
+switching while the pair with one cell switched fully. The minority pair was
+weighted too heavily, and the level steps ran from 3.98 ps at the quadrant ends
+to 1.07 ps in the middle. Raising the load to 750 Ohm (same current, 0.37 V
+swing) brought the steps of half a quadrant to 2.35 to 1.68 ps. The ladder
+lowered the third harmonic from 0.14 to 0.08 but moved the steps little.
+
+The refbuf output pole also turns the interpolators' gate load into phase. A
+pair's gate capacitance falls as its tail current falls, so the I and Q lines
+shift against each other with the codes of both paths. With 160-fin pairs the
+last level of each quadrant was 4.1 ps from the next quadrant's first level.
+Smaller pairs in ``pi`` (below) are the fix.
+
+pi
+--
+
+Each interpolator has one ``nmos_slvt`` pair for I and one for Q, resistor
+loads of 300 Ohm and a 40 fF shaping capacitor on each output. The 16 cells
+are ``nmos_lvt`` mirrors from ``nb_pi``, and each is steered to the I or Q
+common source by two switches of twice its fins. The cell fins follow the
+tangent law on a total of 104 fins (1.0 mA), rounded on the cumulative sums so
+that no rounding error builds up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8 to 15
+   * - Fins
+     - 9
+     - 8
+     - 7
+     - 6
+     - 6
+     - 6
+     - 5
+     - 5
+     - mirror of 7 to 0
+
+The rounding leaves the ideal phase of every level within 0.43 degrees of
+n x 5.625 degrees.
+
+The first cut placed the sign switches between the cells and two pairs for
+each input. Those switches dropped 0.11 V at 1 mA, and the cells on the I side
+ran at 0.135 V against 0.27 V on the Q side, which is a 17 % current error from
+channel-length modulation. The sign bits now swap the pair inputs through
+transmission gates, so the stack is a pair, a switch and a mirror, and the
+cells sit above 0.25 V.
+
+With 64-fin pairs and a 0.13 V input the pair carrying most of the current was
+not fully switched (see refbuf). The pairs grew to 160 fins, which fixed the
+regime but loaded the reference lines with a code-dependent capacitance. In a
+quadrant sweep at tt the largest step fell from 3.76 ps at 160 fins to 2.91 ps
+at 80 fins, and the smallest step rose from 1.21 to 1.48 ps. At 56 fins the
+INL fell further but the smallest step dropped to 1.45 ps, so 80 fins were
+kept.
+
+cml2cmos
+--------
+
+Each input is AC coupled by 8 fF into an inverter (4 n fins, 6 p fins) that a
+20 kOhm resistor holds at the trip point of a replica inverter of the same
+ratio. A pair of 1-fin cross-coupled inverters keeps the two sides
+complementary, and a 3-fin n, 4-fin p driver feeds each ``dcdb`` input.
+
+The first cut biased each inverter by a 40 kOhm feedback resistor from its own
+output with a 10 fF coupling capacitor. The bias settled with a time constant
+near 400 ps, so the duty-cycle error still drifted in each 375 ps level window
+(up to 1.27 ps on one output). With 20 kOhm and 5 fF the output's square wave,
+integrated on the input node, put a 0.1 V triangle on the input and moved the
+level steps by up to 0.5 ps. The replica bias takes the output off the input.
+
+The interpolator's amplitude falls by 20 % from level 0 to the middle of a
+quadrant, as the tangent law requires. With a 2-fin n, 3-fin p input stage
+against the cross-coupled pair, the converter delay followed the amplitude and
+added 5.2 ps over half a quadrant. The 4-fin n, 6-fin p stage cut this to
+2.4 ps, which still shows as a rise of about 0.5 ps in the first steps of each
+quadrant and a fall of 0.5 ps in the last.
+
+Figures
+-------
+
+All figures are from the schematic, with ``benches/design/phase_sweep.sp``
+through ``imphase.phase``. Steps and INL are from the data path (the edge path
+in parentheses where it differs). The duty-cycle error is given as the worst
+level away from a quadrant boundary, and in parentheses the worst level that
+follows a change of a sign bit. The ss and ff rows and the first tt row come
+from the deck with three periods a level (375 ps), in which the first level of
+a quadrant had not settled after the sign change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, window
+     - Smallest step (ps)
+     - Largest step (ps)
+     - INL (deg)
+     - Duty-cycle error (ps)
+     - ``refbuf`` (mA)
+     - each ``pi`` (mA)
+     - each ``cml2cmos`` (mA)
+     - CPU (s)
+   * - tt, 375 ps
+     - 1.48
+     - 3.23 (3.64)
+     - 5.6
+     - 0.97 (1.75)
+     - 0.98
+     - 0.97
+     - 0.066
+     - 488
+   * - tt, 500 ps
+     - 1.48
+     - 3.02 (3.33)
+     - 5.5
+     - 0.89 (1.66)
+     - 0.98
+     - 0.97
+     - 0.067
+     - 518
+   * - ss, 375 ps
+     - 1.41
+     - 4.19 (4.44)
+     - 5.5
+     - 2.3 (3.4)
+     - 0.81
+     - 0.78
+     - 0.067
+     - 320
+   * - ff, 375 ps
+     - 1.09
+     - 3.24
+     - 6.2
+     - 0.93 (1.02)
+     - 1.24
+     - 1.25
+     - 0.077
+     - 349
+
+The currents scale with ``1/res_scale`` through the bias lines, as the
+conventions set. The differential duty-cycle error away from the boundaries
+is at most 0.41 ps at every corner. With four periods a level the first level
+of a quadrant still shows up to 1.66 ps of duty-cycle error at tt, so the sign
+change has not settled even then. The single-ended error at ss (2.3 ps)
+comes from the driver inverters, whose p to n balance was set at tt.
+
+Open failures
+-------------
+
+The smallest step fails the 1.46 ps floor at ss (1.41 ps) and at ff
+(1.09 ps, levels 11 to 14 of every quadrant), and the INL is 5.5 to 6.2
+degrees against the 4 degree design target. The steps still follow the
+current regime of the interpolator pairs and the converter's amplitude to
+delay conversion, which move with the corner. The single-ended duty-cycle error
+at ss (2.3 ps) is over 1 ps. A change of a sign bit disturbs both paths for
+more than two periods, because the transmission gates switch on the shared
+reference lines.
