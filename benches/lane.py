@@ -15,18 +15,19 @@ from imphase import code, eye, lane, spice  # noqa: E402
 SAMPLE_DELAY = 0.0
 
 
-def place_code(corner, vdd, folder, files, standins, attempts=3):
+def place_code(corner, vdd, folder, files, standins, attempts=1):
     """Stand-in for training: put the data sampling instants at the eye centre.
 
     Short transistor runs of the whole lane locate the eye at the CTLE output
     and the data-clock crossings, and the code moves by the offset between them.
     The dividers stay in reset in these runs, because only the CTLE output and
-    the clocks at the slicer pins are read.
+    the clocks at the slicer pins are read. One run is the default, because
+    the code moves by the nominal step and the lane run reports what is left.
     """
     value = 0
     offset = None
     for attempt in range(attempts):
-        setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=32, release=False)
+        setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=20, release=False)
         table, _ = lane.run(setup, folder / f"place{attempt}", *files, standins=standins)
         offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=lane.PLACE_SETTLE)
         print(f"placing code: code {value} leaves the eye centre {offset * 1e12:+.2f} ps away",
@@ -38,11 +39,40 @@ def place_code(corner, vdd, folder, files, standins, attempts=3):
     return value, offset
 
 
+def run_segment(args, vdd, code_d, folder, files, standins, index):
+    """One lane transient carrying its own stretch of the PRBS7 sequence."""
+    setup = lane.Setup(corner=args.corner, vdd=vdd, code_d=code_d, bits=args.bits,
+                       offset=index * args.bits)
+    table, _ = lane.run(setup, folder / f"lane{index}", *files, standins=standins)
+    errors, bits, window, shift = lane.compare(table, vdd)
+    result = {
+        "table": table,
+        "errors": errors,
+        "bits": bits,
+        "energy": lane.supply_energy(table, vdd, window),
+        "margin": lane.margin(table, vdd, window, SAMPLE_DELAY),
+    }
+    print(f"segment {index}: {errors} errors in {bits} bits from {window[0] * 1e9:.3f} to "
+          f"{window[1] * 1e9:.3f} ns at pattern shift {shift}", flush=True)
+    return result
+
+
+def run_segments(args, vdd, code_d, folder, files, standins):
+    """Segments side by side, each its own ngspice run with one thread."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(args.segments) as pool:
+        futures = [pool.submit(run_segment, args, vdd, code_d, folder, files, standins, index)
+                   for index in range(args.segments)]
+    return [future.result() for future in futures]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--code", type=int, help="data phase code; skips the placement runs")
-    parser.add_argument("--bits", type=int, default=320, help="bits simulated in the lane run")
+    parser.add_argument("--bits", type=int, default=72, help="bits simulated after settling in each segment")
+    parser.add_argument("--segments", type=int, default=4, help="lane transients run side by side")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by stand-ins")
     parser.add_argument("--plot", help="write the eye at the CTLE output to this PNG")
     parser.add_argument("--out", help="run folder")
@@ -60,18 +90,19 @@ def main(argv=None):
     print(f"lane at {args.corner}, vdd {vdd} V, in {folder}", flush=True)
 
     if args.code is None:
-        code_d, offset = place_code(args.corner, vdd, folder, files, standins)
+        code_d, _ = place_code(args.corner, vdd, folder, files, standins)
     else:
-        code_d, offset = args.code, float("nan")
-    print(f"lane run: data code {code_d}, edge code {code.edge_code(code_d)}, {args.bits} bits", flush=True)
+        code_d = args.code
+    print(f"lane run: data code {code_d}, edge code {code.edge_code(code_d)}, "
+          f"{args.segments} segments of {args.bits} bits", flush=True)
 
-    setup = lane.Setup(corner=args.corner, vdd=vdd, code_d=code_d, bits=args.bits)
-    table, _ = lane.run(setup, folder / "lane", *files, standins=standins)
-    errors, bits, window, shift = lane.compare(table, vdd)
-    energy = lane.supply_energy(table, vdd, window)
-    margin = lane.margin(table, vdd, window, SAMPLE_DELAY)
-    print(f"compared {bits} bits from {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns "
-          f"at pattern shift {shift}", flush=True)
+    results = run_segments(args, vdd, code_d, folder, files, standins)
+    errors = sum(result["errors"] for result in results)
+    bits = sum(result["bits"] for result in results)
+    energy = sum(result["energy"] * result["bits"] for result in results) / bits
+    margin = min(result["margin"] for result in results)
+    table = results[0]["table"]
+    offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=lane.SETTLE)
 
     if args.plot:
         t, v = lane.differential(table)

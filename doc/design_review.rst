@@ -23,13 +23,15 @@ Findings of the first review
        ``ck_d`` edge and the next ``ck_e`` edge started the edge dividers one 8 GHz
        cycle early, and a race between D0 and D1 swapped the bit order.
      - fatal
-     - One release chain: a two-flop synchroniser in every demux, D0 on rising
-       ``ck_d``, then D1, E0 and E1 each retiming the reset of the one before. One
-       bit map (``imphase/bitmap.py``) for the logic, the model and the lane bench.
-     - Bench ``dividers`` releases ``div_rst`` at 16 points across one period at
-       ss and ff and counts bit-map changes. The lane bench decodes its words with
-       the same bit map. Random release phases in the model and the logic bench
-       wait for those parts (pending).
+     - One release chain: a two-flop synchroniser in every demux (one cell for all
+       four), D0 on rising ``ck_d``, then D1, E0 and E1 each retiming the reset of
+       the one before on its own clock, so D1, E0 and E1 start 3, 6.5 and 9.5 UI
+       after D0. One bit map (``imphase/bitmap.py``) for the logic, the model and
+       the lane bench, in which dq7, eq1, eq2 and eq3 carry a bit of the next word.
+     - The chain bench (``make dividers``) releases ``div_rst`` at 16 points
+       across one period at ss and ff and counts bit-map changes. The lane bench
+       decodes its words with the same bit map at every corner. Random release
+       phases in the model and the logic bench wait for those parts (pending).
    * - R2
      - Turning on n legs for ``code[1:0]`` = n made in-level steps go backwards,
        and Q leading I put the edge clock before the data clock.
@@ -107,3 +109,56 @@ Findings of the first review
      - ``vcm_in`` is a port of ``ctle`` from ``rx_term``, and the drift is 480 UI.
      - The lane netlist elaborates with every port connected in every lane run,
        and the ``ctle`` calibration bench shows the gates at ``vcm_in``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The decode register that drives the interpolator and delay pins is reset
+       on idle while the accumulator keeps its code, so the first ``rclk`` edge
+       after resume can jump the phase by up to half a period and leave the edge
+       dividers one 8 GHz cycle off the bit map.
+     - serious
+     - The decode register stays outside the idle reset, starts equal to the
+       decoded accumulator, and must equal it before ``div_rst`` is released.
+     - Waits for the logic (pending ``resume-code-hold``). A code step of half a
+       period joins the steps of bench ``codestep``.
+   * - S2
+     - Idle entry clears the vote state with a reset that is asynchronous to
+       ``rclk`` while the frequency register still updates, so a half-settled
+       sum can be stored and resume misses 300 ns.
+     - serious
+     - A hold synchronised to ``rclk`` freezes frequency and phase updates, and
+       idle entry waits for its acknowledge before any clear, ``pd`` or
+       ``div_rst``. The hold is released only after the clocks are stable.
+     - Waits for the logic (pending ``idle-frequency-hold``).
+   * - S3
+     - Threshold mismatch between the data and edge phase paths skews the data
+       sample, which the fixed code offset of 64 cannot correct, and the mask
+       has no allowance for it.
+     - serious
+     - A fixed-seed mismatch run of ``refbuf`` and both paths, and its result
+       taken into the mask and the model.
+     - ``benches/design/phase_mismatch.py`` at tt (see its notes). Pending
+       ``phase-path-mismatch`` until the mask and the model take it in.
+   * - S4
+     - The sampling margin was read at the clock crossing, so a wrong sign of
+       the slicer's sampling delay in the model would leave the model and the
+       transistors agreeing on the wrong instant.
+     - serious
+     - The transistor margin is read at each data-clock crossing plus the
+       slicer's measured sampling delay, and compared with the voltage that the
+       model uses for its own decision.
+     - The lane bench adds the delay to every crossing. The delay is still 0
+       until a slicer bench measures it at each corner (pending
+       ``lane-sample-delay``), and the model side waits for the model
+       (pending ``margin-at-sampling-instant``).

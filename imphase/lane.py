@@ -16,9 +16,9 @@ PERIOD = 2 * UI
 SLICERS = ("d0", "d1", "e0", "e1")
 
 # lane timing
-RELEASE = 0.8e-9
-SETTLE = 2.5e-9
-PLACE_SETTLE = 1.2e-9
+RELEASE = 0.4e-9
+SETTLE = 1.8e-9
+PLACE_SETTLE = 0.9e-9
 LOGIC_LOAD = 0.5e-15
 
 
@@ -29,6 +29,7 @@ class Setup:
     code_d: int
     bits: int = 320
     release: bool = True
+    offset: int = 0
     trims: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
     saves: tuple = ()
 
@@ -89,7 +90,7 @@ def deck_text(setup, netlist_file, waveform_file):
     """Lane bench deck: transmitter, channel, reference, lane, static controls."""
     settle = SETTLE if setup.release else PLACE_SETTLE
     tstop = settle + setup.bits * UI + 4 * PERIOD
-    pattern = prbs.prbs7(int(np.ceil(tstop / UI)) + 8)
+    pattern = prbs.prbs7(setup.offset + int(np.ceil(tstop / UI)) + 8)[setup.offset:]
 
     pins = [("pd", 0), ("cal", 0)]
     pins += _code_pins("d", setup.code_d)

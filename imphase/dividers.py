@@ -1,0 +1,300 @@
+"""Divider release chain: bench runs and bit-map readout."""
+
+import argparse
+import re
+import sys
+from itertools import permutations
+from pathlib import Path
+
+import numpy as np
+
+from imphase import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "design" / "demux_chain.sp"
+WAVES = "demux_chain.txt"
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+WORD_UI = 8
+DEMUXES = ("d0", "d1", "e0", "e1")
+
+# output names of the logic's words, in the plan's order
+OUTPUTS = tuple(
+    [(f"dq{4 * i + j}", demux, j) for i, demux in enumerate(("d0", "d1")) for j in range(4)]
+    + [(f"eq{4 * i + j}", demux, j) for i, demux in enumerate(("e0", "e1")) for j in range(4)]
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_waves(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no wave file {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no waves")
+    header = lines[0].split()
+    missing = [name for name in ("time", *names) if name not in header]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    try:
+        rows = np.array([[float(item) for item in line.split()] for line in lines[1:]])
+    except ValueError as exc:
+        raise BenchError(f"{path} is garbled: {exc}") from exc
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise BenchError(f"{path} has ragged rows")
+    if not np.all(np.diff(rows[:, 0]) >= 0):
+        raise BenchError(f"{path} has a time column that runs back")
+    return {name: rows[:, header.index(name)] for name in ("time", *names)}
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave passes level, found by linear interpolation."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, wave, instants, level):
+    """Logic levels of wave at the given instants."""
+    return (np.interp(instants, time, wave) > level).astype(int)
+
+
+def launched_bits(time, clk, data, level):
+    """Rising clock edges and the bit that each one launched on data.
+
+    The bit is read half a period after its edge, where the slicer's output
+    has settled and not yet changed again.
+    """
+    edges = crossings(time, clk, level)
+    edges = edges[edges + PERIOD / 2 < time[-1]]
+    return edges, sample(time, data, edges + PERIOD / 2, level)
+
+
+def fit_words(words, bits):
+    """Edge index of the oldest bit in the first word and the slot of each output.
+
+    words holds one row per capture with the outputs q0..q3, and each capture
+    must carry four consecutive launched bits, four edges on from the last.
+    Returns (start, slots, errors) of the best fit and raises if it is not unique.
+    """
+    words = np.asarray(words)
+    count = len(words)
+    if count == 0:
+        raise BenchError("no captured words")
+    best = []
+    for start in range(len(bits) - 4 * count + 1):
+        window = np.asarray(bits[start:start + 4 * count]).reshape(count, 4)
+        for slots in permutations(range(4)):
+            errors = int(np.sum(window[:, list(slots)] != words))
+            best.append((errors, start, slots))
+    if not best:
+        raise BenchError("too few launched bits for the captured words")
+    best.sort()
+    errors, start, slots = best[0]
+    if len(best) > 1 and best[1][0] == errors:
+        raise BenchError(f"bit fit is not unique ({errors} errors)")
+    return start, slots, errors
+
+
+def demux_fit(waves, demux, captures, level):
+    """Fit one demux's outputs, captured at the given instants, to its input."""
+    time = waves["time"]
+    edges, bits = launched_bits(time, waves[f"v(ck_{demux})"], waves[f"v(d_{demux})"], level)
+    words = np.array(
+        [sample(time, waves[f"v(q{j}_{demux})"], captures, level) for j in range(4)]
+    ).T
+    start, slots, errors = fit_words(words, bits)
+    return edges, start, slots, errors
+
+
+def chain_map(waves, settle, level):
+    """Bit map of the four demuxes, captured on the rising edges of ck2g of D0.
+
+    Every output gets (offset, lag). The offset is in UI from the bit on q0 of
+    D0, taken modulo the 8-UI word, and the lag is the number of whole words by
+    which the output's word precedes that of q0 of D0 (negative when it follows).
+    Edge samples sit half a UI after the data bit before them.
+    """
+    time = waves["time"]
+    captures = crossings(time, waves["v(ck2g_d0)"], level)
+    captures = captures[captures > settle]
+    if len(captures) < 3:
+        raise BenchError(f"only {len(captures)} ck2g captures after {settle:.3g} s")
+    reference = crossings(time, waves["v(ck_d0)"], level)[0]
+
+    serial = {}
+    for demux in DEMUXES:
+        edges, start, slots, errors = demux_fit(waves, demux, captures, level)
+        if errors:
+            return None
+        for j in range(4):
+            index = start + 4 * np.arange(len(captures)) + slots[j]
+            serial[(demux, j)] = np.round((edges[index] - reference) / (UI / 2)) / 2
+
+    base = serial[("d0", 0)]
+    table = {}
+    for name, demux, j in OUTPUTS:
+        raw = serial[(demux, j)] - base
+        if np.ptp(raw) != 0:
+            return None
+        raw = float(raw[0])
+        table[name] = (raw % WORD_UI, -int(np.floor(raw / WORD_UI)))
+    return table
+
+
+def single_check(path, release, level, early=20e-12, late=40e-12):
+    """Errors and timing of one demux in the single bench.
+
+    The first two captures after the divider starts are skipped, because the
+    first word launched still holds bits from before the release. Slack is
+    the time from the latest input change (late after the clock) to the
+    first-stage sampling edge, and from that edge to the earliest next change
+    (early after the next clock), before the flip-flop's own setup and hold.
+    """
+    names = ("v(clk)", "v(d)", "v(ck2g)", "v(xdut.c4)", "v(xdut.c4b)") + tuple(
+        f"v(q{j})" for j in range(4)
+    )
+    waves = read_waves(path, names)
+    time = waves["time"]
+    edges, bits = launched_bits(time, waves["v(clk)"], waves["v(d)"], level)
+    launches = crossings(time, waves["v(ck2g)"], level)
+    launches = launches[launches > release]
+    captures = launches[2:]
+    if len(captures) < 3:
+        raise BenchError(f"only {len(captures)} captures after the release")
+    words = np.array([sample(time, waves[f"v(q{j})"], captures, level) for j in range(4)]).T
+    start, slots, errors = fit_words(words, bits)
+
+    strobes = np.sort(np.concatenate([
+        crossings(time, waves["v(xdut.c4)"], level),
+        crossings(time, waves["v(xdut.c4b)"], level),
+    ]))
+    strobes = strobes[strobes > max(release, edges[0] + PERIOD)]
+    before = np.array([edges[edges < strobe - early].max() for strobe in strobes])
+    changes = np.concatenate([
+        crossings(time, waves["v(d)"], level),
+        crossings(time, waves["v(d)"], level, rising=False),
+    ])
+    delays = np.array([change - edges[edges < change].max() for change in changes if change > edges[0]])
+
+    settled = []
+    for j in range(4):
+        for change in np.concatenate([
+            crossings(time, waves[f"v(q{j})"], level),
+            crossings(time, waves[f"v(q{j})"], level, rising=False),
+        ]):
+            earlier = launches[launches < change]
+            if len(earlier) and change > launches[1]:
+                settled.append(change - earlier.max())
+    settled = np.array(settled)
+    return {
+        "words": len(captures),
+        "errors": errors,
+        "slots": slots,
+        "d_delay_min": delays.min(),
+        "d_delay_max": delays.max(),
+        "setup_slack": (strobes - before - late).min(),
+        "hold_slack": (before + PERIOD + early - strobes).min(),
+        "sample_after_clk_min": (strobes - before).min(),
+        "sample_after_clk_max": (strobes - before).max(),
+        "q_after_ck2g_min": settled.min() if len(settled) else float("nan"),
+        "q_after_ck2g_max": settled.max() if len(settled) else float("nan"),
+    }
+
+
+def count_changes(maps):
+    """Maps that differ from the first one; a map that could not be read counts too."""
+    if not maps:
+        raise BenchError("no maps to compare")
+    first = maps[0]
+    if first is None:
+        return len(maps)
+    return sum(1 for table in maps[1:] if table != first)
+
+
+def derive_deck(source, params, dest):
+    """Copy of a deck with some .param values replaced and its includes made absolute."""
+    source = Path(source)
+    text = source.read_text()
+    for name, value in params.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.MULTILINE)
+        if not pattern.search(text):
+            raise BenchError(f"{source} has no .param {name}")
+        text = pattern.sub(f".param {name}={value}", text)
+
+    def absolute(match):
+        return f".include {(source.parent / match.group(1)).resolve()}"
+
+    text = re.sub(r"^\.include\s+(\S+)", absolute, text, flags=re.MULTILINE)
+    Path(dest).parent.mkdir(parents=True, exist_ok=True)
+    Path(dest).write_text(text)
+    return Path(dest)
+
+
+def release_points(first, count=16):
+    """Release instants stepped evenly across one clock period."""
+    return [first + PERIOD * index / count for index in range(count)]
+
+
+def wave_names():
+    names = ["v(ck2g_d0)"]
+    for demux in DEMUXES:
+        names += [f"v(ck_{demux})", f"v(d_{demux})"] + [f"v(q{j}_{demux})" for j in range(4)]
+    return names
+
+
+def run_release(corner, release, folder, settle, deck=DECK):
+    """Run the chain bench with one release instant and read its bit map."""
+    folder = Path(folder)
+    derived = derive_deck(deck, {"trel": f"{release * 1e12:.4f}p"}, folder / deck.name)
+    spice.run([derived], folder, spice.header(corner))
+    waves = read_waves(folder / WAVES, wave_names())
+    level = float(spice.corners()[corner]["vdd"]) / 2
+    return chain_map(waves, release + settle, level)
+
+
+def sweep(corner, first=1000e-12, count=16, settle=2100e-12, out=None):
+    """Bit maps over release instants across one period, and their changes."""
+    out = Path(out or ROOT / "build" / "run" / f"dividers-{corner}")
+    maps = []
+    for index, release in enumerate(release_points(first, count)):
+        table = run_release(corner, release, out / f"release{index:02d}", settle)
+        maps.append(table)
+        print(f"{corner} release {index:2d} at {release * 1e12:7.2f} ps: "
+              f"{'no map' if table is None else format_map(table)}", flush=True)
+    changes = count_changes(maps)
+    print(f"{corner} changes = {changes}", flush=True)
+    return maps, changes
+
+
+def format_map(table):
+    order = sorted(table, key=lambda name: (-table[name][1], table[name][0]))
+    return " ".join(f"{name}:{table[name][0]:g}/{table[name][1]}" for name in order)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="divider release sweep of the demux chain")
+    parser.add_argument("--corner", action="append", default=[])
+    parser.add_argument("--points", type=int, default=16)
+    args = parser.parse_args(argv)
+    total = 0
+    for corner in args.corner or ["ss", "ff"]:
+        _, changes = sweep(corner, count=args.points)
+        total += changes
+    print(f"changes = {total}")
+    return 0 if total == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,187 @@
+"""Bit-map readout of the divider release chain."""
+
+import random
+
+import numpy as np
+import pytest
+
+from imphase import dividers as dv
+
+LEVEL = 0.35
+SLOTS = (0, 2, 1, 3)
+
+# clock shift, ck2g launch after that of D0 and first edge of each demux's
+# first word; the last column is the map that these give
+CHAIN = {
+    "d0": (0.0, 0.0, 4),
+    "d1": (62.5, 187.5, 5),
+    "e0": (31.25, 406.25, 7),
+    "e1": (93.75, 593.75, 8),
+}
+EXPECTED = {
+    "dq0": (0.0, 0), "dq1": (4.0, 0), "dq2": (2.0, 0), "dq3": (6.0, 0),
+    "dq4": (3.0, 0), "dq5": (7.0, 0), "dq6": (5.0, 0), "dq7": (1.0, -1),
+    "eq0": (6.5, 0), "eq1": (2.5, -1), "eq2": (0.5, -1), "eq3": (4.5, -1),
+    "eq4": (1.5, 0), "eq5": (5.5, 0), "eq6": (3.5, 0), "eq7": (7.5, 0),
+}
+
+
+def chain_waves(chain=CHAIN, stop=6000.0, seed=3):
+    """Ideal waves of four demuxes: 1 ps grid, ps in, seconds out."""
+    time = np.arange(0.0, stop, 1.0)
+    rng = random.Random(seed)
+    waves = {"time": time * 1e-12}
+    for demux, (shift, launch, first) in chain.items():
+        bits = np.array([rng.randint(0, 1) for _ in range(60)])
+        edge0 = 100.0 + shift
+        clk = ((time - edge0) % 125.0 < 62.5) & (time >= edge0)
+        cycle = np.floor((time - edge0 - 30.0) / 125.0).astype(int)
+        data = np.where(cycle >= 0, bits[np.clip(cycle, 0, 59)], 0)
+        word = np.floor((time - 1100.0 - launch - 20.0) / 500.0).astype(int)
+        for j in range(4):
+            index = np.clip(first + 4 * word + SLOTS[j], 0, 59)
+            waves[f"v(q{j}_{demux})"] = np.where(word >= 0, bits[index], 0) * 0.7
+        waves[f"v(ck_{demux})"] = clk * 0.7
+        waves[f"v(d_{demux})"] = data * 0.7
+        if demux == "d0":
+            ck2g = ((time - 1100.0) % 500.0 < 250.0) & (time >= 1100.0)
+            waves["v(ck2g_d0)"] = ck2g * 0.7
+    return waves
+
+
+def write_waves(path, waves):
+    names = ["time"] + [name for name in waves if name != "time"]
+    rows = np.column_stack([waves[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_crossings_of_a_ramp():
+    print("crossings of a known ramp")
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.7, 0.0, 0.7])
+    assert dv.crossings(time, wave, 0.35) == pytest.approx([0.5, 2.5])
+    assert dv.crossings(time, wave, 0.35, rising=False) == pytest.approx([1.5])
+
+
+def test_fit_finds_the_tree_order():
+    print("fit of a demux that carries edges 0, 2, 1, 3 on q0..q3")
+    rng = random.Random(6)
+    bits = [rng.randint(0, 1) for _ in range(48)]
+    words = [[bits[6 + 4 * w + slot] for slot in SLOTS] for w in range(8)]
+    assert dv.fit_words(words, bits) == (6, SLOTS, 0)
+    words[2][1] ^= 1
+    assert dv.fit_words(words, bits) == (6, SLOTS, 1)
+
+
+def test_fit_refuses_an_ambiguous_word():
+    print("constant input gives no unique fit")
+    with pytest.raises(dv.BenchError):
+        dv.fit_words([[0, 0, 0, 0]] * 3, [0] * 20)
+
+
+def test_chain_map_known_answer(tmp_path):
+    print("map of an ideal chain")
+    path = tmp_path / "chain.txt"
+    write_waves(path, chain_waves())
+    waves = dv.read_waves(path, dv.wave_names())
+    table = dv.chain_map(waves, 2000e-12, LEVEL)
+    assert table == EXPECTED
+    offsets = sorted(table[f"dq{i}"][0] for i in range(8))
+    assert offsets == list(range(8))
+
+
+def test_changed_map_is_counted():
+    print("an edge divider one 8 GHz cycle late changes the map")
+    late = dict(CHAIN)
+    late["e0"] = (31.25, 406.25 + 125.0, 8)
+    first = dv.chain_map(chain_waves(), 2000e-12, LEVEL)
+    second = dv.chain_map(chain_waves(late), 2000e-12, LEVEL)
+    assert second != first
+    assert second["eq0"] == (0.5, 0)
+    assert dv.count_changes([first, first, second, first]) == 1
+    assert dv.count_changes([second, first, first]) == 2
+    assert dv.count_changes([first, None]) == 1
+    assert dv.count_changes([first] * 16) == 0
+
+
+def test_dropped_bit_gives_no_map():
+    print("a demux that drops a bit has no map")
+    waves = chain_waves()
+    wave = waves["v(q2_e1)"]
+    wave[3000:3400] = 0.7 - wave[3000:3400]
+    assert dv.chain_map(waves, 2000e-12, LEVEL) is None
+
+
+def test_missing_file_raises(tmp_path):
+    print("missing wave file")
+    with pytest.raises(dv.BenchError):
+        dv.read_waves(tmp_path / "none.txt", ["v(ck2g_d0)"])
+
+
+def test_garbled_file_raises(tmp_path):
+    print("garbled and short wave files")
+    path = tmp_path / "chain.txt"
+    write_waves(path, chain_waves(stop=400.0))
+    text = path.read_text().splitlines()
+    text[50] = text[50].replace("e", "x", 3)
+    path.write_text("\n".join(text))
+    with pytest.raises(dv.BenchError):
+        dv.read_waves(path, dv.wave_names())
+    path.write_text("time v(ck2g_d0)\n")
+    with pytest.raises(dv.BenchError):
+        dv.read_waves(path, ["v(ck2g_d0)"])
+    write_waves(path, {"time": np.arange(5.0), "v(ck2g_d0)": np.zeros(5)})
+    with pytest.raises(dv.BenchError):
+        dv.read_waves(path, dv.wave_names())
+
+
+def test_derive_deck_sets_release(tmp_path):
+    print("derived deck carries the release and absolute includes")
+    deck = dv.derive_deck(dv.DECK, {"trel": "1007.8125p"}, tmp_path / "chain.sp")
+    text = deck.read_text()
+    assert ".param trel=1007.8125p" in text
+    assert str(dv.ROOT / "spice" / "demux.sp") in text
+    with pytest.raises(dv.BenchError):
+        dv.derive_deck(dv.DECK, {"nothing": "1"}, tmp_path / "other.sp")
+
+
+def test_release_points_span_one_period():
+    points = dv.release_points(1000e-12)
+    assert len(points) == 16
+    assert points[1] - points[0] == pytest.approx(125e-12 / 16)
+    assert points[-1] < 1125e-12
+
+
+def single_waves(strobe, stop=6000.0, seed=6):
+    """Ideal single demux whose first stage samples strobe ps after the clock."""
+    time = np.arange(0.0, stop, 1.0)
+    rng = random.Random(seed)
+    bits = np.array([rng.randint(0, 1) for _ in range(60)])
+    clk = ((time - 100.0) % 125.0 < 62.5) & (time >= 100.0)
+    cycle = np.floor((time - 130.0) / 125.0).astype(int)
+    waves = {"time": time * 1e-12, "v(clk)": clk * 0.7}
+    waves["v(d)"] = np.where(cycle >= 0, bits[np.clip(cycle, 0, 59)], 0) * 0.7
+    c4 = ((time - 100.0 - strobe) % 250.0 < 125.0) & (time >= 100.0 + strobe)
+    waves["v(xdut.c4)"] = c4 * 0.7
+    waves["v(xdut.c4b)"] = (1 - c4) * 0.7
+    waves["v(ck2g)"] = (((time - 1100.0) % 500.0 < 250.0) & (time >= 1100.0)) * 0.7
+    word = np.floor((time - 1120.0) / 500.0).astype(int)
+    for j in range(4):
+        index = np.clip(4 + 4 * word + SLOTS[j], 0, 59)
+        waves[f"v(q{j})"] = np.where(word >= 0, bits[index], 0) * 0.7
+    return waves
+
+
+@pytest.mark.parametrize("strobe, setup, hold", [(100.0, 60.0, 45.0), (130.0, 90.0, 15.0)])
+def test_single_check_slack(tmp_path, strobe, setup, hold):
+    print(f"single demux sampling {strobe} ps after the clock")
+    path = tmp_path / "single.txt"
+    write_waves(path, single_waves(strobe))
+    result = dv.single_check(path, 1050e-12, LEVEL)
+    assert result["errors"] == 0
+    assert result["slots"] == SLOTS
+    assert result["setup_slack"] == pytest.approx(setup * 1e-12, abs=1e-12)
+    assert result["hold_slack"] == pytest.approx(hold * 1e-12, abs=1e-12)
+    assert result["q_after_ck2g_min"] == pytest.approx(20e-12, abs=1e-12)
+    assert result["d_delay_min"] == pytest.approx(30e-12, abs=1e-12)
