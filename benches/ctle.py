@@ -140,28 +140,10 @@ def deck_text(cal, bits, netlist_file, waveform_file):
         "* without a solution at ff. 1 GOhm on every node gives each a path to ground",
         "* and draws under 1 nA.",
         ".option rshunt=1e9",
-        f".tran {STEP:.3e} {tstop:.4e} 0 {CAL_MAX_STEP if cal else MAX_STEP:.3e}",
-        ".save " + " ".join(probes),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "run",
-        f"wrdata {waveform_file} " + " ".join(probes),
-        ".endc",
-        ".end",
     ]
+    lines += spice.transient_lines(STEP, tstop, probes, waveform_file,
+                                   CAL_MAX_STEP if cal else MAX_STEP)
     return "\n".join(lines) + "\n"
-
-
-def increasing(table):
-    """Table without the repeated time points that wrdata writes at breakpoints."""
-    t = np.asarray(table["time"], dtype=float)
-    step = np.diff(t)
-    if t.size < 2 or np.any(step < 0) or not np.all(np.isfinite(t)):
-        raise ValueError("time axis is not a rising sequence")
-    keep = np.append(step > 0, True)
-    return {name: np.asarray(column)[keep] for name, column in table.items()}
 
 
 def boundary_delay(crossing_phase, t_start, ui=UI):
@@ -235,7 +217,7 @@ def main(argv=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(args.cal, bits, Path(netlist_file).resolve(), waveform.name))
     spice.run([deck], folder, header_text=header_text, header_file=header_file)
-    table = increasing(spice.read_table(waveform))
+    table = spice.read_table(waveform)
     t = table["time"]
     if t[-1] < stop_time(bits) - STEP:
         raise spice.SpiceError(f"run stopped at {t[-1] * 1e9:.3f} ns")

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from imphase.measure import checked_waveform, crossings
+
 UI_PS = 62.5
 MASK_HALF_WIDTH_PS = 12.2
 
@@ -19,24 +21,9 @@ class Eye:
     bits: int
 
 
-def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("waveform needs two equal 1-D arrays of at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds NaN or infinite values")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time axis is not increasing")
-    return t, v
-
-
 def zero_crossings(t, v):
     """Times where v changes sign, by linear interpolation."""
-    t, v = _checked(t, v)
-    index = np.nonzero(np.signbit(v[:-1]) != np.signbit(v[1:]))[0]
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (t[index + 1] - t[index]) * v0 / (v0 - v1)
+    return crossings(t, v, 0.0, "both")
 
 
 def _crossing_cluster(phases, ui):
@@ -51,7 +38,7 @@ def _crossing_cluster(phases, ui):
 
 def traces(t, v, ui, settle, centre, span=0.5, points=251):
     """Waveform resampled on every whole UI after settle, offsets from -span to +span UI about centre."""
-    t, v = _checked(t, v)
+    t, v = checked_waveform(t, v)
     offsets = np.linspace(-span * ui, span * ui, points)
     first = int(np.ceil((settle - centre + span * ui) / ui))
     last = int(np.floor((t[-1] - centre - span * ui) / ui))
@@ -63,7 +50,7 @@ def traces(t, v, ui, settle, centre, span=0.5, points=251):
 
 def measure(t, v, ui=UI_PS * 1e-12, settle=0.0, half_width=MASK_HALF_WIDTH_PS * 1e-12):
     """Eye height, width, crossing and lock phases, and the half opening about the lock point."""
-    t, v = _checked(t, v)
+    t, v = checked_waveform(t, v)
     if ui <= 0 or half_width < 0 or half_width >= ui / 2:
         raise ValueError("UI must be positive and the window inside half a UI")
     kept = t >= settle

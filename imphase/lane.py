@@ -136,19 +136,7 @@ def deck_text(setup, netlist_file, waveform_file):
               "v(xlane.ck_ep)", "v(xlane.ck_en)", "i(vlane)"]
     probes += [f"v({name})" for name in outputs]
     probes += list(setup.saves)
-    lines += [
-        "",
-        f".tran 1p {tstop:.4e}",
-        ".save " + " ".join(probes),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "run",
-        f"wrdata {waveform_file} " + " ".join(probes),
-        ".endc",
-        ".end",
-    ]
+    lines += [""] + spice.transient_lines(1e-12, tstop, probes, waveform_file)
     return "\n".join(lines) + "\n", pattern
 
 

@@ -5,7 +5,8 @@ import numpy as np
 UI_PS = 62.5
 
 
-def _checked(t, v):
+def checked_waveform(t, v):
+    """Time and value arrays, refused unless finite, equal and increasing in time."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
@@ -19,7 +20,7 @@ def _checked(t, v):
 
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, by linear interpolation."""
-    t, v = _checked(t, v)
+    t, v = checked_waveform(t, v)
     above = v > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -35,7 +36,7 @@ def crossings(t, v, level, edge="rise"):
 
 def sample(t, v, times):
     """Values of v at the given times, by linear interpolation."""
-    t, v = _checked(t, v)
+    t, v = checked_waveform(t, v)
     times = np.asarray(times, dtype=float)
     if times.size and (times.min() < t[0] or times.max() > t[-1]):
         raise ValueError("sampling time outside the waveform")
@@ -106,7 +107,7 @@ def pattern_errors(stream, pattern):
 
 def energy_per_bit(t, current, vdd, start, stop, ui):
     """Supply energy per bit over [start, stop]; current is drawn from the supply."""
-    t, current = _checked(t, current)
+    t, current = checked_waveform(t, current)
     if not t[0] <= start < stop <= t[-1]:
         raise ValueError("energy window outside the waveform")
     inside = (t > start) & (t < stop)

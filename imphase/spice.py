@@ -107,6 +107,23 @@ def measures(log):
     return found
 
 
+def transient_lines(step, stop, probes, waveform_file, max_step=None):
+    """Deck lines that run a transient and write the probes for read_table."""
+    limit = f" 0 {max_step:.3e}" if max_step else ""
+    return [
+        f".tran {step:.3e} {stop:.4e}{limit}",
+        ".save " + " ".join(probes),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "run",
+        f"wrdata {waveform_file} " + " ".join(probes),
+        ".endc",
+        ".end",
+    ]
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     import numpy as np

@@ -44,24 +44,6 @@ def test_boundary_delay_arithmetic():
         ctle.boundary_delay(5e-12, 50e-12, ui=0.0)
 
 
-def test_increasing_drops_repeats():
-    print("repeated breakpoint keeps its last value")
-    table = {"time": np.array([0.0, 1.0, 1.0, 2.0]), "v(dp)": np.array([0.0, 1.0, 3.0, 4.0])}
-    kept = ctle.increasing(table)
-    assert kept["time"].tolist() == [0.0, 1.0, 2.0]
-    assert kept["v(dp)"].tolist() == [0.0, 3.0, 4.0]
-
-
-def test_increasing_refuses_garbled_time():
-    print("time running backwards or missing")
-    with pytest.raises(ValueError):
-        ctle.increasing({"time": np.array([0.0, 2.0, 1.0]), "v(dp)": np.zeros(3)})
-    with pytest.raises(ValueError):
-        ctle.increasing({"time": np.array([0.0]), "v(dp)": np.zeros(1)})
-    with pytest.raises(KeyError):
-        ctle.increasing({"v(dp)": np.zeros(3)})
-
-
 def test_time_average_weights_by_time():
     print("ramp sampled unevenly, averaged from its middle")
     t = np.concatenate((np.linspace(0.0, 0.9, 901), [1.0]))
