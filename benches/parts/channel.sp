@@ -4,7 +4,8 @@
 * lossless 150 ps line behind it, so the pure delay stays out of the ladder.
 * Loss at 8 GHz is 0.15 dB dc, 3.4 dB skin (sqrt f) and 2.6 dB dielectric (f).
 * The values are per section and are not scaled, because the channel is off
-* the die and does not move with its corners.
+* the die and does not move with its corners. They are printed by
+* benches/parts/channel_fit.py, which fits the branches and sets the loss.
 
 * series arm, k = 0.5 for the half arms at both ends
 .subckt channel_series a b params: k=1

@@ -1,0 +1,278 @@
+"""Phase-code sweep of both phase paths: deck, clock crossings and figures."""
+
+from pathlib import Path
+
+import numpy as np
+
+from imphase import code
+from imphase.measure import crossings, wrap
+
+PERIOD_PS = code.PERIOD_PS
+CODES = code.CODES
+SPACING_PS = PERIOD_PS * code.EDGE_OFFSET / CODES
+HIGH_PS = PERIOD_PS / 2
+REF_LEVEL = 0.45
+
+# sweep timing, ps
+SETTLE_PS = 1000.0
+WINDOW_PERIODS = 2
+EDGE_PS = 10.0
+STEP_PS = 1.0
+
+LEAVES = ["refbuf", "pi", "cml2cmos", "dcdb", "slicer", "demux"]
+PATHS = ("d", "e")
+BIAS_LINES = ("nb_ref", "nb_pi", "nb_dl", "nb_trim")
+PROBES = ("v(ri_p)", "v(ck_dp)", "v(ck_ep)")
+
+
+def sweep_codes():
+    """Data codes in sweep order: 0 to 255 and back to 0."""
+    return list(range(CODES)) + [0]
+
+
+def path_code(path, value):
+    return value if path == "d" else code.edge_code(value)
+
+
+def pin_names(path):
+    names = [f"sgn_i_{path}", f"sgn_q_{path}"]
+    names += [f"th_{path}{k}" for k in range(15, -1, -1)]
+    names += [f"dl_{path}{k}" for k in range(2, -1, -1)]
+    return names
+
+
+def pin_levels(path, codes):
+    """Level of each code pin of a path, one entry per code in order."""
+    levels = {name: [] for name in pin_names(path)}
+    for value in codes:
+        sgn_i, sgn_q, th, dl = code.decode(path_code(path, value))
+        levels[f"sgn_i_{path}"].append(sgn_i)
+        levels[f"sgn_q_{path}"].append(sgn_q)
+        for k in range(16):
+            levels[f"th_{path}{k}"].append(th[k])
+        for k in range(3):
+            levels[f"dl_{path}{k}"].append(dl[k])
+    return levels
+
+
+def spans(count, settle=SETTLE_PS, periods=WINDOW_PERIODS):
+    """Start and end (ps) of the window that holds each code in turn."""
+    window = periods * PERIOD_PS
+    starts = settle + window * np.arange(count)
+    return np.stack([starts, starts + window], axis=1)
+
+
+def pwl(levels, settle=SETTLE_PS, periods=WINDOW_PERIODS, edge=EDGE_PS):
+    """PWL points of a pin that takes levels[k] in window k, held before window 0."""
+    window = periods * PERIOD_PS
+    value = lambda level: "{vdd}" if level else "0"
+    points = [f"0 {value(levels[0])}"]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            at = settle + window * index
+            points.append(f"{at:g}p {value(levels[index - 1])}")
+            points.append(f"{at + edge:g}p {value(levels[index])}")
+    return " ".join(points)
+
+
+def _device(name, drain, gate, source, model, fins):
+    body = "0" if model.startswith("n") else "vdd"
+    area = f"{fins}*27n*34n"
+    perimeter = f"2*({fins}*27n+34n)"
+    return (f"{name} {drain} {gate} {source} {body} {model} l=20n nfin={fins} "
+            f"asej={{{area}}} adej={{{area}}} psej={{{perimeter}}} pdej={{{perimeter}}}")
+
+
+def _wire(node, femto):
+    return f"Cw_{node} {node} 0 {{{femto}f*cap_scale*wire_scale}}"
+
+
+def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
+              periods=WINDOW_PERIODS, step_ps=STEP_PS):
+    """Bench deck of refbuf and both phase paths with their lane loads."""
+    codes = sweep_codes() if codes is None else list(codes)
+    stop = settle + periods * PERIOD_PS * len(codes)
+    lines = [
+        "* Phase sweep of both phase paths with their slicer and demux loads",
+        f".include {netlist_file}",
+        f".include {Path(__file__).resolve().parent.parent / 'benches' / 'parts' / 'refclk.sp'}",
+        "",
+        "* supplies",
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+        "",
+        "* bias lines, a diode each as the bias block has",
+    ]
+    for line in BIAS_LINES:
+        lines.append(f"I{line} vbench {line} {{20u/res_scale}}")
+        lines.append(_device(f"N{line}", line, line, "0", "nmos_lvt", 2))
+        lines.append(_wire(line, 5))
+
+    lines += ["", "* reference and its buffer", "Xrefclk ri_p ri_n rq_p rq_n refclk"]
+    lines += [_wire(node, 15) for node in ("ri_p", "ri_n", "rq_p", "rq_n")]
+    lines.append("Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd 0 refbuf")
+    lines += [_wire(node, 12) for node in ("oi_p", "oi_n", "oq_p", "oq_n")]
+
+    lines += ["", "* CTLE output as the slicers see it, 20 mV apart",
+              "Vdp sdp 0 0.51", "Rdp sdp dp 200", "Vdn sdn 0 0.49", "Rdn sdn dn 200",
+              _wire("dp", 12), _wire("dn", 12)]
+
+    for path in PATHS:
+        pins = pin_levels(path, codes)
+        th = " ".join(f"th_{path}{k}" for k in range(15, -1, -1))
+        dl = " ".join(f"dl_{path}{k}" for k in range(2, -1, -1))
+        lines += ["", f"* {'data' if path == 'd' else 'edge'} path code pins"]
+        for name in pin_names(path):
+            lines.append(f"V{name} s_{name} 0 pwl({pwl(pins[name], settle, periods)})")
+            lines.append(f"R{name} s_{name} {name} 1k")
+
+        lines += ["", f"* {'data' if path == 'd' else 'edge'} path"]
+        lines.append(f"Xpi{path} oi_p oi_n oq_p oq_n sgn_i_{path} sgn_q_{path} {th} "
+                     f"pi{path}_p pi{path}_n nb_pi vdd 0 pi")
+        lines += [_wire(f"pi{path}_p", 2), _wire(f"pi{path}_n", 2)]
+        lines.append(f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n vdd 0 cml2cmos")
+        lines += [_wire(f"cm{path}_p", 0.15), _wire(f"cm{path}_n", 0.15)]
+        lines.append(f"Xdl{path} cm{path}_p cm{path}_n {dl} ck_{path}p ck_{path}n nb_dl vdd 0 dcdb")
+        lines += [_wire(f"ck_{path}p", 10), _wire(f"ck_{path}n", 10)]
+
+        # true clock drives slicer and demux 0, complement slicer and demux 1
+        for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
+            name = f"{path}{index}"
+            trims = " ".join(f"trim_{name}_{k}" for k in range(5, -1, -1))
+            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim vdd 0 slicer")
+            lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
+            lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
+            outputs = [f"m{name}_q{k}" for k in range(3, -1, -1)] + [f"m{name}_ck2g"]
+            lines.append(f"Xm{name} q{name} {clock} rst_{name} next_{name} "
+                         f"{' '.join(outputs)} vdd 0 demux")
+            lines.append(f"Rrst_{name} rst_{name} hi 1k")
+            lines.append(_wire(f"next_{name}", 0.15))
+            lines += [_wire(node, 5) for node in outputs]
+
+    lines += [
+        "",
+        ".options method=gear",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=8",
+        "save " + " ".join(PROBES),
+        f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p",
+        f"wrdata {waveform_file} " + " ".join(PROBES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clock_timing(t, ref, clock, vdd, windows, skip=PERIOD_PS):
+    """Delay and high time of a clock in each window, in ps, with the drift.
+
+    The delay runs from the latest rising reference crossing to the last
+    rising clock crossing (vdd/2) of the window, and the high time is read
+    from the fall next to that rise. Only edges later than skip into the
+    window count. The drift is the change of the delay from the rise a period
+    earlier, where the window holds one. A window with no settled rise, no
+    settled fall or a rise out of step with the period gives NaN.
+    """
+    ref_rises = crossings(t, ref, REF_LEVEL, "rise")
+    rises = crossings(t, clock, vdd / 2, "rise")
+    falls = crossings(t, clock, vdd / 2, "fall")
+    if ref_rises.size < 2:
+        raise ValueError("reference has fewer than two rising crossings")
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2:
+        raise ValueError("windows must be N x 2")
+
+    delay = np.full(len(windows), np.nan)
+    high = np.full(len(windows), np.nan)
+    drift = np.full(len(windows), np.nan)
+    for index, (start, end) in enumerate(windows):
+        # every rise from half the skip on a period from the one before
+        late = rises[(rises >= start + skip / 2) & (rises < end)]
+        if np.any(np.abs(np.diff(late) - PERIOD_PS) > PERIOD_PS / 4):
+            continue
+        settled = late[late >= start + skip]
+        near = falls[(falls >= start + skip) & (falls < end)]
+        if settled.size == 0 or near.size == 0:
+            continue
+        rise = settled[-1]
+        before = np.searchsorted(ref_rises, settled, side="right") - 1
+        if before[-1] < 0:
+            continue
+
+        # high time from the fall after the rise, or from the low time before it
+        after = near[near > rise]
+        if after.size:
+            width = after[0] - rise
+        else:
+            width = PERIOD_PS - (rise - near[-1])
+        if not PERIOD_PS / 4 < width < 3 * PERIOD_PS / 4:
+            continue
+        delay[index] = rise - ref_rises[before[-1]]
+        high[index] = width
+        if settled.size > 1 and before[-2] >= 0:
+            drift[index] = wrap(delay[index] - (settled[-2] - ref_rises[before[-2]]), PERIOD_PS)
+    return delay, high, drift
+
+
+def steps_into(delays):
+    """Step into each code 0..255 from the code below, the wrap into code 0 included.
+
+    delays holds the sweep 0..255 and then code 0 again, each step folded
+    into half a period either side.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (CODES + 1,):
+        raise ValueError(f"need {CODES + 1} delays, codes 0..255 and 0 again")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("delays hold NaN or infinite values")
+    folded = wrap(np.diff(delays), PERIOD_PS)
+    return np.concatenate(([folded[-1]], folded[:-1]))
+
+
+def unwrapped(delays):
+    """Delays of the sweep made continuous, code 0 again at the end."""
+    delays = np.asarray(delays, dtype=float)
+    folded = wrap(np.diff(delays), PERIOD_PS)
+    return delays[0] + np.concatenate(([0.0], np.cumsum(folded)))
+
+
+def inl_deg(delays):
+    """INL of codes 0..255 in degrees, against a line of 360/256 deg a code with fitted offset."""
+    rising = unwrapped(delays)[:CODES]
+    error = rising - np.arange(CODES) * PERIOD_PS / CODES
+    return (error - error.mean()) * 360.0 / PERIOD_PS
+
+
+def figures(delay_d, delay_e, high_d):
+    """Bench figures from the sweep's data and edge delays and data high times."""
+    delay_d = np.asarray(delay_d, dtype=float)
+    delay_e = np.asarray(delay_e, dtype=float)
+    high_d = np.asarray(high_d, dtype=float)
+    for name, values in (("edge delays", delay_e), ("data high times", high_d)):
+        if values.shape != (CODES + 1,) or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} need {CODES + 1} finite values")
+    step = steps_into(delay_d)
+    rising = unwrapped(delay_d)
+    level_step = np.arange(CODES) % 4
+    spacing = wrap(delay_e - delay_d, PERIOD_PS)
+
+    result = {
+        "codes": CODES,
+        "turns": (rising[-1] - rising[0]) / PERIOD_PS,
+        "step_ps": float(np.max(np.abs(step))),
+        "inl_deg": float(np.max(np.abs(inl_deg(delay_d)))),
+        "step_min_ps": float(step.min()),
+    }
+    for value in range(4):
+        result[f"mean_step_c{value}_ps"] = float(step[level_step == value].mean())
+    result["boundary_step_max_ps"] = float(step[level_step == 0].max())
+    result["boundary_step_min_ps"] = float(step[level_step == 0].min())
+    for value in (0, 64, 128, 192):
+        result[f"spacing_{value}_ps"] = float(spacing[value])
+    result["spacing_error_ps"] = float(np.max(np.abs(spacing - SPACING_PS)))
+    result["duty_error_ps"] = float(np.max(np.abs(high_d - HIGH_PS)))
+    return result
