@@ -24,3 +24,49 @@ runs backwards.
 With both fixed, the lane on stand-ins at tt placed its code at 242 in four short
 runs, then compared 160 bits with no error, decoding the words with the bit map
 of ``imphase/bitmap.py`` (85.9 CPU s in all).
+
+Swaps to transistors
+--------------------
+
+Each run below is ``benches/lane.py`` at tt with the blocks not named still
+stand-ins. The code was placed by one short run with the dividers held in reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Bits compared
+     - Errors
+     - Margin (mV)
+     - CPU (s)
+   * - ``rx_term``, ``bias``
+     - 160
+     - 0
+     - 287
+     - 101
+   * - and ``demux``, ``ctle`` (swapped in one run)
+     - 24
+     - 0
+     - 151
+     - 506
+   * - and ``refbuf``, ``pi``, ``cml2cmos``, ``dcdb`` (one run)
+     - 24
+     - 0
+     - 152
+     - 758
+
+The margin fell from 287 to 151 mV when the CTLE went in, because the stand-in
+CTLE has more gain at low frequency. A run with the demux alone on transistors
+was stopped before its comparison, to free the machine, so the demux and the CTLE
+are covered together.
+
+Cost of the transistor lane
+---------------------------
+
+With every block on transistors the lane costs about 180 CPU s per simulated ns
+at tt (a 1 ns trial with the machine loaded), far above the one CPU second a bit
+that the plan assumed. Looser tolerances (``reltol=3e-3``, ``trtol=20``), gear
+integration and a larger print step did not help. The comparison therefore runs
+as four segments side by side, each its own ngspice run with one thread that
+carries its own stretch of the PRBS7 sequence (72 bits after 1.8 ns of
+settling), and the code placement is one short run with the dividers held.
