@@ -79,6 +79,7 @@ class ChannelError(RuntimeError):
     pass
 
 
+# These files carry no vector names and hold real and imaginary ac columns, so spice.read_table cannot read them.
 def read_table(path, columns):
     """Numeric columns of a wrdata file; raise if it is missing or garbled."""
     path = Path(path)

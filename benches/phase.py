@@ -22,16 +22,6 @@ WAVEFORM = "phase.txt"
 TABLE = "phase_delays.txt"
 
 
-def leaf_netlists():
-    parts = []
-    for leaf in sweep.LEAVES:
-        path = ROOT / "spice" / f"{leaf}.sp"
-        if not path.is_file():
-            raise spice.SpiceError(f"no netlist for {leaf} at {path}")
-        parts.append(path.read_text())
-    return "\n".join(parts)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -54,7 +44,7 @@ def main(argv=None):
     # collect the leaf netlists
     if netlist_file is None:
         netlist_file = folder / "cells.spice"
-        netlist_file.write_text(leaf_netlists())
+        netlist_file.write_text(lane.netlist_text(leaves=sweep.LEAVES))
     waveform = folder / WAVEFORM
     if waveform.exists():
         waveform.unlink()

@@ -40,10 +40,10 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def netlist_text(standins=()):
+def netlist_text(standins=(), leaves=LEAVES):
     """Leaf netlists for a run outside signoff, with named stand-ins swapped in."""
     parts = []
-    for leaf in LEAVES:
+    for leaf in leaves:
         if leaf in standins:
             path = ROOT / "benches" / "standins" / f"{leaf}.sp"
         else:
@@ -86,6 +86,20 @@ def lane_ports():
     return " ".join(lines).split()[2:]
 
 
+def source_lines(pattern, start):
+    """Bench sources: reference current, control levels, transmitter and channel."""
+    return [
+        "Vbench vbench 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+        "Iref vbench ibias {20u/res_scale}",
+        "",
+        "* transmitter and channel",
+        prbs.tx_lines(pattern, start, "tx", "txp", "txn"),
+        "Xchan txp txn padp padn channel",
+    ]
+
+
 def deck_text(setup, netlist_file, waveform_file):
     """Lane bench deck: transmitter, channel, reference, lane, static controls."""
     settle = SETTLE if setup.release else PLACE_SETTLE
@@ -107,14 +121,7 @@ def deck_text(setup, netlist_file, waveform_file):
         "",
         "* supplies",
         "Vlane vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "Vhi hi 0 {vdd}",
-        "Vlo lo 0 0",
-        "Iref vbench ibias {20u/res_scale}",
-        "",
-        "* transmitter and channel",
-        prbs.tx_lines(pattern, 50e-12, "tx", "txp", "txn"),
-        "Xchan txp txn padp padn channel",
+        *source_lines(pattern, 50e-12),
         "",
         "* reference",
         "Xrefclk ri_p ri_n rq_p rq_n refclk",

@@ -124,7 +124,7 @@ def transient_lines(step, stop, probes, waveform_file, max_step=None):
     ]
 
 
-def read_table(path):
+def read_table(path, names=()):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     import numpy as np
 
@@ -132,14 +132,17 @@ def read_table(path):
     if not path.is_file():
         raise SpiceError(f"no waveform file {path}")
     with open(path) as handle:
-        names = handle.readline().split()
+        header = handle.readline().split()
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as exc:
             raise SpiceError(f"garbled waveform file {path}: {exc}") from exc
-    if not names or data.size == 0 or data.shape[1] != len(names):
+    if not header or data.size == 0 or data.shape[1] != len(header):
         raise SpiceError(f"waveform file {path} has no data or a bad header")
-    table = {name.lower(): data[:, k] for k, name in enumerate(names)}
+    table = {name.lower(): data[:, k] for k, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise SpiceError(f"waveform file {path} lacks {', '.join(missing)}")
     if "time" in table:
         # ngspice repeats a time point at some breakpoints; keep the later value
         step = np.diff(table["time"])

@@ -319,6 +319,25 @@ def test_bench_prints_the_figures(monkeypatch, tmp_path, capsys):
     assert "cpu_s" in figures
 
 
+def test_bench_builds_the_sweep_netlist(monkeypatch, tmp_path, capsys):
+    print("bench outside signoff collects only the sweep's leaves")
+    bench = load_bench()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(bench.spice, "header", lambda corner, overrides=None: "* tt\n")
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bench.spice, "read_table", lambda path: sweep_table())
+    assert bench.main(["--out", str(tmp_path / "run")]) == 0
+    text = (tmp_path / "run" / "cells.spice").read_text().lower()
+    for leaf in sweep.LEAVES:
+        assert f".subckt {leaf} " in text, leaf
+    assert ".subckt ctle " not in text and ".subckt rx_term " not in text
+
+    monkeypatch.setattr(sweep, "LEAVES", sweep.LEAVES + ["nothing"])
+    with pytest.raises(spice.SpiceError):
+        bench.main(["--out", str(tmp_path / "run")])
+
+
 def test_bench_fails_without_figures(monkeypatch, tmp_path, capsys):
     print("bench with a stopped clock and with a failed run")
     code, figures = run_bench(monkeypatch, tmp_path, capsys, table=sweep_table(stopped=100))

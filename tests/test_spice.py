@@ -68,6 +68,15 @@ def test_read_table_garbled_or_missing(tmp_path):
         spice.read_table(path)
 
 
+def test_read_table_checks_named_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time V(a) v(b)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    table = spice.read_table(path, ["time", "v(a)", "V(B)"])
+    assert list(table["v(a)"]) == [0.1, 0.3]
+    with pytest.raises(spice.SpiceError, match="lacks v\\(c\\)"):
+        spice.read_table(path, ["time", "v(a)", "v(c)"])
+
+
 def test_read_table_drops_repeated_time_points(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n 1e-12 0.3\n 2e-12 0.4\n")
