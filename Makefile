@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
-.PHONY: setup test lane channel plots signoff clean
+.PHONY: setup test lane channel ctle-cal phase dividers plots signoff clean
 
 setup: $(VENV)/.done
 
@@ -28,6 +28,16 @@ lane: setup
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner tt
+
+# longer runs, outside CI; their results are recorded in doc/notes
+ctle-cal: setup
+	$(PYTHON) benches/ctle.py --cal --corner $(CORNER)
+
+phase: setup
+	$(PYTHON) benches/phase.py --corner $(CORNER)
+
+dividers: setup
+	$(PYTHON) -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2
 
 # plots for the documentation
 plots: setup

@@ -15,7 +15,29 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn on ASAP7) and names the run that made it. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open.
+
+| Figure | Value | Limit | Corner | Run |
+|---|---|---|---|---|
+| Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | none (off the die) | `benches/channel.py` |
+| PRBS7 bits compared, whole transistor lane | 288 | at least 254 | tt | `benches/lane.py --corner tt`, four segments of 72 bits |
+| Bit errors in those bits | 0 | 0 | tt | the same run |
+| Supply energy per bit, whole lane | 0.312 pJ/bit | at most 1.0 pJ/bit | tt | the same run |
+| Smallest differential at the data-clock crossings | 151 mV | none yet | tt | the same run |
+| CPU of the lane bench | 3,733 s | 900 s budget | tt | the same run, machine shared with other runs |
+| CTLE output eye height | 294.0 mV | at least 60 mV | ss | `benches/ctle.py --corner ss` |
+| CTLE output eye width | 0.930 UI | at least 0.5 UI | ss | the same run |
+| Half opening over ±12.2 ps about the lock point | 117.7 mV | 20 mV design target | ss | the same run |
+| Bias start-up to 1 % | 1.86 ns | 60 ns | tt | `benches/design/bias_tb.sp` |
+| Mean step of the delay buffer | 0.501 ps | 0.49 ps nominal | tt | `benches/design/dcdb_tb.sp` |
+
+The 288 bits show that the lane carries data at the typical corner. A run this short proves no low error rate. The lane at ss and ff runs in every CI run, and its results are not yet held (see `signoff/pending`).
+
+The eye at the CTLE output from the lane run, and the channel's loss:
+
+![CTLE output eye, lane at tt](doc/img/eye_ctle_tt.png)
+
+![Channel insertion loss](doc/img/channel_loss.png)
 
 ## Running it
 
@@ -27,7 +49,9 @@ and this runs the tests (the same command that `.ci/run` calls):
 
     make test
 
-`make signoff` runs every bench at every corner, and `make plots` redraws the plots in `doc/img/`. `CORNER=ss make lane` runs the lane at another corner.
+`make signoff` runs every bench at every corner, and `make plots` redraws the plots in `doc/img/` (it runs the lane again). `CORNER=ss make lane` runs the lane at another corner.
+
+Three sweeps are too long for CI and run as make targets, with their results recorded in `doc/notes/`: `make phase` (all 256 codes of both phase paths, about 5,600 CPU s at tt), `make dividers` (the divider release sweep at ss and ff) and `make ctle-cal` (the CTLE's calibration switches with the transmitter sending).
 
 ## Tools
 
