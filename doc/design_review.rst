@@ -148,8 +148,9 @@ Cases of the second review
      - serious
      - A fixed-seed mismatch run of ``refbuf`` and both paths, and its result
        taken into the mask and the model.
-     - ``benches/design/phase_mismatch.py`` at tt (see its notes). Pending
-       ``phase-path-mismatch`` until the mask and the model take it in.
+     - ``benches/design/phase_mismatch.py`` at tt, 12 seeds: the case holds,
+       with 8.3 to 9.8 ps of spacing error at 3 sigma, most of it from the
+       replica bias of ``cml2cmos``. Still open (pending ``phase-path-mismatch``).
    * - S4
      - The sampling margin was read at the clock crossing, so a wrong sign of
        the slicer's sampling delay in the model would leave the model and the

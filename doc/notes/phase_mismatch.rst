@@ -1,0 +1,185 @@
+Phase path mismatch
+===================
+
+The data and edge sampling clocks share one ``refbuf`` and come through two
+identical paths, each ``pi``, ``cml2cmos`` and ``dcdb``. The edge path takes
+code + 64, so its clock must rise exactly 31.25 ps after the data clock. The
+CDR loop centres the edge clock on the data transitions, so any skew between
+the two paths moves the data sampling instant off the eye centre, and nothing
+in the lane corrects it. The nominal benches cannot see this, because both
+simulated paths are the same netlist.
+
+Bench
+-----
+
+``benches/design/phase_mismatch.py`` builds the deck of the phase bench
+(``imphase.phase_sweep.deck_text``) and points every block instance at its own
+copy of the block, written into the run folder. Each copy gives every
+transistor its own threshold shift as the BSIM-CMG instance parameter
+``delvtrand``, drawn from a normal of sigma 30 mV/sqrt(nfin) by
+``numpy.random.default_rng(seed)``. The blocks in ``spice/`` stay nominal.
+``imphase/mismatch.py`` holds the netlist edits and the figures, and
+``tests/test_mismatch.py`` tests them.
+
+You run it as::
+
+    python3 benches/design/phase_mismatch.py --corner tt --seeds 12
+    python3 benches/design/phase_mismatch.py --blocks dcdb --seeds 5 --codes 0,64
+
+Every run starts with a nominal deck of the same codes (every shift zero), and
+the mismatch figures are the seed's value less the nominal one. A quick check
+on one 16-fin ``nmos_lvt`` at 0.45 V gate and 0.7 V drain showed that
+``delvtrand=7.5m`` changes its current by 5.0 %, so the parameter takes effect.
+A positive ``delvtrand`` raises the current of both device types in these
+cards, which does not matter for a symmetric draw.
+
+The deck holds ``benches/parts/refclk.sp``, ``refbuf`` and both paths with the
+wire loads of the phase bench. Each ``dcdb`` output drives 3.5 fF for the
+slicer and demux clock pins (1.5 fF and 2 fF, as measured for ``dcdb_steps.sp``)
+plus its 10 fF of wire. The real slicers and demuxes were dropped because, with
+mismatch in the paths, the operating point of the deck that held them failed
+(gmin and source stepping) and a seed took about 7 minutes. The bias diodes,
+which both paths share, stay nominal. Six data codes (0, 34, 64, 128, 161, 192)
+run in one transient after 600 ps of settling, each held for three periods,
+and the last period of each is measured. The spacing error is the rise of the
+edge clock less the rise of the data clock less 31.25 ps, for ``outp`` (D0 and
+E0) and for ``outn`` (D1 and E1). The duty error is the high time less 62.5 ps.
+
+Results
+-------
+
+All figures are from the schematic with mismatch, at tt, seeds 1 to 12 with
+every block mismatched, and seeds 1 to 5 with codes 0 and 64 for one block at a
+time. Sigma and worst are taken over seeds and codes together, of the
+difference from the nominal run.
+
+.. list-table:: Mismatch less nominal, sigma (worst), ps, ``phase_mismatch.py``, tt
+   :header-rows: 1
+
+   * - Blocks mismatched, seeds, codes
+     - Spacing D0 to E0
+     - Spacing D1 to E1
+     - Duty D0
+     - Duty D1
+     - Duty E0
+     - Duty E1
+   * - all, seeds 1 to 12, six codes
+     - 2.77 (-7.96)
+     - 3.26 (8.88)
+     - 2.60 (-7.24)
+     - 3.12 (8.94)
+     - 4.24 (11.97)
+     - 4.24 (-9.71)
+   * - ``cml2cmos``, seeds 1 to 5, codes 0 and 64
+     - 3.15 (-5.49)
+     - 3.30 (5.63)
+     - 3.27 (-5.67)
+     - 2.62 (3.64)
+     - 3.13 (4.77)
+     - 5.16 (-6.76)
+   * - ``dcdb``, seeds 1 to 5, codes 0 and 64
+     - 0.70 (1.01)
+     - 0.56 (-0.85)
+     - 1.34 (2.19)
+     - 0.65 (-0.94)
+     - 0.74 (1.70)
+     - 0.46 (-1.12)
+   * - ``refbuf``, seeds 1 to 5, codes 0 and 64
+     - 0.55 (-1.22)
+     - 0.89 (1.81)
+     - 0.97 (-2.11)
+     - 0.97 (2.11)
+     - 0.96 (-2.42)
+     - 0.97 (2.45)
+   * - ``pi``, seeds 1 to 5, codes 0 and 64
+     - 0.38 (-0.65)
+     - 0.41 (0.97)
+     - 0.56 (0.94)
+     - 0.56 (-0.94)
+     - 0.42 (0.83)
+     - 0.42 (-0.82)
+
+The nominal runs gave spacing errors of -0.38 to 0.72 ps (D0 to E0) and -0.88 to
+0.73 ps (D1 to E1), and duty
+errors of -0.87 to 1.88 ps over the six codes. The largest total spacing error
+over the 12 seeds was -7.47 ps (D0 to E0, seed 2, code 34) and 9.42 ps (D1 to
+E1). The per-block variances add up to within the spread of 5 seeds (3.3 ps
+against 2.8 ps for D0 to E0, 3.5 ps against 3.3 ps for D1 to E1). A sigma from
+12 seeds is known to about 25 %, and one from 5 seeds to about 40 %. The
+whole run took 860 CPU seconds (about 65 s a seed with six codes), and each
+one-block run about 170 to 210 s.
+
+The ss and ff corners were run once, all blocks mismatched, seeds 1 to 3,
+codes 0 and 64. At ss seeds 1 and 3 gave spacing errors of 1.2 and 6.0 ps
+(D0 to E0) and -8.7 ps (D1 to E1) less nominal, and duty errors up to 16.8 ps,
+so the spread grows at the slow corner. At ff seeds 1 and 3 gave spacing
+errors of 1.3 and 2.6 ps less nominal and duty errors up to 4.3 ps. Seed 2
+failed at both corners (see below), so these two seeds are no sigma.
+
+Verdict
+-------
+
+The reviewer's case holds. At tt, 3 sigma of the data-to-edge spacing error
+from mismatch is 8.3 ps between D0 and E0 and 9.8 ps between D1 and E1. The
+mask gives 2.8 ps to spacing error from INL and nothing to mismatch, and the
+phase bench's nominal spacing error is 1.03 ps, so at most 1.8 ps is spare.
+Mismatch alone exceeds that spare by 6.5 ps (D0 and E0) and 8.0 ps (D1 and
+E1), and exceeds the whole 2.8 ps row by 5.5 and 7.0 ps. Added to the 12.2 ps
+half width of the mask, it needs a half opening of about 20.5 to 22 ps, against
+15.6 ps for an eye of 0.5 UI. The duty error of each clock has a sigma of 2.6
+to 4.2 ps (3 sigma 7.8 to 12.7 ps) against the 1.0 ps row of the mask.
+
+The reviewer's mechanism is not the main one. The starved stages of ``dcdb``
+give only 0.6 to 0.7 ps between paths, a third of the 2.1 ps estimated. The
+``cml2cmos`` converters give 3.2 to 3.3 ps, nearly the whole figure. Each
+converter input is AC coupled and biased at the trip point of a separate
+replica (2 and 3 fins) while the gain inverter has 4 and 6 fins, so the bias
+misses the gain inverter's own trip point by about 17 mV sigma (half of the
+root sum of 15, 12, 21 and 17 mV). The ``pi`` output swings 0.3 V with its
+pole near 8 GHz, a slope of about 7.5 mV/ps at the crossing, so each edge
+moves by about 2.2 ps, and the difference of two paths by about 3.1 ps. That
+agrees with the measured 3.2 ps. ``refbuf`` (0.6 to 0.9 ps, from the I and Q
+crossings, which the two codes weight differently) and ``pi`` (0.4 ps) are
+small.
+
+Upsizing cannot close this. Bringing the converter down to 0.6 ps sigma needs
+about 28 times the fins in both the gain inverters and the replica (4 and 6
+fins to about 110 and 170), and that gate load would slow the ``pi`` output
+that sets the slope. A fix that removes the replica term is to bias each gain
+inverter from its own output through a large resistor (resistive feedback in
+place of the shared replica), so that it sits at its own trip point. The
+offset that remains is the trip mismatch of the 3 and 4 fin driver (about
+19 mV sigma) divided by the gain of the first stage, roughly 6 mV or 0.8 ps
+an edge for a gain of 3, which still needs checking. Even then the other
+blocks leave about 1.0 ps sigma between paths (3 ps at 3 sigma), so the mask
+needs either a mismatch row of about 3 ps, taken from elsewhere, or a static
+skew trim between the data and edge paths with a range of about +-10 ps and
+steps near 0.5 ps, set at calibration. The same holds for the duty errors.
+None of the blocks was changed.
+
+Failures met
+------------
+
+Operating point with the real loads
+  With mismatch in every path and the four slicers and demuxes as loads, the
+  operating point of seed 1 failed (gmin stepping, then source stepping,
+  trouble at ``nb_ref``), while the nominal deck converged. The bench uses the
+  measured clock pin capacitances instead, which also cut a seed from about
+  7 minutes to about 1 minute.
+
+Measurement windows of two periods
+  With two periods a code (as in the phase bench), seeds 3 and 4 gave no value
+  at some codes, because the clock's rise came about 55 ps before the end of
+  the window and its fall just after it, so ``clock_timing`` found no fall in
+  the window. With three periods every window holds a fall. The nominal
+  spacing at code 192 moved from -2.68 ps with two periods to -0.59 ps with
+  three, and the delay still drifted by up to 2.6 ps from one period to the
+  next, so one period of settling after a large code jump is not enough.
+
+Seed 2 at ss and ff
+  At ff the operating point of seed 2 failed (timestep too small, trouble at
+  ``nb_ref``), like the other ff operating points of this lane. At ss seed 2
+  gave no value, because the clock's fall came 1 ps before the measured last
+  period of the window and the next fall just after it. This is a limit of
+  the window, not of the circuit, and four periods a code would avoid it at
+  about a third more CPU time. It is still open.

@@ -1,0 +1,171 @@
+"""Threshold mismatch of the phase paths: shifted netlists and skew figures."""
+
+import re
+
+import numpy as np
+
+from imphase import phase_sweep as sweep
+from imphase.measure import wrap
+
+SIGMA_VTH = 0.030
+BLOCKS = ("refbuf", "pi", "cml2cmos", "dcdb")
+
+# each shifted copy, its block and the instance of the phase deck that uses it
+COPIES = (
+    ("refbuf_m", "refbuf", "Xref"),
+    ("pi_d", "pi", "Xpid"),
+    ("pi_e", "pi", "Xpie"),
+    ("cml2cmos_d", "cml2cmos", "Xccd"),
+    ("cml2cmos_e", "cml2cmos", "Xcce"),
+    ("dcdb_d", "dcdb", "Xdld"),
+    ("dcdb_e", "dcdb", "Xdle"),
+)
+
+DEVICE = re.compile(r"^(N\S*)\s.*?\bnfin=(\d+)", re.IGNORECASE)
+
+# slicer and demux lines of the phase deck, with their inputs and outputs
+LOAD_LINE = re.compile(
+    r"^(X[sm][de][01] |Rtrim_|Rrst_|Cw_qb?[de][01] |Cw_next_|Cw_m[de][01]_|"
+    r"V(dp|dn) |R(dp|dn) |Cw_(dp|dn) )"
+)
+CLOCKS = ("ck_dp", "ck_dn", "ck_ep", "ck_en")
+
+
+def subckt_text(text, name):
+    """The lines of one .subckt definition, from .subckt to its .ends."""
+    lines = text.splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            start = index
+        elif start is not None and words and words[0].lower() == ".ends":
+            return "\n".join(lines[start:index + 1]) + "\n"
+    raise ValueError(f"no complete subckt '{name}' in the netlist")
+
+
+def devices(text):
+    """Name and fin count of every transistor line, in order."""
+    found = []
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            found.append((match.group(1), int(match.group(2))))
+    if not found:
+        raise ValueError("netlist holds no transistor with nfin")
+    return found
+
+
+def draw(fin_counts, rng, sigma=SIGMA_VTH):
+    """Threshold shifts in volts, sigma/sqrt(nfin) each."""
+    fin_counts = np.asarray(fin_counts, dtype=float)
+    if np.any(fin_counts < 1):
+        raise ValueError("every device needs at least one fin")
+    return rng.normal(0.0, 1.0, fin_counts.size) * sigma / np.sqrt(fin_counts)
+
+
+def shifted(text, name, shifts):
+    """A subckt renamed to name, with delvtrand on each transistor in order."""
+    lines = text.splitlines()
+    words = lines[0].split()
+    if len(words) < 2 or words[0].lower() != ".subckt":
+        raise ValueError("text does not start with .subckt")
+    old = words[1]
+    lines[0] = lines[0].replace(f".subckt {old}", f".subckt {name}", 1)
+    lines[-1] = f".ends {name}"
+    shifts = list(shifts)
+    count = 0
+    for index, line in enumerate(lines):
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        if count >= len(shifts):
+            raise ValueError("fewer shifts than transistors")
+        if "delvtrand" in line.lower():
+            raise ValueError(f"{match.group(1)} already carries delvtrand")
+        at = match.end(2)
+        lines[index] = f"{line[:at]} delvtrand={shifts[count]:.6g}{line[at:]}"
+        count += 1
+    if count != len(shifts):
+        raise ValueError(f"{len(shifts)} shifts for {count} transistors")
+    return "\n".join(lines) + "\n"
+
+
+def seed_shifts(blocks_text, seed, sigma=SIGMA_VTH):
+    """Shifts of every copy for one seed, drawn in the order of COPIES."""
+    rng = np.random.default_rng(seed)
+    shifts = {}
+    for copy, block, _ in COPIES:
+        fins = [count for _, count in devices(blocks_text[block])]
+        shifts[copy] = draw(fins, rng, sigma)
+    return shifts
+
+
+def netlist(blocks_text, shifts, active=BLOCKS):
+    """Shifted copies of every block; blocks not in active keep zero shifts."""
+    unknown = set(active) - set(BLOCKS)
+    if unknown:
+        raise ValueError(f"unknown blocks {sorted(unknown)}")
+    parts = []
+    for copy, block, _ in COPIES:
+        values = shifts[copy] if block in active else np.zeros(len(shifts[copy]))
+        parts.append(shifted(blocks_text[block], copy, values))
+    return "\n".join(parts)
+
+
+def retarget(deck, probes, pin_load=None):
+    """Point the phase deck's instances at the shifted copies and set its probes.
+
+    With pin_load (a capacitance in ngspice units) the slicers and demuxes
+    are replaced by that capacitance on each clock output.
+    """
+    lines = deck.splitlines()
+    if pin_load is not None:
+        kept = [line for line in lines if not LOAD_LINE.match(line)]
+        if len(lines) - len(kept) < 8:
+            raise ValueError("deck holds no slicer and demux loads to replace")
+        at = next(index for index, line in enumerate(kept) if line.startswith(".options"))
+        loads = [f"Cpin_{clock} {clock} 0 {pin_load}" for clock in CLOCKS]
+        lines = kept[:at] + ["* slicer and demux clock pins"] + loads + [""] + kept[at:]
+    targets = {instance: copy for copy, _, instance in COPIES}
+    seen = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in targets:
+            words[-1] = targets[words[0]]
+            lines[index] = " ".join(words)
+            seen.add(words[0])
+        elif words[0] == "save":
+            lines[index] = "save " + " ".join(probes)
+        elif words[0] == "wrdata":
+            lines[index] = f"wrdata {words[1]} " + " ".join(probes)
+    missing = set(targets) - seen
+    if missing:
+        raise ValueError(f"deck lacks instances {sorted(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def clock_figures(delay_d, delay_e, high_d, high_e):
+    """Spacing error (edge rise less data rise less 31.25 ps) and duty errors, in ps."""
+    arrays = [np.asarray(value, dtype=float) for value in (delay_d, delay_e, high_d, high_e)]
+    if len({value.shape for value in arrays}) != 1 or arrays[0].ndim != 1:
+        raise ValueError("delays and high times must be 1-D and of one length")
+    if not all(np.all(np.isfinite(value)) for value in arrays):
+        raise ValueError("a clock has no settled crossing")
+    delay_d, delay_e, high_d, high_e = arrays
+    return {
+        "spacing": wrap(delay_e - delay_d - sweep.SPACING_PS, sweep.PERIOD_PS),
+        "duty_d": high_d - sweep.HIGH_PS,
+        "duty_e": high_e - sweep.HIGH_PS,
+    }
+
+
+def spread(values):
+    """Mean, sample sigma and worst (largest magnitude, sign kept) of values."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need at least two finite values")
+    worst = values[np.argmax(np.abs(values))]
+    return float(values.mean()), float(values.std(ddof=1)), float(worst)
