@@ -1,11 +1,16 @@
-* StrongARM slicer with SR latch and offset trim
+* StrongARM slicer with SR latch, output buffers and offset trim
 
 .subckt slicer inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 nb_trim vdd vss
 
 * tail and input pair
 Ntail tail clk vss vss nmos_slvt l=20n nfin=20 asej={20*27n*34n} adej={20*27n*34n} psej={2*(20*27n+34n)} pdej={2*(20*27n+34n)} $ sets the integration current, so clock-to-q
-Npair_p xp inp tail vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ gm against the trim unit, Cgd against kickback
+Npair_p xp inp tail vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ gm against noise, Cgd against kickback
 Npair_n xn inn tail vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ matches Npair_p
+
+* trim pair, gates on the trim voltages
+Natail atail clk vss vss nmos_slvt l=20n nfin=12 asej={12*27n*34n} adej={12*27n*34n} psej={2*(12*27n+34n)} pdej={2*(12*27n+34n)} $ same current density as Ntail
+Naux_p xp vta atail vss nmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ gm ratio to the input pair sets the step
+Naux_n xn vtb atail vss nmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ matches Naux_p
 
 * regeneration
 Ncross_p lp ln xp vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ regeneration gain
@@ -22,83 +27,116 @@ Nppre_xn xn clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} 
 * NAND SR latch
 * The lp and ln devices sit at the bottom of each stack so that their gate load
 * does not depend on the held state, which would give the trip point hysteresis.
-Npset_a q lp vdd vdd pmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ lifts the 4 fF of q
-Npset_b q qb vdd vdd pmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ holds q
-Nset_a sq lp vss vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ lp device at the bottom
-Nset_b q qb sq vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ feedback on top
-Npreset_a qb ln vdd vdd pmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ same load on ln as on lp
-Npreset_b qb q vdd vdd pmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ holds qb
-Nreset_a sqb ln vss vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ ln device at the bottom
-Nreset_b qb q sqb vss nmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ feedback on top, qb carries 0.5 fF only
+Npset_a qi lp vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ drives one buffer and one NAND
+Npset_b qi qbi vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ holds qi
+Nset_a sq lp vss vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ lp device at the bottom
+Nset_b qi qbi sq vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ feedback on top
+Npreset_a qbi ln vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ same load on ln as on lp
+Npreset_b qbi qi vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ holds qbi
+Nreset_a sqb ln vss vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ ln device at the bottom
+Nreset_b qbi qi sqb vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ feedback on top
 
-* sign complement
-Npsign trim5b trim5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
-Nsign trim5b trim5 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+* output buffers, so the latch sees no pin load
+Nbuf_q q qbi vss vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ drives the demux input and 3 fF of wire
+Npbuf_q q qbi vdd vdd pmos_slvt l=20n nfin=5 asej={5*27n*34n} adej={5*27n*34n} psej={2*(5*27n+34n)} pdej={2*(5*27n+34n)} $ rises as fast as Nbuf_q falls
+Nbuf_qb qb qi vss vss nmos_slvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ qb carries 0.15 fF only
+Npbuf_qb qb qi vdd vdd pmos_slvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ pairs with Nbuf_qb
 
-* trim reference, 1/12 of the nb_trim unit
+* trim code complements
+Npinv5 trim5b trim5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Ninv5 trim5b trim5 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Npinv4 trim4b trim4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Ninv4 trim4b trim4 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Npinv3 trim3b trim3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Ninv3 trim3b trim3 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Npinv2 trim2b trim2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Ninv2 trim2b trim2 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Npinv1 trim1b trim1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Ninv1 trim1b trim1 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Npinv0 trim0b trim0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+Ninv0 trim0b trim0 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
+
+* trim unit, nb_trim divided by 10 twice into ntrim, mirrored once more into ptrim
 Ntref tref_p nb_trim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 10 uA from the bias line
-Nptref_d tref_p tref_p vdd vdd pmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ divides by 4
-Nptref_m ntrim tref_p vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 2.5 uA
-Ntref_d ntrim ntrim vss vss nmos_lvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ 0.83 uA a fin
-* hold ntrim still against the kick of the trim branches at each clock edge
-Ctrim ntrim vss {100f*cap_scale}
+Nptref_d tref_p tref_p vdd vdd pmos_lvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ 1 uA a fin
+Nptref_m ntrim tref_p vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 1 uA
+Ntrim_d ntrim ntrim vss vss nmos_lvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ 0.1 uA a fin
+Ntrim_m ptrim ntrim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 0.1 uA
+Nptrim_d ptrim ptrim vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 0.1 uA a fin
 
-* steer the trim gate line to one bank, the other bank's gates to vss
-Nsel_p ntrim trim5 ntrim_p vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ static pass gate
-Npsel_p ntrim trim5b ntrim_p vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ static pass gate
-Noff_p ntrim_p trim5b vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ turns the idle bank off
-Ctrim_p ntrim_p vss {50f*cap_scale}
-Nsel_n ntrim trim5b ntrim_n vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ static pass gate
-Npsel_n ntrim trim5 ntrim_n vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ static pass gate
-Noff_n ntrim_n trim5 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ turns the idle bank off
-Ctrim_n ntrim_n vss {50f*cap_scale}
+* trim voltages about vc, 0.71 vdd to sit near the CTLE common mode
+Rtop vdd vc {40k*res_scale}
+Rbot vc vss {100k*res_scale}
+Rta vc vta {12.5k*res_scale}
+Rtb vc vtb {12.5k*res_scale}
+* hold the trim voltages against the kick of the trim pair at each clock edge
+Cta vta vss {40f*cap_scale}
+Ctb vtb vss {40f*cap_scale}
+Cvc vc vss {40f*cap_scale}
 
-* trim banks, identical on both sides so that X sees the same load whatever the sign
-Nbit0_p xp trim0 s0p vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ keeps the branch on as X falls
-Ndac0_p s0p ntrim_p foot vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ weight 1
-Nbit1_p xp trim1 s1p vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ keeps the branch on as X falls
-Ndac1_p s1p ntrim_p foot vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ weight 2
-Nbit2_p xp trim2 s2p vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ keeps the branch on as X falls
-Ndac2_p s2p ntrim_p foot vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 4
-Nbit3_p xp trim3 s3p vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ keeps the branch on as X falls
-Ndac3_p s3p ntrim_p foot vss nmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 8
-Nbit4_p xp trim4 s4p vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ keeps the branch on as X falls
-Ndac4_p s4p ntrim_p foot vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 16
-Nbit0_n xn trim0 s0n vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ keeps the branch on as X falls
-Ndac0_n s0n ntrim_n foot vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ weight 1
-Nbit1_n xn trim1 s1n vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ keeps the branch on as X falls
-Ndac1_n s1n ntrim_n foot vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ weight 2
-Nbit2_n xn trim2 s2n vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ keeps the branch on as X falls
-Ndac2_n s2n ntrim_n foot vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 4
-Nbit3_n xn trim3 s3n vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ keeps the branch on as X falls
-Ndac3_n s3n ntrim_n foot vss nmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 8
-Nbit4_n xn trim4 s4n vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ keeps the branch on as X falls
-Ndac4_n s4n ntrim_n foot vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 16
-Nfoot foot clk vss vss nmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ gates the trim current with the clock
+* push-pull binary banks, sourcing into one trim node and sinking from the other
+* The bit switches are rvt because lvt switches, off at code 0, leaked enough at
+* 125 C to shift codes +0 and -0 apart by 0.9 mV.
+Npdac0 p0 ptrim vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ weight 1
+Npbit0 psum trim0b p0 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
+Nndac0 n0 ntrim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ weight 1
+Nnbit0 nsum trim0 n0 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
+Npdac1 p1 ptrim vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ weight 2
+Npbit1 psum trim1b p1 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
+Nndac1 n1 ntrim vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ weight 2
+Nnbit1 nsum trim1 n1 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
+Npdac2 p2 ptrim vdd vdd pmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 4
+Npbit2 psum trim2b p2 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
+Nndac2 n2 ntrim vss vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 4
+Nnbit2 nsum trim2 n2 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
+Npdac3 p3 ptrim vdd vdd pmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 8
+Npbit3 psum trim3b p3 vdd pmos_rvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ rvt, leaks little at 125 C
+Nndac3 n3 ntrim vss vss nmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 8
+Nnbit3 nsum trim3 n3 vss nmos_rvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ rvt, leaks little at 125 C
+Npdac4 p4 ptrim vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 16
+Npbit4 psum trim4b p4 vdd pmos_rvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ rvt, leaks little at 125 C
+Nndac4 n4 ntrim vss vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 16
+Nnbit4 nsum trim4 n4 vss nmos_rvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ rvt, leaks little at 125 C
+* A positive code raises vtb above vta, so inp needs more drive to win.
+Npsign_b vtb trim5 psum vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
+Npsign_a vta trim5b psum vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
+Nsign_a vta trim5b nsum vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
+Nsign_b vtb trim5 nsum vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
 
 * inner wire loads
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
+Cw_atail atail vss {0.15f*cap_scale*wire_scale}
 Cw_xp xp vss {0.15f*cap_scale*wire_scale}
 Cw_xn xn vss {0.15f*cap_scale*wire_scale}
 Cw_lp lp vss {0.15f*cap_scale*wire_scale}
 Cw_ln ln vss {0.15f*cap_scale*wire_scale}
+Cw_qi qi vss {0.15f*cap_scale*wire_scale}
+Cw_qbi qbi vss {0.15f*cap_scale*wire_scale}
 Cw_sq sq vss {0.15f*cap_scale*wire_scale}
 Cw_sqb sqb vss {0.15f*cap_scale*wire_scale}
 Cw_trim5b trim5b vss {0.15f*cap_scale*wire_scale}
-Cw_foot foot vss {0.15f*cap_scale*wire_scale}
+Cw_trim4b trim4b vss {0.15f*cap_scale*wire_scale}
+Cw_trim3b trim3b vss {0.15f*cap_scale*wire_scale}
+Cw_trim2b trim2b vss {0.15f*cap_scale*wire_scale}
+Cw_trim1b trim1b vss {0.15f*cap_scale*wire_scale}
+Cw_trim0b trim0b vss {0.15f*cap_scale*wire_scale}
 Cw_tref_p tref_p vss {0.15f*cap_scale*wire_scale}
 Cw_ntrim ntrim vss {0.15f*cap_scale*wire_scale}
-Cw_ntrim_p ntrim_p vss {0.15f*cap_scale*wire_scale}
-Cw_ntrim_n ntrim_n vss {0.15f*cap_scale*wire_scale}
-Cw_s0p s0p vss {0.15f*cap_scale*wire_scale}
-Cw_s1p s1p vss {0.15f*cap_scale*wire_scale}
-Cw_s2p s2p vss {0.15f*cap_scale*wire_scale}
-Cw_s3p s3p vss {0.15f*cap_scale*wire_scale}
-Cw_s4p s4p vss {0.15f*cap_scale*wire_scale}
-Cw_s0n s0n vss {0.15f*cap_scale*wire_scale}
-Cw_s1n s1n vss {0.15f*cap_scale*wire_scale}
-Cw_s2n s2n vss {0.15f*cap_scale*wire_scale}
-Cw_s3n s3n vss {0.15f*cap_scale*wire_scale}
-Cw_s4n s4n vss {0.15f*cap_scale*wire_scale}
+Cw_ptrim ptrim vss {0.15f*cap_scale*wire_scale}
+Cw_vc vc vss {0.15f*cap_scale*wire_scale}
+Cw_vta vta vss {0.15f*cap_scale*wire_scale}
+Cw_vtb vtb vss {0.15f*cap_scale*wire_scale}
+Cw_psum psum vss {0.15f*cap_scale*wire_scale}
+Cw_nsum nsum vss {0.15f*cap_scale*wire_scale}
+Cw_p0 p0 vss {0.15f*cap_scale*wire_scale}
+Cw_p1 p1 vss {0.15f*cap_scale*wire_scale}
+Cw_p2 p2 vss {0.15f*cap_scale*wire_scale}
+Cw_p3 p3 vss {0.15f*cap_scale*wire_scale}
+Cw_p4 p4 vss {0.15f*cap_scale*wire_scale}
+Cw_n0 n0 vss {0.15f*cap_scale*wire_scale}
+Cw_n1 n1 vss {0.15f*cap_scale*wire_scale}
+Cw_n2 n2 vss {0.15f*cap_scale*wire_scale}
+Cw_n3 n3 vss {0.15f*cap_scale*wire_scale}
+Cw_n4 n4 vss {0.15f*cap_scale*wire_scale}
 
 .ends slicer

@@ -2,10 +2,8 @@
 
 .include ../../spice/slicer.sp
 
-.param vcm=0.5
-
-* floating nodes of the off trim branches upset the operating point
-.option rshunt=1e12
+* CTLE common mode, 0.47 V at ss to 0.53 V at ff
+.param vcm={0.5 + (vdd - 0.7)*0.857}
 
 * supplies, the slicers' own metered apart from the bench drivers
 Vdd vddck 0 {vdd}
@@ -32,8 +30,8 @@ Nck2_0p ckc0 ckb0 vddck vddck pmos_lvt l=20n nfin=9 asej={9*27n*34n} adej={9*27n
 Nck3_0n clk0 ckc0 vss vss nmos_lvt l=20n nfin=20 asej={20*27n*34n} adej={20*27n*34n} psej={2*(20*27n+34n)} pdej={2*(20*27n+34n)}
 Nck3_0p clk0 ckc0 vddck vddck pmos_lvt l=20n nfin=26 asej={26*27n*34n} adej={26*27n*34n} psej={2*(26*27n+34n)} pdej={2*(26*27n+34n)}
 Cck0 clk0 vss {10f*cap_scale*wire_scale}
-Rp0 srcp inp0 150
-Rn0 srcn inn0 150
+Rp0 srcp inp0 160
+Rn0 srcn inn0 160
 Cinp0 inp0 vss {12f*cap_scale*wire_scale}
 Cinn0 inn0 vss {12f*cap_scale*wire_scale}
 Ibias0 vddck nb0 {20u/res_scale}
@@ -47,7 +45,7 @@ Rt0_1 lo t0_1 1k
 Rt0_0 lo t0_0 1k
 X0 inp0 inn0 clk0 q0 qb0 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 nb0 vdd0 vss slicer
 Cq0 q0 vss {4f*cap_scale*wire_scale}
-Cqb0 qb0 vss {0.5f*cap_scale*wire_scale}
+Cqb0 qb0 vss {0.15f*cap_scale*wire_scale}
 
 Epin pindiff 0 vol='v(inp0) - v(inn0)'
 
