@@ -38,9 +38,12 @@ Findings of the first review
      - fatal
      - A base leg and ``3 - code[1:0]`` switched legs in ``dcdb``, and Q lagging I
        at the reference.
-     - The phase measurement of the lane's clock paths gives the mean step for
-       each ``code[1:0]`` and the spacing of ``ck_e`` after ``ck_d`` at codes 0, 64,
-       128 and 192 at tt.
+     - ``benches/phase.py`` over all 256 codes at tt prints the mean step into
+       codes with each ``code[1:0]`` (0.486, 0.470, 0.502 and 0.498 ps from a
+       trial at a 5 ps step) and the spacing of ``ck_e`` after ``ck_d`` at codes
+       0, 64, 128 and 192 (31.2 to 32.3 ps), all positive. ``dcdb_tb.sp`` gives
+       in-level steps of 0.49 to 0.51 ps at tt with every step positive at ss and
+       ff. The converged run at a 1 ps step is ``make phase``.
    * - R3
      - The voltage and timing budgets spent the same eye twice, and calibration
        left the CTLE pair's offset untrimmed.
@@ -48,10 +51,12 @@ Findings of the first review
      - One mask at the slicer (13 mV over 12.2 ps about the lock point), and
        series switches in ``ctle`` that tie its input gates to ``vcm_in`` during
        calibration.
-     - The ``ctle`` design benches show the switches' pole and the gates at
-       ``vcm_in`` with ``cal`` high. The half opening over 12.2 ps waits for bench
-       ``ctle`` (pending), and the lock runs at the worst residual for the model
-       (pending).
+     - ``ctle_ac.sp`` gives the switches' pole at 68 to 113 GHz. Bench ``ctle``
+       prints the half opening over 12.2 ps about the lock point (117.7 mV at
+       ss), and ``make ctle-cal`` shows the gates at ``vcm_in`` with ``cal`` high
+       (within 2.3 mV at tt and ff, 16 mV at ss with the transmitter sending,
+       pending ``ctle-cal-isolation``). The lock runs at the worst residual wait
+       for the model (pending).
    * - R4
      - An open-loop transistor lane on codes from a model that knows only code
        steps misses the eye centre at the slow and fast corners.
@@ -67,9 +72,10 @@ Findings of the first review
      - serious
      - Smallest step of 1.45 mV over corners and seeds, and a last check at the
        end code.
-     - The slicer design benches print the step and both ranges at each corner.
-       Bench ``slicer`` with its seeds and the logic bench's cases 1 mV inside and
-       outside the range wait for those parts (pending).
+     - ``slicer_trip.sp`` gives steps of 1.69 to 2.39 mV and ranges of at least
+       57 mV each way at tt, ss and ff on the nominal slicer. Bench ``slicer``
+       with its seeds and the logic bench's cases 1 mV inside and outside the
+       range wait for those parts (pending).
    * - R6
      - Equal interpolator cells give levels of 1.32 to 2.47 ps, and a phase bench
        with one interpolator on the reference buffer is not the lane's circuit.
@@ -77,8 +83,10 @@ Findings of the first review
      - Cells sized to the tangent law and a shaping capacitor at the
        interpolator output, every level between 1.46 and 3.66 ps, and a phase
        bench with both paths and their loads.
-     - The phase design benches print the smallest and largest level steps.
-       Bench ``phase`` over all 256 codes, with doubled wire loads, is pending.
+     - ``phase_sweep.sp`` prints the smallest and largest level steps: 1.48 to
+       3.02 ps at tt, with misses at ss (1.41 ps) and ff (1.09 ps). Bench
+       ``phase`` over all 256 codes runs as ``make phase``, and the rows with
+       doubled wire loads are pending.
    * - R7
      - A code change across a quadrant lets the interpolator visit a code a
        quarter period away while the decode settles.
@@ -108,7 +116,7 @@ Findings of the first review
      - minor
      - ``vcm_in`` is a port of ``ctle`` from ``rx_term``, and the drift is 480 UI.
      - The lane netlist elaborates with every port connected in every lane run,
-       and the ``ctle`` calibration bench shows the gates at ``vcm_in``.
+       and ``make ctle-cal`` shows the gates at ``vcm_in`` with ``cal`` high.
 
 Cases of the second review
 --------------------------
