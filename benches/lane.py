@@ -8,14 +8,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from imphase import code, eye, lane, spice  # noqa: E402
-
-# The data slicers' sampling instant after their clock crossing. Until the
-# slicer bench measures it at each corner, margins are read at the crossing.
-SAMPLE_DELAY = 0.0
+from imphase import code, eye, lane, slicer_timing, spice  # noqa: E402
 
 
-def place_code(corner, vdd, folder, files, standins, attempts=1):
+def place_code(corner, vdd, folder, files, standins, sample_delay, attempts=1):
     """Stand-in for training: put the data sampling instants at the eye centre.
 
     Short transistor runs of the whole lane locate the eye at the CTLE output
@@ -29,7 +25,7 @@ def place_code(corner, vdd, folder, files, standins, attempts=1):
     for attempt in range(attempts):
         setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=20, release=False)
         table, _ = lane.run(setup, folder / f"place{attempt}", *files, standins=standins)
-        offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=lane.PLACE_SETTLE)
+        offset = lane.eye_centre_offset(table, vdd, sample_delay, start=lane.PLACE_SETTLE)
         print(f"placing code: code {value} leaves the eye centre {offset * 1e12:+.2f} ps away",
               flush=True)
         shift = round(offset / (code.STEP_PS * 1e-12))
@@ -39,7 +35,7 @@ def place_code(corner, vdd, folder, files, standins, attempts=1):
     return value, offset
 
 
-def run_segment(args, vdd, code_d, folder, files, standins, index):
+def run_segment(args, vdd, code_d, folder, files, standins, sample_delay, index):
     """One lane transient carrying its own stretch of the PRBS7 sequence."""
     setup = lane.Setup(corner=args.corner, vdd=vdd, code_d=code_d, bits=args.bits,
                        offset=index * args.bits)
@@ -50,19 +46,19 @@ def run_segment(args, vdd, code_d, folder, files, standins, index):
         "errors": errors,
         "bits": bits,
         "energy": lane.supply_energy(table, vdd, window),
-        "margin": lane.margin(table, vdd, window, SAMPLE_DELAY),
+        "margin": lane.margin(table, vdd, window, sample_delay),
     }
     print(f"segment {index}: {errors} errors in {bits} bits from {window[0] * 1e9:.3f} to "
           f"{window[1] * 1e9:.3f} ns at pattern shift {shift}", flush=True)
     return result
 
 
-def run_segments(args, vdd, code_d, folder, files, standins):
+def run_segments(args, vdd, code_d, folder, files, standins, sample_delay):
     """Segments side by side, each its own ngspice run with one thread."""
     from concurrent.futures import ThreadPoolExecutor
 
     with ThreadPoolExecutor(args.segments) as pool:
-        futures = [pool.submit(run_segment, args, vdd, code_d, folder, files, standins, index)
+        futures = [pool.submit(run_segment, args, vdd, code_d, folder, files, standins, sample_delay, index)
                    for index in range(args.segments)]
     return [future.result() for future in futures]
 
@@ -89,26 +85,34 @@ def main(argv=None):
     files = (header_file, header_text, netlist_file)
     print(f"lane at {args.corner}, vdd {vdd} V, in {folder}", flush=True)
 
+    # measure the slicer's sampling instant at this corner
+    if "slicer" in standins:
+        sample_delay = 0.0
+    else:
+        sample_delay = slicer_timing.sampling_delay(folder / "sampling", *files)
+    print(f"slicer samples {sample_delay * 1e12:+.2f} ps after its clock crossing", flush=True)
+
     if args.code is None:
-        code_d, _ = place_code(args.corner, vdd, folder, files, standins)
+        code_d, _ = place_code(args.corner, vdd, folder, files, standins, sample_delay)
     else:
         code_d = args.code
     print(f"lane run: data code {code_d}, edge code {code.edge_code(code_d)}, "
           f"{args.segments} segments of {args.bits} bits", flush=True)
 
-    results = run_segments(args, vdd, code_d, folder, files, standins)
+    results = run_segments(args, vdd, code_d, folder, files, standins, sample_delay)
     errors = sum(result["errors"] for result in results)
     bits = sum(result["bits"] for result in results)
     energy = sum(result["energy"] * result["bits"] for result in results) / bits
     margin = min(result["margin"] for result in results)
     table = results[0]["table"]
-    offset = lane.eye_centre_offset(table, vdd, SAMPLE_DELAY, start=lane.SETTLE)
+    offset = lane.eye_centre_offset(table, vdd, sample_delay, start=lane.SETTLE)
 
     if args.plot:
         t, v = lane.differential(table)
         eye.plot(t, v, args.plot, ui=lane.UI, settle=lane.SETTLE,
                  title=f"CTLE output, lane at {args.corner}, code {code_d}")
 
+    print(f"sample_delay_ps = {sample_delay * 1e12:.3f}")
     print(f"code_d = {code_d}")
     print(f"code_e = {code.edge_code(code_d)}")
     print(f"code_offset_ps = {offset * 1e12:.3f}")

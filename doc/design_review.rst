@@ -167,7 +167,8 @@ Cases of the second review
      - The transistor margin is read at each data-clock crossing plus the
        slicer's measured sampling delay, and compared with the voltage that the
        model uses for its own decision.
-     - The lane bench adds the delay to every crossing. The delay is still 0
-       until a slicer bench measures it at each corner (pending
-       ``lane-sample-delay``), and the model side waits for the model
-       (pending ``margin-at-sampling-instant``).
+     - The lane bench first measures the slicer's sampling delay at its corner
+       (``benches/design/slicer_sampling.sp`` on the same netlist, 1.9 ps at
+       tt), then places its code and reads its margin at every data-clock
+       crossing plus that delay. The model side waits for the model (pending
+       ``margin-at-sampling-instant``).
