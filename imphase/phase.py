@@ -64,6 +64,7 @@ def deck_text(levels=LEVELS, settle=SETTLE_PS, window=WINDOW_PS):
     th = lambda path: " ".join(f"th{k}_{path}" for k in range(15, -1, -1))
     lines = [
         "* Phase sweep, refbuf with both interpolator paths and converters",
+        "* Written by python3 -m imphase.phase --deck; regenerate it there rather than editing.",
         "",
         ".include ../../spice/refbuf.sp",
         ".include ../../spice/pi.sp",

@@ -8,6 +8,24 @@ from imphase import spice
 DECK = spice.ROOT / "benches" / "design" / "slicer_sampling.sp"
 STEPS = 81
 
+# step sweep of the deck, in ps
+FIRST_STEP = 280.0
+PERIOD = 125.0
+SLIDE = 0.5
+EDGE = 5.0
+RETURN = 90.0
+
+
+def step_pwl(steps=STEPS):
+    """Source line of the deck's differential step, 0.5 ps later each period."""
+    points = ["0 -1"]
+    for k in range(steps):
+        centre = FIRST_STEP + k * (PERIOD + SLIDE)
+        back = FIRST_STEP + RETURN + k * PERIOD
+        points.append(f"{centre - EDGE / 2:.2f}p -1 {centre + EDGE / 2:.2f}p 1")
+        points.append(f"{back:.2f}p 1 {back + EDGE:.2f}p -1")
+    return "Vstep step 0 pwl(" + " ".join(points) + ")"
+
 
 def deck_text(netlist_file, source=DECK):
     """The sampling deck, with the slicer taken from netlist_file."""

@@ -34,3 +34,11 @@ def test_deck_takes_the_given_netlist(tmp_path):
     source.write_text("* title\nV1 a 0 1\n.end\n")
     with pytest.raises(spice.SpiceError):
         slicer_timing.deck_text(netlist, source)
+
+
+def test_deck_holds_the_generated_step_sweep():
+    line = slicer_timing.step_pwl()
+    assert line in slicer_timing.DECK.read_text()
+    # each period's step lands 0.5 ps later than the one before
+    assert "280.00p" not in line.split()[3] and "277.50p -1 282.50p 1" in line
+    assert "403.00p -1 408.00p 1" in line

@@ -1,4 +1,5 @@
 * Phase sweep, refbuf with both interpolator paths and converters
+* Written by python3 -m imphase.phase --deck; regenerate it there rather than editing.
 
 .include ../../spice/refbuf.sp
 .include ../../spice/pi.sp
