@@ -70,3 +70,19 @@ integration and a larger print step did not help. The comparison therefore runs
 as four segments side by side, each its own ngspice run with one thread that
 carries its own stretch of the PRBS7 sequence (72 bits after 1.8 ns of
 settling), and the code placement is one short run with the dividers held.
+
+Whole lane on transistors
+-------------------------
+
+With every block on transistors (the first slicer, before its rework) the lane
+at tt placed its code at 26, compared 288 bits in four segments with no error,
+and used 0.312 pJ/bit. The sampling instants sat 2.1 ps from the eye centre,
+the smallest differential at the data-clock crossings was 151 mV, and the run
+took 3,733 CPU s on a machine shared with other runs. The eye at the CTLE output
+from that run is ``doc/img/eye_ctle_tt.png``.
+
+The reworked slicer (a trim input pair, and a DC path for every node at ff)
+replaced the first one after this run. The lane bench now first measures the
+slicer's sampling delay at its own corner with ``slicer_sampling.sp`` on the same
+netlist (1.9 ps at tt), then places its code and reads its margin at each
+data-clock crossing plus that delay.
