@@ -29,7 +29,8 @@ Findings of the first review
        after D0. One bit map (``imphase/bitmap.py``) for the logic, the model and
        the lane bench, in which dq7, eq1, eq2 and eq3 carry a bit of the next word.
      - The chain bench (``make dividers``) releases ``div_rst`` at 16 points
-       across one period at ss and ff and counts bit-map changes. The lane bench
+       across one period at ss and ff and counts bit-map changes: 0 at both,
+       every map equal to ``imphase/bitmap.py``. The lane bench
        decodes its words with the same bit map at every corner. Random release
        phases in the model and the logic bench wait for those parts (pending).
    * - R2

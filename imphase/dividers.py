@@ -2,13 +2,16 @@
 
 import argparse
 import re
+import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from itertools import permutations
 from pathlib import Path
 
 import numpy as np
 
 from imphase import spice
+from imphase.bitmap import BITMAP
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "design" / "demux_chain.sp"
@@ -19,6 +22,10 @@ PERIOD = 2 * UI
 WORD_UI = 8
 DEMUXES = ("d0", "d1", "e0", "e1")
 
+# ck2g_d0 captures skipped after release, and captures the fit needs
+SKIPPED = 3
+WORDS = 4
+
 # output names of the logic's words, in the plan's order
 OUTPUTS = tuple(
     [(f"dq{4 * i + j}", demux, j) for i, demux in enumerate(("d0", "d1")) for j in range(4)]
@@ -28,29 +35,6 @@ OUTPUTS = tuple(
 
 class BenchError(RuntimeError):
     pass
-
-
-def read_waves(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no wave file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise BenchError(f"{path} holds no waves")
-    header = lines[0].split()
-    missing = [name for name in ("time", *names) if name not in header]
-    if missing:
-        raise BenchError(f"{path} lacks {', '.join(missing)}")
-    try:
-        rows = np.array([[float(item) for item in line.split()] for line in lines[1:]])
-    except ValueError as exc:
-        raise BenchError(f"{path} is garbled: {exc}") from exc
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise BenchError(f"{path} has ragged rows")
-    if not np.all(np.diff(rows[:, 0]) >= 0):
-        raise BenchError(f"{path} has a time column that runs back")
-    return {name: rows[:, header.index(name)] for name in ("time", *names)}
 
 
 def crossings(time, wave, level, rising=True):
@@ -118,8 +102,14 @@ def demux_fit(waves, demux, captures, level):
     return edges, start, slots, errors
 
 
-def chain_map(waves, settle, level):
+def chain_map(waves, release, level, skip=SKIPPED, words=WORDS):
     """Bit map of the four demuxes, captured on the rising edges of ck2g of D0.
+
+    The first skip rising edges of ck2g_d0 after release are not used. E1
+    starts 593.75 ps after D0 and its first word, read at the third capture,
+    still holds bits from before the release, so the fourth capture is the
+    earliest in which every demux carries a clean word. At least words
+    captures must follow, because fewer do not give a unique fit.
 
     Every output gets (offset, lag). The offset is in UI from the bit on q0 of
     D0, taken modulo the 8-UI word, and the lag is the number of whole words by
@@ -128,9 +118,12 @@ def chain_map(waves, settle, level):
     """
     time = waves["time"]
     captures = crossings(time, waves["v(ck2g_d0)"], level)
-    captures = captures[captures > settle]
-    if len(captures) < 3:
-        raise BenchError(f"only {len(captures)} ck2g captures after {settle:.3g} s")
+    captures = captures[captures > release][skip:]
+    if len(captures) < words:
+        raise BenchError(
+            f"only {len(captures)} ck2g captures after the first {skip} "
+            f"following the release at {release:.4g} s"
+        )
     reference = crossings(time, waves["v(ck_d0)"], level)[0]
 
     serial = {}
@@ -162,10 +155,10 @@ def single_check(path, release, level, early=20e-12, late=40e-12):
     first-stage sampling edge, and from that edge to the earliest next change
     (early after the next clock), before the flip-flop's own setup and hold.
     """
-    names = ("v(clk)", "v(d)", "v(ck2g)", "v(xdut.c4)", "v(xdut.c4b)") + tuple(
+    names = ("time", "v(clk)", "v(d)", "v(ck2g)", "v(xdut.c4)", "v(xdut.c4b)") + tuple(
         f"v(q{j})" for j in range(4)
     )
-    waves = read_waves(path, names)
+    waves = spice.read_table(path, names)
     time = waves["time"]
     edges, bits = launched_bits(time, waves["v(clk)"], waves["v(d)"], level)
     launches = crossings(time, waves["v(ck2g)"], level)
@@ -254,28 +247,62 @@ def wave_names():
     return names
 
 
-def run_release(corner, release, folder, settle, deck=DECK):
-    """Run the chain bench with one release instant and read its bit map."""
+def run_release(corner, release, folder, deck=DECK):
+    """Run the chain bench with one release instant; its bit map and ngspice CPU seconds."""
     folder = Path(folder)
     derived = derive_deck(deck, {"trel": f"{release * 1e12:.4f}p"}, folder / deck.name)
+
+    # remove the waves of an earlier run, so that a run which writes none cannot pass on them
+    (folder / WAVES).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run([derived], folder, spice.header(corner))
-    waves = read_waves(folder / WAVES, wave_names())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    waves = spice.read_table(folder / WAVES, ["time", *wave_names()])
     level = float(spice.corners()[corner]["vdd"]) / 2
-    return chain_map(waves, release + settle, level)
+    return chain_map(waves, release, level), cpu
 
 
-def sweep(corner, first=1000e-12, count=16, settle=2100e-12, out=None):
-    """Bit maps over release instants across one period, and their changes."""
-    out = Path(out or ROOT / "build" / "run" / f"dividers-{corner}")
-    maps = []
-    for index, release in enumerate(release_points(first, count)):
-        table = run_release(corner, release, out / f"release{index:02d}", settle)
-        maps.append(table)
-        print(f"{corner} release {index:2d} at {release * 1e12:7.2f} ps: "
+def sweep(corners, first=1000e-12, count=16, jobs=1, out=None):
+    """Bit maps over release instants across one period, run jobs at a time.
+
+    Every point is its own ngspice process in its own run folder, so the CPU
+    that getrusage gives for the children of the process running it is that
+    point's. Returns per corner the maps in release order and their CPU seconds.
+    """
+    out = Path(out or ROOT / "build" / "run")
+    points = [
+        (corner, index, release, out / f"dividers-{corner}" / f"release{index:02d}")
+        for corner in corners
+        for index, release in enumerate(release_points(first, count))
+    ]
+    results = {}
+
+    def report(corner, index, release, table, cpu):
+        results[(corner, index)] = (table, cpu)
+        print(f"{corner} release {index:2d} at {release * 1e12:7.2f} ps, {cpu:5.0f} s CPU: "
               f"{'no map' if table is None else format_map(table)}", flush=True)
-    changes = count_changes(maps)
-    print(f"{corner} changes = {changes}", flush=True)
-    return maps, changes
+
+    # run in this process when one job is asked, so a failure shows its own traceback
+    if jobs <= 1:
+        for corner, index, release, folder in points:
+            report(corner, index, release, *run_release(corner, release, folder))
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            futures = {
+                pool.submit(run_release, corner, release, folder): (corner, index, release)
+                for corner, index, release, folder in points
+            }
+            for future in as_completed(futures):
+                report(*futures[future], *future.result())
+
+    return {
+        corner: (
+            [results[(corner, index)][0] for index in range(count)],
+            [results[(corner, index)][1] for index in range(count)],
+        )
+        for corner in corners
+    }
 
 
 def format_map(table):
@@ -287,13 +314,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="divider release sweep of the demux chain")
     parser.add_argument("--corner", action="append", default=[])
     parser.add_argument("--points", type=int, default=16)
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="ngspice processes run side by side, one thread each")
     args = parser.parse_args(argv)
-    total = 0
-    for corner in args.corner or ["ss", "ff"]:
-        _, changes = sweep(corner, count=args.points)
-        total += changes
-    print(f"changes = {total}")
-    return 0 if total == 0 else 1
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    corners = args.corner or ["ss", "ff"]
+    results = sweep(corners, count=args.points, jobs=args.jobs)
+
+    # count map changes and compare with the logic's table
+    failed = False
+    for corner in corners:
+        maps, cpu = results[corner]
+        changes = count_changes(maps)
+        matches = sum(1 for table in maps if table == BITMAP)
+        print(f"{corner}: {len(maps)} points, changes = {changes}, "
+              f"{matches} maps equal to imphase/bitmap.py, CPU {min(cpu):.0f} to "
+              f"{max(cpu):.0f} s a point, {sum(cpu) / 60:.1f} min in all", flush=True)
+        failed |= changes != 0 or matches != len(maps)
+    print("divider release sweep " + ("FAILED" if failed else "passed"))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

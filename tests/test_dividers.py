@@ -1,14 +1,21 @@
 """Bit-map readout of the divider release chain."""
 
 import random
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from imphase import dividers as dv
+from imphase import spice
+from imphase.bitmap import BITMAP
 
 LEVEL = 0.35
 SLOTS = (0, 2, 1, 3)
+RELEASE = 1000e-12
+
+# a seed whose random words fit uniquely from four captures on
+SEED = 13
 
 # clock shift, ck2g launch after that of D0 and first edge of each demux's
 # first word; the last column is the map that these give
@@ -26,7 +33,7 @@ EXPECTED = {
 }
 
 
-def chain_waves(chain=CHAIN, stop=6000.0, seed=3):
+def chain_waves(chain=CHAIN, stop=6000.0, seed=SEED):
     """Ideal waves of four demuxes: 1 ps grid, ps in, seconds out."""
     time = np.arange(0.0, stop, 1.0)
     rng = random.Random(seed)
@@ -49,11 +56,27 @@ def chain_waves(chain=CHAIN, stop=6000.0, seed=3):
     return waves
 
 
-def write_waves(path, waves):
+def waves_text(waves):
     names = ["time"] + [name for name in waves if name != "time"]
     rows = np.column_stack([waves[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_waves(path, waves):
+    path.write_text(waves_text(waves))
+
+
+def run_chain(monkeypatch, tmp_path, text):
+    """Chain bench at ss whose ngspice stand-in writes text as its wave file, or none."""
+    def run(decks, folder, *args, **kwargs):
+        if text is not None:
+            (Path(folder) / dv.WAVES).write_text(text)
+        return ""
+
+    monkeypatch.setattr(dv.spice, "run", run)
+    monkeypatch.setattr(dv.spice, "header", lambda corner: f"* {corner}\n")
+    return dv.run_release("ss", RELEASE, tmp_path / "run")
 
 
 def test_crossings_of_a_ramp():
@@ -80,12 +103,9 @@ def test_fit_refuses_an_ambiguous_word():
         dv.fit_words([[0, 0, 0, 0]] * 3, [0] * 20)
 
 
-def test_chain_map_known_answer(tmp_path):
-    print("map of an ideal chain")
-    path = tmp_path / "chain.txt"
-    write_waves(path, chain_waves())
-    waves = dv.read_waves(path, dv.wave_names())
-    table = dv.chain_map(waves, 2000e-12, LEVEL)
+def test_chain_map_known_answer(monkeypatch, tmp_path):
+    print("map of an ideal chain, read back from its wave file")
+    table, _ = run_chain(monkeypatch, tmp_path, waves_text(chain_waves()))
     assert table == EXPECTED
     offsets = sorted(table[f"dq{i}"][0] for i in range(8))
     assert offsets == list(range(8))
@@ -95,8 +115,8 @@ def test_changed_map_is_counted():
     print("an edge divider one 8 GHz cycle late changes the map")
     late = dict(CHAIN)
     late["e0"] = (31.25, 406.25 + 125.0, 8)
-    first = dv.chain_map(chain_waves(), 2000e-12, LEVEL)
-    second = dv.chain_map(chain_waves(late), 2000e-12, LEVEL)
+    first = dv.chain_map(chain_waves(), RELEASE, LEVEL)
+    second = dv.chain_map(chain_waves(late), RELEASE, LEVEL)
     assert second != first
     assert second["eq0"] == (0.5, 0)
     assert dv.count_changes([first, first, second, first]) == 1
@@ -110,30 +130,58 @@ def test_dropped_bit_gives_no_map():
     waves = chain_waves()
     wave = waves["v(q2_e1)"]
     wave[3000:3400] = 0.7 - wave[3000:3400]
-    assert dv.chain_map(waves, 2000e-12, LEVEL) is None
+    assert dv.chain_map(waves, RELEASE, LEVEL) is None
 
 
-def test_missing_file_raises(tmp_path):
-    print("missing wave file")
+def test_first_word_of_e1_is_skipped():
+    print("a garbled first word of E1 lies before the captures that are read")
+    waves = chain_waves()
+    time = waves["time"] * 1e12
+    first = (time >= 1100.0 + 593.75 + 20.0) & (time < 1100.0 + 1093.75 + 20.0)
+    for j in range(4):
+        wave = waves[f"v(q{j}_e1)"]
+        wave[first] = 0.7 - wave[first]
+    assert dv.chain_map(waves, RELEASE, LEVEL) == EXPECTED
+    assert dv.chain_map(waves, RELEASE, LEVEL, skip=2) is None
+
+
+def test_too_few_captures_raise():
+    print("four captures after the skipped ones are read, three raise")
+    assert dv.chain_map(chain_waves(stop=4200.0), RELEASE, LEVEL) == EXPECTED
     with pytest.raises(dv.BenchError):
-        dv.read_waves(tmp_path / "none.txt", ["v(ck2g_d0)"])
+        dv.chain_map(chain_waves(stop=4000.0), RELEASE, LEVEL)
+    with pytest.raises(dv.BenchError):
+        dv.chain_map(chain_waves(), 5000e-12, LEVEL)
 
 
-def test_garbled_file_raises(tmp_path):
-    print("garbled and short wave files")
-    path = tmp_path / "chain.txt"
-    write_waves(path, chain_waves(stop=400.0))
-    text = path.read_text().splitlines()
+def test_missing_file_raises(monkeypatch, tmp_path):
+    print("missing wave file, also where an earlier run left one")
+    with pytest.raises(spice.SpiceError):
+        run_chain(monkeypatch, tmp_path, None)
+    write_waves(tmp_path / "run" / dv.WAVES, chain_waves())
+    with pytest.raises(spice.SpiceError):
+        run_chain(monkeypatch, tmp_path, None)
+    with pytest.raises(spice.SpiceError):
+        dv.single_check(tmp_path / "none.txt", 1050e-12, LEVEL)
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_garbled_file_raises(monkeypatch, tmp_path):
+    print("garbled, short and incomplete wave files")
+    text = waves_text(chain_waves(stop=400.0)).splitlines()
     text[50] = text[50].replace("e", "x", 3)
-    path.write_text("\n".join(text))
-    with pytest.raises(dv.BenchError):
-        dv.read_waves(path, dv.wave_names())
-    path.write_text("time v(ck2g_d0)\n")
-    with pytest.raises(dv.BenchError):
-        dv.read_waves(path, ["v(ck2g_d0)"])
-    write_waves(path, {"time": np.arange(5.0), "v(ck2g_d0)": np.zeros(5)})
-    with pytest.raises(dv.BenchError):
-        dv.read_waves(path, dv.wave_names())
+    with pytest.raises(spice.SpiceError):
+        run_chain(monkeypatch, tmp_path, "\n".join(text))
+    with pytest.raises(spice.SpiceError):
+        run_chain(monkeypatch, tmp_path, "time v(ck2g_d0)\n")
+    with pytest.raises(spice.SpiceError):
+        run_chain(monkeypatch, tmp_path, waves_text({"time": np.arange(5.0), "v(ck2g_d0)": np.zeros(5)}))
+    waves = single_waves(100.0, stop=2000.0)
+    del waves["v(xdut.c4)"]
+    path = tmp_path / "single.txt"
+    write_waves(path, waves)
+    with pytest.raises(spice.SpiceError):
+        dv.single_check(path, 1050e-12, LEVEL)
 
 
 def test_derive_deck_sets_release(tmp_path):
@@ -144,6 +192,37 @@ def test_derive_deck_sets_release(tmp_path):
     assert str(dv.ROOT / "spice" / "demux.sp") in text
     with pytest.raises(dv.BenchError):
         dv.derive_deck(dv.DECK, {"nothing": "1"}, tmp_path / "other.sp")
+
+
+def fake_release(corner, release, folder):
+    """Map of a chain whose E0 starts one 8 GHz cycle late for releases after 1060 ps at ss."""
+    table = dict(BITMAP)
+    if corner == "ss" and release > 1060e-12:
+        table["eq0"] = (0.5, 0)
+    return table, 2.0 if corner == "ss" else 3.0
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_sweep_keeps_release_order(monkeypatch, tmp_path, jobs):
+    print(f"sweep of a stand-in bench with {jobs} jobs")
+    monkeypatch.setattr(dv, "run_release", fake_release)
+    results = dv.sweep(["ss", "ff"], count=16, jobs=jobs, out=tmp_path)
+    maps, cpu = results["ss"]
+    assert [table == BITMAP for table in maps] == [True] * 8 + [False] * 8
+    assert dv.count_changes(maps) == 8
+    assert cpu == [2.0] * 16
+    maps, cpu = results["ff"]
+    assert dv.count_changes(maps) == 0
+    assert sum(cpu) == 48.0
+
+
+def test_main_fails_on_a_change(monkeypatch):
+    print("exit status of the sweep")
+    monkeypatch.setattr(dv, "run_release", fake_release)
+    assert dv.main(["--corner", "ff", "--points", "4", "--jobs", "2"]) == 0
+    assert dv.main(["--corner", "ss", "--points", "16", "--jobs", "2"]) == 1
+    with pytest.raises(SystemExit):
+        dv.main(["--jobs", "0"])
 
 
 def test_release_points_span_one_period():

@@ -177,7 +177,8 @@ Cq3_e1 q3_e1 0 {5.5f*cap_scale*wire_scale}
 Cck2g_e1 ck2g_e1 0 {5.5f*cap_scale*wire_scale}
 
 * start from zero, since the flip-flops give the operating point no unique answer at the fast corner
-.tran 3p 5.5n uic
+* stop just after the seventh ck2g_d0 rise of the latest release, the fourth clean word of E1
+.tran 3p 4.8n uic
 
 .control
 set wr_singlescale

@@ -197,28 +197,50 @@ hold. All figures are from the schematic.
      - 26.9 / 19.8
      - 9.1 / 7.7
 
-The release sweep of ``demux_chain.sp`` releases ``div_rst`` at
-1000 + 7.8125 k ps (k = 0 to 15) and compares every map with the first. Each
-point reads four to five words per demux after all four dividers run.
+The release sweep releases ``div_rst`` at 1000 + 7.8125 k ps (k = 0 to 15),
+one run of ``demux_chain.sp`` a point, and compares every map with the first
+and with ``imphase/bitmap.py``. Each map is read from the fourth to the
+seventh rising edge of ``ck2g_d0`` after the release. The third edge is
+skipped because it still reads the first word of E1, which holds bits from
+before the release. Four words are the fewest that give a unique fit with the
+bench patterns. Two words never do, and three fail at about half the starts.
+The transient stops at 4.8 ns, just after the seventh edge of the latest
+release (4.67 ns at ss). Run the sweep with
+
+.. code-block:: sh
+
+   python3 -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2
+
+which runs two points side by side, each in its own single-threaded ngspice
+process and run folder, and exits with an error on any change or on a map
+that differs from ``imphase/bitmap.py``. The figures below are from the
+schematic. CPU time was measured on a shared, fully loaded machine, and the
+whole sweep took 57 minutes with two jobs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Release points run (k)
-     - Corner
+   * - Corner
+     - Release points
      - Bit-map changes
      - CPU per point (s)
-   * - 0, 2, 4, 6, 8, 10, 12
-     - ss
-     - 0, every map equal to ``imphase/bitmap.py``
-     - 167 to 231
-   * - 0, 2, 4, 8, 10, 12
-     - ff
-     - 0, every map equal to ``imphase/bitmap.py``
-     - 193 to 256
+     - CPU in all (min)
+   * - ss
+     - 16
+     - 0
+     - 179 to 217
+     - 54.3
+   * - ff
+     - 16
+     - 0
+     - 178 to 225
+     - 54.0
 
-The other nine points at ss and ten at ff were not run yet, because one point
-costs about 3.5 CPU minutes and the whole sweep about two CPU hours.
+Every one of the 32 maps equals ``imphase/bitmap.py``.
+
+Note that the outputs of E0 change 16 ps before ``ck2g_d0`` rises at ss
+(62 ps at ff) at the bench pins, so the capture flip-flops of the logic must
+have less setup time than that, including the skew of ``ck2g_d`` across them.
 
 Design failures
 ---------------
