@@ -81,6 +81,11 @@ the smallest differential at the data-clock crossings was 151 mV, and the run
 took 3,733 CPU s on a machine shared with other runs. The eye at the CTLE output
 from that run is ``doc/img/eye_ctle_tt.png``.
 
+The clock edges at the slicer pins in the same run (segment 0, after 2 ns)
+read as a designer expects: all four clocks swing from -9 to 711 mV with
+10.1 ps edges (20 to 80 %) and a 125.00 ps period, each is high for 63.4 ps
+(0.9 ps over half a period), and ``ck_e`` rises 31.27 ps after ``ck_d``.
+
 The reworked slicer (a trim input pair, and a DC path for every node at ff)
 replaced the first one after this run. The lane bench now first measures the
 slicer's sampling delay at its own corner with ``slicer_sampling.sp`` on the same
