@@ -91,3 +91,20 @@ replaced the first one after this run. The lane bench now first measures the
 slicer's sampling delay at its own corner with ``slicer_sampling.sp`` on the same
 netlist (1.9 ps at tt), then places its code and reads its margin at each
 data-clock crossing plus that delay.
+
+No operating point at ff
+------------------------
+
+At ff (-40 C, 0.735 V) ngspice finds no operating point for the whole lane: gmin
+stepping and source stepping fail, and the transient start then fails with
+"timestep too small" at ``ibias``. The same blocks converge at ff in smaller
+decks (the CTLE bench with its four slicers and ``bias``, the four-slicer deck),
+and the demux benches at ff only start with ``uic``, because their static
+flip-flops are bistable at -40 C, so the four demuxes are the first suspect. A
+1 GOhm shunt on every node, more iterations for gmin and source stepping
+(``itl1=1000``, 200 steps each), a ``.nodeset`` of ``ibias`` at 0.4 V and
+``gmin=1e-10`` each failed the same way. Starting from ``uic`` is not an option
+for the lane as it stands, because the 100 nF coupling capacitors would then
+start 0.6 V away from their operating point with a 10 us time constant. The fix
+belongs in the demux (a defined DC state for every storage node) and stays open,
+so the lane at ff is recorded as failing in every CI run.
