@@ -26,7 +26,7 @@ DEMUXES = ("d0", "d1", "e0", "e1")
 SKIPPED = 3
 WORDS = 4
 
-# output names of the logic's words, in the plan's order
+# output names of the logic's words, in the lane's order
 OUTPUTS = tuple(
     [(f"dq{4 * i + j}", demux, j) for i, demux in enumerate(("d0", "d1")) for j in range(4)]
     + [(f"eq{4 * i + j}", demux, j) for i, demux in enumerate(("e0", "e1")) for j in range(4)]

@@ -135,7 +135,7 @@ for one ``ck2g_d`` cycle before it assembles the word. The same table is
 
 The offsets follow from the chain. D1, E0 and E1 start 3, 6.5 and 9.5 UI
 after D0, so modulo the word E0 sits 6.5 UI after D0 and E1 6.5 UI after D1.
-Note that this is not the one-cycle edge lag of the plan, because a two-flop
+Note that this is not the one-cycle edge lag of a chain of single flops, because a two-flop
 synchroniser in every demux adds a whole clock period to each hop. The word
 ``v`` is assembled from capture ``v`` and, for ``dq7``, ``eq1``, ``eq2`` and
 ``eq3``, from capture ``v - 1``.

@@ -65,7 +65,7 @@ Cost of the transistor lane
 
 With every block on transistors the lane costs about 180 CPU s per simulated ns
 at tt (a 1 ns trial with the machine loaded), far above the one CPU second a bit
-that the plan assumed. Looser tolerances (``reltol=3e-3``, ``trtol=20``), gear
+that the lane's 900 s budget assumed. Looser tolerances (``reltol=3e-3``, ``trtol=20``), gear
 integration and a larger print step did not help. The comparison therefore runs
 as four segments side by side, each its own ngspice run with one thread that
 carries its own stretch of the PRBS7 sequence (72 bits after 1.8 ns of

@@ -86,7 +86,7 @@ Failures met
 ------------
 
 Cost far over the budget
-  The plan allows 400 CPU s a sweep. The deck holds about 1,800 BSIM-CMG
+  The budget of a sweep is 400 CPU s. The deck holds about 1,800 BSIM-CMG
   devices, two thirds of them in the four demuxes, and every device is
   evaluated at every Newton iteration although the demuxes are held in reset.
   The operating point needs source stepping and takes 88 s. The transient then

@@ -119,7 +119,7 @@ failed at both corners (see below), so these two seeds are no sigma.
 Verdict
 -------
 
-The reviewer's case holds. At tt, 3 sigma of the data-to-edge spacing error
+The case from the second review holds. At tt, 3 sigma of the data-to-edge spacing error
 from mismatch is 8.3 ps between D0 and E0 and 9.8 ps between D1 and E1. The
 mask gives 2.8 ps to spacing error from INL and nothing to mismatch, and the
 phase bench's nominal spacing error is 1.03 ps, so at most 1.8 ps is spare.
@@ -129,7 +129,7 @@ half width of the mask, it needs a half opening of about 20.5 to 22 ps, against
 15.6 ps for an eye of 0.5 UI. The duty error of each clock has a sigma of 2.6
 to 4.2 ps (3 sigma 7.8 to 12.7 ps) against the 1.0 ps row of the mask.
 
-The reviewer's mechanism is not the main one. The starved stages of ``dcdb``
+The mechanism worked by hand in that case is not the main one. The starved stages of ``dcdb``
 give only 0.6 to 0.7 ps between paths, a third of the 2.1 ps estimated. The
 ``cml2cmos`` converters give 3.2 to 3.3 ps, nearly the whole figure. Each
 converter input is AC coupled and biased at the trip point of a separate
