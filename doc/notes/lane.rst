@@ -106,5 +106,19 @@ flip-flops are bistable at -40 C, so the four demuxes are the first suspect. A
 ``gmin=1e-10`` each failed the same way. Starting from ``uic`` is not an option
 for the lane as it stands, because the 100 nF coupling capacitors would then
 start 0.6 V away from their operating point with a 10 us time constant. The fix
-belongs in the demux (a defined DC state for every storage node) and stays open,
-so the lane at ff is recorded as failing in every CI run.
+was first sought in the demux.
+
+Operating-point runs of the ff deck with one block at a time replaced by its
+stand-in then placed the fault in the clock path instead. With the stand-in
+``cml2cmos`` the whole lane converges at ff (``ibias`` at 0.396 V), while the
+stand-in demux, slicer, delay buffer, reference buffer or interpolator alone
+leave it failing. The converter is AC coupled and self-biased at the trip point
+of a replica, so at DC both of its outputs sit near mid-rail. The delay buffers
+then hold every slicer and demux clock near mid-rail too, which turns each
+flip-flop's loop and each StrongARM into a high-gain circuit with no clear DC
+state, and at -40 C Newton's method finds none. A ``.nodeset`` of the converter's
+outputs and inner nodes, and a transient operating point (``.optran``), did not
+help. The fix belongs in ``cml2cmos`` (a DC state with its outputs at the rails,
+for example a weak offset that the AC signal overrides, checked against its
+duty-cycle error) and stays open, so the lane at ff is recorded as failing in
+every CI run.
