@@ -117,8 +117,10 @@ of a replica, so at DC both of its outputs sit near mid-rail. The delay buffers
 then hold every slicer and demux clock near mid-rail too, which turns each
 flip-flop's loop and each StrongARM into a high-gain circuit with no clear DC
 state, and at -40 C Newton's method finds none. A ``.nodeset`` of the converter's
-outputs and inner nodes, and a transient operating point (``.optran``), did not
-help. The fix belongs in ``cml2cmos`` (a DC state with its outputs at the rails,
+outputs and inner nodes, a transient operating point (``.optran``), and a trial
+offset of the converter's inputs (2 MOhm from each input to a rail, about
+3.5 mV) did not help, so the mid-rail clocks are the likely mechanism but not a
+proven one. The fix belongs in ``cml2cmos`` (a DC state with its outputs at the rails,
 for example a weak offset that the AC signal overrides, checked against its
 duty-cycle error) and stays open, so the lane at ff is recorded as failing in
 every CI run.
