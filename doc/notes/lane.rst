@@ -78,8 +78,7 @@ With every block on transistors (the first slicer, before its rework) the lane
 at tt placed its code at 26, compared 288 bits in four segments with no error,
 and used 0.312 pJ/bit. The sampling instants sat 2.1 ps from the eye centre,
 the smallest differential at the data-clock crossings was 151 mV, and the run
-took 3,733 CPU s on a machine shared with other runs. The eye at the CTLE output
-from that run is ``doc/img/eye_ctle_tt.png``.
+took 3,733 CPU s on a machine shared with other runs.
 
 The clock edges at the slicer pins in the same run (segment 0, after 2 ns)
 read as a designer expects: all four clocks swing from -9 to 711 mV with
@@ -91,6 +90,14 @@ replaced the first one after this run. The lane bench now first measures the
 slicer's sampling delay at its own corner with ``slicer_sampling.sp`` on the same
 netlist (1.9 ps at tt), then places its code and reads its margin at each
 data-clock crossing plus that delay.
+
+In the CI run on a clean clone with the reworked slicer, the lane at tt placed
+its code at 22 and compared 288 bits with no error at 0.312 pJ/bit, with 150.2
+mV at the sampling instants (1.92 ps after the crossings), in 3,400 CPU s. At
+ss it placed its code at 224 and compared 288 bits with no error at 0.251
+pJ/bit, with 143.1 mV (0.79 ps after the crossings), in 3,233 CPU s. The eye at
+the CTLE output in ``doc/img/eye_ctle_tt.png`` is from the first tt segment of
+that run.
 
 No operating point at ff
 ------------------------

@@ -19,19 +19,24 @@ Every figure below comes from the schematic (no block is drawn on ASAP7) and nam
 
 | Figure | Value | Limit | Corner | Run |
 |---|---|---|---|---|
-| Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | none (off the die) | `benches/channel.py` |
-| PRBS7 bits compared, whole transistor lane | 288 | at least 254 | tt | `benches/lane.py --corner tt`, four segments of 72 bits |
+| Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | none (off the die) | bench `channel` in the CI run |
+| PRBS7 bits compared, whole transistor lane | 288 | at least 254 | tt | bench `lane` in the CI run, four segments of 72 bits |
 | Bit errors in those bits | 0 | 0 | tt | the same run |
 | Supply energy per bit, whole lane | 0.312 pJ/bit | at most 1.0 pJ/bit | tt | the same run |
-| Smallest differential at the data-clock crossings | 151 mV | none yet | tt | the same run |
-| CPU of the lane bench | 3,733 s | 900 s budget | tt | the same run, machine shared with other runs |
-| CTLE output eye height | 294.0 mV | at least 60 mV | ss | `benches/ctle.py --corner ss` |
+| Smallest differential at the data slicers' sampling instants | 150.2 mV | none yet | tt | the same run, instants 1.92 ps after the clock crossings |
+| CPU of the lane bench | 3,400 s | 900 s budget | tt | the same run, on a machine shared with the other benches |
+| PRBS7 bits compared and errors | 288 and 0 | at least 254 and 0 | ss | bench `lane` in the CI run |
+| Supply energy per bit | 0.251 pJ/bit | none at ss | ss | the same run |
+| Smallest differential at the sampling instants | 143.1 mV | none yet | ss | the same run |
+| Whole lane at ff | no operating point | | ff | bench `lane` in the CI run (see `doc/notes/lane.rst`) |
+| CTLE output eye height | 294.2 mV | at least 60 mV | ss | bench `ctle` in the CI run |
 | CTLE output eye width | 0.930 UI | at least 0.5 UI | ss | the same run |
-| Half opening over ±12.2 ps about the lock point | 117.7 mV | 20 mV design target | ss | the same run |
+| Half opening over ±12.2 ps about the lock point | 117.7 mV | 20 mV design target | ss | `benches/ctle.py --corner ss` |
+| Slicer trim range | +57.4 and -57.8 mV | at least 40 mV each way | tt | `benches/design/slicer_trip.sp`, nominal slicer |
 | Bias start-up to 1 % | 1.86 ns | 60 ns | tt | `benches/design/bias_tb.sp` |
 | Mean step of the delay buffer | 0.501 ps | 0.49 ps nominal | tt | `benches/design/dcdb_tb.sp` |
 
-The 288 bits show that the lane carries data at the typical corner. A run this short proves no low error rate. The lane at ss and ff runs in every CI run, and its results are not yet held (see `signoff/pending`).
+The CI run is `signoff run signoff/imphase.toml` as `.ci/run` calls it on a clean clone, and its verdict was SIGNOFF OPEN. The 288 bits at tt and at ss show that the lane carries data there. A run this short proves no low error rate. Every open row is in `signoff/pending`.
 
 The eye at the CTLE output from the lane run, and the channel's loss:
 
