@@ -127,7 +127,12 @@ state, and at -40 C Newton's method finds none. A ``.nodeset`` of the converter'
 outputs and inner nodes, a transient operating point (``.optran``), and a trial
 offset of the converter's inputs (2 MOhm from each input to a rail, about
 3.5 mV) did not help, so the mid-rail clocks are the likely mechanism but not a
-proven one. The fix belongs in ``cml2cmos`` (a DC state with its outputs at the rails,
+proven one. With both the slicers and the demuxes replaced by stand-ins (and the
+real converter and delay buffers) the operating point converges, with both
+outputs of each converter at 0.55 V and both data clocks high, so at DC every
+slicer on a high clock evaluates a zero input and every demux flip-flop sees a
+clock that is not complementary. A ``.nodeset`` of the slicers' regeneration
+nodes alone did not help either. The fix belongs in ``cml2cmos`` (a DC state with its outputs at the rails,
 for example a weak offset that the AC signal overrides, checked against its
 duty-cycle error) and stays open, so the lane at ff is recorded as failing in
 every CI run.
