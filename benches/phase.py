@@ -56,7 +56,9 @@ def main(argv=None):
 
     # run the sweep
     try:
-        spice.run([deck], folder, header_text=header_text, header_file=header_file)
+        # a whole sweep runs for over an hour at a 1 ps step
+        spice.run([deck], folder, header_text=header_text, header_file=header_file,
+                  timeout=5 * 3600)
         table = spice.read_table(waveform)
     except spice.SpiceError as exc:
         print(f"simulation failed: {exc}", flush=True)

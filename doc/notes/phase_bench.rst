@@ -141,3 +141,9 @@ The quadrant boundaries (codes 0, 64, 128, 192) gave the largest steps, 1.2
 to 1.7 ps, and the level boundaries alternate between large and small steps
 within each quadrant. Four level boundaries step backwards (codes 32, 56, 60
 and 252 at the 5 ps step), which the 1 ps sweep must confirm or clear.
+
+Sweep stopped by the runner's time limit
+  A whole sweep at tt at a 1 ps step (``benches/phase.py --corner tt``) was
+  stopped after 3,600 s by the one-hour limit of the ngspice runner, with
+  3,427 CPU s used on a shared machine, so no converged tt figures exist yet.
+  The bench now gives its run five hours.
