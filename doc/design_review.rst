@@ -44,7 +44,8 @@ Findings of the first review
        trial at a 5 ps step) and the spacing of ``ck_e`` after ``ck_d`` at codes
        0, 64, 128 and 192 (31.2 to 32.3 ps), all positive. ``dcdb_tb.sp`` gives
        in-level steps of 0.49 to 0.51 ps at tt with every step positive at ss and
-       ff. The converged run at a 1 ps step is ``make phase``.
+       ff. A converged sweep at a 1 ps step (``make phase``) has not yet run to
+       its end.
    * - R3
      - The voltage and timing budgets spent the same eye twice, and calibration
        left the CTLE pair's offset untrimmed.
