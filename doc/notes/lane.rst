@@ -93,9 +93,9 @@ data-clock crossing plus that delay.
 
 In the CI run on a clean clone with the reworked slicer, the lane at tt placed
 its code at 22 and compared 288 bits with no error at 0.312 pJ/bit, with 150.2
-mV at the sampling instants (1.92 ps after the crossings), in 3,400 CPU s. At
+mV at the sampling instants (1.92 ps after the crossings), in 2,971 CPU s. At
 ss it placed its code at 224 and compared 288 bits with no error at 0.251
-pJ/bit, with 143.1 mV (0.79 ps after the crossings), in 3,233 CPU s. The eye at
+pJ/bit, with 143.1 mV (0.79 ps after the crossings), in 2,838 CPU s. The eye at
 the CTLE output in ``doc/img/eye_ctle_tt.png`` is from the first tt segment of
 that run.
 

@@ -24,7 +24,7 @@ Every figure below comes from the schematic (no block is drawn on ASAP7) and nam
 | Bit errors in those bits | 0 | 0 | tt | the same run |
 | Supply energy per bit, whole lane | 0.312 pJ/bit | at most 1.0 pJ/bit | tt | the same run |
 | Smallest differential at the data slicers' sampling instants | 150.2 mV | none yet | tt | the same run, instants 1.92 ps after the clock crossings |
-| CPU of the lane bench | 3,400 s | 900 s budget | tt | the same run, on a machine shared with the other benches |
+| CPU of the lane bench | 2,971 s | 900 s budget | tt | the same run, on a machine shared with the other benches |
 | PRBS7 bits compared and errors | 288 and 0 | at least 254 and 0 | ss | bench `lane` in the CI run |
 | Supply energy per bit | 0.251 pJ/bit | none at ss | ss | the same run |
 | Smallest differential at the sampling instants | 143.1 mV | none yet | ss | the same run |
