@@ -11,35 +11,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from imphase import code, eye, lane, slicer_timing, spice  # noqa: E402
 
 
-def place_code(corner, vdd, folder, files, standins, sample_delay, attempts=1):
+def place_code(vdd, folder, files, standins, sample_delay):
     """Stand-in for training: put the data sampling instants at the eye centre.
 
-    Short transistor runs of the whole lane locate the eye at the CTLE output
-    and the data-clock crossings, and the code moves by the offset between them.
-    The dividers stay in reset in these runs, because only the CTLE output and
-    the clocks at the slicer pins are read. One run is the default, because
-    the code moves by the nominal step and the lane run reports what is left.
+    One short transistor run of the whole lane at code 0 locates the eye at the
+    CTLE output and the data-clock crossings, and the code moves by the offset
+    between them in nominal steps; the lane run reports what is left. The
+    dividers stay in reset in this run, because only the CTLE output and the
+    clocks at the slicer pins are read.
     """
-    value = 0
-    offset = None
-    for attempt in range(attempts):
-        setup = lane.Setup(corner=corner, vdd=vdd, code_d=value, bits=20, release=False)
-        table, _ = lane.run(setup, folder / f"place{attempt}", *files, standins=standins)
-        offset = lane.eye_centre_offset(table, vdd, sample_delay, start=lane.PLACE_SETTLE)
-        print(f"placing code: code {value} leaves the eye centre {offset * 1e12:+.2f} ps away",
-              flush=True)
-        shift = round(offset / (code.STEP_PS * 1e-12))
-        if shift == 0:
-            break
-        value = (value + shift) % code.CODES
-    return value, offset
+    setup = lane.Setup(code_d=0, bits=20, release=False)
+    table = lane.run(setup, folder / "place0", *files, standins=standins)
+    offset = lane.eye_centre_offset(table, vdd, sample_delay, start=lane.PLACE_SETTLE)
+    print(f"placing code: code 0 leaves the eye centre {offset * 1e12:+.2f} ps away", flush=True)
+    return round(offset / (code.STEP_PS * 1e-12)) % code.CODES
 
 
 def run_segment(args, vdd, code_d, folder, files, standins, sample_delay, index):
     """One lane transient carrying its own stretch of the PRBS7 sequence."""
-    setup = lane.Setup(corner=args.corner, vdd=vdd, code_d=code_d, bits=args.bits,
-                       offset=index * args.bits)
-    table, _ = lane.run(setup, folder / f"lane{index}", *files, standins=standins)
+    setup = lane.Setup(code_d=code_d, bits=args.bits, offset=index * args.bits)
+    table = lane.run(setup, folder / f"lane{index}", *files, standins=standins)
     errors, bits, window, shift = lane.compare(table, vdd)
     result = {
         "table": table,
@@ -93,7 +84,7 @@ def main(argv=None):
     print(f"slicer samples {sample_delay * 1e12:+.2f} ps after its clock crossing", flush=True)
 
     if args.code is None:
-        code_d, _ = place_code(args.corner, vdd, folder, files, standins, sample_delay)
+        code_d = place_code(vdd, folder, files, standins, sample_delay)
     else:
         code_d = args.code
     print(f"lane run: data code {code_d}, edge code {code.edge_code(code_d)}, "

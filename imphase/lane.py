@@ -24,14 +24,11 @@ LOGIC_LOAD = 0.5e-15
 
 @dataclass
 class Setup:
-    corner: str
-    vdd: float
     code_d: int
-    bits: int = 320
+    bits: int = 72
     release: bool = True
     offset: int = 0
     trims: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
-    saves: tuple = ()
 
 
 def cpu_seconds():
@@ -142,13 +139,12 @@ def deck_text(setup, netlist_file, waveform_file):
     probes = ["v(xlane.dp)", "v(xlane.dn)", "v(xlane.ck_dp)", "v(xlane.ck_dn)",
               "v(xlane.ck_ep)", "v(xlane.ck_en)", "i(vlane)"]
     probes += [f"v({name})" for name in outputs]
-    probes += list(setup.saves)
     lines += [""] + spice.transient_lines(1e-12, tstop, probes, waveform_file)
-    return "\n".join(lines) + "\n", pattern
+    return "\n".join(lines) + "\n"
 
 
 def run(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
-    """Run the lane at setup's codes in folder; return the waveform table and pattern."""
+    """Run the lane at setup's codes in folder; return the waveform table."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if netlist_file is None:
@@ -157,11 +153,10 @@ def run(setup, folder, header_file=None, header_text=None, netlist_file=None, st
     waveform = folder / "lane.txt"
     if waveform.exists():
         waveform.unlink()
-    text, pattern = deck_text(setup, Path(netlist_file).resolve(), waveform.name)
     deck = folder / "lane.sp"
-    deck.write_text(text)
+    deck.write_text(deck_text(setup, Path(netlist_file).resolve(), waveform.name))
     spice.run([deck], folder, header_text=header_text, header_file=header_file)
-    return spice.read_table(waveform), pattern
+    return spice.read_table(waveform)
 
 
 def differential(table):
