@@ -1,0 +1,93 @@
+// Deserialiser from the four demuxes to 16-bit words on rclk
+
+module deser (
+    input  logic        ck2g_d,
+    input  logic        ck2g_e,
+    input  logic        rst_n,
+    input  logic [7:0]  dq,
+    input  logic [7:0]  eq,
+    output logic        rclk,
+    output logic [15:0] word_data,
+    output logic [15:0] word_edge,
+    output logic        word_next
+);
+
+    logic [7:0] eq_e;
+    logic [7:0] dq_cap, dq_old;
+    logic       dq7_older;
+    logic [7:0] eq_d;
+    logic [3:1] eq_old;
+    logic [7:0] half_data, half_edge;
+    logic [7:0] half_data_old, half_edge_old;
+    logic [15:0] pair_data, pair_edge;
+    logic        pair_next;
+
+    // capture the edge word on its own clock
+    always_ff @(posedge ck2g_e or negedge rst_n) begin
+        if (!rst_n) eq_e <= '0;
+        else        eq_e <= eq;
+    end
+
+    // Move the edge word onto ck2g_d about 94 ps after ck2g_e rises. This path is
+    // the fixed offset that the flow constrains, and it delays every edge output
+    // by one ck2g_d cycle against the bit map's capture.
+    always_ff @(posedge ck2g_d or negedge rst_n) begin
+        if (!rst_n) begin
+            dq_cap    <= '0;
+            dq_old    <= '0;
+            dq7_older <= 1'b0;
+            eq_d      <= '0;
+            eq_old    <= '0;
+        end else begin
+            dq_cap    <= dq;
+            dq_old    <= dq_cap;
+            dq7_older <= dq_old[7];
+            eq_d      <= eq_e;
+            eq_old    <= eq_d[3:1];
+        end
+    end
+
+    // Assemble the 8-UI half word that dq_old starts. dq7 and eq1..eq3 carry the
+    // next word in the bit map, so they come from one capture further back, and
+    // eq_d already holds the capture before dq_cap's.
+    assign half_data = {dq_old[5], dq_old[3], dq_old[6], dq_old[1],
+                        dq_old[4], dq_old[2], dq7_older, dq_old[0]};
+    assign half_edge = {eq_d[7], eq_d[0], eq_d[5], eq_old[3],
+                        eq_d[6], eq_old[1], eq_d[4], eq_old[2]};
+
+    // Load the pair on the ck2g_d edge where rclk falls, so it is steady for half
+    // an rclk period either side of the rising edge that takes it.
+    always_ff @(posedge ck2g_d or negedge rst_n) begin
+        if (!rst_n) begin
+            rclk          <= 1'b0;
+            half_data_old <= '0;
+            half_edge_old <= '0;
+            pair_data     <= '0;
+            pair_edge     <= '0;
+            pair_next     <= 1'b0;
+        end else begin
+            rclk          <= ~rclk;
+            half_data_old <= half_data;
+            half_edge_old <= half_edge;
+            if (rclk) begin
+                pair_data <= {half_data, half_data_old};
+                pair_edge <= {half_edge, half_edge_old};
+                pair_next <= dq_cap[0];
+            end
+        end
+    end
+
+    // word register
+    always_ff @(posedge rclk or negedge rst_n) begin
+        if (!rst_n) begin
+            word_data <= '0;
+            word_edge <= '0;
+            word_next <= 1'b0;
+        end else begin
+            word_data <= pair_data;
+            word_edge <= pair_edge;
+            word_next <= pair_next;
+        end
+    end
+
+endmodule
