@@ -1,0 +1,1 @@
+"""Bit-by-bit model of the lane, closed around the logic."""

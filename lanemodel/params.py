@@ -1,0 +1,293 @@
+"""Model parameters of one corner."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+UI = 62.5e-12
+PERIOD = 2 * UI
+CODES = 256
+TRIM_LIMIT = 31
+PINS = ("dp", "dn", "ep", "en")
+SLICERS = ("d0", "d1", "e0", "e1")
+
+# stated assumptions of the model, each with its source
+ASSUMPTIONS = {
+    "tx_jitter_rms_s": (0.3e-12, "random jitter of the transmitter in the slicer mask budget"),
+    "reference_jitter_rms_s": (0.2e-12, "random jitter of the reference in the slicer mask budget"),
+    "clock_jitter_rms_s": (0.2e-12, "random jitter of each clock path in the slicer mask budget"),
+    "residual_v": (12e-3, "the specification's limit on the slicer residual after trim, "
+                          "applied in the harmful direction until the slicer mismatch bench reports one"),
+    "offset_before_trim_rms_v": (10e-3, "spread of the slicer offsets that calibration starts from, "
+                                        "until the slicer mismatch bench reports one"),
+    "code_latency_s": (100e-12, "a new phase code reaches the clock pins after the CMOS part "
+                                "of the clock path, about 100 ps at tt"),
+    "ck2g_after_clock_s": (90e-12, "ck2g rises after the falling edge of its 8 GHz clock "
+                                   "through the demux counter"),
+    "dq_after_ck2g_d_s": (40e-12, "dq settles 31 to 77 ps after ck2g rises in the demux bench"),
+    "eq_after_ck2g_e_s": (77e-12, "eq settles 77 ps after ck2g_e rises at ss, the latest corner"),
+}
+
+# frequency offset, noise and divider release phase are not constants:
+# ppm is the transmitter's offset from the reference, applied as a phase ramp
+# of its bit boundaries; noise_rms_v comes from the parameters; the divider
+# release phase is drawn uniformly over one reference period at every start.
+
+
+def assumption(name):
+    return ASSUMPTIONS[name][0]
+
+
+class ParameterError(ValueError):
+    pass
+
+
+def _field(table, key, where):
+    if not isinstance(table, dict):
+        raise ParameterError(f"{where} is not a table")
+    if key not in table:
+        raise ParameterError(f"{where} has no '{key}'")
+    return table[key]
+
+
+def _number(table, key, where):
+    value = _field(table, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{where}.{key} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{where}.{key} is not finite: {value!r}")
+    return float(value)
+
+
+def _array(table, key, where, minimum=1):
+    value = _field(table, key, where)
+    if not isinstance(value, (list, tuple)) or len(value) < minimum:
+        raise ParameterError(f"{where}.{key} is not a list of at least {minimum} numbers")
+    for item in value:
+        if isinstance(item, bool) or not isinstance(item, (int, float)):
+            raise ParameterError(f"{where}.{key} holds {item!r}, not a number")
+    array = np.asarray(value, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{where}.{key} holds NaN or infinite values")
+    return array
+
+
+def _codes(table, key, where, low, high, minimum=2):
+    value = _field(table, key, where)
+    if not isinstance(value, (list, tuple)) or len(value) < minimum:
+        raise ParameterError(f"{where}.{key} is not a list of at least {minimum} codes")
+    for item in value:
+        if isinstance(item, bool) or not isinstance(item, int):
+            raise ParameterError(f"{where}.{key} holds {item!r}, not an integer code")
+        if not low <= item <= high:
+            raise ParameterError(f"{where}.{key} holds {item}, outside {low}..{high}")
+    codes = np.asarray(value, dtype=np.int64)
+    if np.any(np.diff(codes) <= 0):
+        raise ParameterError(f"{where}.{key} is not strictly increasing")
+    return codes
+
+
+def _no_extra(table, known, where):
+    extra = sorted(set(table) - set(known))
+    if extra:
+        raise ParameterError(f"{where} has unknown fields {extra}")
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """CTLE output for bits a_n sent at t_n: v(t) = dc + sum_n a_n h(t - t_n)."""
+
+    t0_s: float
+    dt_s: float
+    h_v: np.ndarray
+    dc_v: float
+
+    @classmethod
+    def from_dict(cls, table, where):
+        _no_extra(table, ("t0_s", "dt_s", "h_v", "dc_v"), where)
+        t0 = _number(table, "t0_s", where)
+        dt = _number(table, "dt_s", where)
+        h = _array(table, "h_v", where, minimum=4)
+        dc = _number(table, "dc_v", where)
+        if not 0 < dt <= UI / 8:
+            raise ParameterError(f"{where}.dt_s of {dt:g} s is not a sample time in (0, UI/8]")
+        if (h.size - 1) * dt < 2 * UI:
+            raise ParameterError(f"{where} spans {(h.size - 1) * dt:g} s, less than two UI")
+        if not -UI <= t0 <= 2e-9:
+            raise ParameterError(f"{where}.t0_s of {t0:g} s is not a delay from the bit boundary")
+        return cls(t0, dt, h, dc)
+
+    def to_dict(self):
+        return {"t0_s": self.t0_s, "dt_s": self.dt_s, "h_v": [float(x) for x in self.h_v],
+                "dc_v": self.dc_v}
+
+    def times(self):
+        return self.t0_s + self.dt_s * np.arange(self.h_v.size)
+
+    def at(self, t):
+        """h(t) by linear interpolation, zero outside the sampled span."""
+        return np.interp(t, self.times(), self.h_v, left=0.0, right=0.0)
+
+    def peak_s(self):
+        """Delay from the bit boundary to the main cursor, the largest |h|."""
+        index = int(np.argmax(np.abs(self.h_v)))
+        if 0 < index < self.h_v.size - 1:
+            left, centre, right = np.abs(self.h_v[index - 1:index + 2])
+            curve = left - 2 * centre + right
+            shift = 0.5 * (left - right) / curve if curve < 0 else 0.0
+        else:
+            shift = 0.0
+        return self.t0_s + (index + shift) * self.dt_s
+
+
+@dataclass(frozen=True)
+class Trim:
+    """Trip point of a nominal slicer against its signed trim code."""
+
+    codes: np.ndarray
+    trip_v: np.ndarray
+
+    @classmethod
+    def from_dict(cls, table, where):
+        _no_extra(table, ("codes", "trip_v"), where)
+        codes = _codes(table, "codes", where, -TRIM_LIMIT, TRIM_LIMIT)
+        trip = _array(table, "trip_v", where, minimum=2)
+        if trip.size != codes.size:
+            raise ParameterError(f"{where} has {codes.size} codes and {trip.size} trip points")
+        if codes[0] != -TRIM_LIMIT or codes[-1] != TRIM_LIMIT:
+            raise ParameterError(f"{where}.codes must reach both ends, -31 and +31")
+        if np.any(np.diff(trip) <= 0):
+            raise ParameterError(f"{where}.trip_v does not rise with the code")
+        return cls(codes, trip)
+
+    def to_dict(self):
+        return {"codes": [int(c) for c in self.codes], "trip_v": [float(v) for v in self.trip_v]}
+
+    def trip(self, code):
+        """Trip point at a trim code, by linear interpolation of the measured points."""
+        return np.interp(code, self.codes, self.trip_v)
+
+    def table(self):
+        """Trip points of every code from -31 to +31."""
+        return self.trip(np.arange(-TRIM_LIMIT, TRIM_LIMIT + 1))
+
+
+@dataclass(frozen=True)
+class ClockDelays:
+    """Delay from a rising reference crossing to the next rising crossing of each clock pin."""
+
+    codes: np.ndarray
+    delays_s: dict
+
+    @classmethod
+    def from_dict(cls, table, where):
+        _no_extra(table, ("codes",) + tuple(f"{pin}_s" for pin in PINS), where)
+        codes = _codes(table, "codes", where, 0, CODES - 1)
+        delays = {}
+        for pin in PINS:
+            values = _array(table, f"{pin}_s", where, minimum=2)
+            if values.size != codes.size:
+                raise ParameterError(f"{where}.{pin}_s has {values.size} delays for {codes.size} codes")
+            if np.any(values < 0) or np.any(values >= PERIOD):
+                raise ParameterError(f"{where}.{pin}_s holds a delay outside [0, 125 ps)")
+            delays[pin] = values
+        return cls(codes, delays)
+
+    def to_dict(self):
+        table = {"codes": [int(c) for c in self.codes]}
+        table.update({f"{pin}_s": [float(v) for v in self.delays_s[pin]] for pin in PINS})
+        return table
+
+
+@dataclass(frozen=True)
+class Parameters:
+    corner: str
+    vdd: float
+    temp: float
+    pulse: Pulse
+    pulse_cal: Pulse
+    sample_delay_s: float
+    noise_rms_v: float
+    trim: Trim
+    clock: ClockDelays
+    divider_latency_s: float
+    bias_startup_s: float
+    source: str = ""
+
+    @classmethod
+    def from_dict(cls, table):
+        where = "parameters"
+        if not isinstance(table, dict):
+            raise ParameterError("parameters are not a table")
+        known = ("corner", "vdd", "temp", "pulse", "pulse_cal", "sample_delay_s", "noise_rms_v",
+                 "trim", "clock", "divider_latency_s", "bias_startup_s", "source")
+        _no_extra(table, known, where)
+
+        corner = _field(table, "corner", where)
+        if not isinstance(corner, str) or not corner:
+            raise ParameterError(f"parameters.corner is not a name: {corner!r}")
+        source = table.get("source", "")
+        if not isinstance(source, str):
+            raise ParameterError("parameters.source is not text")
+        vdd = _number(table, "vdd", where)
+        if not 0.3 < vdd < 1.2:
+            raise ParameterError(f"parameters.vdd of {vdd:g} V is not a supply of this lane")
+        temp = _number(table, "temp", where)
+        if not -60 <= temp <= 150:
+            raise ParameterError(f"parameters.temp of {temp:g} C is out of range")
+
+        sample_delay = _number(table, "sample_delay_s", where)
+        if not -UI / 2 < sample_delay < UI / 2:
+            raise ParameterError(f"parameters.sample_delay_s of {sample_delay:g} s is not within half a UI")
+        noise = _number(table, "noise_rms_v", where)
+        if not 0 <= noise < 0.05:
+            raise ParameterError(f"parameters.noise_rms_v of {noise:g} V is out of range")
+        latency = _number(table, "divider_latency_s", where)
+        if not 0 < latency < 100e-9:
+            raise ParameterError(f"parameters.divider_latency_s of {latency:g} s is out of range")
+        startup = _number(table, "bias_startup_s", where)
+        if not 0 <= startup < 10e-6:
+            raise ParameterError(f"parameters.bias_startup_s of {startup:g} s is out of range")
+
+        return cls(
+            corner=corner, vdd=vdd, temp=temp,
+            pulse=Pulse.from_dict(_field(table, "pulse", where), "parameters.pulse"),
+            pulse_cal=Pulse.from_dict(_field(table, "pulse_cal", where), "parameters.pulse_cal"),
+            sample_delay_s=sample_delay, noise_rms_v=noise,
+            trim=Trim.from_dict(_field(table, "trim", where), "parameters.trim"),
+            clock=ClockDelays.from_dict(_field(table, "clock", where), "parameters.clock"),
+            divider_latency_s=latency, bias_startup_s=startup, source=source,
+        )
+
+    def to_dict(self):
+        table = {
+            "corner": self.corner, "vdd": self.vdd, "temp": self.temp,
+            "pulse": self.pulse.to_dict(), "pulse_cal": self.pulse_cal.to_dict(),
+            "sample_delay_s": self.sample_delay_s, "noise_rms_v": self.noise_rms_v,
+            "trim": self.trim.to_dict(), "clock": self.clock.to_dict(),
+            "divider_latency_s": self.divider_latency_s, "bias_startup_s": self.bias_startup_s,
+        }
+        if self.source:
+            table["source"] = self.source
+        return table
+
+
+def load(source):
+    """Parameters from a dict, a JSON text or a JSON file."""
+    if isinstance(source, Parameters):
+        return source
+    if isinstance(source, dict):
+        return Parameters.from_dict(source)
+    if isinstance(source, Path) or (isinstance(source, str) and not source.lstrip().startswith("{")):
+        path = Path(source)
+        if not path.is_file():
+            raise ParameterError(f"no parameter file at {path}")
+        source = path.read_text()
+    try:
+        table = json.loads(source)
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"parameters are not JSON: {error}") from None
+    return Parameters.from_dict(table)

@@ -1,0 +1,174 @@
+"""Bit-by-bit link: pulse sum, frequency offset, slicers and bit map."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from imphase.bitmap import BITMAP, data_word
+from lanemodel import link as analog
+from lanemodel.clock import STEP_S
+from lanemodel.link import D0, D1, E0, E1, Link, ctle_output, pack
+from lanemodel.params import PERIOD, load
+
+CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return load(CASE)
+
+
+def single_pulse_link(params, tx_start=40e-12):
+    model = Link(params, tx_start_s=tx_start, jitter=False, noise=False)
+    model.symbols[:] = 0
+    model.symbols[0] = 1
+    return model
+
+
+def test_single_pulse_gives_back_h(params):
+    print("one +1 symbol: v(t_0 + x) = dc + h(x)")
+    model = single_pulse_link(params)
+    h, t0, dt, dc = model.state[8], params.pulse.t0_s, params.pulse.dt_s, params.pulse.dc_v
+    for x in (150e-12, 230.25e-12, 255e-12, 281.7e-12, 400e-12):
+        v = ctle_output(40e-12 + x, h, t0, dt, dc, model.constants, model.counters, model.symbols,
+                        model.tx_times, model.tx_bits)
+        assert v == pytest.approx(dc + float(params.pulse.at(x)), abs=1e-12)
+    peak = ctle_output(40e-12 + 255e-12, h, t0, dt, dc, model.constants, model.counters, model.symbols,
+                       model.tx_times, model.tx_bits)
+    assert peak == pytest.approx(0.15, abs=1e-3)
+
+
+def test_slicer_samples_h_at_its_decision_instant(params):
+    print("a slicer's value is h at its clock crossing plus the sample delay")
+    model = single_pulse_link(params, tx_start=0.0)
+    model.set_code(0, 180, -1.0)
+    model.set_code(1, 244, -1.0)
+    k = model.start_clocks(0.0)
+    model.compute(k + 6)
+    for cycle in range(k, k + 6):
+        for pin in (D0, D1, E0, E1):
+            crossing, value, decision, _ = model.samples(pin, cycle)
+            instant = crossing + params.sample_delay_s
+            assert value == pytest.approx(float(params.pulse.at(instant)), abs=1e-12)
+            assert decision == int(value > 0)
+
+
+def test_clock_crossings_follow_the_code_map(params):
+    model = Link(params, ref_start_s=16.7e-12, jitter=False, noise=False)
+    model.set_code(0, 100, -1.0)
+    model.set_code(1, 164, -1.0)
+    k = model.start_clocks(0.0)
+    tables = model.code_map.tables
+    crossing = model.crossing_time(D0, k + 3)
+    assert crossing == pytest.approx(16.7e-12 + (k + 3) * PERIOD + tables[0, 100], abs=1e-18)
+    order = [model.crossing_time(pin, k + 3) for pin in (D0, E0, D1, E1)]
+    print("crossings in one cycle (ps):", [round((t - order[0]) * 1e12, 2) for t in order])
+    assert np.all(np.diff(order) > 0) and order[-1] - order[0] < PERIOD
+
+
+@pytest.mark.parametrize("ppm, sign", [(300.0, -1), (-300.0, 1)])
+def test_frequency_offset_moves_the_boundaries(params, ppm, sign):
+    print(f"{ppm:+g} ppm: bit boundaries move {sign * 0.614:+.3f} codes a 1 ns cycle")
+    model = Link(params, ppm=ppm, jitter=False, noise=False)
+    move = (model.bit_start(16 * 1000) - model.bit_start(0) - 1000e-9) / 1000
+    assert move / STEP_S == pytest.approx(sign * 0.6144, abs=0.002)
+
+
+def test_code_change_moves_later_crossings_only(params):
+    model = Link(params, jitter=False, noise=False)
+    model.set_code(0, 40, -1.0)
+    model.set_code(1, 104, -1.0)
+    k = model.start_clocks(0.0)
+    before = [model.crossing_time(D0, c) for c in range(k, k + 20)]
+    change = before[8] + 1e-12
+    model.set_code(0, 44, change)
+    after = [model.crossing_time(D0, c) for c in range(k, k + 20)]
+    moved = np.array(after) - np.array(before)
+    step = model.code_map.tables[0, 44] - model.code_map.tables[0, 40]
+    print(f"code 40 to 44: step {step * 1e12:.3f} ps after the path latency")
+    latency = analog.assumption("code_latency_s")
+    for t, shift in zip(before, moved):
+        expected = step if t > change + latency else 0.0
+        assert shift == pytest.approx(expected, abs=1e-18)
+
+
+def test_trim_raises_the_trip_point(params):
+    print("5 mV in: trims 2 (3.6 mV) and 3 (5.4 mV) decide 1 and 0")
+    model = single_pulse_link(params, tx_start=0.0)
+    model.symbols[0] = 0
+    model.constants[analog.H_DC] = 5e-3
+    model.set_code(0, 180, -1.0)
+    model.set_code(1, 244, -1.0)
+    k = model.start_clocks(0.0)
+    assert model.samples(D0, k + 2)[2] == 1
+    model.set_trim(D0, 2, -1.0)
+    assert model.samples(D0, k + 2)[2] == 1
+    model.set_trim(D0, 3, -1.0)
+    assert model.samples(D0, k + 2)[2] == 0
+    assert model.samples(D1, k + 2)[2] == 1
+    model.set_trim(D0, -31, -1.0)
+    assert model.samples(D0, k + 2)[2] == 1
+    with pytest.raises(ValueError):
+        model.set_trim(D0, 32, -1.0)
+
+
+def serial_stream(count, seed=5):
+    return np.random.default_rng(seed).integers(0, 2, count)
+
+
+def test_bit_map_packing_round_trips():
+    print("dq packed by the model, read back with imphase.bitmap.data_word")
+    stream = serial_stream(2 * 4 * 64)
+    decision = np.zeros((4, analog.RING), dtype=np.int64)
+    for cycle in range(stream.size // 4):
+        decision[D0, cycle] = stream[4 * cycle]
+        decision[E0, cycle] = stream[4 * cycle + 1]
+        decision[D1, cycle] = stream[4 * cycle + 2]
+        decision[E1, cycle] = stream[4 * cycle + 3]
+    data = stream.reshape(-1, 4)[:, [0, 2]].reshape(-1)
+
+    captures = []
+    for m in range(12):
+        dq, eq = pack(8 + 4 * m, 0, 1, *analog.capture_plan(), decision)
+        capture = {f"dq{j}": (dq >> j) & 1 for j in range(8)}
+        capture.update({f"eq{j}": (eq >> j) & 1 for j in range(8)})
+        captures.append(capture)
+    for m in range(1, 12):
+        word = data_word((captures[m - 1], captures[m]))
+        assert word == data[2 * (8 + 4 * m):2 * (8 + 4 * m) + 8].tolist()
+
+    # every edge output holds the sample at its serial offset
+    for m in range(1, 11):
+        for name, (offset, lag) in BITMAP.items():
+            if name.startswith("eq"):
+                position = 4 * (8 + 4 * m) + 2 * (offset - 8 * lag)
+                assert captures[m][name] == stream[int(position)]
+
+
+def test_garbled_captures_are_random():
+    decision = np.zeros((4, analog.RING), dtype=np.int64)
+    garbled = {pack(first, 1 << 40, 9, *analog.capture_plan(), decision)
+               for first in range(8)}
+    clean = pack(0, 0, 9, *analog.capture_plan(), decision)
+    assert clean == (0, 0)
+    assert len(garbled) > 4
+
+
+def test_noise_and_jitter_are_seeded_and_stated(params):
+    values = []
+    for seed in (3, 3, 4):
+        model = Link(params, seed=seed)
+        model.set_code(0, 180, -1.0)
+        model.set_code(1, 244, -1.0)
+        k = model.start_clocks(10e-9)
+        values.append([model.samples(D0, c)[1] for c in range(k, k + 50)])
+    assert values[0] == values[1] and values[0] != values[2]
+    spread = np.std(np.array(values[0]) - np.array(values[2]))
+    print(f"difference of two seeds at the same instants: {spread * 1e3:.2f} mV rms")
+    assert 0.3e-3 < spread < 10e-3
+
+
+def test_gaussian_draws_have_unit_variance():
+    draws = np.array([analog.gaussian(7, analog.NOISE, n) for n in range(20000)])
+    assert abs(draws.mean()) < 0.03 and draws.std() == pytest.approx(1.0, abs=0.03)

@@ -1,0 +1,111 @@
+"""Model parameters: loading and refusal of bad input."""
+
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lanemodel.params import ASSUMPTIONS, ParameterError, Parameters, load
+
+CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return json.loads(CASE.read_text())
+
+
+def test_synthetic_set_loads_and_says_so(table):
+    print("synthetic parameters load")
+    params = load(CASE)
+    assert params.corner == "tt"
+    assert "synthetic" in params.source
+    assert params.pulse.h_v.size == len(table["pulse"]["h_v"])
+    assert params.trim.trip(0) == pytest.approx(0.0)
+    assert params.trim.trip(10) == pytest.approx(18e-3)
+
+
+def test_round_trip_through_dict(table):
+    params = load(table)
+    again = load(params.to_dict())
+    assert np.array_equal(again.pulse.h_v, params.pulse.h_v)
+    assert again.clock.delays_s["en"].tolist() == params.clock.delays_s["en"].tolist()
+
+
+def test_peak_of_the_pulse_is_the_main_cursor(table):
+    print("main cursor about 255 ps after the bit boundary")
+    params = load(table)
+    assert params.pulse.peak_s() == pytest.approx(255e-12, abs=0.5e-12)
+
+
+def test_assumptions_carry_values_and_sources():
+    for name in ("tx_jitter_rms_s", "reference_jitter_rms_s", "clock_jitter_rms_s", "residual_v"):
+        value, source = ASSUMPTIONS[name]
+        assert value > 0 and len(source) > 20
+    assert ASSUMPTIONS["tx_jitter_rms_s"][0] == 0.3e-12
+    assert ASSUMPTIONS["residual_v"][0] == 12e-3
+
+
+def broken(table, path, value):
+    changed = copy.deepcopy(table)
+    node = changed
+    for key in path[:-1]:
+        node = node[key]
+    if value is KeyError:
+        del node[path[-1]]
+    else:
+        node[path[-1]] = value
+    return changed
+
+
+@pytest.mark.parametrize("path, value", [
+    (("pulse",), KeyError),
+    (("clock", "ep_s"), KeyError),
+    (("bias_startup_s",), KeyError),
+    (("pulse", "dt_s"), 0.0),
+    (("pulse", "dt_s"), -0.5e-12),
+    (("pulse", "dt_s"), 20e-12),
+    (("pulse_cal", "dt_s"), float("nan")),
+    (("noise_rms_v",), float("inf")),
+    (("sample_delay_s",), 40e-12),
+    (("sample_delay_s",), "2p"),
+    (("vdd",), True),
+    (("trim", "codes"), [-31, -24, -16, -8, 0, 8, 16, 24, 32]),
+    (("trim", "codes"), [-31, -16, -24, -8, 0, 8, 16, 24, 31]),
+    (("trim", "codes"), [-24, -16, -8, 0, 8, 16, 24, 31, 30]),
+    (("trim", "codes"), [-30, -24, -16, -8, 0, 8, 16, 24, 31]),
+    (("trim", "codes"), [-31.0, -24, -16, -8, 0, 8, 16, 24, 31]),
+    (("trim", "trip_v"), [0.0] * 9),
+    (("clock", "codes"), [0, 21, 42, 63, 85, 106, 127, 149, 170, 191, 213, 256]),
+    (("clock", "codes"), [21, 0, 42, 63, 85, 106, 127, 149, 170, 191, 213, 234]),
+    (("clock", "codes"), [0, 21, 21, 63, 85, 106, 127, 149, 170, 191, 213, 234]),
+    (("clock", "dp_s"), [130e-12] * 12),
+    (("clock", "dn_s"), [10e-12] * 11),
+    (("divider_latency_s",), 0.0),
+    (("corner",), ""),
+    (("extra_field",), 1.0),
+])
+def test_bad_parameters_raise(table, path, value):
+    print(f"refused: {'.'.join(path)} = {value!r}")
+    with pytest.raises(ParameterError):
+        Parameters.from_dict(broken(table, path, value))
+
+
+def test_pulse_samples_must_be_finite(table):
+    changed = copy.deepcopy(table)
+    changed["pulse"]["h_v"][100] = float("nan")
+    with pytest.raises(ParameterError):
+        load(changed)
+
+
+def test_missing_file_and_garbled_text_raise(tmp_path):
+    with pytest.raises(ParameterError):
+        load(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "vdd": 0.7,')
+    with pytest.raises(ParameterError):
+        load(garbled)
+    with pytest.raises(ParameterError):
+        load("[1, 2, 3]")

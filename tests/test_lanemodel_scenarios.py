@@ -1,0 +1,209 @@
+"""The model closed around the RTL: training, lock, resume, lane codes and margin."""
+
+import copy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lanemodel import logic, scenarios
+from lanemodel.clock import STEP_S
+from lanemodel.params import UI, load
+
+CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
+
+
+@pytest.fixture(scope="module")
+def params():
+    print("building (or reusing) the Verilator library of rtl/")
+    logic.build()
+    return load(CASE)
+
+
+def shifted_dc(params, dc):
+    table = copy.deepcopy(params.to_dict())
+    table["pulse"]["dc_v"] = dc
+    return load(table)
+
+
+@pytest.fixture(scope="module")
+def trained(params):
+    return scenarios.cold_training(params, 300.0, seed=1, check_words_count=1024, trace=True)
+
+
+def test_cold_training_locks_error_free(trained):
+    print(f"cold training: {trained['train_s'] * 1e6:.3f} us, {trained['check_errors']} errors in "
+          f"{trained['check_bits']} bits, trims {trained['trims']}")
+    assert trained["locked"] and trained["train_s"] < 5e-6
+    assert trained["check_errors"] == 0 and trained["check_bits"] == 16384
+    assert trained["cal_fail"] == 0
+
+
+def test_calibration_leaves_the_leak_as_residual(trained, params):
+    print("with the far end's leak (2.25 mV peak) the residual stays within a step plus the leak")
+    offsets = scenarios.before_trim_offsets(1)
+    residual = offsets - params.trim.trip(np.array(trained["trims"]))
+    print("offsets (mV)", np.round(offsets * 1e3, 1), "trims", trained["trims"],
+          "residual (mV)", np.round(residual * 1e3, 2))
+    assert np.all(np.abs(residual) <= 1.8e-3 + 2.25e-3)
+
+
+def test_calibration_without_leak_ends_within_a_step(params):
+    table = copy.deepcopy(params.to_dict())
+    table["pulse_cal"]["h_v"] = [0.0] * len(table["pulse_cal"]["h_v"])
+    result = scenarios.cold_training(load(table), 0.0, seed=1, check_words_count=64)
+    offsets = scenarios.before_trim_offsets(1)
+    residual = offsets - params.trim.trip(np.array(result["trims"]))
+    print("no leak: residual (mV)", np.round(residual * 1e3, 2))
+    assert np.all(np.abs(residual) <= 1.8e-3)
+
+
+@pytest.mark.parametrize("shift", [-1, 1])
+def test_edge_word_a_sample_off_never_locks(params, shift):
+    result = scenarios.cold_training(params, 300.0, seed=1, edge_shift=shift, limit_s=5e-6)
+    print(f"edge word {shift:+d} UI: locked {result['locked']} within 5 us")
+    assert not result["locked"]
+
+
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_code_follows_the_frequency_offset(params, ppm):
+    result = scenarios.cold_training(params, ppm, seed=2, check_words_count=2048, trace=True)
+    trace = scenarios.training_trace(result)
+    locked = next(t for t, *rest in trace if rest[-1] == "locked")
+    times = np.array([t for t, *_ in trace if t >= locked])
+    codes = np.unwrap(np.array([entry[1] for entry in trace if entry[0] >= locked], dtype=float), period=256)
+    slope = np.polyfit(times, codes, 1)[0] * 1e-9
+    print(f"{ppm:+g} ppm: the data code moves {slope:+.3f} codes a 1 ns cycle after lock")
+    assert slope == pytest.approx(-ppm * 1e-6 * 16 * UI / STEP_S, abs=0.1)
+
+
+def test_lock_is_error_free_without_slips(params):
+    result = scenarios.lock(params, -300.0, bits=64_000, seed=3)
+    print({key: result[key] for key in ("bits", "errors", "slips", "realignments", "data_margin_v")})
+    assert result["bits"] >= 64_000
+    assert result["errors"] == 0 and result["slips"] == 0 and result["realignments"] == 0
+    assert result["sample_errors"] == 0
+
+
+def test_harmful_residual_lowers_the_margin(params):
+    clean = scenarios.lock(params, 300.0, bits=32_000, residual_v=0.0, seed=4)
+    harmed = scenarios.lock(params, 300.0, bits=32_000, residual_v=12e-3, seed=4)
+    print(f"data margin with no residual {clean['data_margin_v'] * 1e3:.1f} mV, with 12 mV harmful "
+          f"{harmed['data_margin_v'] * 1e3:.1f} mV")
+    assert harmed["data_margin_v"] < clean["data_margin_v"] - 6e-3
+
+
+@pytest.mark.parametrize("dc, sign", [(20e-3, -1), (-20e-3, 1)])
+def test_harmful_sign_follows_the_smaller_half_eye(params, dc, sign):
+    print(f"dc {dc * 1e3:+g} mV: the data threshold moves {'up' if sign > 0 else 'down'}")
+    signs = scenarios.harmful_signs(shifted_dc(params, dc), 12e-3)
+    assert signs[0] == sign and signs[1] == sign
+
+
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_resume_after_idle_half_a_ui_away(params, ppm):
+    result = scenarios.resume(params, ppm, idle_s=2e-6, seed=1, drift_ui=0.5, confirm_words=256)
+    print(f"resume {result['resume_s'] * 1e9:.1f} ns, drift {result['drift_ui']:.3f} UI, "
+          f"bias wait {result['bias_wait_s'] * 1e9:.1f} ns")
+    assert result["resume_s"] < 300e-9
+    assert result["bias_covered"]
+    assert result["drift_ui"] % 1 == pytest.approx(0.5, abs=0.02)
+    assert 1.9e-6 < result["idle_s"] <= 2e-6 + 1e-9
+
+
+def test_short_bias_wait_shows_in_resume(params):
+    table = copy.deepcopy(params.to_dict())
+    table["bias_startup_s"] = 50e-9
+    result = scenarios.resume(load(table), 300.0, idle_s=2e-6, seed=1, drift_ui=0.5, confirm_words=256)
+    print(f"bias start-up 50 ns against a wait of {result['bias_wait_s'] * 1e9:.0f} ns: "
+          f"resume {result['resume_s'] * 1e9:.1f} ns")
+    assert not result["bias_covered"]
+    assert result["resume_s"] > 50e-9
+
+
+def test_programmed_bias_wait_covers_start_up(params):
+    table = copy.deepcopy(params.to_dict())
+    table["bias_startup_s"] = 50e-9
+    result = scenarios.resume(load(table), 300.0, idle_s=2e-6, seed=1, drift_ui=0.5, confirm_words=256,
+                              registers={0x01: 60})
+    print(f"bias wait programmed to 60 cycles: {result['bias_wait_s'] * 1e9:.0f} ns")
+    assert result["bias_covered"] and result["resume_s"] > 60e-9
+
+
+def independent_margin(params, code, bits, tx_start):
+    """min |v| at the data instants, summed here from the pulse response."""
+    from lanemodel.link import Link
+    model = Link(params, ref_start_s=16.7e-12, jitter=False, noise=False)
+    dp = model.code_map.tables[0, code]
+    dn = model.code_map.tables[1, code]
+    values = []
+    for k in range(0, 2 * bits):
+        for delay in (dp, dn):
+            instant = 16.7e-12 + k * 125e-12 + delay + params.sample_delay_s
+            n = int(np.floor((instant - tx_start - params.pulse.peak_s()) / UI + 0.5))
+            if 0 <= n < bits:
+                sent = np.arange(n + 20)
+                a = np.array([2 * model.bit(m) - 1 for m in sent])
+                values.append(params.pulse.dc_v + np.sum(a * params.pulse.at(instant - tx_start - sent * UI)))
+    return float(np.min(np.abs(values))), len(values)
+
+
+def test_margin_known_answer(params):
+    result = scenarios.margin(params, 200, {"d0": 0, "d1": 0, "e0": 0, "e1": 0}, 200)
+    expected, count = independent_margin(params, 200, 200, 50e-12)
+    print(f"margin at code 200: {result['margin_v'] * 1e3:.2f} mV over {result['bits']} bits")
+    assert result["bits"] == count == 200
+    assert result["margin_v"] == pytest.approx(expected, abs=1e-9)
+    assert np.all(np.diff(result["ck_dp_rise_s"]) == pytest.approx(125e-12))
+
+
+def test_margin_scan_closes_at_the_crossings(params):
+    scan = dict(scenarios.margin_scan(params, 246, [0, 0, 0, 0], offsets=(-64, -32, 0, 32, 64), bits=127))
+    print("signed margin (mV) at -64, -32, 0, 32, 64 codes:", [round(scan[k] * 1e3, 1) for k in sorted(scan)])
+    assert scan[0] == pytest.approx(scenarios.margin(params, 246, [0, 0, 0, 0], 127)["margin_trimmed_v"])
+    assert scan[-64] < 0 and scan[64] < 0
+    assert scan[0] > scan[32] > scan[64] and scan[0] > scan[-32] > scan[-64]
+
+
+def test_margin_refuses_bad_bits(params):
+    with pytest.raises(ValueError):
+        scenarios.margin(params, 200, [0, 0, 0, 0], [-1, 3])
+
+
+def test_lane_code_sits_at_the_best_margin(params):
+    lane = scenarios.train_for_lane(params, 50e-12, 0, track_words=1024)
+    scan = scenarios.margin_scan(params, lane["code"], lane["trims"], offsets=range(-16, 17, 4))
+    best = max(entry[1] for entry in scan)
+    here = dict(scan)[0]
+    print(f"lane code {lane['code']}, trims {lane['trims']}, margin {here * 1e3:.1f} mV, "
+          f"best within 16 codes {best * 1e3:.1f} mV")
+    assert lane["errors"] == 0
+    assert all(abs(value) <= 1 for value in lane["trims"].values())
+    assert here > best - 3e-3
+
+
+def test_word_check_counts_errors_and_realignments(params):
+    from lanemodel.link import Link
+    model = Link(params)
+    bits = model.bits(np.arange(5, 5 + 16 * 40))
+    words = [int(sum(int(b) << j for j, b in enumerate(bits[16 * w:16 * w + 16]))) for w in range(40)]
+    errors, realignments = scenarios.check_words(words, model)
+    assert errors.sum() == 0 and realignments == 0
+    flipped = list(words)
+    flipped[12] ^= 1 << 7
+    errors, realignments = scenarios.check_words(flipped, model)
+    assert errors.sum() == 1 and realignments == 0
+
+    # one bit dropped from word 20 on
+    late = model.bits(np.arange(5 + 16 * 20 + 1, 5 + 16 * 40 + 1))
+    slipped = words[:20] + [int(sum(int(b) << j for j, b in enumerate(late[16 * w:16 * w + 16])))
+                            for w in range(20)]
+    errors, realignments = scenarios.check_words(slipped, model)
+    print(f"one dropped bit: {realignments} realignment, {errors.sum()} errors")
+    assert realignments == 1
+
+
+def test_sample_slips():
+    assert scenarios.sample_slips(np.arange(10, 60)) == 0
+    assert scenarios.sample_slips(np.r_[np.arange(10, 30), np.arange(29, 60)]) == 1
+    assert scenarios.sample_slips(np.r_[np.arange(10, 30), np.arange(31, 60)]) == 1
