@@ -8,7 +8,8 @@ export MPLBACKEND := Agg
 CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
-.PHONY: setup test lane channel ctle-cal phase dividers plots signoff clean
+.PHONY: setup build test lane model channel ctle-cal phase dividers plots signoff clean \
+	logic logic-lint logic-synth logic-reset logic-units logic-train
 
 setup: $(VENV)/.done
 
@@ -18,13 +19,25 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# short tests of every measurement the project writes
-test: setup
+RTL := $(wildcard rtl/*.sv)
+
+# the RTL inside the lane model, built with Verilator into build/logic
+build: setup build/logic/liblogic.so
+
+build/logic/liblogic.so: $(RTL) lanemodel/harness.cpp
+	$(PYTHON) -c "from lanemodel import logic; logic.build()"
+
+# short tests of every measurement, the logic's own checks and the model
+test: build
 	$(PYTHON) -m pytest -q tests
 
 # the lane on transistors at one corner
-lane: setup
+lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the model bench (block runs and the logic on the model) at one corner
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner tt
@@ -44,7 +57,26 @@ plots: setup
 	$(PYTHON) benches/channel.py --plot doc/img/channel_loss.png
 	$(PYTHON) benches/lane.py --corner tt --plot doc/img/eye_ctle_tt.png
 
-signoff: setup
+# lane logic: lint, synthesis, reset test, decode and PRBS units, training self-check
+logic-lint:
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+
+logic-synth: setup
+	yosys -p 'read_slang $(RTL) --top rx_logic; hierarchy -check -top rx_logic; synth -top rx_logic; stat'
+	$(PYTHON) tests/logic/rtl_checks.py synth
+
+logic-reset: setup
+	$(PYTHON) tests/logic/rtl_checks.py reset
+
+logic-units: setup
+	$(PYTHON) tests/logic/rtl_checks.py units
+
+logic-train: setup
+	$(PYTHON) tests/logic/rtl_checks.py train
+
+logic: logic-lint logic-synth logic-reset logic-units logic-train
+
+signoff: build
 	signoff run $(CONFIG)
 
 clean:
