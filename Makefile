@@ -9,7 +9,7 @@ CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
 .PHONY: setup build test lane model channel ctle-cal phase dividers plots signoff clean \
-	logic logic-lint logic-synth logic-reset logic-units logic-train
+	logic logic-lint logic-synth logic-reset logic-units logic-train logic-bench
 
 setup: $(VENV)/.done
 
@@ -75,6 +75,10 @@ logic-train: setup
 	$(PYTHON) tests/logic/rtl_checks.py train
 
 logic: logic-lint logic-synth logic-reset logic-units logic-train
+
+# the logic's cocotb cases around the lane model and its Icarus reset test
+logic-bench: build
+	signoff sim $(CONFIG) logic --corner tt
 
 signoff: build
 	signoff run $(CONFIG)

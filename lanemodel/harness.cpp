@@ -62,11 +62,27 @@ const char* logic_port_name(int port) {
     return port >= 0 && port < PORT_COUNT ? NAMES[port] : "";
 }
 
+// Every flip-flop starts at one, so that the first assertion of rst_n is a
+// falling edge on every asynchronous reset net inside. Started at zero, a reset
+// that comes from another flip-flop would see no edge, and the flops behind it
+// would keep their start value until their own clock ran.
 void* logic_new() {
     Logic* logic = new Logic;
-    logic->context.randReset(0);
+    logic->context.randReset(1);
     logic->top = new Vrx_logic{&logic->context};
-    logic->top->eval();
+    Vrx_logic* top = logic->top;
+    top->rst_n = 1;
+    top->clk_ctl = 0;
+    top->lane_en = 0;
+    top->idle_req = 0;
+    top->reg_addr = 0;
+    top->reg_wr = 0;
+    top->reg_wdata = 0;
+    top->ck2g_d = 0;
+    top->ck2g_e = 0;
+    top->dq = 0;
+    top->eq = 0;
+    top->eval();
     return logic;
 }
 

@@ -16,11 +16,11 @@ WATCHED = ("pd", "park", "div_rst", "cal", "locked", "cal_fail", "idle",
            "trim_d0", "trim_d1", "trim_e0", "trim_e1")
 LEVELS = ("pd", "park", "div_rst", "cal", "locked", "cal_fail", "idle")
 WATCHED_PORTS = np.array([PORT[name] for name in WATCHED])
-CODE_PORTS = {
-    path: np.array([PORT[f"{pin}_{suffix}"] for pin in ("sgn_i", "sgn_q", "th", "dl")])
+CODE_INDEX = {
+    path: np.array([WATCHED.index(f"{pin}_{suffix}") for pin in ("sgn_i", "sgn_q", "th", "dl")])
     for path, suffix in enumerate(("d", "e"))
 }
-CODE_WATCHED = np.isin(WATCHED_PORTS, np.concatenate(list(CODE_PORTS.values())))
+CODE_WATCHED = np.isin(np.arange(len(WATCHED)), np.concatenate(list(CODE_INDEX.values())))
 LEGAL = {encode(code): code for code in range(256)}
 
 # garbled words after a divider start: the first capture launched holds bits
@@ -40,13 +40,21 @@ def signed_trim(value):
     return -magnitude if value & 0x20 else magnitude
 
 
-class Lane:
-    """Bit-by-bit lane: a Link and the RTL, with every event in time order."""
+class Schedule:
+    """The analog side of a lane as events in time order, and its answers to the logic's outputs.
 
-    def __init__(self, link, logic=None, seed=1, trace=False):
+    The schedule plans the clock edges and the dq and eq values that the
+    logic sees, and the clk_ctl edges between them, from the pins that the
+    logic drives. A driver applies the planned events to the logic in order,
+    stops after the first one that changes a watched output, reports the
+    events applied with commit() and the new outputs with observe(), and plans
+    again. Lane below is the driver of the Verilator library, and the cocotb
+    testbench of the logic has its own.
+    """
+
+    def __init__(self, link, seed=1, trace=False):
         self.link = link
         self.params = link.params
-        self.logic = logic or Logic()
         self.rng = np.random.default_rng(seed)
         self.trace_on = trace
 
@@ -69,8 +77,6 @@ class Lane:
         self.captures = np.zeros(count, dtype=np.int64)
         self.which = np.zeros(count, dtype=np.int64)
         self.delivered = np.zeros(count, dtype=np.int64)
-        self.kinds_address = self.kinds.ctypes.data
-        self.values_address = self.values.ctypes.data
 
         self.t = self.control_time(0) - HALF
         self.state = None
@@ -94,14 +100,6 @@ class Lane:
         self.sample_decision = np.zeros(RECORD, dtype=np.int64)
         self.sample_value = np.zeros(RECORD)
 
-        # Assert the reset and give it one control cycle before the first look at the
-        # outputs, because a flop whose reset comes from a synchroniser that starts
-        # low sees no edge.
-        self.logic.set("rst_n", 1)
-        self.logic.set("rst_n", 0)
-        self.logic.tick()
-        self._read_outputs(self.t)
-
     # control clock
     @property
     def control_edge(self):
@@ -110,50 +108,18 @@ class Lane:
     def control_time(self, edge):
         return float(self.timing[analog.CONTROL_T0] + edge * HALF)
 
-    # inputs from the host, applied between control edges
-    def set_input(self, name, value):
-        self.logic.set(name, value)
-        self._read_outputs(self.t)
-
-    def reset(self, cycles=4):
-        """Assert rst_n for some control cycles with the lane disabled, then release it."""
-        for name, value in (("lane_en", 0), ("idle_req", 0), ("reg_wr", 0), ("rst_n", 0)):
-            self.set_input(name, value)
-        self.run_control(2 * cycles)
-        self.set_input("rst_n", 1)
-        self.run_control(2 * cycles)
-
-    def write(self, address, value):
-        """Register write over one control cycle, while the dividers are held."""
-        self._finish_control_cycle()
-        self.logic.set("reg_addr", address, False)
-        self.logic.set("reg_wdata", value, False)
-        self.logic.set("reg_wr", 1)
-        self.run_control(2)
-        self.logic.set("reg_wr", 0)
-
-    def read(self, address):
-        self._finish_control_cycle()
-        self.logic.set("reg_addr", address)
-        self.run_control(2)
-        return self.logic.get("reg_rdata")
-
-    def _finish_control_cycle(self):
-        if self.control_edge % 2:
-            self.run_control(1)
-
     # outputs of the logic
-    def _read_outputs(self, t):
-        snapshot = self.logic.snapshot()
-        watched = snapshot[WATCHED_PORTS]
+    def observe(self, t, watched):
+        """Answer the watched outputs (values in the order of WATCHED) as they are at time t."""
+        watched = np.asarray(watched, dtype=np.uint32)
 
         # a change of the phase codes alone, the common case while tracking
         if self.state is not None and not self.trace_on:
             moved = watched != self.watched
             if moved.any() and not (moved & ~CODE_WATCHED).any():
                 self.watched = watched
-                for path, ports in CODE_PORTS.items():
-                    code = LEGAL.get(tuple(snapshot[ports].tolist()))
+                for path, index in CODE_INDEX.items():
+                    code = LEGAL.get(tuple(watched[index].tolist()))
                     if code is None:
                         break
                     if code != self.codes[path]:
@@ -252,8 +218,12 @@ class Lane:
             self.timing[analog.STOPPED] = t
 
     # events
-    def _window(self):
-        """Plan the next events of the dividers and clk_ctl; False when the dividers are done."""
+    def plan(self):
+        """Plan the next events of the dividers and clk_ctl into times, kinds and values.
+
+        Returns the number of events, 0 or less when the dividers have none;
+        dividers is then False once a stopped divider has nothing left.
+        """
         if self.timing_counts[analog.NEXT_CAPTURE] + 8 >= self.done.size:
             # keep the flags of the captures in flight, renumbered from the oldest
             shift = int(self.timing_counts[analog.NEXT_CAPTURE]) - 4
@@ -270,10 +240,8 @@ class Lane:
                 self._release_dividers()
         return count
 
-    def _apply(self, count):
-        """Apply planned events until the logic changes a watched output, then react to it."""
-        stop, words, word_events = self.logic.events_at(self.kinds_address, self.values_address, count)
-        applied = stop + 1 if stop < count else count
+    def commit(self, applied, words=(), word_events=()):
+        """Mark the first applied planned events done, with the words seen at rising rclk."""
         delivered = analog.commit(applied, self.timing_counts, self.done, self.captures, self.which,
                                   self.delivered)
         if self.recording and delivered:
@@ -285,9 +253,82 @@ class Lane:
                                                self.sample_index, self.sample_decision,
                                                self.sample_value, self.sample_count)
         if len(words):
-            self.words.extend(words.tolist())
-            self.word_times.extend(self.times[word_events].tolist())
+            self.words.extend(np.asarray(words).tolist())
+            self.word_times.extend(self.times[np.asarray(word_events)].tolist())
         self.t = float(self.times[applied - 1])
+
+    def control_edges(self, limit):
+        """clk_ctl edges from the next one up to the time limit, at least one."""
+        return max(int(math.floor((limit - self.control_time(self.control_edge)) / HALF)) + 1, 1)
+
+    def first(self, name, value, after=-math.inf):
+        """Time of the first change of an output to value after a time, or None."""
+        for t, which, level in self.history:
+            if which == name and level == value and t > after:
+                return t
+        return None
+
+    def recorded(self):
+        """Sampled TX bit, decision and value of every data bit recorded, oldest first."""
+        n = self.sample_count
+        return self.sample_index[:n], self.sample_decision[:n], self.sample_value[:n]
+
+
+class Lane(Schedule):
+    """Bit-by-bit lane: a Link and the RTL through the Verilator library, every event in time order."""
+
+    def __init__(self, link, logic=None, seed=1, trace=False):
+        super().__init__(link, seed, trace)
+        self.logic = logic or Logic()
+        self.kinds_address = self.kinds.ctypes.data
+        self.values_address = self.values.ctypes.data
+
+        # The library starts every flip-flop at one, so this assertion is a falling
+        # edge on every asynchronous reset inside.
+        self.logic.set("rst_n", 1)
+        self.logic.set("rst_n", 0)
+        self._read_outputs(self.t)
+
+    # inputs from the host, applied between control edges
+    def set_input(self, name, value):
+        self.logic.set(name, value)
+        self._read_outputs(self.t)
+
+    def reset(self, cycles=4):
+        """Assert rst_n for some control cycles with the lane disabled, then release it."""
+        for name, value in (("lane_en", 0), ("idle_req", 0), ("reg_wr", 0), ("rst_n", 0)):
+            self.set_input(name, value)
+        self.run_control(2 * cycles)
+        self.set_input("rst_n", 1)
+        self.run_control(2 * cycles)
+
+    def write(self, address, value):
+        """Register write over one control cycle, while the dividers are held."""
+        self._finish_control_cycle()
+        self.logic.set("reg_addr", address, False)
+        self.logic.set("reg_wdata", value, False)
+        self.logic.set("reg_wr", 1)
+        self.run_control(2)
+        self.logic.set("reg_wr", 0)
+
+    def read(self, address):
+        self._finish_control_cycle()
+        self.logic.set("reg_addr", address)
+        self.run_control(2)
+        return self.logic.get("reg_rdata")
+
+    def _finish_control_cycle(self):
+        if self.control_edge % 2:
+            self.run_control(1)
+
+    def _read_outputs(self, t):
+        self.observe(t, self.logic.snapshot()[WATCHED_PORTS])
+
+    def _apply(self, count):
+        """Apply planned events until the logic changes a watched output, then react to it."""
+        stop, words, word_events = self.logic.events_at(self.kinds_address, self.values_address, count)
+        applied = stop + 1 if stop < count else count
+        self.commit(applied, words, word_events)
         if stop < count:
             self._read_outputs(self.t)
 
@@ -311,13 +352,12 @@ class Lane:
     def step(self, limit):
         """Advance by one window of events, or with clk_ctl alone towards the limit."""
         if self.dividers:
-            count = self._window()
+            count = self.plan()
             if count > 0:
                 self._apply(count)
                 return
         if not self.dividers:
-            edges = int(math.floor((limit - self.control_time(self.control_edge)) / HALF)) + 1
-            self.run_control(max(edges, 1))
+            self.run_control(self.control_edges(limit))
 
     def run_until(self, done, limit_s):
         """Run until done(lane) or the time passes limit_s; True when done."""
@@ -330,15 +370,3 @@ class Lane:
     def run_for(self, seconds):
         end = self.t + seconds
         self.run_until(lambda lane: False, end)
-
-    def first(self, name, value, after=-math.inf):
-        """Time of the first change of an output to value after a time, or None."""
-        for t, which, level in self.history:
-            if which == name and level == value and t > after:
-                return t
-        return None
-
-    def recorded(self):
-        """Sampled TX bit, decision and value of every data bit recorded, oldest first."""
-        n = self.sample_count
-        return self.sample_index[:n], self.sample_decision[:n], self.sample_value[:n]
