@@ -1,0 +1,453 @@
+Model parameter benches
+=======================
+
+The lane model takes from transistors every figure that the specification
+does not fix: the CTLE's pulse response with and without ``cal``, the
+slicer's sampling instant, the noise at the slicer input, the trim table, the
+delay to every slicer clock pin at a few phase codes, the divider release
+latency and the bias start-up. ``imphase/parameters.py`` writes one short
+deck for each, runs them two at a time (one ngspice process and one thread
+each, every run in its own folder), checks every log and returns the
+parameter dict that ``lanemodel/params.py`` loads. The ``model`` and ``lane``
+benches call ``imphase.parameters.measure`` with the header and netlist that
+signoff gives them, so each bench measures its own corner and reads no other
+bench's results.
+
+Outside signoff you run every deck of a corner with::
+
+    python3 -m imphase.parameters --corner ss
+
+It works in ``build/run/params/ss``, prints each figure and the CPU seconds
+of each run, checks the dict with ``lanemodel.params.load`` and writes
+``parameters-ss.json``. ``--netlist FILE`` takes the leaf netlists from one
+file instead of ``spice/``, ``--runs trim,sampling`` runs a subset and writes
+no file, and ``--check-demux-load`` repeats the check of the demux clock load
+described below.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Figure
+   * - ``pulse``
+     - bench transmitter (PRBS7, 0.45 Vppd, 15 ps edges, 50 Ohm, 150 fF pad,
+       100 nF coupling), ``benches/parts/channel.sp``, ``rx_term``, ``ctle``,
+       ``bias``, four slicers clocked as in ``benches/ctle.py``
+     - ``pulse``
+   * - ``pulse_cal``
+     - the same with ``cal`` high, the slicers replaced by their input load
+     - ``pulse_cal``
+   * - ``sampling``
+     - one slicer behind 160 Ohm, its clock through a chain sized as the
+       ``dcdb`` driver with 10 fF and a demux clock load
+     - ``sample_delay_s``
+   * - ``noise``
+     - ``.noise`` of the transmitter's source resistors, the channel,
+       ``rx_term``, ``ctle`` with its load and ``bias``
+     - ``noise_rms_v``
+   * - ``trim``
+     - seven slicers side by side, trim codes -31, -16, -1, 0, +1, +16, +31
+     - ``trim``
+   * - ``clock``
+     - ``benches/parts/refclk.sp``, ``refbuf`` and both phase paths, each
+       ``dcdb`` output with one slicer and one demux clock load
+     - ``clock``
+   * - ``divider``
+     - the D0 demux on a clock driven like the ``dcdb`` output
+     - ``divider_latency_s``
+   * - ``bias``
+     - ``benches/design/bias_tb.sp`` on the netlist given
+     - ``bias_startup_s``
+
+Every deck carries the wire loads of ``rx_lane`` (8 fF on each CTLE input,
+12 fF on each CTLE output, 10 fF on each clock, 5 fF on each bias line,
+0.15 fF on local nets). Control pins are driven through 1 kOhm.
+
+Pulse response
+~~~~~~~~~~~~~~
+
+The pulse run starts from rest. The transmitter sits at its middle level
+until bit 0 starts at 50 ps and no coupling capacitor holds a charge offset,
+so the CTLE output is the sum of the responses to the symbols sent since
+then. The run stops 36 UI after 150 ps (2.45 ns) with a largest step of 1 ps.
+The differential output is sampled on a 0.5 ps grid and fitted by least
+squares to::
+
+    v(t) = dc + sum_n a_n h(t - 50 ps - n UI),  a_n = +1 or -1 for bit n,
+
+with h taken on 2000 points from 150 ps over 16 UI and zero outside. The
+symbol matrix is the same for every phase of the grid, so the fit is one
+least-squares solve with 125 right-hand sides, and the dc term is shared by
+all phases. The fit error is printed over the whole run and over the phases
+within 12.2 ps of the most open phase, where the lane's data slicers sample.
+Near that phase the error is under 1 mV rms. The largest errors, 18 to 25 mV,
+sit at the zero crossings, because an edge after a long run is shaped
+differently from one after a single bit, which no linear response holds.
+
+The calibration run holds ``cal`` high with the transmitter still sending,
+the case in which the open series switches leak the far end into the CTLE
+gates. The sum of \|h\| at its worst phase is the largest output that the leak
+can give. At ss it is 14.9 mV, against 14.2 mV seen over one PRBS7 period by
+``benches/ctle.py --cal``.
+
+Slicer load
+^^^^^^^^^^^
+
+The four clocked slicers were compared at tt with capacitors in their place,
+over the same pulse run. Away from the clock edges 1.5 fF on each output
+matched best (0.06 to 0.2 mV rms, against 0.2 to 0.4 mV for 0.5 fF and up to
+4.5 mV for 6 fF). Within about 10 ps after each clock edge the clocked run
+differs by 3.3 mV rms (4.8 mV worst), the kickback of the four slicers, and
+with the ``benches/ctle.py`` clocks these edges fall near the eye centre. The
+pulse run therefore keeps the clocked slicers. The calibration run, which
+only has to resolve the leak, takes 1.5 fF on each output in their place.
+
+Sampling instant
+~~~~~~~~~~~~~~~~
+
+A differential step of 20 mV (5 ps edge, held for 35 ps, back to -20 mV
+while the clock is low) comes every period at a position that a successive
+approximation moves across the clock edge. After two periods of warm-up,
+eight decisions move it by 12.8 ps, then 6.4 ps, down to 0.1 ps, later when
+``q`` saw the step and earlier when it did not, and the ninth decision halves
+the last step, so the instant is found within 0.05 ps. The search is held
+as a voltage on a bench capacitor (1 V a ps) that a behavioural source
+charges once a period from ``q``. The figure is the time from the clock's
+rising crossing of vdd/2 to the step's zero crossing at the slicer pins,
+measured in the last period. The run covers 11 periods (1.39 ns) with a
+largest step of 0.5 ps.
+
+With the clock chain and the 0.35 V threshold of
+``benches/design/slicer_sampling.sp`` the search gives 1.82 ps at tt and
+0.70 ps at ss, where that deck's 81-period sweep gives 1.9 and 0.79 ps within
+its 0.25 ps half step. The sweep costs 50 CPU s at ss and the search 10 to
+14 s.
+
+Noise
+~~~~~
+
+``noise_rms_v`` is the differential output noise of the CTLE, which is the
+slicer input, integrated from 1 MHz to 100 GHz. It holds the thermal and
+flicker noise of the transmitter's 50 Ohm source resistors, the channel's
+resistors, the termination and common-mode divider, every CTLE device and
+load resistor, and the bias block through ``nb_ctle``. It does not hold the
+slicer's own noise: a clocked latch needs a periodic noise analysis, which
+ngspice does not have, so the model must add that noise as a stated
+assumption. The integral still grows above 20 GHz because the CTLE output
+pole is high (at ss 0.74 mV to 20 GHz, 0.96 mV to 50 GHz, 1.10 mV to
+100 GHz). 100 GHz is at least the noise bandwidth of a sampler whose aperture
+is 5 ps or longer, so the figure is an upper bound for the CTLE's part.
+
+Trim table
+~~~~~~~~~~
+
+Seven slicers at trim codes -31, -16, -1, 0, +1, +16 and +31 each search
+their trip point by successive approximation, one decision a clock period.
+Each slicer's differential input is the voltage on a 1 pF bench capacitor
+behind 160 Ohm and 12 fF, and an update pulse after every decision moves it
+by 51.2 mV, then 25.6 mV, down to 0.1 mV, down when ``q`` was high and up
+when it was low. The first clock edge sees -25 mV, so every search starts
+from ``q`` low. The eleventh decision halves the last step, which gives the
+trip point within 0.05 mV of where the search ends. The slicers take their
+``nb_trim`` from the real bias block and their clocks from the same driver
+chain as the sampling run. The sign of the table is measured, never assumed,
+so a trim DAC with a swapped sign shows as a negative step
+(``imphase.parameters.trim_slope``).
+
+The trip point depends on the slicer's recent decisions by about
++-0.45 mV. Between -0.45 and +0.45 mV at code 0 the slicer decides against
+its previous decision, so a search that starts from 0 mV ends at -0.45 or
++0.45 mV depending on which way its first decision went, and neighbouring
+codes move by the same amount. The trim nodes, which the trim pair kicks at
+every decision and which recover with 12.5 kOhm and 40 fF (0.5 ns), are the
+likely cause. The table is therefore good to about 0.5 mV, well inside the
+3 mV residual target. The bisection of ``benches/design/slicer_trip.sp``
+forces ``q`` low before every decision and takes ``nb_trim`` from an ideal
+bench line, which the bias block undercuts by 1.1 % at ss. At ss its trip
+points lie 0.1 to 0.9 mV from the search at codes up to +-4 and up to 1.7 mV
+at +-16 and +-31, and it costs 361 CPU s against 21 to 31 s.
+
+Clock delays
+~~~~~~~~~~~~
+
+The clock run holds ``refbuf`` and both phase paths with the wire loads of
+``rx_lane``, the bias lines and slicer inputs of ``imphase/phase_sweep.py``,
+and the edge path at code + 64. Each ``dcdb`` output drives one slicer and
+one ``demux_clock_load`` (``benches/parts/demux_clock_load.sp``): the demux's
+divider clock buffer and the clock inverter of its second synchroniser
+flip-flop, each with the gates that its output drives. The operating point
+is taken with ``park`` high, and ``park`` is released through 1 kOhm with a
+20 ps edge at the start.
+
+The data codes are 40, 41, 42 and 43 (every delay step at level 10 of
+quadrant 0) and 76, 112, 148, 184, 212 and 248 (levels 3 and 12, 5 and 14,
+5 and 14 of the other quadrants). For each code and each of ``ck_dp``,
+``ck_dn``, ``ck_ep`` and ``ck_en`` the delay runs from the latest rising
+crossing of ``ri_p`` through 0.45 V to the last rising crossing of vdd/2
+before the next code, or the first half of a split jump, is applied, in
+[0, 125 ps). Only rises a period or more after their own code was applied
+are read.
+
+The clocks move for a few periods after a jump into another quadrant (by up
+to 1 ps at ss, shrinking by about 0.4 a period), and the converter measured
+before the one of these netlists took about 2 ns after the ``park`` release.
+The run therefore gives the first code 600 ps and four periods, each code
+after a quadrant crossing six periods, the codes one step on two periods and
+the others three. Every jump of more than four codes is split into two
+halves applied half a period apart, so that one half stretches a high
+half-cycle and the other a low one, and a jump into another quadrant passes
+through the last code before the boundary and the boundary code itself, so
+that the sign bit flips while only one cell moves. The run prints
+``clock_drift_ps``, the largest change of a read delay from the rise before
+it. The run lasts 5.35 ns with a largest step of 1 ps.
+
+A check run held code 76 for 16 periods after a jump from 43 (across the
+quadrant boundary) and for eight after a jump from 70 (within quadrant 1).
+Both settled to the same delay within 0.01 ps at tt and ss (``ck_dp``
+124.24 ps at tt, 29.94 ps at ss, ``ck_dn`` 61.74 and 92.44 ps), and the
+clock run read 124.24 and 29.98 ps at that code after its six periods.
+
+Check of the demux clock load
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The same deck at tt with whole demuxes (held in reset) in place of the load
+part, at codes 5, 110 and 236 held for two periods after 600 ps, gave delays
+within 0.001 ps of the load part at every pin and code (largest waveform
+difference 0.17 mV). The whole demuxes took 199 CPU s and the load part
+94 CPU s for the 1.35 ns run. ``python3 -m imphase.parameters --corner tt
+--check-demux-load`` repeats the check in ``build/run/params/tt/demux-load``,
+with three periods a code, which the split jumps need.
+
+Divider latency and bias start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider run clocks the D0 demux at 8 GHz through 1 kOhm and a chain sized
+as the ``dcdb`` driver with 10 fF, holds its data input low, and loads its
+outputs as the lane does. ``div_rst`` falls at 622.5 ps through 1 kOhm with
+a 20 ps edge, about halfway between two rising clock edges. The run starts
+from zero (``uic``), because the flip-flops have no unique operating point
+at ff, and stops at 1.2 ns. The latency runs from ``div_rst`` crossing
+vdd/2 to the first rising crossing of ``ck2g``. A release at another phase
+moves it by whole clock periods, which the model draws at every start.
+
+The bias run is ``benches/design/bias_tb.sp`` with the netlist given in
+place of its include: ``pd`` falls at 10 ns and every line drives a tail of
+its consumer's size, and the start-up is the last time that any tail is more
+than 1 % from its final current.
+
+Results
+-------
+
+Figures from the schematic, ``python3 -m imphase.parameters --netlist
+build/run/params/final/cells.spice`` at each corner, with the leaf netlists
+of 06:32 UTC (``park`` in ``cml2cmos`` and ``dcdb``). Delays of the pulse are
+from the transmitter's bit boundary.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Main cursor of ``pulse`` (mV at ps)
+     - 181.1 at 251.5
+     - 172.3 at 260.5
+     - 167.3 at 244.0
+   * - Sum of \|h\| at the worst phase, ``pulse`` (mV)
+     - 209.5
+     - 202.8
+     - 189.1
+   * - ``pulse`` dc (mV)
+     - -1.31
+     - -1.32
+     - -1.27
+   * - ``pulse`` fit error, rms and worst (mV)
+     - 2.36, 24.5
+     - 1.96, 20.7
+     - 2.27, 18.4
+   * - ``pulse`` fit error within 12.2 ps of the most open phase, rms and worst (mV)
+     - 0.80, 3.28
+     - 0.73, 6.29
+     - 0.98, 5.07
+   * - Sum of \|h\| at the worst phase, ``pulse_cal`` (mV)
+     - 0.374
+     - 14.85
+     - 0.004
+   * - ``pulse_cal`` fit error, rms and worst (mV)
+     - 0.021, 0.056
+     - 0.55, 1.48
+     - 0.0003, 0.0007
+   * - ``sample_delay_s`` (ps)
+     - 1.73
+     - 1.38
+     - 1.21
+   * - ``noise_rms_v`` (mV)
+     - 1.096
+     - 1.104
+     - 1.040
+   * - Trip points at codes -31, -16, -1, 0 (mV)
+     - -58.06, -32.26, -2.15, -0.45
+     - -59.76, -34.11, -2.15, -0.50
+     - -59.46, -33.06, -2.15, -0.25
+   * - Trip points at codes +1, +16, +31 (mV)
+     - +2.15, +32.26, +58.16
+     - +2.15, +34.16, +59.76
+     - +2.15, +33.06, +59.46
+   * - Trim step, least squares (mV a code)
+     - 1.905
+     - 1.971
+     - 1.949
+   * - ``ck_dp`` at codes 40, 43, 76 and 248 (ps)
+     - 105.89, 107.49, 124.24, 81.81
+     - 9.08, 10.84, 29.98, 110.02
+     - 84.47, 85.92, 99.75, 60.03
+   * - ``clock_drift_ps``
+     - 0.23
+     - 0.35
+     - 0.37
+   * - ``divider_latency_s`` (ps), release after a rising clock edge (ps)
+     - 416.7, 87.2
+     - 455.9, 79.6
+     - 391.0, 93.0
+   * - ``bias_startup_s`` (ns)
+     - 1.86
+     - 2.82
+     - 1.19
+
+The whole tables are in ``build/run/params/final/CORNER/parameters-CORNER.json``.
+The delay steps at level 10 of quadrant 0 are 0.53 to 0.54 ps at tt, 0.58 to
+0.59 ps at ss and 0.45 to 0.51 ps at ff. Against a line through codes 40
+and 112 the codes at levels 3 and 5 after each quadrant crossing lie 0.7 to
+0.8 ps late at tt, 3.1 to 3.4 ps late at ss and 2.3 to 3.1 ps early at ff, and
+the check run above
+shows that this is the interpolator's level pattern, not settling. The code
+map that ``lanemodel/clock.py`` fits to these delays (tangent law with gain
+and skew, plus the delay steps) leaves 0.48 to 0.54 ps rms at tt, 0.89 to
+0.94 ps at ff and 1.3 to 1.4 ps (2.6 ps worst) at ss, because gain and skew
+cannot follow that pattern.
+
+CPU seconds
+~~~~~~~~~~~
+
+Each run's own ngspice process, on a machine shared with other work, for the
+runs of the table above. The same deck varies by up to 20 % from run to run
+with the load on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - ``clock``
+     - 256.7
+     - 238.8
+     - 272.9
+   * - ``pulse``
+     - 53.5
+     - 43.2
+     - 46.5
+   * - ``trim``
+     - 30.1
+     - 28.3
+     - 30.1
+   * - ``divider``
+     - 16.0
+     - 17.4
+     - 16.9
+   * - ``sampling``
+     - 13.5
+     - 13.9
+     - 11.9
+   * - ``pulse_cal``
+     - 4.0
+     - 5.4
+     - 4.2
+   * - ``bias``
+     - 3.1
+     - 3.9
+     - 3.4
+   * - ``noise``
+     - 0.3
+     - 0.3
+     - 0.3
+   * - All runs
+     - 377.2
+     - 351.0
+     - 386.1
+
+The clock run costs 45 to 51 CPU s per simulated ns at every corner, for the
+same number of time points, so ss is not the slowest corner here. Each
+period held in the clock run costs 5 to 6.5 s.
+
+Failures met
+------------
+
+Bisection trim search over the budget
+   ``slicer_trip.sp`` runs eleven transients of 0.41 ns for 13 slicers and
+   took 361 CPU s at ss. The trim run now searches all slicers in one
+   transient, one decision a clock period.
+
+Search read before the slicer decided
+   With the clock rising 70 ps into the period at ss, ``q`` settled up to
+   121 ps into it, after the first read at 115 ps, and some update pulses met
+   ``q`` while it changed. The clock now rises 40 to 54 ps into the period,
+   ``q`` is read at 134 ps, and a final ``q`` between 20 and 80 % of vdd (a
+   slicer still deciding, so on its trip point) leaves the search where it
+   is.
+
+Trip point at code 0 on either side of zero
+   At tt the same search gave -0.45 mV with a 1 ps step and +0.45 mV with a
+   2 ps step, because its first decision at 0 mV went either way and the
+   slicer's decision history moves the trip point by about +-0.45 mV. The
+   first clock edge now sees -25 mV, so every search starts from ``q`` low,
+   and the table states its 0.5 mV uncertainty.
+
+Sampling sweep over the budget
+   ``slicer_sampling.sp`` moves its step by 0.5 ps a period over 81 periods
+   (50 CPU s at ss). A successive approximation of eight steps reaches
+   0.05 ps in 11 periods.
+
+Kickback of the clocked slicers
+   Capacitors in place of the slicers left the pulse 3.3 mV rms away from
+   the clocked run near the clock edges, where the eye is judged, so the
+   pulse run keeps the clocked slicers.
+
+KLU and the noise analysis
+   KLU gives wrong ``.noise`` results, so the noise deck sets ``.options
+   sparse`` (the log confirms Sparse 1.3).
+
+Clock delays read before they settled
+   With two periods a code the tt delays were up to 0.5 ps (after a
+   10 ps jump) from those two periods later, and with the earlier converter
+   three periods left errors up to 1.7 ps after quadrant crossings at ss.
+   Split jumps, the path through the quadrant boundary and six periods after
+   every crossing bring the read within 0.05 ps of the settled delay.
+
+No clock rise in the last period
+   At ss a clock still settling rose 126 ps after the rise before, once
+   just before and once just after a window's last period, so that period
+   held no rise. The run now reads the last rise before the next code.
+
+Rise moved by the next code
+   The last rise of a window was up to 0.9 ps later than the one before when
+   it came after the first half of the next jump had been applied. The read
+   now ends when that first half is applied.
+
+Delay steps lost in the code-map fit
+   Eight codes, two a quadrant with every value of ``code[1:0]`` twice, gave
+   the model's fit delay steps of 2 to 9 ps instead of about 0.5, 1.0 and
+   1.5 ps, because each step was seen only at codes far apart. Codes 40 to
+   43 now give all four steps at one level, one code apart.
+
+Singular matrix in the demux clock load
+   The pass devices of ``demux_clock_load``, with source and drain on one
+   rail, show a singular matrix at their inner drain node during gmin
+   stepping at tt and ss. Stepping completes and the check against whole
+   demuxes agrees within 0.001 ps, so the part is kept.
