@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
-.PHONY: setup build test lane model channel ctle-cal phase dividers plots signoff clean \
+.PHONY: setup build test lane model params channel ctle-cal phase dividers plots signoff clean \
 	logic logic-lint logic-synth logic-reset logic-units logic-train logic-bench
 
 setup: $(VENV)/.done
@@ -38,6 +38,10 @@ lane: build
 # the model bench (block runs and the logic on the model) at one corner
 model: build
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the model's parameters from their transistor runs, at every corner
+params: setup
+	for corner in tt ss ff; do $(PYTHON) -m imphase.parameters --corner $$corner || exit 1; done
 
 channel: setup
 	signoff sim $(CONFIG) channel --corner tt
