@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
-.PHONY: setup build test lane model params channel ctle-cal phase dividers plots signoff clean \
+.PHONY: setup build test lane model params channel ctle-cal phase dividers cml2cmos mismatch plots signoff clean \
 	logic logic-lint logic-synth logic-reset logic-units logic-train logic-bench
 
 setup: $(VENV)/.done
@@ -52,6 +52,14 @@ ctle-cal: setup
 
 phase: setup
 	$(PYTHON) benches/phase.py --corner $(CORNER)
+
+cml2cmos: setup
+	$(PYTHON) -m imphase.spice benches/design/cml2cmos_tb.sp --corner $(CORNER)
+	$(PYTHON) -m imphase.spice benches/design/cml2cmos_park.sp --corner $(CORNER)
+
+# the 12-seed mismatch run of refbuf and both phase paths at tt
+mismatch: setup
+	$(PYTHON) benches/design/phase_mismatch.py --corner tt --seeds 12
 
 dividers: setup
 	$(PYTHON) -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2

@@ -99,6 +99,10 @@ def deck_text(levels=LEVELS, settle=SETTLE_PS, window=WINDOW_PS):
         "Ndl nb_dl nb_dl 0 0 nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)}",
         "Cw_nb_dl nb_dl 0 {5f*cap_scale*wire_scale}",
         "",
+        "* park released at the start, after an operating point with the paths parked",
+        "Vpark spark 0 pulse({vdd} 0 0 20p 20p 1 2)",
+        "Rpark spark park 1k",
+        "",
         "* reference buffer",
         "Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd_ref 0 refbuf",
         "Cw_oi_p oi_p 0 {12f*cap_scale*wire_scale}",
@@ -116,14 +120,14 @@ def deck_text(levels=LEVELS, settle=SETTLE_PS, window=WINDOW_PS):
         )
         lines.append(f"Cw_pi{path}_p pi{path}_p 0 {{2f*cap_scale*wire_scale}}")
         lines.append(f"Cw_pi{path}_n pi{path}_n 0 {{2f*cap_scale*wire_scale}}")
-        lines.append(f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n vdd_cc{path} 0 cml2cmos")
+        lines.append(f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n park vdd_cc{path} 0 cml2cmos")
         lines.append(f"Cw_cm{path}_p cm{path}_p 0 {{0.15f*cap_scale*wire_scale}}")
         lines.append(f"Cw_cm{path}_n cm{path}_n 0 {{0.15f*cap_scale*wire_scale}}")
         lines.append(f"Vdl{path} sdl{path} 0 {{vdd}}")
         lines.append(f"Rdl{path} sdl{path} dl{path} 1k")
         lines.append(
             f"Xdl{path} cm{path}_p cm{path}_n dl{path} dl{path} dl{path} "
-            f"ck{path}_p ck{path}_n nb_dl vdd_dl 0 dcdb"
+            f"ck{path}_p ck{path}_n park nb_dl vdd_dl 0 dcdb"
         )
         lines.append(f"Cw_ck{path}_p ck{path}_p 0 {{10f*cap_scale*wire_scale}}")
         lines.append(f"Cw_ck{path}_n ck{path}_n 0 {{10f*cap_scale*wire_scale}}")

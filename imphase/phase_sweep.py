@@ -17,6 +17,7 @@ REF_LEVEL = 0.45
 SETTLE_PS = 1000.0
 WINDOW_PERIODS = 2
 EDGE_PS = 10.0
+PARK_EDGE_PS = 20.0
 STEP_PS = 1.0
 
 LEAVES = ["refbuf", "pi", "cml2cmos", "dcdb", "slicer", "demux"]
@@ -115,6 +116,9 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
     lines.append("Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd 0 refbuf")
     lines += [_wire(node, 12) for node in ("oi_p", "oi_n", "oq_p", "oq_n")]
 
+    lines += ["", "* park released at the start, after an operating point with the paths parked",
+              f"Vpark s_park 0 pwl(0 {{vdd}} {PARK_EDGE_PS:g}p 0)", "Rpark s_park park 1k"]
+
     lines += ["", "* CTLE output as the slicers see it, 20 mV apart",
               "Vdp sdp 0 0.51", "Rdp sdp dp 200", "Vdn sdn 0 0.49", "Rdn sdn dn 200",
               _wire("dp", 12), _wire("dn", 12)]
@@ -132,9 +136,10 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
         lines.append(f"Xpi{path} oi_p oi_n oq_p oq_n sgn_i_{path} sgn_q_{path} {th} "
                      f"pi{path}_p pi{path}_n nb_pi vdd 0 pi")
         lines += [_wire(f"pi{path}_p", 2), _wire(f"pi{path}_n", 2)]
-        lines.append(f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n vdd 0 cml2cmos")
+        lines.append(f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n park vdd 0 cml2cmos")
         lines += [_wire(f"cm{path}_p", 0.15), _wire(f"cm{path}_n", 0.15)]
-        lines.append(f"Xdl{path} cm{path}_p cm{path}_n {dl} ck_{path}p ck_{path}n nb_dl vdd 0 dcdb")
+        lines.append(f"Xdl{path} cm{path}_p cm{path}_n {dl} ck_{path}p ck_{path}n park nb_dl "
+                     "vdd 0 dcdb")
         lines += [_wire(f"ck_{path}p", 10), _wire(f"ck_{path}n", 10)]
 
         # true clock drives slicer and demux 0, complement slicer and demux 1

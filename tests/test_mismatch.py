@@ -96,6 +96,12 @@ def test_retarget_phase_deck():
     assert sum(line.startswith("Cpin_ck_") for line in lines) == 4
     assert "save v(ri_p) v(ck_dp) v(ck_en)" in lines
     assert "wrdata clocks.txt v(ri_p) v(ck_dp) v(ck_en)" in lines
+    # the paths still start parked and see park on their own port
+    assert "Rpark s_park park 1k" in lines
+    assert any(line.startswith("Vpark ") for line in lines)
+    for instance in ("Xccd", "Xcce", "Xdld", "Xdle"):
+        line = next(line for line in lines if line.startswith(instance + " "))
+        assert " park " in line, instance
 
     kept = mismatch.retarget(deck, probes)
     assert sum(line.split()[-1:] == ["slicer"] for line in kept.splitlines()) == 4
@@ -133,3 +139,82 @@ def test_spread_worst_either_order():
         mismatch.spread([1.0])
     with pytest.raises(ValueError):
         mismatch.spread([1.0, np.nan])
+
+
+PERIOD = sweep.PERIOD_PS
+
+
+def clock_wave(t, delay, high=62.5, vdd=0.7):
+    """Square clock with 8 ps linear edges, rising at delay + k*period."""
+    phase = np.mod(t - delay + PERIOD / 4, PERIOD) - PERIOD / 4
+    rise = np.clip(phase / 8.0 + 0.5, 0, 1)
+    fall = np.clip((phase - high) / 8.0 + 0.5, 0, 1)
+    return vdd * (rise - fall)
+
+
+def reference_wave(t):
+    """ri_p of refclk, rising through 0.45 V at 16.7 + k*period."""
+    phase = np.mod(t - 16.7 + 16.67, PERIOD)
+    rise = np.clip(phase / 33.33, 0, 1)
+    fall = np.clip((phase - 62.5) / 33.33, 0, 1)
+    return 0.325 + 0.25 * (rise - fall)
+
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "design" / "phase_mismatch.py"
+    spec = importlib.util.spec_from_file_location("phase_mismatch_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def nominal_table(bench, codes, stopped=False):
+    """Clock pins as ngspice would write them, with known spacing and duty errors."""
+    windows = sweep.spans(len(codes), settle=bench.SETTLE_PS, periods=bench.PERIODS)
+    t = np.arange(0.0, windows[-1, 1], 0.25)
+    base = 16.7 + 40.0
+    table = {
+        "time": t * 1e-12,
+        "v(ri_p)": reference_wave(t),
+        "v(ck_dp)": clock_wave(t, base, high=63.0),
+        "v(ck_dn)": clock_wave(t, base + 62.5, high=61.8),
+        "v(ck_ep)": clock_wave(t, base + 31.25 + 0.3),
+        "v(ck_en)": clock_wave(t, base + 62.5 + 31.25 - 0.2),
+    }
+    if stopped:
+        table["v(ck_en)"] = np.zeros_like(t)
+    return table
+
+
+def run_nominal(monkeypatch, capsys, tmp_path, table):
+    bench = load_bench()
+    monkeypatch.setattr(bench.spice, "header", lambda corner, overrides=None: "* tt\n")
+    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(bench.spice, "read_table", lambda path: table(bench))
+    code = bench.main(["--seeds", "0", "--codes", "0,96", "--out", str(tmp_path / "run")])
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return code, dict(line.split(" = ") for line in lines)
+
+
+def test_nominal_only_reports_each_figure(monkeypatch, capsys, tmp_path):
+    print("nominal paths alone: planted spacing and duty errors")
+    code, figures = run_nominal(monkeypatch, capsys, tmp_path,
+                                lambda bench: nominal_table(bench, [0, 96]))
+    assert code == 0
+    assert float(figures["nominal_spacing_p_worst_ps"]) == pytest.approx(0.3, abs=0.02)
+    assert float(figures["nominal_spacing_n_worst_ps"]) == pytest.approx(-0.2, abs=0.02)
+    assert float(figures["nominal_duty_dp_worst_ps"]) == pytest.approx(0.5, abs=0.02)
+    assert float(figures["nominal_duty_dn_worst_ps"]) == pytest.approx(-0.7, abs=0.02)
+    assert float(figures["nominal_duty_ep_worst_ps"]) == pytest.approx(0.0, abs=0.02)
+    assert "cpu_s" in figures
+
+
+def test_nominal_only_fails_on_a_stopped_clock(monkeypatch, capsys, tmp_path):
+    print("nominal paths alone: a stopped clock is a failure")
+    code, figures = run_nominal(monkeypatch, capsys, tmp_path,
+                                lambda bench: nominal_table(bench, [0, 96], stopped=True))
+    assert code != 0
+    assert not any(name.startswith("nominal_") for name in figures)

@@ -262,6 +262,21 @@ def test_deck_has_both_paths_and_loads():
     assert text.count(" pi\n") == 2 and text.count(" dcdb\n") == 2
 
 
+def test_deck_starts_parked_and_releases_park():
+    print("park ports and the park release")
+    text = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1])
+    for path in ("d", "e"):
+        assert f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n park vdd 0 cml2cmos" in text
+        assert (f"Xdl{path} cm{path}_p cm{path}_n dl_{path}2 dl_{path}1 dl_{path}0 "
+                f"ck_{path}p ck_{path}n park nb_dl vdd 0 dcdb") in text
+    # high through the operating point, low 20 ps into the transient, from 1 kOhm
+    assert "Vpark s_park 0 pwl(0 {vdd} 20p 0)" in text
+    assert "Rpark s_park park 1k" in text
+    assert " uic" not in text
+    parked = [line for line in text.splitlines() if line.startswith("X") and " park " in line]
+    assert len(parked) == 4
+
+
 def load_bench():
     import importlib.util
     from pathlib import Path

@@ -20,7 +20,9 @@ from imphase import mismatch  # noqa: E402
 from imphase import phase_sweep as sweep  # noqa: E402
 
 CODES = (0, 34, 64, 128, 161, 192)
-PERIODS = 3
+
+# the converter's AC coupling settles within four periods of a jump of 64 codes
+PERIODS = 5
 SETTLE_PS = 600.0
 
 # measured clock pin loads, slicer 1.5 fF and demux 2 fF (dcdb notes)
@@ -84,10 +86,23 @@ def report(label, table, nominal, codes=CODES):
         print(f"{name}_worst_ps = {mismatch.spread(table[:, :, column])[2]:.4f}")
 
 
+def report_nominal(nominal, codes=CODES):
+    """Print the nominal figures of each code and the worst of each figure."""
+    print("--- nominal paths, ps", flush=True)
+    print("code  " + " ".join(f"{name:>10s}" for name in COLUMNS))
+    for index, value in enumerate(codes):
+        print(f"{value:4d}  " + " ".join(f"{nominal[index, column]:10.3f}"
+                                         for column in range(len(COLUMNS))))
+    for column, name in enumerate(COLUMNS):
+        values = nominal[:, column]
+        print(f"nominal_{name}_worst_ps = {values[np.argmax(np.abs(values))]:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seeds", type=int, default=20)
+    parser.add_argument("--seeds", type=int, default=20,
+                        help="seeds after the nominal run; 0 reports the nominal paths alone")
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--blocks", default=",".join(mismatch.BLOCKS),
                         help="blocks given mismatch, comma separated")
@@ -110,8 +125,9 @@ def main(argv=None):
     for block in mismatch.BLOCKS:
         blocks_text[block] = mismatch.subckt_text((ROOT / "spice" / f"{block}.sp").read_text(), block)
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
+    span = f"seeds {seeds[0]}..{seeds[-1]}" if seeds else "nominal only"
     print(f"phase mismatch at {args.corner}, vdd {vdd} V, blocks {','.join(active)}, "
-          f"seeds {seeds[0]}..{seeds[-1]}, codes {codes}, in {folder}", flush=True)
+          f"{span}, codes {codes}, in {folder}", flush=True)
 
     # run the nominal deck, then each seed
     zero = mismatch.seed_shifts(blocks_text, 0)
@@ -124,6 +140,12 @@ def main(argv=None):
         return 1
     print(f"nominal done, spacing_p {np.round(nominal[:, 0], 3)} ps, drift {drift:.3f} ps, "
           f"cpu {lane.cpu_seconds():.0f} s", flush=True)
+
+    # with no seeds, report the nominal paths alone
+    if not seeds:
+        report_nominal(nominal, codes)
+        print(f"cpu_s = {lane.cpu_seconds():.1f}")
+        return 0
 
     results = []
     failed = []

@@ -34,6 +34,10 @@ Idl vdd_bias nb_dl {20u/res_scale}
 Ndl nb_dl nb_dl 0 0 nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)}
 Cw_nb_dl nb_dl 0 {5f*cap_scale*wire_scale}
 
+* park released at the start, after an operating point with the paths parked
+Vpark spark 0 pulse({vdd} 0 0 20p 20p 1 2)
+Rpark spark park 1k
+
 * reference buffer
 Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd_ref 0 refbuf
 Cw_oi_p oi_p 0 {12f*cap_scale*wire_scale}
@@ -81,12 +85,12 @@ Rth15_d sth15_d th15_d 1k
 Xpid oi_p oi_n oq_p oq_n sgn_i_d sgn_q_d th15_d th14_d th13_d th12_d th11_d th10_d th9_d th8_d th7_d th6_d th5_d th4_d th3_d th2_d th1_d th0_d pid_p pid_n nb_pi vdd_pid 0 pi
 Cw_pid_p pid_p 0 {2f*cap_scale*wire_scale}
 Cw_pid_n pid_n 0 {2f*cap_scale*wire_scale}
-Xccd pid_p pid_n cmd_p cmd_n vdd_ccd 0 cml2cmos
+Xccd pid_p pid_n cmd_p cmd_n park vdd_ccd 0 cml2cmos
 Cw_cmd_p cmd_p 0 {0.15f*cap_scale*wire_scale}
 Cw_cmd_n cmd_n 0 {0.15f*cap_scale*wire_scale}
 Vdld sdld 0 {vdd}
 Rdld sdld dld 1k
-Xdld cmd_p cmd_n dld dld dld ckd_p ckd_n nb_dl vdd_dl 0 dcdb
+Xdld cmd_p cmd_n dld dld dld ckd_p ckd_n park nb_dl vdd_dl 0 dcdb
 Cw_ckd_p ckd_p 0 {10f*cap_scale*wire_scale}
 Cw_ckd_n ckd_n 0 {10f*cap_scale*wire_scale}
 
@@ -130,12 +134,12 @@ Rth15_e sth15_e th15_e 1k
 Xpie oi_p oi_n oq_p oq_n sgn_i_e sgn_q_e th15_e th14_e th13_e th12_e th11_e th10_e th9_e th8_e th7_e th6_e th5_e th4_e th3_e th2_e th1_e th0_e pie_p pie_n nb_pi vdd_pie 0 pi
 Cw_pie_p pie_p 0 {2f*cap_scale*wire_scale}
 Cw_pie_n pie_n 0 {2f*cap_scale*wire_scale}
-Xcce pie_p pie_n cme_p cme_n vdd_cce 0 cml2cmos
+Xcce pie_p pie_n cme_p cme_n park vdd_cce 0 cml2cmos
 Cw_cme_p cme_p 0 {0.15f*cap_scale*wire_scale}
 Cw_cme_n cme_n 0 {0.15f*cap_scale*wire_scale}
 Vdle sdle 0 {vdd}
 Rdle sdle dle 1k
-Xdle cme_p cme_n dle dle dle cke_p cke_n nb_dl vdd_dl 0 dcdb
+Xdle cme_p cme_n dle dle dle cke_p cke_n park nb_dl vdd_dl 0 dcdb
 Cw_cke_p cke_p 0 {10f*cap_scale*wire_scale}
 Cw_cke_n cke_n 0 {10f*cap_scale*wire_scale}
 

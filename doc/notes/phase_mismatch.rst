@@ -39,19 +39,110 @@ slicer and demux clock pins (1.5 fF and 2 fF, as measured for ``dcdb_steps.sp``)
 plus its 10 fF of wire. The real slicers and demuxes were dropped because, with
 mismatch in the paths, the operating point of the deck that held them failed
 (gmin and source stepping) and a seed took about 7 minutes. The bias diodes,
-which both paths share, stay nominal. Six data codes (0, 34, 64, 128, 161, 192)
-run in one transient after 600 ps of settling, each held for three periods,
-and the last period of each is measured. The spacing error is the rise of the
-edge clock less the rise of the data clock less 31.25 ps, for ``outp`` (D0 and
-E0) and for ``outn`` (D1 and E1). The duty error is the high time less 62.5 ps.
+which both paths share, stay nominal. The deck takes its operating point with
+``park`` high and releases it (1 kOhm, 20 ps edge) at the start of the
+transient. Six data codes (0, 34, 64, 128, 161, 192) run in one transient
+after 600 ps of settling, each held for five periods, and the last period of
+each is measured. The spacing error is the rise of the edge clock less the
+rise of the data clock less 31.25 ps, for ``outp`` (D0 and E0) and for
+``outn`` (D1 and E1). The duty error is the high time less 62.5 ps.
+
+With ``--seeds 0`` the bench runs the nominal deck alone and prints each
+figure for each code and the worst of each, for example::
+
+    python3 benches/design/phase_mismatch.py --corner ss --seeds 0 --codes 0,96,160,224
 
 Results
 -------
 
-All figures are from the schematic with mismatch, at tt, seeds 1 to 12 with
-every block mismatched, and seeds 1 to 5 with codes 0 and 64 for one block at a
-time. Sigma and worst are taken over seeds and codes together, of the
-difference from the nominal run.
+All figures are from the schematic with mismatch, at tt, with the AC-coupled
+converter of ``cml2cmos.rst``: seeds 1 to 12 with every block mismatched, and
+seeds 1 to 5 with codes 0 and 64 for one block at a time. Sigma and worst are
+taken over seeds and codes together, of the difference from the nominal run.
+
+.. list-table:: Mismatch less nominal, sigma (worst), ps, ``phase_mismatch.py``, tt
+   :header-rows: 1
+
+   * - Blocks mismatched, seeds, codes
+     - Spacing D0 to E0
+     - Spacing D1 to E1
+     - Duty D0
+     - Duty D1
+     - Duty E0
+     - Duty E1
+   * - all, seeds 1 to 12, six codes
+     - 1.17 (-3.13)
+     - 1.33 (-3.35)
+     - 1.22 (2.73)
+     - 1.46 (-3.03)
+     - 1.11 (3.77)
+     - 1.13 (-3.31)
+   * - ``cml2cmos``, seeds 1 to 5, codes 0 and 64
+     - 0.18 (-0.35)
+     - 0.34 (-0.46)
+     - 0.32 (-0.48)
+     - 0.50 (1.07)
+     - 0.40 (0.57)
+     - 0.32 (-0.76)
+   * - ``dcdb``, seeds 1 to 5, codes 0 and 64
+     - 0.80 (-1.14)
+     - 0.36 (0.67)
+     - 0.48 (0.85)
+     - 0.73 (1.43)
+     - 0.63 (-0.98)
+     - 0.24 (-0.33)
+   * - ``refbuf``, seeds 1 to 5, codes 0 and 64
+     - 0.76 (1.18)
+     - 0.83 (-1.26)
+     - 1.22 (2.33)
+     - 1.22 (-2.33)
+     - 1.10 (-2.40)
+     - 1.10 (2.40)
+   * - ``pi``, seeds 1 to 5, codes 0 and 64
+     - 0.39 (-0.71)
+     - 0.38 (-0.75)
+     - 0.63 (1.32)
+     - 0.64 (-1.33)
+     - 0.46 (0.90)
+     - 0.45 (-0.89)
+
+The nominal run gave spacing errors of -0.07 to 0.08 ps and duty errors of
+-0.06 to 0.19 ps over the six codes. The largest total spacing error over the
+12 seeds was -3.16 ps (D0 to E0, seed 3, code 192) and -3.31 ps (D1 to E1).
+The run of all blocks took 1,368 CPU seconds (about 105 s a seed with five
+periods a code), and each one-block run 240 to 290 s. The root sum of the
+one-block sigmas is 1.18 ps for D0 to E0 against the 1.17 ps measured, and
+1.04 ps for D1 to E1 against 1.33 ps, which is within the spread of 5 and 12
+seeds.
+
+The ss and ff corners were run once, all blocks mismatched, seeds 1 to 3,
+codes 0 and 64, and every seed converged at both. Less nominal, the spacing
+errors reached 2.79 ps at ss and 1.72 ps at ff, and the duty errors 3.32 ps
+at ss and 2.73 ps at ff. The runs took 170 and 186 CPU seconds. Three seeds
+are no sigma.
+
+Verdict
+-------
+
+At tt, 3 sigma of the data-to-edge spacing error from mismatch is 3.5 ps
+between D0 and E0 and 4.0 ps between D1 and E1, which meets the 4 ps design
+target, the second pair of clocks with no margin. A sigma from 12 seeds is
+known to about 25 %, so a run of other seeds can land either side of 4 ps.
+3 sigma of the duty error is 3.3 to 4.4 ps.
+
+The converter is now the smallest of the four contributions (0.18 and
+0.34 ps sigma, against 3.15 and 3.30 ps for the previous converter). The
+reference buffer (0.76 and 0.83 ps) and the delay buffer (0.80 and 0.36 ps)
+set most of what is left, and the reference buffer sets most of the duty
+error. A further cut of the spacing error has to come from those two blocks
+or from a static skew trim between the data and edge paths.
+
+Previous converter
+------------------
+
+The figures below are kept as history. They were taken with the previous
+converter, AC coupled and biased at a shared replica's trip point, with three
+periods a code and without ``park``.
 
 .. list-table:: Mismatch less nominal, sigma (worst), ps, ``phase_mismatch.py``, tt
    :header-rows: 1
@@ -116,11 +207,9 @@ so the spread grows at the slow corner. At ff seeds 1 and 3 gave spacing
 errors of 1.3 and 2.6 ps less nominal and duty errors up to 4.3 ps. Seed 2
 failed at both corners (see below), so these two seeds are no sigma.
 
-Verdict
--------
-
-The case from the second review holds. At tt, 3 sigma of the data-to-edge spacing error
-from mismatch is 8.3 ps between D0 and E0 and 9.8 ps between D1 and E1. The
+The case from the second review held for that converter. At tt, 3 sigma of
+the data-to-edge spacing error from mismatch was 8.3 ps between D0 and E0 and
+9.8 ps between D1 and E1. The
 mask gives 2.8 ps to spacing error from INL and nothing to mismatch, and the
 phase bench's nominal spacing error is 1.03 ps, so at most 1.8 ps is spare.
 Mismatch alone exceeds that spare by 6.5 ps (D0 and E0) and 8.0 ps (D1 and
@@ -155,7 +244,8 @@ blocks leave about 1.0 ps sigma between paths (3 ps at 3 sigma), so the mask
 needs either a mismatch row of about 3 ps, taken from elsewhere, or a static
 skew trim between the data and edge paths with a range of about +-10 ps and
 steps near 0.5 ps, set at calibration. The same holds for the duty errors.
-None of the blocks was changed.
+The converter was then redesigned with a DC-coupled pair ahead of the
+coupling and inverters biased from their own outputs (``cml2cmos.rst``).
 
 Failures met
 ------------
@@ -181,5 +271,13 @@ Seed 2 at ss and ff
   ``nb_ref``), like the other ff operating points of this lane. At ss seed 2
   gave no value, because the clock's fall came 1 ps before the measured last
   period of the window and the next fall just after it. This is a limit of
-  the window, not of the circuit, and four periods a code would avoid it at
-  about a third more CPU time. It is still open.
+  the window, not of the circuit. With the new converter, ``park`` and five
+  periods a code, seed 2 converges and gives a value at both corners.
+
+Three periods a code with the AC-coupled converter
+  The new converter re-biases its coupled inverters over a few periods after
+  a jump of the phase code. With three periods a code the nominal high times
+  at codes 96, 160 and 224 were up to 2.4 ps from their settled values. At
+  the bench's six codes they were up to 0.4 ps off with four periods and up
+  to 0.13 ps with five. The bench now holds each code for five periods, which
+  costs about 60 % more CPU time a seed.
