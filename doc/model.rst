@@ -119,24 +119,9 @@ as the code moves. The data pins take the data code *c*, the edge pins the
 edge path's own code (*c* + 64 from the logic). A new code reaches the
 crossings that come later than its change plus 100 ps.
 
-The code map is a fit of the tangent law to the delays measured at a few codes.
-The cells of ``spice/pi.sp`` (9, 8, 7, 6, 6, 6, 5, 5, 5, 5, 6, 6, 6, 7, 8, 9
-fins) put *w*\ :sub:`Q` fins on Q and *w*\ :sub:`I` on I, the sign bits give
-*s*\ :sub:`I` and *s*\ :sub:`Q`, and the interpolator's phase is that of the
-phasor
-
-.. math::
-
-   s_I w_I + s_Q\, g\, w_Q\, e^{-j(\pi/2 + \epsilon)}, \qquad
-   d_p(c) = t_p + T\,\varphi(c) + b_{c \bmod 4} \pmod T
-
-with *g* the Q to I amplitude ratio, ε the quadrature skew and *b* the delay
-buffer's steps (*b*\ :sub:`0` = 0). With *g* = 1 and ε = 0 the phase within a
-quadrant is atan(*w*\ :sub:`Q`/*w*\ :sub:`I`). The fit uses scipy's
-least squares on the residuals folded into ±T/2, frees a buffer step only where
-a measured code has that value of ``code[1:0]``, and frees *g* and ε only when
-the codes outnumber the other parameters. The run prints the fit residual at
-the measured codes.
+The code map *d*\ :sub:`p`\ (*c*) is an interpolation law fitted to the delays
+that the parameter run measures at ten codes, as described under Code map
+below.
 
 Each slicer decides at its clock crossing plus the measured sample delay,
 τ = *T*\ :sub:`p`\ (*k*) + *t*\ :sub:`s`, against the trip point of its trim
@@ -169,6 +154,276 @@ rising stops the dividers.
 Noise and jitter are drawn from a hash of the seed and the index of the bit,
 cycle or decision, so a decision recomputed after a control change sees the
 same draw, and every run repeats exactly.
+
+Code map
+--------
+
+The code map gives the delay from a rising reference crossing to the next
+rising crossing of each clock pin, for every code of that pin's own path. It
+is one interpolation law for all four pins, with an offset *t*\ :sub:`p` and
+three delay-buffer steps *b*\ :sub:`p` for each pin:
+
+.. math::
+
+   d_p(c) = t_p + T\,\varphi(c) + \rho\,\frac{L}{16} + b_{p,\,c \bmod 4} \pmod T
+
+where *L* is the level (``code[5:2]``), *b*\ :sub:`p,0` = 0 and φ is the
+interpolator's phase as a fraction of the period. Each quadrant runs from the
+edge of the input that leads it (I rising in quadrant 0, Q rising in 1, I
+falling in 2, Q falling in 3) to the edge of the next input, a span Δ of
+π/2 + ε in the even quadrants and π/2 - ε in the odd ones. The leading input
+carries *w*\ :sub:`A` fins and the trailing one *w*\ :sub:`B`, the fins of
+cells 0 to *L* - 1 of ``spice/pi.sp`` (9, 8, 7, 6, 6, 6, 5, 5, 5, 5, 6, 6, 6,
+7, 8, 9). The output crosses zero a phase *x* after the leading edge, where
+
+.. math::
+
+   a_A\,p(x) + a_B\,p(x - \Delta) = 0, \qquad
+   p(x) = \sin x + h \sin 3x + k\,(\cos 3x - \cos x), \qquad
+   a = A\,w^{\gamma}
+
+and *A* is 1 for I and *g* for Q. With *h* = *k* = 0, γ = 1, *g* = 1 and
+ε = 0 this is the tangent law, atan(*w*\ :sub:`Q`/*w*\ :sub:`I`), to which the
+cells are sized. ``lanemodel.clock.interpolator_phase`` finds the root by
+Newton steps from the tangent law's root, with a bisection wherever a step
+leaves [0, Δ].
+
+.. list-table:: Law parameters, from the schematic, parameter runs of the table below
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt
+     - ss
+     - ff
+   * - *g*
+     - amplitude of Q over I
+     - 1.0000
+     - 1.0005
+     - 0.9998
+   * - ε (deg)
+     - lag of Q beyond a quarter period
+     - -0.05
+     - -0.03
+     - -0.10
+   * - *h*
+     - third harmonic of a pair's output, in phase with the fundamental
+     - +0.012
+     - -0.048
+     - +0.114
+   * - *k*
+     - third harmonic in quadrature, which moves the crest of each half-cycle
+     - +0.009
+     - -0.006
+     - +0.002
+   * - γ
+     - exponent of a pair's cell current in its drive
+     - 0.93
+     - 0.87
+     - 0.91
+   * - ρ (ps)
+     - delay gained from level 0 to level 16 of a quadrant
+     - -1.42
+     - -0.60
+     - -1.48
+
+Why the law bends
+~~~~~~~~~~~~~~~~~
+
+The figures here are from the dense runs described under Results, from the
+schematic.
+
+The reference lines are not the cause. At the interpolator inputs I and Q
+agree in amplitude within 0.03 % and lie 90.00 to 90.02 degrees apart at every
+code of every corner, and their third harmonic is 7.3 % (tt), 5.6 % (ss) and
+9.4 % (ff) of the fundamental. *g* and ε therefore stay near 1 and 0 on the
+schematic. They are kept because mismatch and layout move them.
+
+The interpolator's pairs bend the law. The fundamental at their gates is
+217 mV (tt), 163 mV (ss) and 279 mV (ff) of differential amplitude. At ff the
+80-fin pairs switch hard and their currents are nearly square, so the output
+stays near the leading input: the steps of the interpolator output are 1.2 to
+1.5 ps near the ends of a quadrant and 3.2 ps in its middle (*h* > 0). At ss
+the pairs are driven less and the output pole rounds their sum into a
+triangular wave, whose steps are 2.3 to 3.0 ps near the ends and 1.3 ps in the
+middle (*h* < 0). The step into level 0 is larger still (see ρ below). That is why levels 3 to 5 sat 3 ps late at ss and 2 to 3 ps
+early at ff against a line through the other codes of the old parameter run.
+The converter's own delay moves by up to 0.47 ps (tt), 0.22 ps (ss) and 0.89 ps
+(ff) with the level, and *h* and *k* take it in with the interpolator. γ below 1 means that a pair's drive grows more slowly than its
+cell current, so the side with few cells counts for more than its fins. The
+runs do not tell whether the pairs' transconductance or the cells' output
+resistance causes it.
+
+Both reference lines come earlier through each quadrant and return at level 0,
+by 0.69 ps (tt), 0.41 ps (ss) and 0.81 ps (ff) at level 14, most likely because
+the gate loads of the two interpolators on them change with the level. ρ holds
+this and a further part from the interpolator itself (-1.42 ps at tt against
+about -0.8 ps on the lines), and the step into level 0 of a quadrant is 0.8 to
+1.4 ps larger than the step out of it.
+
+Fit
+~~~
+
+``lanemodel.clock.fit_pins`` fits the law and every pin's offset and steps
+together, by least squares on the residuals folded into ±T/2, from the tangent
+law with each offset at the circular mean. One law serves the four pins
+because both paths hang on the same reference lines through the same netlists,
+and a complement pin sees the law half a period later (both sign bits flip).
+The edge pins take the edge path's codes (data code + 64), so one run covers
+two quadrants. A step is fitted only where a measured code has that value of
+``code[1:0]``, and keeps T/256 a step otherwise. The law's parameters are freed
+in the order *g*, ε, *h*, γ, ρ, *k*, each only where the measured codes leave
+one interpolator setting over and, with it, still fix the delay at every code
+within three times the error of one measured delay. On the old code list,
+which held no level 0, that factor was 6 to 9 for ρ, so ρ stayed at zero. The model prints the law and each
+pin's residual at the measured codes.
+
+Codes of the parameter run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data code
+     - Level of quadrant 1
+     - Held (periods)
+   * - 124
+     - 15
+     - 4, after 600 ps
+   * - 112
+     - 12
+     - 4
+   * - 107, 106, 105
+     - 10, delay steps 3, 2 and 1
+     - 3, 2, 2
+   * - 104
+     - 10
+     - 4
+   * - 96, 84, 72
+     - 8, 5, 2
+     - 4 each
+   * - 64
+     - 0
+     - 4
+
+The codes give the law level 0, both ends and the middle of quadrant 1
+(quadrant 2 for the edge path). They run downwards within the quadrant, so no
+sign bit changes and no code waits for a quadrant crossing to settle. A code
+before a split jump is read half a period before the jump, so it is held for
+four periods. The run takes 35 periods, three fewer than the list it replaced.
+
+Results
+~~~~~~~
+
+The dense runs hold the clock deck of ``imphase.parameters`` over 76 data codes
+in one transient (226 periods): every level of every quadrant with
+``code[1:0]`` = 0, held for three periods (six after a quadrant boundary and
+four for the first code), and every delay step at levels 5, 10, 2 and 13 of
+quadrants 0 to 3, held for two. The edge path runs at code + 64 as in the lane.
+The parameter runs are the same deck with the codes above. Both used one copy
+of the leaf netlists taken before the converter's final redesign (``park`` in
+``cml2cmos`` and ``dcdb`` already in place), and read delays from the reference
+source's nominal crossings. The converter changes the delays but not the
+interpolator's law, and the lane bench checks the map at its trained code at
+every corner on the present netlists. You can repeat a dense run with::
+
+    python3 benches/design/codemap_dense.py --corner ss --out build/run/codemap/dense-ss
+
+.. list-table:: Code map from the parameter run against the dense run, from the schematic (ps)
+   :header-rows: 1
+
+   * - Corner
+     - Pin
+     - Residual at the run's codes, rms / worst
+     - Error at the dense run's 76 codes, rms / worst
+   * - tt
+     - ``ck_dp``, ``ck_dn``
+     - 0.013 / 0.027, 0.018 / 0.041
+     - 0.047 / 0.151, 0.046 / 0.159
+   * - tt
+     - ``ck_ep``, ``ck_en``
+     - 0.017 / 0.041, 0.015 / 0.027
+     - 0.049 / 0.159, 0.046 / 0.166
+   * - ss
+     - ``ck_dp``, ``ck_dn``
+     - 0.019 / 0.041, 0.010 / 0.019
+     - 0.059 / 0.123, 0.057 / 0.130
+   * - ss
+     - ``ck_ep``, ``ck_en``
+     - 0.011 / 0.022, 0.014 / 0.026
+     - 0.060 / 0.122, 0.057 / 0.118
+   * - ff
+     - ``ck_dp``, ``ck_dn``
+     - 0.043 / 0.101, 0.044 / 0.102
+     - 0.056 / 0.126, 0.057 / 0.125
+   * - ff
+     - ``ck_ep``, ``ck_en``
+     - 0.043 / 0.105, 0.043 / 0.107
+     - 0.054 / 0.111, 0.054 / 0.108
+
+The code map from the parameter run is within 0.17 ps of the dense run at
+every code, pin and corner. The law fitted to all 76 codes of a dense run
+leaves 0.043 / 0.126 ps (tt),
+0.056 / 0.135 ps (ss) and 0.047 / 0.130 ps (ff) rms / worst, so the ten codes
+come as close as the law can. What is left holds the delay steps, which vary by
+up to 0.06 ps (tt, ff) and 0.12 ps (ss) from level to level, and the readings
+themselves: the same codes read in the two runs differ by up to 0.06 ps at tt
+and ff and 0.12 ps at ss, where a code held for three periods still moves when
+it is read. The parameter runs cost 235 (tt), 209 (ss) and 227 (ff) CPU s, the
+dense runs 1,329, 1,047 and 1,178 CPU s.
+
+.. list-table:: Worst error of each law over the four pins, from the schematic (ps)
+   :header-rows: 1
+
+   * - Law
+     - Fitted to the dense run, tt / ss / ff
+     - Parameter run against the dense run, tt / ss / ff
+   * - tangent, *g*, ε
+     - 1.11 / 2.14 / 1.63
+     - 1.08 / 3.16 / 2.99
+   * - with *h*
+     - 0.82 / 0.51 / 0.78
+     - 0.83 / 0.47 / 0.83
+   * - with *h*, γ
+     - 0.49 / 0.46 / 0.70
+     - 0.48 / 0.44 / 0.66
+   * - with *h*, γ, ρ
+     - 0.25 / 0.18 / 0.13
+     - 0.28 / 0.24 / 0.16
+   * - with *h*, γ, ρ, *k*
+     - 0.13 / 0.14 / 0.13
+     - 0.17 / 0.13 / 0.13
+
+Failures met
+~~~~~~~~~~~~
+
+The tangent law with *g* and ε
+  The first code map fitted the tangent law with a Q gain and a skew to each
+  pin on its own. On the first parameter sets it left 0.48 to 0.54 ps rms at
+  tt, 1.3 to 1.4 ps at ss and 0.9 ps at ff at its own codes, and against the
+  dense runs 1.3 ps (tt), 3.9 ps (ss) and 3.3 ps (ff) worst. The pairs bend the
+  law with their drive, which a gain and a skew cannot follow. The law above
+  is the fix.
+
+The old code list
+  Codes 40 to 43 and levels 3, 5, 12 and 14 of quadrants 1 to 3 hold no
+  level 0, so the fit cannot tell ρ from the offsets. The law above on those
+  parameter sets, with ρ held at zero, came within 0.86 ps (tt), 0.34 ps (ss)
+  and 0.90 ps (ff) of the dense runs, worst at the level-0 codes. The codes
+  above, with level 0 and both ends of a quadrant, are the fix.
+
+Three periods before a split jump
+  A first list held codes 72, 84 and 96 for three periods. Each is followed by
+  a split jump, whose first half comes half a period before the next code, so
+  ``ck_dp`` was read 1.5 periods after its code and came 0.13 to 0.21 ps from
+  the dense run at ss (``shortH29-ss``). Four periods brought it within
+  0.09 ps (``shortH33-ss``).
+
+Starting at code 64
+  The same list started at code 64, where one pair of each interpolator
+  carries no current, and the operating point at ff failed (time step too
+  small at the first time point, node ``nb_ref``, ``shortH33-ff``). The run
+  now starts at level 15 and goes down.
 
 Parameters
 ----------
@@ -204,7 +459,7 @@ ends.
      - ``trim``: each slicer finds its trip point by successive approximation
    * - ``clock``
      - delay from ``ri_p`` rising to each clock pin at a few data codes
-     - ``clock``: ``refbuf`` and both paths at eight codes
+     - ``clock``: ``refbuf`` and both paths at ten codes of quadrant 1
    * - ``divider_latency_s``
      - ``div_rst`` falling to the first ``ck2g_d`` rise
      - ``divider``: the release of the demux dividers
@@ -336,8 +591,9 @@ Tests
 -----
 
 ``tests/test_lanemodel_*.py`` check the model against known answers: a single
-pulse gives back *h* at the sampling instant, the fit recovers planted
-tangent-law parameters, every code's pins decode back to it, +300 ppm moves the
+pulse gives back *h* at the sampling instant, the code map recovers a planted
+law from the parameter run's codes and reduces to the tangent law for
+sinusoidal inputs, every code's pins decode back to it, +300 ppm moves the
 bit boundaries by -0.61 codes a cycle and the trained code follows at that rate,
 the bit map round-trips through ``imphase/bitmap.py``, a harmful residual lowers
 the margin, an edge word one UI early or late never reports lock, and a bias

@@ -68,17 +68,28 @@ SAMPLE_STEP = 0.5e-12
 SAMPLE_RANGE = 18.0
 
 # clock run
-# All four delay steps at one level of quadrant 0, then two levels in each
-# other quadrant. After a jump into another quadrant the clocks move by up to
-# 2 ps and still by up to 0.2 ps a period at ss after five periods, so those
-# codes are held for six periods, the next code on for two and the others
-# for three. The last rise before the next code is read.
-CLOCK_CODES = (40, 41, 42, 43, 76, 112, 148, 184, 212, 248)
-CLOCK_PERIODS = (4, 2, 2, 3, 6, 3, 6, 3, 6, 3)
+# Levels 15, 12, 10, 8, 5, 2 and 0 of quadrant 1, with every delay step at
+# level 10, going down so that no sign bit changes. The code map needs level 0
+# and levels near both ends of a quadrant (lanemodel/clock.py). A code before
+# a split jump is read half a period early, so it is held for four periods,
+# as is level 0, which alone fixes the map's ramp. Codes one step on are held
+# for two periods and code 107 for three. The run starts at level 15, because
+# the operating point at ff failed at code 64, where one pair of each
+# interpolator carries no current.
+CLOCK_CODES = (124, 112, 107, 106, 105, 104, 96, 84, 72, 64)
+CLOCK_PERIODS = (4, 4, 3, 2, 2, 4, 4, 4, 4, 4)
 CLOCK_SETTLE_PS = 600.0
 CLOCK_SPLIT = 4
 CLOCK_STEP = 1e-12
 CLOCK_PINS = (("dp", "ck_dp"), ("dn", "ck_dn"), ("ep", "ck_ep"), ("en", "ck_en"))
+
+# The reference source (benches/parts/refclk.sp, tdel=0) crosses 0.45 V rising
+# at 16.7 ps + k T with nothing on its pins. Delays are read from these
+# instants, as the model and the lane deck place the reference, so the 0.8 ps
+# (tt) to 0.95 ps (ss) that the refbuf and wire load add at ri_p belong to the
+# clock path. A pin further than 5 ps from them is not that source.
+REFERENCE_START = 16.7e-12
+REFERENCE_LAG = 5e-12
 
 # divider release, halfway between two rising clock edges at tt
 DIVIDER_RELEASE = 622.5e-12
@@ -779,16 +790,29 @@ def clock_deck(netlist_file, waveform_file, codes=CLOCK_CODES, full_demux=False,
     return "\n".join(lines) + "\n"
 
 
+def reference_instants(t, ref):
+    """Nominal rising crossings of the reference source for each rising crossing of ri_p."""
+    pins = wave.crossings(t, ref, phase_sweep.REF_LEVEL, "rise")
+    if pins.size == 0:
+        raise spice.SpiceError("ri_p never rises through 0.45 V")
+    nominal = REFERENCE_START + np.floor((pins - REFERENCE_START + PERIOD / 2) / PERIOD) * PERIOD
+    lag = pins - nominal
+    if np.any(lag < -0.1e-12) or np.any(lag > REFERENCE_LAG):
+        raise spice.SpiceError(f"ri_p crosses {lag.min() * 1e12:+.2f} to {lag.max() * 1e12:+.2f} ps from "
+                               "the reference source's instants")
+    return nominal
+
+
 def clock_delays(t, ref, clock, vdd, windows):
     """Delay (s) of the last clock rise in each window, and its change from the rise before.
 
     The rise is the last rising crossing of vdd/2 in the window and the
-    reference crossing the latest rising one through 0.45 V before it, so
-    every delay lies in [0, 125 ps). The change is NaN when the window holds
-    one rise only. A window without a rise raises.
+    reference the latest nominal instant of the source before it, so every
+    delay lies in [0, 125 ps). The change is NaN when the window holds one
+    rise only. A window without a rise raises.
     """
     t, ref = wave.checked_waveform(t, ref)
-    references = wave.crossings(t, ref, phase_sweep.REF_LEVEL, "rise")
+    references = reference_instants(t, ref)
     rises = wave.crossings(t, clock, vdd / 2, "rise")
 
     def delay(rise):
@@ -835,11 +859,14 @@ def read_clock(table, vdd, codes=CLOCK_CODES, settle=CLOCK_SETTLE_PS, periods=CL
     shows how far the clocks still moved when they were read.
     """
     spans = read_windows(codes, settle, periods)
-    result = {"codes": [int(value) for value in codes]}
+
+    # the table lists the codes rising, whatever order the run takes them in
+    order = np.argsort(codes, kind="stable")
+    result = {"codes": [int(codes[k]) for k in order]}
     drift = 0.0
     for key, pin in CLOCK_PINS:
         delays, changes = clock_delays(table["time"], table["v(ri_p)"], table[f"v({pin})"], vdd, spans)
-        result[f"{key}_s"] = delays
+        result[f"{key}_s"] = [delays[k] for k in order]
         drift = max(drift, float(np.nanmax(np.abs(changes), initial=0.0)))
     return result, drift
 

@@ -183,9 +183,10 @@ flip-flop, each with the gates that its output drives. The operating point
 is taken with ``park`` high, and ``park`` is released through 1 kOhm with a
 20 ps edge at the start.
 
-The data codes are 40, 41, 42 and 43 (every delay step at level 10 of
-quadrant 0) and 76, 112, 148, 184, 212 and 248 (levels 3 and 12, 5 and 14,
-5 and 14 of the other quadrants). For each code and each of ``ck_dp``,
+The data codes are 124, 112, 107, 106, 105, 104, 96, 84, 72 and 64 (levels
+15, 12, 10, 8, 5, 2 and 0 of quadrant 1, every delay step at level 10), taken
+downwards so that no sign bit changes. The Code map section of ``doc/model.rst``
+gives the reasons for this list and the fit's errors against dense runs. For each code and each of ``ck_dp``,
 ``ck_dn``, ``ck_ep`` and ``ck_en`` the delay runs from the latest rising
 crossing of ``ri_p`` through 0.45 V to the last rising crossing of vdd/2
 before the next code, or the first half of a split jump, is applied, in
@@ -195,15 +196,13 @@ are read.
 The clocks move for a few periods after a jump into another quadrant (by up
 to 1 ps at ss, shrinking by about 0.4 a period), and the converter measured
 before the one of these netlists took about 2 ns after the ``park`` release.
-The run therefore gives the first code 600 ps and four periods, each code
-after a quadrant crossing six periods, the codes one step on two periods and
-the others three. Every jump of more than four codes is split into two
-halves applied half a period apart, so that one half stretches a high
-half-cycle and the other a low one, and a jump into another quadrant passes
-through the last code before the boundary and the boundary code itself, so
-that the sign bit flips while only one cell moves. The run prints
-``clock_drift_ps``, the largest change of a read delay from the rise before
-it. The run lasts 5.35 ns with a largest step of 1 ps.
+The run therefore gives the first code 600 ps and four periods, every code
+before a split jump and level 0 four periods, the codes one step on two and
+code 107 three. Every jump of more than four codes is split into two halves
+applied half a period apart, so that one half stretches a high half-cycle and
+the other a low one. The run prints ``clock_drift_ps``, the largest change of
+a read delay from the rise before it. The run lasts 4.98 ns with a largest
+step of 1 ps.
 
 A check run held code 76 for 16 periods after a jump from 43 (across the
 quadrant boundary) and for eight after a jump from 70 (within quadrant 1).
