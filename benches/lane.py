@@ -37,6 +37,8 @@ def run_segment(args, vdd, code_d, folder, files, standins, sample_delay, index)
         "errors": errors,
         "bits": bits,
         "energy": lane.supply_energy(table, vdd, window),
+        "current": lane.supply_current(table, window),
+        "duration": window[1] - window[0],
         "margin": lane.margin(table, vdd, window, sample_delay),
     }
     print(f"segment {index}: {errors} errors in {bits} bits from {window[0] * 1e9:.3f} to "
@@ -58,8 +60,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--code", type=int, help="data phase code; skips the placement runs")
-    parser.add_argument("--bits", type=int, default=72, help="bits simulated after settling in each segment")
-    parser.add_argument("--segments", type=int, default=4, help="lane transients run side by side")
+    parser.add_argument("--bits", type=int, default=88, help="bits simulated after settling in each segment")
+    parser.add_argument("--segments", type=int, default=3, help="lane transients run side by side")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by stand-ins")
     parser.add_argument("--plot", help="write the eye at the CTLE output to this PNG")
     parser.add_argument("--out", help="run folder")
@@ -95,6 +97,8 @@ def main(argv=None):
     bits = sum(result["bits"] for result in results)
     energy = sum(result["energy"] * result["bits"] for result in results) / bits
     margin = min(result["margin"] for result in results)
+    active = (sum(result["current"] * result["duration"] for result in results)
+              / sum(result["duration"] for result in results))
     table = results[0]["table"]
     offset = lane.eye_centre_offset(table, vdd, sample_delay, start=lane.SETTLE)
 
@@ -111,6 +115,13 @@ def main(argv=None):
     print(f"errors = {errors}")
     print(f"energy_pj = {energy * 1e12:.4f}")
     print(f"margin_mv = {margin * 1e3:.2f}")
+    print(f"active_ua = {active * 1e6:.1f}", flush=True)
+
+    # idle operating point: bias off, paths parked, dividers held
+    print("idle lane: operating point with pd, park and div_rst high", flush=True)
+    idle = lane.run_idle(lane.Setup(code_d=code_d), folder / "idle", *files, standins=standins)
+    print(f"idle_ua = {idle * 1e6:.2f}")
+    print(f"idle_pct = {100 * idle / active:.3f}")
     print(f"cpu_s = {lane.cpu_seconds():.1f}")
     return 0
 

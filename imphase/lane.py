@@ -14,8 +14,10 @@ LEAVES = ["rx_term", "ctle", "slicer", "refbuf", "pi", "cml2cmos", "dcdb", "demu
 UI = 62.5e-12
 PERIOD = 2 * UI
 SLICERS = ("d0", "d1", "e0", "e1")
+OUTPUTS = [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["ck2g_d", "ck2g_e"]
 
 # lane timing
+PARK_EDGE = 20e-12
 RELEASE = 0.4e-9
 SETTLE = 1.8e-9
 PLACE_SETTLE = 0.9e-9
@@ -103,13 +105,62 @@ def deck_text(setup, netlist_file, waveform_file):
     tstop = settle + setup.bits * UI + 4 * PERIOD
     pattern = prbs.prbs7(setup.offset + int(np.ceil(tstop / UI)) + 8)[setup.offset:]
 
-    pins = [("pd", 0), ("cal", 0)]
-    pins += _code_pins("d", setup.code_d)
+    pins = [("pd", 0), ("cal", 0)] + _setup_pins(setup)
+    lines = _bench_lines(pattern, netlist_file)
+    lines += [
+        "* park and divider reset from logic registers, both high at the operating point",
+        f"Vpark park_src 0 pwl(0 {{vdd}} {PARK_EDGE:.4e} 0)",
+        "Rpark park park_src 1k",
+        (f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)"
+         if setup.release else "Vrst rst_src 0 {vdd}"),
+        "Rrst div_rst rst_src 1k",
+        "",
+        "* static controls",
+    ]
+    lines += [_pin(name, level) for name, level in pins]
+    lines += _lane_lines()
+
+    probes = ["v(xlane.dp)", "v(xlane.dn)", "v(xlane.ck_dp)", "v(xlane.ck_dn)",
+              "v(xlane.ck_ep)", "v(xlane.ck_en)", "i(vlane)"]
+    probes += [f"v({name})" for name in OUTPUTS]
+    lines += [""] + spice.transient_lines(1e-12, tstop, probes, waveform_file)
+    return "\n".join(lines) + "\n"
+
+
+def idle_deck_text(setup, netlist_file):
+    """Operating point of the idle lane: bias off, paths parked, dividers held.
+
+    The transmitter rests at its middle level and the reference sources sit at
+    their t = 0 values, as in the lane deck.
+    """
+    pattern = prbs.prbs7(16)
+    pins = [("pd", 1), ("park", 1), ("div_rst", 1), ("cal", 0)] + _setup_pins(setup)
+    lines = _bench_lines(pattern, netlist_file)
+    lines += ["* controls of the idle lane"]
+    lines += [_pin(name, level) for name, level in pins]
+    lines += _lane_lines()
+    lines += [
+        "",
+        ".control",
+        "op",
+        "let idle_supply = -i(vlane)",
+        "print idle_supply",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _setup_pins(setup):
+    pins = _code_pins("d", setup.code_d)
     pins += _code_pins("e", code.edge_code(setup.code_d))
     for slicer in SLICERS:
         pins += _trim_pins(slicer, setup.trims[slicer])
+    return pins
 
-    lines = [
+
+def _bench_lines(pattern, netlist_file):
+    return [
         "* imphase lane, PRBS7 through the channel",
         f".include {netlist_file}",
         f".include {ROOT / 'spice' / 'rx_lane.sp'}",
@@ -123,24 +174,14 @@ def deck_text(setup, netlist_file, waveform_file):
         "* reference",
         "Xrefclk ri_p ri_n rq_p rq_n refclk",
         "",
-        "* divider reset from a logic register",
-        (f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)"
-         if setup.release else "Vrst rst_src 0 {vdd}"),
-        "Rrst div_rst rst_src 1k",
-        "",
-        "* static controls",
     ]
-    lines += [_pin(name, level) for name, level in pins]
-    lines += ["", "* logic inputs on the demux outputs"]
-    outputs = [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["ck2g_d", "ck2g_e"]
-    lines += [f"Cl_{name} {name} 0 {LOGIC_LOAD:.3e}" for name in outputs]
-    lines += ["", "Xlane " + " ".join("0" if port == "vss" else port for port in lane_ports()) + " rx_lane"]
 
-    probes = ["v(xlane.dp)", "v(xlane.dn)", "v(xlane.ck_dp)", "v(xlane.ck_dn)",
-              "v(xlane.ck_ep)", "v(xlane.ck_en)", "i(vlane)"]
-    probes += [f"v({name})" for name in outputs]
-    lines += [""] + spice.transient_lines(1e-12, tstop, probes, waveform_file)
-    return "\n".join(lines) + "\n"
+
+def _lane_lines():
+    lines = ["", "* logic inputs on the demux outputs"]
+    lines += [f"Cl_{name} {name} 0 {LOGIC_LOAD:.3e}" for name in OUTPUTS]
+    lines += ["", "Xlane " + " ".join("0" if port == "vss" else port for port in lane_ports()) + " rx_lane"]
+    return lines
 
 
 def run(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
@@ -157,6 +198,47 @@ def run(setup, folder, header_file=None, header_text=None, netlist_file=None, st
     deck.write_text(deck_text(setup, Path(netlist_file).resolve(), waveform.name))
     spice.run([deck], folder, header_text=header_text, header_file=header_file)
     return spice.read_table(waveform)
+
+
+def run_idle(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
+    """Operating point of the idle lane in folder; return the supply current in A."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist_file is None:
+        netlist_file = folder / "cells.spice"
+        netlist_file.write_text(netlist_text(standins))
+    deck = folder / "idle.sp"
+    deck.write_text(idle_deck_text(setup, Path(netlist_file).resolve()))
+    log = spice.run([deck], folder, header_text=header_text, header_file=header_file)
+    return idle_current(log)
+
+
+def idle_current(log):
+    """Lane supply current that the idle deck prints, in A."""
+    found = spice.measures(log)
+    if "idle_supply" not in found:
+        raise spice.SpiceError("idle run printed no idle_supply")
+    current = found["idle_supply"]
+    if current < 0:
+        raise spice.SpiceError(f"idle lane returns {-current:.3e} A to its supply")
+    return current
+
+
+def mean_current(t, current, start, stop):
+    """Time average over [start, stop] of a current drawn from the supply."""
+    t, current = measure.checked_waveform(t, current)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("current window outside the waveform")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    charge = np.trapezoid(np.interp(grid, t, current), grid)
+    if charge < 0:
+        raise ValueError("supply delivers negative charge; check the current's sign")
+    return charge / (stop - start)
+
+
+def supply_current(table, window):
+    return mean_current(table["time"], -table["i(vlane)"], window[0], window[1])
 
 
 def differential(table):

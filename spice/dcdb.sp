@@ -1,6 +1,6 @@
 * Delay buffer, 2-bit current-starved, with clock drivers
 
-.subckt dcdb inp inn dl2 dl1 dl0 outp outn nb_dl vdd vss
+.subckt dcdb inp inn dl2 dl1 dl0 outp outn park nb_dl vdd vss
 
 * p-side bias, 10 uA a fin as on nb_dl
 Npbias pb_dl nb_dl vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ 20 uA from the line, little static power
@@ -53,7 +53,7 @@ Npsw0bp spbp dlb0 xp0bp vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*3
 Npleg0bp xp0bp pb_dl vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, it works at the base current
 
 * clock driver, path p
-Nnprep cp bp vss vss nmos_lvt l=20n nfin=5 asej={5*27n*34n} adej={5*27n*34n} psej={2*(5*27n+34n)} pdej={2*(5*27n+34n)} $ fans out 7 to the driver
+Nnprep cp bp sf vss nmos_lvt l=20n nfin=5 asej={5*27n*34n} adej={5*27n*34n} psej={2*(5*27n+34n)} pdej={2*(5*27n+34n)} $ fans out 7 to the driver
 Npprep cp bp vdd vdd pmos_lvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ fans out 7 to the driver
 Nndrvp outp cp vss vss nmos_lvt l=20n nfin=20 asej={20*27n*34n} adej={20*27n*34n} psej={2*(20*27n+34n)} pdej={2*(20*27n+34n)} $ 9 ps fall at tt, 15 ps at ss, into a slicer, a demux and 10 fF
 Npdrvp outp cp vdd vdd pmos_lvt l=20n nfin=25 asej={25*27n*34n} adej={25*27n*34n} psej={2*(25*27n+34n)} pdej={2*(25*27n+34n)} $ p is weaker, sized for rise equal to fall
@@ -95,16 +95,34 @@ Npsw0bn spbn dlb0 xp0bn vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*3
 Npleg0bn xp0bn pb_dl vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, it works at the base current
 
 * clock driver, path n
-Nnpren cn bn vss vss nmos_lvt l=20n nfin=5 asej={5*27n*34n} adej={5*27n*34n} psej={2*(5*27n+34n)} pdej={2*(5*27n+34n)} $ fans out 7 to the driver
+Nnpren cn bn sf vss nmos_lvt l=20n nfin=5 asej={5*27n*34n} adej={5*27n*34n} psej={2*(5*27n+34n)} pdej={2*(5*27n+34n)} $ fans out 7 to the driver
 Nppren cn bn vdd vdd pmos_lvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ fans out 7 to the driver
 Nndrvn outn cn vss vss nmos_lvt l=20n nfin=20 asej={20*27n*34n} adej={20*27n*34n} psej={2*(20*27n+34n)} pdej={2*(20*27n+34n)} $ 9 ps fall at tt, 15 ps at ss, into a slicer, a demux and 10 fF
 Npdrvn outn cn vdd vdd pmos_lvt l=20n nfin=25 asej={25*27n*34n} adej={25*27n*34n} psej={2*(25*27n+34n)} pdej={2*(25*27n+34n)} $ p is weaker, sized for rise equal to fall
 
 * cross couple, kept weak because it fights the pre-drivers
-Nnxcp cn cp vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ one fin, a 3-fin pair moved the duty cycle by 0.6 ps at ss
+Nnxcp cn cp sf vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ one fin, a 3-fin pair moved the duty cycle by 0.6 ps at ss
 Npxcp cn cp vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ one fin, a 3-fin pair moved the duty cycle by 0.6 ps at ss
-Nnxcn cp cn vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ one fin, a 3-fin pair moved the duty cycle by 0.6 ps at ss
+Nnxcn cp cn sf vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ one fin, a 3-fin pair moved the duty cycle by 0.6 ps at ss
 Npxcn cp cn vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ one fin, a 3-fin pair moved the duty cycle by 0.6 ps at ss
+
+* park: every starved rail at its supply, so each stage is a plain inverter and
+* no node is left between off devices to opposite rails when pd turns the legs off
+Nparkn parkb park vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ drives 46 fins of static gates, park release only
+Nparkp parkb park vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ drives 46 fins of static gates, park release only
+Nparksnap snap park vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparkspap spap parkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparksnbp snbp park vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparkspbp spbp parkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparksnan snan park vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparkspan span parkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparksnbn snbn park vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+Nparkspbn spbn parkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest, parallel to the legs and never fights them
+
+* park: pre-drivers cut from vss and pulled high, so both outputs sit at vss
+Nfoot sf parkb vss vss nmos_lvt l=20n nfin=40 asej={40*27n*34n} adej={40*27n*34n} psej={2*(40*27n+34n)} pdej={2*(40*27n+34n)} $ shared, as the pre-drivers pull down half a period apart; 0.9 ps on the rising edge at tt
+Nparkcp cp parkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ pulls against nothing once the footer is off
+Nparkcn cn parkb vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ pulls against nothing once the footer is off
 
 * wire loads
 Cw_pb_dl pb_dl vss {0.15f*cap_scale*wire_scale}
@@ -149,4 +167,6 @@ Cw_xp0bn xp0bn vss {0.15f*cap_scale*wire_scale}
 Cw_spbn spbn vss {0.15f*cap_scale*wire_scale}
 Cw_bn bn vss {0.15f*cap_scale*wire_scale}
 Cw_cn cn vss {0.15f*cap_scale*wire_scale}
+Cw_parkb parkb vss {0.15f*cap_scale*wire_scale}
+Cw_sf sf vss {0.15f*cap_scale*wire_scale}
 .ends dcdb

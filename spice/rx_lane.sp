@@ -1,6 +1,6 @@
 * imphase receiver lane
 
-.subckt rx_lane padp padn ri_p ri_n rq_p rq_n ibias pd cal div_rst
+.subckt rx_lane padp padn ri_p ri_n rq_p rq_n ibias pd park cal div_rst
 + sgn_i_d sgn_q_d th_d15 th_d14 th_d13 th_d12 th_d11 th_d10 th_d9 th_d8 th_d7 th_d6 th_d5 th_d4 th_d3 th_d2 th_d1 th_d0 dl_d2 dl_d1 dl_d0
 + sgn_i_e sgn_q_e th_e15 th_e14 th_e13 th_e12 th_e11 th_e10 th_e9 th_e8 th_e7 th_e6 th_e5 th_e4 th_e3 th_e2 th_e1 th_e0 dl_e2 dl_e1 dl_e0
 + trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0
@@ -30,13 +30,13 @@ Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd vss refbuf
 
 * data phase path
 Xpid oi_p oi_n oq_p oq_n sgn_i_d sgn_q_d th_d15 th_d14 th_d13 th_d12 th_d11 th_d10 th_d9 th_d8 th_d7 th_d6 th_d5 th_d4 th_d3 th_d2 th_d1 th_d0 pid_p pid_n nb_pi vdd vss pi
-Xccd pid_p pid_n cmd_p cmd_n vdd vss cml2cmos
-Xdld cmd_p cmd_n dl_d2 dl_d1 dl_d0 ck_dp ck_dn nb_dl vdd vss dcdb
+Xccd pid_p pid_n cmd_p cmd_n park vdd vss cml2cmos
+Xdld cmd_p cmd_n dl_d2 dl_d1 dl_d0 ck_dp ck_dn park nb_dl vdd vss dcdb
 
 * edge phase path
 Xpie oi_p oi_n oq_p oq_n sgn_i_e sgn_q_e th_e15 th_e14 th_e13 th_e12 th_e11 th_e10 th_e9 th_e8 th_e7 th_e6 th_e5 th_e4 th_e3 th_e2 th_e1 th_e0 pie_p pie_n nb_pi vdd vss pi
-Xcce pie_p pie_n cme_p cme_n vdd vss cml2cmos
-Xdle cme_p cme_n dl_e2 dl_e1 dl_e0 ck_ep ck_en nb_dl vdd vss dcdb
+Xcce pie_p pie_n cme_p cme_n park vdd vss cml2cmos
+Xdle cme_p cme_n dl_e2 dl_e1 dl_e0 ck_ep ck_en park nb_dl vdd vss dcdb
 
 * bias
 Xbias ibias pd nb_ctle nb_ref nb_pi nb_dl nb_trim vdd vss bias

@@ -15,7 +15,7 @@ Rstrap_p padp inp {1*res_scale} $ pad via stack, keeps the pad and the CTLE wire
 Rstrap_n padn inn {1*res_scale} $ matches Rstrap_p
 
 * common-mode divider
-Rcm_top vdd vcm_in {1k*res_scale} $ 0.6 V of 0.7 V with Rcm_bot, 100 uA
-Rcm_bot vcm_in vss {6k*res_scale} $ 6/7 of vdd keeps the tails out of triode under the slvt pair
-Ccm_bot vcm_in vss {20p*cap_scale} $ 80 ohm at 100 MHz against the divider's 0.86 kohm, so pickup on the pads is shunted
+Rcm_top vdd vcm_in {10k*res_scale} $ 0.6 V of 0.7 V with Rcm_bot, 10 uA, stays on while the lane idles
+Rcm_bot vcm_in vss {60k*res_scale} $ 6/7 of vdd keeps the tails out of triode under the slvt pair
+Ccm_bot vcm_in vss {20p*cap_scale} $ shunts pad pickup above 1 MHz, where it falls below the divider's 8.6 kohm
 .ends rx_term

@@ -5,7 +5,7 @@
 .include ../../spice/demux.sp
 
 .param half={vdd/2} per=125p
-.param w0=375p wf={w0+per/2}
+.param w0=625p wf={w0+per/2}
 
 * supplies
 Vbench vbench 0 {vdd}
@@ -44,6 +44,10 @@ Xin4 gn3 inn vdda 0 bench_inv nf=20
 Cwip inp 0 {10f*cap_scale*wire_scale}
 Cwin inn 0 {10f*cap_scale*wire_scale}
 
+* park from a logic register, released at the start
+Vpark park_src 0 pwl(0 {vdd} 10p {vdd} 30p 0)
+Rpark park_src park 1k
+
 * legs on 3, 2, 1, 0 for codes 0 to 3
 Vhi hi 0 {vdd}
 Vlo lo 0 0
@@ -72,13 +76,13 @@ Xb2 nb2 vdda nbias
 Xb3 nb3 vdda nbias
 
 * buffers under test
-X0 inp inn c0a c0b c0c op0 on0 nb0 vdd0 0 dcdb
-X1 inp inn c1a c1b c1c op1 on1 nb1 vdd1 0 dcdb
-X2 inp inn c2a c2b c2c op2 on2 nb2 vdd2 0 dcdb
-X3 inp inn c3a c3b c3c op3 on3 nb3 vdd3 0 dcdb
+X0 inp inn c0a c0b c0c op0 on0 park nb0 vdd0 0 dcdb
+X1 inp inn c1a c1b c1c op1 on1 park nb1 vdd1 0 dcdb
+X2 inp inn c2a c2b c2c op2 on2 park nb2 vdd2 0 dcdb
+X3 inp inn c3a c3b c3c op3 on3 park nb3 vdd3 0 dcdb
 
 * slicer and demux on every clock, with the wire
-.subckt ckload ck vdd
+.subckt ckload ck vdd rst_src
 Cwire ck 0 {10f*cap_scale*wire_scale}
 Rsp datp sp 150
 Rsn datn sn 150
@@ -96,7 +100,7 @@ Cnbt nbt 0 {5f*cap_scale*wire_scale}
 Xslicer sp sn ck q qb t5 t4 t3 t2 t1 t0 nbt vdd 0 slicer
 Cq q 0 {3f*cap_scale*wire_scale}
 Cqb qb 0 {0.5f*cap_scale*wire_scale}
-Rrst 0 rst 1k
+Rrst rst_src rst 1k
 Xdemux q ck rst rstn q3 q2 q1 q0 ck2g vdd 0 demux
 Cq3 q3 0 {5f*cap_scale*wire_scale}
 Cq2 q2 0 {5f*cap_scale*wire_scale}
@@ -104,19 +108,27 @@ Cq1 q1 0 {5f*cap_scale*wire_scale}
 Cq0 q0 0 {5f*cap_scale*wire_scale}
 Cck2g ck2g 0 {5f*cap_scale*wire_scale}
 .ends ckload
+* demux dividers held at the operating point and released once the clocks run
+Vrst rst_src 0 pwl(0 {vdd} 200p {vdd} 220p 0)
 Vdatp datp 0 0.51
 Vdatn datn 0 0.49
-Xlp0 op0 vdda ckload
-Xln0 on0 vdda ckload
-Xlp1 op1 vdda ckload
-Xln1 on1 vdda ckload
-Xlp2 op2 vdda ckload
-Xln2 on2 vdda ckload
-Xlp3 op3 vdda ckload
-Xln3 on3 vdda ckload
+Xlp0 op0 vdda rst_src ckload
+Xln0 on0 vdda rst_src ckload
+Xlp1 op1 vdda rst_src ckload
+Xln1 on1 vdda rst_src ckload
+Xlp2 op2 vdda rst_src ckload
+Xln2 on2 vdda rst_src ckload
+Xlp3 op3 vdda rst_src ckload
+Xln3 on3 vdda rst_src ckload
 
 .option rshunt=1e12
-.tran 0.2p 0.65n
+.tran 0.2p 0.9n
+
+* parked outputs at the operating point
+.meas tran park_p0 find v(op0) at=0
+.meas tran park_n0 find v(on0) at=0
+.meas tran park_p3 find v(op3) at=0
+.meas tran park_n3 find v(on3) at=0
 
 * delays, input crossing to output crossing
 .meas tran dpr0 trig v(inp) val=half rise=1 td=w0 targ v(op0) val=half rise=1 td=w0
@@ -182,7 +194,7 @@ Xln3 on3 vdda ckload
 .meas tran space3 param='out_space3-per/2'
 
 * supply current over two periods
-.meas tran idd0 avg i(Vsup0) from=375p to=625p
-.meas tran idd3 avg i(Vsup3) from=375p to=625p
+.meas tran idd0 avg i(Vsup0) from=625p to=875p
+.meas tran idd3 avg i(Vsup3) from=625p to=875p
 
 .end

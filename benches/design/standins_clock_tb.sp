@@ -29,6 +29,10 @@ Vrq_n s_rq_n vss pulse(0.325 0.575 93.75p 20p 20p 42.5p 125p)
 Rrq_n s_rq_n rq_n 50
 Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd vss refbuf
 
+* park from a logic register, released at the start
+Vpark park_src vss pwl(0 {vdd} 10p {vdd} 30p 0)
+Rpark park_src park 1k
+
 * control levels through 1 kOhm
 Vhi hi_s vss {vdd}
 Rhi hi_s hi 1k
@@ -38,96 +42,96 @@ Rlo lo_s lo 1k
 * code 0: quadrant 0, level 0, step 0
 Xpi0 oi_p oi_n oq_p oq_n lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo p0p p0n nb_pi vdd vss pi
-Xcc0 p0p p0n c0p c0n vdd vss cml2cmos
-Xdl0 c0p c0n hi hi hi k0p k0n nb_dl vdd vss dcdb
+Xcc0 p0p p0n c0p c0n park vdd vss cml2cmos
+Xdl0 c0p c0n hi hi hi k0p k0n park nb_dl vdd vss dcdb
 Ckp0 k0p vss {18f*cap_scale}
 Ckn0 k0n vss {18f*cap_scale}
 
 * code 1: quadrant 0, level 0, step 1
 Xpi1 oi_p oi_n oq_p oq_n lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo p1p p1n nb_pi vdd vss pi
-Xcc1 p1p p1n c1p c1n vdd vss cml2cmos
-Xdl1 c1p c1n lo hi hi k1p k1n nb_dl vdd vss dcdb
+Xcc1 p1p p1n c1p c1n park vdd vss cml2cmos
+Xdl1 c1p c1n lo hi hi k1p k1n park nb_dl vdd vss dcdb
 Ckp1 k1p vss {18f*cap_scale}
 Ckn1 k1n vss {18f*cap_scale}
 
 * code 2: quadrant 0, level 0, step 2
 Xpi2 oi_p oi_n oq_p oq_n lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo p2p p2n nb_pi vdd vss pi
-Xcc2 p2p p2n c2p c2n vdd vss cml2cmos
-Xdl2 c2p c2n lo lo hi k2p k2n nb_dl vdd vss dcdb
+Xcc2 p2p p2n c2p c2n park vdd vss cml2cmos
+Xdl2 c2p c2n lo lo hi k2p k2n park nb_dl vdd vss dcdb
 Ckp2 k2p vss {18f*cap_scale}
 Ckn2 k2n vss {18f*cap_scale}
 
 * code 3: quadrant 0, level 0, step 3
 Xpi3 oi_p oi_n oq_p oq_n lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo p3p p3n nb_pi vdd vss pi
-Xcc3 p3p p3n c3p c3n vdd vss cml2cmos
-Xdl3 c3p c3n lo lo lo k3p k3n nb_dl vdd vss dcdb
+Xcc3 p3p p3n c3p c3n park vdd vss cml2cmos
+Xdl3 c3p c3n lo lo lo k3p k3n park nb_dl vdd vss dcdb
 Ckp3 k3p vss {18f*cap_scale}
 Ckn3 k3n vss {18f*cap_scale}
 
 * code 4: quadrant 0, level 1, step 0
 Xpi4 oi_p oi_n oq_p oq_n lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi p4p p4n nb_pi vdd vss pi
-Xcc4 p4p p4n c4p c4n vdd vss cml2cmos
-Xdl4 c4p c4n hi hi hi k4p k4n nb_dl vdd vss dcdb
+Xcc4 p4p p4n c4p c4n park vdd vss cml2cmos
+Xdl4 c4p c4n hi hi hi k4p k4n park nb_dl vdd vss dcdb
 Ckp4 k4p vss {18f*cap_scale}
 Ckn4 k4n vss {18f*cap_scale}
 
 * code 32: quadrant 0, level 8, step 0
 Xpi32 oi_p oi_n oq_p oq_n lo lo
 + lo lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi p32p p32n nb_pi vdd vss pi
-Xcc32 p32p p32n c32p c32n vdd vss cml2cmos
-Xdl32 c32p c32n hi hi hi k32p k32n nb_dl vdd vss dcdb
+Xcc32 p32p p32n c32p c32n park vdd vss cml2cmos
+Xdl32 c32p c32n hi hi hi k32p k32n park nb_dl vdd vss dcdb
 Ckp32 k32p vss {18f*cap_scale}
 Ckn32 k32n vss {18f*cap_scale}
 
 * code 60: quadrant 0, level 15, step 0
 Xpi60 oi_p oi_n oq_p oq_n lo lo
 + lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi p60p p60n nb_pi vdd vss pi
-Xcc60 p60p p60n c60p c60n vdd vss cml2cmos
-Xdl60 c60p c60n hi hi hi k60p k60n nb_dl vdd vss dcdb
+Xcc60 p60p p60n c60p c60n park vdd vss cml2cmos
+Xdl60 c60p c60n hi hi hi k60p k60n park nb_dl vdd vss dcdb
 Ckp60 k60p vss {18f*cap_scale}
 Ckn60 k60n vss {18f*cap_scale}
 
 * code 64: quadrant 1, level 0, step 0
 Xpi64 oi_p oi_n oq_p oq_n hi lo
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi p64p p64n nb_pi vdd vss pi
-Xcc64 p64p p64n c64p c64n vdd vss cml2cmos
-Xdl64 c64p c64n hi hi hi k64p k64n nb_dl vdd vss dcdb
+Xcc64 p64p p64n c64p c64n park vdd vss cml2cmos
+Xdl64 c64p c64n hi hi hi k64p k64n park nb_dl vdd vss dcdb
 Ckp64 k64p vss {18f*cap_scale}
 Ckn64 k64n vss {18f*cap_scale}
 
 * code 128: quadrant 2, level 0, step 0
 Xpi128 oi_p oi_n oq_p oq_n hi hi
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo p128p p128n nb_pi vdd vss pi
-Xcc128 p128p p128n c128p c128n vdd vss cml2cmos
-Xdl128 c128p c128n hi hi hi k128p k128n nb_dl vdd vss dcdb
+Xcc128 p128p p128n c128p c128n park vdd vss cml2cmos
+Xdl128 c128p c128n hi hi hi k128p k128n park nb_dl vdd vss dcdb
 Ckp128 k128p vss {18f*cap_scale}
 Ckn128 k128n vss {18f*cap_scale}
 
 * code 192: quadrant 3, level 0, step 0
 Xpi192 oi_p oi_n oq_p oq_n lo hi
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi p192p p192n nb_pi vdd vss pi
-Xcc192 p192p p192n c192p c192n vdd vss cml2cmos
-Xdl192 c192p c192n hi hi hi k192p k192n nb_dl vdd vss dcdb
+Xcc192 p192p p192n c192p c192n park vdd vss cml2cmos
+Xdl192 c192p c192n hi hi hi k192p k192n park nb_dl vdd vss dcdb
 Ckp192 k192p vss {18f*cap_scale}
 Ckn192 k192n vss {18f*cap_scale}
 
 * code 252: quadrant 3, level 15, step 0
 Xpi252 oi_p oi_n oq_p oq_n lo hi
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi p252p p252n nb_pi vdd vss pi
-Xcc252 p252p p252n c252p c252n vdd vss cml2cmos
-Xdl252 c252p c252n hi hi hi k252p k252n nb_dl vdd vss dcdb
+Xcc252 p252p p252n c252p c252n park vdd vss cml2cmos
+Xdl252 c252p c252n hi hi hi k252p k252n park nb_dl vdd vss dcdb
 Ckp252 k252p vss {18f*cap_scale}
 Ckn252 k252n vss {18f*cap_scale}
 
 * code 255: quadrant 3, level 15, step 3
 Xpi255 oi_p oi_n oq_p oq_n lo hi
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi p255p p255n nb_pi vdd vss pi
-Xcc255 p255p p255n c255p c255n vdd vss cml2cmos
-Xdl255 c255p c255n lo lo lo k255p k255n nb_dl vdd vss dcdb
+Xcc255 p255p p255n c255p c255n park vdd vss cml2cmos
+Xdl255 c255p c255n lo lo lo k255p k255n park nb_dl vdd vss dcdb
 Ckp255 k255p vss {18f*cap_scale}
 Ckn255 k255n vss {18f*cap_scale}
 

@@ -3,11 +3,13 @@
 * to rail, and the ramp is compared against a level that moves with the
 * number of legs off (3 - sum of dl), so each leg off delays both edges by
 * 0.49 ps exactly. A matched line ahead of it brings the delay at code 0 to
-* 20 ps. Outputs are complementary with 10 ps edges.
-.subckt dcdb inp inn dl2 dl1 dl0 outp outn nb_dl vdd vss
+* 20 ps. Outputs are complementary with 10 ps edges, and both sit at vss while
+* park is high.
+.subckt dcdb inp inn dl2 dl1 dl0 outp outn park nb_dl vdd vss
 * input gates
 Cip inp vss 5f
 Cin inn vss 5f
+Cpark park vss 1f
 
 * fixed delay
 Ein t0 vss inp inn 1
@@ -35,9 +37,10 @@ Eb b2 vss b vss 1
 Rb b2 c 1k
 Cc c vss 3f
 
-* outputs
-Eop op vss vol = 'v(vdd,vss)*v(c,vss)'
-Eon on vss vol = 'v(vdd,vss)*(1 - v(c,vss))'
+* outputs, both low while parked
+Bgo go vss v = 0.5*(1 - tanh((v(park,vss) - 0.5*v(vdd,vss))/0.02))
+Eop op vss vol = 'v(vdd,vss)*v(c,vss)*v(go,vss)'
+Eon on vss vol = 'v(vdd,vss)*(1 - v(c,vss))*v(go,vss)'
 Rop op outp 50
 Ron on outn 50
 

@@ -6,9 +6,15 @@ rx_term
 
 Each pad is terminated by 50 Ohm to ``vcm_in`` and carries 150 fF. A 1 Ohm
 strap joins each pad to its CTLE wire, because a subcircuit cannot give one node
-two port names. ``vcm_in`` comes from a 1 kOhm over 6 kOhm divider (6/7 of
-``vdd``, 0.60 V at tt, 100 uA) bypassed by 20 pF, which is 80 Ohm at 100 MHz
-against the divider's 0.86 kOhm.
+two port names. ``vcm_in`` comes from a 10 kOhm over 60 kOhm divider (6/7 of
+``vdd``, 0.60 V at tt, 10 uA) bypassed by 20 pF, which shunts pad pickup above
+1 MHz, where it falls below the divider's 8.6 kOhm. The divider stays on while
+the lane idles, so ``vcm_in`` does not move.
+
+The first divider was 1 kOhm over 6 kOhm and drew 100 uA, two thirds of the
+idle budget, so it was raised tenfold. With ``cal`` high the gate figures moved
+by less than 10 % (``ctle.py --cal``: 1.59 mV and 14.8 mV largest excursion at
+tt and ss, against 1.60 and 16.1 mV), and the eye at tt moved by 3 mV.
 
 The first divider set 0.55 V, which left the CTLE tails in triode (see below).
 It was raised to 0.60 V.

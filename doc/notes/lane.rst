@@ -99,6 +99,123 @@ pJ/bit, with 143.1 mV (0.79 ps after the crossings), in 2,838 CPU s. The eye at
 the CTLE output in ``doc/img/eye_ctle_tt.png`` is from the first tt segment of
 that run.
 
+Parked start
+------------
+
+The lane deck takes its operating point with the bias on (``pd`` low), ``park``
+high and ``div_rst`` high, so every clock sits at ``vss``, every slicer rests in
+precharge and every divider is held. ``park`` falls at the start of the
+transient from a 1 kOhm register output with a 20 ps edge, and ``div_rst``
+falls 0.4 ns later, as before. The deck uses no ``uic`` and no ``.nodeset``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Segments and bits simulated in each
+     - 3 x 88
+     - 3 x 88
+   * - Data code
+     - 22
+     - 230
+   * - Bits compared, errors
+     - 264, 0
+     - 264, 0
+   * - Smallest differential at the sampling instants (mV)
+     - 150.8
+     - 143.7
+   * - Sampling instants from the eye centre (ps)
+     - 0.85
+     - 0.98
+   * - Energy (pJ/bit)
+     - 0.353
+     - 0.283
+   * - Mean supply current over the compared bits (uA)
+     - 8,069
+     - 6,804
+   * - CPU (s)
+     - 3,338
+     - 3,508
+
+Both runs are ``benches/lane.py`` on the schematic with the converter that
+has a DC-coupled first stage and its own ``park``. The energy rose from 0.312
+to 0.353 pJ/bit at tt, mostly because each converter now runs CML stages
+(0.57 mA at tt).
+The first parked run at tt, in four segments of 72 bits, compared 288 bits with
+no error but took 4,292 CPU s, over the 4,000 s that the bench may take. The
+bench now runs three segments of 88 bits, which pays the 1.8 ns of settling
+three times instead of four and still compares 264 bits.
+
+Idle
+----
+
+The bench ends with one operating point of the idle lane: ``pd``, ``park`` and
+``div_rst`` high, ``cal`` low, the transmitter at rest and the reference
+sources at their t = 0 values. It prints the lane supply current (``idle_ua``,
+the ``vcm_in`` divider included, the reference current into ``ibias`` not),
+the mean supply current over the compared bits (``active_ua``) and their ratio
+(``idle_pct``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``idle_ua``
+     - 508.2
+     - 391.9
+     - no operating point
+   * - ``idle_pct``
+     - 6.30
+     - 5.76
+     - no operating point
+   * - four slicers (uA)
+     - 491.5
+     - 366.5
+     -
+   * - ``vcm_in`` divider (uA)
+     - 10.0
+     - 7.9
+     -
+   * - four demuxes (uA)
+     - 6.5
+     - 13.5
+     -
+   * - every other block (uA)
+     - 0.2
+     - 4.0
+     -
+
+``idle_ua`` and ``idle_pct`` are from the runs in the table above. The slicer
+and demux currents are from an idle operating point of the same lane with a
+0 V source in each block's supply, the divider current is ``vdd`` over its
+70 kOhm, and the rest is what remains. At ff the idle operating point failed
+like the active one, after 947 CPU s. The slicers miss the 2 % target alone. In each, the SR latch behind the StrongARM holds
+both NAND inputs high while the clock is low, and the operating point, which
+knows nothing of the last decision, finds the latch at its unstable balance
+with ``qi`` and ``qbi`` both near 0.34 V at tt, so the NAND gates and the output
+buffer conduct. A latch that has been clocked sits at a rail and leaks only. A
+``.nodeset`` of both latch nodes did not survive, because the operating point
+only converged by source stepping, which starts again from zero. Without the
+latches the lane idles at 16.7 uA at tt (0.21 %) and 25.4 uA at ss (0.37 %),
+so leakage at 125 C is small. The latch needs a defined state while parked,
+for example a 1-fin reset of ``qbi`` driven by ``park``, and the slicer has no
+``park`` input yet.
+
+Idle attempts
+   The first idle run at tt drew 649 uA: the slicers as above, 100 uA in the
+   1 kOhm over 6 kOhm ``vcm_in`` divider, and 25.6 uA in each interim
+   converter's replica bias. The divider is now 10 kOhm over 60 kOhm (10 uA)
+   and stays on, so ``vcm_in`` never moves and the 100 nF coupling capacitors of
+   the link need no time to recover on resume. A divider switched off by
+   ``pd`` would leave ``vcm_in`` without a DC path in the operating point. The
+   20 pF still shunts pad pickup above 1 MHz. The converter with the
+   DC-coupled first stage switches its tails off while parked.
+
 No operating point at ff
 ------------------------
 
@@ -136,3 +253,48 @@ nodes alone did not help either. The fix belongs in ``cml2cmos`` (a DC state wit
 for example a weak offset that the AC signal overrides, checked against its
 duty-cycle error) and stays open, so the lane at ff is recorded as failing in
 every CI run.
+
+With the paths parked
+   Both converters and both delay buffers now park, so every clock sits at
+   ``vss`` at the operating point, and the lane at ff still finds none (gmin
+   stepping, source stepping and the transient start fail, the last at
+   ``ibias``). Swapping one block at a time for its stand-in in the parked
+   lane puts the fault in the demux: with the stand-in demux the lane converges
+   at ff in 6.6 CPU s, while the stand-in slicer, converter or delay buffer
+   alone leave it failing.
+
+One demux at ff
+   One demux alone, with its clock held at ``vss`` through 1 kOhm, ``d`` at a
+   rail and ``rst`` high, has no operating point at ff and converges at tt in
+   4.2 CPU s. After the first Newton iteration every node, the supply included,
+   is NaN. The demux without its data flops fails at -39 C and converges at
+   -35 C with the same process and supply.
+
+Every demux latch set while held
+   The synchroniser flops were given an asynchronous set from ``rst``, and the
+   divider and data flops a 1-fin clear from ``rst_next`` on the latch that is
+   closed while the clock is parked, so every latch had one state. The demux
+   alone still failed at ff, and so did the lane with it and ``rshunt=1e9``,
+   so the failure is numerical and not a missing DC state, and the change was
+   not kept.
+
+Simulator options
+   On the one-demux deck, ``noopiter``, ``klu``, ``pivtol=1e-20``,
+   ``pivrel=0.5``, ``gmin=1e-10`` and a transient start with a supply ramp
+   (``.optran``) each failed. ``rshunt=1e9`` (1 nS from every node) converged in
+   4 CPU s, also for the four demuxes of the reset chain (21 CPU s) and with
+   ``d`` at mid-rail. The whole lane at ff still failed with ``rshunt=1e9``,
+   ``rshunt=1e8``, ``rshunt=1e9`` with ``noopiter``, and ``klu``, and with the
+   stand-in demux and ``rshunt=1e9`` it converged in 7.7 CPU s. The lane at ff
+   process and supply also fails at -30 C.
+
+Some demuxes at a time
+   With ``rshunt=1e9`` and the other demuxes removed (their outputs on 1 MOhm),
+   the lane at ff converges with D0 alone (57 CPU s) and with D0 and E0
+   (44 CPU s), and fails with D1 alone, with D0 and D1, and with D0 and D1 both
+   clocked from ``ck_dp`` and ``div_rst`` on both. D0 alone fails without
+   ``rshunt``. D1 also fails alone with slicer D0's output as its data, and
+   beside D0 when both take ``ck_dp`` and ``div_rst``, so neither its clock,
+   its reset nor its data explains it. The failure is numerical and no circuit cause is
+   known. The lane at ff stays open, and the ``prbs`` row fails there in every
+   CI run.
