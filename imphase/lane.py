@@ -17,10 +17,10 @@ SLICERS = ("d0", "d1", "e0", "e1")
 OUTPUTS = [f"dq{k}" for k in range(8)] + [f"eq{k}" for k in range(8)] + ["ck2g_d", "ck2g_e"]
 
 # lane timing
+TX_START = 50e-12
 PARK_EDGE = 20e-12
 RELEASE = 0.4e-9
 SETTLE = 1.8e-9
-PLACE_SETTLE = 0.9e-9
 LOGIC_LOAD = 0.5e-15
 
 
@@ -28,7 +28,6 @@ LOGIC_LOAD = 0.5e-15
 class Setup:
     code_d: int
     bits: int = 72
-    release: bool = True
     offset: int = 0
     trims: dict = field(default_factory=lambda: {name: 0 for name in SLICERS})
 
@@ -101,8 +100,7 @@ def source_lines(pattern, start):
 
 def deck_text(setup, netlist_file, waveform_file):
     """Lane bench deck: transmitter, channel, reference, lane, static controls."""
-    settle = SETTLE if setup.release else PLACE_SETTLE
-    tstop = settle + setup.bits * UI + 4 * PERIOD
+    tstop = SETTLE + setup.bits * UI + 4 * PERIOD
     pattern = prbs.prbs7(setup.offset + int(np.ceil(tstop / UI)) + 8)[setup.offset:]
 
     pins = [("pd", 0), ("cal", 0)] + _setup_pins(setup)
@@ -111,8 +109,7 @@ def deck_text(setup, netlist_file, waveform_file):
         "* park and divider reset from logic registers, both high at the operating point",
         f"Vpark park_src 0 pwl(0 {{vdd}} {PARK_EDGE:.4e} 0)",
         "Rpark park park_src 1k",
-        (f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)"
-         if setup.release else "Vrst rst_src 0 {vdd}"),
+        f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
         "Rrst div_rst rst_src 1k",
         "",
         "* static controls",
@@ -169,7 +166,7 @@ def _bench_lines(pattern, netlist_file):
         "",
         "* supplies",
         "Vlane vdd 0 {vdd}",
-        *source_lines(pattern, 50e-12),
+        *source_lines(pattern, TX_START),
         "",
         "* reference",
         "Xrefclk ri_p ri_n rq_p rq_n refclk",
@@ -279,6 +276,17 @@ def sampling_instants(table, vdd, sample_delay):
     d0 = measure.crossings(t, table["v(xlane.ck_dp)"], vdd / 2, "rise")
     d1 = measure.crossings(t, table["v(xlane.ck_dn)"], vdd / 2, "rise")
     return np.sort(np.concatenate((d0, d1))) + sample_delay
+
+
+def data_samples(table, vdd, window, sample_delay):
+    """Data sampling instants inside the compared window, and the rising ck_dp crossings among them."""
+    instants = sampling_instants(table, vdd, sample_delay)
+    instants = instants[(instants > window[0]) & (instants < window[1])]
+    rises = measure.crossings(table["time"], table["v(xlane.ck_dp)"], vdd / 2, "rise")
+    rises = rises[(rises + sample_delay > window[0]) & (rises + sample_delay < window[1])]
+    if instants.size == 0 or rises.size == 0:
+        raise ValueError("no data sampling instant in the compared window")
+    return instants, rises
 
 
 def margin(table, vdd, window, sample_delay):

@@ -79,3 +79,33 @@ def test_idle_deck_holds_the_lane_powered_down_and_parked():
         assert line in text
     assert "\nop\n" in text and ".tran" not in text
     assert "print idle_supply" in text
+
+
+def clock_table(rise_dp, rise_dn, period=lane.PERIOD, stop=3e-9):
+    t = np.arange(0.0, stop, 0.25e-12)
+
+    def square(rise):
+        phase = np.mod(t - rise + 5e-12, period)
+        return 0.7 * (np.clip(phase / 10e-12, 0, 1) - np.clip((phase - period / 2) / 10e-12, 0, 1))
+
+    return {"time": t, "v(xlane.ck_dp)": square(rise_dp), "v(xlane.ck_dn)": square(rise_dn)}
+
+
+def test_data_samples_keep_the_window_and_add_the_delay():
+    table = clock_table(40e-12, 40e-12 + lane.UI)
+    instants, rises = lane.data_samples(table, 0.7, (1.0e-9, 2.0e-9), 1.7e-12)
+    print(f"{instants.size} instants, {rises.size} ck_dp rises in 1 ns")
+    assert instants.size == 16 and rises.size == 8
+    assert np.all((instants > 1.0e-9) & (instants < 2.0e-9))
+    assert np.diff(instants) == pytest.approx(np.full(15, lane.UI), abs=0.01e-12)
+    assert (rises - 40e-12 + lane.UI) % lane.PERIOD - lane.UI == pytest.approx(np.zeros(8), abs=0.01e-12)
+    assert np.isin(np.round((rises + 1.7e-12) * 1e15), np.round(instants * 1e15)).all()
+
+
+def test_data_samples_refuse_an_empty_window():
+    table = clock_table(40e-12, 40e-12 + lane.UI)
+    with pytest.raises(ValueError):
+        lane.data_samples(table, 0.7, (3.5e-9, 4.0e-9), 1.7e-12)
+    with pytest.raises(KeyError):
+        lane.data_samples({"time": table["time"], "v(xlane.ck_dp)": table["v(xlane.ck_dp)"]}, 0.7,
+                          (1.0e-9, 2.0e-9), 1.7e-12)

@@ -118,6 +118,25 @@ def test_clock_delay_has_the_right_sign_and_modulo(delay, expected):
     assert np.all(np.isnan(changes))
 
 
+def test_clock_delay_counts_from_the_source_not_the_loaded_pin():
+    print("ri_p 0.8 ps behind the source: a clock 100 ps after the source reads 100 ps")
+    t = np.arange(0.0, 1.5e-9, 0.25e-12)
+    ref = square(t, 16.7e-12 + 0.8e-12, low=0.325, high=0.575)
+    clock = square(t, 16.7e-12 + 100e-12, high=0.7)
+    found, _ = pm.clock_delays(t, ref, clock, 0.7, [(0.5e-9, 0.625e-9)])
+    assert found == pytest.approx([100e-12], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("lag", [-1e-12, 20e-12])
+def test_clock_delay_refuses_a_reference_off_its_source(lag):
+    print(f"ri_p {lag * 1e12:+.0f} ps from the source is refused")
+    t = np.arange(0.0, 1.5e-9, 0.25e-12)
+    ref = square(t, 16.7e-12 + lag, low=0.325, high=0.575)
+    clock = square(t, 16.7e-12 + 100e-12, high=0.7)
+    with pytest.raises(spice.SpiceError, match="ri_p"):
+        pm.clock_delays(t, ref, clock, 0.7, [(0.5e-9, 0.625e-9)])
+
+
 def test_clock_delay_refuses_a_window_without_a_rise():
     print("a clock held low gives no delay")
     t = np.arange(0.0, 1.5e-9, 0.25e-12)

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Model bench: the logic trained, locked and resumed on the lane model of one corner."""
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from imphase import lane, parameters  # noqa: E402
+from lanemodel import logic, scenarios  # noqa: E402
+from lanemodel.params import ASSUMPTIONS, load  # noqa: E402
+
+LOCK_PPMS = (300.0, -300.0)
+LOCK_BITS = 2_000_000
+RESIDUAL_V = 12e-3
+TRAINING_PPMS = (0.0, 300.0, -300.0)
+RESUME_PPMS = (300.0, -300.0)
+IDLES = (10e-6, 100e-6)
+SEEDS = 4
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def assumptions_text(params, residual_v):
+    """The stated assumptions under which every figure of this bench is an estimate."""
+    lines = ["every figure below is a model estimate under these assumptions:"]
+    for name, (value, source) in ASSUMPTIONS.items():
+        if name == "residual_v":
+            continue
+        shown = f"{value * 1e12:g} ps" if name.endswith("_s") else f"{value * 1e3:g} mV"
+        lines.append(f"  {name} {shown}: {source}")
+    lines.append(f"  noise {params.noise_rms_v * 1e3:.4g} mV rms at the slicer input, from the parameter runs")
+    lines.append(f"  slicer residual {residual_v * 1e3:g} mV in the harmful direction in the lock runs")
+    lines.append(f"  frequency offset {', '.join(f'{ppm:+g}' for ppm in LOCK_PPMS)} ppm as a phase ramp "
+                 "of the transmitter's bit boundaries")
+    lines.append("  a random divider start within one reference period at every start")
+    return "\n".join(lines)
+
+
+# runs
+def lock_runs(params, bits, residual_v):
+    runs = []
+    for ppm in LOCK_PPMS:
+        result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1)
+        runs.append(result)
+        log(f"lock {ppm:+g} ppm: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
+            f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
+            f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
+            f"{result['cpu_s']:.1f} CPU s")
+    return runs
+
+
+def training_runs(params, seeds):
+    runs = []
+    for ppm in TRAINING_PPMS:
+        for seed in range(1, seeds + 1):
+            result = scenarios.cold_training(params, ppm, seed)
+            model = result.pop("lane")
+            if model.releases:
+                released, first = model.releases[0]
+                start = f"first ck2g_d {(first - released) * 1e9:.3f} ns after div_rst fell"
+            else:
+                start = "dividers never started"
+            runs.append(result)
+            log(f"cold training {ppm:+g} ppm seed {seed}: {result['train_s'] * 1e6:.3f} us, "
+                f"{result.get('check_errors', '-')} errors in {result.get('check_bits', 0)} bits after lock, "
+                f"trims {result['trims']}, {start}, {result['cpu_s']:.1f} CPU s")
+    return runs
+
+
+def resume_runs(params, seeds):
+    """Resumes after each idle, the first seed with the data samples on the crossings at wake."""
+    runs = []
+    for idle in IDLES:
+        for ppm in RESUME_PPMS:
+            for seed in range(1, seeds + 1):
+                result = scenarios.resume(params, ppm, idle, seed, drift_ui=0.5 if seed == 1 else None)
+                runs.append(result)
+                locked = result["locked_s"]
+                log(f"resume after {result['idle_s'] * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: locked "
+                    + (f"{locked * 1e9:.1f} ns" if locked is not None else "never")
+                    + f", error-free from {result['resume_s'] * 1e9:.1f} ns (drift {result['drift_ui']:.2f} UI, "
+                    f"bias wait {result['bias_wait_s'] * 1e9:.1f} ns), {result['cpu_s']:.1f} CPU s")
+    return runs
+
+
+# figures
+def _number(run, key):
+    value = run[key]
+    if value is None:
+        return math.inf
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+        raise ValueError(f"{key} of a run is {value!r}, not a number")
+    return float(value)
+
+
+def resume_time(run):
+    """idle_req falling to the later of locked rising and the first word of the error-free run."""
+    return max(_number(run, "locked_s"), _number(run, "resume_s"))
+
+
+def figures(locks, trainings, resumes, bias_startup_s):
+    """Figures of the bench from its runs; the worst run of each kind, sums for the lock runs."""
+    for name, runs in (("lock", locks), ("training", trainings), ("resume", resumes)):
+        if not runs:
+            raise ValueError(f"no {name} runs")
+    if not math.isfinite(bias_startup_s) or bias_startup_s < 0:
+        raise ValueError(f"bias start-up of {bias_startup_s!r} s")
+    waits = [_number(run, "bias_wait_s") for run in resumes]
+    return {
+        "bits": sum(int(_number(run, "bits")) for run in locks),
+        "errors": sum(int(_number(run, "errors")) for run in locks),
+        "slips": sum(int(_number(run, "slips")) for run in locks),
+        "train_us": max(_number(run, "train_s") for run in trainings) * 1e6,
+        "train_errors": sum(int(_number(run, "check_errors")) if "check_errors" in run else 0
+                            for run in trainings),
+        "resume_ns": max(resume_time(run) for run in resumes) * 1e9,
+        "resume_error_free_ns": max(_number(run, "resume_s") for run in resumes) * 1e9,
+        "resume_lock_ns": max(_number(run, "locked_s") for run in resumes) * 1e9,
+        "bias_startup_ns": bias_startup_s * 1e9,
+        "bias_wait_ns": min(waits) * 1e9,
+        "bias_covered": int(min(waits) >= bias_startup_s),
+    }
+
+
+def complete(values):
+    """True when every figure is finite, so that every run ended."""
+    return all(math.isfinite(value) for value in values.values())
+
+
+def worst(runs, key):
+    return max(runs, key=key)
+
+
+def formatted(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    if not math.isfinite(value):
+        return f"{name} = {value}"
+
+    # The parameter runs print the bias start-up too, so it is printed with
+    # their digits and the two lines give one value.
+    if name == "bias_startup_ns":
+        return f"{name} = {value:.3f}"
+    return f"{name} = {value:.6g}"
+
+
+# parameters of the corner
+def corner_parameters(args, folder):
+    """Parameters measured on transistors at the corner, or read from --params outside signoff."""
+    header_file, netlist_file = lane.signoff_files()
+    if args.params:
+        if header_file:
+            raise SystemExit("a signoff run measures its own parameters, so --params is refused")
+        log(f"parameters read from {args.params}, not measured in this run")
+        return load(Path(args.params)).to_dict()
+    return parameters.measure(folder / "params", header_file=header_file, netlist_file=netlist_file,
+                              corner=args.corner, jobs=args.jobs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", help="run folder")
+    parser.add_argument("--params", help="parameter file to use in place of the transistor runs (outside signoff)")
+    parser.add_argument("--bits", type=int, default=LOCK_BITS, help="bits after lock at each offset")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds of each training and resume case")
+    parser.add_argument("--jobs", type=int, default=2, help="parameter runs side by side")
+    args = parser.parse_args(argv)
+    if args.bits < 16 or args.seeds < 1 or args.jobs < 1:
+        parser.error("--bits must be at least 16, --seeds and --jobs at least 1")
+
+    start = lane.cpu_seconds()
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or lane.ROOT / "build" / "run" / "model" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    log(f"model bench at {args.corner} in {folder}")
+
+    # parameters of this corner
+    table = corner_parameters(args, folder)
+    table["source"] = f"imphase/parameters.py at {args.corner}" if not args.params else str(args.params)
+    params = load(table)
+    (folder / f"parameters-{args.corner}.json").write_text(json.dumps(params.to_dict(), indent=1) + "\n")
+    model_start = lane.cpu_seconds()
+    log(assumptions_text(params, RESIDUAL_V))
+
+    # logic library, rebuilt here if a source is newer
+    log(f"logic: {logic.build()}")
+
+    # lock, training and resume
+    locks = lock_runs(params, args.bits, RESIDUAL_V)
+    trainings = training_runs(params, args.seeds)
+    resumes = resume_runs(params, args.seeds)
+    values = figures(locks, trainings, resumes, params.bias_startup_s)
+
+    slowest = worst(trainings, lambda run: _number(run, "train_s"))
+    log(f"slowest cold training: {slowest['ppm']:+g} ppm seed {slowest['seed']}")
+    latest = worst(resumes, resume_time)
+    log(f"slowest resume: {latest['idle_s'] * 1e6:.2f} us idle at {latest['ppm']:+g} ppm seed {latest['seed']}")
+    if not values["bias_covered"]:
+        log(f"the logic's bias wait of {values['bias_wait_ns']:.1f} ns is shorter than the measured "
+            f"start-up of {values['bias_startup_ns']:.2f} ns; the resume times include the difference")
+
+    (folder / "results.json").write_text(json.dumps(
+        {"corner": args.corner, "figures": values, "lock": locks, "cold_training": trainings,
+         "resume": resumes}, indent=1, default=str) + "\n")
+    end = lane.cpu_seconds()
+    values["model_cpu_s"] = end - model_start
+    values["cpu_s"] = end - start
+    for name, value in values.items():
+        print(formatted(name, value))
+    sys.stdout.flush()
+
+    if not complete(values):
+        log("a training or a resume did not finish")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,140 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from imphase import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load_bench()
+
+
+def lock_run(bits=1_000_000, errors=0, slips=0):
+    return {"bits": bits, "errors": errors, "slips": slips}
+
+
+def training_run(train_s, check_errors=0):
+    return {"train_s": train_s, "check_errors": check_errors, "ppm": 0.0, "seed": 1}
+
+
+def resume_run(locked_s, resume_s, bias_wait_s=11e-9):
+    return {"locked_s": locked_s, "resume_s": resume_s, "bias_wait_s": bias_wait_s, "ppm": 300.0,
+            "seed": 1, "idle_s": 10e-6}
+
+
+def test_figures_sum_the_lock_runs_and_take_the_worst():
+    locks = [lock_run(2_000_000, 1, 0), lock_run(2_000_000, 2, 3)]
+    trainings = [training_run(0.7e-6), training_run(2.5e-6, 16), training_run(0.9e-6)]
+    resumes = [resume_run(90e-9, 20e-9), resume_run(60e-9, 140e-9), resume_run(97e-9, 23e-9)]
+    values = bench.figures(locks, trainings, resumes, 1.9e-9)
+    print(values)
+    assert values["bits"] == 4_000_000 and values["errors"] == 3 and values["slips"] == 3
+    assert values["train_us"] == pytest.approx(2.5)
+    assert values["train_errors"] == 16
+    assert values["resume_ns"] == pytest.approx(140.0)
+    assert values["resume_error_free_ns"] == pytest.approx(140.0)
+    assert values["resume_lock_ns"] == pytest.approx(97.0)
+    assert values["bias_startup_ns"] == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_found_in_either_order(order):
+    trainings = [training_run(0.7e-6), training_run(3.1e-6)][::order]
+    resumes = [resume_run(250e-9, 30e-9), resume_run(80e-9, 40e-9)][::order]
+    values = bench.figures([lock_run()], trainings, resumes, 2e-9)
+    assert values["train_us"] == pytest.approx(3.1)
+    assert values["resume_ns"] == pytest.approx(250.0)
+    assert values["resume_error_free_ns"] == pytest.approx(40.0)
+    assert bench.worst(trainings, lambda run: run["train_s"])["train_s"] == 3.1e-6
+
+
+def test_resume_is_the_later_of_lock_and_error_free():
+    assert bench.resume_time(resume_run(97e-9, 23e-9)) == pytest.approx(97e-9)
+    assert bench.resume_time(resume_run(40e-9, 180e-9)) == pytest.approx(180e-9)
+
+
+def test_resume_without_lock_is_unfinished():
+    values = bench.figures([lock_run()], [training_run(1e-6)], [resume_run(None, 30e-9)], 2e-9)
+    assert math.isinf(values["resume_ns"]) and not bench.complete(values)
+    values = bench.figures([lock_run()], [training_run(math.inf)], [resume_run(90e-9, 30e-9)], 2e-9)
+    assert math.isinf(values["train_us"]) and not bench.complete(values)
+
+
+def test_short_bias_wait_shows():
+    covered = bench.figures([lock_run()], [training_run(1e-6)], [resume_run(90e-9, 30e-9, 11e-9)], 1.9e-9)
+    short = bench.figures([lock_run()], [training_run(1e-6)],
+                          [resume_run(90e-9, 30e-9, 11e-9), resume_run(90e-9, 30e-9, 1e-9)], 1.9e-9)
+    assert covered["bias_covered"] == 1 and covered["bias_wait_ns"] == pytest.approx(11.0)
+    assert short["bias_covered"] == 0 and short["bias_wait_ns"] == pytest.approx(1.0)
+
+
+def test_figures_refuse_garbled_runs():
+    good = ([lock_run()], [training_run(1e-6)], [resume_run(90e-9, 30e-9)])
+    with pytest.raises(ValueError):
+        bench.figures([], good[1], good[2], 2e-9)
+    with pytest.raises(ValueError):
+        bench.figures(good[0], good[1], [], 2e-9)
+    with pytest.raises(KeyError):
+        bench.figures([{"bits": 16, "errors": 0}], good[1], good[2], 2e-9)
+    with pytest.raises(ValueError):
+        bench.figures([lock_run(errors=math.nan)], good[1], good[2], 2e-9)
+    with pytest.raises(ValueError):
+        bench.figures(good[0], [training_run("0.7")], good[2], 2e-9)
+    with pytest.raises(ValueError):
+        bench.figures(*good, math.nan)
+
+
+def test_printed_figures_read_back():
+    assert bench.formatted("bits", 4_000_000) == "bits = 4000000"
+    assert spice.measures(bench.formatted("resume_ns", 97.04321))["resume_ns"] == pytest.approx(97.0432)
+    assert bench.formatted("train_us", math.inf) == "train_us = inf"
+    assert "train_us" not in spice.measures(bench.formatted("train_us", math.inf))
+
+
+def test_parameter_file_is_refused_in_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    with pytest.raises(SystemExit):
+        bench.main(["--params", str(CASE), "--out", str(tmp_path)])
+
+
+def test_failed_parameter_run_fails_the_bench(monkeypatch, tmp_path):
+    def failing(*args, **kwargs):
+        raise spice.SpiceError("clock: ngspice exited 1")
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(bench.parameters, "measure", failing)
+    with pytest.raises(spice.SpiceError):
+        bench.main(["--out", str(tmp_path)])
+
+
+def test_short_run_on_the_synthetic_set(capsys, tmp_path):
+    print("model bench on the synthetic set, 3,200 bits and one seed")
+    status = bench.main(["--params", str(CASE), "--out", str(tmp_path), "--bits", "1600", "--seeds", "1"])
+    output = capsys.readouterr().out
+    found = spice.measures(output)
+    print({name: found[name] for name in ("bits", "errors", "slips", "train_us", "resume_ns")})
+    assert status == 0
+    assert found["bits"] == 3200 and found["errors"] == 0 and found["slips"] == 0
+    assert 0 < found["train_us"] < 5
+    assert found["resume_lock_ns"] <= found["resume_ns"] < 300
+    assert found["resume_error_free_ns"] <= found["resume_ns"]
+    assert found["bias_startup_ns"] == pytest.approx(1.9)
+    assert "residual 12 mV" in output and "tx_jitter_rms_s 0.3 ps" in output
+    assert (tmp_path / "results.json").is_file()
+
+
+def test_bias_start_up_prints_as_the_parameter_runs_do():
+    assert bench.formatted("bias_startup_ns", 1.86159) == "bias_startup_ns = 1.862"
