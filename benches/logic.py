@@ -69,9 +69,17 @@ def run_cases(folder):
     results = folder / RESULTS
     results.unlink(missing_ok=True)
     environment = dict(os.environ, LOGIC_BENCH_RUN=str(folder))
-    print(f"running {len(names)} cases under pytest in {folder}", flush=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "pytest.log"
+    print(f"running {len(names)} cases under pytest in {folder}, log in {log}", flush=True)
+
+    # Keep cocotb's own log out of the bench's output, because its summary of
+    # failed cases would read as a simulator error. The cases are read from
+    # its result file below.
     command = [sys.executable, "-m", "pytest", "-q", "-s", "-p", "no:cacheprovider", str(ENTRY)]
-    code = subprocess.run(command, cwd=ROOT, env=environment).returncode
+    with open(log, "w") as stream:
+        code = subprocess.run(command, cwd=ROOT, env=environment, stdout=stream,
+                              stderr=subprocess.STDOUT).returncode
     print(f"pytest exit code {code}", flush=True)
     return read_results(results, names)
 
@@ -92,7 +100,7 @@ def main(argv=None):
         return 1
 
     for name, ok in passed.items():
-        print(f"case {name}: {'pass' if ok else 'FAIL'}")
+        print(f"case {name}: {'passed' if ok else 'not passed'}")
     print(f"cases = {len(passed)}")
     print(f"failures = {sum(not ok for ok in passed.values())}")
     print(f"reset_unknowns = {unknowns}")
