@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
-.PHONY: setup build test lane model params channel ctle-cal phase dividers cml2cmos mismatch plots signoff clean \
+.PHONY: setup build test lane model params channel ctle-cal phase dividers cml2cmos mismatch plots model-plots signoff clean \
 	logic logic-lint logic-synth logic-reset logic-units logic-train logic-bench
 
 setup: $(VENV)/.done
@@ -68,6 +68,10 @@ dividers: setup
 plots: setup
 	$(PYTHON) benches/channel.py --plot doc/img/channel_loss.png
 	$(PYTHON) benches/lane.py --corner tt --plot doc/img/eye_ctle_tt.png
+
+# the model's training trace and margin scan on the measured tt parameters
+model-plots: build
+	$(PYTHON) -m lanemodel.plots lanemodel/corners/tt.json --out doc/img
 
 # lane logic: lint, synthesis, reset test, decode and PRBS units, training self-check
 logic-lint:

@@ -575,17 +575,32 @@ not results of the design.
    * - CPU of the whole run
      - 42 s
 
-.. figure:: img/model_training_synthetic.png
+.. figure:: img/model_training_tt.png
 
-   Cold training at +300 ppm, seed 1: data code (unwrapped) and trims against
-   time, with start-up, calibration, acquisition and lock shaded. From the
-   model on the synthetic set, run as above.
+   Cold training at 0 ppm, seed 1, on the parameters measured on the schematic
+   at tt (``lanemodel/corners/tt.json``), drawn by ``make model-plots``
+   (``python3 -m lanemodel.plots lanemodel/corners/tt.json --out doc/img``).
+   The data code is unwrapped from its reset value 0, and start-up,
+   calibration, acquisition and lock are shaded. Calibration takes 210 ns and
+   ends with the trims of D0, D1, E0 and E1 at 7, 10, 0 and -6 against
+   seeded offsets of 16.0, 20.7, -0.7 and -13.6 mV, which leaves thresholds
+   of -1.84, -0.58, 0.28 and 1.39 mV, and the logic locks
+   0.724 µs after ``lane_en`` at code 210 (-46 unwrapped). This is a model
+   estimate with 1.10 mV rms of noise at the slicer input and 0.3, 0.2 and
+   0.2 ps rms of random jitter in the transmitter, the reference and each
+   clock path.
 
-.. figure:: img/model_margin_scan_synthetic.png
+.. figure:: img/model_margin_scan_tt.png
 
-   Smallest signed margin of the data decisions against the phase offset from
-   the lane code, noise and jitter off. From the model on the synthetic set,
-   run as above.
+   Smallest signed margin a\ :sub:`n` (v\ :sub:`n` - trip) of the data
+   decisions over 254 PRBS7 bits against the phase offset from the lane code
+   22 (trims 0), from the same run on ``lanemodel/corners/tt.json``. The top
+   axis converts codes at the nominal 0.49 ps a code. It is a model estimate
+   with noise and jitter off. The margin is 153.2 mV at the lane code and stays positive
+   from -60 to +60 codes (about ±29 ps). The dashed line is 7.03 times the
+   set's 1.10 mV rms of noise, the margin at which that noise alone gives
+   about one error in 10\ :sup:`12` decisions. The 0.3, 0.2 and 0.2 ps rms of
+   jitter are not applied.
 
 Tests
 -----

@@ -102,23 +102,27 @@ kept.
 cml2cmos
 --------
 
-Each input is AC coupled by 8 fF into an inverter (4 n fins, 6 p fins) that a
-20 kOhm resistor holds at the trip point of a replica inverter of the same
-ratio. A pair of 1-fin cross-coupled inverters keeps the two sides
-complementary, and a 3-fin n, 4-fin p driver feeds each ``dcdb`` input.
+The converter in these sweeps is the first cut, which AC coupled each input by
+8 fF into an inverter held at the trip point of a replica inverter through
+20 kOhm. Its replica bias set most of the data-to-edge spacing error in the
+12-seed mismatch run (8.3 to 9.8 ps at 3 sigma), and it had no defined state
+at DC. The converter was redesigned with a DC-coupled two-pair front end,
+self-biased inverters and a ``park`` input (see ``doc/notes/cml2cmos.rst`` for
+its design, figures and failed attempts). The step, INL and duty-cycle figures
+below are from the first cut and have not been rerun with the new converter.
 
 The first cut biased each inverter by a 40 kOhm feedback resistor from its own
 output with a 10 fF coupling capacitor. The bias settled with a time constant
 near 400 ps, so the duty-cycle error still drifted in each 375 ps level window
 (up to 1.27 ps on one output). With 20 kOhm and 5 fF the output's square wave,
 integrated on the input node, put a 0.1 V triangle on the input and moved the
-level steps by up to 0.5 ps. The replica bias takes the output off the input.
+level steps by up to 0.5 ps. The replica bias took the output off the input.
 
 The interpolator's amplitude falls by 20 % from level 0 to the middle of a
 quadrant, as the tangent law requires. With a 2-fin n, 3-fin p input stage
 against the cross-coupled pair, the converter delay followed the amplitude and
 added 5.2 ps over half a quadrant. The 4-fin n, 6-fin p stage cut this to
-2.4 ps, which still shows as a rise of about 0.5 ps in the first steps of each
+2.4 ps, which still showed as a rise of about 0.5 ps in the first steps of each
 quadrant and a fall of 0.5 ps in the last.
 
 Figures

@@ -18,8 +18,8 @@ from lanemodel.link import Link  # noqa: E402
 from lanemodel.loop import HALF, WATCHED, ModelError, Schedule  # noqa: E402
 from lanemodel.params import PERIOD, load  # noqa: E402
 
-# model parameters of the typical corner
-PARAMETERS = ROOT / "tests" / "cases" / "lanemodel_synthetic_tt.json"
+# model parameters measured on the schematic at the typical corner
+PARAMETERS = ROOT / "lanemodel" / "corners" / "tt.json"
 
 FS = 1e15
 HALF_FS = round(HALF * FS)
