@@ -114,7 +114,7 @@ def deck_text(cal, bits, netlist_file, waveform_file):
     ]
     for slicer, clock in SLICERS:
         trims = " ".join(name for name, _ in lane._trim_pins(slicer, 0))
-        lines.append(f"Xs{slicer} dp dn {clock} q{slicer} qb{slicer} {trims} nb_trim vdd 0 slicer")
+        lines.append(f"Xs{slicer} dp dn {clock} q{slicer} qb{slicer} {trims} nb_trim 0 vdd 0 slicer")
 
     lines += ["", "* wire loads"]
     loads = [("inp", 8), ("inn", 8), ("dp", 12), ("dn", 12), ("ck_p", 10), ("ck_n", 10)]
@@ -242,6 +242,8 @@ def main(argv=None):
         print(f"eye_height_mv = {result.height * 1e3:.2f}")
         print(f"eye_width_ui = {result.width_ui:.4f}")
         print(f"half_opening_mv = {result.half_opening * 1e3:.2f}")
+        widened = eye.measure(t, v, ui=UI, settle=SETTLE, half_width=eye.MASK_HALF_WIDTH_MISMATCH_PS * 1e-12)
+        print(f"half_opening_mismatch_mv = {widened.half_opening * 1e3:.2f}")
         print(f"crossing_ps = {boundary_delay(result.crossing_phase, TX_START) * 1e12:.2f}")
         print(f"bits = {result.bits}")
 

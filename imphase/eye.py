@@ -9,6 +9,10 @@ from imphase.measure import checked_waveform, crossings
 UI_PS = 62.5
 MASK_HALF_WIDTH_PS = 12.2
 
+# nominal half width plus the 4 ps of data-to-edge spacing error at 3 sigma
+# that the clock paths are sized for
+MASK_HALF_WIDTH_MISMATCH_PS = 16.2
+
 
 @dataclass
 class Eye:

@@ -361,7 +361,7 @@ def pulse_deck(netlist_file, waveform_file, cal=False, slicers=True, rows=PULSE_
             trims = lane._trim_pins(name, 0)
             pins += trims
             lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} "
-                         f"{' '.join(pin for pin, _ in trims)} nb_trim vdd 0 slicer")
+                         f"{' '.join(pin for pin, _ in trims)} nb_trim 0 vdd 0 slicer")
             loads += [(f"q{name}", 3), (f"qb{name}", 0.15)]
         loads += [("ck_p", 10), ("ck_n", 10)]
     else:
@@ -490,7 +490,7 @@ def trim_deck(netlist_file, waveform_file, codes=TRIM_CODES, step=TRIM_STEP):
             wire(f"inp{index}", 12),
             wire(f"inn{index}", 12),
             f"X{index} inp{index} inn{index} clk{index} q{index} qb{index} "
-            f"{' '.join(pin for pin, _ in trims)} nb_trim vdd 0 slicer",
+            f"{' '.join(pin for pin, _ in trims)} nb_trim 0 vdd 0 slicer",
             wire(f"q{index}", 4),
             wire(f"qb{index}", 0.15),
         ]
@@ -616,7 +616,7 @@ def sampling_deck(netlist_file, waveform_file, step=SAMPLE_STEP):
     trims = lane._trim_pins("s", 0)
     lines += [f"R{pin} {pin} lo 1k" for pin, _ in trims]
     lines += [
-        f"X0 inp inn clk0 q0 qb0 {' '.join(pin for pin, _ in trims)} nb_trim vdd 0 slicer",
+        f"X0 inp inn clk0 q0 qb0 {' '.join(pin for pin, _ in trims)} nb_trim 0 vdd 0 slicer",
         wire("q0", 4),
         wire("qb0", 0.15),
     ]
@@ -771,7 +771,7 @@ def clock_deck(netlist_file, waveform_file, codes=CLOCK_CODES, full_demux=False,
         for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
             slicer = f"{path}{index}"
             trims = " ".join(f"trim_{slicer}_{k}" for k in range(5, -1, -1))
-            lines.append(f"Xs{slicer} dp dn {clock} q{slicer} qb{slicer} {trims} nb_trim vdd 0 slicer")
+            lines.append(f"Xs{slicer} dp dn {clock} q{slicer} qb{slicer} {trims} nb_trim 0 vdd 0 slicer")
             lines += [f"Rtrim_{slicer}_{k} trim_{slicer}_{k} lo 1k" for k in range(5, -1, -1)]
             lines += [wire(f"q{slicer}", 3), wire(f"qb{slicer}", 0.15)]
             if full_demux:

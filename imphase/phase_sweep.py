@@ -146,7 +146,7 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
         for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
             name = f"{path}{index}"
             trims = " ".join(f"trim_{name}_{k}" for k in range(5, -1, -1))
-            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim vdd 0 slicer")
+            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim 0 vdd 0 slicer")
             lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
             lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
             outputs = [f"m{name}_q{k}" for k in range(3, -1, -1)] + [f"m{name}_ck2g"]

@@ -14,10 +14,10 @@ Xterm padp padn inp inn vcm_in vdd vss rx_term
 Xctle inp inn dp dn vcm_in nb_ctle cal vdd vss ctle
 
 * slicers, D0 and E0 on the true clocks, D1 and E1 on the complements
-Xsd0 dp dn ck_dp qd0 qbd0 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 nb_trim vdd vss slicer
-Xsd1 dp dn ck_dn qd1 qbd1 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 nb_trim vdd vss slicer
-Xse0 dp dn ck_ep qe0 qbe0 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 nb_trim vdd vss slicer
-Xse1 dp dn ck_en qe1 qbe1 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 nb_trim vdd vss slicer
+Xsd0 dp dn ck_dp qd0 qbd0 trim_d0_5 trim_d0_4 trim_d0_3 trim_d0_2 trim_d0_1 trim_d0_0 nb_trim park vdd vss slicer
+Xsd1 dp dn ck_dn qd1 qbd1 trim_d1_5 trim_d1_4 trim_d1_3 trim_d1_2 trim_d1_1 trim_d1_0 nb_trim park vdd vss slicer
+Xse0 dp dn ck_ep qe0 qbe0 trim_e0_5 trim_e0_4 trim_e0_3 trim_e0_2 trim_e0_1 trim_e0_0 nb_trim park vdd vss slicer
+Xse1 dp dn ck_en qe1 qbe1 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim_e1_0 nb_trim park vdd vss slicer
 
 * demuxes in the reset release chain D0, D1, E0, E1
 Xmd0 qd0 ck_dp div_rst rst_d1 dq3 dq2 dq1 dq0 ck2g_d vdd vss demux

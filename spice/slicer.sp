@@ -1,6 +1,6 @@
 * StrongARM slicer with SR latch, output buffers and offset trim
 
-.subckt slicer inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 nb_trim vdd vss
+.subckt slicer inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 nb_trim park vdd vss
 
 * tail and input pair
 Ntail tail clk vss vss nmos_slvt l=20n nfin=20 asej={20*27n*34n} adej={20*27n*34n} psej={2*(20*27n+34n)} pdej={2*(20*27n+34n)} $ sets the integration current, so clock-to-q
@@ -28,13 +28,19 @@ Nppre_xn xn clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} 
 * The lp and ln devices sit at the bottom of each stack so that their gate load
 * does not depend on the held state, which would give the trip point hysteresis.
 Npset_a qi lp vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ drives one buffer and one NAND
-Npset_b qi qbi vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ holds qi
+Npset_b qi qbi qhold vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ holds qi
 Nset_a sq lp vss vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ lp device at the bottom
 Nset_b qi qbi sq vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ feedback on top
 Npreset_a qbi ln vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ same load on ln as on lp
 Npreset_b qbi qi vdd vdd pmos_slvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} $ holds qbi
 Nreset_a sqb ln vss vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ ln device at the bottom
 Nreset_b qbi qi sqb vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ feedback on top
+
+* park reset, asserted while clk is low
+* Park cuts the qi holder from vdd rather than overpowering it, because a plain
+* pull-down on qi needed 3 fins to flip a set latch at ff.
+Nphold qhold park vdd vdd pmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ wider than Npset_b, so the holder keeps most of its drive
+Npark qi park vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ smallest load on qi, nothing pulls against it in park
 
 * output buffers, so the latch sees no pin load
 Nbuf_q q qbi vss vss nmos_slvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ drives the demux input and 3 fF of wire
@@ -114,6 +120,7 @@ Cw_qi qi vss {0.15f*cap_scale*wire_scale}
 Cw_qbi qbi vss {0.15f*cap_scale*wire_scale}
 Cw_sq sq vss {0.15f*cap_scale*wire_scale}
 Cw_sqb sqb vss {0.15f*cap_scale*wire_scale}
+Cw_qhold qhold vss {0.15f*cap_scale*wire_scale}
 Cw_trim5b trim5b vss {0.15f*cap_scale*wire_scale}
 Cw_trim4b trim4b vss {0.15f*cap_scale*wire_scale}
 Cw_trim3b trim3b vss {0.15f*cap_scale*wire_scale}

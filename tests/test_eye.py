@@ -120,3 +120,10 @@ def test_constant_signal_raises():
     t = np.arange(0.0, 2e-9, STEP)
     with pytest.raises(ValueError):
         eye.measure(t, np.full_like(t, 0.1))
+
+
+def test_widened_window_with_mismatch():
+    print("50 ps edges reach further into the 16.2 ps window")
+    t, v = trapezoid(pattern(), 0.1, -0.1, 50e-12)
+    result = eye.measure(t, v, settle=0.5e-9, half_width=eye.MASK_HALF_WIDTH_MISMATCH_PS * 1e-12)
+    assert result.half_opening == pytest.approx(0.1 * (31.25 - 16.2) / 25, abs=2e-3)

@@ -58,10 +58,10 @@ Vtrim trim_src 0 0
 Rtrim trim_src trim 1k
 
 * four slicers with their demux wire
-Xsd0 outp outn ck_dp qd0 qbd0 trim trim trim trim trim trim nb_trim sup 0 slicer
-Xsd1 outp outn ck_dn qd1 qbd1 trim trim trim trim trim trim nb_trim sup 0 slicer
-Xse0 outp outn ck_ep qe0 qbe0 trim trim trim trim trim trim nb_trim sup 0 slicer
-Xse1 outp outn ck_en qe1 qbe1 trim trim trim trim trim trim nb_trim sup 0 slicer
+Xsd0 outp outn ck_dp qd0 qbd0 trim trim trim trim trim trim nb_trim 0 sup 0 slicer
+Xsd1 outp outn ck_dn qd1 qbd1 trim trim trim trim trim trim nb_trim 0 sup 0 slicer
+Xse0 outp outn ck_ep qe0 qbe0 trim trim trim trim trim trim nb_trim 0 sup 0 slicer
+Xse1 outp outn ck_en qe1 qbe1 trim trim trim trim trim trim nb_trim 0 sup 0 slicer
 Cq_d0 qd0 0 {4f*cap_scale*wire_scale}
 Cqb_d0 qbd0 0 {4f*cap_scale*wire_scale}
 Cq_d1 qd1 0 {4f*cap_scale*wire_scale}

@@ -97,7 +97,7 @@ Rt0 0 t0 1k
 Ibt vdd nbt {20u/res_scale}
 Nbt nbt nbt 0 0 nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)}
 Cnbt nbt 0 {5f*cap_scale*wire_scale}
-Xslicer sp sn ck q qb t5 t4 t3 t2 t1 t0 nbt vdd 0 slicer
+Xslicer sp sn ck q qb t5 t4 t3 t2 t1 t0 nbt 0 vdd 0 slicer
 Cq q 0 {3f*cap_scale*wire_scale}
 Cqb qb 0 {0.5f*cap_scale*wire_scale}
 Rrst rst_src rst 1k

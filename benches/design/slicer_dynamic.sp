@@ -40,7 +40,7 @@ Xck1_0 cka0 ckb0 vddck vss ckinv nn=2 np=3
 Xck2_0 ckb0 ckc0 vddck vss ckinv nn=6 np=8
 Xck3_0 ckc0 clk0 vddck vss ckinv nn=24 np=30
 Cck0 clk0 vss {10f*cap_scale*wire_scale}
-X0 inp0 inn0 clk0 q0 qb0 tlo tlo tlo tlo tlo tlo nb vdd0 vss slicer
+X0 inp0 inn0 clk0 q0 qb0 tlo tlo tlo tlo tlo tlo nb vss vdd0 vss slicer
 * one demux input and 3 fF of wire on q
 Cq0 q0 vss {4f*cap_scale*wire_scale}
 Cqb0 qb0 vss {0.15f*cap_scale*wire_scale}
@@ -58,7 +58,7 @@ Xck1_1 cka1 ckb1 vddck vss ckinv nn=2 np=3
 Xck2_1 ckb1 ckc1 vddck vss ckinv nn=6 np=8
 Xck3_1 ckc1 clk1 vddck vss ckinv nn=24 np=30
 Cck1 clk1 vss {10f*cap_scale*wire_scale}
-X1 inp1 inn1 clk1 q1 qb1 tlo tlo tlo tlo tlo tlo nb vdd1 vss slicer
+X1 inp1 inn1 clk1 q1 qb1 tlo tlo tlo tlo tlo tlo nb vss vdd1 vss slicer
 * one demux input and 3 fF of wire on q
 Cq1 q1 vss {4f*cap_scale*wire_scale}
 Cqb1 qb1 vss {0.15f*cap_scale*wire_scale}
@@ -76,7 +76,7 @@ Xck1_2 cka2 ckb2 vddck vss ckinv nn=2 np=3
 Xck2_2 ckb2 ckc2 vddck vss ckinv nn=6 np=8
 Xck3_2 ckc2 clk2 vddck vss ckinv nn=24 np=30
 Cck2 clk2 vss {10f*cap_scale*wire_scale}
-X2 inp2 inn2 clk2 q2 qb2 tlo tlo tlo tlo tlo tlo nb vdd2 vss slicer
+X2 inp2 inn2 clk2 q2 qb2 tlo tlo tlo tlo tlo tlo nb vss vdd2 vss slicer
 * one demux input and 3 fF of wire on q
 Cq2 q2 vss {4f*cap_scale*wire_scale}
 Cqb2 qb2 vss {0.15f*cap_scale*wire_scale}

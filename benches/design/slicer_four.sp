@@ -41,10 +41,10 @@ Cnb nb vss {5f*cap_scale*wire_scale}
 * trim pins at codes 0, +31, -31 and +5
 Rlo lo tlo 1k
 Rhi hi thi 1k
-X0 inp inn clk q0 qb0 tlo tlo tlo tlo tlo tlo nb vdd vss slicer
-X1 inp inn clk q1 qb1 tlo thi thi thi thi thi nb vdd vss slicer
-X2 inp inn clk q2 qb2 thi thi thi thi thi thi nb vdd vss slicer
-X3 inp inn clk q3 qb3 tlo tlo tlo thi tlo thi nb vdd vss slicer
+X0 inp inn clk q0 qb0 tlo tlo tlo tlo tlo tlo nb vss vdd vss slicer
+X1 inp inn clk q1 qb1 tlo thi thi thi thi thi nb vss vdd vss slicer
+X2 inp inn clk q2 qb2 thi thi thi thi thi thi nb vss vdd vss slicer
+X3 inp inn clk q3 qb3 tlo tlo tlo thi tlo thi nb vss vdd vss slicer
 Cq0 q0 vss {4f*cap_scale*wire_scale}
 Cq1 q1 vss {4f*cap_scale*wire_scale}
 Cq2 q2 vss {4f*cap_scale*wire_scale}

@@ -44,7 +44,7 @@ Rt0_3 lo t0_3 1k
 Rt0_2 lo t0_2 1k
 Rt0_1 lo t0_1 1k
 Rt0_0 lo t0_0 1k
-X0 inp0 inn0 clk0 q0 qb0 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 nb0 vdd0 vss slicer
+X0 inp0 inn0 clk0 q0 qb0 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 nb0 vss vdd0 vss slicer
 Cq0 q0 vss {4f*cap_scale*wire_scale}
 Cqb0 qb0 vss {0.15f*cap_scale*wire_scale}
 

@@ -43,7 +43,7 @@ Rp0 srcp0 inp0 {rsrc}
 Rn0 srcn0 inn0 {rsrc}
 Cinp0 inp0 vss {12f*cap_scale*wire_scale}
 Cinn0 inn0 vss {12f*cap_scale*wire_scale}
-X0 inp0 inn0 clk0 q0 qb0 tlo tlo tlo tlo tlo tlo nb vdd vss slicer
+X0 inp0 inn0 clk0 q0 qb0 tlo tlo tlo tlo tlo tlo nb vss vdd vss slicer
 Cq0 q0 vss {4f*cap_scale*wire_scale}
 Cqb0 qb0 vss {0.15f*cap_scale*wire_scale}
 
@@ -61,7 +61,7 @@ Rp1 srcp1 inp1 {rsrc}
 Rn1 srcn1 inn1 {rsrc}
 Cinp1 inp1 vss {12f*cap_scale*wire_scale}
 Cinn1 inn1 vss {12f*cap_scale*wire_scale}
-X1 inp1 inn1 clk1 q1 qb1 tlo tlo tlo tlo tlo thi nb vdd vss slicer
+X1 inp1 inn1 clk1 q1 qb1 tlo tlo tlo tlo tlo thi nb vss vdd vss slicer
 Cq1 q1 vss {4f*cap_scale*wire_scale}
 Cqb1 qb1 vss {0.15f*cap_scale*wire_scale}
 
@@ -79,7 +79,7 @@ Rp2 srcp2 inp2 {rsrc}
 Rn2 srcn2 inn2 {rsrc}
 Cinp2 inp2 vss {12f*cap_scale*wire_scale}
 Cinn2 inn2 vss {12f*cap_scale*wire_scale}
-X2 inp2 inn2 clk2 q2 qb2 thi tlo tlo tlo tlo thi nb vdd vss slicer
+X2 inp2 inn2 clk2 q2 qb2 thi tlo tlo tlo tlo thi nb vss vdd vss slicer
 Cq2 q2 vss {4f*cap_scale*wire_scale}
 Cqb2 qb2 vss {0.15f*cap_scale*wire_scale}
 
@@ -97,7 +97,7 @@ Rp3 srcp3 inp3 {rsrc}
 Rn3 srcn3 inn3 {rsrc}
 Cinp3 inp3 vss {12f*cap_scale*wire_scale}
 Cinn3 inn3 vss {12f*cap_scale*wire_scale}
-X3 inp3 inn3 clk3 q3 qb3 tlo tlo tlo tlo thi tlo nb vdd vss slicer
+X3 inp3 inn3 clk3 q3 qb3 tlo tlo tlo tlo thi tlo nb vss vdd vss slicer
 Cq3 q3 vss {4f*cap_scale*wire_scale}
 Cqb3 qb3 vss {0.15f*cap_scale*wire_scale}
 
@@ -115,7 +115,7 @@ Rp4 srcp4 inp4 {rsrc}
 Rn4 srcn4 inn4 {rsrc}
 Cinp4 inp4 vss {12f*cap_scale*wire_scale}
 Cinn4 inn4 vss {12f*cap_scale*wire_scale}
-X4 inp4 inn4 clk4 q4 qb4 thi tlo tlo tlo thi tlo nb vdd vss slicer
+X4 inp4 inn4 clk4 q4 qb4 thi tlo tlo tlo thi tlo nb vss vdd vss slicer
 Cq4 q4 vss {4f*cap_scale*wire_scale}
 Cqb4 qb4 vss {0.15f*cap_scale*wire_scale}
 
@@ -133,7 +133,7 @@ Rp5 srcp5 inp5 {rsrc}
 Rn5 srcn5 inn5 {rsrc}
 Cinp5 inp5 vss {12f*cap_scale*wire_scale}
 Cinn5 inn5 vss {12f*cap_scale*wire_scale}
-X5 inp5 inn5 clk5 q5 qb5 tlo tlo tlo thi tlo tlo nb vdd vss slicer
+X5 inp5 inn5 clk5 q5 qb5 tlo tlo tlo thi tlo tlo nb vss vdd vss slicer
 Cq5 q5 vss {4f*cap_scale*wire_scale}
 Cqb5 qb5 vss {0.15f*cap_scale*wire_scale}
 
@@ -151,7 +151,7 @@ Rp6 srcp6 inp6 {rsrc}
 Rn6 srcn6 inn6 {rsrc}
 Cinp6 inp6 vss {12f*cap_scale*wire_scale}
 Cinn6 inn6 vss {12f*cap_scale*wire_scale}
-X6 inp6 inn6 clk6 q6 qb6 thi tlo tlo thi tlo tlo nb vdd vss slicer
+X6 inp6 inn6 clk6 q6 qb6 thi tlo tlo thi tlo tlo nb vss vdd vss slicer
 Cq6 q6 vss {4f*cap_scale*wire_scale}
 Cqb6 qb6 vss {0.15f*cap_scale*wire_scale}
 
@@ -169,7 +169,7 @@ Rp7 srcp7 inp7 {rsrc}
 Rn7 srcn7 inn7 {rsrc}
 Cinp7 inp7 vss {12f*cap_scale*wire_scale}
 Cinn7 inn7 vss {12f*cap_scale*wire_scale}
-X7 inp7 inn7 clk7 q7 qb7 tlo tlo thi tlo tlo tlo nb vdd vss slicer
+X7 inp7 inn7 clk7 q7 qb7 tlo tlo thi tlo tlo tlo nb vss vdd vss slicer
 Cq7 q7 vss {4f*cap_scale*wire_scale}
 Cqb7 qb7 vss {0.15f*cap_scale*wire_scale}
 
@@ -187,7 +187,7 @@ Rp8 srcp8 inp8 {rsrc}
 Rn8 srcn8 inn8 {rsrc}
 Cinp8 inp8 vss {12f*cap_scale*wire_scale}
 Cinn8 inn8 vss {12f*cap_scale*wire_scale}
-X8 inp8 inn8 clk8 q8 qb8 thi tlo thi tlo tlo tlo nb vdd vss slicer
+X8 inp8 inn8 clk8 q8 qb8 thi tlo thi tlo tlo tlo nb vss vdd vss slicer
 Cq8 q8 vss {4f*cap_scale*wire_scale}
 Cqb8 qb8 vss {0.15f*cap_scale*wire_scale}
 
@@ -205,7 +205,7 @@ Rp9 srcp9 inp9 {rsrc}
 Rn9 srcn9 inn9 {rsrc}
 Cinp9 inp9 vss {12f*cap_scale*wire_scale}
 Cinn9 inn9 vss {12f*cap_scale*wire_scale}
-X9 inp9 inn9 clk9 q9 qb9 tlo thi tlo tlo tlo tlo nb vdd vss slicer
+X9 inp9 inn9 clk9 q9 qb9 tlo thi tlo tlo tlo tlo nb vss vdd vss slicer
 Cq9 q9 vss {4f*cap_scale*wire_scale}
 Cqb9 qb9 vss {0.15f*cap_scale*wire_scale}
 
@@ -223,7 +223,7 @@ Rp10 srcp10 inp10 {rsrc}
 Rn10 srcn10 inn10 {rsrc}
 Cinp10 inp10 vss {12f*cap_scale*wire_scale}
 Cinn10 inn10 vss {12f*cap_scale*wire_scale}
-X10 inp10 inn10 clk10 q10 qb10 thi thi tlo tlo tlo tlo nb vdd vss slicer
+X10 inp10 inn10 clk10 q10 qb10 thi thi tlo tlo tlo tlo nb vss vdd vss slicer
 Cq10 q10 vss {4f*cap_scale*wire_scale}
 Cqb10 qb10 vss {0.15f*cap_scale*wire_scale}
 
@@ -241,7 +241,7 @@ Rp11 srcp11 inp11 {rsrc}
 Rn11 srcn11 inn11 {rsrc}
 Cinp11 inp11 vss {12f*cap_scale*wire_scale}
 Cinn11 inn11 vss {12f*cap_scale*wire_scale}
-X11 inp11 inn11 clk11 q11 qb11 tlo thi thi thi thi thi nb vdd vss slicer
+X11 inp11 inn11 clk11 q11 qb11 tlo thi thi thi thi thi nb vss vdd vss slicer
 Cq11 q11 vss {4f*cap_scale*wire_scale}
 Cqb11 qb11 vss {0.15f*cap_scale*wire_scale}
 
@@ -259,7 +259,7 @@ Rp12 srcp12 inp12 {rsrc}
 Rn12 srcn12 inn12 {rsrc}
 Cinp12 inp12 vss {12f*cap_scale*wire_scale}
 Cinn12 inn12 vss {12f*cap_scale*wire_scale}
-X12 inp12 inn12 clk12 q12 qb12 thi thi thi thi thi thi nb vdd vss slicer
+X12 inp12 inn12 clk12 q12 qb12 thi thi thi thi thi thi nb vss vdd vss slicer
 Cq12 q12 vss {4f*cap_scale*wire_scale}
 Cqb12 qb12 vss {0.15f*cap_scale*wire_scale}
 

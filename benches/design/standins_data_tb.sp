@@ -42,8 +42,8 @@ Rckb ckb_s ckb 50
 * slicers, trims at 0 through 1 kOhm
 Vtr tr_s vss 0
 Rtr tr_s tr 1k
-Xd0 outp outn ck q0 qb0 tr tr tr tr tr tr nb_trim vdd vss slicer
-Xd1 outp outn ckb q1 qb1 tr tr tr tr tr tr nb_trim vdd vss slicer
+Xd0 outp outn ck q0 qb0 tr tr tr tr tr tr nb_trim vss vdd vss slicer
+Xd1 outp outn ckb q1 qb1 tr tr tr tr tr tr nb_trim vss vdd vss slicer
 Cq0 q0 vss {3f*cap_scale*wire_scale}
 Cq1 q1 vss {3f*cap_scale*wire_scale}
 

@@ -1,20 +1,23 @@
 * Slicer stand-in
 * Bench part only. The sign of inp - inn is taken at the rising clk edge
 * (clk crossing vdd/2) and q crosses vdd/2 25 ps later, held until the next
-* rising edge. Trims are ignored. The bridges and the flop add about 2.5 ps
-* to the 20 ps that the flop and ramp give at a 0.5 ps step, so the flop is set
-* 2.55 ps short. The bridges quantize both crossings to the simulator's time
-* points, so keep the step at 0.5 ps or less.
-.subckt slicer inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 nb_trim vdd vss
+* rising edge. Trims are ignored, and with park high q sits low and qb high.
+* The bridges and the flop add about 2.5 ps to the 20 ps that the flop and ramp
+* give at a 0.5 ps step, so the flop is set 2.55 ps short. The bridges
+* quantize both crossings to the simulator's time points, so keep the step at
+* 0.5 ps or less.
+.subckt slicer inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 nb_trim park vdd vss
 * input gates
 Cip inp vss 2f
 Cin inn vss 2f
 Cck clk vss 2f
+Cpark park vss 1f
 
 * sample
 Asgn [%vd(inp inn)] [dsgn] slicer_sign
 Aclk [%vd(clk vss)] [dclk] slicer_clock
-Aff dsgn dclk NULL NULL dq dqb slicer_ff
+Apark [%vd(park vss)] [dpark] slicer_clock
+Aff dsgn dclk NULL dpark dq dqb slicer_ff
 
 * outputs, crossing 5 ps into a 10 ps ramp
 Aout [dq dqb] [%vd(oq vss) %vd(oqb vss)] slicer_dac

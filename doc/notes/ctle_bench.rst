@@ -155,3 +155,14 @@ up to 14 mV. An offset search that runs while the far end still sends data
 would read this as offset. Either the transmitter must be idle during
 calibration, as the CTLE notes assume, or the series switches must isolate
 better at ss.
+
+Half opening with path mismatch
+-------------------------------
+
+The bench also prints ``half_opening_mismatch_mv``, the smallest half opening
+over ±16.2 ps about the lock point. The window adds to the nominal 12.2 ps the
+4 ps of data-to-edge spacing error at 3 sigma that the clock paths are sized
+for (``doc/notes/phase_mismatch.rst``). ``signoff sim signoff/imphase.toml ctle
+--corner ss`` on the schematic, with the parked slicer loads, gave 119.36 mV
+over ±12.2 ps and 102.36 mV over ±16.2 ps (eye height 297.88 mV, width
+0.9289 UI, 109.1 CPU s), against the design target of 20 mV.
