@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from imphase import lane, parameters  # noqa: E402
 from lanemodel import logic, scenarios  # noqa: E402
-from lanemodel.params import ASSUMPTIONS, load  # noqa: E402
+from lanemodel.loop import ModelError  # noqa: E402
+from lanemodel.params import ASSUMPTIONS, SLICERS, load  # noqa: E402
 
 LOCK_PPMS = (300.0, -300.0)
 LOCK_BITS = 2_000_000
@@ -21,6 +22,10 @@ TRAINING_PPMS = (0.0, 300.0, -300.0)
 RESUME_PPMS = (300.0, -300.0)
 IDLES = (10e-6, 100e-6)
 SEEDS = 4
+
+# Calibration ends within about 0.5 us, so a run with the far end silent
+# that does not lock is stopped at 5 us.
+QUIET_LIMIT_S = 5e-6
 
 
 def log(text):
@@ -40,6 +45,8 @@ def assumptions_text(params, residual_v):
     lines.append(f"  frequency offset {', '.join(f'{ppm:+g}' for ppm in LOCK_PPMS)} ppm as a phase ramp "
                  "of the transmitter's bit boundaries")
     lines.append("  a random divider start within one reference period at every start")
+    lines.append(f"  the far end sends PRBS7 through calibration, and the CTLE's open calibration switches "
+                 f"pass it to the slicers (pulse_cal, at most {params.pulse_cal.largest_v() * 1e3:.3g} mV)")
     return "\n".join(lines)
 
 
@@ -47,7 +54,13 @@ def assumptions_text(params, residual_v):
 def lock_runs(params, bits, residual_v):
     runs = []
     for ppm in LOCK_PPMS:
-        result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1)
+        try:
+            result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1)
+        except ModelError as error:
+            # count no bits, so that row lock_bits fails with a number
+            runs.append({"ppm": ppm, "seed": 1, "bits": 0, "errors": 0, "slips": 0, "failed": str(error)})
+            log(f"lock {ppm:+g} ppm: {error}, 0 bits counted")
+            continue
         runs.append(result)
         log(f"lock {ppm:+g} ppm: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
             f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
@@ -68,10 +81,29 @@ def training_runs(params, seeds):
             else:
                 start = "dividers never started"
             runs.append(result)
-            log(f"cold training {ppm:+g} ppm seed {seed}: {result['train_s'] * 1e6:.3f} us, "
+            if result["locked"]:
+                outcome = f"locked after {result['train_s'] * 1e6:.3f} us"
+            else:
+                outcome = f"no lock within {result['limit_s'] * 1e6:g} us"
+            if result["cal_fail"]:
+                outcome += ", cal_fail set"
+            left = ", ".join(f"{name} {value * 1e3:+.2f}" for name, value in zip(SLICERS, result["thresholds_v"]))
+            log(f"cold training {ppm:+g} ppm seed {seed}: {outcome}, "
                 f"{result.get('check_errors', '-')} errors in {result.get('check_bits', 0)} bits after lock, "
-                f"trims {result['trims']}, {start}, {result['cpu_s']:.1f} CPU s")
+                f"trims {result['trims']}, thresholds after trim {left} mV, {start}, {result['cpu_s']:.1f} CPU s")
     return runs
+
+
+def quiet_residual(params, seeds):
+    """Largest |threshold| after trim with the far end silent through calibration, for comparison."""
+    quiet = scenarios.without_leak(params)
+    largest = 0.0
+    for ppm in TRAINING_PPMS:
+        for seed in range(1, seeds + 1):
+            result = scenarios.cold_training(quiet, ppm, seed, check_words_count=64, limit_s=QUIET_LIMIT_S)
+            result.pop("lane")
+            largest = max(largest, calibration_residual(result))
+    return largest
 
 
 def resume_runs(params, seeds):
@@ -80,7 +112,15 @@ def resume_runs(params, seeds):
     for idle in IDLES:
         for ppm in RESUME_PPMS:
             for seed in range(1, seeds + 1):
-                result = scenarios.resume(params, ppm, idle, seed, drift_ui=0.5 if seed == 1 else None)
+                try:
+                    result = scenarios.resume(params, ppm, idle, seed, drift_ui=0.5 if seed == 1 else None)
+                except ModelError as error:
+                    # a lane that never trained has no resume, so it counts as the whole run
+                    runs.append({"ppm": ppm, "idle_s": idle, "seed": seed, "locked_s": None,
+                                 "resume_s": math.inf, "limit_s": scenarios.RESUME_LIMIT_S,
+                                 "bias_wait_s": None, "failed": str(error)})
+                    log(f"resume after {idle * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: {error}")
+                    continue
                 runs.append(result)
                 locked = result["locked_s"]
                 log(f"resume after {result['idle_s'] * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: locked "
@@ -91,46 +131,84 @@ def resume_runs(params, seeds):
 
 
 # figures
-def _number(run, key):
-    value = run[key]
+def _checked(value, what):
     if value is None:
         return math.inf
     if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
-        raise ValueError(f"{key} of a run is {value!r}, not a number")
+        raise ValueError(f"{what} is {value!r}, not a number")
     return float(value)
 
 
+def _number(run, key):
+    return _checked(run[key], f"{key} of a run")
+
+
+def failed_training(run):
+    """A training fails when it never locks or its calibration reports cal_fail."""
+    return not run["locked"] or bool(run["cal_fail"])
+
+
+def training_time(run):
+    """lane_en rising to locked, or the whole run for a failed training."""
+    return _number(run, "limit_s") if failed_training(run) else _number(run, "train_s")
+
+
 def resume_time(run):
-    """idle_req falling to the later of locked rising and the first word of the error-free run."""
-    return max(_number(run, "locked_s"), _number(run, "resume_s"))
+    """idle_req falling to the later of locked rising and the first word of the error-free run.
+
+    A resume that does not finish within its run counts as the whole run.
+    """
+    return min(max(_number(run, "locked_s"), _number(run, "resume_s")), _number(run, "limit_s"))
+
+
+def calibration_residual(run):
+    """Largest |threshold| that the trims leave on the four slicers of a training."""
+    values = run["thresholds_v"]
+    if len(values) != 4:
+        raise ValueError(f"{len(values)} slicer thresholds, not 4")
+    return max(abs(_checked(value, "a slicer threshold")) for value in values)
 
 
 def figures(locks, trainings, resumes, bias_startup_s):
-    """Figures of the bench from its runs; the worst run of each kind, sums for the lock runs."""
+    """Figures of the bench from its runs; the worst run of each kind, sums for the lock runs.
+
+    Every run that fails gives a finite figure that fails its row: a failed
+    training or resume counts as its whole run, a lock run without lock as no
+    bits.
+    """
     for name, runs in (("lock", locks), ("training", trainings), ("resume", resumes)):
         if not runs:
             raise ValueError(f"no {name} runs")
     if not math.isfinite(bias_startup_s) or bias_startup_s < 0:
         raise ValueError(f"bias start-up of {bias_startup_s!r} s")
-    waits = [_number(run, "bias_wait_s") for run in resumes]
-    return {
+    values = {
         "bits": sum(int(_number(run, "bits")) for run in locks),
         "errors": sum(int(_number(run, "errors")) for run in locks),
         "slips": sum(int(_number(run, "slips")) for run in locks),
-        "train_us": max(_number(run, "train_s") for run in trainings) * 1e6,
+        "train_us": max(training_time(run) for run in trainings) * 1e6,
+        "train_failures": sum(failed_training(run) for run in trainings),
         "train_errors": sum(int(_number(run, "check_errors")) if "check_errors" in run else 0
                             for run in trainings),
+        "cal_residual_mv": max(calibration_residual(run) for run in trainings) * 1e3,
         "resume_ns": max(resume_time(run) for run in resumes) * 1e9,
-        "resume_error_free_ns": max(_number(run, "resume_s") for run in resumes) * 1e9,
-        "resume_lock_ns": max(_number(run, "locked_s") for run in resumes) * 1e9,
+        "resume_failures": sum(resume_time(run) >= _number(run, "limit_s") for run in resumes),
+        "resume_error_free_ns": min(max(_number(run, "resume_s") for run in resumes),
+                                    max(_number(run, "limit_s") for run in resumes)) * 1e9,
+        "resume_lock_ns": min(max(_number(run, "locked_s") for run in resumes),
+                              max(_number(run, "limit_s") for run in resumes)) * 1e9,
         "bias_startup_ns": bias_startup_s * 1e9,
-        "bias_wait_ns": min(waits) * 1e9,
-        "bias_covered": int(min(waits) >= bias_startup_s),
     }
+
+    # the bias wait of the resumes that woke
+    waits = [_number(run, "bias_wait_s") for run in resumes if run["bias_wait_s"] is not None]
+    if waits:
+        values["bias_wait_ns"] = min(waits) * 1e9
+        values["bias_covered"] = int(min(waits) >= bias_startup_s)
+    return values
 
 
 def complete(values):
-    """True when every figure is finite, so that every run ended."""
+    """True when every figure is a finite number."""
     return all(math.isfinite(value) for value in values.values())
 
 
@@ -188,6 +266,8 @@ def main(argv=None):
     (folder / f"parameters-{args.corner}.json").write_text(json.dumps(params.to_dict(), indent=1) + "\n")
     model_start = lane.cpu_seconds()
     log(assumptions_text(params, RESIDUAL_V))
+    if params.trim.swapped:
+        log("the trip point falls as the trim code rises, so calibration drives each offset the wrong way")
 
     # logic library, rebuilt here if a source is newer
     log(f"logic: {logic.build()}")
@@ -197,12 +277,23 @@ def main(argv=None):
     trainings = training_runs(params, args.seeds)
     resumes = resume_runs(params, args.seeds)
     values = figures(locks, trainings, resumes, params.bias_startup_s)
+    values["cal_residual_quiet_mv"] = quiet_residual(params, args.seeds) * 1e3
 
-    slowest = worst(trainings, lambda run: _number(run, "train_s"))
+    slowest = worst(trainings, training_time)
     log(f"slowest cold training: {slowest['ppm']:+g} ppm seed {slowest['seed']}")
+    if values["train_failures"]:
+        log(f"{values['train_failures']} cold trainings failed (no lock or cal_fail), each counted as "
+            f"its whole run of {scenarios.TRAINING_LIMIT_S * 1e6:g} us")
+    widest = worst(trainings, calibration_residual)
+    log(f"largest threshold after trim: {values['cal_residual_mv']:.2f} mV at {widest['ppm']:+g} ppm "
+        f"seed {widest['seed']} with the far end sending PRBS7 through calibration, "
+        f"{values['cal_residual_quiet_mv']:.2f} mV with it silent")
     latest = worst(resumes, resume_time)
     log(f"slowest resume: {latest['idle_s'] * 1e6:.2f} us idle at {latest['ppm']:+g} ppm seed {latest['seed']}")
-    if not values["bias_covered"]:
+    if values["resume_failures"]:
+        log(f"{values['resume_failures']} resumes did not finish, each counted as its whole run of "
+            f"{scenarios.RESUME_LIMIT_S * 1e9:g} ns")
+    if "bias_covered" in values and not values["bias_covered"]:
         log(f"the logic's bias wait of {values['bias_wait_ns']:.1f} ns is shorter than the measured "
             f"start-up of {values['bias_startup_ns']:.2f} ns; the resume times include the difference")
 
@@ -217,7 +308,7 @@ def main(argv=None):
     sys.stdout.flush()
 
     if not complete(values):
-        log("a training or a resume did not finish")
+        log("a figure is not a finite number")
         return 1
     return 0
 

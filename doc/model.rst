@@ -39,7 +39,11 @@ after lock, ``--seeds`` the seeds of training and resume, and
    * - ``slips``
      - data decisions whose TX bit does not follow the previous one by exactly one, both runs
    * - ``train_us``
-     - longest time from ``lane_en`` rising to ``locked``
+     - longest time from ``lane_en`` rising to ``locked``, unfinished when a
+       calibration ends with ``cal_fail``
+   * - ``cal_residual_mv``
+     - largest \|threshold\| that the trims leave on any slicer, with the far end
+       sending PRBS7 through calibration
    * - ``train_errors``
      - errors in the 65,536 bits after each cold lock
    * - ``resume_ns``
@@ -63,7 +67,8 @@ to call:
      - smallest ``|v|`` at the data decision instants over the given TX bits, and the
        rising crossings of ``ck_dp``
    * - ``cold_training(params, ppm, seed)``
-     - time to ``locked`` and the errors after it
+     - time to ``locked``, ``cal_fail``, the thresholds after trim and the
+       errors after lock
    * - ``lock(params, ppm, bits, residual_v, seed)``
      - bits, errors and slips after lock, with the residual in the harmful direction
    * - ``resume(params, ppm, idle_s, seed)``
@@ -131,7 +136,15 @@ code, found by linear interpolation of the measured trip points:
 
    q = \left[\, v(\tau) + n(\tau) + o_p - v_{trip}(trim_p) > 0 \,\right]
 
-*o*\ :sub:`p` is the slicer's own offset. A positive trim raises the trip point.
+*o*\ :sub:`p` is the slicer's own offset. A positive trim raises the trip point
+of a correct slicer. A trip table that falls with the code is a trim DAC with
+its sign swapped, and the model keeps it, so that calibration on the model
+meets the same fault as the circuit.
+
+The transmitter keeps sending through calibration, so each trim search decides
+on the leak as well as on the offset. What the trims leave is each slicer's
+threshold *v*\ :sub:`trip`\ (*trim*\ :sub:`p`) - *o*\ :sub:`p`, which a perfect
+calibration makes zero.
 
 The demux outputs are packed exactly as ``imphase/bitmap.py`` gives them: the
 output at serial offset *o* with lag *L* holds the decision at *o* - 8\ *L* UI
@@ -432,8 +445,8 @@ The parameters of one corner are a JSON table, made by the short transistor
 runs of ``imphase/parameters.py`` at that corner and checked by
 ``lanemodel.params``, which refuses a missing field, an unknown field, a
 non-finite number, a sample time outside (0, UI/8], codes out of range or not
-rising, a delay outside [0, 125 ps) and trim codes that do not reach both
-ends.
+rising, a delay outside [0, 125 ps), trim codes that do not reach both ends
+and trip points that do not move one way with the code.
 
 .. list-table::
    :header-rows: 1
@@ -494,6 +507,9 @@ they stand until a bench measures them.
    * - Slicer offsets before trim
      - 10 mV rms, seeded, within ±40 mV
      - until the slicer mismatch bench reports the spread
+   * - Far end during calibration
+     - sending PRBS7, seen through ``pulse_cal``
+     - the open calibration switches of the CTLE
    * - Latency of a code to the clock pins
      - 100 ps
      - the CMOS part of the clock path at tt

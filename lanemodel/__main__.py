@@ -65,7 +65,8 @@ def main(argv=None):
             result.pop("lane")
             trainings.append(result)
             print(f"cold training {ppm:+g} ppm seed {seed}: "
-                  f"{result['train_s'] * 1e6:.3f} us, {result.get('check_errors', '-')} errors in "
+                  f"{result['train_s'] * 1e6:.3f} us, cal_fail {result['cal_fail']}, "
+                  f"{result.get('check_errors', '-')} errors in "
                   f"{result.get('check_bits', 0)} bits after lock, {result['cpu_s']:.1f} CPU s", flush=True)
     results["cold_training"] = trainings
 
@@ -97,8 +98,9 @@ def main(argv=None):
         "bits": sum(r["bits"] for r in locks),
         "errors": sum(r["errors"] for r in locks),
         "slips": sum(r["slips"] for r in locks),
-        "train_us": max(r["train_s"] for r in trainings) * 1e6,
+        "train_us": max(math.inf if r["cal_fail"] else r["train_s"] for r in trainings) * 1e6,
         "train_errors": sum(r.get("check_errors", 0) for r in trainings),
+        "cal_residual_mv": max(max(abs(v) for v in r["thresholds_v"]) for r in trainings) * 1e3,
         "resume_ns": max(r["resume_s"] for r in resumes) * 1e9,
         "bias_startup_ns": params.bias_startup_s * 1e9,
         "bias_covered": all(r["bias_covered"] for r in resumes),
@@ -118,7 +120,7 @@ def main(argv=None):
         plots.margin_scan(scan, folder / f"model_margin_scan_{params.corner}.png",
                           f"Model, {name}\nmargin about the lane code {lane['code']}, noise and jitter off")
         print(f"plots in {folder}")
-    failed = not all(r["locked"] for r in trainings) or math.isinf(figures["resume_ns"])
+    failed = math.isinf(figures["train_us"]) or math.isinf(figures["resume_ns"])
     return 1 if failed else 0
 
 

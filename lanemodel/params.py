@@ -131,6 +131,16 @@ class Pulse:
         """h(t) by linear interpolation, zero outside the sampled span."""
         return np.interp(t, self.times(), self.h_v, left=0.0, right=0.0)
 
+    def largest_v(self):
+        """Largest |v - dc| of any pattern: the sum over n of |h(t + n UI)| at its worst phase t."""
+        # a grid of at least 125 phases that holds every sample of h
+        per_ui = max(1, int(round(UI / self.dt_s)))
+        points = per_ui * math.ceil(125 / per_ui)
+        phase = UI * np.arange(points) / points
+        taps = np.arange(int(np.ceil(self.h_v.size * self.dt_s / UI)) + 1)
+        times = self.t0_s + phase[None, :] + taps[:, None] * UI
+        return float(np.abs(self.at(times)).sum(axis=0).max())
+
     def peak_s(self):
         """Delay from the bit boundary to the main cursor, the largest |h|."""
         index = int(np.argmax(np.abs(self.h_v)))
@@ -159,12 +169,20 @@ class Trim:
             raise ParameterError(f"{where} has {codes.size} codes and {trip.size} trip points")
         if codes[0] != -TRIM_LIMIT or codes[-1] != TRIM_LIMIT:
             raise ParameterError(f"{where}.codes must reach both ends, -31 and +31")
-        if np.any(np.diff(trip) <= 0):
-            raise ParameterError(f"{where}.trip_v does not rise with the code")
+        # Keep a table that falls with the code, a trim DAC with its sign
+        # swapped, so that the calibration on the model shows the fault.
+        steps = np.diff(trip)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise ParameterError(f"{where}.trip_v does not move one way with the code")
         return cls(codes, trip)
 
     def to_dict(self):
         return {"codes": [int(c) for c in self.codes], "trip_v": [float(v) for v in self.trip_v]}
+
+    @property
+    def swapped(self):
+        """True when the trip point falls as the code rises."""
+        return bool(self.trip_v[-1] < self.trip_v[0])
 
     def trip(self, code):
         """Trip point at a trim code, by linear interpolation of the measured points."""

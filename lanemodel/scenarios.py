@@ -180,6 +180,18 @@ def residual_hook(signs, residual_v):
     return apply
 
 
+def without_leak(params):
+    """The same corner with the far end silent through calibration: pulse_cal keeps its dc alone."""
+    table = load(params).to_dict()
+    table["pulse_cal"]["h_v"] = [0.0] * len(table["pulse_cal"]["h_v"])
+    return load(table)
+
+
+def thresholds(link):
+    """Input-referred threshold of each slicer, trip(trim) - offset, which calibration drives to 0."""
+    return [link.trip(slicer) - float(link.offsets[slicer]) for slicer in range(4)]
+
+
 # scenarios
 def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=False, registers=None,
                   edge_shift=0, limit_s=TRAINING_LIMIT_S):
@@ -187,18 +199,20 @@ def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=
 
     The slicers start from seeded offsets (the before-trim assumption), the
     transmitter sends PRBS7 at ppm from a seeded phase, and the dividers start
-    at a random phase. edge_shift moves the edge word by whole UI, as a wrong
-    divider release order would.
+    at a random phase. The far end keeps sending through calibration, so the
+    slicers see the CTLE's calibration leak (pulse_cal) while the trims are
+    searched, and thresholds_v holds what the trims leave. edge_shift moves the
+    edge word by whole UI, as a wrong divider release order would.
     """
     cpu = cpu_seconds()
     lane = make_lane(params, ppm, seed, offsets=before_trim_offsets(seed), trace=trace,
                      edge_shift=edge_shift)
     start = enable(lane, registers)
     locked = until_locked(lane, start + limit_s)
-    result = {"locked": locked, "train_s": lane.t - start if locked else math.inf,
+    result = {"locked": locked, "train_s": lane.t - start if locked else math.inf, "limit_s": limit_s,
               "ppm": ppm, "seed": seed, "cal_fail": lane.state["cal_fail"],
-              "trims": [lane.link.trim(s) for s in range(4)], "code": lane.codes[0],
-              "enabled_at": start}
+              "trims": [lane.link.trim(s) for s in range(4)], "thresholds_v": thresholds(lane.link),
+              "code": lane.codes[0], "enabled_at": start}
     if locked:
         first = len(lane.words)
         lane.run_until(lambda run: len(run.words) >= first + check_words_count, math.inf)
@@ -241,8 +255,8 @@ def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=Non
     index, decided, value = lane.recorded()
     sent = lane.link.bits(index)
     model = lane.link
-    thresholds = np.array([model.trip(slicer) - model.offsets[slicer] for slicer in range(2)])
-    signed = (2 * sent - 1) * (value - thresholds[np.arange(index.size) % 2])
+    levels = np.array(thresholds(model)[:2])
+    signed = (2 * sent - 1) * (value - levels[np.arange(index.size) % 2])
     return {
         "bits": 16 * len(words), "errors": int(errors.sum()), "slips": sample_slips(index),
         "data_margin_v": float(signed.min()),
@@ -317,7 +331,7 @@ def resume(params, ppm=0.0, idle_s=100e-6, seed=1, confirm_words=CONFIRM_WORDS, 
     restart = lane.releases[-1][1] if lane.releases else math.nan
     bias_wait = park_fall - pd_fall if pd_fall is not None and park_fall is not None else None
     result = {
-        "ppm": ppm, "idle_s": wake - asked, "seed": seed,
+        "ppm": ppm, "idle_s": wake - asked, "seed": seed, "limit_s": RESUME_LIMIT_S,
         "drift_ui": ppm * 1e-6 * (restart - stopped) / UI if stopped is not None else math.nan,
         "bias_wait_s": bias_wait,
         "bias_covered": bias_wait is not None and bias_wait >= params.bias_startup_s,

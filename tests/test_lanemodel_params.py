@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lanemodel.params import ASSUMPTIONS, ParameterError, Parameters, load
+from lanemodel.params import ASSUMPTIONS, UI, ParameterError, Parameters, Pulse, load
 
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
 
@@ -78,6 +78,7 @@ def broken(table, path, value):
     (("trim", "codes"), [-30, -24, -16, -8, 0, 8, 16, 24, 31]),
     (("trim", "codes"), [-31.0, -24, -16, -8, 0, 8, 16, 24, 31]),
     (("trim", "trip_v"), [0.0] * 9),
+    (("trim", "trip_v"), [-0.05, -0.04, -0.03, -0.01, 0.0, 0.01, 0.005, 0.03, 0.05]),
     (("clock", "codes"), [0, 21, 42, 63, 85, 106, 127, 149, 170, 191, 213, 256]),
     (("clock", "codes"), [21, 0, 42, 63, 85, 106, 127, 149, 170, 191, 213, 234]),
     (("clock", "codes"), [0, 21, 21, 63, 85, 106, 127, 149, 170, 191, 213, 234]),
@@ -91,6 +92,23 @@ def test_bad_parameters_raise(table, path, value):
     print(f"refused: {'.'.join(path)} = {value!r}")
     with pytest.raises(ParameterError):
         Parameters.from_dict(broken(table, path, value))
+
+
+def test_largest_output_sums_one_phase():
+    print("taps +100, -50 and +20 mV one UI apart at one phase give 170 mV")
+    h = [0.0] * 32
+    h[3], h[11], h[19], h[6] = 0.1, -0.05, 0.02, 0.04
+    pulse = Pulse.from_dict({"t0_s": 10e-12, "dt_s": UI / 8, "h_v": h, "dc_v": 0.003}, "pulse")
+    assert pulse.largest_v() == pytest.approx(0.17)
+
+
+def test_falling_trim_table_is_kept_as_a_swapped_sign(table):
+    falling = copy.deepcopy(table)
+    falling["trim"]["trip_v"] = [-value for value in table["trim"]["trip_v"]]
+    params = load(falling)
+    print("trip at +10:", params.trim.trip(10), "swapped:", params.trim.swapped)
+    assert params.trim.swapped and not load(table).trim.swapped
+    assert params.trim.trip(10) == pytest.approx(-18e-3)
 
 
 def test_pulse_samples_must_be_finite(table):

@@ -48,6 +48,23 @@ def test_calibration_leaves_the_leak_as_residual(trained, params):
     assert np.all(np.abs(residual) <= 1.8e-3 + 2.25e-3)
 
 
+def test_thresholds_are_trip_less_offset(trained, params):
+    expected = params.trim.trip(np.array(trained["trims"])) - scenarios.before_trim_offsets(1)
+    print("thresholds after trim (mV)", np.round(np.array(trained["thresholds_v"]) * 1e3, 2))
+    assert trained["thresholds_v"] == pytest.approx(expected.tolist(), abs=1e-12)
+
+
+def test_swapped_trim_sign_fails_calibration(params):
+    table = copy.deepcopy(params.to_dict())
+    table["trim"]["trip_v"] = [-value for value in table["trim"]["trip_v"]]
+    result = scenarios.cold_training(load(table), 0.0, seed=1, check_words_count=64, limit_s=5e-6)
+    print(f"swapped trim sign: trims {result['trims']}, cal_fail {result['cal_fail']}, thresholds (mV) "
+          f"{np.round(np.array(result['thresholds_v']) * 1e3, 1)}")
+    assert result["cal_fail"] == 1
+    assert all(abs(value) == 31 for value in result["trims"])
+    assert min(abs(value) for value in result["thresholds_v"]) > 40e-3
+
+
 def test_calibration_without_leak_ends_within_a_step(params):
     table = copy.deepcopy(params.to_dict())
     table["pulse_cal"]["h_v"] = [0.0] * len(table["pulse_cal"]["h_v"])

@@ -24,13 +24,14 @@ def lock_run(bits=1_000_000, errors=0, slips=0):
     return {"bits": bits, "errors": errors, "slips": slips}
 
 
-def training_run(train_s, check_errors=0):
-    return {"train_s": train_s, "check_errors": check_errors, "ppm": 0.0, "seed": 1}
+def training_run(train_s, check_errors=0, cal_fail=0, thresholds_v=(1e-3, -1e-3, 0.5e-3, 0.0)):
+    return {"train_s": train_s, "locked": train_s != math.inf, "cal_fail": cal_fail, "limit_s": 20e-6,
+            "thresholds_v": list(thresholds_v), "check_errors": check_errors, "ppm": 0.0, "seed": 1}
 
 
 def resume_run(locked_s, resume_s, bias_wait_s=11e-9):
     return {"locked_s": locked_s, "resume_s": resume_s, "bias_wait_s": bias_wait_s, "ppm": 300.0,
-            "seed": 1, "idle_s": 10e-6}
+            "seed": 1, "idle_s": 10e-6, "limit_s": 3e-6}
 
 
 def test_figures_sum_the_lock_runs_and_take_the_worst():
@@ -64,11 +65,44 @@ def test_resume_is_the_later_of_lock_and_error_free():
     assert bench.resume_time(resume_run(40e-9, 180e-9)) == pytest.approx(180e-9)
 
 
-def test_resume_without_lock_is_unfinished():
+def test_unfinished_runs_count_as_their_whole_run():
+    print("a resume without lock counts as 3 us, a training without lock as 20 us")
     values = bench.figures([lock_run()], [training_run(1e-6)], [resume_run(None, 30e-9)], 2e-9)
-    assert math.isinf(values["resume_ns"]) and not bench.complete(values)
+    assert values["resume_ns"] == pytest.approx(3000.0) and values["resume_failures"] == 1
+    assert values["resume_lock_ns"] == pytest.approx(3000.0) and bench.complete(values)
     values = bench.figures([lock_run()], [training_run(math.inf)], [resume_run(90e-9, 30e-9)], 2e-9)
-    assert math.isinf(values["train_us"]) and not bench.complete(values)
+    assert values["train_us"] == pytest.approx(20.0) and values["train_failures"] == 1
+    assert values["resume_failures"] == 0 and bench.complete(values)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_calibration_fails_the_training(order):
+    print("cal_fail after a lock at 0.8 us counts as the whole 20 us run")
+    trainings = [training_run(0.7e-6), training_run(0.8e-6, cal_fail=1)][::order]
+    values = bench.figures([lock_run()], trainings, [resume_run(90e-9, 30e-9)], 2e-9)
+    assert values["train_us"] == pytest.approx(20.0)
+    assert values["train_failures"] == 1
+    assert bench.worst(trainings, bench.training_time)["cal_fail"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_calibration_residual_is_the_largest_threshold_left(order):
+    trainings = [training_run(0.7e-6, thresholds_v=(2e-3, -9.5e-3, 1e-3, 0.0)),
+                 training_run(0.8e-6, thresholds_v=(7e-3, 3e-3, -1e-3, 8e-3))][::order]
+    values = bench.figures([lock_run()], trainings, [resume_run(90e-9, 30e-9)], 2e-9)
+    print(f"cal_residual_mv = {values['cal_residual_mv']:.2f}")
+    assert values["cal_residual_mv"] == pytest.approx(9.5)
+    assert bench.worst(trainings, bench.calibration_residual)["thresholds_v"][1] == -9.5e-3
+
+
+def test_lock_run_without_lock_counts_no_bits(monkeypatch):
+    def never(*args, **kwargs):
+        raise bench.ModelError("no lock within 20 us at +300 ppm, seed 1")
+
+    monkeypatch.setattr(bench.scenarios, "lock", never)
+    runs = bench.lock_runs(None, 2_000_000, 12e-3)
+    values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
+    assert values["bits"] == 0 and len(runs) == 2
 
 
 def test_short_bias_wait_shows():
@@ -93,6 +127,12 @@ def test_figures_refuse_garbled_runs():
         bench.figures(good[0], [training_run("0.7")], good[2], 2e-9)
     with pytest.raises(ValueError):
         bench.figures(*good, math.nan)
+    with pytest.raises(ValueError):
+        bench.figures(good[0], [training_run(1e-6, thresholds_v=(0.0, 0.0, 0.0))], good[2], 2e-9)
+    with pytest.raises(ValueError):
+        bench.figures(good[0], [training_run(1e-6, thresholds_v=(0.0, math.nan, 0.0, 0.0))], good[2], 2e-9)
+    with pytest.raises(KeyError):
+        bench.figures(good[0], [{"train_s": 1e-6, "locked": True, "limit_s": 20e-6}], good[2], 2e-9)
 
 
 def test_printed_figures_read_back():
@@ -132,6 +172,7 @@ def test_short_run_on_the_synthetic_set(capsys, tmp_path):
     assert found["resume_lock_ns"] <= found["resume_ns"] < 300
     assert found["resume_error_free_ns"] <= found["resume_ns"]
     assert found["bias_startup_ns"] == pytest.approx(1.9)
+    assert found["train_failures"] == 0 and 0 < found["cal_residual_mv"] < 12
     assert "residual 12 mV" in output and "tx_jitter_rms_s 0.3 ps" in output
     assert (tmp_path / "results.json").is_file()
 

@@ -385,6 +385,189 @@ The clock run costs 45 to 51 CPU s per simulated ns at every corner, for the
 same number of time points, so ss is not the slowest corner here. Each
 period held in the clock run costs 5 to 6.5 s.
 
+Model bench
+-----------
+
+Bench ``model`` (``benches/model.py``) makes the runs above at its corner on
+the header and netlist that signoff gives it, and then closes the logic around
+the model with that table. It runs lock at +300 and -300 ppm over 2,000,000
+bits each with the 12 mV residual in the harmful direction, cold training from
+four seeded starts at 0, +300 and -300 ppm, and resume after 10 and 100 µs of
+idle at ±300 ppm from four seeded starts each. You run it as signoff does
+with::
+
+    signoff sim signoff/imphase.toml model --corner ss
+
+Outside signoff, ``python3 benches/model.py --corner ss --params FILE`` runs the
+model part alone on a parameter file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``bits``, ``errors``, ``slips``
+     - bits compared after lock, their errors and the slips, both lock runs
+       together
+   * - ``train_us``
+     - longest time from ``lane_en`` rising to ``locked`` over the cold
+       trainings
+   * - ``train_failures``
+     - cold trainings that did not lock within 20 µs or whose calibration
+       ended with ``cal_fail``
+   * - ``cal_residual_mv``
+     - largest \|trip(trim) - offset\| of any slicer after cold training, with
+       the far end sending PRBS7 through calibration
+   * - ``cal_residual_quiet_mv``
+     - the same with the far end silent, for comparison
+   * - ``resume_ns``
+     - longest time from ``idle_req`` falling to locked and error-free
+   * - ``resume_failures``
+     - resumes that did not finish within their 3 µs run
+   * - ``bias_startup_ns``
+     - the bias start-up of the parameter runs, which the resume times include
+   * - ``params_cpu_s``, ``model_cpu_s``, ``cpu_s``
+     - CPU seconds of the parameter runs, of the model and of the whole bench
+
+Every run that fails gives a finite figure that fails its row, so that a fault
+shows as a failed row and never as a missing value. A training fails when it
+does not lock within its 20 µs run, and also when its calibration ends with
+``cal_fail``, because the logic then goes on to acquisition with the trims it
+has and may still lock. A failed training counts as the whole 20 µs in
+``train_us``. A lock run without lock counts no bits. A resume that does not
+finish, or whose cold training never locked, counts as its whole 3 µs run. The
+bench exits with an error only when a figure is not a finite number.
+
+Calibration with the far end sending
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``cal`` high the CTLE's input gates are tied to ``vcm_in`` through series
+switches, and the open switches still pass part of the far end's signal (design
+review L7). The model takes this leak from the ``pulse_cal`` run. While ``cal``
+is high every slicer sees the leak response to the symbols sent in place of the
+pulse response, and the cold trainings keep the transmitter sending PRBS7
+through calibration. Each trim search therefore decides on the leak as well as
+on the slicer's offset, and ``cal_residual_mv`` is what the trims leave. The
+bench repeats the trainings with the leak response set to zero to give
+``cal_residual_quiet_mv``.
+
+Calibration moves each trim bit by the majority of 64 decisions, so a leak that
+is as often positive as negative at the sampling instant moves the result
+little. At ss, where the leak reaches 13.9 mV at its worst phase, the trims
+leave at most 2.90 mV, against 2.33 mV with the far end silent. Sixteen seeds
+(48 trainings, 192 trim searches) give 2.95 and 2.39 mV, from
+``python3 -m imphase.parameters --corner ss --out DIR`` and then
+``python3 benches/model.py --corner ss --params DIR/parameters-ss.json --seeds 16
+--bits 16000``. At tt and ff the leak is under 0.4 mV and the two figures are
+equal. What is left is mostly the trim step (1.90 to 1.97 mV) and the 0.45 mV
+by which the trip point follows the slicer's previous decision. Calibration
+with the far end sending therefore meets the 12 mV residual that the lock runs
+assume, and the switches need no more isolation for it. Row ``cal_residual``
+holds ``cal_residual_mv`` to 12 mV at every corner.
+
+Results
+~~~~~~~
+
+Each column is ``signoff sim signoff/imphase.toml model --corner CORNER`` on
+the schematic with ``park`` in the slicer. Every figure is a model estimate
+under the jitter and noise that ``doc/model.rst`` states. At ff, where the whole
+lane has no operating point, every parameter deck converges as it stands.
+
+.. list-table:: Bench ``model``, the logic on the model with parameters from the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``bits`` / ``errors`` / ``slips``
+     - 4,000,000 / 0 / 0
+     - 4,000,000 / 0 / 0
+     - 4,000,000 / 0 / 0
+   * - Smallest data margin in the lock runs (mV)
+     - 133.4
+     - 127.5
+     - 128.7
+   * - ``train_us`` / ``train_failures``
+     - 0.7235 / 0
+     - 0.7235 / 0
+     - 0.7235 / 0
+   * - ``cal_residual_mv`` / ``cal_residual_quiet_mv``
+     - 2.00 / 2.00
+     - 2.90 / 2.33
+     - 1.80 / 1.80
+   * - ``resume_ns`` / error-free from (ns)
+     - 97 / 22.1
+     - 129 / 27.5
+     - 129 / 24.0
+   * - ``bias_startup_ns``
+     - 1.862
+     - 2.817
+     - 1.192
+   * - ``params_cpu_s`` / ``model_cpu_s`` / ``cpu_s``
+     - 304.1 / 57.2 / 361.4
+     - 293.3 / 55.0 / 348.5
+     - 304.1 / 58.5 / 362.8
+
+Every cold training locks 0.7235 µs after ``lane_en``, because the sequencer's
+waits, the calibration steps and the gears have fixed lengths. The slowest
+resume at ss and ff (129 ns, against 95.5 to 97 ns for the others) is the
+100 µs idle at -300 ppm from seed 3, where ``locked`` rises late while the
+words are error-free from 22 ns.
+
+Swapped trim sign
+~~~~~~~~~~~~~~~~~
+
+``tests/faults/trim_sign.patch`` is a deliberate test bug that swaps the gates
+of the slicer's four trim sign switches, so a positive code lowers the trip
+point. The trim run measures the sign rather than assuming it, the parameter
+loader keeps the falling table, and the bench says so before its runs.
+Calibration then moves every offset the wrong way. Each column below is
+``signoff sim signoff/imphase.toml model --corner CORNER`` on a copy of the
+project with the patch applied.
+
+.. list-table:: Bench ``model`` with the trim sign swapped, from the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``trim_step_mv``
+     - -1.9025
+     - -1.9711
+     - -1.9493
+   * - ``train_us`` / ``train_failures``
+     - 20 / 12
+     - 20 / 12
+     - 20 / 12
+   * - ``cal_residual_mv``
+     - 87.8
+     - 89.5
+     - 89.2
+   * - ``bits`` / ``errors`` / ``slips``
+     - 4,000,000 / 0 / 0
+     - 4,000,000 / 0 / 0
+     - 4,000,000 / 0 / 0
+   * - ``resume_ns``
+     - 97
+     - 352
+     - 97
+   * - ``cpu_s``
+     - 376.0
+     - 289.8
+     - 335.3
+
+Every search ends at code +31 or -31 with ``cal_fail`` set, and the thresholds
+after trim lie between 58 and 90 mV. Every training still locks after
+0.7235 µs with no errors after lock, because the eye is wide enough for such
+thresholds, so only the ``cal_fail`` status shows the fault. That is why a
+failed calibration fails its training. Row ``cold_training`` fails at every
+corner. At ss the resumes that keep those trims also lock late (352 ns at
++300 ppm, seed 1), so rows ``resume`` and ``resume_stretch`` fail there too.
+The lock runs set each threshold to the harmful residual when ``cal`` falls,
+so their rows hold.
+
 Failures met
 ------------
 
@@ -450,3 +633,17 @@ Singular matrix in the demux clock load
    rail, show a singular matrix at their inner drain node during gmin
    stepping at tt and ss. Stepping completes and the check against whole
    demuxes agrees within 0.001 ps, so the part is kept.
+
+Calibration failure read as a pass
+   The first model bench took ``train_us`` from the time to lock alone. The
+   logic goes on to acquisition after ``cal_fail``, so a training whose
+   calibration failed but which still locked counted as a pass, and a training
+   that never locked printed ``inf``, which signoff reads as no value. A failed
+   training now counts as its whole 20 µs run, and every other run that fails
+   gives a finite figure as well.
+
+Swapped trim table refused
+   ``lanemodel.params`` refused a trim table that did not rise with the code,
+   so a trim DAC with its sign swapped stopped the bench before any training
+   and gave no figure. The loader now refuses only a table that does not move
+   one way with the code, and the bench prints a line when the table falls.
