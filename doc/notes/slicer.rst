@@ -42,11 +42,32 @@ pairs' gm.
      - magnitude, 0 to 31
    * - ``nb_trim``
      - bias line, 10 uA a fin
+   * - ``park``
+     - high resets the latch (``q`` low, ``qb`` high), asserted only while ``clk`` is low
 
 The trim code is ``T = (trim5 ? -1 : +1) * magnitude``. The trip point, the
 value of ``v(inp) - v(inn)`` at which ``q`` goes from 0 to 1, moves by ``+T``
 steps. A positive code raises ``vtb`` above ``vta``, so ``inp`` needs more drive
 to win.
+
+Park
+----
+
+``park`` is asserted while ``clk`` is held low, so the StrongARM is precharged
+and both NAND inputs are high. It turns off ``Nphold``, which feeds ``Npset_b``,
+the device that holds ``qi`` high, and turns on ``Npark``, a 1-fin pull-down on
+``qi``. Nothing then holds ``qi`` up, so the latch resets (``q`` low, ``qb``
+high) whatever it held, and a parked slicer has exactly this one operating
+point. The reset latch conducts nothing but leakage. With ``park`` low the
+slicer works as before, and the only load added to the latch is the drain of
+``Npark`` on ``qi``.
+
+The trim divider and, while ``nb_trim`` is biased, the trim mirror stay on in
+park. They set the trim voltages, which take several nanoseconds to return from
+a rail (the divider and its capacitors alone have a time constant of about
+3.5 ns), while the lane compares data 1.8 ns after ``park`` falls. With ``pd``
+high the bias block holds ``nb_trim`` at ``vss``, so an idle slicer draws its
+divider current and leakage only.
 
 Design failures
 ---------------
@@ -73,8 +94,8 @@ converge. The new trim has no clocked foot, and every node has a DC path in
 both clock states (the off bank branches are held at a rail by their own
 source devices). Four slicers on one 150 Ohm source converge and run at tt, ss
 and ff (``slicer_four.sp``). The NAND latch remains bistable at DC with the
-clock low, and in the 13-slicer trip deck some starting points needed source
-stepping, which succeeded every time.
+clock and ``park`` low, and in the 13-slicer trip deck some starting points
+needed source stepping, which succeeded every time.
 
 **Trim transfer compressive and not monotonic.** With current injected on
 ``xp`` and ``xn``, the trip point moved by about 1.5 mV for each doubling of the
@@ -104,9 +125,29 @@ latch node by 12.8 ps at ss instead of 20 ps, but the StrongARM itself became
 slower (first output 47 ps at ss with 1 mV, against 36.7 ps before), because
 the trim pair adds drain capacitance on ``xp`` and ``xn`` and the bench now
 drives the input at the ss common mode of 0.47 V through 160 Ohm. Clock-to-q
-at ss is 59.9 ps with 1 mV against about 40 ps. A faster latch core (more tail
-current, or a smaller trim pair with a larger trim voltage) is the next step,
-within the supply current of about 0.1 mA.
+at ss is 60.3 ps with 1 mV (59.9 ps before the park reset) against about
+40 ps. A faster latch core (more tail current, or a smaller trim pair with a
+larger trim voltage) is the next step, within the supply current of about
+0.1 mA.
+
+**Metastable latches in the idle lane.** With ``pd`` high and the clocks held
+low, the lane's operating point found each SR latch at its unstable balance,
+with ``qi`` and ``qbi`` near 0.34 V at tt, so the NAND gates and the output
+buffers conducted. The four slicers drew 491.5 uA at tt, and the idle lane drew
+6.3 % of its active supply current at tt and 5.8 % at ss against 2 %. The
+slicer now has a ``park`` input that resets the latch, and the idle lane draws
+0.38 % at tt and 0.50 % at ss (figures below).
+
+**Park by overpowering the latch.** The first park device was an NMOS from
+``qi`` to ``vss`` on ``park``, which has to overpower ``Npset_b`` in a set
+latch. In a transient from a set latch, 1 fin failed at every corner, and 2
+fins flipped the latch at tt and ss but left ``qi`` at 0.46 V at ff with the slicer
+drawing 155 uA. With 3 fins it flipped at ff as well. A PMOS from ``vdd`` to ``qbi`` on
+the complement of ``park`` (1 or 2 fins) failed at every corner, alone or with
+a 1-fin pull-down on ``qi``. ``park`` now cuts the holder from ``vdd`` instead,
+so a 1-fin pull-down meets no opposition. The cut costs no measurable
+clock-to-q (59.9 ps at ss with ``Nphold`` alone), and the drain of ``Npark`` on
+``qi`` costs 0.4 ps at ss.
 
 Figures
 -------
@@ -120,7 +161,9 @@ slicers at codes 0, +31, -31 and +5 from one 150 Ohm source at 0.5 V and one
 clock. Clock-to-q is from ``clk`` at ``vdd/2`` to the later of ``q`` and ``qb``
 at ``vdd/2``, worst of both decisions, with data toggling every period. The
 trip point is found by bisection over noiseless transient runs on the decision
-of the third clock edge, with ``q`` low from the edge before.
+of the third clock edge, with ``q`` low from the edge before. Each deck is run
+at one corner with ``build/venv/bin/python3 -m imphase.spice
+benches/design/DECK.sp --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -141,23 +184,23 @@ of the third clock edge, with ``q`` low from the edge before.
      - 5.6 ps
      - ``slicer_dynamic.sp``
    * - Clock-to-q, 1 mV
-     - 41.6 ps
-     - 59.9 ps
-     - 30.2 ps
+     - 41.8 ps
+     - 60.3 ps
+     - 30.4 ps
      - ``slicer_dynamic.sp``
    * - Clock-to-q, 10 mV
-     - 37.5 ps
-     - 54.0 ps
-     - 27.1 ps
+     - 37.7 ps
+     - 54.4 ps
+     - 27.2 ps
      - ``slicer_dynamic.sp``
    * - Clock-to-q, 100 mV
-     - 33.7 ps
-     - 48.4 ps
-     - 24.3 ps
+     - 34.0 ps
+     - 48.8 ps
+     - 24.5 ps
      - ``slicer_dynamic.sp``
    * - First output, 1 mV
-     - 34.2 ps
-     - 47.1 ps
+     - 34.7 ps
+     - 47.7 ps
      - 25.6 ps
      - ``slicer_dynamic.sp``
    * - Supply current, 8 GHz, toggling data, 1 mV
@@ -189,7 +232,7 @@ difference. The range is the trip point at code +31 or -31 less that at code 0.
      - ff
    * - Code 0
      - -0.44 mV
-     - -0.44 mV
+     - -0.51 mV
      - -0.31 mV
    * - Codes +1 and -1
      - +1.67 and -2.56 mV
@@ -197,7 +240,7 @@ difference. The range is the trip point at code +31 or -31 less that at code 0.
      - +1.88 and -2.43 mV
    * - Codes +2 and -2
      - +3.73 and -4.61 mV
-     - +4.00 and -5.09 mV
+     - +3.93 and -5.09 mV
      - +4.00 and -4.55 mV
    * - Codes +4 and -4
      - +7.83 and -8.72 mV
@@ -217,7 +260,7 @@ difference. The range is the trip point at code +31 or -31 less that at code 0.
      - +59.2 and -60.0 mV
    * - Range from code 0
      - +57.4 and -57.8 mV
-     - +58.5 and -60.4 mV
+     - +58.6 and -60.3 mV
      - +59.5 and -59.7 mV
    * - Smallest step (codes 16 to 31)
      - 1.71 mV
@@ -225,5 +268,135 @@ difference. The range is the trip point at code +31 or -31 less that at code 0.
      - 1.80 mV
    * - Largest step
      - 2.12 mV (0 to +-1)
-     - 2.39 mV (0 to -1)
+     - 2.32 mV (0 to -1)
      - 2.19 mV (0 to +1)
+
+Park figures
+------------
+
+``slicer_park.sp`` clocks three slicers through three decisions with ``inp``
+10 mV above ``inn``, so each latch is set, and then holds ``clk`` low. The first
+slicer is parked from a 1 kOhm register output 200 ps later, the second never
+parks, and the third is parked with its clock and ``nb_trim`` at ``vss``, as in
+an idle lane. Currents are averaged over the last 0.5 ns of the 2 ns run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``q`` falls after the ``park`` source crosses ``vdd/2``
+     - 43 ps
+     - 59 ps
+     - 32 ps
+   * - ``q`` and ``qb`` parked
+     - 0 and ``vdd``
+     - 0 and ``vdd``
+     - 0 and ``vdd``
+   * - Latch not parked, ``q`` 1.5 ns after the last decision
+     - ``vdd``
+     - ``vdd``
+     - ``vdd``
+   * - Supply current, parked, ``nb_trim`` on
+     - 16.5 uA
+     - 14.3 uA
+     - 21.0 uA
+   * - Supply current, not parked, clock stopped, ``nb_trim`` on
+     - 16.5 uA
+     - 14.3 uA
+     - 21.0 uA
+   * - Supply current, parked, ``nb_trim`` at ``vss``
+     - 5.1 uA
+     - 4.8 uA
+     - 6.6 uA
+
+The idle current of the whole lane below is the operating point that
+``imphase.lane.run_idle`` takes (``pd``, ``park`` and ``div_rst`` high) on
+the schematic, at data code 22 at tt and 230 at ss with every trim at 0. The
+percentage is taken against the mean active supply current of the last lane
+runs (8,069 uA at tt and 6,804 uA at ss, in ``doc/notes/lane.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Idle lane
+     - tt
+     - ss
+     - ff
+   * - Supply current
+     - 30.6 uA
+     - 33.9 uA
+     - no operating point
+   * - Share of the active current
+     - 0.38 %
+     - 0.50 %
+     - no operating point
+   * - CPU (s)
+     - 100
+     - 92
+     - 919
+
+Of the idle current at tt, the four slicers draw 20.3 uA (their trim dividers)
+and the ``vcm_in`` divider 10 uA, and at ss 19.0 uA and 7.9 uA. The rest is
+leakage.
+
+At ff the idle operating point fails as before the park reset (gmin and source
+stepping and the transient start fail at ``ibias``), and it fails the same way
+with the slicers replaced by their stand-ins, so the slicers are not its cause.
+
+The park reset moved the slicer's own figures as below. The earlier figures are
+from the same decks on the slicer without ``park``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Without park
+     - With park
+   * - Clock-to-q, 1 mV
+     - tt
+     - 41.6 ps
+     - 41.8 ps
+   * -
+     - ss
+     - 59.9 ps
+     - 60.3 ps
+   * -
+     - ff
+     - 30.2 ps
+     - 30.4 ps
+   * - First output, 1 mV
+     - tt
+     - 34.2 ps
+     - 34.7 ps
+   * -
+     - ss
+     - 47.1 ps
+     - 47.7 ps
+   * -
+     - ff
+     - 25.6 ps
+     - 25.6 ps
+   * - Sampling instant, pin step
+     - tt, ss, ff
+     - 1.9, 0.8 and 1.7 ps
+     - 1.9, 0.8 and 1.7 ps
+   * - Trim range from code 0
+     - tt
+     - +57.4 and -57.8 mV
+     - +57.4 and -57.8 mV
+   * -
+     - ss
+     - +58.5 and -60.4 mV
+     - +58.6 and -60.3 mV
+   * -
+     - ff
+     - +59.5 and -59.7 mV
+     - +59.5 and -59.7 mV
+
+The trip points at tt and ff are unchanged, and at ss codes 0 and +2 moved by
+one bisection step (0.07 mV). Each corner's four trim and timing decks took
+440 to 490 CPU s, about 390 of them in ``slicer_trip.sp``.
