@@ -13,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from imphase import lane, parameters  # noqa: E402
 from lanemodel import logic, scenarios  # noqa: E402
 from lanemodel.loop import ModelError  # noqa: E402
-from lanemodel.params import ASSUMPTIONS, SLICERS, load  # noqa: E402
+from lanemodel.params import ASSUMPTIONS, SLICERS, assumption, load  # noqa: E402
 
 LOCK_PPMS = (300.0, -300.0)
+LOCK_SPACING_SIGNS = (1, -1)
 LOCK_BITS = 2_000_000
 RESIDUAL_V = 12e-3
 TRAINING_PPMS = (0.0, 300.0, -300.0)
@@ -42,6 +43,9 @@ def assumptions_text(params, residual_v):
         lines.append(f"  {name} {shown}: {source}")
     lines.append(f"  noise {params.noise_rms_v * 1e3:.4g} mV rms at the slicer input, from the parameter runs")
     lines.append(f"  slicer residual {residual_v * 1e3:g} mV in the harmful direction in the lock runs")
+    lines.append(f"  data-to-edge spacing error of +{assumption('spacing_error_s') * 1e12:g} ps and "
+                 f"-{assumption('spacing_error_s') * 1e12:g} ps on both edge clocks, one lock run each "
+                 "at each frequency offset")
     lines.append(f"  frequency offset {', '.join(f'{ppm:+g}' for ppm in LOCK_PPMS)} ppm as a phase ramp "
                  "of the transmitter's bit boundaries")
     lines.append("  a random divider start within one reference period at every start")
@@ -52,20 +56,25 @@ def assumptions_text(params, residual_v):
 
 # runs
 def lock_runs(params, bits, residual_v):
+    """Lock at each frequency offset with the spacing error of either sign, bits each."""
     runs = []
     for ppm in LOCK_PPMS:
-        try:
-            result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1)
-        except ModelError as error:
-            # count no bits, so that row lock_bits fails with a number
-            runs.append({"ppm": ppm, "seed": 1, "bits": 0, "errors": 0, "slips": 0, "failed": str(error)})
-            log(f"lock {ppm:+g} ppm: {error}, 0 bits counted")
-            continue
-        runs.append(result)
-        log(f"lock {ppm:+g} ppm: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
-            f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
-            f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
-            f"{result['cpu_s']:.1f} CPU s")
+        for sign in LOCK_SPACING_SIGNS:
+            spacing = sign * assumption("spacing_error_s")
+            name = f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps"
+            try:
+                result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1, spacing_s=spacing)
+            except ModelError as error:
+                # count no bits, so that row lock_bits fails with a number
+                runs.append({"ppm": ppm, "spacing_s": spacing, "seed": 1, "bits": 0, "errors": 0, "slips": 0,
+                             "failed": str(error)})
+                log(f"{name}: {error}, 0 bits counted")
+                continue
+            runs.append(result)
+            log(f"{name}: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
+                f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
+                f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
+                f"{result['cpu_s']:.1f} CPU s")
     return runs
 
 
@@ -247,7 +256,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--params", help="parameter file to use in place of the transistor runs (outside signoff)")
-    parser.add_argument("--bits", type=int, default=LOCK_BITS, help="bits after lock at each offset")
+    parser.add_argument("--bits", type=int, default=LOCK_BITS,
+                        help="bits after lock at each offset and each sign of spacing error")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds of each training and resume case")
     parser.add_argument("--jobs", type=int, default=2, help="parameter runs side by side")
     args = parser.parse_args(argv)
@@ -274,6 +284,11 @@ def main(argv=None):
 
     # lock, training and resume
     locks = lock_runs(params, args.bits, RESIDUAL_V)
+    margins = [run for run in locks if "data_margin_v" in run]
+    if margins:
+        closest = min(margins, key=lambda run: run["data_margin_v"])
+        log(f"smallest data margin in the lock runs: {closest['data_margin_v'] * 1e3:.1f} mV at "
+            f"{closest['ppm']:+g} ppm, spacing {closest['spacing_s'] * 1e12:+g} ps")
     trainings = training_runs(params, args.seeds)
     resumes = resume_runs(params, args.seeds)
     values = figures(locks, trainings, resumes, params.bias_startup_s)

@@ -20,12 +20,13 @@ You run the model on a parameter file of one corner with::
     python3 -m lanemodel PARAMS.json --run build/run/model/tt --plots build/run/model/tt
 
 It prints the fit of the code map, the lane's code and trims with the model's
-margin at them, six cold trainings, lock over 2,000,000 bits at +300 and at
--300 ppm, twelve resumes after 10 and 100 µs of idle, and the figures below,
-and writes them to ``results.json`` in the run folder. ``--bits`` sets the bits
-after lock, ``--seeds`` the seeds of training and resume, and
-``--register 0x01=20`` writes a register after reset (here the bias wait, in
-``clk_ctl`` cycles). The whole run takes about 45 CPU s.
+margin at them, six cold trainings, four lock runs of 2,000,000 bits (+300 and
+-300 ppm, each with the edge clocks 4 ps late and 4 ps early), twelve resumes
+after 10 and 100 µs of idle, and the figures below, and writes them to
+``results.json`` in the run folder. ``--bits`` sets the bits of each lock run,
+``--seeds`` the seeds of training and resume, and ``--register 0x01=20`` writes
+a register after reset (here the bias wait, in ``clk_ctl`` cycles). The whole
+run takes about 80 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +34,11 @@ after lock, ``--seeds`` the seeds of training and resume, and
    * - Figure
      - Meaning
    * - ``bits``
-     - bits compared after lock, both runs together
+     - bits compared after lock, the four lock runs together
    * - ``errors``
-     - bits of the logic's words that differ from the bits sent, both runs
+     - bits of the logic's words that differ from the bits sent, the four lock runs
    * - ``slips``
-     - data decisions whose TX bit does not follow the previous one by exactly one, both runs
+     - data decisions whose TX bit does not follow the previous one by exactly one, the four lock runs
    * - ``train_us``
      - longest time from ``lane_en`` rising to ``locked``, unfinished when a
        calibration ends with ``cal_fail``
@@ -69,8 +70,9 @@ to call:
    * - ``cold_training(params, ppm, seed)``
      - time to ``locked``, ``cal_fail``, the thresholds after trim and the
        errors after lock
-   * - ``lock(params, ppm, bits, residual_v, seed)``
+   * - ``lock(params, ppm, bits, residual_v, seed, spacing_s)``
      - bits, errors and slips after lock, with the residual in the harmful direction
+       and the edge clocks ``spacing_s`` late
    * - ``resume(params, ppm, idle_s, seed)``
      - resume time, bias wait and drift
    * - ``margin_scan``, ``training_trace``
@@ -116,13 +118,17 @@ The reference crosses at *t*\ :sub:`ref`\ (*k*) = *t*\ :sub:`0` + *kT* +
 
 .. math::
 
-   T_p(k) = t_{ref}(k) + D_p(k) + j_p(k)
+   T_p(k) = t_{ref}(k) + D_p(k) + j_p(k) + s_p
 
 where *D*\ :sub:`p` follows the code map *d*\ :sub:`p`\ (*c*) by the change of
 the delay folded into ±T/2, so that a clock moves smoothly through the period
 as the code moves. The data pins take the data code *c*, the edge pins the
 edge path's own code (*c* + 64 from the logic). A new code reaches the
-crossings that come later than its change plus 100 ps.
+crossings that come later than its change plus 100 ps. *s*\ :sub:`p` is the
+data-to-edge spacing error of the two paths, a fixed *s* on ``ck_ep`` and
+``ck_en`` and zero on ``ck_dp`` and ``ck_dn``. It is zero unless a run gives
+it (``Link(spacing_s=...)``), and a value that is not a finite number within a
+quarter UI is refused.
 
 The code map *d*\ :sub:`p`\ (*c*) is an interpolation law fitted to the delays
 that the parameter run measures at ten codes, as described under Code map
@@ -504,6 +510,10 @@ they stand until a bench measures them.
    * - Slicer residual in the lock runs
      - 12 mV, harmful direction
      - the specification's limit, until the slicer mismatch bench reports one
+   * - Data-to-edge spacing error in the lock runs
+     - 4.0 ps on both edge clocks, late in one run and early in another
+     - 3 σ of the larger pair (D1 to E1) in the 12-seed mismatch run of
+       ``refbuf`` and both paths at tt, ``doc/notes/phase_mismatch.rst``
    * - Slicer offsets before trim
      - 10 mV rms, seeded, within ±40 mV
      - until the slicer mismatch bench reports the spread
@@ -530,6 +540,14 @@ for the other, is used. In the lock runs the slicers calibrate from their
 seeded offsets, and when ``cal`` falls every slicer's offset is replaced so that
 its threshold is exactly that signed residual.
 
+The loop centres the edge samples on the crossings, so a spacing error moves
+the data samples off the eye centre by its whole value, and the eye's shape
+decides which sign costs more. The lock runs therefore take the spacing error
+with both signs at each frequency offset. Both edge clocks take the same sign,
+because opposite signs on E0 and E1 would partly cancel in the loop's votes.
+The balance phases that choose the residual's signs are found with each edge
+sample half a UI plus the spacing error after its data sample.
+
 Errors are counted on the logic's words against the bits sent, with the
 alignment fixed by the first words and searched again only when a word has
 more than four errors (a realignment). Slips are counted on the model's own
@@ -550,8 +568,9 @@ sample delay, the duty cycle of the clocks beyond the measured delays of
 ``ck_dp`` and ``ck_dn``, any nonlinearity of the CTLE (the output is linear in
 the symbols), the slicers' own noise unless ``noise_rms_v`` includes it, supply
 and substrate noise, a second lane, device mismatch (the
-residual stands for it), the bias settling (the clocks are absent until the
-bias is within 1 %), and the clock during a code change, which the
+residual and the spacing error stand for it) and the duty error that it gives
+each clock (3.3 to 4.4 ps at 3 σ in the mismatch run), the bias settling (the
+clocks are absent until the bias is within 1 %), and the clock during a code change, which the
 ``codestep`` bench covers. The transmitter's jitter moves each bit's whole
 pulse.
 
@@ -564,7 +583,9 @@ pins start at codes 0 and 64. The planning of the events is
 Results on the synthetic set
 ----------------------------
 
-No corner has measured parameters yet. The synthetic set
+Bench ``model`` measures its parameters at each corner in its own run, and
+``lanemodel/corners/tt.json`` holds one measured tt set for the logic bench
+and the plots (results in ``doc/notes/model_benches.rst``). The synthetic set
 ``tests/cases/lanemodel_synthetic_tt.json`` (written by
 ``tests/cases/lanemodel_synthetic.py``, nothing in it measured) has a 0.15 V
 main cursor 255 ps after the bit boundary with a few per cent of ISI, clock
@@ -584,12 +605,13 @@ not results of the design.
      - 133.1 mV
    * - Cold training, ±300 ppm, 3 seeds each
      - 0.725 µs, 0 errors in 65,536 bits after each lock
-   * - Lock at +300 and -300 ppm, 12 mV harmful residual
-     - 2,000,000 bits each (4,000,000 together), 0 errors, 0 slips
+   * - Lock at +300 and -300 ppm, 12 mV harmful residual, spacing error +4 and -4 ps
+     - 2,000,000 bits each (8,000,000 together), 0 errors, 0 slips,
+       smallest data margin 106.3 mV (+300 ppm, +4 ps)
    * - Resume after 10 and 100 µs at ±300 ppm, 3 seeds each
      - at most 23.6 ns, bias wait 11 ns against 1.9 ns of start-up
    * - CPU of the whole run
-     - 42 s
+     - 78 s
 
 .. figure:: img/model_training_tt.png
 
@@ -627,6 +649,8 @@ law from the parameter run's codes and reduces to the tangent law for
 sinusoidal inputs, every code's pins decode back to it, +300 ppm moves the
 bit boundaries by -0.61 codes a cycle and the trained code follows at that rate,
 the bit map round-trips through ``imphase/bitmap.py``, a harmful residual lowers
-the margin, an edge word one UI early or late never reports lock, and a bias
-start-up longer than the logic's bias wait shows in the resume time. Bad parameters, illegal pins, a missing Verilator and a failed
+the margin, a spacing error moves the edge sampling instants by exactly its
+value and the data instants not at all, the loop then moves the data clock the
+other way by about as much, an edge word one UI early or late never reports
+lock, and a bias start-up longer than the logic's bias wait shows in the resume time. Bad parameters, illegal pins, a missing Verilator and a failed
 build raise errors.

@@ -18,7 +18,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="bit-by-bit model of the lane, closed around the RTL")
     parser.add_argument("params", help="model parameters of one corner (JSON)")
     parser.add_argument("--run", default="build/run/model", help="folder for the results")
-    parser.add_argument("--bits", type=int, default=2_000_000, help="bits after lock at each offset")
+    parser.add_argument("--bits", type=int, default=2_000_000,
+                        help="bits after lock at each offset and each sign of spacing error")
     parser.add_argument("--seeds", type=int, default=3, help="seeds of cold training and resume")
     parser.add_argument("--plots", help="folder for the training trace and margin scan")
     parser.add_argument("--register", action="append", default=[], metavar="ADDRESS=VALUE",
@@ -43,7 +44,8 @@ def main(argv=None):
     print(f"assumed: jitter TX {assumption('tx_jitter_rms_s') * 1e12:g}, reference "
           f"{assumption('reference_jitter_rms_s') * 1e12:g}, clock path "
           f"{assumption('clock_jitter_rms_s') * 1e12:g} ps rms; noise {params.noise_rms_v * 1e3:g} mV rms; "
-          f"residual {assumption('residual_v') * 1e3:g} mV", flush=True)
+          f"residual {assumption('residual_v') * 1e3:g} mV; data-to-edge spacing "
+          f"+-{assumption('spacing_error_s') * 1e12:g} ps", flush=True)
     print(CodeMap(params.clock).report(), flush=True)
     results = {"corner": params.corner, "parameters": str(args.params), "registers": registers}
 
@@ -70,14 +72,17 @@ def main(argv=None):
                   f"{result.get('check_bits', 0)} bits after lock, {result['cpu_s']:.1f} CPU s", flush=True)
     results["cold_training"] = trainings
 
-    # lock with the residual in the harmful direction
+    # lock with the residual in the harmful direction and the spacing error of either sign
     locks = []
     for ppm in PPMS:
-        result = scenarios.lock(params, ppm, args.bits, seed=1, registers=registers)
-        locks.append(result)
-        print(f"lock {ppm:+g} ppm: {result['bits']} bits, {result['errors']} errors, "
-              f"{result['slips']} slips, residual {result['residual_v'] * 1e3:g} mV signs {result['signs']}, "
-              f"{result['cpu_s']:.1f} CPU s", flush=True)
+        for sign in (1, -1):
+            spacing = sign * assumption("spacing_error_s")
+            result = scenarios.lock(params, ppm, args.bits, seed=1, registers=registers, spacing_s=spacing)
+            locks.append(result)
+            print(f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps: {result['bits']} bits, "
+                  f"{result['errors']} errors, {result['slips']} slips, residual "
+                  f"{result['residual_v'] * 1e3:g} mV signs {result['signs']}, smallest data margin "
+                  f"{result['data_margin_v'] * 1e3:.1f} mV, {result['cpu_s']:.1f} CPU s", flush=True)
     results["lock"] = locks
 
     # resume, the first seed with the data samples on the crossings at wake

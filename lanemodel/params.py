@@ -23,6 +23,10 @@ ASSUMPTIONS = {
                           "applied in the harmful direction until the slicer mismatch bench reports one"),
     "offset_before_trim_rms_v": (10e-3, "spread of the slicer offsets that calibration starts from, "
                                         "until the slicer mismatch bench reports one"),
+    "spacing_error_s": (4.0e-12, "data-to-edge spacing error of the clock paths at 3 sigma, the larger "
+                                 "of the two pairs (D1 to E1, against 3.5 ps for D0 to E0) in the 12-seed "
+                                 "mismatch run of refbuf and both paths at tt, applied to both edge clocks "
+                                 "with either sign in the lock runs"),
     "code_latency_s": (100e-12, "a new phase code reaches the clock pins after the CMOS part "
                                 "of the clock path, about 100 ps at tt"),
     "ck2g_after_clock_s": (90e-12, "ck2g rises after the falling edge of its 8 GHz clock "

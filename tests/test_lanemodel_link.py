@@ -9,7 +9,7 @@ from imphase.bitmap import BITMAP, data_word
 from lanemodel import link as analog
 from lanemodel.clock import STEP_S
 from lanemodel.link import D0, D1, E0, E1, Link, ctle_output, pack
-from lanemodel.params import PERIOD, load
+from lanemodel.params import PERIOD, UI, ParameterError, load
 
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
 
@@ -65,6 +65,44 @@ def test_clock_crossings_follow_the_code_map(params):
     order = [model.crossing_time(pin, k + 3) for pin in (D0, E0, D1, E1)]
     print("crossings in one cycle (ps):", [round((t - order[0]) * 1e12, 2) for t in order])
     assert np.all(np.diff(order) > 0) and order[-1] - order[0] < PERIOD
+
+
+def spaced_samples(params, spacing, jitter):
+    model = Link(params, tx_start_s=0.0, jitter=jitter, noise=False, spacing_s=spacing)
+    model.symbols[:] = 0
+    model.symbols[0] = 1
+    model.set_code(0, 180, -1.0)
+    model.set_code(1, 244, -1.0)
+    k = model.start_clocks(0.0)
+    return {(pin, cycle): model.samples(pin, cycle) for cycle in range(k, k + 6) for pin in (D0, D1, E0, E1)}
+
+
+@pytest.mark.parametrize("spacing", [3.7e-12, -2.1e-12])
+@pytest.mark.parametrize("jitter", [False, True])
+def test_spacing_error_moves_the_edge_instants_alone(params, spacing, jitter):
+    print(f"spacing {spacing * 1e12:+.1f} ps: edge instants move by it, data instants stay")
+    nominal = spaced_samples(params, 0.0, jitter)
+    spaced = spaced_samples(params, spacing, jitter)
+    for (pin, cycle), (crossing, value, _, _) in spaced.items():
+        moved = crossing - nominal[pin, cycle][0]
+        if pin in (E0, E1):
+            assert moved == pytest.approx(spacing, abs=1e-18)
+        else:
+            assert moved == 0.0 and value == nominal[pin, cycle][1]
+        if not jitter:
+            instant = nominal[pin, cycle][0] + (spacing if pin in (E0, E1) else 0.0) + params.sample_delay_s
+            assert value == pytest.approx(float(params.pulse.at(instant)), abs=1e-12)
+
+
+def test_spacing_error_is_zero_unless_given(params):
+    assert Link(params).spacing_s == 0.0
+    assert Link(params, spacing_s=-4e-12).spacing_s == -4e-12
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), float("inf"), "4e-12", None, True, 4.0, UI / 4])
+def test_garbled_spacing_error_is_refused(params, garbled):
+    with pytest.raises(ParameterError):
+        Link(params, spacing_s=garbled)
 
 
 @pytest.mark.parametrize("ppm, sign", [(300.0, -1), (-300.0, 1)])

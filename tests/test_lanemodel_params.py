@@ -48,6 +48,13 @@ def test_assumptions_carry_values_and_sources():
     assert ASSUMPTIONS["residual_v"][0] == 12e-3
 
 
+def test_spacing_error_is_the_mismatch_run_at_three_sigma():
+    value, source = ASSUMPTIONS["spacing_error_s"]
+    print(f"spacing error {value * 1e12:g} ps: {source}")
+    assert value == 4.0e-12
+    assert "mismatch run" in source and "3 sigma" in source and "12-seed" in source
+
+
 def broken(table, path, value):
     changed = copy.deepcopy(table)
     node = changed

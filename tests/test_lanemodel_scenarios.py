@@ -110,6 +110,33 @@ def test_harmful_residual_lowers_the_margin(params):
     assert harmed["data_margin_v"] < clean["data_margin_v"] - 6e-3
 
 
+def locked_code(params, spacing, words=1024):
+    """Time-weighted mean data code over words after lock, at 0 ppm with nominal slicers."""
+    lane = scenarios.make_lane(params, 0.0, seed=5, trace=True, spacing_s=spacing)
+    start = scenarios.enable(lane)
+    assert scenarios.until_locked(lane, start + scenarios.TRAINING_LIMIT_S)
+    locked_at = lane.t
+    first = len(lane.words)
+    lane.run_until(lambda run: len(run.words) >= first + words, np.inf)
+    times = np.array([entry[0] for entry in lane.trace] + [lane.t])
+    codes = np.array([entry[1] for entry in lane.trace])
+    spans = np.clip(times[1:], locked_at, lane.t) - np.clip(times[:-1], locked_at, lane.t)
+    return scenarios.circular_mean_code(codes, spans)
+
+
+def test_loop_moves_the_data_clock_against_the_spacing_error(params):
+    late, early = (locked_code(params, spacing) for spacing in (4e-12, -4e-12))
+    moved = ((late - early + 128) % 256 - 128) * STEP_S
+    print(f"data code {late} with the edge clocks 4 ps late, {early} with them 4 ps early: "
+          f"{moved * 1e12:+.2f} ps")
+    assert moved == pytest.approx(-8e-12, abs=2e-12)
+
+
+def test_lock_refuses_a_garbled_spacing_error(params):
+    with pytest.raises(ValueError):
+        scenarios.lock(params, 300.0, bits=1600, spacing_s=float("nan"))
+
+
 @pytest.mark.parametrize("dc, sign", [(20e-3, -1), (-20e-3, 1)])
 def test_harmful_sign_follows_the_smaller_half_eye(params, dc, sign):
     print(f"dc {dc * 1e3:+g} mV: the data threshold moves {'up' if sign > 0 else 'down'}")

@@ -102,7 +102,23 @@ def test_lock_run_without_lock_counts_no_bits(monkeypatch):
     monkeypatch.setattr(bench.scenarios, "lock", never)
     runs = bench.lock_runs(None, 2_000_000, 12e-3)
     values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
-    assert values["bits"] == 0 and len(runs) == 2
+    assert values["bits"] == 0 and len(runs) == 4
+
+
+def test_lock_runs_take_either_sign_of_spacing_error_at_each_offset(monkeypatch):
+    print("lock runs at +300 and -300 ppm, each with the edge clocks 4 ps late and 4 ps early")
+    asked = []
+
+    def recorded(params, ppm, bits, residual_v, seed, spacing_s):
+        asked.append((ppm, round(spacing_s * 1e12, 9)))
+        return {"bits": bits, "errors": 0, "slips": 0, "lost_lock": 0, "residual_v": residual_v,
+                "signs": (1, 1, 1, 1), "data_margin_v": 0.1, "cpu_s": 1.0, "ppm": ppm, "spacing_s": spacing_s}
+
+    monkeypatch.setattr(bench.scenarios, "lock", recorded)
+    runs = bench.lock_runs(None, 500_000, 12e-3)
+    assert asked == [(300.0, 4.0), (300.0, -4.0), (-300.0, 4.0), (-300.0, -4.0)]
+    values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
+    assert values["bits"] == 2_000_000
 
 
 def test_short_bias_wait_shows():
@@ -161,19 +177,20 @@ def test_failed_parameter_run_fails_the_bench(monkeypatch, tmp_path):
 
 
 def test_short_run_on_the_synthetic_set(capsys, tmp_path):
-    print("model bench on the synthetic set, 3,200 bits and one seed")
+    print("model bench on the synthetic set, 6,400 bits and one seed")
     status = bench.main(["--params", str(CASE), "--out", str(tmp_path), "--bits", "1600", "--seeds", "1"])
     output = capsys.readouterr().out
     found = spice.measures(output)
     print({name: found[name] for name in ("bits", "errors", "slips", "train_us", "resume_ns")})
     assert status == 0
-    assert found["bits"] == 3200 and found["errors"] == 0 and found["slips"] == 0
+    assert found["bits"] == 6400 and found["errors"] == 0 and found["slips"] == 0
     assert 0 < found["train_us"] < 5
     assert found["resume_lock_ns"] <= found["resume_ns"] < 300
     assert found["resume_error_free_ns"] <= found["resume_ns"]
     assert found["bias_startup_ns"] == pytest.approx(1.9)
     assert found["train_failures"] == 0 and 0 < found["cal_residual_mv"] < 12
     assert "residual 12 mV" in output and "tx_jitter_rms_s 0.3 ps" in output
+    assert "spacing_error_s 4 ps" in output and "spacing +4 ps" in output and "spacing -4 ps" in output
     assert (tmp_path / "results.json").is_file()
 
 

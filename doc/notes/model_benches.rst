@@ -390,8 +390,9 @@ Model bench
 
 Bench ``model`` (``benches/model.py``) makes the runs above at its corner on
 the header and netlist that signoff gives it, and then closes the logic around
-the model with that table. It runs lock at +300 and -300 ppm over 2,000,000
-bits each with the 12 mV residual in the harmful direction, cold training from
+the model with that table. It runs lock at +300 and -300 ppm, each with the
+edge clocks 4 ps late and 4 ps early, over 2,000,000 bits a run with the 12 mV
+residual in the harmful direction, cold training from
 four seeded starts at 0, +300 and -300 ppm, and resume after 10 and 100 µs of
 idle at ±300 ppm from four seeded starts each. You run it as signoff does
 with::
@@ -407,7 +408,7 @@ model part alone on a parameter file.
    * - Figure
      - Meaning
    * - ``bits``, ``errors``, ``slips``
-     - bits compared after lock, their errors and the slips, both lock runs
+     - bits compared after lock, their errors and the slips, the four lock runs
        together
    * - ``train_us``
      - longest time from ``lane_en`` rising to ``locked`` over the cold
@@ -472,6 +473,8 @@ Each column is ``signoff sim signoff/imphase.toml model --corner CORNER`` on
 the schematic with ``park`` in the slicer. Every figure is a model estimate
 under the jitter and noise that ``doc/model.rst`` states. At ff, where the whole
 lane has no operating point, every parameter deck converges as it stands.
+These runs were made before the lock runs took the spacing error, so each
+column counts two lock runs. The next section gives tt and ss with it.
 
 .. list-table:: Bench ``model``, the logic on the model with parameters from the schematic
    :header-rows: 1
@@ -514,6 +517,51 @@ waits, the calibration steps and the gears have fixed lengths. The slowest
 resume at ss and ff (129 ns, against 95.5 to 97 ns for the others) is the
 100 µs idle at -300 ppm from seed 3, where ``locked`` rises late while the
 words are error-free from 22 ns.
+
+Spacing error in the lock runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch run of ``refbuf`` and both paths (``phase_mismatch.rst``) gives
+3.5 ps (D0 to E0) and 4.0 ps (D1 to E1) of data-to-edge spacing error at 3 σ at
+tt. The lock runs now delay both edge clocks by 4.0 ps in one run and advance
+them by 4.0 ps in another at each frequency offset, so the loop, which centres
+the edge samples on the crossings, holds the data samples 4 ps early or late in
+the eye. Each column below is ``signoff sim signoff/imphase.toml model --corner
+CORNER`` with the four lock runs. The margins without the spacing error are
+``lanemodel.scenarios.lock`` with ``spacing_s=0`` on the same parameters
+(``lanemodel/corners/tt.json`` at tt, which gives the bench's four margins
+exactly, and the table that the ss run wrote). Every figure is a model
+estimate under the jitter and noise that ``doc/model.rst`` states.
+
+.. list-table:: Bench ``model`` with the spacing error, from the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - ``bits`` / ``errors`` / ``slips``
+     - 8,000,000 / 0 / 0
+     - 8,000,000 / 0 / 0
+   * - Smallest data margin at +300 ppm, spacing +4, 0 and -4 ps (mV)
+     - 137.2, 133.6, 131.6
+     - 129.4, 130.0, 122.0
+   * - Smallest data margin at -300 ppm, spacing +4, 0 and -4 ps (mV)
+     - 137.2, 133.4, 130.9
+     - 130.6, 127.5, 118.5
+   * - ``train_us`` / ``resume_ns`` / ``cal_residual_mv``
+     - 0.7235 / 97 / 2.00
+     - 0.7235 / 129 / 2.90
+   * - ``params_cpu_s`` / ``model_cpu_s`` / ``cpu_s``
+     - 236.8 / 79.1 / 316.1
+     - 220.2 / 69.6 / 290.0
+
+The edge clocks early (-4 ps) are the harmful sign at both corners. The data
+samples then sit 4 ps later in the eye, on the side where it closes faster, and
+lose 2.0 to 2.5 mV of data margin at tt and 8.0 to 9.0 mV at ss. The lock holds
+with 118.5 mV left at ss. Each lock run costs 13 to 21 CPU s, and the two added
+runs raised ``model_cpu_s`` from 57.2 to 79.1 s at tt and from 55.0 to 69.6 s
+at ss, so the bench stays within its 600 CPU s with 2,000,000 bits a run. The
+ff corner has not been run with the spacing error.
 
 Swapped trim sign
 ~~~~~~~~~~~~~~~~~
