@@ -43,32 +43,7 @@ CLOCK_EDGE = 10e-12
 # slicer name and the clock that fires it
 SLICERS = (("d0", "ck_p"), ("e0", "ck_p"), ("d1", "ck_n"), ("e1", "ck_n"))
 
-CLOCK_CHAIN = """\
-* bench inverter and always-on transmission gate
-.subckt bench_inv a y vdd vss params: n=2
-Nn y a vss vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-Np y a vdd vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-.ends bench_inv
-.subckt bench_pass a y vdd vss params: n=4
-Nn a vdd y vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-Np a vss y vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-.ends bench_pass
-
-* 8 GHz clock through 1 kOhm into the chain
-Rclk clk_src clk_in 1k
-Xclk1 clk_in clk_b vclk 0 bench_inv n=2
-Xclk2 clk_b clk_c vclk 0 bench_inv n=4
-
-* true branch, a pass gate in place of an inversion to match the complement's delay
-Xclk3 clk_c clk_t1 vclk 0 bench_pass n=4
-Xclk4 clk_t1 clk_t2 vclk 0 bench_inv n=8
-Xclk5 clk_t2 ck_p vclk 0 bench_inv n=16
-
-* complement branch
-Xclk6 clk_c clk_c1 vclk 0 bench_inv n=4
-Xclk7 clk_c1 clk_c2 vclk 0 bench_inv n=8
-Xclk8 clk_c2 ck_n vclk 0 bench_inv n=16
-"""
+CLOCK_CHAIN = spice.BENCH_CLOCK
 
 
 def stop_time(bits):

@@ -107,27 +107,9 @@ Np y a vdd vdd pmos_lvt l=20n nfin={np} asej={np*27n*34n} adej={np*27n*34n} psej
 """
 
 # bench clock of benches/ctle.py
-CTLE_CLOCK = """\
-.subckt bench_inv a y vdd vss params: n=2
-Nn y a vss vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-Np y a vdd vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-.ends bench_inv
-.subckt bench_pass a y vdd vss params: n=4
-Nn a vdd y vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-Np a vss y vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-.ends bench_pass
-
+CTLE_CLOCK = spice.BENCH_CLOCK + """\
 Vclock vclk 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 15p 10p 10p 52.5p 125p)
-Rclk clk_src clk_in 1k
-Xclk1 clk_in clk_b vclk 0 bench_inv n=2
-Xclk2 clk_b clk_c vclk 0 bench_inv n=4
-Xclk3 clk_c clk_t1 vclk 0 bench_pass n=4
-Xclk4 clk_t1 clk_t2 vclk 0 bench_inv n=8
-Xclk5 clk_t2 ck_p vclk 0 bench_inv n=16
-Xclk6 clk_c clk_c1 vclk 0 bench_inv n=4
-Xclk7 clk_c1 clk_c2 vclk 0 bench_inv n=8
-Xclk8 clk_c2 ck_n vclk 0 bench_inv n=16
 """
 
 
@@ -928,11 +910,7 @@ def read_divider(table, release=DIVIDER_RELEASE):
 # bias start-up
 def bias_deck(netlist_file, source=BIAS_DECK):
     """The bias start-up deck on the netlist given."""
-    text = Path(source).read_text()
-    include = re.compile(r"^\.include\s+\S*bias\.sp\s*$", re.MULTILINE)
-    if len(include.findall(text)) != 1:
-        raise spice.SpiceError(f"{source} does not include the bias block exactly once")
-    return include.sub(f".include {netlist_file}", text)
+    return spice.deck_on_netlist(source, "bias", netlist_file)
 
 
 def read_bias(log):

@@ -1,6 +1,5 @@
 """Sampling instant of the slicer after its clock crossing."""
 
-import re
 from pathlib import Path
 
 from imphase import spice
@@ -29,11 +28,7 @@ def step_pwl(steps=STEPS):
 
 def deck_text(netlist_file, source=DECK):
     """The sampling deck, with the slicer taken from netlist_file."""
-    text = Path(source).read_text()
-    include = re.compile(r"^\.include\s+\S*slicer\.sp\s*$", re.MULTILINE)
-    if len(include.findall(text)) != 1:
-        raise spice.SpiceError(f"{source} does not include the slicer exactly once")
-    return include.sub(f".include {Path(netlist_file).resolve()}", text)
+    return spice.deck_on_netlist(source, "slicer", Path(netlist_file).resolve())
 
 
 def parse(log):

@@ -11,6 +11,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "imphase.limits.toml"
 
+# bench clock chain of the slicer loads, from clk_src to ck_p and ck_n on vclk
+BENCH_CLOCK = """\
+* bench inverter and always-on transmission gate
+.subckt bench_inv a y vdd vss params: n=2
+Nn y a vss vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
+Np y a vdd vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
+.ends bench_inv
+.subckt bench_pass a y vdd vss params: n=4
+Nn a vdd y vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
+Np a vss y vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
+.ends bench_pass
+
+* 8 GHz clock through 1 kOhm into the chain
+Rclk clk_src clk_in 1k
+Xclk1 clk_in clk_b vclk 0 bench_inv n=2
+Xclk2 clk_b clk_c vclk 0 bench_inv n=4
+
+* true branch, a pass gate in place of an inversion to match the complement's delay
+Xclk3 clk_c clk_t1 vclk 0 bench_pass n=4
+Xclk4 clk_t1 clk_t2 vclk 0 bench_inv n=8
+Xclk5 clk_t2 ck_p vclk 0 bench_inv n=16
+
+* complement branch
+Xclk6 clk_c clk_c1 vclk 0 bench_inv n=4
+Xclk7 clk_c1 clk_c2 vclk 0 bench_inv n=8
+Xclk8 clk_c2 ck_n vclk 0 bench_inv n=16
+"""
+
 # lines of an ngspice log that void a run
 FATAL = re.compile(
     r"(^\s*error\b|\berror:|timestep too small|aborted|"
@@ -71,6 +99,15 @@ def check_log(text):
         start = text.rfind("\n", 0, match.start()) + 1
         end = text.find("\n", match.end())
         raise SpiceError("ngspice: " + text[start:end if end > 0 else None].strip())
+
+
+def deck_on_netlist(source, block, netlist_file):
+    """A design deck's text with its one include of spice/BLOCK.sp pointed at netlist_file."""
+    text = Path(source).read_text()
+    include = re.compile(rf"^\.include\s+\S*{re.escape(block)}\.sp\s*$", re.MULTILINE)
+    if len(include.findall(text)) != 1:
+        raise SpiceError(f"{source} does not include {block} exactly once")
+    return include.sub(lambda match: f".include {netlist_file}", text)
 
 
 def run(decks, folder, header_text=None, header_file=None, timeout=3600):

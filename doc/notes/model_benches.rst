@@ -539,29 +539,36 @@ estimate under the jitter and noise that ``doc/model.rst`` states.
    * - Figure
      - tt
      - ss
+     - ff
    * - ``bits`` / ``errors`` / ``slips``
+     - 8,000,000 / 0 / 0
      - 8,000,000 / 0 / 0
      - 8,000,000 / 0 / 0
    * - Smallest data margin at +300 ppm, spacing +4, 0 and -4 ps (mV)
      - 137.2, 133.6, 131.6
      - 129.4, 130.0, 122.0
+     - 128.6, not run, 130.0
    * - Smallest data margin at -300 ppm, spacing +4, 0 and -4 ps (mV)
      - 137.2, 133.4, 130.9
      - 130.6, 127.5, 118.5
+     - 128.5, not run, 130.3
    * - ``train_us`` / ``resume_ns`` / ``cal_residual_mv``
      - 0.7235 / 97 / 2.00
      - 0.7235 / 129 / 2.90
+     - 0.7235 / 129 / 1.80
    * - ``params_cpu_s`` / ``model_cpu_s`` / ``cpu_s``
      - 236.8 / 79.1 / 316.1
      - 220.2 / 69.6 / 290.0
+     - 275.4 / 82.8 / 358.4
 
 The edge clocks early (-4 ps) are the harmful sign at both corners. The data
 samples then sit 4 ps later in the eye, on the side where it closes faster, and
 lose 2.0 to 2.5 mV of data margin at tt and 8.0 to 9.0 mV at ss. The lock holds
 with 118.5 mV left at ss. Each lock run costs 13 to 21 CPU s, and the two added
 runs raised ``model_cpu_s`` from 57.2 to 79.1 s at tt and from 55.0 to 69.6 s
-at ss, so the bench stays within its 600 CPU s with 2,000,000 bits a run. The
-ff corner has not been run with the spacing error.
+at ss, so the bench stays within its 600 CPU s with 2,000,000 bits a run. At ff the
+edge clocks late (+4 ps) cost more, and the lock holds with 128.5 mV left. The
+ff margins without the spacing error were not run.
 
 Swapped trim sign
 ~~~~~~~~~~~~~~~~~
