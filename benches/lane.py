@@ -13,9 +13,9 @@ from imphase import code, eye, lane, parameters, spice, training  # noqa: E402
 from lanemodel.params import load  # noqa: E402
 
 
-def run_segment(vdd, setup, folder, files, standins, params, index):
+def run_segment(vdd, setup, folder, files, standins, params, index, start_file):
     """One lane transient carrying its own stretch of the PRBS7 sequence, and the model over its bits."""
-    table = lane.run(setup, folder / f"lane{index}", *files, standins=standins)
+    table = lane.run(setup, folder / f"lane{index}", *files, standins=standins, start_file=start_file)
     errors, bits, window, shift = lane.compare(table, vdd)
     instants, crossings = lane.data_samples(table, vdd, window, params.sample_delay_s)
     model = training.model_segment(params, setup.code_d, setup.trims, instants, crossings,
@@ -47,6 +47,9 @@ def main(argv=None):
     parser.add_argument("--segments", type=int, default=3, help="lane transients run side by side")
     parser.add_argument("--standin", default="",
                         help="comma-separated blocks to replace by stand-ins (the model keeps the real blocks)")
+    parser.add_argument("--start", choices=("shared", "own"), default="shared",
+                        help="transient start: one operating point with the behavioural demux shared by "
+                             "the segments, or each deck's own operating point")
     parser.add_argument("--plot", help="write the eye at the CTLE output to this PNG")
     parser.add_argument("--out", help="run folder")
     args = parser.parse_args(argv)
@@ -78,11 +81,24 @@ def main(argv=None):
     print(f"lane run: data code {code_d}, edge code {code.edge_code(code_d)}, trims {trims}, "
           f"{args.segments} segments of {args.bits} bits", flush=True)
 
-    # segments side by side, each its own ngspice run with one thread
+    # one start for every segment
     setups = [lane.Setup(code_d=code_d, bits=args.bits, offset=index * args.bits, trims=dict(trims))
               for index in range(args.segments)]
+    start_file = None
+    if args.start == "shared":
+        print(f"lane start: operating point with the behavioural demux, then the transistor demuxes "
+              f"settled from 0 V over {lane.DEMUX_SETTLE * 1e12:g} ps with every source held; each of the "
+              f"{args.segments} segments holds these node voltages through its own operating point",
+              flush=True)
+        start_file = lane.take_start(setups[0], folder / "start", *files, standins=standins)
+        print(f"lane start: {start_file.name} in {start_file.parent} at {lane.cpu_seconds():.1f} CPU s",
+              flush=True)
+    else:
+        print("lane start: each segment's own operating point", flush=True)
+
+    # segments side by side, each its own ngspice run with one thread
     with ThreadPoolExecutor(args.segments) as pool:
-        futures = [pool.submit(run_segment, vdd, setup, folder, files, standins, params, index)
+        futures = [pool.submit(run_segment, vdd, setup, folder, files, standins, params, index, start_file)
                    for index, setup in enumerate(setups)]
     results = [future.result() for future in futures]
 
@@ -118,10 +134,20 @@ def main(argv=None):
     print(f"crossing_error_ps = {agreement['crossing_error_ps']:.3f}")
     print(f"active_ua = {active * 1e6:.1f}", flush=True)
 
-    # idle operating point: bias off, paths parked, dividers held
-    print("idle lane: operating point with pd, park and div_rst high", flush=True)
-    idle = lane.run_idle(lane.Setup(code_d=code_d, trims=dict(trims)), folder / "idle", *files,
-                         standins=standins)
+    # idle lane: bias off, paths parked, dividers held
+    idle_setup = lane.Setup(code_d=code_d, trims=dict(trims))
+    if args.start == "shared":
+        print(f"idle lane: pd, park and div_rst high and every source held, from the lane start with pd "
+              f"rising at 0 s; supply current over the last {lane.IDLE_READ * 1e9:g} ns of "
+              f"{lane.IDLE_STOP * 1e9:g} ns", flush=True)
+        idle, before = lane.run_idle_transient(idle_setup, folder / "idle", start_file, *files,
+                                               standins=standins)
+        print(f"idle_before_ua = {before * 1e6:.2f}")
+        if abs(idle - before) > lane.IDLE_SETTLED * active:
+            raise SystemExit(f"idle current has not settled: {before * 1e6:.2f} then {idle * 1e6:.2f} uA")
+    else:
+        print("idle lane: operating point with pd, park and div_rst high", flush=True)
+        idle = lane.run_idle(idle_setup, folder / "idle", *files, standins=standins)
     print(f"idle_ua = {idle * 1e6:.2f}")
     print(f"idle_pct = {100 * idle / active:.3f}")
     print(f"cpu_s = {lane.cpu_seconds():.1f}")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from imphase import bitmap, code, eye, measure, prbs, spice
+from imphase import bitmap, code, eye, measure, prbs, spice, start
 
 ROOT = spice.ROOT
 LEAVES = ["rx_term", "ctle", "slicer", "refbuf", "pi", "cml2cmos", "dcdb", "demux", "bias"]
@@ -22,6 +22,22 @@ PARK_EDGE = 20e-12
 RELEASE = 0.4e-9
 SETTLE = 1.8e-9
 LOGIC_LOAD = 0.5e-15
+
+# idle transient, and the stretch at its end over which the supply current is read
+IDLE_STOP = 2e-9
+IDLE_READ = 0.5e-9
+
+# The idle current still falls slowly at the end of the idle run, so the last
+# two stretches need only agree to 0.05 % of the active current, which moves
+# idle_pct by at most 0.05 points.
+IDLE_SETTLED = 5e-4
+
+# sources held from t = 0 until this time, and the run that settles the demuxes from 0 V
+HOLD = 1e-6
+DEMUX_SETTLE = 100e-12
+
+# nodes that every start must hold
+START_NODES = ("vdd", "ibias", "xlane.dp", "xlane.dn")
 
 
 @dataclass
@@ -98,44 +114,70 @@ def source_lines(pattern, start):
     ]
 
 
-def deck_text(setup, netlist_file, waveform_file):
-    """Lane bench deck: transmitter, channel, reference, lane, static controls."""
-    tstop = SETTLE + setup.bits * UI + 4 * PERIOD
-    pattern = prbs.prbs7(setup.offset + int(np.ceil(tstop / UI)) + 8)[setup.offset:]
+def circuit_lines(setup, pattern, netlist_file, held=False):
+    """Lane bench circuit: transmitter, channel, reference, lane, static controls.
 
+    held keeps every source at its t = 0 value.
+    """
     pins = [("pd", 0), ("cal", 0)] + _setup_pins(setup)
-    lines = _bench_lines(pattern, netlist_file)
+    lines = _bench_lines(pattern, netlist_file, held)
+    park = "{vdd}" if held else f"pwl(0 {{vdd}} {PARK_EDGE:.4e} 0)"
+    reset = "{vdd}" if held else f"pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)"
     lines += [
-        "* park and divider reset from logic registers, both high at the operating point",
-        f"Vpark park_src 0 pwl(0 {{vdd}} {PARK_EDGE:.4e} 0)",
+        "* park and divider reset from logic registers, both high at the start",
+        f"Vpark park_src 0 {park}",
         "Rpark park park_src 1k",
-        f"Vrst rst_src 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
+        f"Vrst rst_src 0 {reset}",
         "Rrst div_rst rst_src 1k",
         "",
         "* static controls",
     ]
     lines += [_pin(name, level) for name, level in pins]
     lines += _lane_lines()
+    return lines
+
+
+def start_text(setup, netlist_file, held=False):
+    """Lane bench circuit at t = 0, the same for every pattern offset.
+
+    The transmitter rests at its middle level until its first bit, so every
+    segment of a run shares one start.
+    """
+    return "\n".join(circuit_lines(setup, prbs.prbs7(16), netlist_file, held)) + "\n"
+
+
+def deck_text(setup, netlist_file, waveform_file, start_file=None):
+    """Lane bench deck, from its own operating point or from the node voltages in start_file."""
+    tstop = SETTLE + setup.bits * UI + 4 * PERIOD
+    pattern = prbs.prbs7(setup.offset + int(np.ceil(tstop / UI)) + 8)[setup.offset:]
+    lines = circuit_lines(setup, pattern, netlist_file)
 
     probes = ["v(xlane.dp)", "v(xlane.dn)", "v(xlane.ck_dp)", "v(xlane.ck_dn)",
               "v(xlane.ck_ep)", "v(xlane.ck_en)", "i(vlane)"]
     probes += [f"v({name})" for name in OUTPUTS]
+    if start_file is not None:
+        lines += ["", f".include {start_file}"]
     lines += [""] + spice.transient_lines(1e-12, tstop, probes, waveform_file)
     return "\n".join(lines) + "\n"
 
 
-def idle_deck_text(setup, netlist_file):
-    """Operating point of the idle lane: bias off, paths parked, dividers held.
+def idle_circuit_lines(setup, netlist_file):
+    """Idle lane: bias off, paths parked, dividers held.
 
-    The transmitter rests at its middle level and the reference sources sit at
-    their t = 0 values, as in the lane deck.
+    The transmitter rests at its middle level and the reference sources stay
+    at their t = 0 values, as in the lane deck.
     """
-    pattern = prbs.prbs7(16)
     pins = [("pd", 1), ("park", 1), ("div_rst", 1), ("cal", 0)] + _setup_pins(setup)
-    lines = _bench_lines(pattern, netlist_file)
+    lines = _bench_lines(prbs.prbs7(16), netlist_file, held=True)
     lines += ["* controls of the idle lane"]
     lines += [_pin(name, level) for name, level in pins]
     lines += _lane_lines()
+    return lines
+
+
+def idle_deck_text(setup, netlist_file):
+    """Operating point of the idle lane."""
+    lines = idle_circuit_lines(setup, netlist_file)
     lines += [
         "",
         ".control",
@@ -148,6 +190,17 @@ def idle_deck_text(setup, netlist_file):
     return "\n".join(lines) + "\n"
 
 
+def idle_transient_text(setup, netlist_file, start_file, waveform_file):
+    """Idle lane held for IDLE_STOP from the node voltages in start_file.
+
+    start_file is the lane's own start, taken with pd low, so the bias turns
+    off at t = 0.
+    """
+    lines = idle_circuit_lines(setup, netlist_file) + ["", f".include {start_file}", ""]
+    lines += spice.transient_lines(1e-12, IDLE_STOP, ["i(vlane)"], waveform_file)
+    return "\n".join(lines) + "\n"
+
+
 def _setup_pins(setup):
     pins = _code_pins("d", setup.code_d)
     pins += _code_pins("e", code.edge_code(setup.code_d))
@@ -156,7 +209,8 @@ def _setup_pins(setup):
     return pins
 
 
-def _bench_lines(pattern, netlist_file):
+def _bench_lines(pattern, netlist_file, held=False):
+    tx_start, reference = (HOLD, f"refclk tdel={HOLD:g}") if held else (TX_START, "refclk")
     return [
         "* imphase lane, PRBS7 through the channel",
         f".include {netlist_file}",
@@ -166,10 +220,10 @@ def _bench_lines(pattern, netlist_file):
         "",
         "* supplies",
         "Vlane vdd 0 {vdd}",
-        *source_lines(pattern, TX_START),
+        *source_lines(pattern, tx_start),
         "",
         "* reference",
-        "Xrefclk ri_p ri_n rq_p rq_n refclk",
+        f"Xrefclk ri_p ri_n rq_p rq_n {reference}",
         "",
     ]
 
@@ -181,18 +235,66 @@ def _lane_lines():
     return lines
 
 
-def run(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
+def _netlist(folder, netlist_file, standins):
+    if netlist_file is None:
+        netlist_file = Path(folder) / "cells.spice"
+        netlist_file.write_text(netlist_text(standins))
+    return Path(netlist_file).resolve()
+
+
+def instances_of(cell):
+    """Hierarchical names of the lane's instances of cell, as the deck places the lane."""
+    text = (ROOT / "spice" / "rx_lane.sp").read_text()
+    names = [line.split()[0].lower() for line in text.splitlines()
+             if line[:1] in ("X", "x") and line.split()[-1] == cell]
+    if not names:
+        raise spice.SpiceError(f"the lane has no instance of {cell}")
+    return [f"xlane.{name}" for name in names]
+
+
+def start_netlist(netlist):
+    """Netlist of the start: the lane's own, with the behavioural demux in place of the transistor one."""
+    behavioural = (ROOT / "benches" / "standins" / "demux.sp").read_text()
+    return start.replace_subckt(Path(netlist).read_text(), "demux", behavioural)
+
+
+def take_start(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
+    """Node voltages that start the lane, as .ic lines; return their file.
+
+    The operating point is solved with the behavioural demux, whose flip-flops
+    converge at every corner. A short run from it with the transistor demuxes
+    at 0 V, every source held, then settles their inner nodes, which replace
+    the behavioural ones.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = _netlist(folder, netlist_file, standins)
+    behavioural = folder / "start_cells.spice"
+    behavioural.write_text(start_netlist(netlist))
+    demuxes = instances_of("demux")
+
+    outside = start.take(start_text(setup, behavioural.resolve()), folder / "op", header_text=header_text,
+                         header_file=header_file, required=START_NODES)
+    outside = start.without(outside, demuxes)
+    held_ic = start.write_ic(outside, folder / "op.ic").resolve()
+    settled = start.take(start_text(setup, netlist, held=True) + f".include {held_ic}\n", folder / "settle",
+                         header_text=header_text, header_file=header_file,
+                         tail=start.settle_lines(DEMUX_SETTLE), at=DEMUX_SETTLE)
+    inside = start.within(settled, demuxes)
+    return start.write_ic({**outside, **inside}, folder / "start.ic").resolve()
+
+
+def run(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=(),
+        start_file=None):
     """Run the lane at setup's codes in folder; return the waveform table."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if netlist_file is None:
-        netlist_file = folder / "cells.spice"
-        netlist_file.write_text(netlist_text(standins))
+    netlist = _netlist(folder, netlist_file, standins)
     waveform = folder / "lane.txt"
     if waveform.exists():
         waveform.unlink()
     deck = folder / "lane.sp"
-    deck.write_text(deck_text(setup, Path(netlist_file).resolve(), waveform.name))
+    deck.write_text(deck_text(setup, netlist, waveform.name, start_file))
     spice.run([deck], folder, header_text=header_text, header_file=header_file)
     return spice.read_table(waveform)
 
@@ -201,13 +303,36 @@ def run_idle(setup, folder, header_file=None, header_text=None, netlist_file=Non
     """Operating point of the idle lane in folder; return the supply current in A."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if netlist_file is None:
-        netlist_file = folder / "cells.spice"
-        netlist_file.write_text(netlist_text(standins))
+    netlist = _netlist(folder, netlist_file, standins)
     deck = folder / "idle.sp"
-    deck.write_text(idle_deck_text(setup, Path(netlist_file).resolve()))
+    deck.write_text(idle_deck_text(setup, netlist))
     log = spice.run([deck], folder, header_text=header_text, header_file=header_file)
     return idle_current(log)
+
+
+def run_idle_transient(setup, folder, start_file, header_file=None, header_text=None, netlist_file=None,
+                       standins=()):
+    """Idle lane held from start_file; return its supply current over the last two IDLE_READ stretches."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = _netlist(folder, netlist_file, standins)
+    waveform = folder / "idle.txt"
+    if waveform.exists():
+        waveform.unlink()
+    deck = folder / "idle.sp"
+    deck.write_text(idle_transient_text(setup, netlist, start_file, waveform.name))
+    spice.run([deck], folder, header_text=header_text, header_file=header_file)
+    return idle_settled(spice.read_table(waveform, ["time", "i(vlane)"]))
+
+
+def idle_settled(table, read=IDLE_READ):
+    """Supply current of the idle transient over its last stretch of read, and over the one before."""
+    t = table["time"]
+    current = -table["i(vlane)"]
+    stop = t[-1]
+    last = mean_current(t, current, stop - read, stop)
+    before = mean_current(t, current, stop - 2 * read, stop - read)
+    return last, before
 
 
 def idle_current(log):

@@ -109,3 +109,104 @@ def test_data_samples_refuse_an_empty_window():
     with pytest.raises(KeyError):
         lane.data_samples({"time": table["time"], "v(xlane.ck_dp)": table["v(xlane.ck_dp)"]}, 0.7,
                           (1.0e-9, 2.0e-9), 1.7e-12)
+
+
+def test_lane_deck_from_a_start_includes_it_and_keeps_its_operating_point():
+    text = lane.deck_text(lane.Setup(code_d=0, bits=8), "cells.spice", "lane.txt", "start.ic")
+    tran = [line for line in text.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in text
+    assert ".include start.ic" in text
+    assert text.index(".include start.ic") < text.index(".tran")
+    plain = lane.deck_text(lane.Setup(code_d=0, bits=8), "cells.spice", "lane.txt")
+    assert text.replace("\n.include start.ic\n", "") == plain
+
+
+def test_start_is_the_same_for_every_segment():
+    first = lane.start_text(lane.Setup(code_d=9, bits=88, offset=0), "cells.spice")
+    third = lane.start_text(lane.Setup(code_d=9, bits=88, offset=176), "cells.spice")
+    assert first == third
+    assert ".tran" not in first and "\nop\n" not in first and ".end" not in first
+    assert "Xrefclk ri_p ri_n rq_p rq_n refclk\n" in first
+    other_code = lane.start_text(lane.Setup(code_d=10, bits=88), "cells.spice")
+    assert other_code != first
+
+
+def transmitter_points(text, name):
+    """(time, value) pairs of a PWL source in a deck, and the deck with that source taken out."""
+    lines = text.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(f"{name} "))
+    last = first + 1
+    while last < len(lines) and lines[last].startswith("+"):
+        last += 1
+    body = " ".join(line.lstrip("+") for line in lines[first:last]).split("pwl(")[1].rstrip(")")
+    numbers = [float(word) for word in body.split()]
+    rest = "\n".join(lines[:first] + lines[last:])
+    return list(zip(numbers[0::2], numbers[1::2])), rest
+
+
+def circuit_only(text):
+    return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_start_matches_every_segment_deck_until_the_first_bit():
+    start = lane.start_text(lane.Setup(code_d=9, bits=88, offset=0), "cells.spice")
+    start_p, start_rest = transmitter_points(start, "Vtx_p")
+    for offset in (0, 88, 176):
+        deck = lane.deck_text(lane.Setup(code_d=9, bits=88, offset=offset), "cells.spice", "lane.txt")
+        circuit = deck[:deck.index(".tran")]
+        deck_p, deck_rest = transmitter_points(circuit, "Vtx_p")
+        _, deck_rest = transmitter_points(deck_rest, "Vtx_n")
+        _, rest = transmitter_points(start_rest, "Vtx_n")
+        assert circuit_only(deck_rest) == circuit_only(rest)
+        # both rest at the middle level until the first bit's edge
+        assert start_p[0] == deck_p[0] == (0.0, 0.0)
+        assert deck_p[1][0] > lane.TX_START - lane.UI / 2 and deck_p[1][1] == 0.0
+        assert start_p[1][1] == 0.0
+
+
+def test_idle_transient_holds_the_lane_idle_from_its_start():
+    text = lane.idle_transient_text(lane.Setup(code_d=0), "cells.spice", "idle_start.ic", "idle.txt")
+    for line in ("Rpd pd hi 1k", "Rpark park hi 1k", "Rdiv_rst div_rst hi 1k", ".include idle_start.ic"):
+        assert line in text
+    assert f".tran 1.000e-12 {lane.IDLE_STOP:.4e}\n" in text and "uic" not in text
+    assert "Vpark" not in text and "\nop\n" not in text
+    assert "refclk tdel=1" in text
+
+
+def test_idle_settled_reads_the_last_stretches():
+    t = np.linspace(0, lane.IDLE_STOP, 2001)
+    current = 150e-6 + 50e-6 * (t < lane.IDLE_STOP - 2 * lane.IDLE_READ) + 10e-6 * (t < lane.IDLE_STOP - lane.IDLE_READ)
+    last, before = lane.idle_settled({"time": t, "i(vlane)": -current})
+    print(f"last {last * 1e6:.2f} uA, before {before * 1e6:.2f} uA")
+    assert last == pytest.approx(150e-6, rel=2e-3)
+    assert before == pytest.approx(160e-6, rel=2e-3)
+    with pytest.raises(ValueError):
+        lane.idle_settled({"time": t, "i(vlane)": current})
+
+
+def test_held_start_keeps_every_source_at_its_value_at_zero():
+    setup = lane.Setup(code_d=9, bits=88)
+    held = lane.start_text(setup, "cells.spice", held=True)
+    moving = lane.start_text(setup, "cells.spice")
+    assert "Vpark park_src 0 {vdd}" in held and "Vrst rst_src 0 {vdd}" in held
+    assert "Vpark park_src 0 pwl(0 {vdd}" in moving
+    assert "refclk tdel=1" in held and "refclk tdel" not in moving
+    points, _ = transmitter_points(held, "Vtx_p")
+    assert points[0] == (0.0, 0.0)
+    assert points[1][0] > 0.5 * lane.HOLD and points[1][1] == 0.0
+
+
+def test_the_lane_has_four_demuxes_and_the_start_netlist_swaps_them():
+    assert lane.instances_of("demux") == ["xlane.xmd0", "xlane.xmd1", "xlane.xme0", "xlane.xme1"]
+    with pytest.raises(spice.SpiceError):
+        lane.instances_of("nosuchcell")
+
+
+def test_start_netlist_has_the_behavioural_demux_and_every_other_block(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(lane.netlist_text())
+    text = lane.start_netlist(cells)
+    assert text.lower().count(".subckt demux ") == 1
+    assert "d_dff" in text and ".subckt dff " not in text
+    for block in ("slicer", "ctle", "bias", "cml2cmos", "dcdb", "pi", "refbuf", "rx_term"):
+        assert f".subckt {block} " in text

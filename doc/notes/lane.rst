@@ -106,7 +106,9 @@ The lane deck takes its operating point with the bias on (``pd`` low), ``park``
 high and ``div_rst`` high, so every clock sits at ``vss``, every slicer rests in
 precharge and every divider is held. ``park`` falls at the start of the
 transient from a 1 kOhm register output with a 20 ps edge, and ``div_rst``
-falls 0.4 ns later, as before. The deck uses no ``uic`` and no ``.nodeset``.
+falls 0.4 ns later, as before. The runs in the table below solved each
+segment's own operating point. The bench now holds the node voltages of one
+numerical start through that operating point (see `Numerical start`_ below).
 
 .. list-table::
    :header-rows: 1
@@ -151,12 +153,15 @@ three times instead of four and still compares 264 bits.
 Idle
 ----
 
-The bench ends with one operating point of the idle lane: ``pd``, ``park`` and
-``div_rst`` high, ``cal`` low, the transmitter at rest and the reference
-sources at their t = 0 values. It prints the lane supply current (``idle_ua``,
-the ``vcm_in`` divider included, the reference current into ``ibias`` not),
-the mean supply current over the compared bits (``active_ua``) and their ratio
-(``idle_pct``).
+The bench ends with a run of the idle lane: ``pd``, ``park`` and ``div_rst``
+high, ``cal`` low, the transmitter at rest and the reference sources held at
+their t = 0 values. It starts from the lane's own start, which was taken with
+``pd`` low, so the bias turns off at the start of the run, and it runs 2 ns.
+``idle_ua`` is the mean lane supply current over the last 0.5 ns (the
+``vcm_in`` divider included, the reference current into ``ibias`` not), and
+the bench fails if the 0.5 ns before differ from it by more than 0.05 % of the
+active current. It also prints the mean supply current over the compared bits
+(``active_ua``) and their ratio (``idle_pct``).
 
 .. list-table::
    :header-rows: 1
@@ -166,45 +171,77 @@ the mean supply current over the compared bits (``active_ua``) and their ratio
      - ss
      - ff
    * - ``idle_ua``
-     - 508.2
-     - 391.9
-     - no operating point
+     - 32.34
+     - 35.09
+     - 41.01
+   * - ``idle_before_ua`` (the 0.5 ns before)
+     - 33.25
+     - 36.35
+     - 41.72
+   * - ``active_ua``
+     - 8,070
+     - 6,804
+     - 10,059
    * - ``idle_pct``
-     - 6.30
-     - 5.76
-     - no operating point
-   * - four slicers (uA)
-     - 491.5
-     - 366.5
-     -
-   * - ``vcm_in`` divider (uA)
-     - 10.0
-     - 7.9
-     -
-   * - four demuxes (uA)
-     - 6.5
-     - 13.5
-     -
-   * - every other block (uA)
-     - 0.2
-     - 4.0
-     -
+     - 0.401
+     - 0.516
+     - 0.408
 
-``idle_ua`` and ``idle_pct`` are from the runs in the table above. The slicer
-and demux currents are from an idle operating point of the same lane with a
-0 V source in each block's supply, the divider current is ``vdd`` over its
-70 kOhm, and the rest is what remains. At ff the idle operating point failed
-like the active one, after 947 CPU s. The slicers miss the 2 % target alone. In each, the SR latch behind the StrongARM holds
-both NAND inputs high while the clock is low, and the operating point, which
-knows nothing of the last decision, finds the latch at its unstable balance
-with ``qi`` and ``qbi`` both near 0.34 V at tt, so the NAND gates and the output
-buffer conduct. A latch that has been clocked sits at a rail and leaks only. A
-``.nodeset`` of both latch nodes did not survive, because the operating point
-only converged by source stepping, which starts again from zero. Without the
-latches the lane idles at 16.7 uA at tt (0.21 %) and 25.4 uA at ss (0.37 %),
-so leakage at 125 C is small. The latch needs a defined state while parked,
-for example a 1-fin reset of ``qbi`` driven by ``park``, and the slicer has no
-``park`` input yet.
+The figures are from the runs in the results table of
+``doc/notes/model_agreement.rst``, with the slicers' ``park`` input, which
+resets each slicer's output latch while the lane is parked.
+The current still falls by 2 to 4 % from one 0.5 ns stretch to the next at
+the end of the run, so ``idle_ua`` is a little above the current that the
+idle lane settles to.
+
+Before the slicer park
+   The table below is from an idle operating point of the earlier slicer,
+   each segment's own start, and the runs in `Parked start`_.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - ``idle_ua``
+        - 508.2
+        - 391.9
+        - no operating point
+      * - ``idle_pct``
+        - 6.30
+        - 5.76
+        - no operating point
+      * - four slicers (uA)
+        - 491.5
+        - 366.5
+        -
+      * - ``vcm_in`` divider (uA)
+        - 10.0
+        - 7.9
+        -
+      * - four demuxes (uA)
+        - 6.5
+        - 13.5
+        -
+      * - every other block (uA)
+        - 0.2
+        - 4.0
+        -
+
+   The slicer and demux currents are from an idle operating point of the same
+   lane with a 0 V source in each block's supply, the divider current is
+   ``vdd`` over its 70 kOhm, and the rest is what remains. At ff the idle
+   operating point failed like the active one, after 947 CPU s. In each
+   slicer, the SR latch behind the StrongARM holds both NAND inputs high while
+   the clock is low, and the operating point, which knows nothing of the last
+   decision, found the latch at its unstable balance with ``qi`` and ``qbi``
+   both near 0.34 V at tt, so the NAND gates and the output buffer conducted.
+   A ``.nodeset`` of both latch nodes did not survive, because the operating
+   point only converged by source stepping, which starts again from zero.
+   Without the latches the lane idled at 16.7 uA at tt (0.21 %) and 25.4 uA
+   at ss (0.37 %). The fix was the slicer's ``park`` input.
 
 Idle attempts
    The first idle run at tt drew 649 uA: the slicers as above, 100 uA in the
@@ -296,5 +333,90 @@ Some demuxes at a time
    ``rshunt``. D1 also fails alone with slicer D0's output as its data, and
    beside D0 when both take ``ck_dp`` and ``div_rst``, so neither its clock,
    its reset nor its data explains it. The failure is numerical and no circuit cause is
-   known. The lane at ff stays open, and the ``prbs`` row fails there in every
-   CI run.
+   known. The lane bench now works around it with the numerical start below.
+
+Numerical start
+---------------
+
+The lane bench takes one start per corner and code, shared by its three
+segments and computed by ``lane.take_start`` with ``imphase/start.py``:
+
+1. The operating point of the lane at t = 0 is solved with the behavioural
+   demux of ``benches/standins/demux.sp`` in place of the four transistor
+   demuxes, with the KLU solver. At DC the demuxes load the rest of the lane
+   through gates only, so every node outside them takes its own DC value. This
+   operating point converges at every corner (about 10 CPU s at ff).
+2. A 100 ps run with every source held at its t = 0 value starts from those
+   node voltages with ``uic`` and the transistor demuxes at 0 V. ``div_rst``
+   is high, so their inner nodes settle into reset, and only those are kept.
+3. Each segment includes both sets as ``.ic`` lines without ``uic``. ngspice
+   holds every named node at its value through the segment's operating point,
+   which leaves only the inner nodes of the transistors and the state of the
+   channel's delay line to solve, and releases them at t = 0.
+
+One start serves every segment, because the segments differ only in the
+transmitter's pattern, and the transmitter rests at its middle level until its
+first bit at 50 ps. ``tests/test_lane.py`` checks that the start deck and
+every segment deck agree up to that bit. A failed operating point, a node that
+is not a number, or node voltages taken at the wrong time fail the bench, and
+the bench prints how its start was taken. ``--start own`` gives each segment
+its own operating point instead, as before.
+
+The idle lane starts from the same node voltages with ``pd`` raised at t = 0,
+so the bias turns off during the run (see `Idle`_).
+
+With this start the lane at ff compared 264 bits with no error, and its
+figures are in ``doc/notes/model_agreement.rst``. At tt the run with this
+start gave the same margins as the earlier tt run in
+which each segment solved its own operating point (150.94 mV on the
+schematic, 152.79 mV on the model), the same mean ``ck_dp`` crossing
+(98.523 ps) and a largest crossing difference of 0.155 ps against 0.156 ps,
+in 2,489 CPU s instead of 3,423. Its mean supply current was 8,070 uA, against
+8,069 uA in the tt run of `Parked start`_. The
+slicer gained its ``park`` input between the two runs, whose reset acts only
+while the lane is parked.
+
+Each attempt below was made on the whole lane at ff.
+
+Shunted operating point
+   ``.option rshunt=1e6`` (1 uS from every node) did not converge. Gmin
+   stepping, source stepping and the transient operating point failed, the last
+   with "timestep too small", after 830 CPU s, with every node but the supplies
+   at NaN.
+
+Start with ``uic`` from the operating point with the behavioural demux
+   The transient ran, but two parts of the deck do not start where the
+   operating point left them. ``wrnodev`` writes no inner node of a BSIM-CMG
+   instance (the drain and source nodes behind the series resistance, and the
+   thermal node), and ``uic`` sets them to 0 V, so the lane drew 0.48 A for the
+   first 10 fs and ``dp`` fell from 528 to 224 mV at ff. The channel's lossless
+   delay line also starts from zero with ``uic``, so it sent a 0.6 V
+   common-mode step into both of its ends. At tt the pads fell to 0.27 V and
+   ``vcm_in`` fell 80 mV in 200 ps, from which its 20 pF recovers through the
+   8.6 kOhm divider in 170 ns. The fix was to hold the node voltages through
+   the operating point instead of starting with ``uic``.
+
+Held nodes with the demuxes left free
+   With every node outside the demuxes held, the segment's operating point
+   still failed at ff, with a singular matrix at a synchroniser flip-flop of
+   demux E0 under ``rshunt=1e9``, and gmin stepping had not finished after
+   three minutes without it. The short run of step 2 now gives the demuxes'
+   inner nodes a value too, so every named node is held.
+
+Operating point with the SPARSE solver
+   The first full run at ff with this start compared 264 bits with no error,
+   but its margin was 127.4 mV on transistors against 144.9 mV on the model
+   (13.8 %), and its CTLE output was 0.867 times the one that the model's
+   pulse predicts over the same bits. The operating point of step 1 had put
+   ``vcm_in`` at 665 mV, where the divider sets 630 mV, with a few microamps entering
+   each pad from a channel that carries none. That was a residual of ngspice's
+   default solver (SPARSE) on this matrix at -40 C. KLU puts ``vcm_in`` at
+   630.0 mV as the CTLE pulse run does, and at tt both solvers agree within
+   4 uV on every node. Step 1 now uses KLU, and the ff figures in
+   ``doc/notes/model_agreement.rst`` are from the run after the fix.
+
+Idle start of its own
+   The operating point of the idle lane with the behavioural demux (``pd``
+   high) failed at ff with both solvers, after gmin stepping, source stepping
+   and the transient operating point. The idle lane now starts from the
+   lane's own start instead.

@@ -39,8 +39,10 @@ fail the bench.
 Results
 -------
 
-Each row is one run of ``signoff sim signoff/imphase.toml lane`` on the
-schematic, three segments of 88 bits.
+Each row is one run of ``signoff sim signoff/imphase.toml lane --corner``
+*corner* on the schematic with the slicers' ``park`` input, three segments of
+88 bits that start from the numerical start of ``doc/notes/lane.rst``. Every
+run compared 264 bits with no error.
 
 .. list-table::
    :header-rows: 1
@@ -61,26 +63,43 @@ schematic, three segments of 88 bits.
      - 1.22 %
      - 98.523 ps
      - 98.673 ps
-     - 0.156 ps
-     - 3,423 s
+     - 0.155 ps
+     - 2,489 s
    * - ss
      - 230, all 0
      - 143.33 mV
-     - 146.84 mV
-     - 2.45 %
-     - 103.51 ps
-     - 103.58 ps
+     - 146.83 mV
+     - 2.44 %
+     - 103.514 ps
+     - 103.583 ps
      - 0.075 ps
-     - 3,326 s
+     - 2,820 s
    * - ff
-     - no operating point of the lane (``doc/notes/lane.rst``)
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 191, all 0
+     - 145.21 mV
+     - 144.91 mV
+     - 0.20 %
+     - 32.173 ps
+     - 32.301 ps
+     - 0.130 ps
+     - 2,838 s
+
+The runs before the slicer's ``park`` input, in which each segment solved its
+own operating point, gave 150.94 mV on the schematic against 152.79 mV on the
+model (1.22 %) and a largest ``ck_dp`` difference of 0.156 ps at tt (code 22,
+3,423 CPU s), and 143.33 mV against 146.84 mV (2.45 %) and 0.075 ps at ss
+(code 230, 3,326 CPU s).
+
+The CTLE at ff
+   The first run at ff put the schematic's margin at 127.4 mV against 144.9 mV
+   on the model (13.8 %), with the ``ck_dp`` crossings 0.13 ps apart. The
+   margin on the schematic hardly moved when the sampling instants were moved
+   from 10 ps earlier to 8 ps later (127.7 to 131.1 mV), so slicer kickback was
+   not the cause. A fit of the schematic's CTLE output to the model's pulse over the
+   same bits gave 0.867 times the model and 0.9 mV of offset. The start of that
+   run had put ``vcm_in`` at 665 mV instead of 630 mV (see ``doc/notes/lane.rst``),
+   and the CTLE lost that much gain at the higher input common mode. With
+   ``vcm_in`` at 630 mV the margins agree within 0.2 %, in the row above.
 
 Reference at the pin
 --------------------
