@@ -174,3 +174,246 @@ Cases of the second review
        tt), then places its code and reads its margin at every data-clock
        crossing plus that delay. The model side waits for the model (pending
        ``margin-at-sampling-instant``).
+
+Findings of the review of the first lane
+----------------------------------------
+
+The landed lane was read as at a design review: every leaf netlist, the lane
+deck, the benches, the pending list and the waveforms of a CI run. Register and
+field names below are those of the register map in ``doc/logic.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ``cml2cmos`` was AC coupled and self-biased at a replica's trip point, so
+       with no edge at its input (the operating point, and every idle) both
+       outputs and every slicer and demux clock rested near mid-rail. The lane
+       had no operating point at ff, none at tt with ``pd`` high, and an idle
+       lane would burn crowbar current.
+     - fatal
+     - A DC-coupled first stage in ``cml2cmos`` and a ``park`` input in it and
+       in ``dcdb`` that hold every clock at ``vss``, whatever the interpolator
+       gives. Every lane deck takes its operating point parked with the bias on
+       and releases ``park`` at the start.
+     - ``benches/design/cml2cmos_park.sp`` holds four parked converters, each
+       loading a parked ``dcdb``, with their inputs equal, both at ``vdd`` and
+       0.3 V apart either way. Every output is within 0.1 mV of its rail at tt,
+       ss and ff. Bench ``lane`` prints ``idle_ua`` from an operating point with
+       ``pd`` high. Before the slicer had its own ``park`` input it read
+       508.2 uA at tt (6.30 % of the active current) and 391.9 uA at ss, most
+       of it in the four slicers' latches. With the latch reset by ``park``,
+       the idle lane draws 32.3, 35.1 and 41.0 uA at tt, ss and ff (0.401,
+       0.516 and 0.408 % of the active current) against the project row
+       ``idle_current`` of 2 %, from ``signoff sim signoff/imphase.toml lane --corner CORNER`` on the schematic. At ff the
+       plain operating point with ``pd`` high still fails, so the idle figure
+       there and at every corner comes from a 2 ns transient with ``pd`` high
+       from the lane's start (``doc/notes/lane.rst``).
+
+       The lane at ff carries PRBS7 with 0 errors in 264 bits (row ``prbs``),
+       as do tt and ss, from the same runs.
+   * - L2
+     - A 12-seed mismatch run of ``refbuf`` and both paths gave 8.3 to 9.8 ps
+       of data-to-edge spacing error at 3 sigma, mostly from the converter's
+       replica bias, and the mask gave it nothing.
+     - serious
+     - The converter was redesigned with a DC-coupled pair ahead of the
+       coupling capacitors and inverters biased from their own outputs, for a
+       3 sigma spacing error of 4 ps. The mask is to widen from 12.2 to
+       16.2 ps, and the model is to apply the measured spacing error.
+     - ``make mismatch`` (``benches/design/phase_mismatch.py --corner tt
+       --seeds 12``) gives 3.5 ps (D0 to E0) and 4.0 ps (D1 to E1) at 3 sigma
+       and 3.3 to 4.4 ps of duty error (``doc/notes/phase_mismatch.rst``), the
+       second pair with no margin. Bench ``ctle`` prints the half opening
+       over ±16.2 ps as well, 102.4 mV at ss against 119.4 mV over ±12.2 ps
+       (``signoff sim signoff/imphase.toml ctle --corner ss``). Bench
+       ``model`` runs its lock runs with both edge clocks 4.0 ps early and
+       4.0 ps late, a stated assumption from that run, and holds 8,000,000
+       bits with no error at tt, ss and ff, the smallest data margin being
+       118.5 mV at ss (model estimate). Still open (pending
+       ``phase-path-mismatch``), because the mismatch run is not in CI and
+       the model leaves out the duty error.
+   * - L3
+     - Two thirds of the phase deck's devices are demuxes held in reset, so a
+       sweep of 256 codes costs about 5,600 CPU s at tt, and the phase rows
+       stand outside CI.
+     - serious
+     - A bench part for the demux clock pin
+       (``benches/parts/demux_clock_load.sp``), checked against whole demuxes,
+       in place of the demuxes, and a sweep in segments run side by side.
+     - ``python3 -m imphase.parameters --corner tt --check-demux-load`` gives
+       delays within 0.001 ps of whole demuxes at codes 5, 110 and 236
+       (``doc/notes/model_benches.rst``), and the model's clock run uses the
+       part. ``benches/phase.py`` still loads its paths with whole demuxes and
+       runs as ``make phase``, so bench ``phase`` is not in CI yet (pending
+       ``phase_codes``, ``phase_step``, ``phase_inl`` and their ``_2x`` rows).
+   * - L4
+     - The plan assumed one CPU second a transistor bit, but BSIM-CMG costs
+       about 180 CPU s per simulated ns of the whole lane, so the lane took
+       about 3,000 CPU s a corner against 900 s.
+     - serious
+     - New budgets in the plan (lane 4,000 s, phase 1,500 s, model 600 s
+       a run), corners side by side, and faults aimed at the short benches.
+     - Every bench prints ``cpu_s``. The lane in three segments of 88 bits,
+       from one start shared by its segments, took 2,489, 2,820 and
+       2,838 CPU s at tt, ss and ff, its parameter runs and the training on the
+       model included, and bench ``model`` took 316, 290 and 358 CPU s.
+       ``.ci/run`` prints the wall time of the whole CI run at its end.
+   * - L5
+     - The slicer's clock-to-q at ss is about 60 ps, and the first demux
+       flip-flop samples it about 85 ps after the slicer's clock edge, but no
+       figure gives the setup time left.
+     - serious
+     - The lane, or a short bench, prints the setup and hold time left at the
+       first demux flip-flop at every corner.
+     - Still open. No bench prints that figure yet (pending
+       ``slicer-clock-to-q``, 59.9 ps at ss with 1 mV in
+       ``doc/notes/slicer.rst``). Bench ``lane`` at ss compared 264 bits with
+       no error, which shows that setup holds on those bits only.
+   * - L6
+     - Both words were sampled on ``ck2g_d``, but at ss ``eq0`` to ``eq3``
+       change 16.4 ps before ``ck2g_d`` rises, so the edge word could be taken
+       one word late.
+     - serious
+     - ``rtl/deser.sv`` captures the edge word on the rising edge of
+       ``ck2g_e`` and moves it onto the next ``ck2g_d`` edge, about 94 ps
+       later, a fixed offset that the flow must constrain
+       (``doc/logic.rst``, Deserialiser).
+     - The logic bench cases ``edge_word_one_sample_early`` and
+       ``edge_word_one_sample_late`` (``tests/logic_bench/logic_cases.py``)
+       never see ``locked`` rise within 5 us at +300 ppm (4,977 and 4,990
+       words on the model at the measured tt parameters), and
+       ``test_misaligned_edge_word_never_locks``
+       (``tests/logic/test_rtl_checks.py``) runs planted copies of
+       ``deser.sv`` with the edge word one capture early and late, which do
+       not lock within 5 us. The flow's timing with both 2 GHz clocks waits
+       for the flow (pending ``flow_setup_slack``, ``flow_hold_slack``).
+   * - L7
+     - With ``cal`` high and the transmitter sending, the open series switches
+       of the CTLE let 16 mV of the far end reach its gates at ss, more than
+       the 12 mV residual.
+     - minor
+     - A calibration that holds with the far end sending. The model applies
+       the measured leak (``pulse_cal``, the pulse run with ``cal`` high and
+       the far end sending) to every slicer while ``cal`` is high.
+     - ``make ctle-cal`` at ss shows 14.8 mV at the gates, and the leak run of
+       the model's parameters gives a sum of \|h\| of 14.85 mV at its worst
+       phase at ss, against 0.37 mV at tt. Bench ``model`` at ss runs its cold
+       trainings with that leak.
+
+       With that leak, bench ``model`` prints ``cal_residual_mv``, the largest
+       offset that calibration leaves, as 2.00, 2.90 and 1.80 mV at tt, ss and
+       ff (2.00, 2.33 and 1.80 mV with the far end silent), against the
+       project row ``cal_residual`` of 12 mV. Every cold training locked in
+       0.7235 us with no error after lock. These are model estimates from
+       ``signoff sim signoff/imphase.toml model --corner CORNER``
+       (``doc/notes/model_benches.rst``). The switches therefore need no more
+       isolation for calibration.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+The plan's changes for L1 to L7 were reviewed once more against the landed
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - ``pd`` pulls ``nb_dl`` to ``vss``, so the starved legs of both
+       ``dcdb`` turn off and their inner nodes float, and the clock drivers
+       could drift to mid-rail over a 100 us idle. The ``vcm_in`` divider alone
+       drew 100 uA of the 143 uA that 2 % of the active current allows.
+     - fatal
+     - A ``park`` input in ``dcdb`` clamps its eight starved rails and holds
+       all four clock pins at ``vss``, so every slicer rests in precharge. The
+       ``vcm_in`` divider is 10 kOhm over 60 kOhm (10 uA).
+     - Parked with the bias on, the delay buffer holds its outputs 1.2 uV
+       above ``vss`` at tt, 57 uV at ss and 23 nV at ff
+       (``doc/notes/dcdb.rst``).
+       With the slicer's own ``park``, bench ``lane`` prints ``idle_ua`` of
+       32.3, 35.1 and 41.0 uA at tt, ss and ff, of which 10 uA is the divider
+       and about 20 uA the slicers' trim dividers, which stay on in ``park``
+       so that the trims are ready when the data comes back
+       (``doc/notes/slicer.rst``).
+   * - P2
+     - At t = 0 the data interpolator's output is exactly 0 V differential at
+       codes 96 to 99 and 224 to 227, so a DC-coupled first stage would rest at
+       its trip point too.
+     - serious
+     - The defined state comes from ``park`` alone, and every transistor deck
+       starts parked and releases ``park`` in the transient.
+     - ``cml2cmos_park.sp`` holds the converters with equal inputs at tt, ss
+       and ff, every output at its rail. ``phase_mismatch.py --seeds 0 --codes
+       0,96,160,224`` runs the nominal paths from ``park`` at those codes, with
+       high times within 0.80 ps of 62.5 ps and spacing errors within 0.21 ps
+       at tt, ss and ff (``doc/notes/cml2cmos.rst``). The lane at ff carries
+       PRBS7 with 0 errors in 264 bits on the codes trained on the model
+       (``signoff sim signoff/imphase.toml lane --corner CORNER``).
+   * - P3
+     - An idle request during the bias wait, or at boot, asks for a hold
+       synchronised to ``rclk``, which does not run while ``div_rst`` is high,
+       so no acknowledge comes and ``pd`` never rises.
+     - serious
+     - The sequencer skips the hold while ``div_rst`` is high, and the
+       acknowledge has a time-out (``ack_timeout``, bits 15:8 of register
+       0x04, 32 cycles at reset) that sets status bit 7 and goes on to ``pd``.
+     - The logic bench cases ``idle_request_at_boot`` and
+       ``idle_request_in_bias_wait`` (``tests/logic_bench/logic_cases.py``)
+       reach idle 6.2 and 6.7 ns after the request, within the 32-cycle
+       time-out, with no hold state, no acknowledge and no time-out bit, and
+       then train cold to lock in 0.724 us, on the model at the measured tt
+       parameters. The training testbench runs the same two cases
+       (``boot_idle`` and ``bias_idle`` in ``tests/logic/rtl_checks.py``). No
+       case yet holds back an acknowledge while ``rclk`` runs, so the
+       time-out path itself is not exercised.
+   * - P4
+     - Four segments each starting from ``pd`` high paid 2.8 ns of bias
+       start-up and 1.3 ns of divider release, about 5,850 CPU s, and the
+       model bench could not read the phase sweep's results.
+     - serious
+     - Decks take their operating point with the bias on and the paths parked
+       and release ``park`` at the start. The bias start-up has its own short
+       run, and the model fits its code map to a short clock run of ten codes
+       inside its own bench.
+     - ``imphase/parameters.py`` runs ``bias`` (``benches/design/bias_tb.sp``
+       on the bench's netlist, 1.86 ns at tt, 2.82 ns at ss, 1.19 ns at ff) and
+       ``clock`` (codes 124 down to 64) for bench ``model`` and bench
+       ``lane`` at their own corner. The parked lane takes 3,338 CPU s at tt
+       and 3,508 CPU s at ss in three segments, against 4,000 s.
+
+       Bench ``model`` took 316, 290 and 358 CPU s at tt, ss and ff, against
+       600 s, its parameter runs included (``signoff sim
+       signoff/imphase.toml model --corner CORNER``).
+   * - P5
+     - The lane, the phase sweep at every corner and wire scale, the model,
+       slicer and ctle benches came to 27,900 CPU s, so a full CI run took
+       over 60 minutes before any fault.
+     - serious
+     - The phase sweep at 1,500 CPU s with the demux clock load part, the
+       divider sweep as a make target, faults aimed at the model, ctle, logic
+       and flow benches, and a whole CI run under 90 minutes of wall time.
+     - The divider sweep runs as ``make dividers`` (pending
+       ``bench-dividers``). The logic fault
+       (``tests/faults/logic_frequency_hold.patch``) aims at bench ``logic``,
+       which gave ``failures = 5`` on a patched copy with the synthetic
+       parameters (``doc/notes/logic_bench.rst``). The phase sweep is not yet
+       on the load part (row L3). The circuit fault
+       (``tests/faults/trim_sign.patch``, the slicer's trim sign switches
+       swapped) aims at bench ``model`` and moves row ``cold_training``. On a
+       patched copy every trim search ended at ±31 with ``cal_fail`` set and
+       ``train_us`` read 20 at tt, ss and ff, in 290 to 376 CPU s a corner
+       (``doc/notes/model_benches.rst``). ``.ci/run`` prints its wall time at
+       the end.
