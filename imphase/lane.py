@@ -290,13 +290,8 @@ def run(setup, folder, header_file=None, header_text=None, netlist_file=None, st
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = _netlist(folder, netlist_file, standins)
-    waveform = folder / "lane.txt"
-    if waveform.exists():
-        waveform.unlink()
-    deck = folder / "lane.sp"
-    deck.write_text(deck_text(setup, netlist, waveform.name, start_file))
-    spice.run([deck], folder, header_text=header_text, header_file=header_file)
-    return spice.read_table(waveform)
+    return _transient(folder, "lane", lambda waveform: deck_text(setup, netlist, waveform, start_file),
+                      header_file, header_text)
 
 
 def run_idle(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
@@ -316,13 +311,20 @@ def run_idle_transient(setup, folder, start_file, header_file=None, header_text=
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = _netlist(folder, netlist_file, standins)
-    waveform = folder / "idle.txt"
+    table = _transient(folder, "idle", lambda waveform: idle_transient_text(setup, netlist, start_file, waveform),
+                       header_file, header_text, ["time", "i(vlane)"])
+    return idle_settled(table)
+
+
+def _transient(folder, name, text, header_file, header_text, names=()):
+    """Write deck name.sp from text(waveform file name), run it and read its waveform table."""
+    waveform = folder / f"{name}.txt"
     if waveform.exists():
         waveform.unlink()
-    deck = folder / "idle.sp"
-    deck.write_text(idle_transient_text(setup, netlist, start_file, waveform.name))
+    deck = folder / f"{name}.sp"
+    deck.write_text(text(waveform.name))
     spice.run([deck], folder, header_text=header_text, header_file=header_file)
-    return idle_settled(spice.read_table(waveform, ["time", "i(vlane)"]))
+    return spice.read_table(waveform, names)
 
 
 def idle_settled(table, read=IDLE_READ):
