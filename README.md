@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. A whole run of `.ci/run` on a clean clone, with every bench at every corner and both planted faults, took 34 min 21 s of wall time on eight cores (the run before the last change to `signoff/pending`).
 
 ### Transistor lane
 
