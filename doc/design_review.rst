@@ -265,7 +265,9 @@ field names below are those of the register map in ``doc/logic.rst``.
        2,838 CPU s at tt, ss and ff, its parameter runs and the training on the
        model included, and bench ``model`` took 316, 290 and 358 CPU s.
        ``.ci/run`` prints the wall time of the whole CI run at its end, and a
-       run on a clean clone took 34 min 21 s on eight cores.
+       run on a clean clone took 33 min 31 s on eight cores, in which the
+       lane took 2,951, 2,780 and 3,260 CPU s and the model 392, 366 and
+       435 CPU s at tt, ss and ff.
    * - L5
      - The slicer's clock-to-q at ss is about 60 ps, and the first demux
        flip-flop samples it about 85 ps after the slicer's clock edge, but no
@@ -417,5 +419,5 @@ netlists.
        patched copy every trim search ended at ±31 with ``cal_fail`` set and
        ``train_us`` read 20 at tt, ss and ff, in 290 to 376 CPU s a corner
        (``doc/notes/model_benches.rst``). In a whole run of ``.ci/run`` on a
-       clean clone signoff caught both faults, and the run took 34 min 21 s
+       clean clone signoff caught both faults, and the run took 33 min 31 s
        of wall time on eight cores.

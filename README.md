@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. A whole run of `.ci/run` on a clean clone, with every bench at every corner and both planted faults, took 34 min 21 s of wall time on eight cores (the run before the last change to `signoff/pending`).
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. A whole run of `.ci/run` on a clean clone, with every bench at every corner and both planted faults, ended SIGNOFF OPEN after 33 min 31 s of wall time on eight cores. In that run, with the benches side by side, bench `lane` took 2,951, 2,780 and 3,260 CPU s and bench `model` 392, 366 and 435 CPU s at tt, ss and ff, and its figures were those of the tables below.
 
 ### Transistor lane
 
