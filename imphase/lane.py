@@ -405,13 +405,21 @@ def sampling_instants(table, vdd, sample_delay):
     return np.sort(np.concatenate((d0, d1))) + sample_delay
 
 
-def data_samples(table, vdd, window, sample_delay):
-    """Data sampling instants inside the compared window, and the rising ck_dp crossings among them."""
+def window_instants(table, vdd, window, sample_delay):
+    """Data sampling instants inside the compared window."""
     instants = sampling_instants(table, vdd, sample_delay)
     instants = instants[(instants > window[0]) & (instants < window[1])]
+    if instants.size == 0:
+        raise ValueError("no data sampling instant in the compared window")
+    return instants
+
+
+def data_samples(table, vdd, window, sample_delay):
+    """Data sampling instants inside the compared window, and the rising ck_dp crossings among them."""
+    instants = window_instants(table, vdd, window, sample_delay)
     rises = measure.crossings(table["time"], table["v(xlane.ck_dp)"], vdd / 2, "rise")
     rises = rises[(rises + sample_delay > window[0]) & (rises + sample_delay < window[1])]
-    if instants.size == 0 or rises.size == 0:
+    if rises.size == 0:
         raise ValueError("no data sampling instant in the compared window")
     return instants, rises
 
@@ -419,10 +427,7 @@ def data_samples(table, vdd, window, sample_delay):
 def margin(table, vdd, window, sample_delay):
     """Smallest |v(dp)-v(dn)| at the data slicers' sampling instants in window."""
     t, v = differential(table)
-    instants = sampling_instants(table, vdd, sample_delay)
-    instants = instants[(instants > window[0]) & (instants < window[1])]
-    if instants.size == 0:
-        raise ValueError("no sampling instant in the compared window")
+    instants = window_instants(table, vdd, window, sample_delay)
     return float(np.min(np.abs(measure.sample(t, v, instants))))
 
 

@@ -111,6 +111,25 @@ def test_data_samples_refuse_an_empty_window():
                           (1.0e-9, 2.0e-9), 1.7e-12)
 
 
+def test_margin_is_the_smallest_differential_at_the_instants_in_the_window():
+    table = clock_table(40e-12, 40e-12 + lane.UI)
+    t = table["time"]
+
+    # differential rises 0.1 V a ns from 0.1 V at 1 ns, so the first instant in the window is the smallest
+    table["v(xlane.dp)"] = 0.5 + 0.05 + 0.05 * (t - 1.0e-9) / 1e-9
+    table["v(xlane.dn)"] = 0.5 - 0.05 - 0.05 * (t - 1.0e-9) / 1e-9
+    first = lane.window_instants(table, 0.7, (1.0e-9, 2.0e-9), 1.7e-12)[0]
+    expected = 0.1 + 0.1 * (first - 1.0e-9) / 1e-9
+    print(f"margin at the first instant {first * 1e12:.2f} ps: {expected * 1e3:.3f} mV")
+    assert lane.margin(table, 0.7, (1.0e-9, 2.0e-9), 1.7e-12) == pytest.approx(expected, abs=1e-6)
+
+    # the same with the sign swapped reads the magnitude
+    table["v(xlane.dp)"], table["v(xlane.dn)"] = table["v(xlane.dn)"], table["v(xlane.dp)"]
+    assert lane.margin(table, 0.7, (1.0e-9, 2.0e-9), 1.7e-12) == pytest.approx(expected, abs=1e-6)
+    with pytest.raises(ValueError):
+        lane.margin(table, 0.7, (3.5e-9, 4.0e-9), 1.7e-12)
+
+
 def test_lane_deck_from_a_start_includes_it_and_keeps_its_operating_point():
     text = lane.deck_text(lane.Setup(code_d=0, bits=8), "cells.spice", "lane.txt", "start.ic")
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
