@@ -677,99 +677,19 @@ def code_steps(codes, settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS):
     return steps
 
 
-def code_pwl(path, codes, settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS, edge=phase_sweep.EDGE_PS):
-    """PWL points of every code pin of a path through the clock run."""
-    steps = code_steps(codes, settle, periods)
-    levels = phase_sweep.pin_levels(path, [value for _, value in steps])
-    value = lambda level: "{vdd}" if level else "0"
-    result = {}
-    for pin, series in levels.items():
-        points = [f"0 {value(series[0])}"]
-        for index in range(1, len(steps)):
-            if series[index] != series[index - 1]:
-                at = steps[index][0]
-                points.append(f"{at:g}p {value(series[index - 1])}")
-                points.append(f"{at + edge:g}p {value(series[index])}")
-        result[pin] = " ".join(points)
-    return result
-
-
 def clock_deck(netlist_file, waveform_file, codes=CLOCK_CODES, full_demux=False,
-               settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS, step=CLOCK_STEP):
+               settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS, step=CLOCK_STEP, slicer_park="park"):
     """refbuf and both phase paths with their slicers and demux clock loads, code by code.
 
-    The operating point is taken parked, and park is released at the start.
-    Each dcdb output drives one slicer and either the demux clock load of
-    benches/parts/demux_clock_load.sp or, with full_demux, a whole demux held
-    in reset.
+    The deck is the phase bench's (imphase/phase_sweep.py), with the same
+    loads and park release, on the schedule of code_steps.
     """
     codes = list(codes)
     stop = clock_windows(codes, settle, periods)[-1, 1]
-    lines = [
-        "* phase paths, delay from the reference to the slicer clocks at a few codes",
-        f".include {netlist_file}",
-        f".include {PARTS / 'refclk.sp'}",
-        f".include {PARTS / 'demux_clock_load.sp'}",
-        "",
-        "* supplies",
-        *supplies(),
-        "",
-        "* bias lines, a diode each as the bias block has",
-    ]
-    for line in phase_sweep.BIAS_LINES:
-        lines.append(f"I{line} vbench {line} {{20u/res_scale}}")
-        lines.append(phase_sweep._device(f"N{line}", line, line, "0", "nmos_lvt", 2))
-        lines.append(wire(line, 5))
-
-    lines += ["", "* reference and its buffer", "Xrefclk ri_p ri_n rq_p rq_n refclk"]
-    lines += [wire(node, 15) for node in ("ri_p", "ri_n", "rq_p", "rq_n")]
-    lines.append("Xref ri_p ri_n rq_p rq_n oi_p oi_n oq_p oq_n nb_ref vdd 0 refbuf")
-    lines += [wire(node, 12) for node in ("oi_p", "oi_n", "oq_p", "oq_n")]
-    lines += ["", "* park released at the start, from a register through 1 kOhm",
-              f"Vpark s_park 0 pwl(0 {{vdd}} {phase_sweep.PARK_EDGE_PS:g}p 0)", "Rpark s_park park 1k"]
-    lines += ["", "* CTLE output as the slicers see it, 20 mV apart",
-              "Vdp sdp 0 0.51", "Rdp sdp dp 200", "Vdn sdn 0 0.49", "Rdn sdn dn 200",
-              wire("dp", 12), wire("dn", 12)]
-
-    for path in phase_sweep.PATHS:
-        name = "data" if path == "d" else "edge"
-        pins = code_pwl(path, codes, settle, periods)
-        th = " ".join(f"th_{path}{k}" for k in range(15, -1, -1))
-        dl = " ".join(f"dl_{path}{k}" for k in range(2, -1, -1))
-        lines += ["", f"* {name} path code pins"]
-        for pin in phase_sweep.pin_names(path):
-            lines.append(f"V{pin} s_{pin} 0 pwl({pins[pin]})")
-            lines.append(f"R{pin} s_{pin} {pin} 1k")
-        lines += ["", f"* {name} path"]
-        lines.append(f"Xpi{path} oi_p oi_n oq_p oq_n sgn_i_{path} sgn_q_{path} {th} "
-                     f"pi{path}_p pi{path}_n nb_pi vdd 0 pi")
-        lines += [wire(f"pi{path}_p", 2), wire(f"pi{path}_n", 2)]
-        lines.append(f"Xcc{path} pi{path}_p pi{path}_n cm{path}_p cm{path}_n park vdd 0 cml2cmos")
-        lines += [wire(f"cm{path}_p", 0.15), wire(f"cm{path}_n", 0.15)]
-        lines.append(f"Xdl{path} cm{path}_p cm{path}_n {dl} ck_{path}p ck_{path}n park nb_dl vdd 0 dcdb")
-        lines += [wire(f"ck_{path}p", 10), wire(f"ck_{path}n", 10)]
-
-        # true clock to slicer and demux 0, complement to slicer and demux 1
-        for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
-            slicer = f"{path}{index}"
-            trims = " ".join(f"trim_{slicer}_{k}" for k in range(5, -1, -1))
-            lines.append(f"Xs{slicer} dp dn {clock} q{slicer} qb{slicer} {trims} nb_trim 0 vdd 0 slicer")
-            lines += [f"Rtrim_{slicer}_{k} trim_{slicer}_{k} lo 1k" for k in range(5, -1, -1)]
-            lines += [wire(f"q{slicer}", 3), wire(f"qb{slicer}", 0.15)]
-            if full_demux:
-                outputs = [f"m{slicer}_q{k}" for k in range(3, -1, -1)] + [f"m{slicer}_ck2g"]
-                lines.append(f"Xm{slicer} q{slicer} {clock} rst_{slicer} next_{slicer} "
-                             f"{' '.join(outputs)} vdd 0 demux")
-                lines.append(f"Rrst_{slicer} rst_{slicer} hi 1k")
-                lines.append(wire(f"next_{slicer}", 0.15))
-                lines += [wire(node, 5) for node in outputs]
-            else:
-                lines.append(f"Xm{slicer} {clock} vdd 0 demux_clock_load")
-
     probes = ["v(ri_p)"] + [f"v({pin})" for _, pin in CLOCK_PINS]
-    lines += ["", ".options method=gear"]
-    lines += spice.transient_lines(step / 2, stop * 1e-12, probes, waveform_file, step)
-    return "\n".join(lines) + "\n"
+    return phase_sweep.deck_text(netlist_file, waveform_file, schedule=code_steps(codes, settle, periods),
+                                 stop=float(stop), step_ps=step * 1e12, probes=probes,
+                                 full_demux=full_demux, slicer_park=slicer_park)
 
 
 def reference_instants(t, ref):
@@ -1047,8 +967,9 @@ def check_demux_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
     header_file.write_text(spice.header(corner))
     netlist = folder / "cells.spice"
     netlist.write_text(lane.netlist_text())
+    # whole demuxes give no operating point with parked slicers, so both decks tie the slicers' park low
     runs = [Run(name, clock_deck(netlist.resolve(), "clock.txt", codes=codes, full_demux=name == "full",
-                                 settle=600.0, periods=periods), "clock.txt")
+                                 settle=600.0, periods=periods, slicer_park="0"), "clock.txt")
             for name in ("full", "reduced")]
     done = run_all(runs, folder, header_file, jobs)
     full, _ = read_clock(done["full"].table, vdd, codes, 600.0, periods)

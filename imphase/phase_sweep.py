@@ -20,6 +20,14 @@ EDGE_PS = 10.0
 PARK_EDGE_PS = 20.0
 STEP_PS = 1.0
 
+# segmented sweep timing, ps
+SEGMENTS = 4
+SWEEP_STEP_PS = 2.0
+SEGMENT_SETTLE_PS = 1000.0
+CHANGE_LAG_PS = 8.0
+LAG_MIN_PS = 2.0
+PITCH_PS = PERIOD_PS + PERIOD_PS / CODES
+
 LEAVES = ["refbuf", "pi", "cml2cmos", "dcdb", "slicer", "demux"]
 PATHS = ("d", "e")
 BIAS_LINES = ("nb_ref", "nb_pi", "nb_dl", "nb_trim")
@@ -63,17 +71,31 @@ def spans(count, settle=SETTLE_PS, periods=WINDOW_PERIODS):
     return np.stack([starts, starts + window], axis=1)
 
 
-def pwl(levels, settle=SETTLE_PS, periods=WINDOW_PERIODS, edge=EDGE_PS):
-    """PWL points of a pin that takes levels[k] in window k, held before window 0."""
-    window = periods * PERIOD_PS
+def pwl(levels, settle=SETTLE_PS, periods=WINDOW_PERIODS, edge=EDGE_PS, times=None):
+    """PWL points of a pin that takes levels[k] in window k, held before window 0.
+
+    With times, level k is applied at times[k] (ps) instead, and times[0] is
+    not used.
+    """
+    if times is None:
+        window = periods * PERIOD_PS
+        times = [settle + window * index for index in range(len(levels))]
+    if len(times) != len(levels):
+        raise ValueError("need one time for each level")
     value = lambda level: "{vdd}" if level else "0"
     points = [f"0 {value(levels[0])}"]
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            at = settle + window * index
+            at = times[index]
             points.append(f"{at:g}p {value(levels[index - 1])}")
             points.append(f"{at + edge:g}p {value(levels[index])}")
     return " ".join(points)
+
+
+def uniform_schedule(codes, settle=SETTLE_PS, periods=WINDOW_PERIODS):
+    """Times (ps) and data codes of a run that holds each code for the same periods."""
+    window = periods * PERIOD_PS
+    return [(0.0 if index == 0 else settle + window * index, value) for index, value in enumerate(codes)]
 
 
 def _device(name, drain, gate, source, model, fins):
@@ -89,14 +111,36 @@ def _wire(node, femto):
 
 
 def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
-              periods=WINDOW_PERIODS, step_ps=STEP_PS):
-    """Bench deck of refbuf and both phase paths with their lane loads."""
-    codes = sweep_codes() if codes is None else list(codes)
-    stop = settle + periods * PERIOD_PS * len(codes)
+              periods=WINDOW_PERIODS, step_ps=STEP_PS, schedule=None, stop=None,
+              probes=PROBES, full_demux=False, slicer_park="park"):
+    """Bench deck of refbuf and both phase paths with their lane loads.
+
+    Each path takes its data codes (the edge path adds 64) from schedule, a
+    list of (time in ps, code) from time 0 or a dict of one list a path. By
+    default every code in codes is held for periods after settle. Each clock
+    drives a slicer and the demux clock load part, or with full_demux a whole
+    demux held in reset. The slicers' park input is on slicer_park.
+    """
+    if schedule is None:
+        codes = sweep_codes() if codes is None else list(codes)
+        schedule = uniform_schedule(codes, settle, periods)
+        if stop is None:
+            stop = settle + periods * PERIOD_PS * len(codes)
+    if stop is None:
+        raise ValueError("a deck with a schedule needs its stop time")
+    if not isinstance(schedule, dict):
+        schedule = {path: schedule for path in PATHS}
+    for path in PATHS:
+        times = [at for at, _ in schedule[path]]
+        if times[0] != 0 or np.any(np.diff(times) <= EDGE_PS) or times[-1] >= stop:
+            raise ValueError(f"{path} path schedule must start at 0, rise in time and end before the stop")
+
+    parts = Path(__file__).resolve().parent.parent / "benches" / "parts"
     lines = [
         "* Phase sweep of both phase paths with their slicer and demux loads",
         f".include {netlist_file}",
-        f".include {Path(__file__).resolve().parent.parent / 'benches' / 'parts' / 'refclk.sp'}",
+        f".include {parts / 'refclk.sp'}",
+        f".include {parts / 'demux_clock_load.sp'}",
         "",
         "* supplies",
         "Vdd vdd 0 {vdd}",
@@ -124,12 +168,13 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
               _wire("dp", 12), _wire("dn", 12)]
 
     for path in PATHS:
-        pins = pin_levels(path, codes)
+        times = [at for at, _ in schedule[path]]
+        pins = pin_levels(path, [value for _, value in schedule[path]])
         th = " ".join(f"th_{path}{k}" for k in range(15, -1, -1))
         dl = " ".join(f"dl_{path}{k}" for k in range(2, -1, -1))
         lines += ["", f"* {'data' if path == 'd' else 'edge'} path code pins"]
         for name in pin_names(path):
-            lines.append(f"V{name} s_{name} 0 pwl({pwl(pins[name], settle, periods)})")
+            lines.append(f"V{name} s_{name} 0 pwl({pwl(pins[name], times=times)})")
             lines.append(f"R{name} s_{name} {name} 1k")
 
         lines += ["", f"* {'data' if path == 'd' else 'edge'} path"]
@@ -146,30 +191,126 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
         for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
             name = f"{path}{index}"
             trims = " ".join(f"trim_{name}_{k}" for k in range(5, -1, -1))
-            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim 0 vdd 0 slicer")
+            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim {slicer_park} vdd 0 slicer")
             lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
             lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
-            outputs = [f"m{name}_q{k}" for k in range(3, -1, -1)] + [f"m{name}_ck2g"]
-            lines.append(f"Xm{name} q{name} {clock} rst_{name} next_{name} "
-                         f"{' '.join(outputs)} vdd 0 demux")
-            lines.append(f"Rrst_{name} rst_{name} hi 1k")
-            lines.append(_wire(f"next_{name}", 0.15))
-            lines += [_wire(node, 5) for node in outputs]
+            if full_demux:
+                outputs = [f"m{name}_q{k}" for k in range(3, -1, -1)] + [f"m{name}_ck2g"]
+                lines.append(f"Xm{name} q{name} {clock} rst_{name} next_{name} "
+                             f"{' '.join(outputs)} vdd 0 demux")
+                lines.append(f"Rrst_{name} rst_{name} hi 1k")
+                lines.append(_wire(f"next_{name}", 0.15))
+                lines += [_wire(node, 5) for node in outputs]
+            else:
+                lines.append(f"Xm{name} {clock} vdd 0 demux_clock_load")
 
     lines += [
         "",
-        ".options method=gear",
+        ".options method=gear klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
-        "save " + " ".join(PROBES),
+        "save " + " ".join(probes),
         f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p",
-        f"wrdata {waveform_file} " + " ".join(PROBES),
+        f"wrdata {waveform_file} " + " ".join(probes),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def segment_codes(count=SEGMENTS):
+    """Codes of each segment of the sweep, each from the last code of the segment before."""
+    if count < 1 or CODES % count:
+        raise ValueError(f"the sweep splits into a divisor of {CODES} segments")
+    size = CODES // count
+    return [[(start - 1) % CODES] + list(range(start, start + size)) for start in range(0, CODES, size)]
+
+
+def holds(codes):
+    """Periods that each code is held in a tracked run.
+
+    A code that moves an interpolator cell (a level boundary) is held for
+    two periods and a quadrant boundary for six, because the interpolator
+    and the kick of three delay legs on nb_dl settle over more than a period,
+    and a pair that carries no current at level 0 settles slowest. A code
+    that moves one delay leg is held for one.
+    """
+    return [6 if value % 64 == 0 else 2 if value % 4 == 0 else 1 for value in codes]
+
+
+def tracked_schedule(codes, phase, settle=SEGMENT_SETTLE_PS, lag=CHANGE_LAG_PS, holds=None):
+    """Schedule, windows and stop (ps) of one path through rising codes.
+
+    phase is the instant (ps, modulo the period) at which the path's clock is
+    expected to rise at codes[0]. The first code is held until lag after the
+    first expected rise past settle, and every later code is applied lag after
+    the expected rise at the code before, which moves on by one code step
+    from one code to the next. Each later code is held for its count of
+    periods in holds (one by default), and its window ends where the next
+    code would be applied.
+    """
+    codes = list(codes)
+    if len(codes) < 2 or any((b - a) % CODES != 1 for a, b in zip(codes, codes[1:])):
+        raise ValueError("a tracked run needs two or more codes rising by one")
+    if not 0 < lag < PERIOD_PS / 2:
+        raise ValueError("the lag must lie within the first half period")
+    holds = [1] * (len(codes) - 1) if holds is None else list(holds)
+    if len(holds) != len(codes) - 1 or min(holds) < 1:
+        raise ValueError("need a hold of one or more periods for every code after the first")
+    first = phase + lag + PERIOD_PS * np.ceil((settle - phase - lag) / PERIOD_PS)
+    ends = first + np.cumsum(np.array(holds) * PERIOD_PS + PERIOD_PS / CODES)
+    starts = np.concatenate(([first], ends[:-1]))
+    schedule = [(0.0, codes[0])] + [(float(at), value) for at, value in zip(starts, codes[1:])]
+    windows = np.stack([np.concatenate(([0.0], starts)), np.concatenate(([first], ends))], axis=1)
+    return schedule, windows, float(ends[-1])
+
+
+def tracked_timing(t, ref, clock, vdd, windows, lag_min=LAG_MIN_PS):
+    """Delay, high time, lag and drift of the last clock rise of each window, in ps.
+
+    The rise must be the only one in the last period of the window, at least
+    half a period into it and at least lag_min before its end, where the next
+    code comes. The lag is the time from that rise to the end. The high time
+    is the period less the low time before the rise. A window that breaks any
+    of these gives NaN. The drift is the change of the delay from the rise a
+    period earlier, where that rise lies half a period or more into the
+    window, and NaN elsewhere.
+    """
+    ref_rises = crossings(t, ref, REF_LEVEL, "rise")
+    rises = crossings(t, clock, vdd / 2, "rise")
+    falls = crossings(t, clock, vdd / 2, "fall")
+    if ref_rises.size < 2:
+        raise ValueError("reference has fewer than two rising crossings")
+    windows = np.asarray(windows, dtype=float)
+    if windows.ndim != 2 or windows.shape[1] != 2:
+        raise ValueError("windows must be N x 2")
+
+    def delay_of(rise):
+        before = ref_rises[ref_rises <= rise]
+        return rise - before[-1] if before.size else np.nan
+
+    delay, high, lag, drift = (np.full(len(windows), np.nan) for _ in range(4))
+    for index, (start, end) in enumerate(windows):
+        last = max(start, end - PITCH_PS)
+        inside = rises[(rises >= last) & (rises < end)]
+        if inside.size != 1 or inside[0] < last + PERIOD_PS / 2 or inside[0] > end - lag_min:
+            continue
+        rise = inside[0]
+        low = falls[(falls > rise - 3 * PERIOD_PS / 4) & (falls < rise)]
+        if low.size == 0:
+            continue
+        width = PERIOD_PS - (rise - low[-1])
+        if not PERIOD_PS / 4 < width < 3 * PERIOD_PS / 4:
+            continue
+        delay[index] = delay_of(rise)
+        high[index] = width
+        lag[index] = end - rise
+        earlier = rises[(rises >= start + PERIOD_PS / 2) & (np.abs(rises - (rise - PERIOD_PS)) < PERIOD_PS / 4)]
+        if earlier.size == 1:
+            drift[index] = wrap(delay[index] - delay_of(earlier[0]), PERIOD_PS)
+    return delay, high, lag, drift
 
 
 def clock_timing(t, ref, clock, vdd, windows, skip=PERIOD_PS):
@@ -221,6 +362,54 @@ def clock_timing(t, ref, clock, vdd, windows, skip=PERIOD_PS):
         if settled.size > 1 and before[-2] >= 0:
             drift[index] = wrap(delay[index] - (settled[-2] - ref_rises[before[-2]]), PERIOD_PS)
     return delay, high, drift
+
+
+def join_segments(segments, delays):
+    """Delays of codes 0..255 and code 0 again, joined from segments of the sweep.
+
+    segments holds each segment's codes as segment_codes gives them, and
+    delays one array of delays (ps) for each. Every segment but the first is
+    shifted so that its first code meets the delay that the segment before
+    read there, so every step of the result comes from within one segment.
+    Also returns the join errors, each segment's reading of its first code
+    less the reading of the segment before.
+    """
+    segments = [list(codes) for codes in segments]
+    if len(segments) != len(delays) or not segments:
+        raise ValueError("need one delay array for each segment")
+    if sum((codes[1:] for codes in segments), []) != list(range(CODES)):
+        raise ValueError("segments must cover codes 0..255 in order")
+    if any(codes[0] != before[-1] for codes, before in zip(segments, segments[-1:] + segments[:-1])):
+        raise ValueError("each segment must begin with the last code of the one before")
+    values = []
+    for index, (codes, series) in enumerate(zip(segments, delays)):
+        series = np.asarray(series, dtype=float)
+        if series.shape != (len(codes),) or not np.all(np.isfinite(series)):
+            raise ValueError(f"segment {index} needs {len(codes)} finite delays")
+        values.append(series)
+
+    joined = {}
+    for index, (codes, series) in enumerate(zip(segments, values)):
+        shift = 0.0 if index == 0 else wrap(joined[codes[0]] - series[0], PERIOD_PS)
+        for value, delay in zip(codes[1:], series[1:]):
+            joined[value] = float(np.mod(delay + shift, PERIOD_PS))
+    result = np.array([joined[value] for value in range(CODES)])
+    again = np.mod(result[-1] + wrap(values[0][1] - values[0][0], PERIOD_PS), PERIOD_PS)
+    errors = np.array([wrap(series[0] - before[-1], PERIOD_PS)
+                       for series, before in zip(values, values[-1:] + values[:-1])])
+    return np.append(result, again), errors
+
+
+def spread_segments(segments, values):
+    """Values of codes 0..255 and code 0 again from the segments, each code where it is not first."""
+    table = {}
+    for codes, series in zip(segments, values):
+        for value, item in zip(list(codes)[1:], list(series)[1:]):
+            table[value] = float(item)
+    if sorted(table) != list(range(CODES)):
+        raise ValueError("segments must cover codes 0..255")
+    result = np.array([table[value] for value in range(CODES)])
+    return np.append(result, result[0])
 
 
 def steps_into(delays):

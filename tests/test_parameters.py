@@ -182,7 +182,9 @@ def test_code_jumps_are_split_half_a_period_apart():
     # halves half a period apart; into quadrant 1 through codes 63 and 64; one code at once
     assert steps == [(0.0, 5), (1562.5, 21), (1625.0, 38), (2187.5, 63), (2218.75, 64), (2250.0, 71),
                      (2875.0, 72)]
-    pins = pm.code_pwl("d", [5, 38, 71], settle=1000.0, periods=5)
+    deck = pm.clock_deck("cells.spice", "clock.txt", codes=[5, 38, 71], settle=1000.0, periods=5)
+    pins = {line.split()[0][1:]: line[line.index("pwl(") + 4:-1] for line in deck.splitlines()
+            if line.startswith(("Vth_", "Vdl_", "Vsgn_"))}
     # th_d4 turns on with the first half of the jump to 38 (code 21, level 5)
     assert pins["th_d4"] == "0 0 1562.5p 0 1572.5p {vdd}"
     assert pins["dl_d1"] == "0 {vdd} 1625p {vdd} 1635p 0 2218.75p 0 2228.75p {vdd} 2250p {vdd} 2260p 0"
@@ -377,11 +379,15 @@ def test_decks_hold_their_loads(tmp_path):
     # code +16 is slicer 7: sign bit low, magnitude 10000
     assert "Rtrim_t7_5 trim_t7_5 lo 1k" in deck and "Rtrim_t7_4 trim_t7_4 hi 1k" in deck
 
+    # the phase bench's deck, with the slicers parked as in the lane
     deck = pm.clock_deck(netlist, "clock.txt")
     assert deck.count(" demux_clock_load\n") == 4 and " demux\n" not in deck
-    assert deck.count(" slicer\n") == 4 and "Vpark s_park 0 pwl(0 {vdd} 20p 0)" in deck
-    deck = pm.clock_deck(netlist, "clock.txt", codes=(5,), periods=3, full_demux=True)
+    assert deck.count(" nb_trim park vdd 0 slicer\n") == 4 and "Vpark s_park 0 pwl(0 {vdd} 20p 0)" in deck
+    assert deck.startswith("* Phase sweep of both phase paths") and "tran 1p " in deck
+    assert "save v(ri_p) v(ck_dp) v(ck_dn) v(ck_ep) v(ck_en)" in deck
+    deck = pm.clock_deck(netlist, "clock.txt", codes=(5,), periods=3, full_demux=True, slicer_park="0")
     assert deck.count(" demux\n") == 4 and "Xmd0 qd0 ck_dp" in deck
+    assert deck.count(" nb_trim 0 vdd 0 slicer\n") == 4
 
 
 def test_a_failed_run_raises(tmp_path):

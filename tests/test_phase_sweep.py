@@ -249,17 +249,38 @@ def test_pwl_holds_and_steps():
     assert text == "0 0 600p 0 610p {vdd} 1100p {vdd} 1110p 0"
 
 
+def test_pwl_at_given_times():
+    print("PWL of a pin at its own change times")
+    text = sweep.pwl([0, 1, 1, 0], times=[0.0, 300.0, 420.5, 700.0], edge=10.0)
+    assert text == "0 0 300p 0 310p {vdd} 700p {vdd} 710p 0"
+    with pytest.raises(ValueError):
+        sweep.pwl([0, 1], times=[0.0])
+
+
+def deck_lines(text):
+    return text.splitlines()
+
+
 def test_deck_has_both_paths_and_loads():
-    print("deck text")
+    print("deck text with the demux clock load part, and with whole demuxes")
     text = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1])
     for part in ("Xpid ", "Xpie ", "Xccd ", "Xcce ", "Xdld ", "Xdle ", "Xref ",
                  "Xsd0 dp dn ck_dp", "Xsd1 dp dn ck_dn", "Xse0 dp dn ck_ep", "Xse1 dp dn ck_en",
-                 "Xmd0 qd0 ck_dp", "Xmd1 qd1 ck_dn", "Xme0 qe0 ck_ep", "Xme1 qe1 ck_en",
+                 "Xmd0 ck_dp vdd 0 demux_clock_load", "Xmd1 ck_dn vdd 0 demux_clock_load",
+                 "Xme0 ck_ep vdd 0 demux_clock_load", "Xme1 ck_en vdd 0 demux_clock_load",
                  "Cw_ck_dp ck_dp 0 {10f", "Cw_oi_p oi_p 0 {12f", "Cw_ri_p ri_p 0 {15f",
-                 "Cw_pid_p pid_p 0 {2f", "Rrst_d0 rst_d0 hi 1k", "Inb_dl vbench nb_dl {20u/res_scale}"):
+                 "Cw_pid_p pid_p 0 {2f", "Inb_dl vbench nb_dl {20u/res_scale}", "demux_clock_load.sp",
+                 ".options method=gear klu"):
         assert part in text, part
     assert text.startswith("*")
     assert text.count(" pi\n") == 2 and text.count(" dcdb\n") == 2
+    assert text.count(" slicer\n") == 4 and " demux\n" not in text
+
+    full = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1], full_demux=True)
+    for part in ("Xmd0 qd0 ck_dp rst_d0", "Xmd1 qd1 ck_dn", "Xme0 qe0 ck_ep", "Xme1 qe1 ck_en",
+                 "Rrst_d0 rst_d0 hi 1k"):
+        assert part in full, part
+    assert full.count(" demux\n") == 4 and "demux_clock_load\n" not in full
 
 
 def test_deck_starts_parked_and_releases_park():
@@ -274,7 +295,166 @@ def test_deck_starts_parked_and_releases_park():
     assert "Rpark s_park park 1k" in text
     assert " uic" not in text
     parked = [line for line in text.splitlines() if line.startswith("X") and " park " in line]
-    assert len(parked) == 4
+    assert len(parked) == 8
+    assert sum(" nb_trim park vdd 0 slicer" in line for line in parked) == 4
+
+
+def pin_source(text, pin):
+    line = next(line for line in text.splitlines() if line.startswith(f"V{pin} "))
+    return line[line.index("pwl(") + 4:-1]
+
+
+def test_deck_schedule_per_path():
+    print("each path on its own schedule")
+    schedule = {"d": [(0.0, 3), (500.0, 4)], "e": [(0.0, 3), (530.0, 4)]}
+    text = sweep.deck_text("cells.spice", "phase.txt", schedule=schedule, stop=700.0, step_ps=2.0)
+    # code 3 to 4: dl from no leg to three legs, cell 0 onto Q
+    assert pin_source(text, "dl_d2") == "0 0 500p 0 510p {vdd}"
+    assert pin_source(text, "th_d0") == "0 0 500p 0 510p {vdd}"
+    # edge path codes 67 to 68: cell 15 leaves Q in quadrant 1
+    assert pin_source(text, "dl_e0") == "0 0 530p 0 540p {vdd}"
+    assert pin_source(text, "th_e15") == "0 {vdd} 530p {vdd} 540p 0"
+    assert pin_source(text, "th_e14") == "0 {vdd}"
+    assert "tran 2p 700p 0 2p" in text
+
+    with pytest.raises(ValueError):
+        sweep.deck_text("cells.spice", "phase.txt", schedule=schedule)
+    with pytest.raises(ValueError):
+        sweep.deck_text("cells.spice", "phase.txt", schedule=schedule, stop=520.0)
+    with pytest.raises(ValueError):
+        sweep.deck_text("cells.spice", "phase.txt", schedule=[(5.0, 3), (500.0, 4)], stop=700.0)
+    with pytest.raises(ValueError):
+        sweep.deck_text("cells.spice", "phase.txt", schedule=[(0.0, 3), (500.0, 4), (505.0, 5)], stop=700.0)
+
+
+def test_segments_cover_the_codes_from_the_last_before():
+    print("segments of the sweep")
+    segments = sweep.segment_codes(4)
+    assert [codes[:2] for codes in segments] == [[255, 0], [63, 64], [127, 128], [191, 192]]
+    assert [codes[-1] for codes in segments] == [63, 127, 191, 255]
+    assert sum((codes[1:] for codes in segments), []) == list(range(256))
+    assert sweep.segment_codes(1)[0][:2] == [255, 0] and len(sweep.segment_codes(1)[0]) == 257
+    with pytest.raises(ValueError):
+        sweep.segment_codes(3)
+
+
+def test_tracked_schedule_known_answer():
+    print("code changes track the clock, two periods at a level boundary")
+    assert sweep.holds([3, 4, 5, 64, 128]) == [1, 2, 1, 6, 6]
+    schedule, windows, stop = sweep.tracked_schedule([62, 63, 64, 65], 9.0, settle=500.0, lag=8.0,
+                                                     holds=[1, 2, 1])
+    # first rise past 500 ps at 9 + 4 periods, each change a period and a code step on
+    first = 9.0 + 4 * 125.0 + 8.0
+    assert [value for _, value in schedule] == [62, 63, 64, 65]
+    assert [at for at, _ in schedule] == pytest.approx([0.0, first, first + 125 + STEP, first + 375 + 2 * STEP])
+    expected = [[0.0, first], [first, first + 125 + STEP], [first + 125 + STEP, first + 375 + 2 * STEP],
+                [first + 375 + 2 * STEP, first + 500 + 3 * STEP]]
+    assert np.ravel(windows) == pytest.approx(np.ravel(expected))
+    assert stop == pytest.approx(first + 500 + 3 * STEP)
+
+    # codes across the wrap rise by one too
+    schedule, _, _ = sweep.tracked_schedule([255, 0, 1], 100.0, settle=0.0, lag=8.0)
+    assert schedule[1] == (108.0, 0)
+    for codes, options in (([5, 7], {}), ([5], {}), ([5, 6], {"lag": 70.0}), ([5, 6], {"holds": [0]}),
+                           ([5, 6, 7], {"holds": [1]})):
+        with pytest.raises(ValueError):
+            sweep.tracked_schedule(codes, 9.0, **options)
+
+
+def tracked_clock(t, changes, delays, high=62.5):
+    """Clock whose delay after the reference moves to delays[k] at changes[k]."""
+    clock = clock_wave(t, 16.7 + delays[0], high)
+    for at, delay in zip(changes, delays[1:]):
+        clock = np.where(t >= at, clock_wave(t, 16.7 + delay, high), clock)
+    return clock
+
+
+def test_tracked_timing_known_answer():
+    print("delay, high time and lag of the last rise in each window")
+    t = np.arange(0.0, 1200.0, 0.1)
+    _, windows, _ = sweep.tracked_schedule([10, 11, 12], 16.7 + 40.0, settle=500.0, lag=8.0, holds=[2, 1])
+    changes = windows[1:, 0]
+    clock = tracked_clock(t, changes, [40.0, 40.6, 41.3], high=[62.0, 61.0, 63.0][0])
+    delay, high, lag, drift = sweep.tracked_timing(t, reference_wave(t), clock, 0.7, windows)
+    assert delay == pytest.approx([40.0, 40.6, 41.3], abs=0.01)
+    assert high == pytest.approx([62.0, 62.0, 62.0], abs=0.01)
+    assert lag == pytest.approx([8.0, 8.0 - 0.6 + STEP, 8.0 - 1.3 + 2 * STEP], abs=0.01)
+    # drift where a code holds two settled rises
+    assert drift[0] == pytest.approx(0.0, abs=0.01) and drift[1] == pytest.approx(0.0, abs=0.01)
+    assert np.isnan(drift[2])
+
+    # the complement reads half a period away with its own high time
+    delay, high, _, _ = sweep.tracked_timing(t, reference_wave(t), 0.7 - clock, 0.7, windows - 62.5)
+    assert delay == pytest.approx([102.0, 102.6, 103.3], abs=0.01)
+    assert high[:2] == pytest.approx([63.0, 63.0], abs=0.01)
+
+
+def test_tracked_timing_refuses_a_late_or_missing_rise():
+    print("a rise after the next code change, or none, gives no value")
+    t = np.arange(0.0, 1200.0, 0.1)
+    _, windows, _ = sweep.tracked_schedule([10, 11, 12], 16.7 + 40.0, settle=500.0, lag=8.0)
+    # code 11 rises 9 ps late, past the change to code 12
+    clock = tracked_clock(t, windows[1:, 0], [40.0, 49.0, 49.5])
+    delay, _, _, _ = sweep.tracked_timing(t, reference_wave(t), clock, 0.7, windows)
+    assert np.isfinite(delay[0]) and np.isnan(delay[1])
+    # a rise 1 ps before the change is too close to it
+    clock = tracked_clock(t, windows[1:, 0], [40.0, 47.0 + STEP, 47.5])
+    delay, _, lag, _ = sweep.tracked_timing(t, reference_wave(t), clock, 0.7, windows)
+    assert np.isnan(delay[1]) and lag[0] == pytest.approx(8.0, abs=0.01)
+    # a stopped clock
+    clock = np.where(t < windows[1, 0], clock_wave(t, 56.7), 0.0)
+    delay, high, _, _ = sweep.tracked_timing(t, reference_wave(t), clock, 0.7, windows)
+    assert np.isfinite(delay[0]) and np.all(np.isnan(delay[1:])) and np.all(np.isnan(high[1:]))
+    with pytest.raises(ValueError):
+        sweep.tracked_timing(t, reference_wave(t), clock, 0.7, windows[:, 0])
+    with pytest.raises(ValueError):
+        sweep.tracked_timing(t, np.full(t.size, 0.3), clock, 0.7, windows)
+
+
+def segment_delays(per_code, shifts=(0.0, 0.0, 0.0, 0.0)):
+    """Delays of each segment, each segment's reading moved by its shift."""
+    return [np.mod([per_code[value] + shift for value in codes], PERIOD)
+            for codes, shift in zip(sweep.segment_codes(4), shifts)]
+
+
+def test_join_segments_keeps_each_segment_steps():
+    print("segments joined at their shared codes")
+    per_code = 40.0 + ideal() + 0.3 * np.sin(2 * np.pi * CODES / 64)
+    joined, errors = sweep.join_segments(sweep.segment_codes(4), segment_delays(per_code))
+    assert joined == pytest.approx(sweep_delays(per_code - 40.0), abs=1e-9)
+    assert errors == pytest.approx([0.0] * 4, abs=1e-9)
+
+    # segment 2 read 0.05 ps late throughout: its steps stand, and its join shows it
+    joined, errors = sweep.join_segments(sweep.segment_codes(4), segment_delays(per_code, (0, 0, 0.05, 0)))
+    assert sweep.steps_into(joined) == pytest.approx(sweep.steps_into(sweep_delays(per_code - 40.0)), abs=1e-9)
+    assert errors == pytest.approx([0.0, 0.0, 0.05, -0.05], abs=1e-9)
+    _, errors = sweep.join_segments(sweep.segment_codes(4), segment_delays(per_code, (0.05, 0, 0, 0)))
+    assert errors == pytest.approx([0.05, -0.05, 0.0, 0.0], abs=1e-9)
+
+    # a late first code of segment 1 moves only the step into code 64
+    delays = segment_delays(per_code)
+    delays[1][0] += 0.2
+    joined, errors = sweep.join_segments(sweep.segment_codes(4), delays)
+    steps = sweep.steps_into(joined) - sweep.steps_into(sweep_delays(per_code - 40.0))
+    assert steps[64] == pytest.approx(-0.2, abs=1e-9) and np.count_nonzero(np.abs(steps) > 1e-9) == 1
+    assert errors[1] == pytest.approx(0.2, abs=1e-9)
+
+
+def test_join_segments_refuses_gaps():
+    print("missing segments and values")
+    per_code = 40.0 + ideal()
+    delays = segment_delays(per_code)
+    with pytest.raises(ValueError):
+        sweep.join_segments(sweep.segment_codes(4)[:3], delays[:3])
+    with pytest.raises(ValueError):
+        sweep.join_segments(sweep.segment_codes(4), delays[:3])
+    delays[2][7] = np.nan
+    with pytest.raises(ValueError):
+        sweep.join_segments(sweep.segment_codes(4), delays)
+    with pytest.raises(ValueError):
+        sweep.spread_segments(sweep.segment_codes(4)[1:], segment_delays(per_code)[1:])
+    spread = sweep.spread_segments(sweep.segment_codes(4), segment_delays(per_code))
+    assert spread == pytest.approx(sweep_delays(ideal()), abs=1e-9)
 
 
 def load_bench():
@@ -288,50 +468,84 @@ def load_bench():
     return module
 
 
-def sweep_table(stopped=None):
-    """Waveforms of an ideal sweep as ngspice would write them, in seconds."""
-    windows = sweep.spans(257)
-    t = np.arange(0.0, windows[-1, 1], 0.25)
-    # each code reaches the clock 20 ps after its window opens
-    index = np.clip(((t - 20.0 - windows[0, 0]) // (windows[0, 1] - windows[0, 0])).astype(int), 0, 256)
-    codes = np.array(sweep.sweep_codes())[index]
-    delay = 16.7 + 40.0 + codes * STEP
-    data = clock_wave(t, delay)
-    edge = clock_wave(t, delay + 31.25)
-    if stopped is not None:
-        data[index == stopped] = 0.0
-    return {"time": t * 1e-12, "v(ri_p)": reference_wave(t), "v(ck_dp)": data, "v(ck_ep)": edge}
+PROBE_PHASE = {"d": 70.0, "e": 101.25}
+LEAD = 48.0
 
 
-def run_bench(monkeypatch, tmp_path, capsys, table=None, error=None):
+def fake_runs(bench, per_code, stopped=None, error=None, trial_codes=None, shifts=None):
+    """run_deck stand-in: waveforms of an ideal sweep on the bench's own schedule, in seconds."""
+
+    def run_deck(folder, text, header_text, header_file, probes=None):
+        if error and folder.name == error:
+            raise spice.SpiceError("timestep too small")
+        if folder.name == "probe":
+            t = np.arange(0.0, bench.PROBE_STOP_PS, 0.25)
+            table = {"time": t * 1e-12, "v(ri_p)": reference_wave(t)}
+            for path in sweep.PATHS:
+                table[f"v(ck_{path}p)"] = clock_wave(t, PROBE_PHASE[path])
+                table[f"v(pi{path}_p)"] = clock_wave(t, PROBE_PHASE[path] - LEAD)
+                table[f"v(pi{path}_n)"] = 0.7 - table[f"v(pi{path}_p)"]
+            return table
+        if folder.name.startswith("segment"):
+            codes = sweep.segment_codes()[int(folder.name.removeprefix("segment"))]
+        else:
+            codes = trial_codes
+        # both paths change 8 ps after the edge clock rises, 31.25 ps after the data clock
+        phase = np.mod(PROBE_PHASE["d"] + codes[0] * STEP, PERIOD)
+        _, window, end = sweep.tracked_schedule(codes, phase, lag=39.25, holds=sweep.holds(codes[1:]))
+        windows = {path: window for path in sweep.PATHS}
+        t = np.arange(0.0, end, 0.25)
+        table = {"time": t * 1e-12, "v(ri_p)": reference_wave(t)}
+        for path in sweep.PATHS:
+            offset = 0 if path == "d" else 64
+            shift = (shifts or {}).get(folder.name, 0.0)
+            delays = [np.mod(PROBE_PHASE[path] - 16.7 + per_code[(value + offset) % 256] - per_code[offset] + shift,
+                             PERIOD) for value in codes]
+            clock = tracked_clock(t, windows[path][1:, 0], delays)
+            if stopped is not None and stopped in codes[1:]:
+                at = windows[path][codes.index(stopped)]
+                clock[(t >= at[0]) & (t < at[1])] = 0.0
+            table[f"v(ck_{path}p)"] = clock
+        return table
+
+    return run_deck
+
+
+def run_bench(monkeypatch, tmp_path, capsys, per_code=None, stopped=None, error=None):
     bench = load_bench()
     for name, text in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
         (tmp_path / text).write_text("* stand-in\n")
         monkeypatch.setenv(name, str(tmp_path / text))
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-
-    def run(*args, **kwargs):
-        if error:
-            raise spice.SpiceError(error)
-        return ""
-
-    monkeypatch.setattr(bench.spice, "run", run)
-    monkeypatch.setattr(bench.spice, "read_table", lambda path: table)
+    per_code = ideal() if per_code is None else per_code
+    monkeypatch.setattr(bench, "run_deck", fake_runs(bench, per_code, stopped, error))
     code = bench.main(["--out", str(tmp_path / "run")])
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     return code, dict(line.split(" = ") for line in lines)
 
 
 def test_bench_prints_the_figures(monkeypatch, tmp_path, capsys):
-    print("bench on an ideal sweep")
-    code, figures = run_bench(monkeypatch, tmp_path, capsys, table=sweep_table())
+    print("bench on an ideal sweep, and on one with a planted quadrant step")
+    code, figures = run_bench(monkeypatch, tmp_path, capsys)
     assert code == 0
     assert int(figures["codes"]) == 256
     assert float(figures["turns"]) == pytest.approx(1.0, abs=1e-3)
     assert float(figures["step_ps"]) == pytest.approx(STEP, abs=0.01)
     assert float(figures["spacing_error_ps"]) == pytest.approx(0.0, abs=0.01)
-    assert float(figures["delay_0_ps"]) == pytest.approx(40.0, abs=0.01)
+    assert float(figures["delay_0_ps"]) == pytest.approx(PROBE_PHASE["d"] - 16.7, abs=0.01)
+    assert float(figures["join_ps"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["lag_min_ps"]) == pytest.approx(sweep.CHANGE_LAG_PS, abs=0.01)
+    assert float(figures["settle_ps"]) == pytest.approx(0.0, abs=0.01)
     assert "cpu_s" in figures
+
+    # code 128 1.2 ps later than the line and every code after it
+    per_code = ideal().copy()
+    per_code[128:] += 1.2
+    code, figures = run_bench(monkeypatch, tmp_path, capsys, per_code=per_code)
+    assert code == 0
+    assert float(figures["step_ps"]) == pytest.approx(STEP + 1.2, abs=0.01)
+    assert float(figures["boundary_step_max_ps"]) == pytest.approx(STEP + 1.2, abs=0.01)
+    assert float(figures["step_min_ps"]) == pytest.approx(STEP - 1.2, abs=0.01)
 
 
 def test_bench_builds_the_sweep_netlist(monkeypatch, tmp_path, capsys):
@@ -340,8 +554,7 @@ def test_bench_builds_the_sweep_netlist(monkeypatch, tmp_path, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setattr(bench.spice, "header", lambda corner, overrides=None: "* tt\n")
-    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
-    monkeypatch.setattr(bench.spice, "read_table", lambda path: sweep_table())
+    monkeypatch.setattr(bench, "run_deck", fake_runs(bench, ideal()))
     assert bench.main(["--out", str(tmp_path / "run")]) == 0
     text = (tmp_path / "run" / "cells.spice").read_text().lower()
     for leaf in sweep.LEAVES:
@@ -354,12 +567,36 @@ def test_bench_builds_the_sweep_netlist(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_fails_without_figures(monkeypatch, tmp_path, capsys):
-    print("bench with a stopped clock and with a failed run")
-    code, figures = run_bench(monkeypatch, tmp_path, capsys, table=sweep_table(stopped=100))
+    print("bench with a stopped clock, a failed segment and a failed probe")
+    # the clock restarts high, so the window after the stopped one fails too
+    code, figures = run_bench(monkeypatch, tmp_path, capsys, stopped=100)
     assert code != 0
-    assert figures["codes"] == "255"
-    assert "turns" not in figures and "step_ps" not in figures
+    assert figures["codes"] == "254"
+    assert set(figures) == {"codes", "cpu_s"}
 
-    code, figures = run_bench(monkeypatch, tmp_path, capsys, error="timestep too small")
-    assert code != 0
-    assert "codes" not in figures and "inl_deg" not in figures
+    for error in ("segment2", "probe"):
+        code, figures = run_bench(monkeypatch, tmp_path, capsys, error=error)
+        assert code != 0
+        assert set(figures) == {"codes", "cpu_s"} and figures["codes"] == "0"
+
+
+def test_bench_trial_and_demux_check(monkeypatch, tmp_path, capsys):
+    print("short trial run and the check of the demux clock load")
+    bench = load_bench()
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(bench.spice, "header", lambda corner, overrides=None: "* tt\n")
+    codes = [254, 255, 0, 1]
+    monkeypatch.setattr(bench, "run_deck", fake_runs(bench, ideal(), trial_codes=codes,
+                                                     shifts={"demux-whole": 0.03}))
+    assert bench.main(["--out", str(tmp_path / "run"), "--codes", "254-1"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    rows = [line.split() for line in lines if line[:3].strip().isdigit()]
+    assert [int(row[0]) for row in rows] == codes
+    delays = [float(row[1]) for row in rows]
+    assert delays[2] == pytest.approx(PROBE_PHASE["d"] - 16.7, abs=0.01)
+    assert np.diff(delays)[0] == pytest.approx(STEP, abs=0.01)
+
+    assert bench.main(["--out", str(tmp_path / "run"), "--codes", "254-1", "--check-demux"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["demux_load_error_ps"]) == pytest.approx(0.03, abs=0.005)
