@@ -149,6 +149,73 @@ so a 1-fin pull-down meets no opposition. The cut costs no measurable
 clock-to-q (59.9 ps at ss with ``Nphold`` alone), and the drain of ``Npark`` on
 ``qi`` costs 0.4 ps at ss.
 
+**Trim range spread by mirror mismatch (open).** With every threshold
+shifted by σ(Vth) = 30 mV/√(nfin), the trim range of the 20 seeds of bench
+``slicer`` runs from 12 to 121 mV at tt, and the smallest range is 12.1 mV
+at tt, 17.9 mV at ss and 7.9 mV at ff against the 40 mV row. The seeds with
+the smallest ranges cannot reach their offsets of about 30 mV, so the
+residual is 18.1 mV at tt and 22.7 mV at ff against 12 mV (figures in
+``doc/notes/slicer_bench.rst``). The cause is the trim unit. Its 10 uA,
+1 uA and 0.1 uA mirrors work in weak inversion, where a threshold shift moves
+the current exponentially, and most of them have 1 fin. Shifting the devices
+of one group at a time and reading the DC trim voltages at codes +31, -31 and
+0 gives the spread of the trim voltage (sigma of its logarithm over the
+seeds, tt): 0.76 with every device shifted, 0.79 with the mirror devices
+alone, 0.12 with the bank devices alone and 0.003 with the switches alone.
+Of the mirror devices, ``Nptref_m`` gives 0.52, ``Ntrim_d`` 0.26,
+``Nptrim_d`` 0.25, ``Ntrim_m`` 0.21, ``Nptref_d`` 0.19 and ``Ntref`` 0.18.
+
+Three sizings were tried on the same DC reading, which predicted the bench's
+smallest range within 1 mV (11.4 against 12.1 mV at tt, 8.0 against 7.9 mV
+at ff). The input-referred figures below scale the DC trim voltage by the
+bench's nominal ratio at the corner, so they are estimates, and they ignore
+the trim pair's compression at large codes. The last two columns are from
+bench ``slicer`` on a copy of the project with the sizing applied
+(schematic, ``python3 benches/slicer.py --corner CORNER``, 460 and 511 CPU s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sigma of log, tt and ff
+     - Smallest range, tt and ff (estimate)
+     - ``trim_range_mv``, tt and ff (bench)
+     - ``residual_mv``, tt and ff (bench)
+   * - Present design
+     - 0.76 and 0.91
+     - 11.4 and 8.0 mV
+     - 12.1 and 7.9 mV
+     - 18.1 and 22.7 mV
+   * - Mirror and bank devices 4 times wider, same currents
+     - 0.48 and 0.59
+     - 27 and 23 mV
+     -
+     -
+   * - Mirror and bank devices 16 times wider, same currents
+     - 0.30 and 0.37
+     - 47 and 45 mV
+     - 45.4 and 42.6 mV
+     - 5.7 and 5.3 mV
+   * - As above, with ``Ntref`` and ``Nptref_d`` 4 times wider again (30 uA
+       more a slicer)
+     - 0.24 and 0.31
+     - 54 and 50 mV
+     -
+     -
+
+At ss the same copy gave a smallest range of 61.9 mV, a residual of 5.3 mV
+and a smallest step of 1.45 mV (464 CPU s). The 16-fold sizing thus meets
+both rows at every corner with no calibration failure, but its smallest step
+is 1.38 mV at tt and 1.25 mV at ff, against the design target of 1.45 mV, and
+its smallest range at ff is under the 45 mV target.
+It is not a small change. It puts 496 fins in each bank and 160 in
+``Ntrim_d``, which adds capacitance on nodes that carry 0.1 to 1 uA, so the
+trim voltages settle more slowly after a code change and after ``pd`` falls.
+That settling is not measured yet. A trim whose step comes from resistor
+ratios rather than from a current mirror would not depend on the thresholds
+at all. Either needs the lane's figures to be run again, so the slicer is
+unchanged for now.
+
 Figures
 -------
 

@@ -1,0 +1,265 @@
+Slicer mismatch bench
+=====================
+
+The slicer's offset is taken out by its 6-bit trim, which calibration sets by
+one search a slicer. Bench ``slicer`` measures what the trim leaves over 20
+fixed mismatch seeds, together with the trim range and step that each seed
+gets, at tt, ss and ff. The nominal netlist has no offset, so only the seeds
+show whether the range covers the offsets and whether the search ends where it
+should.
+
+Bench
+-----
+
+Bench ``slicer`` (``benches/slicer.py``) is a command bench on the cell
+``slicer``. It cuts the slicer out of ``$SIGNOFF_NETLIST`` (out of ``spice/``
+outside signoff), and every run includes ``$SIGNOFF_HEADER``. For each of
+seeds 1 to 20 it writes a copy of the slicer in which every transistor has its
+own threshold shift ``delvtrand``, drawn from a normal of sigma
+σ(Vth) = 30 mV/√(nfin) by ``numpy.random.default_rng(seed)`` in the order of
+the netlist (``imphase.mismatch.draw``). Every shifted device is in the copy,
+the trim DAC and its mirror included. The measurement code is in
+``imphase/slicer_offset.py`` and ``tests/test_slicer_offset.py`` tests it.
+
+Every slicer sees the lane's surroundings:
+
+* each input through 160 Ohm with 12 fF at the pin, at the CTLE common mode of
+  the corner (0.50 V at tt, 0.47 V at ss, 0.53 V at ff),
+* its clock from a chain sized as the delay buffer's output stage (1 kOhm and
+  three inverters, the last 20 and 25 fins), which drives two slicers, 10 fF
+  of wire and two demux clock pins,
+* ``q`` loaded with 4 fF and ``qb`` with 0.15 fF,
+* its own ``nb_trim`` line, a 2-fin diode on 20 uA/``res_scale`` (10 uA a
+  fin, as the bias block's line), which carries no mismatch,
+* ``park`` high at the operating point, released 10 ps into the run while the
+  clocks are low, so every latch starts reset.
+
+A demux clock pin takes 0.134 fC on a rail-to-rail edge at tt
+(``benches/parts/demux_clock_load.sp`` driven by an ideal edge), and the
+bench carries it as 0.19 fF. The devices themselves cost a third of the run
+time.
+
+Trip points are found by successive approximation in one noiseless transient,
+one decision a clock period, as in the model's trim table. Each slicer's
+differential input is the voltage on a 1 pF bench capacitor, which an update
+pulse after each decision moves down when ``q`` was high and up when it was
+low. The first two clock edges see zero input. The search at code 0 (the
+offset before trim) and at the final code (the residual) starts with 64 mV and
+ends with 0.125 mV, and the last decision halves the last step. The searches
+at codes +16, -16, +31 and -31 start with 128 mV, because a seed's range can be
+twice its nominal value, and end with 1 mV and 0.5 mV. A search that ends at
+the edge of its reach fails the bench.
+
+The trim search follows the sequencer (``rtl/sequencer.sv``) with one decision
+a step, each on a zero differential input at the common mode:
+
+#. at code 0, a low ``q`` sets the sign bit (a negative code), and the top
+   magnitude bit is set,
+#. steps 1 to 5 clear the bit under test unless ``q`` still leans the way the
+   sign says, and set the next bit,
+#. a final check at the final code reports a calibration failure when the
+   code is +31 or -31 and ``q`` still leans the way of the sign.
+
+Each step is its own transient, which starts from the operating point at the
+step's code, so the trim voltages have settled as they have after the
+sequencer's settling time. The decision is that of the second clock edge.
+The decision at code 0 is the first decision of the code 0 search, and the
+final check is the first decision of the residual search.
+
+The trim range is the trip point at code +31 less that at code 0, and that at
+code 0 less that at code -31, both input-referred. A step is the change of the
+trip point between codes 0 and +-16 or +-16 and +-31 divided by the code
+difference, and ``step_min_mv`` is the smallest over the four segments and the
+seeds. The range asymmetry of a seed is its positive range less its negative
+range.
+
+The sampling instant is measured on the nominal slicer by a second search that
+moves a 20 mV differential step across the clock edge, with time steps of
+at most 0.5 ps. It is the delay from the clock crossing at ``vdd/2`` at the slicer
+pin to the step at the pins that is decided half-way.
+
+The largest time step is 2 ps, and each ngspice run carries five slicers on
+one thread. A deck of 120 slicers, with the demux clock load devices, ran for
+more than 900 CPU s before it was stopped, against 23 s for a deck of five.
+``--jobs N`` runs N decks side by side.
+
+Figures
+-------
+
+The bench prints one line a seed and these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``samples``
+     - seeds measured
+   * - ``residual_mv``
+     - largest \|residual\| over the seeds
+   * - ``residual_worst_mv``
+     - the same residual with its sign
+   * - ``trim_range_mv``
+     - smallest of the positive and negative ranges over the seeds
+   * - ``before_sigma_mv``
+     - sample sigma of the offsets before trim
+   * - ``before_worst_mv``
+     - largest offset before trim, with its sign
+   * - ``step_min_mv``
+     - smallest step over the segments and seeds
+   * - ``range_asymmetry_mv``
+     - largest range asymmetry, with its sign
+   * - ``cal_fail``
+     - seeds whose final check reports a calibration failure
+   * - ``sampling_ps``
+     - sampling instant after the clock crossing, nominal slicer
+   * - ``table_difference_mv``
+     - distance of ``residual_mv`` from the corner's entry in
+       ``lanemodel/corners/slicer_residual.json``
+   * - ``cpu_s``
+     - CPU seconds of the bench and its ngspice runs
+
+The model's lock runs use each corner's worst residual in the harmful
+direction. Benches do not read each other's results, so the bench writes the
+table ``lanemodel/corners/slicer_residual.json`` when you give
+``--table FILE``. The table is generated, says so in its key ``source``, and
+holds ``residual_mv`` and ``seeds`` for each corner. ``table_difference_mv``
+holds the committed table to the measurement. The bench exits non-zero when
+the table has no entry for its corner.
+
+You run the bench as::
+
+    make slicer CORNER=ss
+    signoff sim signoff/imphase.toml slicer --corner ss
+    python3 benches/slicer.py --corner ss --table lanemodel/corners/slicer_residual.json
+
+Results
+-------
+
+The figures below are from the schematic, each from one run of
+``python3 benches/slicer.py --corner CORNER --table lanemodel/corners/slicer_residual.json``
+at the corner named, on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - ``samples``
+     - 20
+     - 20
+     - 20
+     - at least 20
+   * - ``residual_mv``
+     - 18.07
+     - 10.81
+     - 22.69
+     - at most 12
+   * - ``trim_range_mv``
+     - 12.06
+     - 17.94
+     - 7.94
+     - at least 40
+   * - ``before_sigma_mv``
+     - 22.88
+     - 23.57
+     - 23.33
+     - recorded
+   * - ``before_worst_mv``
+     - -37.19
+     - -40.63
+     - -37.32
+     -
+   * - ``step_min_mv``
+     - 0.324
+     - 0.512
+     - 0.199
+     - 1.45 design target
+   * - ``range_asymmetry_mv``
+     - -12.63
+     - -16.38
+     - +17.63
+     -
+   * - ``cal_fail``
+     - 3
+     - 2
+     - 3
+     -
+   * - ``sampling_ps``
+     - 1.49
+     - 0.92
+     - 1.07
+     -
+   * - ``cpu_s``
+     - 505
+     - 400
+     - 523
+     - 600 budget
+
+The present slicer misses the residual row at tt and ff and the trim range
+row at every corner. The offsets before trim have a sigma of about 23 mV, and
+the largest of the 20 is about 40 mV, which a nominal range of 57 to 60 mV
+would cover. The ranges of the seeds, however, run from 8 to 135 mV, because
+the trim unit comes from weak-inversion mirrors of 1 to 10 fins. The seeds
+with the smallest ranges (6, 15 and 19 at tt and ff) end the search at code
++31 or -31 with the final check reporting a failure, and their residuals are
+the largest.
+The seeds with the largest ranges have steps up to 3.8 mV, which still leaves
+them within 7.3 mV. The cause, the sizings tried and their estimated ranges
+are in ``doc/notes/slicer.rst``.
+
+Seed 8 shows the other effect of the small bank devices. At tt its search
+decided high at code -12, so that code trips below zero, and it ended at
+code -11, which trips at +8.7 mV. The step from code -11 to -12, where bank 2
+replaces banks 0 and 1, is therefore at least 8.7 mV, about four times the
+seed's average step of 2.4 mV.
+
+Trim weight fault
+-----------------
+
+``tests/faults/trim_weight.patch`` is a deliberate test bug. Bank 4 of the
+trim DAC is written as a copy of bank 2 with only its names and gates
+changed, so its current devices have 4 fins instead of 16 and code 31 gives
+19 units instead of 31. It was applied with ``git apply`` to a copy of the
+project, and the bench was run there at each corner
+(``python3 benches/slicer.py --corner CORNER``, schematic). The committed
+table was the one above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure with the fault
+     - tt
+     - ss
+     - ff
+   * - ``residual_mv``
+     - 22.69
+     - 18.82
+     - 25.19
+   * - ``trim_range_mv``
+     - 7.94
+     - 12.94
+     - 5.44
+   * - ``step_min_mv``
+     - 0.074
+     - 0.176
+     - 0.074
+   * - ``cal_fail``
+     - 6
+     - 5
+     - 6
+   * - ``table_difference_mv``
+     - 4.626
+     - 8.002
+     - 2.501
+   * - ``cpu_s``
+     - 475
+     - 472
+     - 451
+
+The fault fails ``slicer_trim_range`` and ``slicer_residual`` at every corner,
+which the present slicer misses as well, and it moves the residual 2.5 to
+8.0 mV away from the committed table.

@@ -1,0 +1,199 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from imphase import slicer_offset as offset
+from imphase import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SLICER = (ROOT / "spice" / "slicer.sp").read_text()
+
+
+def threshold_decider(trip_mv, step_mv=1.9):
+    """q high at zero input when the trip point at the code lies below zero."""
+    def decide(sign, magnitude):
+        return trip_mv + offset.code_value(sign, magnitude) * step_mv < 0
+    return decide
+
+
+def test_search_sequence_positive_offset():
+    print("search on a +20 mV trip point, 1.9 mV a code")
+    codes, decisions, fail = offset.search(threshold_decider(20.0))
+    signed = [offset.code_value(*code) for code in codes]
+    assert signed == [0, -16, -8, -12, -10, -11, -10]
+    assert decisions == [False, True, False, True, False, True, False]
+    assert not fail
+
+
+def test_search_sequence_negative_offset():
+    print("search on a -7 mV trip point, the sign bit clear")
+    codes, decisions, fail = offset.search(threshold_decider(-7.0))
+    signed = [offset.code_value(*code) for code in codes]
+    assert signed == [0, 16, 8, 4, 2, 3, 3]
+    assert decisions == [True, False, False, False, True, True, True]
+    assert not fail
+
+
+def test_search_end_code_fails_only_beyond_range():
+    print("final check at code -31, trip points 1 mV inside and 1 mV outside the range")
+    step = 1.9
+    codes, _, inside = offset.search(threshold_decider(31 * step - 1.0, step))
+    assert offset.code_value(*codes[-1]) == -30
+    codes, _, outside = offset.search(threshold_decider(31 * step + 1.0, step))
+    assert offset.code_value(*codes[-1]) == -31
+    assert not inside
+    assert outside
+
+
+def test_search_step_rejects_bad_input():
+    print("search steps outside the sequence fail")
+    with pytest.raises(ValueError):
+        offset.search_step(0, 0, 16, True)
+    with pytest.raises(ValueError):
+        offset.search_step(7, 0, 16, True)
+    with pytest.raises(ValueError):
+        offset.trim_levels(0, 32)
+
+
+def test_trim_levels_keep_minus_zero():
+    print("sign and magnitude levels, -0 apart from +0")
+    assert offset.trim_levels(1, 0) == [1, 0, 0, 0, 0, 0]
+    assert offset.trim_levels(0, 19) == [0, 1, 0, 0, 1, 1]
+    assert offset.code_value(1, 5) == -5
+
+
+def test_sar_result_on_known_threshold():
+    print("bisection of a 3.3 mV threshold, downward on a high q")
+    sizes = offset.sar_steps(*offset.FINE)
+    value, values, levels = 0.0, [], []
+    for size in sizes + [0.0]:
+        high = value > 3.3e-3
+        values.append(value)
+        levels.append(1.0 if high else 0.0)
+        value += -size if high else size
+    found = offset.sar_result(values, levels, sizes, upward=False)
+    assert found == pytest.approx(3.3e-3, abs=sizes[-1])
+    with pytest.raises(ValueError):
+        offset.sar_result(values[:-1], levels[:-1], sizes, upward=False)
+    garbled = list(values)
+    garbled[3] = float("nan")
+    with pytest.raises(ValueError):
+        offset.sar_result(garbled, levels, sizes, upward=False)
+
+
+def trips(before, step_positive, step_negative):
+    """Trip points (V) of a linear trim on each side."""
+    table = {0: before}
+    for code in (16, 31):
+        table[code] = before + code * step_positive
+        table[-code] = before - code * step_negative
+    return table
+
+
+def test_seed_figures_known_answer():
+    print("range, asymmetry and smallest step of a known trim")
+    figures = offset.seed_figures(trips(5e-3, 1.8e-3, 2.0e-3), -3, 0.4e-3)
+    assert figures["range_positive"] == pytest.approx(31 * 1.8e-3)
+    assert figures["range_negative"] == pytest.approx(31 * 2.0e-3)
+    assert figures["asymmetry"] == pytest.approx(-31 * 0.2e-3)
+    assert figures["step_min"] == pytest.approx(1.8e-3)
+    assert figures["before"] == 5e-3
+    missing = trips(5e-3, 1.8e-3, 2.0e-3)
+    del missing[-16]
+    with pytest.raises(ValueError):
+        offset.seed_figures(missing, 0, 0.0)
+
+
+def test_summary_picks_worst_in_both_orders():
+    print("largest residual, smallest range and step, either order")
+    low = offset.seed_figures(trips(-20e-3, 1.5e-3, 1.9e-3), 10, -6e-3)
+    high = offset.seed_figures(trips(15e-3, 1.9e-3, 1.7e-3), -8, 2e-3)
+    for order in ([low, high], [high, low]):
+        result = offset.summary(order)
+        assert result["samples"] == 2
+        assert result["residual_mv"] == pytest.approx(6.0)
+        assert result["residual_worst_mv"] == pytest.approx(-6.0)
+        assert result["trim_range_mv"] == pytest.approx(31 * 1.5)
+        assert result["step_min_mv"] == pytest.approx(1.5)
+        assert result["range_asymmetry_mv"] == pytest.approx(-31 * 0.4)
+        assert result["before_sigma_mv"] == pytest.approx(np.std([-20, 15], ddof=1))
+    with pytest.raises(ValueError):
+        offset.summary([low])
+
+
+def test_seed_copy_is_fixed_and_every_device_shifted():
+    print("seeded copies repeat and shift every slicer device by 30 mV/sqrt(nfin)")
+    text, shifts = offset.seed_copy(SLICER, 3)
+    again, _ = offset.seed_copy(SLICER, 3)
+    other, _ = offset.seed_copy(SLICER, 4)
+    assert text == again and text != other
+    assert text.startswith(".subckt slicer_s3 ")
+    devices = [line for line in text.splitlines() if line.startswith("N")]
+    assert len(devices) == len(shifts) == 70
+    assert all("delvtrand=" in line for line in devices)
+    fins = np.array([int(line.split("nfin=")[1].split()[0]) for line in devices])
+    scaled = np.asarray(shifts) * np.sqrt(fins) / offset.SIGMA_VTH
+    assert 0.7 < scaled.std() < 1.3
+
+
+def test_decks_hold_every_slicer():
+    print("decks name every slicer, its code and its input")
+    entries = [("slicer_s1", 0, 31), ("slicer_s2", 1, 16), ("slicer_s3", 0, 0)]
+    deck = offset.trip_deck("cells.spice", "", entries, "trip.txt")
+    instances = [line for line in deck.splitlines() if line.startswith("X") and " slicer_s" in line]
+    assert deck.count("Bacc") == 3 and len(instances) == 3
+    assert "Rt0_4 t0_4 hi 1k" in deck and "Rt1_5 t1_5 hi 1k" in deck and "Rt2_5 t2_5 lo 1k" in deck
+    assert deck.count("Cdm") == 2 and "Cdm1 clk1 0 {0.38f*cap_scale}" in deck
+    decide = offset.decision_deck("cells.spice", "", entries, "dec.txt")
+    assert "vol='vcm + 0.5*(0)'" in decide
+
+
+def write_table(path, columns, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_read_decisions_and_garbled_tables(tmp_path):
+    print("decisions read from a table; a missing column, a garbled file and a mid-rail q fail")
+    t = np.linspace(0, 300e-12, 301)
+    high = np.where(t > 100e-12, 0.7, 0.0)
+    low = np.zeros_like(t)
+    path = tmp_path / "dec.txt"
+    write_table(path, ["time", "v(vdd)", "v(q0)", "v(q1)"], zip(t, np.full_like(t, 0.7), high, low))
+    table = spice.read_table(path)
+    assert offset.read_decisions(table, 2) == [True, False]
+    with pytest.raises(KeyError):
+        offset.read_decisions(table, 3)
+    write_table(path, ["time", "v(vdd)", "v(q0)"], zip(t, np.full_like(t, 0.7), np.full_like(t, 0.35)))
+    with pytest.raises(spice.SpiceError):
+        offset.read_decisions(spice.read_table(path), 1)
+    path.write_text("time v(vdd) v(q0)\n0 0.7 x\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(path)
+
+
+def test_bench_fails_without_table_entry(tmp_path):
+    print("the table check cannot pass on a table without the corner")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import slicer
+
+    path = tmp_path / "residual.json"
+    path.write_text(json.dumps({"source": "generated by benches/slicer.py", "tt": {"residual_mv": 4.2, "seeds": 20}}))
+    assert slicer.table_entry(path, "tt") == 4.2
+    with pytest.raises(SystemExit):
+        slicer.table_entry(path, "ss")
+    path.write_text(json.dumps({"source": "hand-written", "tt": {"residual_mv": 4.2, "seeds": 20}}))
+    with pytest.raises(SystemExit):
+        slicer.table_entry(path, "tt")
+    with pytest.raises(SystemExit):
+        slicer.table_entry(tmp_path / "none.json", "tt")
+    slicer.write_table(path, "ss", 5.1234, 20)
+    data = json.loads(path.read_text())
+    assert list(data)[0] == "source" and data["ss"] == {"residual_mv": 5.123, "seeds": 20}
