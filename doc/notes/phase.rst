@@ -99,6 +99,18 @@ at 80 fins, and the smallest step rose from 1.21 to 1.48 ps. At 56 fins the
 INL fell further but the smallest step dropped to 1.45 ps, so 80 fins were
 kept.
 
+Each code pin drives its Q switch (or its sign gates) directly and the I
+switch through a local complement inverter. With 1-fin complement inverters
+the complement edge lagged the pin by tens of ps at ss. When a pin fell, the
+Q switch opened before the I switch closed, the cell was left without a path,
+and the charge it drew when the I switch closed threw the next edge of the
+interpolator output the wrong way. In a 4-code step from 188 to 192 at ss
+(bench ``codestep`` deck, both paths stepping) the edge path's first ``ck_en``
+edge landed 2.9 ps from both the old and the new phase. The complement
+inverters of the thermometer and sign pins are now 4 fins, which closes the
+I switch within a few ps of the pin, and the same step gave 1.0 ps. The
+change adds no static current and moves no settled delay.
+
 cml2cmos
 --------
 
