@@ -13,12 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from imphase import lane, parameters  # noqa: E402
 from lanemodel import logic, scenarios  # noqa: E402
 from lanemodel.loop import ModelError  # noqa: E402
-from lanemodel.params import ASSUMPTIONS, SLICERS, assumption, load  # noqa: E402
+from lanemodel.params import (ASSUMPTIONS, RESIDUAL_TABLE, SLICERS, ParameterError,  # noqa: E402
+                              assumption, load, slicer_residual)
 
 LOCK_PPMS = (300.0, -300.0)
 LOCK_SPACING_SIGNS = (1, -1)
+LOCK_DUTY_SIGNS = (1, -1)
 LOCK_BITS = 2_000_000
-RESIDUAL_V = 12e-3
 TRAINING_PPMS = (0.0, 300.0, -300.0)
 RESUME_PPMS = (300.0, -300.0)
 IDLES = (10e-6, 100e-6)
@@ -33,7 +34,7 @@ def log(text):
     print(text, flush=True)
 
 
-def assumptions_text(params, residual_v):
+def assumptions_text(params, residual_v, residual_source=RESIDUAL_TABLE, residual_origin=""):
     """The stated assumptions under which every figure of this bench is an estimate."""
     lines = ["every figure below is a model estimate under these assumptions:"]
     for name, (value, source) in ASSUMPTIONS.items():
@@ -42,10 +43,12 @@ def assumptions_text(params, residual_v):
         shown = f"{value * 1e12:g} ps" if name.endswith("_s") else f"{value * 1e3:g} mV"
         lines.append(f"  {name} {shown}: {source}")
     lines.append(f"  noise {params.noise_rms_v * 1e3:.4g} mV rms at the slicer input, from the parameter runs")
-    lines.append(f"  slicer residual {residual_v * 1e3:g} mV in the harmful direction in the lock runs")
+    lines.append(f"  slicer residual {residual_v * 1e3:g} mV at {params.corner} from {residual_source} "
+                 f"({residual_origin}), in the harmful direction in the lock runs")
     lines.append(f"  data-to-edge spacing error of +{assumption('spacing_error_s') * 1e12:g} ps and "
-                 f"-{assumption('spacing_error_s') * 1e12:g} ps on both edge clocks, one lock run each "
-                 "at each frequency offset")
+                 f"-{assumption('spacing_error_s') * 1e12:g} ps on both edge clocks, and duty error of "
+                 f"+{assumption('duty_error_s') * 1e12:g} ps and -{assumption('duty_error_s') * 1e12:g} ps on "
+                 "both complement clocks (D1, E1), one lock run for each pair of signs at each frequency offset")
     lines.append(f"  frequency offset {', '.join(f'{ppm:+g}' for ppm in LOCK_PPMS)} ppm as a phase ramp "
                  "of the transmitter's bit boundaries")
     lines.append("  a random divider start within one reference period at every start")
@@ -56,26 +59,31 @@ def assumptions_text(params, residual_v):
 
 # runs
 def lock_runs(params, bits, residual_v):
-    """Lock at each frequency offset with the spacing error of either sign, bits each."""
+    """Lock at each frequency offset with the spacing and duty errors of either sign, bits each."""
     runs = []
     for ppm in LOCK_PPMS:
         for sign in LOCK_SPACING_SIGNS:
-            spacing = sign * assumption("spacing_error_s")
-            name = f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps"
-            try:
-                result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1, spacing_s=spacing)
-            except ModelError as error:
-                # count no bits, so that row lock_bits fails with a number
-                runs.append({"ppm": ppm, "spacing_s": spacing, "seed": 1, "bits": 0, "errors": 0, "slips": 0,
-                             "failed": str(error)})
-                log(f"{name}: {error}, 0 bits counted")
-                continue
-            runs.append(result)
-            log(f"{name}: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
-                f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
-                f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
-                f"{result['cpu_s']:.1f} CPU s")
+            for duty_sign in LOCK_DUTY_SIGNS:
+                spacing = sign * assumption("spacing_error_s")
+                duty = duty_sign * assumption("duty_error_s")
+                runs.append(lock_run(params, ppm, bits, residual_v, spacing, duty))
     return runs
+
+
+def lock_run(params, ppm, bits, residual_v, spacing, duty):
+    name = f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps, duty {duty * 1e12:+g} ps"
+    try:
+        result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1, spacing_s=spacing, duty_s=duty)
+    except ModelError as error:
+        # count no bits, so that row lock_bits fails with a number
+        log(f"{name}: {error}, 0 bits counted")
+        return {"ppm": ppm, "spacing_s": spacing, "duty_s": duty, "seed": 1, "bits": 0, "errors": 0,
+                "slips": 0, "failed": str(error)}
+    log(f"{name}: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
+        f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
+        f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
+        f"{result['cpu_s']:.1f} CPU s")
+    return result
 
 
 def training_runs(params, seeds):
@@ -257,17 +265,33 @@ def main(argv=None):
     parser.add_argument("--out", help="run folder")
     parser.add_argument("--params", help="parameter file to use in place of the transistor runs (outside signoff)")
     parser.add_argument("--bits", type=int, default=LOCK_BITS,
-                        help="bits after lock at each offset and each sign of spacing error")
+                        help="bits after lock at each offset and each pair of signs of spacing and duty error")
     parser.add_argument("--seeds", type=int, default=SEEDS, help="seeds of each training and resume case")
     parser.add_argument("--jobs", type=int, default=2, help="parameter runs side by side")
+    parser.add_argument("--residuals", help="slicer residual table to use in place of "
+                                            f"{RESIDUAL_TABLE.relative_to(lane.ROOT)} (outside signoff)")
     args = parser.parse_args(argv)
     if args.bits < 16 or args.seeds < 1 or args.jobs < 1:
         parser.error("--bits must be at least 16, --seeds and --jobs at least 1")
+    if args.residuals and lane.signoff_files()[0]:
+        parser.error("a signoff run takes the committed residual table, so --residuals is refused")
+    if args.params and lane.signoff_files()[0]:
+        raise SystemExit("a signoff run measures its own parameters, so --params is refused")
 
     start = lane.cpu_seconds()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or lane.ROOT / "build" / "run" / "model" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     log(f"model bench at {args.corner} in {folder}")
+
+    # worst measured slicer residual of this corner, before the parameter runs
+    residual_table = Path(args.residuals or RESIDUAL_TABLE).resolve()
+    residual_source = (residual_table.relative_to(lane.ROOT) if residual_table.is_relative_to(lane.ROOT)
+                       else residual_table)
+    try:
+        residual_v, residual_origin = slicer_residual(args.corner, residual_table)
+    except ParameterError as error:
+        log(f"no slicer residual for the lock runs: {error}")
+        return 1
 
     # parameters of this corner
     table = corner_parameters(args, folder)
@@ -275,7 +299,7 @@ def main(argv=None):
     params = load(table)
     (folder / f"parameters-{args.corner}.json").write_text(json.dumps(params.to_dict(), indent=1) + "\n")
     model_start = lane.cpu_seconds()
-    log(assumptions_text(params, RESIDUAL_V))
+    log(assumptions_text(params, residual_v, residual_source, residual_origin))
     if params.trim.swapped:
         log("the trip point falls as the trim code rises, so calibration drives each offset the wrong way")
 
@@ -283,12 +307,13 @@ def main(argv=None):
     log(f"logic: {logic.build()}")
 
     # lock, training and resume
-    locks = lock_runs(params, args.bits, RESIDUAL_V)
+    locks = lock_runs(params, args.bits, residual_v)
     margins = [run for run in locks if "data_margin_v" in run]
     if margins:
         closest = min(margins, key=lambda run: run["data_margin_v"])
         log(f"smallest data margin in the lock runs: {closest['data_margin_v'] * 1e3:.1f} mV at "
-            f"{closest['ppm']:+g} ppm, spacing {closest['spacing_s'] * 1e12:+g} ps")
+            f"{closest['ppm']:+g} ppm, spacing {closest['spacing_s'] * 1e12:+g} ps, "
+            f"duty {closest['duty_s'] * 1e12:+g} ps")
     trainings = training_runs(params, args.seeds)
     resumes = resume_runs(params, args.seeds)
     values = figures(locks, trainings, resumes, params.bias_startup_s)

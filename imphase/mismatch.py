@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from imphase import phase_sweep as sweep
-from imphase.measure import wrap
+from imphase.measure import crossings, wrap
 
 SIGMA_VTH = 0.030
 BLOCKS = ("refbuf", "pi", "cml2cmos", "dcdb")
@@ -169,3 +169,127 @@ def spread(values):
         raise ValueError("need at least two finite values")
     worst = values[np.argmax(np.abs(values))]
     return float(values.mean()), float(values.std(ddof=1)), float(worst)
+
+
+def windows(count, settle, periods):
+    """Start and end (ps) of the window that holds each code in turn, after settle."""
+    window = periods * sweep.PERIOD_PS
+    starts = settle + window * np.arange(count)
+    return np.stack([starts, starts + window], axis=1)
+
+
+def clock_timing(t, ref, clock, vdd, spans, skip):
+    """Delay and high time of a clock in each window, in ps.
+
+    The delay runs from the latest rising reference crossing to the last
+    rising clock crossing (vdd/2) of the window, and the high time is read
+    from the fall next to that rise. Only edges later than skip into the
+    window count. A window with no settled rise, no settled fall or a rise
+    out of step with the period gives NaN.
+    """
+    period = sweep.PERIOD_PS
+    ref_rises = crossings(t, ref, sweep.REF_LEVEL, "rise")
+    rises = crossings(t, clock, vdd / 2, "rise")
+    falls = crossings(t, clock, vdd / 2, "fall")
+    if ref_rises.size < 2:
+        raise ValueError("reference has fewer than two rising crossings")
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 2:
+        raise ValueError("windows must be N x 2")
+
+    delay = np.full(len(spans), np.nan)
+    high = np.full(len(spans), np.nan)
+    for index, (start, end) in enumerate(spans):
+        # every rise from half the skip on must come a period after the one before
+        late = rises[(rises >= start + skip / 2) & (rises < end)]
+        if np.any(np.abs(np.diff(late) - period) > period / 4):
+            continue
+        settled = late[late >= start + skip]
+        near = falls[(falls >= start + skip) & (falls < end)]
+        if settled.size == 0 or near.size == 0:
+            continue
+        rise = settled[-1]
+        before = np.searchsorted(ref_rises, rise, side="right") - 1
+        if before < 0:
+            continue
+
+        # high time from the fall after the rise, or from the low time before it
+        after = near[near > rise]
+        width = after[0] - rise if after.size else period - (rise - near[-1])
+        if not period / 4 < width < 3 * period / 4:
+            continue
+        delay[index] = rise - ref_rises[before]
+        high[index] = width
+    return delay, high
+
+
+def complement_offset(delay_true, delay_complement):
+    """Rise of the complement clock less the rise of its true clock less half a period, in ps.
+
+    This is the duty error that a half-rate sampler sees: D1 samples on the
+    rise of ck_dn, which would come exactly half a period after the rise of
+    ck_dp with no duty error.
+    """
+    delay_true = np.asarray(delay_true, dtype=float)
+    delay_complement = np.asarray(delay_complement, dtype=float)
+    if delay_true.shape != delay_complement.shape or delay_true.ndim != 1:
+        raise ValueError("true and complement delays must be 1-D and of one length")
+    if not (np.all(np.isfinite(delay_true)) and np.all(np.isfinite(delay_complement))):
+        raise ValueError("a clock has no settled crossing")
+    return wrap(delay_complement - delay_true - sweep.HIGH_PS, sweep.PERIOD_PS)
+
+
+# figure groups of a seed's table: spacing of each pair, duty error of each
+# path (complement offset), high time of each clock less half a period
+GROUPS = {
+    "spacing": ("spacing_p", "spacing_n"),
+    "duty": ("duty_d", "duty_e"),
+    "high_time": ("high_dp", "high_dn", "high_ep", "high_en"),
+}
+COLUMNS = tuple(name for names in GROUPS.values() for name in names)
+
+
+def signed_worst(values):
+    """Index and value of the largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need finite values")
+    index = np.unravel_index(np.argmax(np.abs(values)), values.shape)
+    return index, float(values[index])
+
+
+def summary(table, nominal, seeds, codes):
+    """Figures of a seed run, in ps.
+
+    table[s, c, k] is column k of COLUMNS at code c for seed s, nominal[c, k]
+    the same for the nominal paths. For each column the mismatch part is the
+    seed's value less the nominal value, and its sigma is taken over the seeds
+    and codes together, about their mean. A group's 3 sigma figure is the
+    largest of its columns. worst_GROUP_ps is the largest total value (nominal
+    and mismatch) of any seed, code and column of the group, with its seed
+    and code.
+    """
+    table = np.asarray(table, dtype=float)
+    nominal = np.asarray(nominal, dtype=float)
+    seeds = list(seeds)
+    codes = list(codes)
+    if table.shape != (len(seeds), len(codes), len(COLUMNS)):
+        raise ValueError(f"table of shape {table.shape} for {len(seeds)} seeds, {len(codes)} codes "
+                         f"and {len(COLUMNS)} columns")
+    if nominal.shape != table.shape[1:]:
+        raise ValueError(f"nominal of shape {nominal.shape} against {table.shape[1:]}")
+    if len(seeds) < 2:
+        raise ValueError("need at least two seeds")
+
+    values = {}
+    for group, names in GROUPS.items():
+        columns = [COLUMNS.index(name) for name in names]
+        for name, column in zip(names, columns):
+            _, sigma, _ = spread(table[:, :, column] - nominal[None, :, column])
+            values[f"{name}_3sigma_ps"] = 3 * sigma
+        values[f"{group}_3sigma_ps"] = max(values[f"{name}_3sigma_ps"] for name in names)
+        _, values[f"nominal_{group}_ps"] = signed_worst(nominal[:, columns])
+        (seed, code, _), values[f"worst_{group}_ps"] = signed_worst(table[:, :, columns])
+        values[f"worst_{group}_seed"] = int(seeds[seed])
+        values[f"worst_{group}_code"] = int(codes[code])
+    return values

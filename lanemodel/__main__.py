@@ -19,7 +19,7 @@ def main(argv=None):
     parser.add_argument("params", help="model parameters of one corner (JSON)")
     parser.add_argument("--run", default="build/run/model", help="folder for the results")
     parser.add_argument("--bits", type=int, default=2_000_000,
-                        help="bits after lock at each offset and each sign of spacing error")
+                        help="bits after lock at each offset and each pair of signs of spacing and duty error")
     parser.add_argument("--seeds", type=int, default=3, help="seeds of cold training and resume")
     parser.add_argument("--plots", help="folder for the training trace and margin scan")
     parser.add_argument("--register", action="append", default=[], metavar="ADDRESS=VALUE",
@@ -45,7 +45,8 @@ def main(argv=None):
           f"{assumption('reference_jitter_rms_s') * 1e12:g}, clock path "
           f"{assumption('clock_jitter_rms_s') * 1e12:g} ps rms; noise {params.noise_rms_v * 1e3:g} mV rms; "
           f"residual {assumption('residual_v') * 1e3:g} mV; data-to-edge spacing "
-          f"+-{assumption('spacing_error_s') * 1e12:g} ps", flush=True)
+          f"+-{assumption('spacing_error_s') * 1e12:g} ps; duty +-{assumption('duty_error_s') * 1e12:g} ps",
+          flush=True)
     print(CodeMap(params.clock).report(), flush=True)
     results = {"corner": params.corner, "parameters": str(args.params), "registers": registers}
 
@@ -72,17 +73,20 @@ def main(argv=None):
                   f"{result.get('check_bits', 0)} bits after lock, {result['cpu_s']:.1f} CPU s", flush=True)
     results["cold_training"] = trainings
 
-    # lock with the residual in the harmful direction and the spacing error of either sign
+    # lock with the residual in the harmful direction and the spacing and duty errors of either sign
     locks = []
     for ppm in PPMS:
         for sign in (1, -1):
-            spacing = sign * assumption("spacing_error_s")
-            result = scenarios.lock(params, ppm, args.bits, seed=1, registers=registers, spacing_s=spacing)
-            locks.append(result)
-            print(f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps: {result['bits']} bits, "
-                  f"{result['errors']} errors, {result['slips']} slips, residual "
-                  f"{result['residual_v'] * 1e3:g} mV signs {result['signs']}, smallest data margin "
-                  f"{result['data_margin_v'] * 1e3:.1f} mV, {result['cpu_s']:.1f} CPU s", flush=True)
+            for duty_sign in (1, -1):
+                spacing = sign * assumption("spacing_error_s")
+                duty = duty_sign * assumption("duty_error_s")
+                result = scenarios.lock(params, ppm, args.bits, seed=1, registers=registers, spacing_s=spacing,
+                                        duty_s=duty)
+                locks.append(result)
+                print(f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps, duty {duty * 1e12:+g} ps: "
+                      f"{result['bits']} bits, {result['errors']} errors, {result['slips']} slips, residual "
+                      f"{result['residual_v'] * 1e3:g} mV signs {result['signs']}, smallest data margin "
+                      f"{result['data_margin_v'] * 1e3:.1f} mV, {result['cpu_s']:.1f} CPU s", flush=True)
     results["lock"] = locks
 
     # resume, the first seed with the data samples on the crossings at wake

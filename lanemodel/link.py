@@ -24,7 +24,7 @@ POSITION = {0.0: D0, 0.5: E0, 1.0: D1, 1.5: E1}
 
 # constants of a run (float) and counters (integer)
 REF_T0, REF_JITTER, CLOCK_JITTER, CODE_LATENCY, TX_T0, UI_TX, TX_JITTER, NOISE_RMS, \
-    SAMPLE_DELAY, EYE_DELAY, H_T0, H_DT, H_DC, CAL_T0, CAL_DT, CAL_DC, SPACING = range(17)
+    SAMPLE_DELAY, EYE_DELAY, H_T0, H_DT, H_DC, CAL_T0, CAL_DT, CAL_DC, SPACING, DUTY = range(18)
 SEED, PATTERN_OFFSET, K_START, K_DONE = range(4)
 
 # controls, each with its value before and after its last change, and the time of it
@@ -119,10 +119,12 @@ def ctle_output(tau, h, h_t0, h_dt, h_dc, constants, counters, symbols, tx_times
 def advance(k_to, state):
     """Clock crossings and slicer decisions of every reference cycle up to k_to - 1.
 
-    Pin p (dp, dn, ep, en) crosses at T_p(k) = t_ref(k) + D_p(k) + j_ref(k) + j_p(k) + s_p,
+    Pin p (dp, dn, ep, en) crosses at T_p(k) = t_ref(k) + D_p(k) + j_ref(k) + j_p(k) + s_p + u_p,
     where D_p follows the code of its path by the wrapped change of the measured
-    delay, so that a clock moves smoothly through the period, and s_p is the
-    data-to-edge spacing error, s on both edge pins and zero on the data pins.
+    delay, so that a clock moves smoothly through the period, s_p is the
+    data-to-edge spacing error, s on both edge pins and zero on the data pins,
+    and u_p the duty error, u on both complement pins (dn, en) and zero on the
+    true pins.
     A code applies to crossings later than its change plus the path latency,
     judged on the crossing without jitter or spacing error. The slicer decides
     at tau = T + t_sample:
@@ -138,7 +140,7 @@ def advance(k_to, state):
     seed = counters[SEED]
     ref_jitter, clock_jitter = constants[REF_JITTER], constants[CLOCK_JITTER]
     noise_rms, sample_delay = constants[NOISE_RMS], constants[SAMPLE_DELAY]
-    spacing = constants[SPACING]
+    spacing, duty = constants[SPACING], constants[DUTY]
 
     for k in range(counters[K_DONE], k_to):
         slot = k & (RING - 1)
@@ -161,6 +163,8 @@ def advance(k_to, state):
             t = t_ref + d + jitter
             if p >= E0:
                 t += spacing
+            if p == D1 or p == E1:
+                t += duty
             if clock_jitter > 0.0:
                 t += clock_jitter * gaussian(seed, CLOCK + p, k)
             tau = t + sample_delay
@@ -416,23 +420,25 @@ def collect(delivered, count, state, index, decision, value, stored):
     return n
 
 
-def spacing_error(value):
-    """A data-to-edge spacing error in seconds, refused unless a finite number within a quarter UI."""
+def clock_error(value, what):
+    """A clock error in seconds, refused unless a finite number within a quarter UI."""
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
-        raise ParameterError(f"spacing error {value!r} is not a number")
+        raise ParameterError(f"{what} {value!r} is not a number")
     if not math.isfinite(value) or abs(value) >= UI / 4:
-        raise ParameterError(f"spacing error of {value!r} s is not a finite delay within a quarter UI")
+        raise ParameterError(f"{what} of {value!r} s is not a finite delay within a quarter UI")
     return float(value)
 
 
 class Link:
     """Analog side of one lane at one corner, with the controls that the logic drives.
 
-    spacing_s delays both edge clocks against the data clocks (negative: earlier).
+    spacing_s delays both edge clocks against the data clocks (negative: earlier),
+    and duty_s both complement clocks (dn, en) against their true clocks.
     """
 
     def __init__(self, params, ppm=0.0, seed=1, tx_start_s=0.0, ref_start_s=0.0, pattern_offset=0,
-                 jitter=True, noise=True, offsets=(0.0, 0.0, 0.0, 0.0), edge_shift=0, spacing_s=0.0):
+                 jitter=True, noise=True, offsets=(0.0, 0.0, 0.0, 0.0), edge_shift=0, spacing_s=0.0,
+                 duty_s=0.0):
         self.params = params
         self.plan_slicers, self.plan_cycles = capture_plan(edge_shift)
         self.seed = int(seed)
@@ -441,7 +447,7 @@ class Link:
         self.symbols = np.array([1 if bit else -1 for bit in prbs7(127)], dtype=np.int8)
         pulse, leak = params.pulse, params.pulse_cal
 
-        self.constants = np.zeros(17)
+        self.constants = np.zeros(18)
         self.constants[REF_T0] = ref_start_s
         self.constants[REF_JITTER] = assumption("reference_jitter_rms_s") if jitter else 0.0
         self.constants[CLOCK_JITTER] = assumption("clock_jitter_rms_s") if jitter else 0.0
@@ -454,7 +460,8 @@ class Link:
         self.constants[EYE_DELAY] = pulse.peak_s()
         self.constants[H_T0], self.constants[H_DT], self.constants[H_DC] = pulse.t0_s, pulse.dt_s, pulse.dc_v
         self.constants[CAL_T0:CAL_DC + 1] = leak.t0_s, leak.dt_s, leak.dc_v
-        self.constants[SPACING] = spacing_error(spacing_s)
+        self.constants[SPACING] = clock_error(spacing_s, "spacing error")
+        self.constants[DUTY] = clock_error(duty_s, "duty error")
         self.counters = np.array([self.seed, int(pattern_offset) % 127, 0, 0], dtype=np.int64)
 
         self.change_times = np.full(11, -np.inf)
@@ -479,6 +486,10 @@ class Link:
     @property
     def spacing_s(self):
         return float(self.constants[SPACING])
+
+    @property
+    def duty_s(self):
+        return float(self.constants[DUTY])
 
     @property
     def k_start(self):

@@ -19,14 +19,22 @@ ASSUMPTIONS = {
     "tx_jitter_rms_s": (0.3e-12, "random jitter of the transmitter in the slicer mask budget"),
     "reference_jitter_rms_s": (0.2e-12, "random jitter of the reference in the slicer mask budget"),
     "clock_jitter_rms_s": (0.2e-12, "random jitter of each clock path in the slicer mask budget"),
-    "residual_v": (12e-3, "the specification's limit on the slicer residual after trim, "
-                          "applied in the harmful direction until the slicer mismatch bench reports one"),
-    "offset_before_trim_rms_v": (10e-3, "spread of the slicer offsets that calibration starts from, "
-                                        "until the slicer mismatch bench reports one"),
-    "spacing_error_s": (4.0e-12, "data-to-edge spacing error of the clock paths at 3 sigma, the larger "
-                                 "of the two pairs (D1 to E1, against 3.5 ps for D0 to E0) in the 12-seed "
-                                 "mismatch run of refbuf and both paths at tt, applied to both edge clocks "
-                                 "with either sign in the lock runs"),
+    "residual_v": (12e-3, "the specification's limit on the slicer residual after trim, for a lock run "
+                          "given no residual; the model bench takes each corner's worst measured residual "
+                          "from the slicer bench's table"),
+    "offset_before_trim_rms_v": (10e-3, "spread of the slicer offsets that calibration starts from; "
+                                        "bench slicer measures 22.9 to 23.6 mV over its 20 seeds, and the "
+                                        "model keeps 10 mV with the nominal trim table until the trim unit "
+                                        "reaches its range under mismatch"),
+    "spacing_error_s": (4.0e-12, "data-to-edge spacing error of the clock paths at 3 sigma that the slicer "
+                                 "mask allows for path mismatch, held by the 12-seed mismatch run of refbuf "
+                                 "and both paths at tt (3.96 ps D1 to E1, 3.49 ps D0 to E0), applied to both "
+                                 "edge clocks with either sign in the lock runs"),
+    "duty_error_s": (3.7e-12, "duty error of the clocks, as the rise of each complement clock (D1, E1) "
+                              "against half a period after its true clock, applied with either sign in the "
+                              "lock runs: the 12-seed mismatch run of refbuf and both paths at tt measures "
+                              "3.66 ps at 3 sigma, more than the 2.0 ps that the mask's 1.0 ps duty row bears "
+                              "(the loop splits a duty error between D0 and D1)"),
     "code_latency_s": (100e-12, "a new phase code reaches the clock pins after the CMOS part "
                                 "of the clock path, about 100 ps at tt"),
     "ck2g_after_clock_s": (90e-12, "ck2g rises after the falling edge of its 8 GHz clock "
@@ -295,6 +303,45 @@ class Parameters:
         if self.source:
             table["source"] = self.source
         return table
+
+
+# worst slicer residual after trim at each corner, written by the slicer bench
+RESIDUAL_TABLE = Path(__file__).resolve().parent / "corners" / "slicer_residual.json"
+RESIDUAL_SEEDS = 20
+
+
+def slicer_residual(corner, path=RESIDUAL_TABLE):
+    """Worst |residual| after trim at a corner in volts, and the table's source, from the slicer bench's table.
+
+    The table is a JSON object whose first key is "source", then for each
+    corner {"residual_mv": worst |residual| over the seeds, "seeds": 20}.
+    A missing file, corner or field, or a value that is not a finite
+    residual, is refused, so that no run falls back to the specification's
+    12 mV without saying so.
+    """
+    path = Path(path)
+    where = f"slicer residual table {path}"
+    if not path.is_file():
+        raise ParameterError(f"no {where}; the slicer bench writes it")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{where} is not JSON: {error}") from None
+    if not isinstance(table, dict) or not table or next(iter(table)) != "source":
+        raise ParameterError(f"{where} does not start with its source")
+    if not isinstance(table["source"], str) or not table["source"].strip():
+        raise ParameterError(f"{where} has no source text")
+    if corner not in table or corner == "source":
+        raise ParameterError(f"{where} has no corner '{corner}'")
+    entry = table[corner]
+    where = f"{where}, corner {corner}"
+    residual = _number(entry, "residual_mv", where)
+    seeds = _field(entry, "seeds", where)
+    if isinstance(seeds, bool) or not isinstance(seeds, int) or seeds < RESIDUAL_SEEDS:
+        raise ParameterError(f"{where} has seeds {seeds!r}, not an integer of at least {RESIDUAL_SEEDS}")
+    if not 0 <= residual < 100:
+        raise ParameterError(f"{where} has residual_mv {residual:g}, not a residual in [0, 100) mV")
+    return residual * 1e-3, table["source"]
 
 
 def load(source):

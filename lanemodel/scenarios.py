@@ -38,14 +38,14 @@ def before_trim_offsets(seed):
 
 def make_lane(params, ppm=0.0, seed=1, offsets=(0.0, 0.0, 0.0, 0.0), trace=False, tx_start_s=0.0,
               ref_start_s=None, pattern_offset=0, jitter=True, noise=True, logic=None, edge_shift=0,
-              spacing_s=0.0):
+              spacing_s=0.0, duty_s=0.0):
     """A lane at a corner; the reference phase against the transmitter is drawn from the seed."""
     params = load(params)
     if ref_start_s is None:
         ref_start_s = np.random.default_rng([seed, 3]).uniform(0, PERIOD)
     model = Link(params, ppm=ppm, seed=seed, tx_start_s=tx_start_s, ref_start_s=ref_start_s,
                  pattern_offset=pattern_offset, jitter=jitter, noise=noise, offsets=offsets,
-                 edge_shift=edge_shift, spacing_s=spacing_s)
+                 edge_shift=edge_shift, spacing_s=spacing_s, duty_s=duty_s)
     return Lane(model, logic or Logic(), seed=seed, trace=trace)
 
 
@@ -136,14 +136,15 @@ def periodic_eye(params, phase):
     return values, bits
 
 
-def harmful_signs(params, residual_v, step_s=0.05e-12, spacing_s=0.0):
+def harmful_signs(params, residual_v, step_s=0.05e-12, spacing_s=0.0, duty_s=0.0):
     """Signs of the residual of D0, D1, E0, E1 that lower the model's own margin.
 
     Each slicer's threshold is set to sign * residual. The loop settles where
     the early and late votes balance, which the edge thresholds move, so every
     combination is tried: the balance phases are found on the noise-free
     PRBS7 eye, with each edge sample half a UI plus the spacing error after
-    its data sample, and the data margin min a_n (v_n - threshold) is taken at the
+    its data sample and the odd bits' samples (D1, E1) the duty error late,
+    and the data margin min a_n (v_n - threshold) is taken at the
     worst of them, because a bang-bang loop wanders where the votes stay
     balanced. D0 and E0 decide the even bits, D1 and E1 the odd ones. The
     lower of the two data slicers' margins is made smallest first, then the
@@ -152,9 +153,13 @@ def harmful_signs(params, residual_v, step_s=0.05e-12, spacing_s=0.0):
     params = load(params)
     centre = params.pulse.peak_s()
     phases = centre + np.arange(-UI / 2, UI / 2, step_s)
-    data, bits = periodic_eye(params, phases)
-    edge, _ = periodic_eye(params, phases + UI / 2 + spacing_s)
+    data_even, bits = periodic_eye(params, phases)
     even = np.arange(bits.size) % 2 == 0
+    data_odd, _ = periodic_eye(params, phases + duty_s)
+    edge_even, _ = periodic_eye(params, phases + UI / 2 + spacing_s)
+    edge_odd, _ = periodic_eye(params, phases + UI / 2 + spacing_s + duty_s)
+    data = np.where(even[None, :], data_even, data_odd)
+    edge = np.where(even[None, :], edge_even, edge_odd)
     transition = bits != np.roll(bits, -1)
 
     worst = None
@@ -226,21 +231,24 @@ def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=
     return result
 
 
-def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=None, spacing_s=0.0):
+def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=None, spacing_s=0.0,
+         duty_s=0.0):
     """Errors and slips over bits after lock, with the residual in the harmful direction.
 
     Calibration runs on the seeded before-trim offsets. When cal falls, every
     slicer's effective threshold becomes +-residual with the signs of
     harmful_signs, and the loop then acquires and locks with them. Both edge
-    clocks run spacing_s late against the data clocks throughout. Errors are
+    clocks run spacing_s late against the data clocks, and both complement
+    clocks (D1, E1) duty_s late against their true clocks, throughout. Errors are
     counted on the logic's words against the bits sent, slips on the sampled
     TX bit of every data decision.
     """
     cpu = cpu_seconds()
     params = load(params)
     residual_v = assumption("residual_v") if residual_v is None else residual_v
-    lane = make_lane(params, ppm, seed, offsets=before_trim_offsets(seed), spacing_s=spacing_s)
-    signs = harmful_signs(params, residual_v, spacing_s=lane.link.spacing_s)
+    lane = make_lane(params, ppm, seed, offsets=before_trim_offsets(seed), spacing_s=spacing_s,
+                     duty_s=duty_s)
+    signs = harmful_signs(params, residual_v, spacing_s=lane.link.spacing_s, duty_s=lane.link.duty_s)
     lane.on_cal_fall = residual_hook(signs, residual_v)
     start = enable(lane, registers)
     if not until_locked(lane, start + TRAINING_LIMIT_S):
@@ -265,7 +273,7 @@ def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=Non
         "data_margin_v": float(signed.min()),
         "realignments": realignments, "sample_bits": int(index.size),
         "sample_errors": int(np.sum(sent != decided)), "ppm": ppm, "seed": seed,
-        "residual_v": residual_v, "signs": signs, "spacing_s": model.spacing_s,
+        "residual_v": residual_v, "signs": signs, "spacing_s": model.spacing_s, "duty_s": model.duty_s,
         "train_s": locked_at - start,
         "lost_lock": sum(1 for t, name, level in lane.history if name == "locked" and level == 0
                          and t > locked_at),

@@ -67,8 +67,8 @@ def test_clock_crossings_follow_the_code_map(params):
     assert np.all(np.diff(order) > 0) and order[-1] - order[0] < PERIOD
 
 
-def spaced_samples(params, spacing, jitter):
-    model = Link(params, tx_start_s=0.0, jitter=jitter, noise=False, spacing_s=spacing)
+def spaced_samples(params, spacing, jitter, duty=0.0):
+    model = Link(params, tx_start_s=0.0, jitter=jitter, noise=False, spacing_s=spacing, duty_s=duty)
     model.symbols[:] = 0
     model.symbols[0] = 1
     model.set_code(0, 180, -1.0)
@@ -92,6 +92,29 @@ def test_spacing_error_moves_the_edge_instants_alone(params, spacing, jitter):
         if not jitter:
             instant = nominal[pin, cycle][0] + (spacing if pin in (E0, E1) else 0.0) + params.sample_delay_s
             assert value == pytest.approx(float(params.pulse.at(instant)), abs=1e-12)
+
+
+@pytest.mark.parametrize("duty", [1.3e-12, -0.9e-12])
+def test_duty_error_moves_the_complement_instants_alone(params, duty):
+    print(f"duty {duty * 1e12:+.1f} ps with spacing +4 ps: D1 moves by the duty error, E1 by both, D0 not")
+    nominal = spaced_samples(params, 4e-12, True)
+    skewed = spaced_samples(params, 4e-12, True, duty)
+    expected = {D0: 0.0, E0: 0.0, D1: duty, E1: duty}
+    for (pin, cycle), (crossing, value, _, _) in skewed.items():
+        assert crossing - nominal[pin, cycle][0] == pytest.approx(expected[pin], abs=1e-18)
+        if pin in (D0, E0):
+            assert value == nominal[pin, cycle][1]
+
+
+def test_duty_error_is_zero_unless_given(params):
+    assert Link(params).duty_s == 0.0
+    assert Link(params, duty_s=-1e-12).duty_s == -1e-12
+
+
+@pytest.mark.parametrize("garbled", [float("nan"), "1e-12", None, False, UI / 4])
+def test_garbled_duty_error_is_refused(params, garbled):
+    with pytest.raises(ParameterError, match="duty error"):
+        Link(params, duty_s=garbled)
 
 
 def test_spacing_error_is_zero_unless_given(params):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lanemodel.params import ASSUMPTIONS, UI, ParameterError, Parameters, Pulse, load
+from lanemodel.params import ASSUMPTIONS, UI, ParameterError, Parameters, Pulse, load, slicer_residual
 
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
 
@@ -134,3 +134,64 @@ def test_missing_file_and_garbled_text_raise(tmp_path):
         load(garbled)
     with pytest.raises(ParameterError):
         load("[1, 2, 3]")
+
+
+RESIDUALS = Path(__file__).parent / "cases" / "slicer_residual.json"
+
+
+@pytest.mark.parametrize("corner, millivolts", [("tt", 7.5), ("ss", 10.25), ("ff", 6.0)])
+def test_slicer_residual_of_each_corner(corner, millivolts):
+    print(f"residual at {corner}: {millivolts} mV from the case table")
+    residual, source = slicer_residual(corner, RESIDUALS)
+    assert residual == pytest.approx(millivolts * 1e-3, abs=1e-12)
+    assert "nothing in it is measured" in source
+
+
+def residual_file(tmp_path, text):
+    path = tmp_path / "slicer_residual.json"
+    path.write_text(text if isinstance(text, str) else json.dumps(text))
+    return path
+
+
+GOOD = {"source": "test", "tt": {"residual_mv": 5.0, "seeds": 20}}
+
+
+@pytest.mark.parametrize("table", [
+    '{"source": "test", "tt": {"residual_mv": 5.0, ',
+    [GOOD],
+    {"tt": {"residual_mv": 5.0, "seeds": 20}, "source": "test"},
+    {"source": "", "tt": {"residual_mv": 5.0, "seeds": 20}},
+    {"source": "test", "ss": {"residual_mv": 5.0, "seeds": 20}},
+    {"source": "test", "tt": 5.0},
+    {"source": "test", "tt": {"seeds": 20}},
+    {"source": "test", "tt": {"residual_mv": 5.0}},
+    {"source": "test", "tt": {"residual_mv": "5.0", "seeds": 20}},
+    {"source": "test", "tt": {"residual_mv": float("nan"), "seeds": 20}},
+    {"source": "test", "tt": {"residual_mv": -1.0, "seeds": 20}},
+    {"source": "test", "tt": {"residual_mv": 5000.0, "seeds": 20}},
+    {"source": "test", "tt": {"residual_mv": 5.0, "seeds": 12}},
+    {"source": "test", "tt": {"residual_mv": 5.0, "seeds": 20.0}},
+    {"source": "test", "tt": {"residual_mv": True, "seeds": 20}},
+])
+def test_garbled_residual_table_is_refused(tmp_path, table):
+    print(f"refused: {str(table)[:70]}")
+    with pytest.raises(ParameterError):
+        slicer_residual("tt", residual_file(tmp_path, table))
+
+
+def test_missing_residual_table_or_corner_is_refused(tmp_path):
+    print("no table, or no entry for the corner: no fallback to 12 mV")
+    assert slicer_residual("tt", residual_file(tmp_path, GOOD)) == (pytest.approx(5e-3), "test")
+    with pytest.raises(ParameterError, match="no slicer residual table"):
+        slicer_residual("tt", tmp_path / "none.json")
+    with pytest.raises(ParameterError, match="no corner 'ff'"):
+        slicer_residual("ff", residual_file(tmp_path, GOOD))
+    with pytest.raises(ParameterError):
+        slicer_residual("source", RESIDUALS)
+
+
+def test_duty_error_covers_the_measured_mismatch_with_its_source():
+    value, source = ASSUMPTIONS["duty_error_s"]
+    print(f"duty error {value * 1e12:g} ps: {source}")
+    assert value == 3.7e-12
+    assert "3.66 ps" in source and "complement" in source and "mask" in source

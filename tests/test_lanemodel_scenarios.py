@@ -110,9 +110,9 @@ def test_harmful_residual_lowers_the_margin(params):
     assert harmed["data_margin_v"] < clean["data_margin_v"] - 6e-3
 
 
-def locked_code(params, spacing, words=1024):
+def locked_code(params, spacing, words=1024, duty=0.0):
     """Time-weighted mean data code over words after lock, at 0 ppm with nominal slicers."""
-    lane = scenarios.make_lane(params, 0.0, seed=5, trace=True, spacing_s=spacing)
+    lane = scenarios.make_lane(params, 0.0, seed=5, trace=True, spacing_s=spacing, duty_s=duty)
     start = scenarios.enable(lane)
     assert scenarios.until_locked(lane, start + scenarios.TRAINING_LIMIT_S)
     locked_at = lane.t
@@ -135,6 +135,28 @@ def test_loop_moves_the_data_clock_against_the_spacing_error(params):
 def test_lock_refuses_a_garbled_spacing_error(params):
     with pytest.raises(ValueError):
         scenarios.lock(params, 300.0, bits=1600, spacing_s=float("nan"))
+
+
+def test_loop_splits_the_duty_error_between_the_data_clocks(params):
+    late, early = (locked_code(params, 0.0, duty=duty) for duty in (4e-12, -4e-12))
+    moved = ((late - early + 128) % 256 - 128) * STEP_S
+    print(f"data code {late} with the complement clocks 4 ps late, {early} with them 4 ps early: "
+          f"{moved * 1e12:+.2f} ps")
+    assert moved == pytest.approx(-4e-12, abs=1.5e-12)
+
+
+def test_lock_refuses_a_garbled_duty_error(params):
+    with pytest.raises(ValueError, match="duty error"):
+        scenarios.lock(params, 300.0, bits=1600, duty_s=float("inf"))
+
+
+def test_lock_reports_its_duty_error(params):
+    result = scenarios.lock(params, -300.0, bits=16_000, residual_v=5e-3, seed=2, spacing_s=-4e-12,
+                            duty_s=1e-12)
+    print(f"lock -300 ppm, spacing -4 ps, duty +1 ps: {result['errors']} errors, margin "
+          f"{result['data_margin_v'] * 1e3:.1f} mV")
+    assert result["duty_s"] == 1e-12 and result["spacing_s"] == -4e-12
+    assert result["errors"] == 0 and result["slips"] == 0
 
 
 @pytest.mark.parametrize("dc, sign", [(20e-3, -1), (-20e-3, 1)])

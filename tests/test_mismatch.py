@@ -164,57 +164,211 @@ def load_bench():
     import importlib.util
     from pathlib import Path
 
-    path = Path(__file__).resolve().parent.parent / "benches" / "design" / "phase_mismatch.py"
-    spec = importlib.util.spec_from_file_location("phase_mismatch_bench", path)
+    path = Path(__file__).resolve().parent.parent / "benches" / "mismatch.py"
+    spec = importlib.util.spec_from_file_location("mismatch_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-def nominal_table(bench, codes, stopped=False):
+# planted skews of each seed (ps): both edge clocks by x, ck_dn by y
+EDGE_SKEW = {1: 1.0, 2: -1.0, 3: 2.0, 4: -2.0}
+COMPLEMENT_SKEW = {1: 0.5, 2: -0.5, 3: 0.0, 4: 0.0}
+
+
+def nominal_table(bench, codes, stopped=False, seed=0):
     """Clock pins as ngspice would write them, with known spacing and duty errors."""
-    windows = sweep.spans(len(codes), settle=bench.SETTLE_PS, periods=bench.PERIODS)
+    windows = mismatch.windows(len(codes), bench.SETTLE_PS, bench.PERIODS)
     t = np.arange(0.0, windows[-1, 1], 0.25)
     base = 16.7 + 40.0
+    edge = EDGE_SKEW.get(seed, 0.0)
+    complement = COMPLEMENT_SKEW.get(seed, 0.0)
     table = {
         "time": t * 1e-12,
         "v(ri_p)": reference_wave(t),
         "v(ck_dp)": clock_wave(t, base, high=63.0),
-        "v(ck_dn)": clock_wave(t, base + 62.5, high=61.8),
-        "v(ck_ep)": clock_wave(t, base + 31.25 + 0.3),
-        "v(ck_en)": clock_wave(t, base + 62.5 + 31.25 - 0.2),
+        "v(ck_dn)": clock_wave(t, base + 62.5 + complement, high=61.8),
+        "v(ck_ep)": clock_wave(t, base + 31.25 + 0.3 + edge),
+        "v(ck_en)": clock_wave(t, base + 62.5 + 31.25 - 0.2 + edge),
     }
     if stopped:
         table["v(ck_en)"] = np.zeros_like(t)
     return table
 
 
-def run_nominal(monkeypatch, capsys, tmp_path, table):
+def seed_of(path):
+    name = path.parent.name
+    return 0 if name == "nominal" else int(name.removeprefix("seed"))
+
+
+def run_bench(monkeypatch, capsys, tmp_path, table, arguments, signoff=None):
     bench = load_bench()
+    runs = []
+    if signoff:
+        monkeypatch.setenv("SIGNOFF_HEADER", str(signoff[0]))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(signoff[1]))
+    else:
+        monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setattr(bench.spice, "header", lambda corner, overrides=None: "* tt\n")
-    monkeypatch.setattr(bench.spice, "run", lambda *args, **kwargs: "")
-    monkeypatch.setattr(bench.spice, "read_table", lambda path: table(bench))
-    code = bench.main(["--seeds", "0", "--codes", "0,96", "--out", str(tmp_path / "run")])
+    monkeypatch.setattr(bench.spice, "run", lambda decks, folder, **kwargs: runs.append((folder, kwargs)))
+    monkeypatch.setattr(bench.spice, "read_table", lambda path, names=(): table(bench, seed_of(path)))
+    code = bench.main(arguments + ["--codes", "0,96", "--out", str(tmp_path / "run")])
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
-    return code, dict(line.split(" = ") for line in lines)
+    return code, dict(line.split(" = ") for line in lines), runs
 
 
 def test_nominal_only_reports_each_figure(monkeypatch, capsys, tmp_path):
     print("nominal paths alone: planted spacing and duty errors")
-    code, figures = run_nominal(monkeypatch, capsys, tmp_path,
-                                lambda bench: nominal_table(bench, [0, 96]))
+    code, figures, _ = run_bench(monkeypatch, capsys, tmp_path,
+                                 lambda bench, seed: nominal_table(bench, [0, 96]), ["--seeds", "0"])
     assert code == 0
-    assert float(figures["nominal_spacing_p_worst_ps"]) == pytest.approx(0.3, abs=0.02)
-    assert float(figures["nominal_spacing_n_worst_ps"]) == pytest.approx(-0.2, abs=0.02)
-    assert float(figures["nominal_duty_dp_worst_ps"]) == pytest.approx(0.5, abs=0.02)
-    assert float(figures["nominal_duty_dn_worst_ps"]) == pytest.approx(-0.7, abs=0.02)
-    assert float(figures["nominal_duty_ep_worst_ps"]) == pytest.approx(0.0, abs=0.02)
-    assert "cpu_s" in figures
+    assert float(figures["nominal_spacing_ps"]) == pytest.approx(0.3, abs=0.02)
+    assert float(figures["nominal_duty_ps"]) == pytest.approx(-0.5, abs=0.02)
+    assert float(figures["nominal_high_time_ps"]) == pytest.approx(-0.7, abs=0.02)
+    assert "cpu_s" in figures and "spacing_3sigma_ps" not in figures
 
 
 def test_nominal_only_fails_on_a_stopped_clock(monkeypatch, capsys, tmp_path):
     print("nominal paths alone: a stopped clock is a failure")
-    code, figures = run_nominal(monkeypatch, capsys, tmp_path,
-                                lambda bench: nominal_table(bench, [0, 96], stopped=True))
+    code, figures, _ = run_bench(monkeypatch, capsys, tmp_path,
+                                 lambda bench, seed: nominal_table(bench, [0, 96], stopped=True),
+                                 ["--seeds", "0"])
     assert code != 0
+    assert figures["failed"] == "1"
     assert not any(name.startswith("nominal_") for name in figures)
+
+
+def test_seeds_give_the_planted_spread(monkeypatch, capsys, tmp_path):
+    print("four seeds with planted skews: 3 sigma and worst seed as worked by hand")
+    code, figures, runs = run_bench(monkeypatch, capsys, tmp_path,
+                                    lambda bench, seed: nominal_table(bench, [0, 96], seed=seed),
+                                    ["--seeds", "4", "--jobs", "2"])
+    assert code == 0 and len(runs) == 5
+    assert figures["seeds"] == "4" and figures["failed"] == "0"
+    # spacing_p moves by x, spacing_n by x - y, duty_d by y, over two codes each
+    assert float(figures["spacing_p_3sigma_ps"]) == pytest.approx(3 * np.sqrt(20 / 7), abs=0.01)
+    assert float(figures["spacing_n_3sigma_ps"]) == pytest.approx(3 * np.sqrt(17 / 7), abs=0.01)
+    assert float(figures["spacing_3sigma_ps"]) == pytest.approx(3 * np.sqrt(20 / 7), abs=0.01)
+    assert float(figures["duty_d_3sigma_ps"]) == pytest.approx(3 * np.sqrt(1 / 7), abs=0.01)
+    assert float(figures["duty_3sigma_ps"]) == pytest.approx(3 * np.sqrt(1 / 7), abs=0.01)
+    assert float(figures["high_time_3sigma_ps"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["worst_spacing_ps"]) == pytest.approx(2.3, abs=0.02)
+    assert figures["worst_spacing_seed"] == "3"
+    assert float(figures["worst_duty_ps"]) == pytest.approx(-0.5, abs=0.02)
+    assert float(figures["nominal_spacing_ps"]) == pytest.approx(0.3, abs=0.02)
+    assert (tmp_path / "run" / "mismatch.txt").is_file()
+    deck = (tmp_path / "run" / "seed03" / "mismatch.sp").read_text()
+    assert "tran 2p " in deck and "cells.spice" in deck
+
+
+def test_a_failed_seed_fails_the_bench(monkeypatch, capsys, tmp_path):
+    print("seed 2's run writes no waveform: the bench exits non-zero")
+
+    def table(bench, seed):
+        if seed == 2:
+            raise bench.spice.SpiceError("no waveform file")
+        return nominal_table(bench, [0, 96], seed=seed)
+
+    code, figures, _ = run_bench(monkeypatch, capsys, tmp_path, table, ["--seeds", "3", "--jobs", "1"])
+    assert code != 0
+    assert figures["seeds"] == "2" and figures["failed"] == "1"
+
+
+def test_signoff_netlist_and_header_are_used(monkeypatch, capsys, tmp_path):
+    print("in signoff the copies come from SIGNOFF_NETLIST and each run includes SIGNOFF_HEADER")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n" + "".join(blocks().values()))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    code, _, runs = run_bench(monkeypatch, capsys, tmp_path,
+                              lambda bench, seed: nominal_table(bench, [0, 96], seed=seed),
+                              ["--seeds", "2"], signoff=(header, netlist))
+    assert code == 0 and len(runs) == 3
+    assert all(kwargs["header_file"] == str(header) for _, kwargs in runs)
+    cells = (tmp_path / "run" / "seed01" / "cells.spice").read_text()
+    assert mismatch.devices(mismatch.subckt_text(cells, "dcdb_d")) == [("Nn", 4), ("Np", 16)]
+    with pytest.raises(SystemExit):
+        run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
+                  ["--seeds", "2", "--set", "vdd=0.6"], signoff=(header, netlist))
+
+    print("a netlist without dcdb stops the bench before any run")
+    partial = tmp_path / "partial.spice"
+    partial.write_text("".join(text for name, text in blocks().items() if name != "dcdb"))
+    with pytest.raises(ValueError, match="dcdb"):
+        run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
+                  ["--seeds", "2"], signoff=(header, partial))
+
+
+def test_complement_offset_sign_and_wrap():
+    print("complement rise less true rise less 62.5 ps, across the period wrap")
+    true = np.array([10.0, 100.0, 120.0])
+    complement = np.array([73.5, 100.0 + 62.5 - 125.0 - 0.5, 120.0 + 62.5 - 125.0])
+    assert mismatch.complement_offset(true, complement) == pytest.approx([1.0, -0.5, 0.0])
+    assert mismatch.complement_offset(complement, true)[0] == pytest.approx(-126.0 + 125.0)
+    with pytest.raises(ValueError):
+        mismatch.complement_offset(true, complement[:2])
+    with pytest.raises(ValueError):
+        mismatch.complement_offset(true, [np.nan, 0.0, 0.0])
+
+
+def summary_table():
+    """Three seeds, two codes: seed 7 holds the largest spacing, seed 9 the largest duty."""
+    nominal = np.zeros((2, len(mismatch.COLUMNS)))
+    nominal[:, mismatch.COLUMNS.index("spacing_n")] = [0.25, -0.5]
+    table = np.zeros((3, 2, len(mismatch.COLUMNS)))
+    table[:, :, mismatch.COLUMNS.index("spacing_p")] = [[1.0, -1.0], [3.0, 0.0], [-1.0, 2.0]]
+    table[:, :, mismatch.COLUMNS.index("spacing_n")] = [[0.25, -0.5], [0.25, -0.5], [0.25, -0.5]]
+    table[:, :, mismatch.COLUMNS.index("duty_e")] = [[0.0, 0.0], [0.5, 0.0], [0.0, -1.5]]
+    return table, nominal
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_known_answers_in_either_order(order):
+    print("3 sigma about the mean over seeds and codes, worst seed and code with sign")
+    table, nominal = summary_table()
+    seeds = [5, 7, 9]
+    values = mismatch.summary(table[::order], nominal, seeds[::order], [0, 64])
+    spacing = np.array([1.0, -1.0, 3.0, 0.0, -1.0, 2.0])
+    assert values["spacing_p_3sigma_ps"] == pytest.approx(3 * spacing.std(ddof=1))
+    assert values["spacing_n_3sigma_ps"] == pytest.approx(0.0)
+    assert values["spacing_3sigma_ps"] == pytest.approx(3 * spacing.std(ddof=1))
+    assert values["worst_spacing_ps"] == 3.0
+    assert values["worst_spacing_seed"] == 7 and values["worst_spacing_code"] == 0
+    assert values["nominal_spacing_ps"] == -0.5
+    duty = np.array([0.0, 0.0, 0.5, 0.0, 0.0, -1.5])
+    assert values["duty_3sigma_ps"] == pytest.approx(3 * duty.std(ddof=1))
+    assert values["worst_duty_ps"] == -1.5
+    assert values["worst_duty_seed"] == 9 and values["worst_duty_code"] == 64
+
+
+def test_summary_refuses_garbled_tables():
+    table, nominal = summary_table()
+    with pytest.raises(ValueError):
+        mismatch.summary(table[:1], nominal, [5], [0, 64])
+    with pytest.raises(ValueError):
+        mismatch.summary(table, nominal[:1], [5, 7, 9], [0, 64])
+    with pytest.raises(ValueError):
+        mismatch.summary(table, nominal, [5, 7], [0, 64])
+    broken = table.copy()
+    broken[1, 1, 0] = np.nan
+    with pytest.raises(ValueError):
+        mismatch.summary(broken, nominal, [5, 7, 9], [0, 64])
+
+
+def test_clock_timing_known_answer():
+    print("delay from the reference rise and high time of a clock, in two windows")
+    spans = mismatch.windows(2, 200.0, 3)
+    t = np.arange(0.0, spans[-1, 1], 0.25)
+    clock = clock_wave(t, 16.7 + 40.0, high=60.0)
+    delay, high = mismatch.clock_timing(t, reference_wave(t), clock, 0.7, spans, skip=2 * PERIOD)
+    assert delay == pytest.approx([40.0, 40.0], abs=0.01)
+    assert high == pytest.approx([60.0, 60.0], abs=0.01)
+    delay, high = mismatch.clock_timing(t, reference_wave(t), 0.7 - clock, 0.7, spans, skip=2 * PERIOD)
+    assert delay == pytest.approx([100.0, 100.0], abs=0.01)
+    assert high == pytest.approx([65.0, 65.0], abs=0.01)
+    stopped = np.where(t < 640.0, clock, 0.0)
+    delay, _ = mismatch.clock_timing(t, reference_wave(t), stopped, 0.7, spans, skip=2 * PERIOD)
+    assert np.isfinite(delay[0]) and np.isnan(delay[1])
+    with pytest.raises(ValueError):
+        mismatch.clock_timing(t, np.zeros_like(t), clock, 0.7, spans, skip=2 * PERIOD)

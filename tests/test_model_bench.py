@@ -8,6 +8,7 @@ from imphase import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
+RESIDUALS = Path(__file__).parent / "cases" / "slicer_residual.json"
 
 
 def load_bench():
@@ -102,23 +103,25 @@ def test_lock_run_without_lock_counts_no_bits(monkeypatch):
     monkeypatch.setattr(bench.scenarios, "lock", never)
     runs = bench.lock_runs(None, 2_000_000, 12e-3)
     values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
-    assert values["bits"] == 0 and len(runs) == 4
+    assert values["bits"] == 0 and len(runs) == 8
 
 
-def test_lock_runs_take_either_sign_of_spacing_error_at_each_offset(monkeypatch):
-    print("lock runs at +300 and -300 ppm, each with the edge clocks 4 ps late and 4 ps early")
+def test_lock_runs_take_either_sign_of_spacing_and_duty_error_at_each_offset(monkeypatch):
+    print("lock runs at +300 and -300 ppm, edge clocks 4 ps late and early, complement clocks 2 ps late and early")
     asked = []
 
-    def recorded(params, ppm, bits, residual_v, seed, spacing_s):
-        asked.append((ppm, round(spacing_s * 1e12, 9)))
+    def recorded(params, ppm, bits, residual_v, seed, spacing_s, duty_s):
+        asked.append((ppm, round(spacing_s * 1e12, 9), round(duty_s * 1e12, 9), residual_v))
         return {"bits": bits, "errors": 0, "slips": 0, "lost_lock": 0, "residual_v": residual_v,
-                "signs": (1, 1, 1, 1), "data_margin_v": 0.1, "cpu_s": 1.0, "ppm": ppm, "spacing_s": spacing_s}
+                "signs": (1, 1, 1, 1), "data_margin_v": 0.1, "cpu_s": 1.0, "ppm": ppm, "spacing_s": spacing_s,
+                "duty_s": duty_s}
 
     monkeypatch.setattr(bench.scenarios, "lock", recorded)
-    runs = bench.lock_runs(None, 500_000, 12e-3)
-    assert asked == [(300.0, 4.0), (300.0, -4.0), (-300.0, 4.0), (-300.0, -4.0)]
+    runs = bench.lock_runs(None, 500_000, 7.5e-3)
+    assert asked == [(ppm, spacing, duty, 7.5e-3) for ppm in (300.0, -300.0) for spacing in (4.0, -4.0)
+                     for duty in (3.7, -3.7)]
     values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
-    assert values["bits"] == 2_000_000
+    assert values["bits"] == 4_000_000
 
 
 def test_short_bias_wait_shows():
@@ -173,26 +176,53 @@ def test_failed_parameter_run_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.setattr(bench.parameters, "measure", failing)
     with pytest.raises(spice.SpiceError):
-        bench.main(["--out", str(tmp_path)])
+        bench.main(["--out", str(tmp_path), "--residuals", str(RESIDUALS)])
 
 
 def test_short_run_on_the_synthetic_set(capsys, tmp_path):
-    print("model bench on the synthetic set, 6,400 bits and one seed")
-    status = bench.main(["--params", str(CASE), "--out", str(tmp_path), "--bits", "1600", "--seeds", "1"])
+    print("model bench on the synthetic set, 12,800 bits and one seed")
+    status = bench.main(["--params", str(CASE), "--out", str(tmp_path), "--bits", "1600", "--seeds", "1",
+                         "--residuals", str(RESIDUALS)])
     output = capsys.readouterr().out
     found = spice.measures(output)
     print({name: found[name] for name in ("bits", "errors", "slips", "train_us", "resume_ns")})
     assert status == 0
-    assert found["bits"] == 6400 and found["errors"] == 0 and found["slips"] == 0
+    assert found["bits"] == 12800 and found["errors"] == 0 and found["slips"] == 0
     assert 0 < found["train_us"] < 5
     assert found["resume_lock_ns"] <= found["resume_ns"] < 300
     assert found["resume_error_free_ns"] <= found["resume_ns"]
     assert found["bias_startup_ns"] == pytest.approx(1.9)
     assert found["train_failures"] == 0 and 0 < found["cal_residual_mv"] < 12
-    assert "residual 12 mV" in output and "tx_jitter_rms_s 0.3 ps" in output
+    assert "slicer residual 7.5 mV at tt from" in output and "residual 7.5 mV with signs" in output
+    assert "nothing in it is measured" in output
+    assert "tx_jitter_rms_s 0.3 ps" in output and "duty_error_s 3.7 ps" in output
     assert "spacing_error_s 4 ps" in output and "spacing +4 ps" in output and "spacing -4 ps" in output
+    assert "duty +3.7 ps" in output and "duty -3.7 ps" in output
     assert (tmp_path / "results.json").is_file()
 
 
 def test_bias_start_up_prints_as_the_parameter_runs_do():
     assert bench.formatted("bias_startup_ns", 1.86159) == "bias_startup_ns = 1.862"
+
+
+@pytest.mark.parametrize("corner, table", [("tt", "none.json"), ("ss", None)])
+def test_missing_residual_fails_before_any_run(monkeypatch, capsys, tmp_path, corner, table):
+    print("no residual table, or none for the corner: the bench stops with no figure")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    measured = []
+    monkeypatch.setattr(bench.parameters, "measure", lambda *args, **kwargs: measured.append(1))
+    only_tt = tmp_path / "only_tt.json"
+    only_tt.write_text('{"source": "test", "tt": {"residual_mv": 5.0, "seeds": 20}}')
+    path = tmp_path / table if table else only_tt
+    status = bench.main(["--corner", corner, "--out", str(tmp_path / "run"), "--residuals", str(path)])
+    output = capsys.readouterr().out
+    assert status != 0 and not measured
+    assert "no slicer residual" in output and "errors =" not in output
+
+
+def test_residual_file_is_refused_in_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    with pytest.raises(SystemExit):
+        bench.main(["--residuals", str(RESIDUALS), "--out", str(tmp_path)])

@@ -174,14 +174,17 @@ at +-16 and +-31, and it costs 361 CPU s against 21 to 31 s.
 Clock delays
 ~~~~~~~~~~~~
 
-The clock run holds ``refbuf`` and both phase paths with the wire loads of
-``rx_lane``, the bias lines and slicer inputs of ``imphase/phase_sweep.py``,
-and the edge path at code + 64. Each ``dcdb`` output drives one slicer and
-one ``demux_clock_load`` (``benches/parts/demux_clock_load.sp``): the demux's
-divider clock buffer and the clock inverter of its second synchroniser
+The clock run uses the phase bench's deck (``deck_text`` of
+``imphase/phase_sweep.py``, ``doc/notes/phase_bench.rst``): ``refbuf`` and both
+phase paths with the wire loads of ``rx_lane``, the same bias lines and slicer
+inputs, and the edge path at code + 64. Each ``dcdb`` output drives one slicer
+and one ``demux_clock_load`` (``benches/parts/demux_clock_load.sp``): the
+demux's divider clock buffer and the clock inverter of its second synchroniser
 flip-flop, each with the gates that its output drives. The operating point
-is taken with ``park`` high, and ``park`` is released through 1 kOhm with a
-20 ps edge at the start.
+is taken with ``park`` high on the paths and the slicers, and ``park`` is
+released through 1 kOhm with a 20 ps edge at the start. The deck uses the KLU
+solver. Only the codes, their times and the 1 ps largest step are the clock
+run's own.
 
 The data codes are 124, 112, 107, 106, 105, 104, 96, 84, 72 and 64 (levels
 15, 12, 10, 8, 5, 2 and 0 of quadrant 1, every delay step at level 10), taken
@@ -219,7 +222,10 @@ within 0.001 ps of the load part at every pin and code (largest waveform
 difference 0.17 mV). The whole demuxes took 199 CPU s and the load part
 94 CPU s for the 1.35 ns run. ``python3 -m imphase.parameters --corner tt
 --check-demux-load`` repeats the check in ``build/run/params/tt/demux-load``,
-with three periods a code, which the split jumps need.
+with three periods a code, which the split jumps need. Both of its decks tie
+the slicers' ``park`` low, because with whole demuxes the operating point
+fails while the slicers are parked. The phase bench repeats the check on its
+own timing (``doc/notes/phase_bench.rst``).
 
 Divider latency and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -383,7 +389,10 @@ with the load on the machine.
 
 The clock run costs 45 to 51 CPU s per simulated ns at every corner, for the
 same number of time points, so ss is not the slowest corner here. Each
-period held in the clock run costs 5 to 6.5 s.
+period held in the clock run costs 5 to 6.5 s. Built by the phase bench's
+deck function with the KLU solver, the clock run took 190.7 CPU s at tt
+(``python3 benches/model.py --corner tt``, schematic) and gave the same delays
+within 0.01 ps at every code and pin as the run before that change.
 
 Model bench
 -----------
@@ -569,6 +578,60 @@ runs raised ``model_cpu_s`` from 57.2 to 79.1 s at tt and from 55.0 to 69.6 s
 at ss, so the bench stays within its 600 CPU s with 2,000,000 bits a run. At ff the
 edge clocks late (+4 ps) cost more, and the lock holds with 128.5 mV left. The
 ff margins without the spacing error were not run.
+
+Duty error and the measured residual in the lock runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock runs now move both complement clocks (D1, E1) by the 2.0 ps duty
+error that the mask holds (``phase_mismatch.rst``), late in one run and early
+in another, for each sign of the spacing error at each frequency offset: eight
+runs of 2,000,000 bits. The residual of each corner is read from
+``lanemodel/corners/slicer_residual.json``, which the slicer bench generates,
+and the bench stops before its first run when the table or the corner is
+missing. The run below used a table of 12 mV at every corner in the run
+folder, not measured, so that it compares with the runs above: ``python3
+benches/model.py --corner tt --jobs 1 --residuals TABLE``, from the
+schematic.
+
+.. list-table:: Bench ``model`` at tt with the duty error, 12 mV residual, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``bits`` / ``errors`` / ``slips``
+     - 16,000,000 / 0 / 0
+   * - Smallest data margin, spacing +4 ps, duty +2 and -2 ps (mV)
+     - 137.6, 138.0 at +300 ppm; 136.9, 136.1 at -300 ppm
+   * - Smallest data margin, spacing -4 ps, duty +2 and -2 ps (mV)
+     - 130.8, 131.6 at +300 ppm; 129.3, 129.0 at -300 ppm
+   * - ``train_us`` / ``resume_ns`` / ``cal_residual_mv``
+     - 0.7235 / 97 / 2.00
+   * - ``params_cpu_s`` / ``model_cpu_s`` / ``cpu_s``
+     - 290.4 / 179.9 / 470.5
+
+Each lock run costs 16 to 21 CPU s, and the first about 36 s because numba
+compiles the link again after a change to it, so the four added runs raise
+``model_cpu_s`` by about 100 s, and the bench stays within its 600 CPU s at
+tt. The early edge clocks (-4 ps) stay the harmful sign, and the duty error
+costs at most 1.9 mV of data margin against the runs above. The mismatch
+bench measures 3.66 ps of duty error at 3 sigma at tt, more than the 2.0 ps
+that the runs apply. The same eight lock runs on the parameters of an earlier
+run at tt, with ±3.7 ps in place of the duty allowance
+(``lanemodel.scenarios.lock`` with ``duty_s``), gave 16,000,000 bits with no
+error or slip and a smallest data margin of 128.9 mV.
+
+The model now applies the measured figure, rounded up to 3.7 ps, in place of
+the 2.0 ps that the mask holds, so its lock runs cover the paths as measured.
+The runs in this section were made with 2.0 ps, and the figures of the lock
+runs at 3.7 ps come from the bench runs of the results table in the README.
+
+With the slicer bench's table in place, which holds tt alone so far (18.065 mV,
+the worst of 20 seeds), ``python3 benches/model.py --corner tt --jobs 1`` gave
+16,000,000 bits with no error or slip, a smallest data margin of 124.0 mV
+(+300 ppm, spacing -4 ps, duty +2 ps), ``train_us`` 0.7235, ``resume_ns`` 97
+and 470.4 CPU s (312.2 of them in the parameter runs). At ss and ff the bench
+stops before its first run until the table has those corners. These are model
+estimates under the jitter and noise that ``doc/model.rst`` states.
 
 Swapped trim sign
 ~~~~~~~~~~~~~~~~~

@@ -12,26 +12,36 @@ simulated paths are the same netlist.
 Bench
 -----
 
-``benches/design/phase_mismatch.py`` builds the deck of the phase bench
-(``imphase.phase_sweep.deck_text``) and points every block instance at its own
-copy of the block, written into the run folder. Each copy gives every
-transistor its own threshold shift as the BSIM-CMG instance parameter
-``delvtrand``, drawn from a normal of sigma 30 mV/sqrt(nfin) by
-``numpy.random.default_rng(seed)``. The blocks in ``spice/`` stay nominal.
+Bench ``mismatch`` (``benches/mismatch.py``) runs in the configuration at tt.
+It builds the deck of the phase bench (``imphase.phase_sweep.deck_text``) and
+points every block instance at its own copy of the block, written into the run
+folder. Each copy gives every transistor its own threshold shift as the
+BSIM-CMG instance parameter ``delvtrand``, drawn from a normal of sigma
+30 mV/sqrt(nfin) by ``numpy.random.default_rng(seed)``. In signoff the copies
+are cut from ``$SIGNOFF_NETLIST`` and every run includes ``$SIGNOFF_HEADER``,
+and outside signoff they come from ``spice/``, whose blocks stay nominal.
 ``imphase/mismatch.py`` holds the netlist edits and the figures, and
 ``tests/test_mismatch.py`` tests them.
 
-You run it as::
+A run is the nominal deck (every shift zero) and seeds 1 to 12 of ``refbuf``
+and both paths, four ngspice runs side by side, each on one thread. The bench
+exits non-zero when any run fails, and ``cpu_s`` counts the bench and every
+ngspice run. You run it as::
 
-    python3 benches/design/phase_mismatch.py --corner tt --seeds 12
-    python3 benches/design/phase_mismatch.py --blocks dcdb --seeds 5 --codes 0,64
+    make mismatch
+    signoff sim signoff/imphase.toml mismatch --corner tt
+    python3 benches/mismatch.py --corner tt --out build/run/mismatch-tt
+    python3 benches/mismatch.py --blocks dcdb --seeds 5 --codes 0,64
+    python3 benches/mismatch.py --corner ss --seeds 0 --codes 0,96,160,224
 
-Every run starts with a nominal deck of the same codes (every shift zero), and
-the mismatch figures are the seed's value less the nominal one. A quick check
-on one 16-fin ``nmos_lvt`` at 0.45 V gate and 0.7 V drain showed that
-``delvtrand=7.5m`` changes its current by 5.0 %, so the parameter takes effect.
-A positive ``delvtrand`` raises the current of both device types in these
-cards, which does not matter for a symmetric draw.
+With ``--seeds 0`` the bench runs the nominal deck alone and prints its
+figures. ``benches/design/phase_mismatch.py`` is the same bench at a 1 ps step,
+with which the recorded runs below were made.
+
+A quick check on one 16-fin ``nmos_lvt`` at 0.45 V gate and 0.7 V drain
+showed that ``delvtrand=7.5m`` changes its current by 5.0 %, so the parameter
+takes effect. A positive ``delvtrand`` raises the current of both device types
+in these cards, which does not matter for a symmetric draw.
 
 The deck holds ``benches/parts/refclk.sp``, ``refbuf`` and both paths with the
 wire loads of the phase bench. Each ``dcdb`` output drives 3.5 fF for the
@@ -43,22 +53,201 @@ which both paths share, stay nominal. The deck takes its operating point with
 ``park`` high and releases it (1 kOhm, 20 ps edge) at the start of the
 transient. Six data codes (0, 34, 64, 128, 161, 192) run in one transient
 after 600 ps of settling, each held for five periods, and the last period of
-each is measured. The spacing error is the rise of the edge clock less the
-rise of the data clock less 31.25 ps, for ``outp`` (D0 and E0) and for
-``outn`` (D1 and E1). The duty error is the high time less 62.5 ps.
+each is measured.
 
-With ``--seeds 0`` the bench runs the nominal deck alone and prints each
-figure for each code and the worst of each, for example::
+The largest time step is 2 ps, against the 1 ps default of the phase deck.
+Against 1 ps it moved the nominal spacing errors by at most 0.003 ps and the
+high times by at most 0.06 ps, and it cuts a run from 94 to 62 CPU s. Each
+shorter run that was tried, to bring the bench further inside its budget,
+moved the figures by more than that:
 
-    python3 benches/design/phase_mismatch.py --corner ss --seeds 0 --codes 0,96,160,224
+.. list-table:: Nominal deck, tt, largest change against the bench's settings (ps)
+   :header-rows: 1
+
+   * - Setting
+     - CPU s
+     - Spacing
+     - Duty (complement)
+     - High time
+   * - 2 ps step, 600 ps settling, five periods (the bench)
+     - 62
+     - reference
+     - reference
+     - reference
+   * - 3 ps step
+     - 53
+     - 0.15
+     - 0.11
+     - 0.23
+   * - 250 ps of settling
+     - 59
+     - 0.22
+     - 0.21
+     - 0.21
+   * - four periods a code
+     - 47
+     - 0.21
+     - 0.28
+     - 0.28
+
+At a 3 ps step the mismatch part (seed less nominal) of seeds 3 and 4 moved by
+up to 0.20 ps as well, so the step error does not cancel between the runs.
+Dropping one of the six codes would save about 14 % of the CPU time, but on
+the run below it moves the D1 to E1 figure anywhere from 3.80 to 4.07 ps
+depending on the code dropped, across its 4.0 ps allowance, so the code list
+stays as it was set before these figures were known.
+
+Figures
+-------
+
+Each run gives, for each code, the spacing error of each pair (the rise of the
+edge clock less the rise of the data clock less 31.25 ps, D0 to E0 on
+``outp`` and D1 to E1 on ``outn``), the duty error of each path (the rise of
+the complement clock less the rise of the true clock less 62.5 ps, D0 to D1
+and E0 to E1), and the high time of each clock less 62.5 ps. The duty error is
+the shift of the D1 and E1 sampling instants that the model applies, and it
+equals the true clock's high-time error when the two outputs are exact
+complements. The mismatch part is each seed's value less the nominal one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``spacing_3sigma_ps``
+     - 3 sigma of the mismatch part of the spacing error over the 12 seeds and
+       six codes together, about its mean, the larger pair
+       (``spacing_p_3sigma_ps``, ``spacing_n_3sigma_ps``)
+   * - ``duty_3sigma_ps``
+     - the same for the duty error, the larger path (``duty_d_3sigma_ps``,
+       ``duty_e_3sigma_ps``)
+   * - ``high_time_3sigma_ps``
+     - the same for the high time, the largest of the four clocks
+   * - ``nominal_spacing_ps``, ``nominal_duty_ps``, ``nominal_high_time_ps``
+     - the largest magnitude of the nominal run over its codes, sign kept
+   * - ``worst_spacing_ps``, ``worst_duty_ps``, ``worst_high_time_ps``
+     - the largest total value of any seed, code and clock, sign kept, with
+       ``_seed`` and ``_code``
+   * - ``seeds``, ``failed``
+     - seeds that ran, runs that failed (the nominal run included)
+   * - ``cpu_s``
+     - CPU seconds of the bench and all its ngspice runs
 
 Results
 -------
 
-All figures are from the schematic with mismatch, at tt, with the AC-coupled
-converter of ``cml2cmos.rst``: seeds 1 to 12 with every block mismatched, and
-seeds 1 to 5 with codes 0 and 64 for one block at a time. Sigma and worst are
-taken over seeds and codes together, of the difference from the nominal run.
+All figures are from the schematic with mismatch, at tt. ``python3
+benches/mismatch.py --corner tt --jobs 1`` (the bench's settings, one ngspice
+run at a time) gave:
+
+.. list-table:: Bench ``mismatch``, tt, 12 seeds, six codes, schematic (ps)
+   :header-rows: 1
+
+   * - Figure
+     - D0 to E0 or path d
+     - D1 to E1 or path e
+     - Bench figure
+   * - Spacing error, 3 sigma of mismatch
+     - 3.49
+     - 3.96
+     - 3.96
+   * - Duty error, 3 sigma of mismatch
+     - 3.66
+     - 3.23
+     - 3.66
+   * - High time, 3 sigma of mismatch (dp, dn / ep, en)
+     - 3.66, 4.39
+     - 3.34, 3.39
+     - 4.39
+   * - Nominal, largest over the codes
+     - spacing 0.077, duty -0.128, high time 0.208
+     -
+     -
+   * - Worst seed, total
+     - spacing -3.26 (seed 11, code 161), duty 3.73 (seed 3, code 192)
+     -
+     -
+
+Two such runs gave the same figures and took 880.8 and 830.1 CPU s, for 13
+ngspice runs of 51 to 74 s each on a machine shared with other runs. That is
+inside the 900 s budget by 2 to 8 %, with little room for a slower machine.
+The sigma of each code over the seeds lies between 0.84 and 1.62 ps for the
+spacing and between 0.82 and 1.52 ps for the duty error, largest at code 192
+for most columns. A sigma from 12 seeds is
+known to about 25 %, so a run of other seeds can land either side of the
+spacing allowance.
+
+Allowances
+----------
+
+The mask at the slicer is ±13 mV held over ±16.2 ps about the lock point:
+12.2 ps for the nominal paths, of which 1.0 ps is the duty-cycle error of the
+clocks, and 4.0 ps for the data-to-edge spacing error from path mismatch. The
+bench's figures are held to the parts of that half width that they spend.
+
+The spacing error moves both data samples by its whole value, because the loop
+centres the edge samples on the crossings. Its allowance is the 4.0 ps of the
+mask, and the measured 3.96 ps (D1 to E1) meets it with 0.04 ps to spare.
+
+The duty error moves D1 and E1 together against D0 and E0, and the loop,
+which sees E0 and E1 a duty error apart, splits it between the two data
+samples. In the model (``doc/model.rst``) the mean decision instant of D0 and
+of D1 each moved by 0.43 to 0.57 of a 4 ps duty error, in opposite directions,
+at 0 and ±300 ppm. The mask's 1.0 ps row for the duty-cycle error of the
+clocks therefore bears 2.0 ps of duty error from every cause together (the
+nominal paths' 0.13 ps at tt included), and row ``path_duty`` holds the
+measured figure to 2.0 ps. The measured 3.66 ps at 3 sigma is 1.66 ps over
+it, so the duty row fails and stays open. The model's lock runs apply the
+measured figure, rounded up to 3.7 ps, to both complement clocks with each
+sign, so that the model's lock figures cover the duty error that the paths
+have rather than the one that the mask allows.
+
+The eye itself has more room than the mask. The ``ctle`` bench's run at ss
+(``signoff sim signoff/imphase.toml ctle --corner ss``, schematic, 102.36 mV
+over ±16.2 ps), read again with ``imphase.eye.measure`` at wider half widths,
+gives these half openings:
+
+.. list-table:: Half opening of the ``ctle`` bench's eye at ss against the half width, schematic
+   :header-rows: 1
+
+   * - Half width (ps)
+     - 12.2
+     - 16.2
+     - 17.2
+     - 18.2
+     - 20.2
+     - 22.2
+     - 24.2
+     - 26.2
+   * - Half opening (mV)
+     - 119.4
+     - 102.4
+     - 97.1
+     - 91.4
+     - 77.8
+     - 62.1
+     - 45.3
+     - 25.8
+
+The measured duty error moves each data sample by about 1.8 ps, 0.8 ps more
+than the mask's row, and over ±17.2 ps the eye still opens 97.1 mV, far above
+the 20 mV design target, so the lane is likely to work with it. That is a
+mask of ±17.0 ps, though, and the budget states ±16.2 ps. The duty error must
+come down to 2.0 ps at 3 sigma, or a review must widen the mask and its
+``ctle`` check. The reference buffer sets most of the duty error (a high-time
+sigma of 1.10 to 1.22 ps in its one-block run below, against 0.24 to 0.73 ps
+for each of the other blocks), so larger input pairs in ``refbuf`` or a
+duty-cycle trim of each path are the places to start.
+
+Block contributions
+-------------------
+
+These runs were made before the bench entered the configuration, with
+``benches/design/phase_mismatch.py`` (a 1 ps step), from the schematic at tt
+with the converter of ``cml2cmos.rst``: seeds 1 to 12 with every block
+mismatched, and seeds 1 to 5 with codes 0 and 64 for one block at a time. Sigma
+and worst are taken over seeds and codes together, of the difference from the
+nominal run, and the duty columns are high times less 62.5 ps.
 
 .. list-table:: Mismatch less nominal, sigma (worst), ps, ``phase_mismatch.py``, tt
    :header-rows: 1
@@ -124,18 +313,18 @@ are no sigma.
 Verdict
 -------
 
-At tt, 3 sigma of the data-to-edge spacing error from mismatch is 3.5 ps
-between D0 and E0 and 4.0 ps between D1 and E1, which meets the 4 ps design
-target, the second pair of clocks with no margin. A sigma from 12 seeds is
-known to about 25 %, so a run of other seeds can land either side of 4 ps.
-3 sigma of the duty error is 3.3 to 4.4 ps.
+At tt, 3 sigma of the data-to-edge spacing error from mismatch is 3.49 ps
+between D0 and E0 and 3.96 ps between D1 and E1, which meets the 4.0 ps
+allowance, the second pair with no margin. 3 sigma of the duty error is
+3.66 ps (D0 to D1) and 3.23 ps (E0 to E1) against the 2.0 ps that the mask
+bears, so the duty error is still open.
 
-The converter is now the smallest of the four contributions (0.18 and
-0.34 ps sigma, against 3.15 and 3.30 ps for the previous converter). The
-reference buffer (0.76 and 0.83 ps) and the delay buffer (0.80 and 0.36 ps)
-set most of what is left, and the reference buffer sets most of the duty
-error. A further cut of the spacing error has to come from those two blocks
-or from a static skew trim between the data and edge paths.
+The converter is now the smallest of the four contributions to the spacing
+error (0.18 and 0.34 ps sigma, against 3.15 and 3.30 ps for the previous
+converter). The reference buffer (0.76 and 0.83 ps) and the delay buffer
+(0.80 and 0.36 ps) set most of what is left, and the reference buffer sets
+most of the duty error. A further cut has to come from those two blocks or
+from a static skew and duty trim between the paths.
 
 Previous converter
 ------------------
