@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "design" / "demux_chain.sp"
 WAVES = "demux_chain.txt"
 
+# div_rst release of demux_single.sp (its trel)
+SINGLE_RELEASE = 1050e-12
+
 UI = 62.5e-12
 PERIOD = 2 * UI
 WORD_UI = 8
@@ -310,13 +313,37 @@ def format_map(table):
     return " ".join(f"{name}:{table[name][0]:g}/{table[name][1]}" for name in order)
 
 
+def single_report(folder, release=SINGLE_RELEASE):
+    """Figures of a finished demux_single.sp run folder; returns the bit errors."""
+    folder = Path(folder)
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise BenchError(f"no header in {folder}")
+    match = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", header.read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{header} sets no vdd")
+    vdd = float(match.group(1))
+    result = single_check(folder / "demux_single.txt", release, vdd / 2)
+    print(f"demux_single in {folder}, vdd {vdd} V", flush=True)
+    print(f"words = {result['words']}")
+    print(f"errors = {result['errors']}")
+    for name in ("d_delay_min", "d_delay_max", "sample_after_clk_min", "sample_after_clk_max",
+                 "setup_slack", "hold_slack", "q_after_ck2g_min", "q_after_ck2g_max"):
+        print(f"{name}_ps = {result[name] * 1e12:.1f}")
+    return result["errors"]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="divider release sweep of the demux chain")
     parser.add_argument("--corner", action="append", default=[])
     parser.add_argument("--points", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=1,
                         help="ngspice processes run side by side, one thread each")
+    parser.add_argument("--single", metavar="FOLDER",
+                        help="read a finished run of benches/design/demux_single.sp instead of sweeping")
     args = parser.parse_args(argv)
+    if args.single:
+        return 1 if single_report(args.single) else 0
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     corners = args.corner or ["ss", "ff"]

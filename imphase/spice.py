@@ -73,13 +73,22 @@ def header(corner, overrides=None, limits=LIMITS):
     entry = table[corner]
     process = entry["process"].upper()
     params = dict(entry.get("params", {}))
-    params.update(overrides or {})
+    overrides = dict(overrides or {})
+    title = " ".join([corner] + [f"{key}={value}" for key, value in overrides.items()])
+
+    # temp and vdd replace the corner's own, as signoff's --at does
+    try:
+        temp = float(overrides.pop("temp", entry["temp"]))
+        vdd = float(overrides.pop("vdd", entry["vdd"]))
+    except ValueError as exc:
+        raise SpiceError(f"temp and vdd must be numbers: {exc}") from exc
+    params.update(overrides)
     lines = [
-        f"* {corner}",
+        f"* {title}",
         f".include {pdk_root() / 'asap7' / 'models' / 'ngspice' / f'7nm_{process}.pm'}",
         ".option seed=1",
-        f".temp {entry['temp']}",
-        f".param vdd={entry['vdd']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"

@@ -264,3 +264,46 @@ def test_single_check_slack(tmp_path, strobe, setup, hold):
     assert result["hold_slack"] == pytest.approx(hold * 1e-12, abs=1e-12)
     assert result["q_after_ck2g_min"] == pytest.approx(20e-12, abs=1e-12)
     assert result["d_delay_min"] == pytest.approx(30e-12, abs=1e-12)
+
+
+def single_folder(folder, waves, vdd="0.7"):
+    """A finished demux_single.sp run folder with its header and waves."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f"* ss temp=-40\n.temp -40.0\n.param vdd={vdd}\n.param wire_scale=1.0\n")
+    write_waves(folder / "demux_single.txt", waves)
+    return folder
+
+
+def test_single_report_prints_slack(tmp_path, capsys):
+    print("report of a finished single demux run")
+    folder = single_folder(tmp_path / "run", single_waves(130.0))
+    assert dv.main(["--single", str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert "errors = 0" in out
+    assert "setup_slack_ps = 90.0" in out
+    assert "hold_slack_ps = 15.0" in out
+
+
+def test_single_report_fails_on_bit_errors(tmp_path):
+    print("a word with a wrong bit fails the report")
+    waves = single_waves(100.0)
+    late = waves["time"] > 3000e-12
+    waves["v(q2)"] = np.where(late, 0.7 - waves["v(q2)"], waves["v(q2)"])
+    folder = single_folder(tmp_path / "run", waves)
+    assert dv.main(["--single", str(folder)]) == 1
+
+
+def test_single_report_needs_header_and_waves(tmp_path):
+    print("missing header, header without vdd, missing waves")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_waves(folder / "demux_single.txt", single_waves(100.0))
+    with pytest.raises(dv.BenchError):
+        dv.main(["--single", str(folder)])
+    (folder / "header.spice").write_text("* tt\n.temp 25\n")
+    with pytest.raises(dv.BenchError):
+        dv.main(["--single", str(folder)])
+    other = single_folder(tmp_path / "other", single_waves(100.0))
+    (other / "demux_single.txt").unlink()
+    with pytest.raises(spice.SpiceError):
+        dv.main(["--single", str(other)])

@@ -86,3 +86,35 @@ def test_read_table_drops_repeated_time_points(tmp_path):
     path.write_text(" time v(a)\n 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n")
     with pytest.raises(spice.SpiceError):
         spice.read_table(path)
+
+
+def test_header_takes_temp_and_vdd(monkeypatch, tmp_path):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = spice.header("ss", {"temp": "-40", "vdd": "0.665", "res_scale": "0.8"})
+    assert "7nm_SS.pm" in text
+    assert ".temp -40.0" in text
+    assert ".temp 125" not in text
+    assert text.count(".param vdd=") == 1
+    assert ".param vdd=0.665" in text
+    assert ".param res_scale=0.8" in text
+    assert ".param res_scale=1.2" not in text
+    assert ".param cap_scale=1.2" in text
+    assert ".param temp" not in text
+
+
+def test_header_keeps_corner_temp_and_vdd(monkeypatch, tmp_path):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = spice.header("ff", {"cap_scale": "1.2"})
+    assert ".temp -40.0" in text
+    assert ".param vdd=0.735" in text
+    assert ".param cap_scale=1.2" in text
+
+
+@pytest.mark.parametrize("overrides", [{"temp": "cold"}, {"vdd": ""}])
+def test_header_garbled_temp_or_vdd_raises(monkeypatch, tmp_path, overrides):
+    (tmp_path / "asap7").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError):
+        spice.header("tt", overrides)

@@ -287,3 +287,25 @@ Bench clock edges at ss
    The three-inverter bench clock gives 27 ps rising edges at the ``clk`` pin
    at ss, slower than the 10 to 15 ps asked of the bench, because its last
    inverter has 6 fins. The demux passed with them.
+
+Release chain slips again with doubled wire loads (open)
+   With every wire load doubled (``wire_scale=2``) at ss, bench ``lane``
+   counted 60 errors in 264 bits at data code 200, although every slicer
+   decision was right. Each demux's words were whole, but the words of D1
+   sat 2 UI (one of its 8 GHz cycles) away from those of D0, against the bit
+   map. A run of ``demux_chain.sp`` at ss with ``wire_scale=2`` and the
+   release at 1000 ps shows the cause. ``rst_next`` of D0 now falls 85.9 ps
+   after its launching clock edge instead of 59.0 ps, which is 23.4 ps after
+   the rising ``clk`` of D1 at its pin instead of 3.5 ps before it, so D1 is
+   released one cycle late. The E0 to E1 hop slips in the same way, and the
+   D1 to E0 hop keeps 9.9 ps (37.7 ps at ``wire_scale=1``). The map read
+   from that run differs from ``imphase/bitmap.py`` in every output of D1,
+   E0 and E1. For this run the last inverter of each bench clock had 16 fins
+   in place of 6, because the bench's own 6-fin clock drivers reach only
+   0.52 V at ss with the doubled loads (the map could not be read with them).
+   No fix is made yet. The two 62.5 ps hops (D0 to D1, E0 to E1) must gain
+   about 30 ps. One way is to launch ``rst_next`` of D0 and E0 on the falling
+   edge of their own clock, which is the rising edge of D1 and E1, so that
+   those hops get a whole period. The D1 to E0 hop needs a check of its own.
+   The bit map must then be read again with the release sweep at ss and ff,
+   at ``wire_scale`` 1 and 2.
