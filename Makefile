@@ -8,7 +8,7 @@ export MPLBACKEND := Agg
 CORNER ?= tt
 CONFIG := signoff/imphase.toml
 
-.PHONY: setup build test lane model params channel ctle-cal phase dividers cml2cmos mismatch plots model-plots signoff clean \
+.PHONY: setup build test lane model params channel ctle-cal phase codestep dividers cml2cmos mismatch plots model-plots signoff clean crossed \
 	logic logic-lint logic-synth logic-reset logic-units logic-train logic-bench
 
 setup: $(VENV)/.done
@@ -53,16 +53,48 @@ ctle-cal: setup
 phase: setup
 	$(PYTHON) benches/phase.py --corner $(CORNER)
 
+# the slicer's offset, trim search and trim range over 20 mismatch seeds
+.PHONY: slicer
+slicer: setup
+	$(PYTHON) benches/slicer.py --corner $(CORNER)
+
 cml2cmos: setup
 	$(PYTHON) -m imphase.spice benches/design/cml2cmos_tb.sp --corner $(CORNER)
 	$(PYTHON) -m imphase.spice benches/design/cml2cmos_park.sp --corner $(CORNER)
 
+# each block's shortest benches at the four crossed corners: corner, then the values that replace its own
+CROSSINGS := X1:ss:temp=-40 X2:ff:vdd=0.665,temp=125 X3:ff:res_scale=1.2,cap_scale=1.2 X4:ss:res_scale=0.8,cap_scale=0.8
+CROSSED_DECKS := bias_tb cml2cmos_tb cml2cmos_park dcdb_steps slicer_dynamic slicer_trip demux_single
+
+crossed: build
+	for crossing in $(CROSSINGS); do \
+		name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; values=$${rest#*:}; \
+		at=$$(echo $$values | sed 's/^/--at /; s/,/ --at /g'); \
+		set=$$(echo $$values | sed 's/^/--set /; s/,/ --set /g'); \
+		signoff sim $(CONFIG) ctle model -j 2 --corner $$corner $$at --out build/run/crossed/$$name/signoff || exit 1; \
+		for deck in $(CROSSED_DECKS); do \
+			$(PYTHON) -m imphase.spice benches/design/$$deck.sp --corner $$corner $$set \
+				--out build/run/crossed/$$name/$$deck || exit 1; \
+		done; \
+		$(PYTHON) -m imphase.dividers --single build/run/crossed/$$name/demux_single || exit 1; \
+	done
+
 # the 12-seed mismatch run of refbuf and both phase paths at tt
 mismatch: setup
-	$(PYTHON) benches/design/phase_mismatch.py --corner tt --seeds 12
+	$(PYTHON) benches/mismatch.py --corner tt
+
+# code steps while the clocks run, at the slow and fast corners
+codestep: setup
+	for corner in ss ff; do $(PYTHON) benches/codestep.py --corner $$corner || exit 1; done
 
 dividers: setup
 	$(PYTHON) -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2
+
+# setup and hold time left at the first demux flip-flops, at one corner and wire scale
+.PHONY: timing
+WIRE_SCALE ?= 1.0
+timing: setup
+	$(PYTHON) benches/timing.py --corner $(CORNER) --set wire_scale=$(WIRE_SCALE)
 
 # plots for the documentation
 plots: setup
@@ -72,6 +104,7 @@ plots: setup
 # the model's training trace and margin scan on the measured tt parameters
 model-plots: build
 	$(PYTHON) -m lanemodel.plots lanemodel/corners/tt.json --out doc/img
+	$(PYTHON) -m lanemodel.plots --corners lanemodel/corners/tt.json lanemodel/corners/ss.json lanemodel/corners/ff.json --out doc/img
 
 # lane logic: lint, synthesis, reset test, decode and PRBS units, training self-check
 logic-lint:

@@ -76,8 +76,13 @@ Findings of the first review
        end code.
      - ``slicer_trip.sp`` gives steps of 1.69 to 2.39 mV and ranges of at least
        57 mV each way at tt, ss and ff on the nominal slicer. Bench ``slicer``
-       with its seeds and the logic bench's cases 1 mV inside and outside the
-       range wait for those parts (pending).
+       runs 20 fixed seeds of ``delvtrand`` at every corner, with the trim
+       search of the logic and one more check at the end code
+       (``doc/notes/slicer_bench.rst``). Under mismatch the trim unit's
+       weak-inversion mirrors leave the smallest range at 12.1, 17.9 and
+       7.9 mV and the smallest step at 0.32, 0.51 and 0.20 mV at tt, ss and ff,
+       so rows ``slicer_trim_range`` and ``slicer_residual`` are missed
+       (pending, three sizings recorded in ``doc/notes/slicer.rst``).
    * - R6
      - Equal interpolator cells give levels of 1.32 to 2.47 ps, and a phase bench
        with one interpolator on the reference buffer is not the lane's circuit.
@@ -94,8 +99,17 @@ Findings of the first review
        quarter period away while the decode settles.
      - serious
      - Every interpolator and delay pin driven straight from a register.
-     - Bench ``codestep`` at ss and ff (pending, waits for the logic's decode
-       register).
+     - Bench ``codestep`` at ss and ff drives every pin from a register of the
+       kit's flip-flops on ``ck2g_d`` and steps the code by 1 and by 8 across
+       every quadrant boundary while the clocks run
+       (``doc/notes/codestep.rst``). The complement inverters of the
+       interpolator's pins were widened from 1 to 4 fins after a falling pin
+       opened a Q switch tens of ps before its I switch closed. The largest
+       distance of a sampling edge from both phases is 2.12 ps at ff (row
+       ``code_step`` met) and 2.90 ps at ss, where an 8-code step across a
+       quadrant boundary is 7.15 ps at the clocks (pending, three attempts
+       recorded). The bench takes 563 and 687 CPU s at ss and ff against its
+       600 s budget (pending ``codestep-cpu``).
    * - R8
      - The recovered domain resumed with stale lock state, and an
        ``rclk``-synchronous reset cannot act while ``rclk`` is stopped.
@@ -140,8 +154,12 @@ Cases of the second review
      - serious
      - The decode register stays outside the idle reset, starts equal to the
        decoded accumulator, and must equal it before ``div_rst`` is released.
-     - Waits for the logic (pending ``resume-code-hold``). A code step of half a
-       period joins the steps of bench ``codestep``.
+     - The decode register in ``rtl/code_reg.sv`` sits outside the idle reset
+       (``doc/logic.rst``). Bench ``codestep`` ends each segment with a step
+       of half a period and prints it apart as ``half_step_distance_ps``:
+       5.24 ps at ss and 28.4 ps at ff, with runt pulses of 20 ps on the edge
+       clocks at ff. No row holds it, since a jump to the inverse phase leaves
+       an edge wherever the pins switch (pending ``codestep-half-period``).
    * - S2
      - Idle entry clears the vote state with a reset that is asynchronous to
        ``rclk`` while the frequency register still updates, so a half-settled
@@ -227,18 +245,17 @@ field names below are those of the register map in ``doc/logic.rst``.
        coupling capacitors and inverters biased from their own outputs, for a
        3 sigma spacing error of 4 ps. The mask is to widen from 12.2 to
        16.2 ps, and the model is to apply the measured spacing error.
-     - ``make mismatch`` (``benches/design/phase_mismatch.py --corner tt
-       --seeds 12``) gives 3.5 ps (D0 to E0) and 4.0 ps (D1 to E1) at 3 sigma
-       and 3.3 to 4.4 ps of duty error (``doc/notes/phase_mismatch.rst``), the
-       second pair with no margin. Bench ``ctle`` prints the half opening
-       over ±16.2 ps as well, 102.4 mV at ss against 119.4 mV over ±12.2 ps
-       (``signoff sim signoff/imphase.toml ctle --corner ss``). Bench
-       ``model`` runs its lock runs with both edge clocks 4.0 ps early and
-       4.0 ps late, a stated assumption from that run, and holds 8,000,000
-       bits with no error at tt, ss and ff, the smallest data margin being
-       118.5 mV at ss (model estimate). Still open (pending
-       ``phase-path-mismatch``), because the mismatch run is not in CI and
-       the model leaves out the duty error.
+     - Bench ``mismatch`` runs 12 fixed seeds of ``refbuf`` and both paths
+       at tt in CI (``signoff sim signoff/imphase.toml mismatch --corner
+       tt``, 830 to 881 CPU s). It gave 3.49 ps (D0 to E0) and 3.96 ps (D1 to
+       E1) of spacing error at 3 sigma, held by the project row
+       ``path_spacing`` at 4.0 ps, and 3.66 ps of duty error, over the
+       2.0 ps that the mask's 1.0 ps duty row bears (project row
+       ``path_duty``, pending, ``doc/notes/phase_mismatch.rst``). Bench
+       ``ctle`` prints the half opening over ±16.2 ps, 102.4 mV at ss against
+       119.4 mV over ±12.2 ps. Bench ``model`` runs eight lock runs, with both
+       edge clocks 4.0 ps early and late and both complement clocks 3.7 ps
+       early and late, at +300 and -300 ppm (model estimates, README).
    * - L3
      - Two thirds of the phase deck's devices are demuxes held in reset, so a
        sweep of 256 codes costs about 5,600 CPU s at tt, and the phase rows
@@ -247,12 +264,15 @@ field names below are those of the register map in ``doc/logic.rst``.
      - A bench part for the demux clock pin
        (``benches/parts/demux_clock_load.sp``), checked against whole demuxes,
        in place of the demuxes, and a sweep in segments run side by side.
-     - ``python3 -m imphase.parameters --corner tt --check-demux-load`` gives
-       delays within 0.001 ps of whole demuxes at codes 5, 110 and 236
-       (``doc/notes/model_benches.rst``), and the model's clock run uses the
-       part. ``benches/phase.py`` still loads its paths with whole demuxes and
-       runs as ``make phase``, so bench ``phase`` is not in CI yet (pending
-       ``phase_codes``, ``phase_step``, ``phase_inl`` and their ``_2x`` rows).
+     - Bench ``phase`` loads each ``dcdb`` output with its slicer and the
+       part, and sweeps all 256 codes in four segments side by side at tt,
+       ss and ff and at ``wire_scale`` 2 in CI (``doc/notes/phase_bench.rst``).
+       On codes 5 to 12 at tt the part gave delays within 0.0003 ps of whole
+       demuxes (``benches/phase.py --corner tt --codes 5-12 --check-demux``,
+       318 CPU s). Outside CI the sweep met every phase row, with a largest
+       step of 1.47 to 1.90 ps and an INL of 2.97 to 8.15 degrees over the
+       six runs, in 1,142 to 1,395 CPU s a run. The model's clock run builds
+       its deck with the same deck builder.
    * - L4
      - The plan assumed one CPU second a transistor bit, but BSIM-CMG costs
        about 180 CPU s per simulated ns of the whole lane, so the lane took
@@ -275,10 +295,16 @@ field names below are those of the register map in ``doc/logic.rst``.
      - serious
      - The lane, or a short bench, prints the setup and hold time left at the
        first demux flip-flop at every corner.
-     - Still open. No bench prints that figure yet (pending
-       ``slicer-clock-to-q``, 59.9 ps at ss with 1 mV in
-       ``doc/notes/slicer.rst``). Bench ``lane`` at ss compared 264 bits with
-       no error, which shows that setup holds on those bits only.
+     - Bench ``timing`` shifts the slicer's clock against the demux clock
+       and bisects for the shift at which the first flip-flops take a wrong
+       bit (``doc/notes/demux_timing.rst``). It runs at tt, ss and ff and at
+       ``wire_scale`` 2, held by the project rows ``setup_left``,
+       ``hold_left`` and their ``_2x`` rows at zero or above. Outside CI it
+       gave 62.5, 60.0 and 62.5 ps of setup time left and 38, 28 and 44 ps of
+       hold time left at tt, ss and ff, 52.5 and 22 ps at ss with doubled
+       wire loads, and at least 62.5 and 30 ps at the four crossed corners
+       (schematic, 138 to 236 CPU s a run). The slicer's clock-to-q at 1 mV
+       is 59.8 ps at ss, still above the 40 ps that it was sized for.
    * - L6
      - Both words were sampled on ``ck2g_d``, but at ss ``eq0`` to ``eq3``
        change 16.4 ps before ``ck2g_d`` rises, so the edge word could be taken

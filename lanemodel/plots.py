@@ -87,6 +87,50 @@ def margin_scan(scan, path, title, noise_rms_v=None):
     plt.close(figure)
 
 
+def margin_scan_corners(scans, path, title):
+    """Margin scans of several corners on one plot, each against its own lane code."""
+    if not scans or any(not scan for scan in scans.values()):
+        raise ValueError("need a non-empty margin scan for every corner")
+    figure, axis = plt.subplots(figsize=SIZE)
+    lowest = -20.0
+    for corner, scan in scans.items():
+        offsets = [entry[0] for entry in scan]
+        margins = [entry[1] * 1e3 for entry in scan]
+        lowest = min(lowest, min(margins))
+        axis.plot(offsets, margins, marker=".", markersize=3, linewidth=0.8, label=corner)
+    axis.set_ylim(bottom=lowest)
+    axis.axhline(0, color="0.5", linewidth=0.6)
+    axis.legend(loc="lower center", fontsize=7, ncol=len(scans))
+    axis.set_xlabel("phase offset from the lane code (codes)", fontsize=8)
+    axis.set_ylabel("smallest a_n (v_n - trip) (mV)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    top = axis.secondary_xaxis("top", functions=(lambda c: c * STEP_PS, lambda p: p / STEP_PS))
+    top.set_xlabel("(ps)", fontsize=8)
+    top.tick_params(labelsize=7)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def corners_main(files, folder):
+    """Margin scan about each corner's lane code, all corners on one plot."""
+    scans = {}
+    for name in files:
+        params = load(Path(name))
+        lane = scenarios.train_for_lane(params)
+        scan = scenarios.margin_scan(params, lane["code"], lane["trims"])
+        low, high = open_span(scan)
+        print(f"{params.corner} ({name}): lane code {lane['code']}, margin {dict(scan)[0] * 1e3:.1f} mV, "
+              f"positive from {low:+d} to {high:+d} codes", flush=True)
+        scans[params.corner] = scan
+    path = folder / "model_margin_scan_corners.png"
+    margin_scan_corners(scans, path, "Model: margin about each corner's lane code, noise and jitter off")
+    print(f"wrote {path}", flush=True)
+    print(f"cpu_s = {scenarios.cpu_seconds():.1f}", flush=True)
+    return 0
+
+
 def open_span(scan):
     """Offsets on either side of zero out to which the margin stays positive."""
     margins = dict(scan)
@@ -104,16 +148,23 @@ def open_span(scan):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="training trace and margin scan of the model at one corner")
-    parser.add_argument("params", help="model parameters of one corner (JSON)")
+    parser.add_argument("params", nargs="+", help="model parameters of one corner (JSON), or of several "
+                                                   "with --corners")
+    parser.add_argument("--corners", action="store_true",
+                        help="draw the margin scans of every file given on one plot")
     parser.add_argument("--out", default="doc/img", help="folder for the two PNGs")
     parser.add_argument("--seed", type=int, default=1, help="seed of the cold training")
     parser.add_argument("--ppm", type=float, default=0.0, help="frequency offset of the cold training")
     args = parser.parse_args(argv)
 
-    params = load(Path(args.params))
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
-    name = args.params
+    if args.corners:
+        return corners_main(args.params, folder)
+    if len(args.params) != 1:
+        parser.error("give one parameter file, or several with --corners")
+    params = load(Path(args.params[0]))
+    name = args.params[0]
     offset = f"{args.ppm:+g} ppm" if args.ppm else "0 ppm"
     print(f"model plots of {name} at {params.corner}", flush=True)
     print(f"assumed: jitter TX {assumption('tx_jitter_rms_s') * 1e12:g}, reference "

@@ -26,3 +26,15 @@ def test_margin_scan_writes_a_small_png(tmp_path):
     assert path.stat().st_size < 100_000
     with pytest.raises(ValueError):
         plots.margin_scan([], tmp_path / "empty.png", "empty")
+
+
+def test_margin_scan_of_corners_writes_one_png_and_refuses_an_empty_scan(tmp_path):
+    path = tmp_path / "corners.png"
+    scans = {"tt": [(-2, 0.01), (0, 0.02), (2, 0.01)], "ss": [(-2, -0.01), (0, 0.015), (2, 0.0)]}
+    plots.margin_scan_corners(scans, path, "corners")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert path.stat().st_size < 100_000
+    with pytest.raises(ValueError):
+        plots.margin_scan_corners({"tt": scans["tt"], "ff": []}, tmp_path / "bad.png", "bad")
+    with pytest.raises(ValueError):
+        plots.margin_scan_corners({}, tmp_path / "none.png", "none")

@@ -1,0 +1,379 @@
+Wire loads doubled
+==================
+
+Nothing of the lane is drawn on ASAP7, so every wire of ``spice/rx_lane.sp``
+and of the benches carries a stated load (0.15 fF inside a block, and the loads
+of the plan's wire table on the long nets), scaled by ``wire_scale``. A drawn
+layout would move those loads, so this report shows how each margin moves
+when every wire load doubles (``wire_scale`` from 1 to 2) at tt, ss and ff.
+In CI the locked rows ``phase_step_2x`` and ``phase_inl_2x`` and the project
+rows ``setup_left_2x`` and ``hold_left_2x`` hold the doubled loads at every
+corner. The other figures below come from runs outside CI.
+
+Every transistor figure is from the schematic with its wire loads. Model
+figures are estimates of the bit-by-bit model at the parameters that its bench
+measured on the schematic at the same corner and ``wire_scale``. A run at
+``wire_scale`` 2 is ``signoff sim signoff/imphase.toml BENCH --corner CORNER
+--at wire_scale=2``, or ``python3 benches/BENCH.py --corner CORNER --set
+wire_scale=2`` where the bench runs outside signoff.
+
+Lane on transistors
+-------------------
+
+Bench ``lane`` trains the logic on the model at its corner and ``wire_scale``,
+then compares 264 PRBS7 bits (three segments of 88) of the whole transistor
+lane. The ``wire_scale`` 1 columns are the clean-clone CI run of the README's
+results, and the ``wire_scale`` 2 columns are ``signoff sim`` runs of the same
+bench on the same design (the export of the commit after that CI run, whose
+only change to a bench was a refactor of the margin's window filter that gives
+the same instants).
+
+.. list-table:: Bench ``lane``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - tt, 2
+     - ss, 1
+     - ss, 2
+     - ff, 1
+     - ff, 2
+   * - Data code trained on the model
+     - 22
+     - 2
+     - 230
+     - 200
+     - 191
+     - 47
+   * - Bit errors in 264 bits
+     - 0
+     - 0
+     - 0
+     - 60
+     - 0
+     - 0
+   * - Smallest differential at the data sampling instants (mV)
+     - 150.9
+     - 151.8
+     - 143.3
+     - 143.3
+     - 145.2
+     - 146.0
+   * - Margin error of the model (%)
+     - 1.22
+     - 1.34
+     - 2.44
+     - 2.72
+     - 0.20
+     - 0.66
+   * - Supply energy per bit (pJ)
+     - 0.353
+     - 0.369
+     - 0.283
+     - 0.300
+     - 0.462
+     - 0.478
+   * - CPU (s)
+     - 2,951
+     - 2,676
+     - 2,780
+     - 2,729
+     - 3,260
+     - 2,981
+
+The sampling margin and the model's agreement hardly move, and energy per bit
+rises by 4 to 6 %. At ss with doubled loads, though, the lane fails. Every
+slicer decision is right, but the words of D1 sit one of its 8 GHz cycles away
+from those of D0. The release of ``div_rst`` hops from D0 to D1 on a signal
+that now arrives 23.4 ps after D1's clock edge instead of 3.5 ps before it,
+so D1 starts its divider a cycle late and the fixed bit map no longer holds
+(``doc/notes/demux.rst``, "Release chain slips again with doubled wire
+loads"). The model has no release chain, so it cannot show this. The case is
+open in ``signoff/pending`` (``lane-wire-2x``).
+
+Slicer-to-demux timing
+----------------------
+
+Bench ``timing`` (``doc/notes/demux_timing.rst``) bisects the shift of the
+slicer's clock against the demux clock at which the first demux flip-flops
+take a wrong bit, with 1 mV at the slicer for setup and 210 mV for hold. The
+resolution is 2.5 ps for setup and 2 ps for hold.
+
+.. list-table:: Bench ``timing``, schematic, ``python3 benches/timing.py --corner CORNER [--set wire_scale=2]``
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - tt, 2
+     - ss, 1
+     - ss, 2
+     - ff, 1
+     - ff, 2
+   * - Setup time left (ps)
+     - 62.5
+     - 60.0
+     - 60.0
+     - 52.5
+     - 62.5
+     - 62.5
+   * - Hold time left (ps)
+     - 38
+     - 36
+     - 28
+     - 22
+     - 44
+     - 44
+   * - Slicer clock-to-q at 1 mV (ps)
+     - 41.6
+     - 50.1
+     - 59.8
+     - 76.7
+     - 30.3
+     - 35.1
+
+The doubled loads slow the slicer by 5 to 17 ps, and the first flip-flop's
+clock by about the same, so the setup time left falls by at most 7.5 ps, at
+ss. The ``signoff sim`` run of the bench at ss with ``wire_scale`` 2 gave the
+same figures in 129 CPU s.
+
+Phase paths
+-----------
+
+Bench ``phase`` sweeps all 256 codes of both paths with their slicer and demux
+clock loads (``doc/notes/phase_bench.rst``). The ``wire_scale`` 1 sweeps were
+made before the interpolator's pin inverters were widened
+(``doc/notes/codestep.rst``), a change that moves no settled delay, and the
+``wire_scale`` 2 sweeps after it.
+
+.. list-table:: Bench ``phase``, schematic, ``python3 benches/phase.py --corner CORNER [--set wire_scale=2]``
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - tt, 2
+     - ss, 1
+     - ss, 2
+     - ff, 1
+     - ff, 2
+   * - Largest step (ps), row at most 2.2
+     - 1.837
+     - 1.637
+     - 1.891
+     - 1.815
+     - 1.469
+     - 1.895
+   * - Largest INL (degrees), row at most 16
+     - 2.97
+     - 4.09
+     - 6.35
+     - 8.15
+     - 4.39
+     - 3.29
+   * - Phase advance (periods)
+     - 0.9995
+     - 1.0000
+     - 1.0007
+     - 1.0027
+     - 0.9997
+     - 1.0000
+   * - Data-to-edge spacing error of the nominal paths (ps)
+     - 0.126
+     - 0.207
+     - 0.419
+     - 0.453
+     - 0.104
+     - 0.041
+   * - CPU (s)
+     - 1,170
+     - 1,142
+     - 1,295
+     - 1,209
+     - 1,395
+     - 1,262
+
+The steps and the INL stay well inside their rows. The spacing error from
+threshold mismatch was measured at ``wire_scale`` 1 alone (bench
+``mismatch`` at tt: 3.96 ps at 3 sigma, ``doc/notes/phase_mismatch.rst``).
+
+CTLE output
+-----------
+
+Bench ``ctle`` (``doc/notes/ctle_bench.rst``) reads the eye at the CTLE output
+with its slicer loads, and CI runs it at ss, where its rows bind. At ss with
+``wire_scale`` 2 the bench refuses its run, because its own clock chain,
+which stands in for the delay buffers and drives the slicers' clock pins,
+swings only 0.026 to 0.556 V into the doubled loads. The figures in that
+column were read from the waveform of the refused run with the bench's own
+functions, so the slicers' kickback in it is not the lane's (pending
+``ctle-bench-clock``). At ff with ``wire_scale`` 1 the bench stops with a time
+step too small on its bias line (pending ``ctle-bench-ff``).
+
+.. list-table:: Bench ``ctle``, schematic, ``signoff sim signoff/imphase.toml ctle --corner CORNER --at wire_scale=1|2``
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - tt, 2
+     - ss, 1
+     - ss, 2
+     - ff, 1
+     - ff, 2
+   * - Eye height (mV), row at least 60 at ss
+     - 311.7
+     - 312.4
+     - 297.9
+     - 297.8
+     - no run
+     - 298.2
+   * - Eye width (UI), row at least 0.5 at ss
+     - 0.950
+     - 0.949
+     - 0.929
+     - 0.926
+     - no run
+     - 0.963
+   * - Half opening over ±12.2 ps (mV)
+     - 135.1
+     - 131.6
+     - 119.4
+     - 117.8
+     - no run
+     - 134.2
+   * - Half opening over ±16.2 ps (mV)
+     - 120.0
+     - 115.1
+     - 102.4
+     - 99.7
+     - no run
+     - 120.8
+   * - CPU (s)
+     - 158
+     - 147
+     - 109
+     - 141
+     - no run
+     - 145
+
+Doubling the loads costs the eye almost nothing in height and width, and 3 to
+5 mV of the half opening over the widened mask.
+
+Slicer residual
+---------------
+
+Bench ``slicer`` (``doc/notes/slicer_bench.rst``) runs 20 fixed seeds of
+threshold mismatch through the logic's trim search. Its clock driver, the
+demux clock pins and the input wires carry their wire loads.
+
+.. list-table:: Bench ``slicer``, schematic, ``python3 benches/slicer.py --corner CORNER`` and ``signoff sim signoff/imphase.toml slicer --corner CORNER --at wire_scale=2``
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - tt, 2
+     - ss, 1
+     - ss, 2
+     - ff, 1
+     - ff, 2
+   * - Worst residual after trim (mV), row at most 12
+     - 18.07
+     - 18.69
+     - 10.81
+     - no figure
+     - 22.69
+     - 21.32
+   * - Smallest trim range (mV), row at least 40
+     - 12.06
+     - 11.94
+     - 17.94
+     - no figure
+     - 7.94
+     - 7.81
+   * - Offset before trim, sigma (mV)
+     - 22.88
+     - 22.85
+     - 23.57
+     - no figure
+     - 23.33
+     - 23.14
+   * - CPU (s)
+     - 505
+     - 462
+     - 400
+     - no run
+     - 523
+     - 519
+
+The doubled loads move the residual by less than 1.4 mV, in either
+direction, because the residual is set by where each seed's trim code lands
+on its uneven steps. Both rows are missed with or without them (pending
+``slicer_residual`` and ``slicer_trim_range``). At ss with ``wire_scale`` 2
+the bench stopped, because a slicer on a zero input had not decided 280 ps
+after its clock edge (``q`` at 0.78 of the supply), where the bench reads
+each decision, so that column has no figure.
+
+Model: lock, training and resume
+--------------------------------
+
+Bench ``model`` measures its parameters on the schematic at the corner and
+``wire_scale``, then runs the RTL on the model. Both columns were made with
+the model of the CI run in the README (12 mV of slicer residual and 4.0 ps of
+spacing error in four lock runs of 2,000,000 bits, no duty error), so they
+compare with each other and not with the present bench, which applies the
+measured residuals and the duty error.
+
+.. list-table:: Bench ``model``, model estimates
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1
+     - tt, 2
+     - ss, 1
+     - ss, 2
+     - ff, 1
+     - ff, 2
+   * - Errors and slips in 8,000,000 bits after lock
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest data margin in the lock runs (mV)
+     - 130.9
+     - 128.4
+     - 118.5
+     - 114.7
+     - 128.5
+     - 127.2
+   * - Worst cold training (us), row at most 5
+     - 0.724
+     - 0.756
+     - 0.724
+     - 0.756
+     - 0.724
+     - 0.756
+   * - Worst resume (ns), row at most 300
+     - 97
+     - 97
+     - 129
+     - 96
+     - 129
+     - 97
+   * - Largest offset left by calibration (mV)
+     - 2.00
+     - 2.00
+     - 2.90
+     - 2.99
+     - 1.80
+     - 2.26
+   * - CPU (s)
+     - 392
+     - 371
+     - 366
+     - 356
+     - 435
+     - 310
+
+The model loses at most 3.8 mV of lock margin, and its training and resume
+stay far inside their rows. Resume varies with the seeded divider start more
+than with the loads.

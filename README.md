@@ -39,7 +39,7 @@ These runs compare 264 bits a corner, which shows that the lane carries data at 
 
 ### Model estimates
 
-Each column is one run of `signoff sim signoff/imphase.toml model --corner CORNER`. The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, a slicer residual of 12 mV in the harmful direction in the lock runs, a data-to-edge spacing error of 4.0 ps with each sign in the lock runs, and a random divider start at every start.
+Each column is one run of `signoff sim signoff/imphase.toml model --corner CORNER`. The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its lock runs take each corner's worst measured slicer residual in the harmful direction (18.1, 10.8 and 22.7 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table below holds the figures of the last clean-clone CI run, made with a 12 mV residual, the spacing error alone and four lock runs. With the measured residuals, the duty error and eight lock runs, the bench gave 16,000,000 bits with no error or slip at tt (470 CPU s) and at ff (437 CPU s, smallest data margin 117.7 mV), outside CI.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -54,6 +54,35 @@ Each column is one run of `signoff sim signoff/imphase.toml model --corner CORNE
 
 A run of 8,000,000 bits with no error bounds the error rate below about 4e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
 
+### Phase paths, slicers and timing
+
+These benches run in CI at the corners shown. The figures below come from runs of each bench outside signoff (`python3 benches/NAME.py --corner CORNER`, with `--set wire_scale=2` for the doubled wire loads), on the schematic, and their notes in `doc/notes/` name each run. The phase sweeps at wire_scale 1 were made before the interpolator's pin inverters were widened (`doc/notes/codestep.rst`), which moves no settled delay.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Codes measured, both phase paths (`phase`) | 256 | 256 | 256 | 256 |
+| Phase advance over 256 codes and back | 0.9995 | 1.0007 | 0.9997 | 0.99 to 1.01 periods |
+| Largest step between adjacent codes, wrap included | 1.837 ps | 1.891 ps | 1.469 ps | at most 2.2 ps |
+| The same with every wire load doubled | 1.637 ps | 1.815 ps | 1.895 ps | at most 2.2 ps |
+| Largest INL | 2.97 deg | 6.35 deg | 4.39 deg | at most 16 deg |
+| The same with every wire load doubled | 4.09 deg | 8.15 deg | 3.29 deg | at most 16 deg |
+| Data-to-edge spacing error over 256 codes, nominal paths | 0.126 ps | 0.419 ps | 0.104 ps | |
+| CPU of a sweep, four segments | 1,170 s | 1,295 s | 1,395 s | 1,500 s budget |
+| Slicer residual after trim, worst of 20 seeds (`slicer`) | 18.07 mV | 10.81 mV | 22.69 mV | at most 12 mV (missed at tt and ff) |
+| Smallest trim range of 20 seeds | 12.06 mV | 17.94 mV | 7.94 mV | at least 40 mV (missed) |
+| Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | goal |
+| CPU of the slicer bench | 505 s | 400 s | 523 s | 600 s budget |
+| Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 62.5 ps | 60.0 ps | 62.5 ps | at least 0 (project row) |
+| The same with every wire load doubled | 60.0 ps | 52.5 ps | 62.5 ps | at least 0 (project row) |
+| Hold time left, 210 mV at the slicer | 38 ps | 28 ps | 44 ps | at least 0 (project row) |
+| The same with every wire load doubled | 36 ps | 22 ps | 44 ps | at least 0 (project row) |
+| Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.90 ps | 2.12 ps | at most 2.2 ps (project row, missed at ss) |
+| CPU of the code-step bench | | 563 s | 687 s | 600 s budget |
+
+The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are missed because the trim unit's weak-inversion mirrors spread the trim step under mismatch (`doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 830 to 881 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
+
+How each margin moves when every wire load doubles, and the runs at the crossed corners, are in `doc/wire_loads.rst` and `doc/notes/crossed_corners.rst`.
+
 ### Logic and blocks
 
 | Figure | Value | Limit | Run |
@@ -63,14 +92,17 @@ A run of 8,000,000 bits with no error bounds the error rate below about 4e-7 at 
 | Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | bench `channel` |
 | CTLE output eye height and width at ss | 297.9 mV and 0.929 UI | at least 60 mV and 0.5 UI | `signoff sim signoff/imphase.toml ctle --corner ss`, schematic |
 | Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 119.4 and 102.4 mV | 20 mV design target | the same run |
-| Slicer trim range | +57.4 and -57.8 mV | at least 40 mV each way | `benches/design/slicer_trip.sp` at tt, schematic |
-| Data-to-edge spacing error at 3 sigma, 12 seeds at tt | 3.5 ps (D0 to E0), 4.0 ps (D1 to E1) | 4 ps design target | `make mismatch`, schematic |
+| Slicer trim range of the nominal slicer, no mismatch | +57.4 and -57.8 mV | | `benches/design/slicer_trip.sp` at tt, schematic |
 
-The model's training trace and margin scan at tt (`make model-plots`, on `lanemodel/corners/tt.json`, model estimates):
+The model's training trace and margin scan at tt, and the margin scans at tt, ss and ff (`make model-plots`, on the parameter sets in `lanemodel/corners/`, model estimates with noise and jitter off):
 
 ![Cold training on the model at tt](doc/img/model_training_tt.png)
 
 ![Margin scan on the model at tt](doc/img/model_margin_scan_tt.png)
+
+![Margin scans on the model at tt, ss and ff](doc/img/model_margin_scan_corners.png)
+
+At the lane codes that the logic finds on the model (22, 230 and 191 at tt, ss and ff, the codes of the transistor lane above), the model's margin is 153.2, 147.3 and 145.0 mV, and it stays positive from -60 to +60, -56 to +58 and -62 to +62 codes (`python3 -m lanemodel.plots --corners ...`, 8 CPU s, noise and jitter off). The ss and ff parameter sets were generated after the interpolator's pin inverters were widened, and the tt set before.
 
 The eye at the CTLE output, drawn by `make plots` from a lane run at tt made before the lane ran on trained codes, and the channel's loss:
 
@@ -90,7 +122,7 @@ and this runs the tests (the same command that `.ci/run` calls):
 
 `make model` runs the model bench (parameters measured on transistors, then lock, cold training and resume of the logic on the model), `make logic-bench` the cocotb cases of the logic around the model, and `make logic` the logic's lint, synthesis, reset and unit checks. `CORNER=ss make lane` runs a bench at another corner. `make signoff` runs every bench at every corner, `make params` writes the model's parameters at every corner, `make plots` redraws the eye and channel plots (it runs the lane again) and `make model-plots` the training trace and margin scan.
 
-Four runs are too long for CI and run as make targets, with their results recorded in `doc/notes/`: `make phase` (all 256 codes of both phase paths, about 5,600 CPU s at tt), `make mismatch` (the 12-seed mismatch run of `refbuf` and both paths), `make dividers` (the divider release sweep at ss and ff) and `make ctle-cal` (the CTLE's calibration switches with the transmitter sending).
+`make phase`, `make slicer`, `make codestep`, `make timing` and `make mismatch` run the benches of the phase paths, the slicers, the code steps, the slicer-to-demux timing and the path mismatch outside signoff, and `make crossed` runs each block's shortest benches at the four crossed corners (`doc/notes/crossed_corners.rst`). Two runs are too long for CI and run as make targets, with their results recorded in `doc/notes/`: `make dividers` (the divider release sweep at ss and ff) and `make ctle-cal` (the CTLE's calibration switches with the transmitter sending).
 
 ## Tools
 
@@ -113,7 +145,7 @@ The project needs these tools on the machine, and installs only its Python packa
 | `spice/` | leaf blocks and the lane netlist |
 | `rtl/` | the lane logic in SystemVerilog, top `rx_logic` (register map in `doc/logic.rst`) |
 | `lanemodel/` | the bit-by-bit lane model, its Verilator harness and the measured tt parameter set |
-| `benches/` | command benches run by `signoff` (`channel.py`, `lane.py`, `ctle.py`, `model.py`, `logic.py`), bench parts (`parts/`), design testbenches (`design/`) and the behavioural stand-ins used to bring the lane up (`standins/`) |
+| `benches/` | command benches run by `signoff` (`channel.py`, `lane.py`, `ctle.py`, `model.py`, `logic.py`, `phase.py`, `slicer.py`, `timing.py`, `mismatch.py`, `codestep.py`), bench parts (`parts/`), design testbenches (`design/`) and the behavioural stand-ins used to bring the lane up (`standins/`) |
 | `imphase/` | measurements, the model's parameter runs, the lane's start, the phase code decode, the bit map and the bench plumbing |
 | `tests/` | short tests of every measurement the project writes, the logic's checks (`logic/`), the cocotb cases (`logic_bench/`), planted faults (`faults/`) and test inputs (`cases/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
