@@ -39,47 +39,47 @@ These runs compare 264 bits a corner, which shows that the lane carries data at 
 
 ### Model estimates
 
-Each column is one run of `signoff sim signoff/imphase.toml model --corner CORNER`. The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its lock runs take each corner's worst measured slicer residual in the harmful direction (18.1, 10.8 and 22.7 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table below holds the figures of the last clean-clone CI run, made with a 12 mV residual, the spacing error alone and four lock runs. With the measured residuals, the duty error and eight lock runs, the bench gave 16,000,000 bits with no error or slip at tt (470 CPU s) and at ff (437 CPU s, smallest data margin 117.7 mV), outside CI.
+Each column is one run of `signoff sim signoff/imphase.toml model --corner CORNER`. The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its lock runs take each corner's worst measured slicer residual in the harmful direction (18.1, 10.8 and 22.7 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table holds the figures of the clean-clone CI run named above.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Bits checked after lock, at +300 and -300 ppm, spacing error +4 and -4 ps | 8,000,000 | 8,000,000 | 8,000,000 | at least 2,000,000 |
+| Bits checked after lock, at +300 and -300 ppm, spacing error +4 and -4 ps, duty error +3.7 and -3.7 ps | 16,000,000 | 16,000,000 | 16,000,000 | at least 2,000,000 |
 | Bit errors and cycle slips in those bits | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Smallest data margin in the lock runs | 130.9 mV | 118.5 mV | 128.5 mV | |
+| Smallest data margin in the lock runs | 121.2 mV | 111.8 mV | 117.6 mV | |
 | Worst cold training, 12 seeded starts at 0 and ±300 ppm | 0.724 us | 0.724 us | 0.724 us | at most 5 us |
 | Largest offset left by calibration, far end sending | 2.00 mV | 2.90 mV | 1.80 mV | at most 12 mV (project row) |
-| Worst resume after 10 and 100 us idle at ±300 ppm, bias start-up included | 97 ns | 129 ns | 129 ns | at most 300 ns (150 ns stretch) |
+| Worst resume after 10 and 100 us idle at ±300 ppm, bias start-up included | 97 ns | 129 ns | 97 ns | at most 300 ns (150 ns stretch) |
 | Bias start-up from the `pd` release, transistors | 1.862 ns | 2.817 ns | 1.192 ns | |
-| CPU of the bench | 316 s | 290 s | 358 s | 600 s budget |
+| CPU of the bench | 440 s | 429 s | 456 s | 600 s budget |
 
-A run of 8,000,000 bits with no error bounds the error rate below about 4e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
+A run of 16,000,000 bits with no error bounds the error rate below about 2e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
 
 ### Phase paths, slicers and timing
 
-These benches run in CI at the corners shown. The figures below come from runs of each bench outside signoff (`python3 benches/NAME.py --corner CORNER`, with `--set wire_scale=2` for the doubled wire loads), on the schematic, and their notes in `doc/notes/` name each run. The phase sweeps at wire_scale 1 were made before the interpolator's pin inverters were widened (`doc/notes/codestep.rst`), which moves no settled delay.
+These benches run in CI at the corners shown, and the figures below are those of the clean-clone CI run named above, on the schematic (signoff runs each bench at its corner, and at `wire_scale` 2 for the rows that ask for it).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Codes measured, both phase paths (`phase`) | 256 | 256 | 256 | 256 |
-| Phase advance over 256 codes and back | 0.9995 | 1.0007 | 0.9997 | 0.99 to 1.01 periods |
-| Largest step between adjacent codes, wrap included | 1.837 ps | 1.891 ps | 1.469 ps | at most 2.2 ps |
+| Phase advance over 256 codes and back | 0.9994 | 1.0007 | 0.9997 | 0.99 to 1.01 periods |
+| Largest step between adjacent codes, wrap included | 1.831 ps | 1.889 ps | 1.506 ps | at most 2.2 ps |
 | The same with every wire load doubled | 1.637 ps | 1.815 ps | 1.895 ps | at most 2.2 ps |
-| Largest INL | 2.97 deg | 6.35 deg | 4.39 deg | at most 16 deg |
+| Largest INL | 2.99 deg | 6.36 deg | 4.39 deg | at most 16 deg |
 | The same with every wire load doubled | 4.09 deg | 8.15 deg | 3.29 deg | at most 16 deg |
-| Data-to-edge spacing error over 256 codes, nominal paths | 0.126 ps | 0.419 ps | 0.104 ps | |
-| CPU of a sweep, four segments | 1,170 s | 1,295 s | 1,395 s | 1,500 s budget |
+| Data-to-edge spacing error over 256 codes, nominal paths | 0.092 ps | 0.386 ps | 0.072 ps | |
+| CPU of a sweep, four segments, wire_scale 1 and 2 | 1,111 and 1,108 s | 1,102 and 1,066 s | 1,205 and 1,211 s | 1,500 s budget |
 | Slicer residual after trim, worst of 20 seeds (`slicer`) | 18.07 mV | 10.81 mV | 22.69 mV | at most 12 mV (missed at tt and ff) |
 | Smallest trim range of 20 seeds | 12.06 mV | 17.94 mV | 7.94 mV | at least 40 mV (missed) |
 | Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | goal |
-| CPU of the slicer bench | 505 s | 400 s | 523 s | 600 s budget |
+| CPU of the slicer bench | 471 s | 433 s | 479 s | 600 s budget |
 | Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 62.5 ps | 60.0 ps | 62.5 ps | at least 0 (project row) |
 | The same with every wire load doubled | 60.0 ps | 52.5 ps | 62.5 ps | at least 0 (project row) |
 | Hold time left, 210 mV at the slicer | 38 ps | 28 ps | 44 ps | at least 0 (project row) |
 | The same with every wire load doubled | 36 ps | 22 ps | 44 ps | at least 0 (project row) |
 | Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.90 ps | 2.12 ps | at most 2.2 ps (project row, missed at ss) |
-| CPU of the code-step bench | | 563 s | 687 s | 600 s budget |
+| CPU of the code-step bench | | 555 s | 640 s | 600 s budget |
 
-The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are missed because the trim unit's weak-inversion mirrors spread the trim step under mismatch (`doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 830 to 881 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
+The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are missed because the trim unit's weak-inversion mirrors spread the trim step under mismatch (`doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 700 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
 
 How each margin moves when every wire load doubles, and the runs at the crossed corners, are in `doc/wire_loads.rst` and `doc/notes/crossed_corners.rst`.
 
