@@ -280,14 +280,15 @@ field names below are those of the register map in ``doc/logic.rst``.
      - serious
      - New budgets in the plan (lane 4,000 s, phase 1,500 s, model 600 s
        a run), corners side by side, and faults aimed at the short benches.
-     - Every bench prints ``cpu_s``. The lane in three segments of 88 bits,
-       from one start shared by its segments, took 2,489, 2,820 and
-       2,838 CPU s at tt, ss and ff, its parameter runs and the training on the
-       model included, and bench ``model`` took 316, 290 and 358 CPU s.
-       ``.ci/run`` prints the wall time of the whole CI run at its end, and a
-       run on a clean clone took 33 min 31 s on eight cores, in which the
-       lane took 2,951, 2,780 and 3,260 CPU s and the model 392, 366 and
-       435 CPU s at tt, ss and ff.
+     - Every bench prints ``cpu_s``. In a run of ``.ci/run`` on a clean clone
+       with every bench side by side, bench ``lane`` took 2,737, 2,560 and
+       2,969 CPU s at tt, ss and ff (three segments of 88 bits from one shared
+       start), ``model`` 440, 429 and 456 CPU s, ``phase`` 1,066 to 1,211 CPU s
+       a run over its six runs, ``slicer`` 433 to 479 CPU s, ``timing`` 130 to
+       214 CPU s, ``mismatch`` 700 CPU s and ``codestep`` 555 and 640 CPU s at
+       ss and ff, the last over its 600 s budget (pending ``codestep-cpu``).
+       Its benches finished 53 minutes after the run started, build and tests
+       included. ``.ci/run`` prints the wall time of the whole run at its end.
    * - L5
      - The slicer's clock-to-q at ss is about 60 ps, and the first demux
        flip-flop samples it about 85 ps after the slicer's clock edge, but no
@@ -435,15 +436,14 @@ netlists.
        divider sweep as a make target, faults aimed at the model, ctle, logic
        and flow benches, and a whole CI run under 90 minutes of wall time.
      - The divider sweep runs as ``make dividers`` (pending
-       ``bench-dividers``). The logic fault
+       ``bench-dividers``). The phase sweep runs on the demux clock-load part
+       within 1,500 CPU s a run (row L3). The logic fault
        (``tests/faults/logic_frequency_hold.patch``) aims at bench ``logic``,
-       which gave ``failures = 5`` on a patched copy with the synthetic
-       parameters (``doc/notes/logic_bench.rst``). The phase sweep is not yet
-       on the load part (row L3). The circuit fault
-       (``tests/faults/trim_sign.patch``, the slicer's trim sign switches
-       swapped) aims at bench ``model`` and moves row ``cold_training``. On a
-       patched copy every trim search ended at ±31 with ``cal_fail`` set and
-       ``train_us`` read 20 at tt, ss and ff, in 290 to 376 CPU s a corner
-       (``doc/notes/model_benches.rst``). In a whole run of ``.ci/run`` on a
-       clean clone signoff caught both faults, and the run took 33 min 31 s
-       of wall time on eight cores.
+       the trim sign fault (``tests/faults/trim_sign.patch``) at bench
+       ``model`` and row ``cold_training``, and the trim weight fault
+       (``tests/faults/trim_weight.patch``, bank 4 of the trim DAC written as
+       a copy of bank 2) at bench ``slicer`` and row ``slicer_table``, which
+       it moves by 2.5 to 8.0 mV on a patched copy
+       (``doc/notes/slicer_bench.rst``). The benches of a clean-clone run of
+       ``.ci/run`` finished 53 minutes after it started, build and tests
+       included, before its faults ran.

@@ -15,11 +15,11 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. A whole run of `.ci/run` on a clean clone, with every bench at every corner and both planted faults, ended SIGNOFF OPEN after 33 min 31 s of wall time on eight cores. In that run, with the benches side by side, bench `lane` took 2,951, 2,780 and 3,260 CPU s and bench `model` 392, 366 and 435 CPU s at tt, ss and ff, and its figures were those of the tables below.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. A run of `.ci/run` on a clean clone at commit 35f4f5a, with every bench at every corner and at `wire_scale` 2 where a row asks for it, finished its benches 53 minutes after it started (6 minutes of build and tests, then 46 minutes of benches on eight cores), with every failing row on the pending list and the goal on `slicer.before_sigma_mv` not yet listed. That run was stopped during its three planted faults, and the README gives no wall time of a whole run with all of them yet. In it bench `lane` took 2,737, 2,560 and 2,969 CPU s, bench `model` 440, 429 and 456 CPU s and bench `phase` 1,066 to 1,211 CPU s a run at tt, ss and ff, and its figures are those of the tables below.
 
 ### Transistor lane
 
-Each column is one run of `signoff sim signoff/imphase.toml lane --corner CORNER` on the schematic. The bench measures the model's parameters at its corner, trains the RTL on the model with nominal slicers, and then runs the whole transistor lane at the data code and trims that the logic found, in three segments of 88 bits side by side.
+Each column is the run of bench `lane` at its corner in the clean-clone run named above, on the schematic (`signoff sim signoff/imphase.toml lane --corner CORNER` repeats one). The bench measures the model's parameters at its corner, trains the RTL on the model with nominal slicers, and then runs the whole transistor lane at the data code and trims that the logic found, in three segments of 88 bits side by side.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -29,17 +29,17 @@ Each column is one run of `signoff sim signoff/imphase.toml lane --corner CORNER
 | Supply energy per bit | 0.353 pJ | 0.283 pJ | 0.462 pJ | at most 1.0 pJ (tt) |
 | Smallest differential at the data sampling instants, transistors | 150.9 mV | 143.3 mV | 145.2 mV | |
 | The same on the model, at the same codes and bits | 152.8 mV | 146.8 mV | 144.9 mV | |
-| Margin error of the model | 1.22 % | 2.44 % | 0.20 % | at most 20 % |
-| Largest data-clock crossing difference, model against transistors | 0.155 ps | 0.075 ps | 0.130 ps | at most 2 ps |
-| Idle supply current (`pd`, `park`, `div_rst` high) | 32.3 uA | 35.1 uA | 41.0 uA | |
-| Idle current as a share of the active current | 0.401 % | 0.516 % | 0.408 % | at most 2 % (project row) |
-| CPU of the bench | 2,489 s | 2,820 s | 2,838 s | 4,000 s budget |
+| Margin error of the model | 1.24 % | 2.44 % | 0.20 % | at most 20 % |
+| Largest data-clock crossing difference, model against transistors | 0.159 ps | 0.077 ps | 0.126 ps | at most 2 ps |
+| Idle supply current (`pd`, `park`, `div_rst` high) | 32.4 uA | 35.5 uA | 41.0 uA | |
+| Idle current as a share of the active current | 0.401 % | 0.522 % | 0.408 % | at most 2 % (project row) |
+| CPU of the bench | 2,737 s | 2,560 s | 2,969 s | 4,000 s budget |
 
 These runs compare 264 bits a corner, which shows that the lane carries data at every corner and proves no low error rate. The lane's start at each corner is described in `doc/notes/lane.rst`, and the agreement with the model in `doc/notes/model_agreement.rst`.
 
 ### Model estimates
 
-Each column is one run of `signoff sim signoff/imphase.toml model --corner CORNER`. The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its lock runs take each corner's worst measured slicer residual in the harmful direction (18.1, 10.8 and 22.7 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table holds the figures of the clean-clone CI run named above.
+Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its lock runs take each corner's worst measured slicer residual in the harmful direction (18.1, 10.8 and 22.7 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table holds the figures of the clean-clone CI run named above.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
