@@ -60,6 +60,20 @@ def training_trace(trace, path, title, after_lock_s=0.5e-6):
     plt.close(figure)
 
 
+def _finish_scan(figure, axis, path, title):
+    """Label a margin-scan axis in codes and ps, then write and close the figure."""
+    axis.set_xlabel("phase offset from the lane code (codes)", fontsize=8)
+    axis.set_ylabel("smallest a_n (v_n - trip) (mV)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    top = axis.secondary_xaxis("top", functions=(lambda c: c * STEP_PS, lambda p: p / STEP_PS))
+    top.set_xlabel("(ps)", fontsize=8)
+    top.tick_params(labelsize=7)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
 def margin_scan(scan, path, title, noise_rms_v=None):
     """Signed margin at the data decisions against the phase offset from the lock point."""
     if not scan:
@@ -75,16 +89,7 @@ def margin_scan(scan, path, title, noise_rms_v=None):
         axis.axhline(level, color="tab:red", linewidth=0.8, linestyle="--",
                      label=f"{SIGMAS_AT_1E12:g} x {noise_rms_v * 1e3:.2f} mV rms noise")
         axis.legend(loc="lower center", fontsize=7)
-    axis.set_xlabel("phase offset from the lane code (codes)", fontsize=8)
-    axis.set_ylabel("smallest a_n (v_n - trip) (mV)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    top = axis.secondary_xaxis("top", functions=(lambda c: c * STEP_PS, lambda p: p / STEP_PS))
-    top.set_xlabel("(ps)", fontsize=8)
-    top.tick_params(labelsize=7)
-    axis.set_title(title, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    _finish_scan(figure, axis, path, title)
 
 
 def margin_scan_corners(scans, path, title):
@@ -101,16 +106,7 @@ def margin_scan_corners(scans, path, title):
     axis.set_ylim(bottom=lowest)
     axis.axhline(0, color="0.5", linewidth=0.6)
     axis.legend(loc="lower center", fontsize=7, ncol=len(scans))
-    axis.set_xlabel("phase offset from the lane code (codes)", fontsize=8)
-    axis.set_ylabel("smallest a_n (v_n - trip) (mV)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    top = axis.secondary_xaxis("top", functions=(lambda c: c * STEP_PS, lambda p: p / STEP_PS))
-    top.set_xlabel("(ps)", fontsize=8)
-    top.tick_params(labelsize=7)
-    axis.set_title(title, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    _finish_scan(figure, axis, path, title)
 
 
 def corners_main(files, folder):
