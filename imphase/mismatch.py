@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from imphase import phase_sweep as sweep
-from imphase.measure import crossings, wrap
+from imphase.measure import wrap
 
 SIGMA_VTH = 0.030
 BLOCKS = ("refbuf", "pi", "cml2cmos", "dcdb")
@@ -179,47 +179,8 @@ def windows(count, settle, periods):
 
 
 def clock_timing(t, ref, clock, vdd, spans, skip):
-    """Delay and high time of a clock in each window, in ps.
-
-    The delay runs from the latest rising reference crossing to the last
-    rising clock crossing (vdd/2) of the window, and the high time is read
-    from the fall next to that rise. Only edges later than skip into the
-    window count. A window with no settled rise, no settled fall or a rise
-    out of step with the period gives NaN.
-    """
-    period = sweep.PERIOD_PS
-    ref_rises = crossings(t, ref, sweep.REF_LEVEL, "rise")
-    rises = crossings(t, clock, vdd / 2, "rise")
-    falls = crossings(t, clock, vdd / 2, "fall")
-    if ref_rises.size < 2:
-        raise ValueError("reference has fewer than two rising crossings")
-    spans = np.asarray(spans, dtype=float)
-    if spans.ndim != 2 or spans.shape[1] != 2:
-        raise ValueError("windows must be N x 2")
-
-    delay = np.full(len(spans), np.nan)
-    high = np.full(len(spans), np.nan)
-    for index, (start, end) in enumerate(spans):
-        # every rise from half the skip on must come a period after the one before
-        late = rises[(rises >= start + skip / 2) & (rises < end)]
-        if np.any(np.abs(np.diff(late) - period) > period / 4):
-            continue
-        settled = late[late >= start + skip]
-        near = falls[(falls >= start + skip) & (falls < end)]
-        if settled.size == 0 or near.size == 0:
-            continue
-        rise = settled[-1]
-        before = np.searchsorted(ref_rises, rise, side="right") - 1
-        if before < 0:
-            continue
-
-        # high time from the fall after the rise, or from the low time before it
-        after = near[near > rise]
-        width = after[0] - rise if after.size else period - (rise - near[-1])
-        if not period / 4 < width < 3 * period / 4:
-            continue
-        delay[index] = rise - ref_rises[before]
-        high[index] = width
+    """Delay and high time of a clock in each window, in ps, as the phase sweep reads them."""
+    delay, high, _ = sweep.clock_timing(t, ref, clock, vdd, spans, skip=skip)
     return delay, high
 
 
