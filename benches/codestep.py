@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,30 +23,36 @@ WAVEFORM = "codestep.txt"
 TABLE = "codestep_steps.txt"
 
 
-def run_segment(name, folder, netlist_file, kit_file, header_text, header_file, first_load, step_ps):
-    """Write and run one segment's deck in its own folder; return its waveform table."""
-    codes = bench.walk(bench.SEGMENTS[name])
+def run_walk(folder, netlist_file, kit_file, header_text, header_file, first_load, step_ps):
+    """Write and run the walk's deck in folder; return its waveform table."""
+    codes = bench.walk(bench.START)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     waveform = folder / WAVEFORM
     if waveform.exists():
         waveform.unlink()
+
     # The operating point of the whole circuit finds no answer among the register's
-    # flip-flops at ff, so it is taken with the pins on their drivers alone, and the
-    # run starts from those node voltages.
+    # flip-flops at ff, so it is taken with the pins on their drivers alone, the
+    # moving bits' flip-flops apart, and the run starts from those node voltages.
     nodes = start.take("\n".join(bench.circuit_lines(codes, netlist_file, kit_file, first_load, held=True)),
                        folder / "op", header_text=header_text, header_file=header_file,
                        required=["ck_dp", "pid_p", "sgn_i_d"])
+    register = start.take("\n".join(bench.register_lines(codes, kit_file)), folder / "op_register",
+                          header_text=header_text, header_file=header_file,
+                          required=[pin.lower() for pin in bench.toggling(codes)])
+    nodes.update(start.within(register, bench.register_instances(codes)))
     start_file = start.write_ic(nodes, folder / "start.ic").resolve()
+
     deck = folder / "codestep.sp"
     deck.write_text(bench.deck_text(codes, netlist_file, kit_file, WAVEFORM, first_load, start_file, step_ps))
     spice.run([deck], folder, header_text=header_text, header_file=header_file, timeout=4 * 3600)
     return spice.read_table(waveform, ["time"] + bench.probes(codes))
 
 
-def measure_segment(name, table, vdd, first_load, folder):
-    """Figures of one segment, with the register's own timing."""
-    codes = bench.walk(bench.SEGMENTS[name])
+def measure_walk(table, vdd, first_load, folder):
+    """Figures of the walk, with the register's own timing."""
+    codes = bench.walk(bench.START)
     count = len(codes) - 1
     t = table["time"] * 1e12
     stop = float(t[-1])
@@ -69,7 +74,7 @@ def measure_segment(name, table, vdd, first_load, folder):
     result = bench.figures(pairs, rises, falls, loads, stop)
     rows, _, _ = bench.step_edges(rises, loads, stop)
     np.savetxt(folder / TABLE, rows, fmt=["%d", "%d", "%.3f", "%.4f"],
-               header=f"segment {name}, codes {codes}, loads {np.round(loads, 1).tolist()} ps\n"
+               header=f"codes {codes}, loads {np.round(loads, 1).tolist()} ps\n"
                       f"step clock({','.join(bench.CLOCKS)}) time_ps distance_ps")
 
     # rclk against ck2g_d and against the rise of ck_dp before it
@@ -79,10 +84,6 @@ def measure_segment(name, table, vdd, first_load, folder):
     data_rises = rises["ck_dp"]
     result["rclk_after_ck_dp_ps"] = float(loads[0] - data_rises[data_rises < loads[0]][-1])
     result["pin_delay_ps"], result["pin_skew_ps"] = bench.pin_timing(table, vdd, moving, loads)
-    for key in ("edge_distance", "half_step_distance"):
-        if f"{key}_ps" in result:
-            result[f"{key}_segment"] = name
-    result["segment"] = name
     return result
 
 
@@ -92,22 +93,19 @@ def main(argv=None):
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
                         help="override a header parameter outside signoff")
     parser.add_argument("--out", help="run folder")
-    parser.add_argument("--segment", action="append", choices=sorted(bench.SEGMENTS),
-                        help="run only this segment, outside signoff")
     parser.add_argument("--first-load", type=float, help="an rclk edge in ps, for timing trials outside signoff")
-    parser.add_argument("--jobs", type=int, default=bench.jobs(), help="segments run side by side")
     args = parser.parse_args(argv)
 
     header_file, netlist_file = lane.signoff_files()
-    if header_file and (args.set or args.segment or args.first_load):
-        raise SystemExit("--set and --segment are never used in a signoff run")
+    if header_file and (args.set or args.first_load):
+        raise SystemExit("--set and --first-load are never used in a signoff run")
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"codestep-{args.corner}")
     folder.mkdir(parents=True, exist_ok=True)
     overrides = dict(item.split("=", 1) for item in args.set)
     vdd = float(os.environ.get("SIGNOFF_VDD") or overrides.get("vdd") or spice.corners()[args.corner]["vdd"])
     header_text = None if header_file else spice.header(args.corner, overrides)
-    segments = args.segment or sorted(bench.SEGMENTS)
     first_load = args.first_load or bench.first_load(args.corner)
+    codes = bench.walk(bench.START)
 
     # collect the leaf netlists and the kit's register cells
     if netlist_file is None:
@@ -116,49 +114,31 @@ def main(argv=None):
     netlist_file = Path(netlist_file).resolve()
     kit_file = folder / "kit_cells.sp"
     kit_file.write_text(bench.kit_cells_text())
-    print(f"code steps at {args.corner}, vdd {vdd} V, segments {', '.join(segments)}, "
-          f"{args.jobs} side by side, in {folder}", flush=True)
-    for name in segments:
-        codes = bench.walk(bench.SEGMENTS[name])
-        print(f"segment {name}: data codes {' '.join(str(value) for value in codes)}", flush=True)
+    print(f"code steps at {args.corner}, vdd {vdd} V, in {folder}", flush=True)
+    print(f"data codes {' '.join(str(value) for value in codes)}", flush=True)
 
-    # run the segments
-    def one(name):
-        table = run_segment(name, folder / name, netlist_file, kit_file.resolve(), header_text, header_file,
-                            first_load, bench.STEP_PS)
-        print(f"segment {name} done, {table['time'].size} time points", flush=True)
-        return table
-
+    # run the walk
     try:
-        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            tables = dict(zip(segments, pool.map(one, segments)))
+        table = run_walk(folder / "walk", netlist_file, kit_file.resolve(), header_text, header_file,
+                         first_load, bench.STEP_PS)
     except spice.SpiceError as exc:
         print(f"simulation failed: {exc}", flush=True)
         print(f"cpu_s = {lane.cpu_seconds():.1f}")
         return 1
+    print(f"walk done, {table['time'].size} time points", flush=True)
 
-    # measure each segment
-    results = []
+    # measure it
     try:
-        for name in segments:
-            result = measure_segment(name, tables[name], vdd, first_load, folder / name)
-            print(f"segment {name}: edge distance {result['edge_distance_ps']:.3f} ps, "
-                  f"half step {result.get('half_step_distance_ps', float('nan')):.3f} ps, "
-                  f"rclk {result['rclk_after_ck_dp_ps']:.1f} ps after ck_dp", flush=True)
-            results.append(result)
+        result = measure_walk(table, vdd, first_load, folder / "walk")
     except ValueError as exc:
         print(f"measurement failed: {exc}", flush=True)
         print(f"cpu_s = {lane.cpu_seconds():.1f}")
         return 1
 
-    result = bench.worst(results)
-    for key in ("rclk_delay_ps", "rclk_after_ck_dp_ps", "pin_delay_ps", "pin_skew_ps"):
-        result[key] = max(item[key] for item in results)
     for key in ("edge_distance", "half_step_distance"):
-        if f"{key}_ps" in result:
-            print(f"{key}: {result[f'{key}_ps']:.3f} ps on {result[f'{key}_clock']} at "
-                  f"{result[f'{key}_at_ps']:.1f} ps, step {result[f'{key}_from']} to {result[f'{key}_to']}, "
-                  f"segment {result[f'{key}_segment']}", flush=True)
+        print(f"{key}: {result[f'{key}_ps']:.3f} ps on {result[f'{key}_clock']} at "
+              f"{result[f'{key}_at_ps']:.1f} ps, step {result[f'{key}_from']} to {result[f'{key}_to']}",
+              flush=True)
     for level in ("high", "low"):
         print(f"narrowest {level} pulse: {result[f'runt_{level}_ps']:.2f} ps on {result[f'runt_{level}_clock']} "
               f"at {result[f'runt_{level}_at_ps']:.1f} ps", flush=True)

@@ -155,7 +155,7 @@ Cases of the second review
      - The decode register stays outside the idle reset, starts equal to the
        decoded accumulator, and must equal it before ``div_rst`` is released.
      - The decode register in ``rtl/code_reg.sv`` sits outside the idle reset
-       (``doc/logic.rst``). Bench ``codestep`` ends each segment with a step
+       (``doc/logic.rst``). Bench ``codestep`` ends each half of its walk with a step
        of half a period and prints it apart as ``half_step_distance_ps``:
        5.24 ps at ss and 28.4 ps at ff, with runt pulses of 20 ps on the edge
        clocks at ff. No row holds it, since a jump to the inverse phase leaves

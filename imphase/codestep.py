@@ -1,6 +1,5 @@
 """Code steps while the clock runs: deck, step schedule and edge distances."""
 
-import os
 import re
 from pathlib import Path
 
@@ -24,8 +23,10 @@ BIAS_LINES = ("nb_ref", "nb_pi", "nb_dl", "nb_trim")
 KIT_NETLIST = Path("asap7", "netlist", "asap7sc7p5t_28_R.cdl")
 KIT_CELLS = ("DFFASRHQNx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R")
 
-# first data code of each segment; the edge path runs at code + 64
-SEGMENTS = {"a": 64, "b": 191}
+# first data code of the walk; the edge path runs at code + 64. The whole walk is
+# one ngspice run, so that the settling from park and the operating points are
+# paid once (two runs side by side took 640 to 690 CPU s at ff against 600).
+START = 64
 
 # schedule, ps
 PARK_EDGE_PS = 20.0
@@ -41,16 +42,17 @@ PIN_WIRE_FF = 5.0
 
 
 def walk(start):
-    """Data codes of one segment: by 1 and by 8 both ways across a quadrant boundary, then half a period.
+    """Data codes of the walk: by 1 and by 8 both ways across both quadrant boundaries, each half ended by half a period.
 
-    Segment a steps by 1 down from 64, segment b up from 191, so that the steps
-    by 1 cross the boundaries in both directions. The steps by 8 start or end at
-    level 14, where two cells change sides with the sign.
+    From start (a multiple of 64) the data code steps by 8 down and back across
+    its boundary, by 1 down across it, then half a period, which brings it just
+    below the opposite boundary. There it steps by 1 up across that boundary, by
+    8 down and back, and half a period back to start. The steps by 8 start or end
+    at level 14, where two cells change sides with the sign.
     """
-    if start % 64 == 0:
-        offsets = (0, -8, 0, -1, -1 + HALF)
-    else:
-        offsets = (0, 1, -7, 1, 1 + HALF)
+    if start % 64:
+        raise ValueError(f"the walk starts on a quadrant boundary, not at {start}")
+    offsets = (0, -8, 0, -1, -1 + HALF, HALF, -8 + HALF, HALF, 0)
     return [(start + offset) % CODES for offset in offsets]
 
 
@@ -180,8 +182,13 @@ def probes(codes):
 
 
 def stop_time(first_load, count):
-    """End of a run, a load period after the last load."""
-    return float(load_times(first_load, count)[-1] + LOAD_PS)
+    """End of a run, a load period and half a clock period after the last expected load.
+
+    A half-period step in the walk moves the data clock, and with it the divider
+    and rclk, by half a clock period, so the last load can come that much later
+    than expected and still needs a whole load period after it.
+    """
+    return float(load_times(first_load, count)[-1] + LOAD_PS + PERIOD_PS / 2)
 
 
 def circuit_lines(codes, netlist_file, kit_file, first_load, held=False):
@@ -287,14 +294,59 @@ def circuit_lines(codes, netlist_file, kit_file, first_load, held=False):
     return lines
 
 
+def register_lines(codes, kit_file):
+    """The register's moving bits alone, each held set or reset at its first level, for their start.
+
+    The operating point of the whole circuit finds no answer with the flip-flops
+    in it at ff, so the held circuit leaves them out and their nodes are taken
+    here, where each flip-flop's set or reset decides its state. rclk is low as
+    it is at the start of the run.
+    """
+    codes = list(codes)
+    moving = toggling(codes)
+    if not moving:
+        raise ValueError(f"no code pin moves in the walk {codes}")
+    lines = [
+        "* Moving bits of the code register, set or reset to their first levels",
+        f".include {kit_file}",
+        f".include {PARTS / 'code_register.sp'}",
+        "Vdd vdd 0 {vdd}",
+        "Vrclk rclk 0 0",
+        "Vreset reset_n 0 0",
+    ]
+    for path in PATHS:
+        levels = pin_levels(path, codes)
+        for name in pin_names(path):
+            if name in moving:
+                level = "{vdd}" if levels[name][0] else "0"
+                preset = "reset_n vdd" if levels[name][0] else "vdd reset_n"
+                lines.append(f"V{name} s_{name} 0 {level}")
+                lines.append(f"Xr_{name} s_{name} rclk {preset} {name} vdd 0 code_bit")
+                lines.append(_wire(name, PIN_WIRE_FF))
+    lines += ["", "* 1 GOhm on every node, without which the flip-flops alone find no answer at ff",
+              ".option rshunt=1e9"]
+    return lines
+
+
+def register_instances(codes):
+    """Instance names of the register's moving bits, as circuit_lines and register_lines name them."""
+    return [f"Xr_{name}" for name in toggling(codes)]
+
+
 def deck_text(codes, netlist_file, kit_file, waveform_file, first_load, start_file, step_ps=STEP_PS, extra=()):
-    """Transient deck of the code steps from the node voltages in start_file."""
+    """Transient deck of the code steps from the node voltages in start_file.
+
+    start_file gives every node a voltage (the held circuit and the register's
+    moving bits), so the run starts from it with no operating point of its own
+    (uic): with the flip-flops in the circuit, that operating point took 105 CPU s
+    of gmin and source stepping a segment at ff.
+    """
     codes = list(codes)
     stop = stop_time(first_load, len(codes) - 1)
     lines = circuit_lines(codes, netlist_file, kit_file, first_load)
     lines += [
         "",
-        "* start from the operating point of the circuit with its pins held",
+        "* start from the operating points of the circuit with its pins held and of the register",
         f".include {start_file}",
         ".options method=gear",
         ".control",
@@ -302,7 +354,7 @@ def deck_text(codes, netlist_file, kit_file, waveform_file, first_load, start_fi
         "set wr_vecnames",
         "option numdgt=8",
         "save " + " ".join(probes(codes) + list(extra)),
-        f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p",
+        f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p uic",
         f"wrdata {waveform_file} " + " ".join(probes(codes) + list(extra)),
         ".endc",
         ".end",
@@ -445,25 +497,6 @@ def figures(codes, rises, falls, loads, stop):
     return result
 
 
-def worst(results):
-    """One set of figures from those of several segments: the largest distances, the narrowest pulses."""
-    if not results:
-        raise ValueError("no segment figures")
-    combined = {}
-    for name in ("edge_distance", "half_step_distance"):
-        found = [result for result in results if f"{name}_ps" in result]
-        if found:
-            chosen = max(found, key=lambda result: result[f"{name}_ps"])
-            combined.update({key: value for key, value in chosen.items() if key.startswith(name)})
-    for level in ("high", "low"):
-        chosen = min(results, key=lambda result: result[f"runt_{level}_ps"])
-        combined.update({key: value for key, value in chosen.items() if key.startswith(f"runt_{level}")})
-    combined["settle_ps"] = max(result["settle_ps"] for result in results)
-    combined["largest_step_ps"] = max(result["largest_step_ps"] for result in results)
-    combined["steps"] = sum(result["steps"] for result in results)
-    return combined
-
-
 def clock_edges(table, vdd):
     """Rising and falling crossings (ps) of each sampling clock through vdd/2."""
     t = table["time"] * 1e12
@@ -504,7 +537,3 @@ def pins_at(table, vdd, names, times):
             raise ValueError(f"pin {name} is between levels at a settled time")
         found[name] = (values > vdd / 2).astype(int).tolist()
     return found
-
-
-def jobs():
-    return max(1, int(os.environ.get("CODESTEP_JOBS", "2")))

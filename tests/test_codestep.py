@@ -29,21 +29,21 @@ def clocks(old, new, switch, stop=3000.0):
 
 
 def test_walk_steps_cross_each_quadrant():
-    print("segment codes: steps of 1 and 8 across a quadrant boundary, then half a period")
-    sizes = {name: [codestep.step_size(a, b) for a, b in zip(codes, codes[1:])]
-             for name, codes in ((name, codestep.walk(start)) for name, start in codestep.SEGMENTS.items())}
+    print("walk codes: steps of 1 and 8 across a quadrant boundary, half a period, then the same across the other")
+    codes = codestep.walk(codestep.START)
+    assert codes == [64, 56, 64, 63, 191, 192, 184, 192, 64]
     # a half period is 128 codes either way
-    assert sizes == {"a": [-8, 8, -1, -128], "b": [1, -8, 8, -128]}
+    assert [codestep.step_size(a, b) for a, b in zip(codes, codes[1:])] == [-8, 8, -1, -128, 1, -8, 8, -128]
+    with pytest.raises(ValueError):
+        codestep.walk(63)
     print("the data path steps 63|64 and 191|192, the edge path 127|128 and 255|0, by 1 each way")
     seen = set()
-    for start in codestep.SEGMENTS.values():
-        codes = codestep.walk(start)
-        for a, b in zip(codes, codes[1:]):
-            for path in ("d", "e"):
-                old, new = codestep.path_code(path, a), codestep.path_code(path, b)
-                if (old >> 6) != (new >> 6) and abs(codestep.step_size(a, b)) in (1, 8):
-                    boundary = max(old, new) if abs(old - new) < 128 else 0
-                    seen.add((path, boundary, codestep.step_size(a, b)))
+    for a, b in zip(codes, codes[1:]):
+        for path in ("d", "e"):
+            old, new = codestep.path_code(path, a), codestep.path_code(path, b)
+            if (old >> 6) != (new >> 6) and abs(codestep.step_size(a, b)) in (1, 8):
+                boundary = max(old, new) if abs(old - new) < 128 else 0
+                seen.add((path, boundary, codestep.step_size(a, b)))
     assert seen == {(path, boundary, size) for path, boundaries in (("d", (64, 192)), ("e", (128, 0)))
                     for boundary in boundaries for size in (8, -8)} | {
         ("d", 64, -1), ("d", 192, 1), ("e", 128, -1), ("e", 0, 1)}
@@ -182,22 +182,34 @@ def test_kit_cells_are_renamed_for_ngspice():
         codestep.kit_cells_text(KIT / "nothing")
 
 
-def test_segments_combine_to_the_worst():
-    print("two segments: the larger distance and the narrower pulse win, in both orders")
-    first = {"edge_distance_ps": 1.2, "edge_distance_from": 63, "edge_distance_to": 64,
-             "runt_high_ps": 60.0, "runt_high_clock": "ck_dp", "runt_low_ps": 50.0,
-             "runt_low_clock": "ck_dp", "settle_ps": 0.1, "largest_step_ps": 4.0, "steps": 10}
-    second = {"edge_distance_ps": 0.7, "edge_distance_from": 127, "edge_distance_to": 128,
-              "half_step_distance_ps": 20.0, "runt_high_ps": 30.0, "runt_high_clock": "ck_en",
-              "runt_low_ps": 55.0, "runt_low_clock": "ck_ep", "settle_ps": 0.3, "largest_step_ps": 2.0,
-              "steps": 10}
-    for order in ((first, second), (second, first)):
-        result = codestep.worst(list(order))
-        assert result["edge_distance_ps"] == 1.2 and result["edge_distance_to"] == 64
-        assert result["half_step_distance_ps"] == 20.0
-        assert result["runt_high_ps"] == 30.0 and result["runt_high_clock"] == "ck_en"
-        assert result["runt_low_ps"] == 50.0 and result["runt_low_clock"] == "ck_dp"
-        assert result["settle_ps"] == 0.3 and result["steps"] == 20
-        assert result["largest_step_ps"] == 4.0
+def test_register_start_sets_each_moving_bit_to_its_first_level():
+    print("register start: one set or reset bit a moving pin, at its first level, and every node given to the run")
+    codes = codestep.walk(codestep.START)
+    moving = codestep.toggling(codes)
+    lines = codestep.register_lines(codes, "kit.sp")
+    bits = [line for line in lines if line.startswith("Xr_")]
+    assert len(bits) == len(moving) == len(codestep.register_instances(codes))
+    for path in codestep.PATHS:
+        levels = codestep.pin_levels(path, codes)
+        for name in moving:
+            if name not in levels:
+                continue
+            (bit,) = [line for line in bits if line.startswith(f"Xr_{name} ")]
+            (source,) = [line for line in lines if line.startswith(f"V{name} ")]
+            if levels[name][0]:
+                assert " reset_n vdd " in bit and source.endswith("{vdd}")
+            else:
+                assert " vdd reset_n " in bit and source.endswith(" 0")
+    assert "Vreset reset_n 0 0" in lines and ".option rshunt=1e9" in lines
+    deck = codestep.deck_text(codes, "cells.sp", "kit.sp", "out.txt", 265.0, "start.ic")
+    (tran,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran.endswith(" uic") and ".include start.ic" in deck
     with pytest.raises(ValueError):
-        codestep.worst([])
+        codestep.register_lines([64, 64], "kit.sp")
+
+
+def test_run_ends_a_load_period_after_a_late_last_load():
+    print("stop: the last load may come half a clock period late after a half-period step")
+    loads = codestep.load_times(265.0, 8)
+    assert loads[0] == 765.0 and loads[-1] == 4265.0
+    assert codestep.stop_time(265.0, 8) == 4265.0 + codestep.LOAD_PS + codestep.PERIOD_PS / 2

@@ -11,10 +11,8 @@ ff with its header and leaf netlists. Outside signoff you run it as::
     python3 benches/codestep.py --corner ss
 
 or ``make codestep`` for both corners. Each run writes its decks, waveforms and
-one table of judged edges a segment (``codestep_steps.txt``) into
-``build/run/codestep-CORNER``. ``--segment`` runs one segment and ``--jobs``
-sets how many segments run side by side (2 by default, from
-``CODESTEP_JOBS``).
+the table of judged edges (``walk/codestep_steps.txt``) into
+``build/run/codestep-CORNER``. The whole walk is one ngspice run.
 
 Deck
 ----
@@ -29,11 +27,15 @@ demuxes are ``benches/parts/demux_clock_load.sp``. The slicers see 0.51 V and
 of 2 fins fed with 20 uA/``res_scale``, as in the phase bench.
 
 The operating point is taken with ``park`` high and D0's divider in reset,
-on the circuit with every pin on its driver alone at the first code, and the
-transient starts from its node voltages. ``park`` is released at 20 ps, a reset pulse from 10 to 200 ps sets the
-register to the first codes, and the divider is released at 300 ps. A
-resistor of 1 GOhm on every node (``rshunt``) gives the operating point an
-answer at ff.
+on the circuit with every pin on its driver alone at the first code. The
+flip-flops of the moving bits get their own operating point, each held set or
+reset at its first level with ``rclk`` low. The transient starts from both sets
+of node voltages with no operating point of its own (``uic``), because with
+the flip-flops in the circuit that operating point failed its gmin stepping
+and took 105 CPU s of source stepping at ff. ``park`` is released at 20 ps, a
+reset pulse from 10 to 200 ps sets the register to the first codes, and the
+divider is released at 300 ps. A resistor of 1 GOhm on every node
+(``rshunt``) gives both operating points an answer at ff.
 
 Register
 --------
@@ -45,7 +47,7 @@ with an asynchronous reset maps onto the kit's cells. Each pin has 5 fF of
 wire, as the lane gives the wires from the demuxes to the logic. The kit's
 cells are read from ``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.cdl`` at every
 run, renamed for ngspice and given junctions by the project's rule. A bit
-that keeps its level through a segment is its ``INVx2`` alone, with its input
+that keeps its level through the walk is its ``INVx2`` alone, with its input
 where ``QN`` would sit.
 
 ``rclk`` rises one toggle flip-flop clock-to-output after a rising edge of
@@ -69,31 +71,28 @@ is checked at the decoded level of each code before the next load.
 Steps
 -----
 
-Each segment starts from its first code out of reset and steps every 500 ps.
-The data code steps across 63|64 and 191|192, which steps the edge code across
+The walk starts from data code 64 out of reset and steps every 500 ps. The
+data code steps across 63|64 and 191|192, which steps the edge code across
 127|128 and 255|0, so each quadrant boundary is stepped in one path. The steps
 by 8 start or end at level 14, where two cells change sides with the sign, and
-the steps by 1 cross in both directions. The half-period step comes last. It
-stands for the first ``rclk`` edge after resume from a register that no longer
-holds the decoded code.
+the steps by 1 cross in both directions. Each half of the walk ends with a
+step of half a period. It stands for the first ``rclk`` edge after resume from
+a register that no longer holds the decoded code.
 
 .. list-table::
    :header-rows: 1
 
-   * - Segment
-     - Data codes
+   * - Data codes
      - Edge codes
      - Steps
-   * - a
-     - 64, 56, 64, 63, 191
-     - 128, 120, 128, 127, 255
-     - -8, +8, -1, half
-   * - b
-     - 191, 192, 184, 192, 64
-     - 255, 0, 248, 0, 128
-     - +1, -8, +8, half
+   * - 64, 56, 64, 63, 191, 192, 184, 192, 64
+     - 128, 120, 128, 127, 255, 0, 248, 0, 128
+     - -8, +8, -1, half, +1, -8, +8, half
 
-The two segments run side by side, each as its own ngspice run.
+The first half-period step moves the data clock, and with it D0's divider and
+``rclk``, by half a clock period, so the later loads come up to 62.5 ps after
+the times that ``imphase/codestep.py`` expects. The run ends a load period and
+half a clock period after the last expected load for that reason.
 
 Measurement
 -----------
@@ -149,8 +148,7 @@ Figures
 
 The figures below are from the schematic (leaf netlists on transistors, no
 extraction), run as ``python3 benches/codestep.py --corner ss`` and
-``--corner ff`` with ``--jobs 1`` on a shared machine, after the change to the
-interpolator's complement inverters described below.
+``--corner ff`` on a shared machine, with the walk as one run.
 
 .. list-table::
    :header-rows: 1
@@ -165,16 +163,16 @@ interpolator's complement inverters described below.
      - 5.24 (``ck_dn``, 63 to 191)
      - 28.43 (``ck_ep``, 63 to 191)
    * - ``runt_high_ps``, ``runt_low_ps``
-     - 53.2, 53.5
+     - 53.2, 53.6
      - 20.6, 20.2
    * - ``largest_step_ps``
-     - 7.15
+     - 7.16
      - 4.41
    * - ``settle_ps``
-     - 0.56
-     - 0.09
+     - 2.87
+     - 0.12
    * - ``rclk_delay_ps``, ``rclk_after_ck_dp_ps``
-     - 99.6, 7.0
+     - 99.6, 7.1
      - 46.8, 30.3
    * - ``pin_delay_ps``, ``pin_skew_ps``
      - 95.1, 13.7
@@ -183,12 +181,20 @@ interpolator's complement inverters described below.
      - 8
      - 8
    * - ``cpu_s``
-     - 563
-     - 687
+     - 470
+     - 520
 
 The row holds ``edge_distance_ps`` at most 2.2 ps at ss and ff. It is met at
-ff and missed at ss (see below). At ff the run takes 687 CPU s against its
-600 s budget.
+ff and missed at ss (see below). Both runs are within the bench's 600 CPU s.
+
+Every step gave the same largest distance within 0.005 ps as in the earlier
+form of the bench, which ran the walk as two runs side by side, except the
+step by 1 from 191 to 192 that follows the first half-period step. At ss it
+comes 560 ps after that step, while the clocks are still up to 2.9 ps from
+their new phase (``settle_ps``), so its old phase is not settled and it gives
+2.76 ps against 1.72 ps from a settled start (1.03 against 1.13 ps at ff). An
+unsettled old phase can only widen the distances, and the row's figure comes
+from a settled step at both corners.
 
 The half-period step makes no runt pulse at ss, and its first edges approach
 the new phase from 5.2 ps away over three periods. At ff the step leaves high
@@ -242,22 +248,28 @@ Steps of 8 codes larger than the row allows
         - register clock 35 ps later (a ``BUFx2`` and a ``BUFx4`` more), with 1
         - 3.43
 
-   Attempts 2 and 3 were run with ``--jobs 1`` at ss on the same walk and kept
-   nothing. The largest step of 8 codes stayed at 7.16 and 7.24 ps.
+   Attempts 2 and 3 were run at ss on the same steps, then run as two
+   segments, and kept nothing. The largest step of 8 codes stayed at 7.16 and 7.24 ps.
 
 Register state at the operating point
    Without a reset, every flip-flop came out of the operating point with its
    pin low, whatever its input, so the first register clock edge changed the
-   code. With the reset held through the operating point, the operating point
-   at ff found no answer. The operating point is now taken with every pin on
-   its driver alone at the first code, and the transient starts from those
-   node voltages, with a reset pulse that sets the flip-flops.
+   code. With the reset held through the operating point of the whole
+   circuit, that operating point at ff found no answer. It is now taken with
+   every pin on its driver alone at the first code, the flip-flops get an
+   operating point of their own with their set or reset held, and the
+   transient starts from both with a reset pulse that sets the flip-flops
+   again. The flip-flops alone found no answer at ff either until they got
+   the 1 GOhm ``rshunt`` that the other decks use.
 
 CPU time
    The transient costs 70 to 125 CPU s a simulated ns. A register clocked by
    a true ``rclk`` at 1 GHz would allow a step every 1 ns, so the register
-   loads on every ``ck2g_d`` edge instead. The first walk took 10 steps a
-   segment and cost 523 CPU s for one segment at ss. Each segment now takes
-   four steps, 282 CPU s at ss and 343 at ff. A largest time step of 2 ps
-   saved 16 % in a short run and moved the distances by up to 0.15 ps, so the
-   bench keeps 1 ps.
+   loads on every ``ck2g_d`` edge instead. The first walk took 10 steps and
+   cost 523 CPU s for one run of them at ss. Split into two runs of four
+   steps side by side, it took 563 CPU s at ss and 640 to 687 at ff, over the
+   600 s budget, because each run paid the settling from park, two operating
+   points and a failed gmin stepping of 105 CPU s. As one run of eight steps
+   that starts from the operating points with ``uic`` it takes 470 CPU s at
+   ss and 520 at ff. A largest time step of 2 ps saved 16 % in a short run and
+   moved the distances by up to 0.15 ps, so the bench keeps 1 ps.
