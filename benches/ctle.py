@@ -12,20 +12,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from imphase import eye, lane, prbs, spice  # noqa: E402
+from imphase.measure import crossings  # noqa: E402
 
 UI = lane.UI
 PERIOD = lane.PERIOD
 TX_START = 50e-12
 SETTLE = 2.0e-9
 
-# Print every picosecond but let the solver take up to 4 ps between breakpoints.
-# Against a 1 ps step at ss this reads the half opening 1.8 mV low and the
-# crossing 0.3 ps late, for two thirds of the CPU time.
+# Print every picosecond but let the solver take up to 2 ps between breakpoints.
+# A slicer latch regenerates with a 2.0 ps time constant at ff, and a
+# trapezoidal step of twice that leaves its differential mode without a pivot,
+# so a 4 ps step ended the ff run. Against a 1 ps step at ss a 4 ps step read
+# the half opening 1.8 mV low and the crossing 0.3 ps late.
 STEP = 1e-12
-MAX_STEP = 4e-12
-
-# With cal high at ff the 4 ps step ends in a timestep too small at ibias.
-CAL_MAX_STEP = 2e-12
+MAX_STEP = 2e-12
 
 # three PRBS7 periods for the eye, one for the calibration run
 EYE_BITS = 3 * 127
@@ -34,7 +34,7 @@ CAL_BITS = 127
 # the channel and the CTLE delay the last bit by about 220 ps
 TAIL = 4 * UI
 
-# The clock source is delayed so that, after its 34 ps inverter chain, the
+# The clock source is delayed so that, after its 33 ps inverter chain, the
 # rising edges land near the lock point of the tt eye, where the data slicers
 # sample. A slicer's kickback then falls where the eye is judged.
 CLOCK_DELAY = 15e-12
@@ -109,8 +109,7 @@ def deck_text(cal, bits, netlist_file, waveform_file):
         "* and draws under 1 nA.",
         ".option rshunt=1e9",
     ]
-    lines += spice.transient_lines(STEP, tstop, probes, waveform_file,
-                                   CAL_MAX_STEP if cal else MAX_STEP)
+    lines += spice.transient_lines(STEP, tstop, probes, waveform_file, MAX_STEP)
     return "\n".join(lines) + "\n"
 
 
@@ -155,6 +154,35 @@ def check_clock(t, v, vdd, start):
         raise ValueError(f"clock swings {v.min():.3f} to {v.max():.3f} V, not rail to rail")
 
 
+def _spans(starts, ends):
+    """Time from each start to the first end after it, where no later start comes first."""
+    spans = []
+    for index, start in enumerate(starts):
+        later = ends[ends > start]
+        if later.size and (index + 1 == starts.size or later[0] < starts[index + 1]):
+            spans.append(later[0] - start)
+    return np.asarray(spans)
+
+
+def clock_edges(t, v, vdd, start):
+    """Median 20 to 80 % rise and fall times of a clock after start."""
+    t, v = _after(t, v, start)
+    low, high = 0.2 * vdd, 0.8 * vdd
+    rises = _spans(crossings(t, v, low, "rise"), crossings(t, v, high, "rise"))
+    falls = _spans(crossings(t, v, high, "fall"), crossings(t, v, low, "fall"))
+    if rises.size == 0 or falls.size == 0:
+        raise ValueError("clock does not pass both 20 % and 80 % of the supply")
+    return float(np.median(rises)), float(np.median(falls))
+
+
+def slowest_edges(t, clocks, vdd, start):
+    """Slowest median rise and slowest median fall over the clocks."""
+    if not clocks:
+        raise ValueError("no clock to measure")
+    edges = [clock_edges(t, clock, vdd, start) for clock in clocks]
+    return max(rise for rise, _ in edges), max(fall for _, fall in edges)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -193,6 +221,7 @@ def main(argv=None):
 
     check_clock(t, table["v(ck_p)"], vdd, SETTLE)
     check_clock(t, table["v(ck_n)"], vdd, SETTLE)
+    rise, fall = slowest_edges(t, [table["v(ck_p)"], table["v(ck_n)"]], vdd, SETTLE)
     v = table["v(dp)"] - table["v(dn)"]
     common = (table["v(dp)"] + table["v(dn)"]) / 2
     current = -table["i(vctle)"]
@@ -222,6 +251,8 @@ def main(argv=None):
         print(f"crossing_ps = {boundary_delay(result.crossing_phase, TX_START) * 1e12:.2f}")
         print(f"bits = {result.bits}")
 
+    print(f"clock_rise_ps = {rise * 1e12:.2f}")
+    print(f"clock_fall_ps = {fall * 1e12:.2f}")
     print(f"vcm_out_mv = {time_average(t, common, SETTLE) * 1e3:.2f}")
     print(f"ctle_ma = {time_average(t, current, SETTLE) * 1e3:.4f}")
     print(f"cpu_s = {lane.cpu_seconds():.1f}")

@@ -22,12 +22,13 @@ You run the model on a parameter file of one corner with::
 It prints the fit of the code map, the lane's code and trims with the model's
 margin at them, six cold trainings, eight lock runs of 2,000,000 bits (+300 and
 -300 ppm, each with the edge clocks 4 ps late and 4 ps early and with the
-complement clocks 2 ps late and 2 ps early), twelve resumes
+complement clocks 3.7 ps late and 3.7 ps early), twelve resumes
 after 10 and 100 µs of idle, and the figures below, and writes them to
 ``results.json`` in the run folder. ``--bits`` sets the bits of each lock run,
 ``--seeds`` the seeds of training and resume, and ``--register 0x01=20`` writes
-a register after reset (here the bias wait, in ``clk_ctl`` cycles). The whole
-run takes about 150 CPU s.
+a register after reset (here the bias wait, in ``clk_ctl`` cycles).
+``--corner tt`` runs the corner's own set in ``lanemodel/corners/`` in place
+of a file. The whole run takes about 150 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +89,277 @@ The logic is built on first use into ``build/logic/liblogic.so`` (Verilator
 ``--cc`` with ``-O2 -fPIC``, with ``lanemodel/harness.cpp``) under a file
 lock, and rebuilt when any ``rtl/*.sv`` or the harness is newer than the
 library. A missing Verilator or a failed build raises an error.
+
+Running the model on your channel
+---------------------------------
+
+You can run the model on a channel of your own at any corner of
+``lanemodel/corners/``. Give the channel either as its pulse response at the
+lane's pads or as an ngspice deck::
+
+    python3 -m lanemodel --corner tt --pulse my_pads_pulse.txt --run build/run/model/mine
+    python3 -m lanemodel --corner tt --deck my_channel.sp --run build/run/model/mine
+
+``make model-channel CORNER=tt PULSE=my_pads_pulse.txt`` (or ``DECK=``) does
+the same into ``build/run/model-channel/tt``, with the plots. The command runs
+the CTLE on transistors with your channel and then the whole model run of
+Running it above. It needs ngspice and the ASAP7 kit in ``$PDK_ROOT``, and
+takes about 230 CPU s from a deck and 250 CPU s from a pulse response at tt.
+``--code N`` adds the model's margin at data code *N* (0 to 255) with the
+trained trims and centres the margin scan there. A parameter file in place of
+``--corner`` works as well, and the pulse runs are then made at the corner
+that the file names.
+
+Where your channel enters
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Of the runs that make a corner's parameters (Parameters below), only
+``pulse``, ``pulse_cal`` and ``noise`` contain the channel. The sample delay,
+trim table, code map, divider latency and bias start-up do not depend on it.
+The command therefore repeats those runs at the corner with your channel in
+place of ``benches/parts/channel.sp``, fits ``pulse`` and ``pulse_cal`` as the
+parameter runs do, and keeps every other parameter of the corner as it is. The
+``pulse`` run loads the CTLE with the four clocked slicers, as the corner's own
+run does.
+
+The CTLE is run on transistors, not represented by a linear response, because
+it compresses at the swings that a short channel delivers. On the project's
+channel its main cursor is 1.21 times the peak at the pads (183.0 mV against
+151.1 mV). On an ideal channel, two lossless 200 ps lines
+(``tests/cases/channel_ideal.sp``), it is only 1.09 times (245.0 mV against
+225.0 mV), although that channel passes more of the frequencies that the CTLE
+boosts. A linear response fitted on the project's channel would overstate the
+eye of a low-loss channel. Both figures are from the example runs below at tt,
+the ideal channel's from ``python3 -m lanemodel --corner tt --deck
+tests/cases/channel_ideal.sp``.
+
+.. list-table:: How the two forms of a channel are run
+   :header-rows: 1
+
+   * -
+     - Deck (``--deck``)
+     - Pulse response (``--pulse``)
+   * - ``pulse`` and ``pulse_cal`` runs
+     - the parameter runs' deck with your subcircuit between the bench
+       transmitter and ``rx_term``
+     - the same deck with the transmitter and channel replaced by a source
+       behind 50 Ω at each pad, which gives the PRBS7 that your pulse response
+       builds by superposition
+   * - Noise at the slicer input
+     - the ``noise`` run with your channel as the source impedance
+     - the corner's own ``noise_rms_v``, measured on the project's channel
+   * - Termination at the corner (``res_scale``, ``cap_scale``)
+     - in the run
+     - in the run, as a channel that ends in 50 Ω sees it
+   * - Reflections between the channel and the lane's input
+     - in the run
+     - those of a channel that ends in 50 Ω
+
+A source behind 50 Ω gives your pulse response *v* at the pads into the
+termination alone when its open-circuit voltage is *e* = 2\ *v* +
+*Z*\ :sub:`0` *C* d\ *v*/d\ *t*, with *Z*\ :sub:`0` = 50 Ω and *C* = 158 fF
+(pad and CTLE wire). The CTLE's own input then loads the pads as it would. The
+source is sampled every 2 ps.
+
+Each pulse is fitted over 16 UI from 110 ps before the peak at the pads, where
+the parameter runs place it on the project's channel (pads peak at 259.5 ps,
+window from 150 ps). A channel with more than 1 ns of delay has whole
+nanoseconds taken out of its pulse, which moves no bit against the reference
+and changes no figure of the model.
+
+The pulse response
+~~~~~~~~~~~~~~~~~~
+
+The file holds two numbers a line, the time in seconds and ``padp - padn`` in
+volts, separated by spaces, tabs or a comma. Blank lines and lines that begin
+with ``#`` or ``*`` are skipped. The response must meet these rules:
+
+* It is sampled every 0.5 ps, within 0.1 % of a step, and time zero is the
+  start of the bit at the transmitter (the middle of its first edge).
+* It is the response to one bit sent from rest: the transmitter steps from its
+  middle level to the level of a 1 for one UI and back.
+* It is taken across the pads with the lane's termination at tt in place
+  (``spice/rx_term.sp``: 50 Ω from each pad to the common mode and 150 fF
+  from each pad to ground, with 8 fF of CTLE wire behind its 1 Ω strap) and
+  nothing else on them.
+* Its largest value is positive and between 1 and 500 mV, its first value is
+  within 2 % of the peak, and its last UI is within 2 % of the peak, so the
+  record holds the whole response.
+
+The model's own runs use the bench transmitter: 0.45 Vppd into 100 Ω, 25 ps
+edges (0 to 100 %), 50 Ω and 150 fF a side, no equalization. If your
+transmitter differs in swing, edges or equalization, put it in the pulse
+response, because the model takes whatever reaches the pads. You can write the
+pulse response of a deck with::
+
+    python3 -m lanemodel.channel my_channel.sp --out my_pads_pulse.txt
+
+``tests/cases/channel_pads_tt.txt`` is the project's channel written this way.
+
+The deck
+~~~~~~~~
+
+The deck defines ``.subckt channel inp inn outp outn``: four ports, the
+transmitter side's p and n and then the receiver side's p and n, as
+``benches/parts/channel.sp`` does. It may define further subcircuits and
+include other files, and a relative include is found from the deck's own
+folder. The deck sits between the bench transmitter and ``rx_term`` at the
+corner, exactly where the project's channel sits in the parameter runs. A
+first passive run of one bit into the termination at tt gives the pads pulse,
+which places the fit window and is written to the run folder. It lasts 1.5 ns
+after the bit and is repeated for 3 and 6 ns while the response has not
+settled. A lossless ``T`` line runs far faster with ``rel=10``, as in the
+project's channel.
+
+Results and errors
+~~~~~~~~~~~~~~~~~~
+
+The run folder holds these files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``parameters.json``
+     - the corner's parameters with ``pulse``, ``pulse_cal`` and, from a deck,
+       ``noise_rms_v`` on your channel, and a ``source`` that says so. You can
+       repeat the model run on it with ``python3 -m lanemodel
+       build/run/model/mine/parameters.json`` without the transistor runs.
+   * - ``pads_pulse.txt``
+     - the pads pulse that was used, in the format above
+   * - ``results.json``
+     - the figures of Running it, with a ``channel`` entry that holds the pads
+       peak, the fit window, the fit errors and the CPU of the pulse runs
+   * - ``model_training_*.png``, ``model_margin_scan_*.png``
+     - with ``--plots``
+
+The command prints a line for the channel with the peak at the pads, the peak
+at the CTLE output and the fit's rms error over the run and near the eye
+centre. A large error near the eye centre means that the CTLE is far from
+linear in the symbols on your channel, and the model's pulse is then only an
+approximation there.
+
+Bad input stops the command before anything is written, with exit status 2 and
+a message that begins ``lanemodel:``. It refuses a missing file, a pulse
+response that is not sampled every 0.5 ps or not uniformly, a line that is not
+two finite numbers, a response that is cut off, too small or too large, or
+negative at its peak (``padp`` and ``padn`` swapped), a deck without a
+subcircuit ``channel`` of four ports ended by ``.ends``, a phase code outside 0
+to 255, an unknown corner, and giving both ``--pulse`` and ``--deck``. A
+failed ngspice run also writes nothing, and the message names the run and the
+first line of its log that voids it. ``tests/test_lanemodel_channel.py`` checks
+each of these.
+
+What the model assumes and leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On your channel the model assumes what it assumes on the project's channel
+(Stated assumptions below): random jitter of 0.3, 0.2 and 0.2 ps rms in the
+transmitter, the reference and each clock path, a 12 mV slicer residual in the
+harmful direction, spacing errors of ±4 ps and duty errors of ±3.7 ps, ±300 ppm
+as a phase ramp, and slicer offsets of 10 mV rms before trim. The noise is as
+in the table above. The bit map is the lane's own (``imphase/bitmap.py``), so
+the bits of your channel reach ``dq`` and ``eq`` as they do on the project's.
+
+It does not capture crosstalk, common-mode signals or mode conversion (the
+pads are driven differentially), jitter of your transmitter beyond the
+0.3 ps rms, or intersymbol interference later than about 14 UI after the main
+cursor, which the 16-UI window leaves to the fit's dc term and error. From a
+pulse response it does not capture the noise of your channel or the
+reflections of a channel that does not end in 50 Ω. The items under What the
+model leaves out below hold as well.
+
+Example on the project's own channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs put the project's own channel through both forms at tt, against the
+corner's own set:
+
+.. code-block:: none
+
+    python3 -m lanemodel --corner tt --deck benches/parts/channel.sp --run build/run/model/deck-tt --plots build/run/model/deck-tt
+    python3 -m lanemodel --corner tt --pulse tests/cases/channel_pads_tt.txt --run build/run/model/pulse-tt --plots build/run/model/pulse-tt
+    python3 -m lanemodel --corner tt --run build/run/model/own-tt
+
+.. list-table:: Model estimates at tt, pulse runs on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - ``--deck``
+     - ``--pulse``
+     - corner's own set
+   * - Main cursor at the CTLE output
+     - 183.0 mV at 251.1 ps
+     - 180.9 mV at 251.1 ps
+     - 183.1 mV at 251.1 ps
+   * - Largest difference of the pulse from the corner's, rms
+     - 1.62 mV, 0.20 mV
+     - 3.79 mV, 0.50 mV
+     -
+   * - Lane code and trims, model margin over 288 bits
+     - 22, all 0, 150.0 mV
+     - 22, all 0, 148.9 mV
+     - 22, all 0, 152.8 mV
+   * - Cold training, ±300 ppm, 3 seeds each
+     - 0.724 µs, 0 errors in 65,536 bits after each lock
+     - 0.724 µs, 0 errors
+     - 0.724 µs, 0 errors
+   * - Lock, 8 runs of 2,000,000 bits
+     - 0 errors, 0 slips, smallest data margin 128.7 mV
+     - 0 errors, 0 slips, smallest data margin 127.8 mV
+     - 0 errors, 0 slips, smallest data margin 128.9 mV
+   * - Resume after 10 and 100 µs, ±300 ppm, 3 seeds each
+     - at most 22.5 ns
+     - at most 33.0 ns
+     - at most 22.1 ns
+   * - CPU
+     - 226 s (48 s of ngspice)
+     - 250 s (78 s of ngspice)
+     - 153 s
+
+They are model estimates with 1.10 mV rms of noise at the slicer input and
+0.3, 0.2 and 0.2 ps rms of random jitter in the transmitter, the reference and
+each clock path, with the other assumptions above, and a run proves nothing
+beyond its bit count. The deck's pulse differs from the corner's because the
+bench's slicer clock chain (``BENCH_CLOCK`` in ``imphase/spice.py``) was
+resized after the corner's set was measured. Run before the resizing, the same
+``pulse`` run came within 0.02 mV of the corner's. The pulse response
+is a further 2.2 mV from the deck at worst. Most of it is in the dc term
+(-0.71 against -1.28 mV), most likely because the pads pulse ends at 1.5 ns
+and the slow tail of the channel's skin loss after it is missing from the
+superposed pads. The longest resume from a pulse response is the first seed
+at -300 ppm, which wakes with its data samples on the crossings and takes
+11 ns longer than on the other two sets.
+
+On the ideal channel, ``python3 -m lanemodel --corner tt --deck
+tests/cases/channel_ideal.sp`` gives lane code 250 with a model margin of
+164.6 mV, cold training in 0.724 µs, 0 errors and 0 slips in the eight lock
+runs with a smallest data margin of 141.7 mV, and resumes within 22.1 ns, in
+223 CPU s. These are model estimates with the same jitter and assumptions and
+1.09 mV rms of noise from the deck's own noise run.
+
+Failures met
+~~~~~~~~~~~~
+
+A linear CTLE response
+  The first design combined your pads pulse with a linear CTLE response, a
+  310 ps impulse response fitted by least squares from the project's pads
+  pulse to the tt pulse (1.5 mV worst error). On the ideal channel it gave a
+  main cursor of 341 mV where the transistor run gives 245 mV (both with the
+  slicers' capacitive load at tt), because the CTLE compresses. The transistor
+  runs above are the fix.
+
+Pads forced by ideal sources
+  The first pulse-response runs forced the pads voltage with ideal sources. On
+  the project's channel they came 5.9 mV from the deck's pulse at the main
+  cursor, because the CTLE's input no longer loaded the pads. The 50 Ω source
+  with *e* = 2\ *v* + *Z*\ :sub:`0` *C* d\ *v*/d\ *t* brought it within
+  2.1 mV (slicers' capacitive load at tt).
+
+A slow ideal line
+  Without ``rel=10`` the pads run of ``tests/cases/channel_ideal.sp`` took
+  2.7 CPU s, against 0.07 s with it.
 
 Equations
 ---------
@@ -687,3 +959,13 @@ value and the data instants not at all, the loop then moves the data clock the
 other way by about as much, an edge word one UI early or late never reports
 lock, and a bias start-up longer than the logic's bias wait shows in the resume time. Bad parameters, illegal pins, a missing Verilator and a failed
 build raise errors.
+
+``tests/test_lanemodel_channel.py`` checks the command on your channel. Every
+refused input of Results and errors above stops it with a message and no run
+folder. An ideal channel of two lossless 200 ps lines gives a pads pulse of
+area 0.225 V times 62.5 ps within 0.2 %, a peak of 225 mV within 0.5 % and its
+50 % point at 207.7 ps within 0.5 ps (200 ps of line and the two pad poles).
+The project's channel given as ``tests/cases/channel_pads_tt.txt`` gives, with
+the slicers' capacitive load in place of the clocked slicers to keep the test
+short, a pulse within 5 mV of ``lanemodel/corners/tt.json`` at every sample
+(0.8 mV rms) and a model margin at code 22 within 3 mV of the corner's.

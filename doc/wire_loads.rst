@@ -199,16 +199,15 @@ CTLE output
 -----------
 
 Bench ``ctle`` (``doc/notes/ctle_bench.rst``) reads the eye at the CTLE output
-with its slicer loads, and CI runs it at ss, where its rows bind. At ss with
-``wire_scale`` 2 the bench refuses its run, because its own clock chain,
-which stands in for the delay buffers and drives the slicers' clock pins,
-swings only 0.026 to 0.556 V into the doubled loads. The figures in that
-column were read from the waveform of the refused run with the bench's own
-functions, so the slicers' kickback in it is not the lane's (pending
-``ctle-bench-clock``). At ff with ``wire_scale`` 1 the bench stops with a time
-step too small on its bias line (pending ``ctle-bench-ff``).
+with its slicer loads, and CI runs it at ss, where its rows bind. Its own clock
+chain stands in for the ``dcdb`` drivers, and its last stage is that driver
+scaled for a second slicer, so at ``wire_scale`` 1 its edges are within about
+1 ps of the lane's. The clock edges below are the slower median 20 to 80 %
+rise and fall of its two clocks. The ss and ff columns at ``wire_scale`` 1 were read from the
+waveforms of the same runs with the bench's ``clock_edges``, because those
+runs predate its printing them.
 
-.. list-table:: Bench ``ctle``, schematic, ``signoff sim signoff/imphase.toml ctle --corner CORNER --at wire_scale=1|2``
+.. list-table:: Bench ``ctle``, schematic, ``signoff sim signoff/imphase.toml ctle --corner CORNER [--at wire_scale=2]``
    :header-rows: 1
 
    * - Figure
@@ -219,43 +218,58 @@ step too small on its bias line (pending ``ctle-bench-ff``).
      - ff, 1
      - ff, 2
    * - Eye height (mV), row at least 60 at ss
-     - 311.7
-     - 312.4
-     - 297.9
-     - 297.8
-     - no run
-     - 298.2
+     - 311.69
+     - 311.95
+     - 297.63
+     - 298.17
+     - 298.62
+     - 298.37
    * - Eye width (UI), row at least 0.5 at ss
-     - 0.950
-     - 0.949
-     - 0.929
-     - 0.926
-     - no run
-     - 0.963
+     - 0.9513
+     - 0.9496
+     - 0.9298
+     - 0.9261
+     - 0.9639
+     - 0.9635
    * - Half opening over ±12.2 ps (mV)
-     - 135.1
-     - 131.6
-     - 119.4
-     - 117.8
-     - no run
-     - 134.2
+     - 138.42
+     - 133.78
+     - 120.99
+     - 118.48
+     - 137.96
+     - 137.43
    * - Half opening over ±16.2 ps (mV)
-     - 120.0
-     - 115.1
-     - 102.4
-     - 99.7
-     - no run
-     - 120.8
+     - 122.20
+     - 118.33
+     - 103.31
+     - 100.11
+     - 123.84
+     - 122.86
+   * - Bit boundary to crossing, modulo 1 UI (ps)
+     - 36.50
+     - 38.06
+     - 40.75
+     - 42.79
+     - 32.10
+     - 33.21
+   * - Clock rise and fall (ps)
+     - 9.92, 9.33
+     - 14.74, 14.04
+     - 15.91, 13.97
+     - 24.77, 22.04
+     - 6.69, 6.50
+     - 9.22, 9.21
    * - CPU (s)
-     - 158
-     - 147
-     - 109
-     - 141
-     - no run
-     - 145
+     - 251
+     - 221
+     - 233
+     - 231
+     - 292
+     - 269
 
-Doubling the loads costs the eye almost nothing in height and width, and 3 to
-5 mV of the half opening over the widened mask.
+Doubling the loads leaves the eye height and width where they were, and costs
+at most 4.6 mV of the half opening and 3.9 mV of it over the widened mask, both
+at tt. The crossing moves 1 to 2 ps later.
 
 Slicer residual
 ---------------

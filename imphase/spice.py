@@ -14,9 +14,9 @@ LIMITS = ROOT / "signoff" / "imphase.limits.toml"
 # bench clock chain of the slicer loads, from clk_src to ck_p and ck_n on vclk
 BENCH_CLOCK = """\
 * bench inverter and always-on transmission gate
-.subckt bench_inv a y vdd vss params: n=2
+.subckt bench_inv a y vdd vss params: n=2 p=2
 Nn y a vss vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
-Np y a vdd vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
+Np y a vdd vdd pmos_lvt l=20n nfin={p} asej={p*27n*34n} adej={p*27n*34n} psej={2*(p*27n+34n)} pdej={2*(p*27n+34n)}
 .ends bench_inv
 .subckt bench_pass a y vdd vss params: n=4
 Nn a vdd y vss nmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2*(n*27n+34n)} pdej={2*(n*27n+34n)}
@@ -25,18 +25,24 @@ Np a vss y vdd pmos_lvt l=20n nfin={n} asej={n*27n*34n} adej={n*27n*34n} psej={2
 
 * 8 GHz clock through 1 kOhm into the chain
 Rclk clk_src clk_in 1k
-Xclk1 clk_in clk_b vclk 0 bench_inv n=2
-Xclk2 clk_b clk_c vclk 0 bench_inv n=4
+Xclk1 clk_in clk_b vclk 0 bench_inv n=2 p=2
+Xclk2 clk_b clk_c vclk 0 bench_inv n=4 p=5
 
 * true branch, a pass gate in place of an inversion to match the complement's delay
-Xclk3 clk_c clk_t1 vclk 0 bench_pass n=4
-Xclk4 clk_t1 clk_t2 vclk 0 bench_inv n=8
-Xclk5 clk_t2 ck_p vclk 0 bench_inv n=16
+* 2 fins put the rising edges of ck_p and ck_n within 1.1 ps of half a
+* period apart at every corner
+Xclk3 clk_c clk_t1 vclk 0 bench_pass n=2
+Xclk4 clk_t1 clk_t2 vclk 0 bench_inv n=8 p=10
+* The last stage is the dcdb driver (20 n, 25 p) scaled by 1.2 for a second
+* slicer in place of a demux, so its edges match that driver's (10 ps at tt,
+* 16 ps at ss), and it still swings rail to rail at ss with every wire load
+* doubled.
+Xclk5 clk_t2 ck_p vclk 0 bench_inv n=24 p=30
 
 * complement branch
-Xclk6 clk_c clk_c1 vclk 0 bench_inv n=4
-Xclk7 clk_c1 clk_c2 vclk 0 bench_inv n=8
-Xclk8 clk_c2 ck_n vclk 0 bench_inv n=16
+Xclk6 clk_c clk_c1 vclk 0 bench_inv n=4 p=5
+Xclk7 clk_c1 clk_c2 vclk 0 bench_inv n=8 p=10
+Xclk8 clk_c2 ck_n vclk 0 bench_inv n=24 p=30
 """
 
 # lines of an ngspice log that void a run

@@ -264,6 +264,8 @@ def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=Non
     words = lane.words[first:first + words_needed]
     errors, realignments = check_words(words, lane.link)
     index, decided, value = lane.recorded()
+    if index.size == 0:
+        raise ModelError(f"no data decision recorded in {bits} bits after lock at {ppm:+g} ppm; give more bits")
     sent = lane.link.bits(index)
     model = lane.link
     levels = np.array(thresholds(model)[:2])

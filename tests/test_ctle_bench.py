@@ -110,5 +110,49 @@ def test_deck_connects_the_bench():
     assert "Rcal cal hi 1k" in cal
     assert "v(xctle.gp) v(xctle.gn) v(vcm_in)" in cal
 
+    # both runs bound the solver's step at 2 ps, half the step that ended the ff run
+    for text in (deck, cal):
+        step = float(re.search(r"^\.tran \S+ \S+ 0 (\S+)$", text, re.MULTILINE).group(1))
+        assert 1e-12 <= step <= 2e-12
+
     with pytest.raises(ValueError):
         ctle.deck_text(False, 20, Path("cells.spice"), "ctle.txt")
+
+
+def trapezoid_clock(rise, fall, vdd=0.7, period=125e-12, step=0.25e-12, stop=1e-9):
+    """8 GHz clock whose linear edges take rise and fall from 0 to vdd."""
+    t = np.arange(0.0, stop, step)
+    corners = [0.0, rise, period / 2, period / 2 + fall, period]
+    phase = np.mod(t, period)
+    return t, np.interp(phase, corners, [0.0, vdd, vdd, 0.0, 0.0])
+
+
+def test_clock_edges_read_rise_and_fall_apart():
+    print("clock with 15 ps rising and 9 ps falling ramps, 20 to 80 % is 60 % of each")
+    t, clock = trapezoid_clock(15e-12, 9e-12)
+    rise, fall = ctle.clock_edges(t, clock, 0.7, 0.2e-9)
+    assert rise == pytest.approx(9e-12, abs=0.05e-12)
+    assert fall == pytest.approx(5.4e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_edges_pick_the_slower_clock(order):
+    print(f"clocks of 10/20 ps and 30/6 ps ramps, order {order}")
+    t, first = trapezoid_clock(10e-12, 20e-12)
+    _, second = trapezoid_clock(30e-12, 6e-12)
+    rise, fall = ctle.slowest_edges(t, [first, second][::order], 0.7, 0.2e-9)
+    assert rise == pytest.approx(18e-12, abs=0.05e-12)
+    assert fall == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_clock_edges_refuse_a_weak_or_garbled_clock():
+    print("a clock that stops at 70 % of the supply, one with a NaN, and no clock at all")
+    t, clock = trapezoid_clock(10e-12, 10e-12)
+    with pytest.raises(ValueError):
+        ctle.clock_edges(t, 0.7 * clock, 0.7, 0.2e-9)
+    garbled = clock.copy()
+    garbled[-10] = np.nan
+    with pytest.raises(ValueError):
+        ctle.clock_edges(t, garbled, 0.7, 0.2e-9)
+    with pytest.raises(ValueError):
+        ctle.slowest_edges(t, [], 0.7, 0.2e-9)
