@@ -28,7 +28,7 @@ after 10 and 100 µs of idle, and the figures below, and writes them to
 ``--seeds`` the seeds of training and resume, and ``--register 0x01=20`` writes
 a register after reset (here the bias wait, in ``clk_ctl`` cycles).
 ``--corner tt`` runs the corner's own set in ``lanemodel/corners/`` in place
-of a file. The whole run takes about 150 CPU s.
+of a file. The whole run takes about 150 to 180 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -910,13 +910,14 @@ not results of the design.
    * - Cold training, ±300 ppm, 3 seeds each
      - 0.725 µs, 0 errors in 65,536 bits after each lock
    * - Lock at +300 and -300 ppm, 12 mV harmful residual, spacing error +4 and -4 ps,
-       duty error +2 and -2 ps
+       duty error +3.7 and -3.7 ps
      - 2,000,000 bits each (16,000,000 together), 0 errors, 0 slips,
-       smallest data margin 101.1 mV (+300 ppm, spacing +4 ps, duty +2 ps)
+       smallest data margin 101.6 mV (spacing +4 ps, duty +3.7 ps, at +300 and
+       at -300 ppm)
    * - Resume after 10 and 100 µs at ±300 ppm, 3 seeds each
      - at most 23.6 ns, bias wait 11 ns against 1.9 ns of start-up
    * - CPU of the whole run
-     - 150 s
+     - 174 s
 
 .. figure:: img/model_training_tt.png
 
