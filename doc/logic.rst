@@ -206,6 +206,11 @@ of 4 or 5 cycles. The figures below are from that model and are estimates.
      - 2 a window
      - A paired edge word gives none, a misaligned one about a quarter of the
        non-transitions, that is tens a window.
+   * - Voting words in a locked window
+     - a quarter of the window, 8 of 32
+     - Every word of PRBS7 holds at least two transitions, and a locked word
+       fails to vote only when its early and late counts tie. A line held at
+       one level gives no vote.
 
 Training
 --------
@@ -233,12 +238,40 @@ enabled, calibration is skipped and the trims take the written values.
 
 Acquisition clears ``cal``, releases the hold and runs the gears for their
 lengths. In the tracking gear, the lock detector judges windows of fresh
-words. A window passes when the PRBS checker is in sync and found no error,
-the sum of the word signs is within the balance limit and the stray edge
-samples are within their limit. One passing window sets lock, and two failed
-windows in a row clear it. The sequencer accepts lock only when the fresh-word
-count also exceeds the pipeline depth (8 words) plus the window. The lock
-time-out starts the gears again from the present frequency.
+words. A window passes when the sum of the word signs is within the balance
+limit, the stray edge samples are within their limit, and, while lock is not
+set, the PRBS checker is in sync and found no error in any word of the window.
+One passing window sets lock, and two failed windows in a row clear it. The
+sequencer accepts lock only when the fresh-word count also exceeds the
+pipeline depth (8 words) plus the window. The lock time-out starts the gears
+again from the present frequency.
+
+Traffic after lock
+------------------
+
+Once lock is set, the far end can change from PRBS7 to the traffic that the
+lane carries, provided that the traffic has enough transitions. A locked
+window is judged on the vote balance and the stray edge samples, which depend
+on the sampling phase and on the pairing of the edge word but not on the data
+pattern, and the PRBS checker no longer takes part. In its place, at least a
+quarter of the words of the window (8 of the default 32) must give a vote. A
+line held at one level gives neither votes nor stray samples, so without this
+floor it would keep ``locked`` high while the loop runs on its stored
+frequency.
+
+A new lock still needs a window of clean PRBS7. This holds at cold training, at
+resume and after lock is lost in the tracking gear, so the far end must send
+PRBS7 again whenever ``locked`` is low, and a lane that loses lock on traffic
+waits in the acquisition gears until it does. While other traffic flows, the
+PRBS error count has no meaning, because the checker counts the errors of
+every word that it takes to be in sync.
+
+The detector drops the PRBS condition by itself at lock rather than through a
+register field. This adds one counter and no register, leaves acquisition
+exactly as it was, and leaves no setting that an integrator must remember
+before the lane can carry traffic. A field that also allowed a new lock without
+PRBS7 would leave a new lock with no check of the bits themselves, because the
+balance, the strays and the vote count all come from the loop's own samples.
 
 Idle and resume
 ---------------
@@ -480,7 +513,7 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 7:0
      - 32
      - RW
-     - words in a lock window
+     - words in a lock window, of which a quarter must vote once locked
    * -
      - balance_limit
      - 15:8
@@ -528,7 +561,8 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 15:0
      - 0
      - R, write clears
-     - PRBS7 bit errors since the last clear
+     - PRBS7 bit errors since the last clear, meaningful only while the far
+       end sends PRBS7
    * - 0x17
      - fresh
      - 9:0
@@ -582,7 +616,7 @@ trains cold, counts PRBS errors for 2 us, idles for 2 us and resumes.
    * - Lint
      - no message
    * - Synthesis
-     - 4,567 cells, 940 flip-flops, no latch, every analog control from a flip-flop
+     - 4,624 cells, 949 flip-flops, no latch, every analog control from a flip-flop
    * - Reset test
      - ``reset_unknowns = 0`` of 106 output bits, in reset, after release, with
        ``lane_en`` high and with ``idle_req`` high, ``rclk`` never toggling

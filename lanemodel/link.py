@@ -17,7 +17,7 @@ D0, D1, E0, E1 = range(PINS)
 OUTPUTS = tuple(f"dq{k}" for k in range(8)) + tuple(f"eq{k}" for k in range(8))
 
 # random streams; clock and noise streams take one number a pin
-TX, REFERENCE, CLOCK, NOISE, FILL = 1, 2, 3, 8, 13
+TX, REFERENCE, CLOCK, NOISE, FILL, TRAFFIC = 1, 2, 3, 8, 13, 14
 
 # serial position within a cycle of each slicer, in UI from D0
 POSITION = {0.0: D0, 0.5: E0, 1.0: D1, 1.5: E1}
@@ -25,7 +25,9 @@ POSITION = {0.0: D0, 0.5: E0, 1.0: D1, 1.5: E1}
 # constants of a run (float) and counters (integer)
 REF_T0, REF_JITTER, CLOCK_JITTER, CODE_LATENCY, TX_T0, UI_TX, TX_JITTER, NOISE_RMS, \
     SAMPLE_DELAY, EYE_DELAY, H_T0, H_DT, H_DC, CAL_T0, CAL_DT, CAL_DC, SPACING, DUTY = range(18)
-SEED, PATTERN_OFFSET, K_START, K_DONE = range(4)
+SEED, PATTERN_OFFSET, K_START, K_DONE, TRAFFIC_FROM, TRAFFIC_SEED = range(6)
+NEVER = 2 ** 62
+HELD = -1
 
 # controls, each with its value before and after its last change, and the time of it
 CODE_TIME, TRIM_TIME, CAL_TIME, START_DELAY = 0, 2, 6, 7
@@ -78,6 +80,24 @@ def random_bit(seed, stream, index):
 
 
 @nb.njit(cache=True)
+def symbol(n, counters, symbols):
+    """Level of TX bit n, +1 or -1: PRBS7, then from TRAFFIC_FROM on seeded random bits or a held one."""
+    if n >= counters[TRAFFIC_FROM]:
+        if counters[TRAFFIC_SEED] == HELD:
+            return 1
+        return 2 * random_bit(counters[TRAFFIC_SEED], TRAFFIC, n) - 1
+    return symbols[(n + counters[PATTERN_OFFSET]) % 127]
+
+
+@nb.njit(cache=True)
+def symbol_array(n, counters, symbols):
+    levels = np.empty(n.size, dtype=np.int64)
+    for i in range(n.size):
+        levels[i] = symbol(n[i], counters, symbols)
+    return levels
+
+
+@nb.njit(cache=True)
 def wrap(delta):
     """Time difference folded into [-T/2, T/2)."""
     return (delta + PERIOD / 2) % PERIOD - PERIOD / 2
@@ -92,7 +112,7 @@ def ctle_output(tau, h, h_t0, h_dt, h_dc, constants, counters, symbols, tx_times
     for n < 0.
     """
     tx_t0, ui_tx, tx_jitter = constants[TX_T0], constants[UI_TX], constants[TX_JITTER]
-    seed, offset = counters[SEED], counters[PATTERN_OFFSET]
+    seed = counters[SEED]
     span = (h.size - 1) * h_dt
     first = int(math.ceil((tau - h_t0 - span - tx_t0) / ui_tx)) - 1
     last = int(math.floor((tau - h_t0 - tx_t0) / ui_tx)) + 1
@@ -111,7 +131,7 @@ def ctle_output(tau, h, h_t0, h_dt, h_dc, constants, counters, symbols, tx_times
             continue
         i = int(x)
         f = x - i
-        v += symbols[(n + offset) % 127] * (h[i] * (1.0 - f) + h[i + 1] * f)
+        v += symbol(n, counters, symbols) * (h[i] * (1.0 - f) + h[i + 1] * f)
     return v
 
 
@@ -433,12 +453,14 @@ class Link:
     """Analog side of one lane at one corner, with the controls that the logic drives.
 
     spacing_s delays both edge clocks against the data clocks (negative: earlier),
-    and duty_s both complement clocks (dn, en) against their true clocks.
+    and duty_s both complement clocks (dn, en) against their true clocks. The
+    transmitter sends PRBS7 until TX bit traffic_from, and from it on seeded
+    random bits (traffic_seed), or a steady one when no seed is given.
     """
 
     def __init__(self, params, ppm=0.0, seed=1, tx_start_s=0.0, ref_start_s=0.0, pattern_offset=0,
                  jitter=True, noise=True, offsets=(0.0, 0.0, 0.0, 0.0), edge_shift=0, spacing_s=0.0,
-                 duty_s=0.0):
+                 duty_s=0.0, traffic_from=None, traffic_seed=None):
         self.params = params
         self.plan_slicers, self.plan_cycles = capture_plan(edge_shift)
         self.seed = int(seed)
@@ -462,7 +484,11 @@ class Link:
         self.constants[CAL_T0:CAL_DC + 1] = leak.t0_s, leak.dt_s, leak.dc_v
         self.constants[SPACING] = clock_error(spacing_s, "spacing error")
         self.constants[DUTY] = clock_error(duty_s, "duty error")
-        self.counters = np.array([self.seed, int(pattern_offset) % 127, 0, 0], dtype=np.int64)
+        if traffic_seed is not None and int(traffic_seed) < 0:
+            raise ValueError(f"traffic seed {traffic_seed} is negative")
+        self.counters = np.array([self.seed, int(pattern_offset) % 127, 0, 0,
+                                  NEVER if traffic_from is None else int(traffic_from),
+                                  HELD if traffic_seed is None else int(traffic_seed)], dtype=np.int64)
 
         self.change_times = np.full(11, -np.inf)
         self.change_times[START_DELAY:] = 0.0
@@ -503,10 +529,12 @@ class Link:
 
     def bit(self, n):
         """Bit n as sent, 0 or 1."""
-        return int(self.symbols[(n + self.counters[PATTERN_OFFSET]) % 127] > 0)
+        return int(symbol(int(n), self.counters, self.symbols) > 0)
 
     def bits(self, n):
-        return (self.symbols[(np.asarray(n) + self.counters[PATTERN_OFFSET]) % 127] > 0).astype(np.int64)
+        n = np.asarray(n, dtype=np.int64)
+        levels = symbol_array(n.ravel(), self.counters, self.symbols)
+        return (levels > 0).astype(np.int64).reshape(n.shape)
 
     def bit_start(self, n):
         """Start of TX bit n without jitter: t_tx + n UI / (1 + ppm)."""

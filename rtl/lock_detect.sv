@@ -23,7 +23,8 @@ module lock_detect #(
     logic [7:0]        count;
     logic signed [9:0] balance, balance_next, balance_size;
     logic [8:0]        strays, strays_next;
-    logic              good, good_next, pass, missed;
+    logic [7:0]        votes, votes_next;
+    logic              good, good_next, judged, pass, missed;
 
     // fresh words since the release, and the sums of a window
     always_comb begin
@@ -35,8 +36,14 @@ module lock_detect #(
         balance_size = balance_next < 0 ? -balance_next : balance_next;
         strays_next  = strays + {4'd0, edge_errors};
         if (strays_next < strays) strays_next = '1;
-        good_next = good && word_good;
-        pass = good_next && balance_size <= $signed({2'b00, balance_limit}) &&
+        votes_next   = votes + {7'd0, up || down};
+        good_next    = good && word_good;
+
+        // A new lock needs clean PRBS7. Once locked, the lane keeps lock on
+        // other traffic, and a quarter of the words must then vote so that a
+        // line stuck at one level still loses it.
+        judged = locked ? votes_next >= (window >> 2) : good_next;
+        pass = judged && balance_size <= $signed({2'b00, balance_limit}) &&
                strays_next <= {1'b0, stray_limit};
     end
 
@@ -57,6 +64,7 @@ module lock_detect #(
             count   <= '0;
             balance <= '0;
             strays  <= '0;
+            votes   <= '0;
             good    <= 1'b1;
             locked  <= 1'b0;
             missed  <= 1'b0;
@@ -64,6 +72,7 @@ module lock_detect #(
             count   <= '0;
             balance <= '0;
             strays  <= '0;
+            votes   <= '0;
             good    <= 1'b1;
             locked  <= 1'b0;
             missed  <= 1'b0;
@@ -71,6 +80,7 @@ module lock_detect #(
             count   <= '0;
             balance <= '0;
             strays  <= '0;
+            votes   <= '0;
             good    <= 1'b1;
             locked  <= pass || (locked && !missed);
             missed  <= !pass && locked && !missed;
@@ -78,6 +88,7 @@ module lock_detect #(
             count   <= count + 8'd1;
             balance <= balance_next;
             strays  <= strays_next;
+            votes   <= votes_next;
             good    <= good_next;
         end
     end

@@ -233,3 +233,47 @@ def test_noise_and_jitter_are_seeded_and_stated(params):
 def test_gaussian_draws_have_unit_variance():
     draws = np.array([analog.gaussian(7, analog.NOISE, n) for n in range(20000)])
     assert abs(draws.mean()) < 0.03 and draws.std() == pytest.approx(1.0, abs=0.03)
+
+
+def test_traffic_follows_prbs7_then_seeded_bits(params):
+    plain = Link(params)
+    model = Link(params, traffic_from=1000, traffic_seed=5)
+    other = Link(params, traffic_from=1000, traffic_seed=6)
+    bits = model.bits(np.arange(21000))
+    assert np.array_equal(bits[:1000], plain.bits(np.arange(1000)))
+    traffic = bits[1000:]
+    ones = traffic.mean()
+    period = min(int(np.sum(traffic[:2000] != plain.bits(np.arange(shift, shift + 2000))))
+                 for shift in range(127))
+    print(f"seed 5 from bit 1000: {ones:.3f} ones, {period} of 2000 bits off the nearest PRBS7 shift, "
+          f"{int(np.sum(traffic != other.bits(np.arange(1000, 21000))))} of 20000 off seed 6")
+    assert abs(ones - 0.5) < 0.02
+    assert period > 800
+    assert np.sum(traffic != other.bits(np.arange(1000, 21000))) > 9000
+    assert [model.bit(n) for n in (999, 1000, 4321)] == [int(b) for b in bits[[999, 1000, 4321]]]
+
+
+def test_held_traffic_is_a_steady_one(params):
+    model = Link(params, traffic_from=300)
+    bits = model.bits(np.arange(600))
+    print(f"held from bit 300: {int(bits[:300].sum())} ones before, {int(bits[300:].sum())} of 300 after")
+    assert np.array_equal(bits[:300], Link(params).bits(np.arange(300)))
+    assert np.all(bits[300:] == 1)
+
+
+def test_pulse_sum_uses_the_traffic(params):
+    model = Link(params, tx_start_s=0.0, jitter=False, noise=False, traffic_from=40, traffic_seed=3)
+    h, t0, dt, dc = model.state[8], params.pulse.t0_s, params.pulse.dt_s, params.pulse.dc_v
+    for tau in (60 * UI + 13e-12, 85 * UI + 41e-12):
+        sent = np.arange(int(tau / UI) + 1)
+        levels = 2 * model.bits(sent) - 1
+        expected = dc + float(np.sum(levels * params.pulse.at(tau - sent * UI)))
+        v = ctle_output(tau, h, t0, dt, dc, model.constants, model.counters, model.symbols,
+                        model.tx_times, model.tx_bits)
+        print(f"v({tau * 1e12:.1f} ps) = {v * 1e3:.3f} mV, summed here {expected * 1e3:.3f} mV")
+        assert v == pytest.approx(expected, abs=1e-9)
+
+
+def test_a_negative_traffic_seed_raises(params):
+    with pytest.raises(ValueError):
+        Link(params, traffic_from=10, traffic_seed=-3)

@@ -5,11 +5,12 @@ import math
 
 import cocotb
 import numpy as np
+from cocotb.triggers import RisingEdge
 
 from lane_driver import enable, make_lane, now_fs, parameters
 from lanemodel.clock import EDGE_OFFSET, STEP_S
 from lanemodel.params import UI, load
-from lanemodel.scenarios import before_trim_offsets, check_words
+from lanemodel.scenarios import before_trim_offsets, check_words, word_bits
 
 US = 1e-6
 NS = 1e-9
@@ -623,5 +624,126 @@ async def injected_prbs_errors(dut):
           f"the words hold {int(errors.sum())} errors against the bits sent")
     lost = sum(1 for t, name, level in lane.history if name == "locked" and level == 0 and t > start)
     check.note(f"lock lost {lost} times")
+    lane.stop()
+    check.done()
+
+
+# traffic other than PRBS7 after lock
+TRAFFIC_FROM_S = 2 * US
+TRAFFIC_WORDS = 8192
+HELD_LOSS_LIMIT_S = 200 * NS
+
+
+def sent_alignment(rows, link, estimate, span=512):
+    """TX bit under rows[0] bit 0 that fits the rows best, searched from span below an estimate.
+
+    Returns that bit, its errors and the errors of the next best.
+    """
+    places = 16 * np.arange(rows.shape[0])[:, None] + np.arange(16)[None, :]
+    starts = np.arange(estimate - span, estimate + 17)
+    sent = link.bits(starts[:, None, None] + places[None])
+    errors = np.sum(sent != rows[None], axis=(1, 2))
+    order = np.argsort(errors, kind="stable")
+    return int(starts[order[0]]), int(errors[order[0]]), int(errors[order[1]])
+
+
+async def lock_before_switch(check, lane, start, switched):
+    """Cold lock on PRBS7 ahead of the far end's switch; the lock time or None."""
+    await lane.run_until(is_locked, start + LOCK_LIMIT_S)
+    locked_at = lane.first("locked", 1, start)
+    ok = locked_at is not None and locked_at < switched
+    check(ok, "lock on PRBS7 before the switch at "
+          f"{(switched - start) * 1e6:.3f} us" + (f": {(locked_at - start) * 1e6:.3f} us" if locked_at else ""))
+    return locked_at if ok else None
+
+
+async def traffic_after_lock(dut, ppm, seed, traffic_seed):
+    check = Checks(f"traffic after lock at {ppm:+g} ppm")
+    switch = int(round(TRAFFIC_FROM_S / UI))
+    lane = await make_lane(dut, ppm=ppm, seed=seed, offsets=before_trim_offsets(seed),
+                           traffic_from=switch, traffic_seed=traffic_seed)
+    check.note(f"seed {seed}, seeded random bits (seed {traffic_seed}) from TX bit {switch}")
+    state = lane.record(dut.state_code)
+    start = await enable(lane)
+    switched = lane.link.bit_start(switch)
+    locked_at = await lock_before_switch(check, lane, start, switched)
+    if locked_at is None:
+        lane.stop()
+        check.done()
+    await lane.write(PRBS_ERRORS, 0)
+    first = len(lane.words)
+
+    # run past the switch, then for the traffic words, marking the words that vote
+    await lane.run_until(lambda run: run.t > switched + 20 * NS, switched + US)
+    voted = []
+
+    async def count_votes():
+        while True:
+            await RisingEdge(dut.rclk)
+            voted.append(int(dut.up.value) | int(dut.down.value))
+
+    lane.tasks.append(cocotb.start_soon(count_votes()))
+    await words_after(lane, TRAFFIC_WORDS + 8)
+    words = lane.words[first:]
+    rows = word_bits(words)
+
+    # The first words after the switch fix the alignment, and every word from
+    # lock on is then compared with the bits sent, across the switch.
+    late = next(index for index, t in enumerate(lane.word_times[first:]) if t > switched + 20 * NS)
+    bit, errors, runner_up = sent_alignment(rows[late:late + 8], lane.link,
+                                            lane.link.bit_index(lane.word_times[first + late]))
+    check(errors == 0 and runner_up > 16,
+          f"words fit the bits sent from TX bit {bit} ({errors} errors, next best {runner_up})")
+    base = bit - 16 * late
+    places = base + 16 * np.arange(rows.shape[0])[:, None] + np.arange(16)[None, :]
+    wrong = np.sum(rows != lane.link.bits(places), axis=1)
+    traffic = int(np.sum(places[:, 0] >= switch))
+    check(traffic >= TRAFFIC_WORDS, f"{traffic} words of traffic after the switch, at least {TRAFFIC_WORDS}")
+    check(int(wrong.sum()) == 0,
+          f"{int(wrong.sum())} errors in {16 * len(words)} bits from lock on, {16 * traffic} of them traffic")
+    count = await lane.read(PRBS_ERRORS)
+    check(count > 4, f"PRBS7 checker count {count} after the switch, so the checker saw other data")
+    sums = np.convolve(voted, np.ones(LOCK_WINDOW, dtype=int), mode="valid")
+    check.note(f"words with a vote: {np.mean(voted):.1%} of {len(voted)}, fewest in {LOCK_WINDOW} "
+               f"in a row {int(sums.min())}")
+
+    # lock kept and no return to acquisition
+    check(lane.first("locked", 0, locked_at) is None,
+          f"lock kept for {(lane.t - switched) * 1e6:.2f} us after the switch")
+    tracking = first_change(state, TRACK, start)
+    left = [level for t, level in state[1:] if tracking is not None and t > tracking]
+    check(tracking is not None and not left, "sequencer stays in tracking" + (f", went to {left[:3]}" if left else ""))
+    lane.stop()
+    check.done()
+
+
+@cocotb.test()
+async def traffic_after_lock_plus_300ppm(dut):
+    await traffic_after_lock(dut, 300.0, seed=17, traffic_seed=31)
+
+
+@cocotb.test()
+async def traffic_after_lock_minus_300ppm(dut):
+    await traffic_after_lock(dut, -300.0, seed=18, traffic_seed=32)
+
+
+@cocotb.test()
+async def held_line_after_lock(dut):
+    """The far end holds a one after lock: no vote, so lock must go."""
+    check = Checks("line held at one after lock")
+    seed = 19
+    switch = int(round(TRAFFIC_FROM_S / UI))
+    lane = await make_lane(dut, ppm=300.0, seed=seed, offsets=before_trim_offsets(seed), traffic_from=switch)
+    start = await enable(lane)
+    switched = lane.link.bit_start(switch)
+    locked_at = await lock_before_switch(check, lane, start, switched)
+    if locked_at is not None:
+        check(lane.first("locked", 0, locked_at) is None or lane.first("locked", 0, locked_at) > switched,
+              "lock kept up to the switch")
+        await lane.run_until(lambda run: run.state["locked"] == 0, switched + US)
+        lost = lane.first("locked", 0, locked_at)
+        check(lost is not None and lost - switched <= HELD_LOSS_LIMIT_S,
+              f"lock lost within {HELD_LOSS_LIMIT_S / NS:.0f} ns of the switch"
+              + (f": {(lost - switched) / NS:.1f} ns" if lost is not None else ""))
     lane.stop()
     check.done()
