@@ -90,6 +90,11 @@ codestep: setup
 dividers: setup
 	$(PYTHON) -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2
 
+# two lanes' clock paths on one reference and supply network, lane A stepping against lane A parked
+.PHONY: second-lane
+second-lane: setup
+	$(PYTHON) benches/second_lane.py --corner $(CORNER)
+
 # setup and hold time left at the first demux flip-flops, at one corner and wire scale
 .PHONY: timing
 WIRE_SCALE ?= 1.0
@@ -100,6 +105,12 @@ timing: setup
 plots: setup
 	$(PYTHON) benches/channel.py --plot doc/img/channel_loss.png
 	$(PYTHON) benches/lane.py --corner tt --plot doc/img/eye_ctle_tt.png
+
+# the model on your own channel at one corner: PULSE=pads pulse file or DECK=channel deck
+.PHONY: model-channel
+model-channel: build
+	$(PYTHON) -m lanemodel --corner $(CORNER) $(if $(PULSE),--pulse $(PULSE)) $(if $(DECK),--deck $(DECK)) \
+		--run build/run/model-channel/$(CORNER) --plots build/run/model-channel/$(CORNER)
 
 # the model's training trace and margin scan on the measured tt parameters
 model-plots: build
@@ -128,6 +139,16 @@ logic: logic-lint logic-synth logic-reset logic-units logic-train
 # the logic's cocotb cases around the lane model and its Icarus reset test
 logic-bench: build
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners
+.PHONY: flow flow-image
+flow: setup
+	$(PYTHON) benches/flow.py --run build/flow
+
+# the picture of the routed logic in doc/img, from the last make flow
+flow-image:
+	$(MAKE) -f flow/Makefile FLOW_WORK=$(abspath build/flow/work) gds
+	$(PYTHON_EXE) flow/layout_image.py
 
 signoff: build
 	signoff run $(CONFIG)

@@ -21,6 +21,7 @@ module deser (
     logic [7:0] half_data_old, half_edge_old;
     logic [15:0] pair_data, pair_edge;
     logic        pair_next;
+    logic        pair_load_n;
 
     // capture the edge word on its own clock
     always_ff @(posedge ck2g_e or negedge rst_n) begin
@@ -56,10 +57,13 @@ module deser (
                         eq_d[6], eq_old[1], eq_d[4], eq_old[2]};
 
     // Load the pair on the ck2g_d edge where rclk falls, so it is steady for half
-    // an rclk period either side of the rising edge that takes it.
+    // an rclk period either side of the rising edge that takes it. The load
+    // enable toggles beside rclk from the opposite reset value, so it always
+    // equals ~rclk, and the rclk net drives clock pins alone.
     always_ff @(posedge ck2g_d or negedge rst_n) begin
         if (!rst_n) begin
             rclk          <= 1'b0;
+            pair_load_n   <= 1'b1;
             half_data_old <= '0;
             half_edge_old <= '0;
             pair_data     <= '0;
@@ -67,9 +71,10 @@ module deser (
             pair_next     <= 1'b0;
         end else begin
             rclk          <= ~rclk;
+            pair_load_n   <= ~pair_load_n;
             half_data_old <= half_data;
             half_edge_old <= half_edge;
-            if (rclk) begin
+            if (!pair_load_n) begin
                 pair_data <= {half_data, half_data_old};
                 pair_edge <= {half_edge, half_edge_old};
                 pair_next <= dq_cap[0];

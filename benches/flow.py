@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Flow bench: the logic through the stock OpenROAD flow, routed and timed at the slow and fast corners."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from imphase import flow  # noqa: E402
+
+RESULTS = Path("results") / "asap7" / "rx_logic" / "base"
+REPORTS = Path("reports") / "asap7" / "rx_logic" / "base"
+LOGS = Path("logs") / "asap7" / "rx_logic" / "base"
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def make(work, target, log):
+    """One target of flow/Makefile, its output in log; a failed target stops the bench."""
+    command = ["make", "--no-print-directory", "-f", str(ROOT / "flow" / "Makefile"),
+               f"FLOW_WORK={work}", "FLOW_CORES=2", target]
+    print(f"make {target}, log in {log}", flush=True)
+    with open(log, "w") as stream:
+        code = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise flow.FlowError(f"make {target} stopped with exit code {code}, see {log}")
+
+
+def read(path):
+    if not path.is_file():
+        raise flow.FlowError(f"no report {path}")
+    return path.read_text(errors="replace")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", help="run folder (default $SIGNOFF_DIR or build/run/flow)")
+    args = parser.parse_args(argv)
+    folder = Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "flow").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("FLOW_HOME"):
+        print("flow bench cannot run: FLOW_HOME is not set", file=sys.stderr)
+        return 1
+
+    # start from an empty work folder, so no result of an earlier run is read
+    work = folder / "work"
+    shutil.rmtree(work, ignore_errors=True)
+
+    try:
+        make(work, "routed", folder / "routed.log")
+        make(work, "timing", folder / "timing.log")
+
+        route_violations = flow.parse_route_log(read(work / LOGS / "5_2_route.log"))
+        listed = flow.parse_drc(read(work / REPORTS / "5_route_drc.rpt"))
+        if listed != route_violations:
+            raise flow.FlowError(f"the router's log counts {route_violations} violations, its report lists {listed}")
+        corners = [flow.parse_timing(read(work / REPORTS / f"timing_{corner}.rpt"), corner)
+                   for corner in flow.CORNERS]
+        worst = flow.worst(corners)
+        antenna_violations = max(result["antenna_violations"] for result in corners)
+    except flow.FlowError as error:
+        print(f"flow bench cannot run: {error}", file=sys.stderr)
+        return 1
+
+    for result in corners:
+        print(f"corner {result['corner']}: setup slack {result['setup_slack_ns']:.4f} ns "
+              f"({result['setup_violations']} endpoints failing), hold slack "
+              f"{result['hold_slack_ns']:.4f} ns ({result['hold_violations']} failing)")
+    print(f"route_violations = {route_violations}")
+    print(f"antenna_violations = {antenna_violations}")
+    print(f"violations = {route_violations + antenna_violations}")
+    print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
