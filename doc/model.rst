@@ -258,7 +258,7 @@ On your channel the model assumes what it assumes on the project's channel
 (Stated assumptions below): random jitter of 0.3, 0.2 and 0.2 ps rms in the
 transmitter, the reference and each clock path, a 12 mV slicer residual in the
 harmful direction, spacing errors of ±4 ps and duty errors of ±3.7 ps, ±300 ppm
-as a phase ramp, and slicer offsets of 10 mV rms before trim. The noise is as
+as a phase ramp, and slicer offsets of 23.6 mV rms before trim. The noise is as
 in the table above. The bit map is the lane's own (``imphase/bitmap.py``), so
 the bits of your channel reach ``dq`` and ``eq`` as they do on the project's.
 
@@ -804,11 +804,12 @@ they stand until a bench measures them.
        than the 2.0 ps that the mask's 1.0 ps duty row bears (the loop splits
        a duty error between D0 and D1), and row ``path_duty`` stays open.
    * - Slicer offsets before trim
-     - 10 mV rms, seeded, within ±40 mV
-     - below the 22.9 to 23.6 mV that bench ``slicer`` measures over its 20
-       seeds. The model keeps 10 mV and the nominal slicer's trim table
-       (about ±57 mV) until the trim unit reaches its range under mismatch,
-       which it does not yet (``doc/notes/slicer_bench.rst``)
+     - 23.6 mV rms, seeded, within ±40 mV
+     - the largest of the 22.88, 23.57 and 23.33 mV that bench ``slicer``
+       measures at tt, ss and ff over its 20 seeds. The trims are searched on
+       the nominal slicer's trim table, and ±40 mV lies within the smallest
+       trim range of those seeds (42.6 mV at ff,
+       ``doc/notes/slicer_bench.rst``)
    * - Far end during calibration
      - sending PRBS7, seen through ``pulse_cal``
      - the open calibration switches of the CTLE

@@ -22,10 +22,10 @@ ASSUMPTIONS = {
     "residual_v": (12e-3, "the specification's limit on the slicer residual after trim, for a lock run "
                           "given no residual; the model bench takes each corner's worst measured residual "
                           "from the slicer bench's table"),
-    "offset_before_trim_rms_v": (10e-3, "spread of the slicer offsets that calibration starts from; "
-                                        "bench slicer measures 22.9 to 23.6 mV over its 20 seeds, and the "
-                                        "model keeps 10 mV with the nominal trim table until the trim unit "
-                                        "reaches its range under mismatch"),
+    "offset_before_trim_rms_v": (23.6e-3, "spread of the slicer offsets that calibration starts from, the "
+                                          "largest sample sigma of bench slicer's 20 seeds (22.88, 23.57 and "
+                                          "23.33 mV at tt, ss and ff), whose smallest trim range under "
+                                          "mismatch is 42.6 mV"),
     "spacing_error_s": (4.0e-12, "data-to-edge spacing error of the clock paths at 3 sigma that the slicer "
                                  "mask allows for path mismatch, held by the 12-seed mismatch run of refbuf "
                                  "and both paths at tt (3.96 ps D1 to E1, 3.49 ps D0 to E0), applied to both "

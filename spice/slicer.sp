@@ -64,11 +64,11 @@ Ninv0 trim0b trim0 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34
 
 * trim unit, nb_trim divided by 10 twice into ntrim, mirrored once more into ptrim
 Ntref tref_p nb_trim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 10 uA from the bias line
-Nptref_d tref_p tref_p vdd vdd pmos_lvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ 1 uA a fin
-Nptref_m ntrim tref_p vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 1 uA
-Ntrim_d ntrim ntrim vss vss nmos_lvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ 0.1 uA a fin
-Ntrim_m ptrim ntrim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 0.1 uA
-Nptrim_d ptrim ptrim vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 0.1 uA a fin
+Nptref_d tref_p tref_p vdd vdd pmos_lvt l=20n nfin=160 asej={160*27n*34n} adej={160*27n*34n} psej={2*(160*27n+34n)} pdej={2*(160*27n+34n)} $ 10 uA, wide because a threshold shift moves a weak-inversion current exponentially
+Nptref_m ntrim tref_p vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ 1 uA, a tenth of Nptref_d
+Ntrim_d ntrim ntrim vss vss nmos_lvt l=20n nfin=160 asej={160*27n*34n} adej={160*27n*34n} psej={2*(160*27n+34n)} pdej={2*(160*27n+34n)} $ 1 uA, 16 fins for each 0.1 uA unit as in the banks
+Ntrim_m ptrim ntrim vss vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ 0.1 uA, one unit
+Nptrim_d ptrim ptrim vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ 0.1 uA, one unit
 
 * trim voltages about vc, 0.71 vdd to sit near the CTLE common mode
 Rtop vdd vc {40k*res_scale}
@@ -83,25 +83,25 @@ Cvc vc vss {40f*cap_scale}
 * push-pull binary banks, sourcing into one trim node and sinking from the other
 * The bit switches are rvt because lvt switches, off at code 0, leaked enough at
 * 125 C to shift codes +0 and -0 apart by 0.9 mV.
-Npdac0 p0 ptrim vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ weight 1
+Npdac0 p0 ptrim vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 1, 16 fins a unit
 Npbit0 psum trim0b p0 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Nndac0 n0 ntrim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ weight 1
+Nndac0 n0 ntrim vss vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 1, 16 fins a unit
 Nnbit0 nsum trim0 n0 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Npdac1 p1 ptrim vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ weight 2
+Npdac1 p1 ptrim vdd vdd pmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ weight 2, 16 fins a unit
 Npbit1 psum trim1b p1 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Nndac1 n1 ntrim vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ weight 2
+Nndac1 n1 ntrim vss vss nmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ weight 2, 16 fins a unit
 Nnbit1 nsum trim1 n1 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Npdac2 p2 ptrim vdd vdd pmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 4
+Npdac2 p2 ptrim vdd vdd pmos_lvt l=20n nfin=64 asej={64*27n*34n} adej={64*27n*34n} psej={2*(64*27n+34n)} pdej={2*(64*27n+34n)} $ weight 4, 16 fins a unit
 Npbit2 psum trim2b p2 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Nndac2 n2 ntrim vss vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 4
+Nndac2 n2 ntrim vss vss nmos_lvt l=20n nfin=64 asej={64*27n*34n} adej={64*27n*34n} psej={2*(64*27n+34n)} pdej={2*(64*27n+34n)} $ weight 4, 16 fins a unit
 Nnbit2 nsum trim2 n2 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Npdac3 p3 ptrim vdd vdd pmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 8
+Npdac3 p3 ptrim vdd vdd pmos_lvt l=20n nfin=128 asej={128*27n*34n} adej={128*27n*34n} psej={2*(128*27n+34n)} pdej={2*(128*27n+34n)} $ weight 8, 16 fins a unit
 Npbit3 psum trim3b p3 vdd pmos_rvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ rvt, leaks little at 125 C
-Nndac3 n3 ntrim vss vss nmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 8
+Nndac3 n3 ntrim vss vss nmos_lvt l=20n nfin=128 asej={128*27n*34n} adej={128*27n*34n} psej={2*(128*27n+34n)} pdej={2*(128*27n+34n)} $ weight 8, 16 fins a unit
 Nnbit3 nsum trim3 n3 vss nmos_rvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ rvt, leaks little at 125 C
-Npdac4 p4 ptrim vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 16
+Npdac4 p4 ptrim vdd vdd pmos_lvt l=20n nfin=256 asej={256*27n*34n} adej={256*27n*34n} psej={2*(256*27n+34n)} pdej={2*(256*27n+34n)} $ weight 16, 16 fins a unit
 Npbit4 psum trim4b p4 vdd pmos_rvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ rvt, leaks little at 125 C
-Nndac4 n4 ntrim vss vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 16
+Nndac4 n4 ntrim vss vss nmos_lvt l=20n nfin=256 asej={256*27n*34n} adej={256*27n*34n} psej={2*(256*27n+34n)} pdej={2*(256*27n+34n)} $ weight 16, 16 fins a unit
 Nnbit4 nsum trim4 n4 vss nmos_rvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ rvt, leaks little at 125 C
 * A positive code raises vtb above vta, so inp needs more drive to win.
 Npsign_b vtb trim5 psum vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch

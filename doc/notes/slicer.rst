@@ -18,12 +18,16 @@ clocked tail of 12 fins) whose gates sit on the trim voltages ``vta`` (beside
 to corner. A PMOS bank sources the code current into one trim node and an NMOS
 bank sinks the same current from the other, so ``vc`` carries no code current
 and the common mode of the trim pair stays put. The banks are binary (1, 2, 4, 8
-and 16 fins), switched by ``trim4`` to ``trim0``, and ``trim5`` steers them. The
-unit is ``nb_trim`` (10 uA a fin) divided by 10 twice in a local mirror, about
-0.1 uA a fin. Because the unit follows 1/``res_scale`` and the resistors follow
-``res_scale``, the trim voltage step (about 3.6 mV at the trim gates) holds
-over corners, and the trip step is that voltage times the ratio of the two
-pairs' gm.
+and 16 units), switched by ``trim4`` to ``trim0``, and ``trim5`` steers them. The
+unit is ``nb_trim`` (10 uA a fin) divided by 10 twice in a local mirror into
+0.1 uA. The mirror and bank devices are wide for their currents (a bank unit
+has 16 fins, weight 16 has 256, and the mirror diodes 160), because they work
+in weak inversion, where a threshold shift moves the current exponentially.
+Because the unit follows 1/``res_scale`` and the resistors follow
+``res_scale``, the trim voltage step holds over corners (5.63 mV at the trim
+gates at ss), and the trip step is that voltage times the ratio of the two
+pairs' gm. The nominal trip step is 2.68 mV at tt, and codes +31 and -31 trip
+at +81.0 and -81.0 mV (the trim run of bench ``model`` at tt).
 
 .. list-table::
    :header-rows: 1
@@ -68,6 +72,114 @@ a rail (the divider and its capacitors alone have a time constant of about
 3.5 ns), while the lane compares data 1.8 ns after ``park`` falls. With ``pd``
 high the bias block holds ``nb_trim`` at ``vss``, so an idle slicer draws its
 divider current and leakage only.
+
+Trim settling
+-------------
+
+The trim unit runs on 0.1 to 1 uA, and its mirror and bank gates are wide, so
+``ptrim`` and ``ntrim`` settle slowly. The logic gives the trim voltages two
+intervals (``doc/logic.rst``). After each code change of
+calibration the sequencer waits ``cal_settle`` (16 ``clk_ctl`` cycles, 16 ns)
+before it asks for the 64 decisions, and the decisions it counts are all taken
+later than that less the 4 to 5 ns that they spend in the demux and the word
+pipeline. At resume the trims hold their stored codes while ``pd`` is high, and
+``nb_trim`` is at ``vss``, so the whole mirror starts from off. ``park`` falls
+``bias_wait`` (10 ns) after ``pd``, and ``div_rst`` 3 cycles later, so the
+clocks start and the first decision is taken about 13 ns after ``pd`` falls.
+
+``slicer_settle.sp`` measures both. Five slicers on a ``nb_trim`` line
+as in bench ``slicer`` (a 2-fin diode on 20 uA/``res_scale``) are clocked at
+8 GHz with a zero input and change code 4 ns into the run. Four slicers on the
+bias block's ``nb_trim`` hold codes +31, -31, +16 and +1, ``pd`` falls 4 ns into
+the run, ``park`` 10 ns later, and their clock starts 13 ns after ``pd``. The
+deck averages the differential trim voltage ``v(vtb) - v(vta)`` over each clock
+period and gives the time after the event at which it last lay more than a
+quarter of a step from its mean over the last 10 ns of the 44 ns run. The
+step at the trim gates is 5.63 mV at ss (code +31 gives 174.6 mV).
+
+.. list-table:: Settling to a quarter step at ss (schematic, ``build/venv/bin/python3 -m imphase.spice benches/design/slicer_settle.sp --corner ss``, 936 s on one core)
+   :header-rows: 1
+
+   * - Event
+     - Settling
+     - Interval of the logic
+   * - Code 0 to +16 and 0 to -16
+     - 7.25 ns
+     - 16 ns (``cal_settle``)
+   * - Code +16 to +8
+     - 4.25 ns
+     - 16 ns
+   * - Code -16 to -24
+     - 5.13 ns
+     - 16 ns
+   * - Code +30 to +31
+     - 0.13 ns
+     - 16 ns
+   * - ``pd`` falls, codes +31 and -31
+     - 10.9 ns
+     - 13 ns (``bias_wait`` and 3 cycles)
+   * - ``pd`` falls, code +16
+     - 9.5 ns
+     - 13 ns
+   * - ``pd`` falls, code +1
+     - 4.9 ns
+     - 13 ns
+
+At ss the trims settle within both intervals. ss is not the slowest corner,
+however. The deck was run again at every corner with only slicers 0 (code 0
+to +16), 5 and 6 (``pd`` falls, codes +31 and -31), both on the nominal
+slicer and on seed 13 of bench ``slicer``, whose range is the smallest at ss
+and at tt (the seed copy of the bench's run at the corner, about 260 CPU s a
+run).
+
+.. list-table:: Settling to a quarter step, slicers 0, 5 and 6 (schematic)
+   :header-rows: 1
+
+   * - Slicer
+     - Corner
+     - Code 0 to +16
+     - ``pd`` falls, codes +31 and -31
+     - Step at the trim gates
+   * - Nominal
+     - tt
+     - 6.75 ns
+     - 27.25 ns
+     - 4.90 mV
+   * -
+     - ss
+     - 7.25 ns
+     - 10.9 ns
+     - 5.63 mV
+   * -
+     - ff
+     - 5.13 ns
+     - 23.5 ns
+     - 5.18 mV
+   * - Seed 13
+     - tt
+     - 12.4 ns
+     - 30 ns or more
+     - 2.79 mV
+   * -
+     - ss
+     - 8.25 ns
+     - 12.0 ns
+     - 4.23 mV
+   * -
+     - ff
+     - 10.0 ns
+     - 29.25 ns
+     - 2.67 mV
+
+After ``pd`` falls the trims miss the 13 ns interval at tt and ff. 13 ns after
+``pd`` falls the nominal slicer at code +31 is still 2.9 steps short at tt
+(about 8 mV at the input) and 1.7 steps at ff, and seed 13 is 5.5 and 4.1
+steps short. After a code change the nominal slicer settles in at most
+7.25 ns, but seed 13 at tt needs 12.4 ns, about as long as the logic's
+interval less the pipeline. The slowest cases decay with a time constant of
+about 6 ns and are not fully settled when the reference window of the 44 ns
+run begins, so their figures are somewhat short. This is the open entry under
+Design failures.
 
 Design failures
 ---------------
@@ -149,29 +261,31 @@ so a 1-fin pull-down meets no opposition. The cut costs no measurable
 clock-to-q (59.9 ps at ss with ``Nphold`` alone), and the drain of ``Npark`` on
 ``qi`` costs 0.4 ps at ss.
 
-**Trim range spread by mirror mismatch (open).** With every threshold
-shifted by σ(Vth) = 30 mV/√(nfin), the trim range of the 20 seeds of bench
-``slicer`` runs from 12 to 121 mV at tt, and the smallest range is 12.1 mV
-at tt, 17.9 mV at ss and 7.9 mV at ff against the 40 mV row. The seeds with
-the smallest ranges cannot reach their offsets of about 30 mV, so the
-residual is 18.1 mV at tt and 22.7 mV at ff against 12 mV (figures in
-``doc/notes/slicer_bench.rst``). The cause is the trim unit. Its 10 uA,
-1 uA and 0.1 uA mirrors work in weak inversion, where a threshold shift moves
-the current exponentially, and most of them have 1 fin. Shifting the devices
-of one group at a time and reading the DC trim voltages at codes +31, -31 and
-0 gives the spread of the trim voltage (sigma of its logarithm over the
-seeds, tt): 0.76 with every device shifted, 0.79 with the mirror devices
-alone, 0.12 with the bank devices alone and 0.003 with the switches alone.
-Of the mirror devices, ``Nptref_m`` gives 0.52, ``Ntrim_d`` 0.26,
-``Nptrim_d`` 0.25, ``Ntrim_m`` 0.21, ``Nptref_d`` 0.19 and ``Ntref`` 0.18.
+**Trim range spread by mirror mismatch.** With every threshold shifted by
+σ(Vth) = 30 mV/√(nfin), the trim range of the 20 seeds of bench ``slicer``
+ran from 12 to 121 mV at tt, and the smallest range was 12.1 mV at tt,
+17.9 mV at ss and 7.9 mV at ff against the 40 mV row. The seeds with the
+smallest ranges could not reach their offsets of about 30 mV, so the residual
+was 18.1 mV at tt and 22.7 mV at ff against 12 mV. The cause was the trim
+unit. Its 10 uA, 1 uA and 0.1 uA mirrors work in weak inversion, where a
+threshold shift moves the current exponentially, and most of them had 1 fin.
+Shifting the devices of one group at a time and reading the DC trim voltages
+at codes +31, -31 and 0 gives the spread of the trim voltage (sigma of its
+logarithm over the seeds, tt): 0.76 with every device shifted, 0.79 with the
+mirror devices alone, 0.12 with the bank devices alone and 0.003 with the
+switches alone. Of the mirror devices, ``Nptref_m`` gave 0.52, ``Ntrim_d``
+0.26, ``Nptrim_d`` 0.25, ``Ntrim_m`` 0.21, ``Nptref_d`` 0.19 and ``Ntref``
+0.18.
 
 Three sizings were tried on the same DC reading, which predicted the bench's
 smallest range within 1 mV (11.4 against 12.1 mV at tt, 8.0 against 7.9 mV
 at ff). The input-referred figures below scale the DC trim voltage by the
 bench's nominal ratio at the corner, so they are estimates, and they ignore
 the trim pair's compression at large codes. The last two columns are from
-bench ``slicer`` on a copy of the project with the sizing applied
-(schematic, ``python3 benches/slicer.py --corner CORNER``, 460 and 511 CPU s).
+bench ``slicer`` (schematic). The first row's were run on the first design,
+and the third row's are those of the design now in ``spice/slicer.sp``, from
+``python3 benches/slicer.py --corner CORNER --table
+lanemodel/corners/slicer_residual.json`` (535 CPU s at tt, 496 at ff).
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +295,7 @@ bench ``slicer`` on a copy of the project with the sizing applied
      - Smallest range, tt and ff (estimate)
      - ``trim_range_mv``, tt and ff (bench)
      - ``residual_mv``, tt and ff (bench)
-   * - Present design
+   * - First design
      - 0.76 and 0.91
      - 11.4 and 8.0 mV
      - 12.1 and 7.9 mV
@@ -191,7 +305,7 @@ bench ``slicer`` on a copy of the project with the sizing applied
      - 27 and 23 mV
      -
      -
-   * - Mirror and bank devices 16 times wider, same currents
+   * - Mirror and bank devices 16 times wider, same currents (applied)
      - 0.30 and 0.37
      - 47 and 45 mV
      - 45.4 and 42.6 mV
@@ -203,23 +317,49 @@ bench ``slicer`` on a copy of the project with the sizing applied
      -
      -
 
-At ss the same copy gave a smallest range of 61.9 mV, a residual of 5.3 mV
-and a smallest step of 1.45 mV (464 CPU s). The 16-fold sizing thus meets
-both rows at every corner with no calibration failure, but its smallest step
-is 1.38 mV at tt and 1.25 mV at ff, against the design target of 1.45 mV, and
-its smallest range at ff is under the 45 mV target.
-It is not a small change. It puts 496 fins in each bank and 160 in
-``Ntrim_d``, which adds capacitance on nodes that carry 0.1 to 1 uA, so the
-trim voltages settle more slowly after a code change and after ``pd`` falls.
-That settling is not measured yet. A trim whose step comes from resistor
-ratios rather than from a current mirror would not depend on the thresholds
-at all. Either needs the lane's figures to be run again, so the slicer is
-unchanged for now.
+The mirror and bank devices are now 16 times wider at the same currents,
+which gives a smallest range of 45.4, 61.9 and 42.6 mV and a residual of 5.7,
+5.3 and 5.3 mV at tt, ss and ff, with no calibration failure over the 20
+seeds (``doc/notes/slicer_bench.rst``). Its smallest step is 1.38 mV at tt
+and 1.25 mV at ff, against the design target of 1.45 mV, and its smallest
+range at ff is under the 45 mV target. The sizing puts 496 fins in each bank
+and 160 in ``Ntrim_d`` on nodes that carry 0.1 to 1 uA. The trim voltages then
+settle within a quarter step 7.25 ns after a code change and 10.9 ns after
+``pd`` falls at ss, inside the 16 ns and 13 ns that the logic gives, but not
+at tt and ff (next entry). A trim whose step comes from resistor ratios rather
+than from a current mirror would not depend on the thresholds at all.
+
+**Trim slow to settle after pd falls (open).** With the widened mirror, the
+trim voltages at code +31 take 27.25 ns at tt and 23.5 ns at ff to come within
+a quarter step after ``pd`` falls, against the 13 ns that ``bias_wait`` and the
+divider release give, and seed 13 takes 30 ns at tt (Trim settling, above).
+The cause is ``ptrim``, the gate line of the PMOS bank. While ``pd`` is high
+the whole mirror is off and ``ptrim`` sits near ``vdd``. When ``pd`` falls its
+diode ``Nptrim_d`` carries one unit (0.1 uA) in 16 fins and must pull down the
+gates of 512 fins. At 125 C the step of ``ptrim`` is small (it sits 54 mV
+below ``vdd`` at ss), but at 25 C and -40 C it is larger, and a seed with a
+smaller unit is slower still. The first attempt, not applied yet, runs
+``Ntrim_m`` and ``Nptrim_d`` at 1 uA with 160 fins each, so the PMOS bank's
+unit is a tenth of the diode and ``ptrim`` is driven by ten times the
+current, for 0.9 uA more a slicer. On seed 13 at tt (the same deck, slicers 0,
+5 and 6, with the seed copy drawn on the changed netlist) it settles in
+12.0 ns after ``pd`` falls and 5.0 ns after the change to +16, against 30 ns
+and 12.4 ns before, and it is 0.13 steps short 13 ns after ``pd`` falls. The
+nominal slicer with it settles in 6.4 ns after ``pd`` falls and 2.6 ns after
+the change to +16 at ff, against 23.5 and 5.1 ns before (260 CPU s a run).
+Bench ``slicer`` on a copy of the project with it (``python3 benches/slicer.py
+--corner CORNER``, schematic, 454 and 436 CPU s) gives a residual of 5.44 and
+5.81 mV and a smallest range of 45.4 and 43.2 mV at tt and ff, with no
+calibration failure. It still needs bench ``slicer`` at ss, this deck at every
+corner and the lanes to be run again before it is applied. A longer ``bias_wait`` (40 ns) would also cover
+the present design, at the cost of 30 ns in every resume.
 
 Figures
 -------
 
-All figures are from the schematic. The benches drive each input through
+All figures are from the schematic. The figures of this section and the park
+figures were measured before the trim unit's mirror and bank devices were
+widened, which changed no device outside the trim unit. The benches drive each input through
 160 Ohm with 12 fF at the pin, at the CTLE common mode of the corner (0.50 V at
 tt, 0.47 V at ss, 0.53 V at ff), clock each slicer from a pulse source through
 1 kOhm and three inverters, and load ``q`` with 4 fF (one demux input and 3 fF
@@ -412,6 +552,11 @@ leakage.
 At ff the idle operating point fails as before the park reset (gmin and source
 stepping and the transient start fail at ``ibias``), and it fails the same way
 with the slicers replaced by their stand-ins, so the slicers are not its cause.
+
+With the widened trim unit, bench ``lane`` takes the idle lane from its start
+transient (``signoff sim signoff/imphase.toml lane --corner CORNER``,
+schematic) and gives 32.64 uA (0.404 %) at tt, 36.19 uA (0.532 %) at ss and
+41.26 uA (0.410 %) at ff against the 2 % row.
 
 The park reset moved the slicer's own figures as below. The earlier figures are
 from the same decks on the slicer without ``park``.

@@ -138,7 +138,8 @@ Results
 
 The figures below are from the schematic, each from one run of
 ``python3 benches/slicer.py --corner CORNER --table lanemodel/corners/slicer_residual.json``
-at the corner named, on one core.
+at the corner named, with ``--jobs 2``. The run at each corner wrote the
+corner's entry of the table.
 
 .. list-table::
    :header-rows: 1
@@ -154,14 +155,14 @@ at the corner named, on one core.
      - 20
      - at least 20
    * - ``residual_mv``
-     - 18.07
-     - 10.81
-     - 22.69
+     - 5.69
+     - 5.31
+     - 5.31
      - at most 12
    * - ``trim_range_mv``
-     - 12.06
-     - 17.94
-     - 7.94
+     - 45.45
+     - 61.95
+     - 42.57
      - at least 40
    * - ``before_sigma_mv``
      - 22.88
@@ -174,19 +175,19 @@ at the corner named, on one core.
      - -37.32
      -
    * - ``step_min_mv``
-     - 0.324
-     - 0.512
-     - 0.199
+     - 1.384
+     - 1.450
+     - 1.250
      - 1.45 design target
    * - ``range_asymmetry_mv``
-     - -12.63
-     - -16.38
-     - +17.63
+     - -13.13
+     - -17.88
+     - +11.63
      -
    * - ``cal_fail``
-     - 3
-     - 2
-     - 3
+     - 0
+     - 0
+     - 0
      -
    * - ``sampling_ps``
      - 1.49
@@ -194,39 +195,44 @@ at the corner named, on one core.
      - 1.07
      -
    * - ``cpu_s``
-     - 505
-     - 400
-     - 523
+     - 535
+     - 441
+     - 496
      - 600 budget
 
-The present slicer misses the residual row at tt and ff and the trim range
-row at every corner. The offsets before trim have a sigma of about 23 mV, and
-the largest of the 20 is about 40 mV, which a nominal range of 57 to 60 mV
-would cover. The ranges of the seeds, however, run from 8 to 135 mV, because
-the trim unit comes from weak-inversion mirrors of 1 to 10 fins. The seeds
-with the smallest ranges (6, 15 and 19 at tt and ff) end the search at code
-+31 or -31 with the final check reporting a failure, and their residuals are
-the largest.
-The seeds with the largest ranges have steps up to 3.8 mV, which still leaves
-them within 7.3 mV. The cause, the sizings tried and their estimated ranges
-are in ``doc/notes/slicer.rst``.
+The slicer meets the residual and trim range rows at every corner, and no
+seed's final check reports a calibration failure. The offsets before trim have
+a sigma of about 23 mV, and the largest of the 20 is about 40 mV. The ranges
+of the seeds run from 43 to 122 mV, and the smallest range (42.6 mV, seed 6
+at ff) still covers the largest offset. After the table was written,
+``signoff sim signoff/imphase.toml slicer --corner CORNER`` gave the same
+figures and met rows ``slicer_residual``, ``slicer_samples``,
+``slicer_trim_range`` and ``slicer_table`` (0 mV from the table) at every
+corner, in 441, 447 and 477 CPU s at tt, ss and ff.
 
-Seed 8 shows the other effect of the small bank devices. At tt its search
-decided high at code -12, so that code trips below zero, and it ended at
-code -11, which trips at +8.7 mV. The step from code -11 to -12, where bank 2
-replaces banks 0 and 1, is therefore at least 8.7 mV, about four times the
-seed's average step of 2.4 mV.
+The largest residuals are 1.5 to 3 average steps of their seeds rather than
+half a step, because the small banks still mismatch by a fraction of a unit. Seed 20 at tt, with an
+average step of 3.5 mV, decided low at code +2 and ended at code +1, which
+trips at -5.69 mV, so its step from code +1 to +2, where bank 1 replaces bank
+0, is at least 5.7 mV.
+
+The first design, with mirrors of 1 to 10 fins, gave a residual of 18.07,
+10.81 and 22.69 mV, a smallest range of 12.06, 17.94 and 7.94 mV and 3, 2 and
+3 calibration failures at tt, ss and ff, with the same offsets before trim
+(``doc/notes/slicer.rst``).
 
 Trim weight fault
 -----------------
 
 ``tests/faults/trim_weight.patch`` is a deliberate test bug. Bank 4 of the
 trim DAC is written as a copy of bank 2 with only its names and gates
-changed, so its current devices have 4 fins instead of 16 and code 31 gives
-19 units instead of 31. It was applied with ``git apply`` to a copy of the
-project, and the bench was run there at each corner
-(``python3 benches/slicer.py --corner CORNER``, schematic). The committed
-table was the one above.
+changed, so its current devices have 64 fins instead of 256 and code 31
+gives 19 units instead of 31. The figures below are those of the first
+design, whose bank 4 had 16 fins and the fault 4. The fault was applied with
+``git apply`` to a copy of the project, and the bench was run there at each
+corner (``python3 benches/slicer.py --corner CORNER``, schematic), against
+the table of the first design. The patch now applies to the widened banks,
+and it has not been run on them yet.
 
 .. list-table::
    :header-rows: 1
@@ -260,6 +266,6 @@ table was the one above.
      - 472
      - 451
 
-The fault fails ``slicer_trim_range`` and ``slicer_residual`` at every corner,
-which the present slicer misses as well, and it moves the residual 2.5 to
-8.0 mV away from the committed table.
+On the first design the fault failed ``slicer_trim_range`` and
+``slicer_residual`` at every corner, which that design missed as well, and it
+moved the residual 2.5 to 8.0 mV away from the committed table.
