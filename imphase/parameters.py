@@ -366,6 +366,18 @@ def read_pulse(table, bits):
 
 
 # noise
+def transmitter_pads():
+    """The bench transmitter's 50 Ohm a side, pad capacitance and AC coupling, from tx_src to txp and txn."""
+    return [
+        "Rtx_p tx_src_p tx_pad_p 50",
+        "Rtx_n tx_src_n tx_pad_n 50",
+        "Ctx_pad_p tx_pad_p 0 150f",
+        "Ctx_pad_n tx_pad_n 0 150f",
+        "Ctx_ac_p tx_pad_p txp 100n",
+        "Ctx_ac_n tx_pad_n txn 100n",
+    ]
+
+
 def noise_deck(netlist_file):
     """Termination and CTLE with the transmitter's source impedance and the channel."""
     lines = [
@@ -379,12 +391,7 @@ def noise_deck(netlist_file):
         "* transmitter at rest, 50 Ohm a side, pad and coupling capacitors",
         "Vtx_p tx_src_p 0 dc 0 ac 0.5",
         "Vtx_n tx_src_n 0 dc 0 ac -0.5",
-        "Rtx_p tx_src_p tx_pad_p 50",
-        "Rtx_n tx_src_n tx_pad_n 50",
-        "Ctx_pad_p tx_pad_p 0 150f",
-        "Ctx_pad_n tx_pad_n 0 150f",
-        "Ctx_ac_p tx_pad_p txp 100n",
-        "Ctx_ac_n tx_pad_n txn 100n",
+        *transmitter_pads(),
         "Xchan txp txn padp padn channel",
         "",
         "* termination, CTLE with the slicers' load, bias",

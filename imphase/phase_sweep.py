@@ -204,7 +204,13 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
             else:
                 lines.append(f"Xm{name} {clock} vdd 0 demux_clock_load")
 
-    lines += [
+    lines += transient_lines(probes, waveform_file, step_ps, stop)
+    return "\n".join(lines) + "\n"
+
+
+def transient_lines(probes, waveform_file, step_ps, stop):
+    """Deck tail of a clock-path transient: Gear, KLU, a largest step of step_ps, the probes written out."""
+    return [
         "",
         ".options method=gear klu",
         ".control",
@@ -217,7 +223,6 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def segment_codes(count=SEGMENTS):

@@ -227,19 +227,7 @@ def deck_text(netlist_file, waveform_file, case, codes, code_b=CODE_B, step_ps=S
     lines += lane_lines("a", lane_a_schedule(case, codes, times), powered=case != "off",
                         parked=case in ("parked", "off"))
     lines += lane_lines("b", [(0.0, code_b)])
-    lines += [
-        "",
-        ".options method=gear klu",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "save " + " ".join(probes()),
-        f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p",
-        f"wrdata {waveform_file} " + " ".join(probes()),
-        ".endc",
-        ".end",
-    ]
+    lines += sweep.transient_lines(probes(), waveform_file, step_ps, stop)
     return "\n".join(lines) + "\n"
 
 
