@@ -4,21 +4,16 @@ import numpy as np
 
 from imphase import measure as wave
 from imphase import mismatch, spice
+from imphase.parameters import SAR_READ, clock_source, sar_pwl, sar_steps, sar_stop
 
 PERIOD = 125e-12
 SEEDS = tuple(range(1, 21))
 SIGMA_VTH = mismatch.SIGMA_VTH
 SOURCE_OHM = 160
 
-# Each trip search takes one decision a period. The slicer clocks rise 40 ps
-# (tt) to 54 ps (ss) into each period, q is read 134 ps into it and the
-# update pulse follows, 10 ps into the next period.
-CLOCK_DELAY = 20e-12
+# Each trip search takes one decision a period, on the clock and update pulses
+# of the model's trim run.
 PARK_RELEASE = 10e-12
-SAR_READ = 134e-12
-SAR_WINDOW = 135e-12
-SAR_FLAT = 10e-12
-SAR_RAMP = 1e-12
 
 # The offset before trim and the residual are searched over +-128 mV down to
 # 0.125 mV steps. Codes +-16 and +-31 are searched over +-256 mV, because
@@ -138,26 +133,6 @@ def wire(node, femto):
     return f"Cw_{node} {node} 0 {{{femto:g}f*cap_scale*wire_scale}}"
 
 
-def sar_steps(first, count):
-    return [first / 2 ** k for k in range(count)]
-
-
-def sar_pwl(sizes, warmup):
-    """Update pulses of a search, each of area one step, one a period after warm-up."""
-    points = ["0 0"]
-    for index, size in enumerate(sizes):
-        start = (warmup + index) * PERIOD + SAR_WINDOW
-        height = size / (SAR_FLAT + SAR_RAMP)
-        corners = [(start, 0), (start + SAR_RAMP, height), (start + SAR_RAMP + SAR_FLAT, height),
-                   (start + 2 * SAR_RAMP + SAR_FLAT, 0)]
-        points += [f"{time * 1e12:.3f}p {value:.6g}" for time, value in corners]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def sar_stop(warmup, steps):
-    return (warmup + steps) * PERIOD + SAR_READ + 2e-12
-
-
 def bench_lines(netlist_file, copies_text):
     return [
         f".include {netlist_file}",
@@ -171,7 +146,7 @@ def bench_lines(netlist_file, copies_text):
         "Vdd vdd 0 {vdd}",
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
-        f"Vclk ck0 0 pulse({{vdd}} 0 {CLOCK_DELAY * 1e12:g}p 10p 10p 52.5p 125p)",
+        clock_source(),
         f"Vpark park_src 0 pwl(0 {{vdd}} {PARK_RELEASE * 1e12:g}p {{vdd}} {PARK_RELEASE * 1e12 + 5:g}p 0)",
         "Rpark park_src park 1k",
     ]
