@@ -442,8 +442,8 @@ netlists.
        the trim sign fault (``tests/faults/trim_sign.patch``) at bench
        ``model`` and row ``cold_training``, and the trim weight fault
        (``tests/faults/trim_weight.patch``, bank 4 of the trim DAC written as
-       a copy of bank 2) at bench ``slicer`` and row ``slicer_table``, which
-       it moves by 2.5 to 8.0 mV on a patched copy
+       a copy of bank 2) at bench ``slicer`` and row ``slicer_trim_range``,
+       which falls from 45.45 to 29.44 mV at tt on a patched copy
        (``doc/notes/slicer_bench.rst``). The benches of a clean-clone run of
        ``.ci/run`` finished 53 minutes after it started, build and tests
        included, before its faults ran.

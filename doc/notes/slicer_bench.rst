@@ -231,8 +231,12 @@ gives 19 units instead of 31. The figures below are those of the first
 design, whose bank 4 had 16 fins and the fault 4. The fault was applied with
 ``git apply`` to a copy of the project, and the bench was run there at each
 corner (``python3 benches/slicer.py --corner CORNER``, schematic), against
-the table of the first design. The patch now applies to the widened banks,
-and it has not been run on them yet.
+the table of the first design. On the widened banks the fault was run with
+``signoff sim signoff/imphase.toml slicer --corner tt`` in a patched copy of
+the project: the smallest trim range fell from 45.45 mV to 29.44 mV, so row
+``slicer_trim_range``, which the widened banks meet, fails, and the
+configuration aims the fault at that row. Rows ``slicer_residual`` and
+``slicer_table`` were still met in that run.
 
 .. list-table::
    :header-rows: 1
