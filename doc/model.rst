@@ -926,10 +926,10 @@ not results of the design.
    at tt (``lanemodel/corners/tt.json``), drawn by ``make model-plots``
    (``python3 -m lanemodel.plots lanemodel/corners/tt.json --out doc/img``).
    The data code is unwrapped from its reset value 0, and start-up,
-   calibration, acquisition and lock are shaded. Calibration takes 210 ns and
-   ends with the trims of D0, D1, E0 and E1 at 7, 10, 0 and -6 against
-   seeded offsets of 16.0, 20.7, -0.7 and -13.6 mV, which leaves thresholds
-   of -1.84, -0.58, 0.28 and 1.39 mV, and the logic locks
+   calibration, acquisition and lock are shaded. Calibration ends with the
+   trims of D0, D1, E0 and E1 at 12, 13, 0 and -10 against seeded offsets
+   drawn with 23.6 mV rms, which leaves thresholds of -2.38, -1.76, 1.28 and
+   2.41 mV, and the logic locks
    0.724 µs after ``lane_en`` at code 210 (-46 unwrapped). This is a model
    estimate with 1.10 mV rms of noise at the slicer input and 0.3, 0.2 and
    0.2 ps rms of random jitter in the transmitter, the reference and each
@@ -941,7 +941,7 @@ not results of the design.
    decisions over 254 PRBS7 bits against the phase offset from the lane code
    22 (trims 0), from the same run on ``lanemodel/corners/tt.json``. The top
    axis converts codes at the nominal 0.49 ps a code. It is a model estimate
-   with noise and jitter off. The margin is 153.2 mV at the lane code and stays positive
+   with noise and jitter off. The margin is 150.5 mV at the lane code and stays positive
    from -60 to +60 codes (about ±29 ps). The dashed line is 7.03 times the
    set's 1.10 mV rms of noise, the margin at which that noise alone gives
    about one error in 10\ :sup:`12` decisions. The 0.3, 0.2 and 0.2 ps rms of
