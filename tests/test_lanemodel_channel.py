@@ -146,15 +146,15 @@ def test_ideal_channel_gives_the_matched_pads_pulse(tmp_path):
 
 
 def test_project_channel_as_a_pulse_response_gives_the_corner_pulse(tmp_path):
-    # The corner's pulse run loads the CTLE with four clocked slicers (31 CPU s).
-    # Their capacitive load (slicers=False, 8 CPU s) keeps this test short and
-    # moves the pulse by up to 3.9 mV at the main cursor.
+    # The corner's pulse run loads the CTLE with four clocked slicers, and so does
+    # this one (about 31 CPU s): their capacitive load alone moved the model's
+    # margin by 3.1 mV.
     print("project channel as a pads pulse, CTLE on transistors at tt, against lanemodel/corners/tt.json")
     corner = load(TT)
     t, v = channel.read_pulse_response(PADS)
     t0 = channel.window_start(t, v)
     assert t0 == pytest.approx(corner.pulse.t0_s)
-    measured = channel.transistor_runs("tt", tmp_path, t0, pads=(t, v), slicers=False, names=("pulse",))
+    measured = channel.transistor_runs("tt", tmp_path, t0, pads=(t, v), names=("pulse",))
     h = np.asarray(measured["pulse"]["h_v"])
     difference = h - corner.pulse.h_v
     print(f"largest difference {np.abs(difference).max() * 1e3:.2f} mV, rms {np.sqrt(np.mean(difference ** 2)) * 1e3:.2f} mV")
