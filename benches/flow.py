@@ -23,10 +23,16 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
+# Detailed routing sets the bench's wall time and starts late in a CI run, once
+# the long simulations hold fewer cores, so it gets six threads. The routed
+# result is the same with two.
+THREADS = 6
+
+
 def make(work, target, log):
     """One target of flow/Makefile, its output in log; a failed target stops the bench."""
     command = ["make", "--no-print-directory", "-f", str(ROOT / "flow" / "Makefile"),
-               f"FLOW_WORK={work}", "FLOW_CORES=2", target]
+               f"FLOW_WORK={work}", f"FLOW_CORES={THREADS}", target]
     print(f"make {target}, log in {log}", flush=True)
     with open(log, "w") as stream:
         code = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode

@@ -674,7 +674,7 @@ the phase that the reference drifted to while idle, which is up to 30 ns
      -
      - bench ``logic``, tt
 
-The CI run is the clean-clone run of ``.ci/run`` at commit 35f4f5a named in
+The CI run is the clean-clone run of ``.ci/run`` at commit e82cb49 named in
 the README, and bench ``model`` is ``signoff sim signoff/imphase.toml model
 --corner CORNER``. Bench ``logic`` is ``signoff sim signoff/imphase.toml logic
 --corner tt``, the cocotb cases around the model on the parameter set measured
@@ -686,7 +686,7 @@ Results
 -------
 
 Unless a table says otherwise, each figure is from the clean-clone CI run of
-``.ci/run`` at commit 35f4f5a that the README names, in which signoff ran
+``.ci/run`` at commit e82cb49 that the README names, in which signoff ran
 every bench at every corner, and at ``wire_scale`` 2 where a row asks for it.
 You repeat one bench at one corner with ``signoff sim signoff/imphase.toml
 BENCH --corner CORNER``. Limits are the specification's unless marked as a
@@ -728,19 +728,19 @@ data code and trims found, in three segments of 88 bits.
      - 0.462 pJ
      - at most 1.0 pJ (tt)
    * - Smallest differential at the data sampling instants
-     - 150.9 mV
+     - 151.0 mV
      - 143.3 mV
      - 145.2 mV
      -
    * - The same on the model, same codes and bits
-     - 152.8 mV
+     - 150.0 mV
      - 146.8 mV
-     - 144.9 mV
+     - 145.5 mV
      -
    * - Margin error of the model
-     - 1.24 %
-     - 2.44 %
-     - 0.20 %
+     - 0.62 %
+     - 2.41 %
+     - 0.19 %
      - at most 20 %
    * - Largest data-clock crossing difference, model against transistors
      - 0.159 ps
@@ -748,14 +748,14 @@ data code and trims found, in three segments of 88 bits.
      - 0.126 ps
      -
    * - Idle supply current (``pd``, ``park``, ``div_rst`` high)
-     - 32.4 µA
-     - 35.5 µA
-     - 41.0 µA
+     - 32.6 µA
+     - 36.2 µA
+     - 41.3 µA
      -
    * - Idle current as a share of the active current
-     - 0.401 %
-     - 0.522 %
-     - 0.408 %
+     - 0.404 %
+     - 0.532 %
+     - 0.410 %
      - at most 2 % (project row)
 
 264 bits a corner show that the lane carries data at every corner and prove
@@ -784,14 +784,14 @@ Model estimates
      - 0 and 0
      - 0 and 0
    * - Smallest data margin in the lock runs
-     - 121.2 mV
-     - 111.8 mV
-     - 117.6 mV
+     - 134.0 mV
+     - 116.2 mV
+     - 134.0 mV
      -
    * - Largest offset left by calibration, far end sending
-     - 2.00 mV
-     - 2.90 mV
-     - 1.80 mV
+     - 4.12 mV
+     - 4.76 mV
+     - 3.05 mV
      - at most 12 mV (project row)
 
 16,000,000 bits with no error bound the error rate below about 2e-7 at 95 %
@@ -882,11 +882,9 @@ Code steps
 
 Bench ``codestep`` steps the phase code from a register of kit flip-flops
 while the clocks run and measures how far each rising sampling-clock edge
-lands from both the old and the new phase. The figures are those of
-``doc/notes/codestep.rst``, run as ``python3 benches/codestep.py --corner ss``
-and ``--corner ff``, on the schematic.
+lands from both the old and the new phase (``doc/notes/codestep.rst``).
 
-.. list-table:: Bench ``codestep``, schematic
+.. list-table:: Bench ``codestep``, schematic, CI run
    :header-rows: 1
 
    * - Figure
@@ -916,7 +914,7 @@ Slicers
 Bench ``slicer`` draws every device's threshold with sigma(Vth) =
 30 mV/sqrt(nfin) over 20 fixed seeds and runs the logic's trim search on each.
 
-.. list-table:: Bench ``slicer``, schematic, CI run, and the nominal slicer of ``doc/notes/slicer.rst``
+.. list-table:: Bench ``slicer``, schematic, CI run, and the nominal slicer
    :header-rows: 1
 
    * - Figure
@@ -925,25 +923,34 @@ Bench ``slicer`` draws every device's threshold with sigma(Vth) =
      - ff
      - Limit
    * - Residual offset after trim, worst of 20 seeds
-     - 18.07 mV
-     - 10.81 mV
-     - 22.69 mV
-     - at most 12 mV (missed at tt and ff)
+     - 5.69 mV
+     - 5.31 mV
+     - 5.31 mV
+     - at most 12 mV
    * - Smallest trim range of 20 seeds
-     - 12.06 mV
-     - 17.94 mV
-     - 7.94 mV
-     - at least 40 mV (missed)
+     - 45.4 mV
+     - 61.9 mV
+     - 42.6 mV
+     - at least 40 mV
+   * - Smallest trim step of 20 seeds
+     - 1.38 mV
+     - 1.45 mV
+     - 1.25 mV
+     -
    * - Offset before trim, sigma of 20 seeds
      - 22.88 mV
      - 23.57 mV
      - 23.33 mV
      - goal, reported
-   * - Trim range of the nominal slicer, no mismatch (``benches/design/slicer_trip.sp``)
-     - +57.4 and -57.8 mV
-     - +58.6 and -60.3 mV
-     - +59.5 and -59.7 mV
+   * - Trip point of the nominal slicer at code +31 and -31, no mismatch
+       (``make params``, ``lanemodel/corners/``)
+     - +81.0 and -81.0 mV
+     - +85.9 and -85.9 mV
+     - +81.2 and -81.2 mV
      -
+
+The trim voltages settle too slowly after ``pd`` falls at tt and ff (see
+Unmet rows).
 
 CTLE, channel and logic
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -957,11 +964,11 @@ CTLE, channel and logic
      - Limit
      - Run
    * - CTLE output eye height and width at ss
-     - 297.9 mV and 0.929 UI
+     - 297.6 mV and 0.930 UI
      - at least 60 mV and 0.5 UI
      - bench ``ctle``, ss
    * - Half opening over ±12.2 and ±16.2 ps about the lock point at ss
-     - 119.4 and 102.4 mV
+     - 121.0 and 103.3 mV
      - 20 mV design target
      - bench ``ctle``, ss
    * - Channel insertion loss at 8 GHz
@@ -991,8 +998,30 @@ cycle from D0 to D1 against the fixed bit map.
 Logic layout
 ------------
 
-The figures of the logic's layout, from the kit's stock OpenROAD flow at the
-slow and fast corners with a 5 % derate, are given in ``doc/notes/flow.rst``.
+The logic is placed and routed by the kit's stock OpenROAD flow on SLVT
+cells, with the constraints of ``flow/rx_logic.sdc`` (``doc/notes/flow.rst``).
+The routed logic is timed with extracted parasitics at the slow and fast
+corners with a 5 % derate.
+
+.. list-table:: Bench ``flow``, routed logic, CI run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Routing and antenna violations
+     - 0 (router and antenna)
+     - 0
+   * - Worst setup slack, slow and fast corners
+     - 10.9 ps (slow corner, the edge word's transfer from ``ck2g_e`` to ``ck2g_d``)
+     - at least 0
+   * - Worst hold slack, slow and fast corners
+     - 10.5 ps (slow corner, ``eq`` into its first flip-flops)
+     - at least 0
+
+.. figure:: img/flow_layout.png
+
+   The routed logic, metal 2 to metal 7, drawn by ``flow/layout_image.py``.
 
 Running the model on your channel
 ---------------------------------
@@ -1024,15 +1053,16 @@ assumptions below (``doc/model.rst``, Stated assumptions, and the README).
        edge words one capture later in the logic (``doc/logic.rst``,
        Deserialiser)
    * - Slicer residual in the lock runs
-     - each corner's worst measured residual in the harmful direction (18.1,
-       10.8 and 22.7 mV at tt, ss and ff) in bench ``model``, and 12 mV in
-       ``python3 -m lanemodel``
+     - each corner's worst measured residual in the harmful direction (5.69,
+       5.31 and 5.31 mV at tt, ss and ff, ``lanemodel/corners/slicer_residual.json``)
+       in bench ``model``, and 12 mV in ``python3 -m lanemodel``
    * - Spacing and duty error in the lock runs
      - 4.0 ps on both edge clocks and 3.7 ps on both complement clocks, each
        sign in its own run
    * - Slicer offsets before trim
-     - 10 mV rms, trimmed on the nominal slicer's table (about ±57 mV), below
-       the 22.9 to 23.6 mV rms that bench ``slicer`` measures
+     - 23.6 mV rms, the largest spread that bench ``slicer`` measures (22.9
+       to 23.6 mV rms), trimmed on the nominal slicer's table (about ±81 mV
+       at tt)
    * - Divider start
      - a random cycle within one reference period at every start
    * - Code to clock latency, demux output timing
@@ -1048,7 +1078,7 @@ Unmet rows
 
 These items stand open in ``signoff/pending``. The rows of the specification
 and of the project are unmet with the best figure given. The other items are
-parts or checks that are not built or not run.
+parts or checks that are not built, not run or not met in full.
 
 .. list-table::
    :header-rows: 1
@@ -1057,28 +1087,24 @@ parts or checks that are not built or not run.
    * - Row or item
      - State
      - Note
-   * - ``slicer_residual``
-     - Unmet. Worst residual after trim 18.1 mV at tt and 22.7 mV at ff
-       against 12 mV (10.8 mV at ss), from mismatch in the trim unit's
-       mirrors.
-     - ``doc/notes/slicer.rst``
-   * - ``slicer_trim_range``
-     - Unmet. Smallest trim range 12.1, 17.9 and 7.9 mV at tt, ss and ff
-       against 40 mV.
-     - ``doc/notes/slicer.rst``
    * - ``code_step``
      - Unmet at ss. An edge lies 2.90 ps from both phases against 2.2 ps
-       (2.12 ps at ff, met).
+       (2.12 ps at ff, met), because the interpolator's steps of 8 codes
+       across a quadrant boundary are 7.16 ps at ss. Three attempts are
+       recorded.
      - ``doc/notes/codestep.rst``
    * - ``path_duty``
-     - Unmet. Duty error 3.66 ps at 3 sigma at tt against 2.0 ps.
+     - Unmet. Duty error 3.66 ps at 3 sigma at tt against 2.0 ps, most of it
+       from the reference buffer.
      - ``doc/notes/phase_mismatch.rst``
-   * - ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``
-     - Unmet. The logic's OpenROAD flow is not built, so there is no figure.
-     - Logic layout
+   * - Trim settling after ``pd``
+     - The trim voltages at code ±31 take 27.25 ns at tt and 23.5 ns at ff
+       to settle after ``pd`` falls, against the 13 ns before the first
+       decision. A fix is measured on a copy and not applied.
+     - ``doc/notes/slicer.rst``
    * - Goals ``slicer.before_sigma_mv`` and ``model.bias_startup_ns``
-     - Not seen by signoff's goals check. The benches print 22.88, 23.57 and
-       23.33 mV and 1.862, 2.817 and 1.192 ns at tt, ss and ff.
+     - Not seen by signoff's goals check. The benches print both at every
+       corner.
      - ``signoff/pending``
    * - Lane with every wire load doubled
      - 60 errors in 264 bits at ss, from the divider release chain
@@ -1087,21 +1113,10 @@ parts or checks that are not built or not run.
      - 0 bit-map changes over 16 points at ss and ff with the stated loads,
        outside CI and not run with doubled loads
      - ``doc/notes/demux.rst``
-   * - Edge word capture
-     - ``eq0`` to ``eq3`` change 16.4 ps before ``ck2g_d`` rises at ss, to
-       be checked against the logic's capture flip-flops and clock tree
-     - ``doc/notes/demux.rst``
    * - Half-period code step
      - no row. An edge 5.24 ps from both phases at ss and 28.4 ps at ff, with
        runt pulses of 20 ps at ff.
      - ``doc/notes/codestep.rst``
-   * - Model offsets before trim
-     - 10 mV rms in the model against 22.9 to 23.6 mV measured
-     - ``doc/model.rst``
-   * - Bench ``ctle`` at ff, and at ss with doubled loads
-     - no figure. The bench stops at ff (time step too small), and its own
-       clock chain cannot drive doubled loads at ss.
-     - ``doc/notes/ctle_bench.rst``, ``doc/wire_loads.rst``
    * - Bench ``slicer`` at ss with doubled loads
      - no figure. A slicer on a zero input has not decided when the bench
        reads it.
@@ -1110,7 +1125,14 @@ parts or checks that are not built or not run.
      - not run. The delay buffer's steps reach 0.99 ps at ff with passives at
        1.2.
      - ``doc/notes/crossed_corners.rst``
-   * - Layout fault, second lane
-     - not built. Nothing analog is drawn, and a second lane on the shared
-       reference with its coupled supply noise is not built.
-     - ``signoff/pending``
+   * - Layout fault
+     - built as ``tests/faults/flow_late_derate.patch`` and not in the
+       configuration, because a fault reruns the whole flow
+     - ``doc/notes/flow.rst``
+   * - CPU of bench ``flow``
+     - 3,245 to 3,995 CPU s (3,803 in the CI run) against the plan's 900 s
+     - ``doc/notes/flow.rst``
+   * - Second lane
+     - a make target outside CI, in which only the clock paths of the two
+       lanes draw current
+     - ``doc/notes/second_lane.rst``

@@ -78,11 +78,14 @@ Findings of the first review
        57 mV each way at tt, ss and ff on the nominal slicer. Bench ``slicer``
        runs 20 fixed seeds of ``delvtrand`` at every corner, with the trim
        search of the logic and one more check at the end code
-       (``doc/notes/slicer_bench.rst``). Under mismatch the trim unit's
-       weak-inversion mirrors leave the smallest range at 12.1, 17.9 and
-       7.9 mV and the smallest step at 0.32, 0.51 and 0.20 mV at tt, ss and ff,
-       so rows ``slicer_trim_range`` and ``slicer_residual`` are missed
-       (pending, three sizings recorded in ``doc/notes/slicer.rst``).
+       (``doc/notes/slicer_bench.rst``). With the trim unit's mirrors and
+       banks 16 times wider against mismatch, the clean-clone CI run gave a
+       smallest range of 45.4, 61.9 and 42.6 mV, a smallest step of 1.38,
+       1.45 and 1.25 mV and a worst residual of 5.69, 5.31 and 5.31 mV at tt,
+       ss and ff, so rows ``slicer_trim_range`` and ``slicer_residual`` are
+       met. The wider mirrors settle in 27 ns after ``pd`` falls at tt against
+       the 13 ns the logic gives (pending ``slicer-trim-settle``,
+       ``doc/notes/slicer.rst``).
    * - R6
      - Equal interpolator cells give levels of 1.32 to 2.47 ps, and a phase bench
        with one interpolator on the reference buffer is not the lane's circuit.
@@ -252,8 +255,8 @@ field names below are those of the register map in ``doc/logic.rst``.
        ``path_spacing`` at 4.0 ps, and 3.66 ps of duty error, over the
        2.0 ps that the mask's 1.0 ps duty row bears (project row
        ``path_duty``, pending, ``doc/notes/phase_mismatch.rst``). Bench
-       ``ctle`` prints the half opening over ±16.2 ps, 102.4 mV at ss against
-       119.4 mV over ±12.2 ps. Bench ``model`` runs eight lock runs, with both
+       ``ctle`` prints the half opening over ±16.2 ps, 103.3 mV at ss against
+       121.0 mV over ±12.2 ps. Bench ``model`` runs eight lock runs, with both
        edge clocks 4.0 ps early and late and both complement clocks 3.7 ps
        early and late, at +300 and -300 ppm (model estimates, README).
    * - L3

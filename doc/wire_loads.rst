@@ -22,11 +22,14 @@ Lane on transistors
 
 Bench ``lane`` trains the logic on the model at its corner and ``wire_scale``,
 then compares 264 PRBS7 bits (three segments of 88) of the whole transistor
-lane. The ``wire_scale`` 1 columns are the clean-clone CI run of the README's
-results, and the ``wire_scale`` 2 columns are ``signoff sim`` runs of the same
-bench on the same design (the export of the commit after that CI run, whose
-only change to a bench was a refactor of the margin's window filter that gives
-the same instants).
+lane. The ``wire_scale`` 1 columns are the clean-clone CI run at commit
+e82cb49 that the README names. The ``wire_scale`` 2 columns are ``signoff
+sim`` runs of the same bench made on an earlier design, before the slicer's
+trim unit was widened (``doc/notes/slicer.rst``) and before the model's
+parameter runs got their present bench clock (``doc/notes/ctle_bench.rst``).
+Between a clean-clone run on that earlier design and the run at e82cb49, the
+lane's smallest differential at ``wire_scale`` 1 moved by 0.1 mV at tt and by
+less than 0.05 mV at ss and ff.
 
 .. list-table:: Bench ``lane``, schematic
    :header-rows: 1
@@ -53,18 +56,18 @@ the same instants).
      - 0
      - 0
    * - Smallest differential at the data sampling instants (mV)
-     - 150.9
+     - 151.0
      - 151.8
      - 143.3
      - 143.3
      - 145.2
      - 146.0
    * - Margin error of the model (%)
-     - 1.22
+     - 0.62
      - 1.34
-     - 2.44
+     - 2.41
      - 2.72
-     - 0.20
+     - 0.19
      - 0.66
    * - Supply energy per bit (pJ)
      - 0.353
@@ -74,11 +77,11 @@ the same instants).
      - 0.462
      - 0.478
    * - CPU (s)
-     - 2,951
+     - 3,000
      - 2,676
-     - 2,780
+     - 2,799
      - 2,729
-     - 3,260
+     - 3,295
      - 2,981
 
 The sampling margin and the model's agreement hardly move, and energy per bit
@@ -276,9 +279,14 @@ Slicer residual
 
 Bench ``slicer`` (``doc/notes/slicer_bench.rst``) runs 20 fixed seeds of
 threshold mismatch through the logic's trim search. Its clock driver, the
-demux clock pins and the input wires carry their wire loads.
+demux clock pins and the input wires carry their wire loads. The slicer's
+trim unit was widened after the doubled-load runs below, and those runs have
+not been made again with it. With the present trim unit, the clean-clone CI
+run at e82cb49 gave a worst residual of 5.69, 5.31 and 5.31 mV and a smallest
+trim range of 45.45, 61.95 and 42.57 mV at tt, ss and ff, at ``wire_scale`` 1
+only.
 
-.. list-table:: Bench ``slicer``, schematic, ``python3 benches/slicer.py --corner CORNER`` and ``signoff sim signoff/imphase.toml slicer --corner CORNER --at wire_scale=2``
+.. list-table:: Bench ``slicer`` with the earlier, narrower trim unit, schematic, ``python3 benches/slicer.py --corner CORNER`` and ``signoff sim signoff/imphase.toml slicer --corner CORNER --at wire_scale=2``
    :header-rows: 1
 
    * - Figure
@@ -317,13 +325,12 @@ demux clock pins and the input wires carry their wire loads.
      - 523
      - 519
 
-The doubled loads move the residual by less than 1.4 mV, in either
-direction, because the residual is set by where each seed's trim code lands
-on its uneven steps. Both rows are missed with or without them (pending
-``slicer_residual`` and ``slicer_trim_range``). At ss with ``wire_scale`` 2
-the bench stopped, because a slicer on a zero input had not decided 280 ps
-after its clock edge (``q`` at 0.78 of the supply), where the bench reads
-each decision, so that column has no figure.
+With that earlier trim unit the doubled loads moved the residual by less than
+1.4 mV, in either direction, because the residual is set by where each seed's
+trim code lands on its uneven steps. At ss with ``wire_scale`` 2 the bench
+stopped, because a slicer on a zero input had not decided 280 ps after its
+clock edge (``q`` at 0.78 of the supply), where the bench reads each
+decision, so that column has no figure (pending ``slicer-bench-ss-2x``).
 
 Model: lock, training and resume
 --------------------------------

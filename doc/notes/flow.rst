@@ -36,7 +36,7 @@ You run the flow and read its figures with::
 which runs ``python3 benches/flow.py --run build/flow``. Under signoff the
 same script is the command bench ``flow`` (``signoff sim
 signoff/imphase.toml flow --corner tt``). The script empties its work folder,
-runs ``make -f flow/Makefile routed`` and ``timing`` with two threads, and
+runs ``make -f flow/Makefile routed`` and ``timing`` with six threads, and
 prints these figures:
 
 .. list-table::
@@ -171,7 +171,16 @@ parasitics of the final layout), made by ``python3 benches/flow.py`` with the
 configuration and SDC of this note on a shared machine, two threads. The
 first run stopped at its own timing step, and the timing step and the report
 reading were then run again on the same routed layout
-(``make -f flow/Makefile FLOW_WORK=... timing``).
+(``make -f flow/Makefile FLOW_WORK=... timing``). A whole run of the bench
+on the logic with its later change to the lock detector (traffic after lock,
+``doc/logic.rst``) went from synthesis to the read reports with no step
+repeated and gave the same violations and slacks, in 3,245 CPU s and 31
+minutes of wall time on two threads. The same run on six threads routed the
+same layout (1,601, 153, 82 and then 0 violations after the detailed router's
+passes) with the same slacks, in 3,995 CPU s and 22.5 minutes on a loaded
+machine, so the bench now runs six. In the clean-clone CI run at commit
+e82cb49, on two threads, bench ``flow`` gave the same figures in 3,803 CPU s
+and took 46 minutes, started 35 minutes into the run.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +227,9 @@ The flow does not fit the plan's 900 CPU s for bench ``flow``. Detailed
 routing leaves 1,601 violations after its first pass (end-of-line keep-out,
 rechecks, shorts and spacing, mostly on M2 and M3), although global routing
 uses only 11 % of the resources, and needs 22 minutes on two threads to reach
-zero.
+zero. A run at 25 % core utilisation and a placement density of 0.45 still
+left 1,465 violations after the first pass, in 16 CPU minutes, so more room
+alone does not bring the flow within its budget.
 
 ``doc/img/flow_layout.png`` shows the routing layers M2 to M7 of that layout,
 drawn by ``flow/layout_image.py`` (``make flow-image``).
@@ -227,7 +238,9 @@ The fault ``tests/faults/flow_late_derate.patch`` writes the late derate as
 1.5. With it, the timing step on the same routed layout gives a setup slack of
 -33.5 ps at slow (the register read, and -31.0 ps on the edge word's transfer)
 and hold slacks of -10.0 and -15.0 ps. A whole flow run with the fault
-applied has not been made.
+applied has not been made, and the fault is not in the configuration, because
+it would rerun the whole flow after the other benches, which the CI's 90
+minutes cannot hold.
 
 Design failures
 ---------------

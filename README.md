@@ -15,7 +15,53 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. A run of `.ci/run` on a clean clone at commit 35f4f5a, with every bench at every corner and at `wire_scale` 2 where a row asks for it, finished its benches 53 minutes after it started (6 minutes of build and tests, then 46 minutes of benches on eight cores), with every failing row on the pending list and the goal on `slicer.before_sigma_mv` not yet listed. That run was stopped during its three planted faults, and the README gives no wall time of a whole run with all of them yet. In it bench `lane` took 2,737, 2,560 and 2,969 CPU s, bench `model` 440, 429 and 456 CPU s and bench `phase` 1,066 to 1,211 CPU s a run at tt, ss and ff, and its figures are those of the tables below.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit e82cb49, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF OPEN` (exit 0): 36 of the 38 rows met, the two missed rows (`code_step` at ss and `path_duty`) and the two goals that signoff's goals check cannot see on the pending list, and all three planted faults caught. It took 95 minutes 47 seconds of wall time on eight cores (2 minutes 20 seconds of tests), over the 90 minutes that CI aims at: bench `flow` started 35 minutes into the run and took 46 minutes on two threads, and the faults ran after it for 17 minutes. The flow now runs on six threads, which routed the same layout with the same slacks in 22.5 minutes on a loaded machine outside CI; no whole run of `.ci/run` has been made with it yet. In that run bench `lane` took 3,000, 2,799 and 3,295 CPU s, bench `phase` 1,235 to 1,461 CPU s a run, bench `codestep` 419 and 473 CPU s, and bench `flow` 3,803 CPU s against the plan's 900 (pending `flow-cpu`).
+
+### Every row
+
+Each row of the specification and of the project's own configuration, with its figure at each corner of that run (`2x` is `wire_scale` 2), its limit, where the figure comes from and whether it is met. `signoff/pending` gives the reason for every row that is missed.
+
+| Row | Meaning | tt | ss | ff | tt, 2x | ss, 2x | ff, 2x | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `channel_loss` | insertion loss of the package and route model at 8 GHz | 6.148 |  |  |  |  |  | at least 6.0, at most 6.3 dB | schematic | met |
+| `prbs_tt` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 |  |  |  |  |  | at most 0 bits | schematic | met |
+| `prbs` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 | 0 | 0 |  |  |  | at most 0 bits | schematic | met |
+| `prbs_bits` | bits compared with those sent, after the lane has settled (two PRBS7 periods) | 264 | 264 | 264 |  |  |  | at least 254 bits | schematic | met |
+| `phase_codes` | codes measured on transistors, interpolator and delay buffer together | 256 | 256 | 256 |  |  |  | at least 256 codes | schematic | met |
+| `phase_turns` | phase advance from code 0 through code 255 and back to code 0 | 0.9994 | 1.001 | 0.9997 |  |  |  | at least 0.99, at most 1.01 periods | schematic | met |
+| `phase_step` | largest step between adjacent codes, in either direction, the wrap from 255 to 0 included | 1.831 | 1.889 | 1.506 |  |  |  | at most 2.2 ps | schematic | met |
+| `phase_inl` | largest integral nonlinearity over the 256 codes, in degrees of the 8 GHz period | 2.99 | 6.359 | 4.392 |  |  |  | at most 16 deg | schematic | met |
+| `phase_step_2x` | largest phase step with every wire load doubled |  |  |  | 1.637 | 1.815 | 1.895 | at most 2.2 ps | schematic | met |
+| `phase_inl_2x` | largest integral nonlinearity with every wire load doubled |  |  |  | 4.091 | 8.151 | 3.292 | at most 16 deg | schematic | met |
+| `slicer_residual` | largest slicer offset left after trim, over the mismatch samples | 5.688 | 5.313 | 5.313 |  |  |  | at most 12 mV | schematic | met |
+| `slicer_samples` | mismatch samples in the slicer bench, each with its own fixed seed | 20 | 20 | 20 |  |  |  | at least 20 samples | schematic | met |
+| `slicer_trim_range` | smaller of the two offset-trim ranges, positive and negative, input-referred | 45.45 | 61.95 | 42.57 |  |  |  | at least 40 mV | schematic | met |
+| `ctle_eye_height` | differential eye height at the CTLE output, PRBS7 through the channel |  | 297.6 |  |  |  |  | at least 60 mV | schematic | met |
+| `ctle_eye_width` | eye width at the CTLE output at zero differential, PRBS7 through the channel |  | 0.9298 |  |  |  |  | at least 0.5 UI | schematic | met |
+| `energy` | supply energy per bit of the transistor lane, interpolators and clock buffers included | 0.3532 |  |  |  |  |  | at most 1.0 pJ/bit | schematic | met |
+| `lock_slips` | cycle slips of the model at +300 ppm and at -300 ppm after lock | 0 | 0 | 0 |  |  |  | at most 0 slips | model estimate | met |
+| `lock_errors` | bit errors of the model at +300 ppm and at -300 ppm after lock | 0 | 0 | 0 |  |  |  | at most 0 bits | model estimate | met |
+| `lock_bits` | bits checked by the model after lock, both signs of offset together | 16,000,000 | 16,000,000 | 16,000,000 |  |  |  | at least 2000000 bits | model estimate | met |
+| `cold_training` | cold training, offset calibration then CDR acquisition, worst case | 0.7235 | 0.7235 | 0.7235 |  |  |  | at most 5 us | model estimate | met |
+| `resume` | resume to error-free after up to 100 us idle at +-300 ppm, bias start-up from transistors included | 97 | 129 | 97 |  |  |  | at most 300 ns | model estimate | met |
+| `resume_stretch` | resume to error-free, stretch goal | 97 | 129 | 97 |  |  |  | at most 150 ns | model estimate | met (stretch) |
+| `margin_agreement` | model against transistors on the sampling margin, same corner and codes | 0.62 | 2.41 | 0.19 |  |  |  | at most 20 % | schematic against model | met |
+| `logic_failures` | failing cases of the self-checking logic bench around the model | 0 |  |  |  |  |  | at most 0 cases | RTL | met |
+| `logic_reset_unknowns` | outputs of the logic that are unknown after reset in Icarus | 0 |  |  |  |  |  | at most 0 outputs | RTL | met |
+| `flow_violations` | routing violations of the logic in the kit's stock OpenROAD flow | 0 |  |  |  |  |  | at most 0 violations | routed logic | met |
+| `flow_setup_slack` | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0109 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `flow_hold_slack` | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0105 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `cal_residual` | largest slicer offset left by calibration on the model, the far end sending PRBS7 through the CTLE's calibration leak | 4.116 | 4.761 | 3.051 |  |  |  | at most 12 mV | model estimate | met |
+| `idle_current` | supply current of the idle lane (pd, park and div_rst high) as a share of its mean active supply current over the compared bits | 0.404 | 0.532 | 0.41 |  |  |  | at most 2 % | schematic | met |
+| `setup_left` | setup time left at the first demux flip-flops, slicer clock moved later, 1 mV at the slicer | 62.5 | 60 | 62.5 |  |  |  | at least 0 ps | schematic | met |
+| `hold_left` | hold time left at the first demux flip-flops, slicer clock moved earlier, 210 mV at the slicer | 38 | 28 | 44 |  |  |  | at least 0 ps | schematic | met |
+| `setup_left_2x` | setup time left at the first demux flip-flops with every wire load doubled |  |  |  | 60 | 52.5 | 62.5 | at least 0 ps | schematic | met |
+| `hold_left_2x` | hold time left at the first demux flip-flops with every wire load doubled |  |  |  | 36 | 22 | 44 | at least 0 ps | schematic | met |
+| `path_spacing` | data-to-edge spacing error from threshold mismatch of refbuf and both phase paths, 3 sigma about the mean over 12 fixed seeds and six codes, the larger of the pairs D0 to E0 and D1 to E1 | 3.96 |  |  |  |  |  | at most 4.0 ps | schematic | met |
+| `path_duty` | duty error from threshold mismatch, the rise of each complement clock (D1, E1) less half a period after its true clock, 3 sigma about the mean over 12 fixed seeds and six codes, the larger path; the loop splits it between D0 and D1, so the mask's 1.0 ps duty row bears 2.0 ps | 3.66 |  |  |  |  |  | at most 2.0 ps | schematic | missed |
+| `path_mismatch_seeds` | fixed seeds of the path mismatch bench that ran to the end | 12 |  |  |  |  |  | at least 12 seeds | schematic | met |
+| `slicer_table` | distance of the measured worst slicer residual from its entry in lanemodel/corners/slicer_residual.json, which the model's lock runs use | 0 | 0 | 0 |  |  |  | at most 0.5 mV | schematic | met |
+| `code_step` | largest distance of a rising sampling-clock edge from both the old and the new phase when the phase code steps by 1 or 8 across a quadrant boundary from its register while the clocks run |  | 2.903 | 2.119 |  |  |  | at most 2.2 ps | schematic | missed |
 
 ### Transistor lane
 
@@ -27,30 +73,30 @@ Each column is the run of bench `lane` at its corner in the clean-clone run name
 | PRBS7 bits compared | 264 | 264 | 264 | at least 254 |
 | Bit errors in those bits | 0 | 0 | 0 | 0 |
 | Supply energy per bit | 0.353 pJ | 0.283 pJ | 0.462 pJ | at most 1.0 pJ (tt) |
-| Smallest differential at the data sampling instants, transistors | 150.9 mV | 143.3 mV | 145.2 mV | |
-| The same on the model, at the same codes and bits | 152.8 mV | 146.8 mV | 144.9 mV | |
-| Margin error of the model | 1.24 % | 2.44 % | 0.20 % | at most 20 % |
+| Smallest differential at the data sampling instants, transistors | 151.0 mV | 143.3 mV | 145.2 mV | |
+| The same on the model, at the same codes and bits | 150.0 mV | 146.8 mV | 145.5 mV | |
+| Margin error of the model | 0.62 % | 2.41 % | 0.19 % | at most 20 % |
 | Largest data-clock crossing difference, model against transistors | 0.159 ps | 0.077 ps | 0.126 ps | at most 2 ps |
-| Idle supply current (`pd`, `park`, `div_rst` high) | 32.4 uA | 35.5 uA | 41.0 uA | |
-| Idle current as a share of the active current | 0.401 % | 0.522 % | 0.408 % | at most 2 % (project row) |
-| CPU of the bench | 2,737 s | 2,560 s | 2,969 s | 4,000 s budget |
+| Idle supply current (`pd`, `park`, `div_rst` high) | 32.6 uA | 36.2 uA | 41.3 uA | |
+| Idle current as a share of the active current | 0.404 % | 0.532 % | 0.410 % | at most 2 % (project row) |
+| CPU of the bench | 3,000 s | 2,799 s | 3,295 s | 4,000 s budget |
 
 These runs compare 264 bits a corner, which shows that the lane carries data at every corner and proves no low error rate. The lane's start at each corner is described in `doc/notes/lane.rst`, and the agreement with the model in `doc/notes/model_agreement.rst`.
 
 ### Model estimates
 
-Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its lock runs take each corner's worst measured slicer residual in the harmful direction (18.1, 10.8 and 22.7 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table holds the figures of the clean-clone CI run named above.
+Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 23.6 mV rms, the largest spread that bench `slicer` measures, and its lock runs take each corner's worst measured slicer residual in the harmful direction (5.69, 5.31 and 5.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table holds the figures of the clean-clone CI run named above.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Bits checked after lock, at +300 and -300 ppm, spacing error +4 and -4 ps, duty error +3.7 and -3.7 ps | 16,000,000 | 16,000,000 | 16,000,000 | at least 2,000,000 |
 | Bit errors and cycle slips in those bits | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Smallest data margin in the lock runs | 121.2 mV | 111.8 mV | 117.6 mV | |
+| Smallest data margin in the lock runs | 134.0 mV | 116.2 mV | 134.0 mV | |
 | Worst cold training, 12 seeded starts at 0 and ±300 ppm | 0.724 us | 0.724 us | 0.724 us | at most 5 us |
-| Largest offset left by calibration, far end sending | 2.00 mV | 2.90 mV | 1.80 mV | at most 12 mV (project row) |
+| Largest offset left by calibration, far end sending | 4.12 mV | 4.76 mV | 3.05 mV | at most 12 mV (project row) |
 | Worst resume after 10 and 100 us idle at ±300 ppm, bias start-up included | 97 ns | 129 ns | 97 ns | at most 300 ns (150 ns stretch) |
 | Bias start-up from the `pd` release, transistors | 1.862 ns | 2.817 ns | 1.192 ns | |
-| CPU of the bench | 440 s | 429 s | 456 s | 600 s budget |
+| CPU of the bench | 441 s | 420 s | 459 s | 600 s budget |
 
 A run of 16,000,000 bits with no error bounds the error rate below about 2e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
 
@@ -67,19 +113,19 @@ These benches run in CI at the corners shown, and the figures below are those of
 | Largest INL | 2.99 deg | 6.36 deg | 4.39 deg | at most 16 deg |
 | The same with every wire load doubled | 4.09 deg | 8.15 deg | 3.29 deg | at most 16 deg |
 | Data-to-edge spacing error over 256 codes, nominal paths | 0.092 ps | 0.386 ps | 0.072 ps | |
-| CPU of a sweep, four segments, wire_scale 1 and 2 | 1,111 and 1,108 s | 1,102 and 1,066 s | 1,205 and 1,211 s | 1,500 s budget |
-| Slicer residual after trim, worst of 20 seeds (`slicer`) | 18.07 mV | 10.81 mV | 22.69 mV | at most 12 mV (missed at tt and ff) |
-| Smallest trim range of 20 seeds | 12.06 mV | 17.94 mV | 7.94 mV | at least 40 mV (missed) |
+| CPU of a sweep, four segments, wire_scale 1 and 2 | 1,335 and 1,328 s | 1,325 and 1,275 s | 1,461 and 1,235 s | 1,500 s budget |
+| Slicer residual after trim, worst of 20 seeds (`slicer`) | 5.69 mV | 5.31 mV | 5.31 mV | at most 12 mV |
+| Smallest trim range of 20 seeds | 45.45 mV | 61.95 mV | 42.57 mV | at least 40 mV |
 | Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | goal |
-| CPU of the slicer bench | 471 s | 433 s | 479 s | 600 s budget |
+| CPU of the slicer bench | 514 s | 462 s | 494 s | 600 s budget |
 | Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 62.5 ps | 60.0 ps | 62.5 ps | at least 0 (project row) |
 | The same with every wire load doubled | 60.0 ps | 52.5 ps | 62.5 ps | at least 0 (project row) |
 | Hold time left, 210 mV at the slicer | 38 ps | 28 ps | 44 ps | at least 0 (project row) |
 | The same with every wire load doubled | 36 ps | 22 ps | 44 ps | at least 0 (project row) |
 | Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.90 ps | 2.12 ps | at most 2.2 ps (project row, missed at ss) |
-| CPU of the code-step bench | | 555 s | 640 s | 600 s budget |
+| CPU of the code-step bench | | 419 s | 473 s | 600 s budget |
 
-The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are missed because the trim unit's weak-inversion mirrors spread the trim step under mismatch (`doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 700 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
+The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are met since the trim unit's mirrors and banks were made 16 times wider against that mismatch, and those wider mirrors settle too slowly after `pd` falls at tt and ff (pending `slicer-trim-settle`, `doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 872 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
 
 How each margin moves when every wire load doubles, and the runs at the crossed corners, are in `doc/wire_loads.rst` and `doc/notes/crossed_corners.rst`.
 
@@ -87,12 +133,14 @@ How each margin moves when every wire load doubles, and the runs at the crossed 
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Failing cases of the logic bench (20 cocotb cases around the model) | 0 | 0 | `signoff sim signoff/imphase.toml logic --corner tt`, measured tt parameters |
+| Failing cases of the logic bench (23 cocotb cases around the model, traffic after lock among them) | 0 | 0 | bench `logic`, measured tt parameters |
 | Logic outputs unknown after reset in Icarus | 0 | 0 | the same run |
+| Routing violations of the logic in the kit's stock OpenROAD flow | 0 | 0 | bench `flow`, routed logic |
+| Worst setup and hold slack at the slow and fast corners, 5 % derate | 10.9 ps and 10.5 ps | at least 0 | the same run |
 | Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | bench `channel` |
-| CTLE output eye height and width at ss | 297.9 mV and 0.929 UI | at least 60 mV and 0.5 UI | `signoff sim signoff/imphase.toml ctle --corner ss`, schematic |
-| Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 119.4 and 102.4 mV | 20 mV design target | the same run |
-| Slicer trim range of the nominal slicer, no mismatch | +57.4 and -57.8 mV | | `benches/design/slicer_trip.sp` at tt, schematic |
+| CTLE output eye height and width at ss | 297.6 mV and 0.930 UI | at least 60 mV and 0.5 UI | bench `ctle` at ss, schematic |
+| Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 121.0 and 103.3 mV | 20 mV design target | the same run |
+| Trip point of the nominal slicer at trim code +31 and -31, no mismatch | +81.0 and -81.0 mV | | `make params` at tt, schematic (`lanemodel/corners/tt.json`) |
 
 The model's training trace and margin scan at tt, and the margin scans at tt, ss and ff (`make model-plots`, on the parameter sets in `lanemodel/corners/`, model estimates with noise and jitter off):
 
@@ -109,6 +157,10 @@ The eye at the CTLE output, drawn by `make plots` from a lane run at tt made bef
 ![CTLE output eye, lane at tt](doc/img/eye_ctle_tt.png)
 
 ![Channel insertion loss](doc/img/channel_loss.png)
+
+The logic routed by the kit's stock OpenROAD flow (metal 2 to metal 7, `flow/layout_image.py`, from a run of bench `flow` outside CI with the same constraints):
+
+![Routed logic](doc/img/flow_layout.png)
 
 ## Running it
 
