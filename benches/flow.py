@@ -12,15 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from imphase import flow  # noqa: E402
+from imphase.lane import cpu_seconds  # noqa: E402
 
 RESULTS = Path("results") / "asap7" / "rx_logic" / "base"
 REPORTS = Path("reports") / "asap7" / "rx_logic" / "base"
 LOGS = Path("logs") / "asap7" / "rx_logic" / "base"
-
-
-def cpu_seconds():
-    times = os.times()
-    return times.user + times.system + times.children_user + times.children_system
 
 
 # Detailed routing sets the bench's wall time and starts late in a CI run, once

@@ -191,6 +191,12 @@ def stop_time(first_load, count):
     return float(load_times(first_load, count)[-1] + LOAD_PS + PERIOD_PS / 2)
 
 
+def register_bit(name, first_level):
+    """Register bit of pin name, fed from s_name; a bit that starts high is set, one that starts low is reset."""
+    preset = "reset_n vdd" if first_level else "vdd reset_n"
+    return f"Xr_{name} s_{name} rclk {preset} {name} vdd 0 code_bit"
+
+
 def circuit_lines(codes, netlist_file, kit_file, first_load, held=False):
     """Circuit of refbuf and both phase paths with their lane loads, the code stepped from a register.
 
@@ -251,9 +257,7 @@ def circuit_lines(codes, netlist_file, kit_file, first_load, held=False):
         for name in pin_names(path):
             if name in moving:
                 lines.append(f"V{name} s_{name} 0 pwl({_pwl(levels[name], inputs)})")
-                # a bit that starts high is set, one that starts low is reset
-                preset = "reset_n vdd" if levels[name][0] else "vdd reset_n"
-                lines.append(f"Xr_{name} s_{name} rclk {preset} {name} vdd 0 code_bit")
+                lines.append(register_bit(name, levels[name][0]))
             else:
                 tie = "0" if levels[name][0] else "vdd"
                 lines.append(f"Xr_{name} {tie} {name} vdd 0 code_hold")
@@ -319,9 +323,8 @@ def register_lines(codes, kit_file):
         for name in pin_names(path):
             if name in moving:
                 level = "{vdd}" if levels[name][0] else "0"
-                preset = "reset_n vdd" if levels[name][0] else "vdd reset_n"
                 lines.append(f"V{name} s_{name} 0 {level}")
-                lines.append(f"Xr_{name} s_{name} rclk {preset} {name} vdd 0 code_bit")
+                lines.append(register_bit(name, levels[name][0]))
                 lines.append(_wire(name, PIN_WIRE_FF))
     lines += ["", "* 1 GOhm on every node, without which the flip-flops alone find no answer at ff",
               ".option rshunt=1e9"]

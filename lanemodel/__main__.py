@@ -3,10 +3,10 @@
 import argparse
 import json
 import math
-import resource
 import sys
 from pathlib import Path
 
+from imphase.lane import cpu_seconds
 from imphase.spice import SpiceError
 from lanemodel import channel, plots, scenarios
 from lanemodel.clock import CodeMap
@@ -14,13 +14,6 @@ from lanemodel.params import CODES, ParameterError, assumption, load
 
 PPMS = (300.0, -300.0)
 IDLES = (10e-6, 100e-6)
-
-
-def cpu_seconds():
-    """CPU seconds of this process and of its ngspice runs."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def phase_code(text):
