@@ -111,8 +111,9 @@ Findings of the first review
        distance of a sampling edge from both phases is 2.12 ps at ff (row
        ``code_step`` met) and 2.90 ps at ss, where an 8-code step across a
        quadrant boundary is 7.15 ps at the clocks (pending, three attempts
-       recorded). The bench takes 563 and 687 CPU s at ss and ff against its
-       600 s budget (pending ``codestep-cpu``).
+       recorded). The bench, one ngspice run of eight steps from its operating
+       points, took 419 and 473 CPU s at ss and ff in the clean-clone run at
+       commit e82cb49, within its 600 s budget.
    * - R8
      - The recovered domain resumed with stale lock state, and an
        ``rclk``-synchronous reset cannot act while ``rclk`` is stopped.
@@ -289,7 +290,9 @@ field names below are those of the register map in ``doc/logic.rst``.
        start), ``model`` 440, 429 and 456 CPU s, ``phase`` 1,066 to 1,211 CPU s
        a run over its six runs, ``slicer`` 433 to 479 CPU s, ``timing`` 130 to
        214 CPU s, ``mismatch`` 700 CPU s and ``codestep`` 555 and 640 CPU s at
-       ss and ff, the last over its 600 s budget (pending ``codestep-cpu``).
+       ss and ff, the last over its 600 s budget. The code-step walk then became
+       one run from its operating points, which took 419 and 473 CPU s in the
+       clean-clone run at commit e82cb49.
        Its benches finished 53 minutes after the run started, build and tests
        included. ``.ci/run`` prints the wall time of the whole run at its end.
    * - L5
