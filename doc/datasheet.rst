@@ -895,7 +895,8 @@ lands from both the old and the new phase (``doc/notes/codestep.rst``).
      - 2.90 ps
      - 2.12 ps
      - at most 2.2 ps (project row, missed at ss)
-   * - The same for the half-period step (first ``rclk`` edge after resume)
+   * - The same for a half-period step (a bench figure: only a phase
+       register that lost its state makes this step, never resume)
      - 5.24 ps
      - 28.43 ps
      -
@@ -941,7 +942,7 @@ Bench ``slicer`` draws every device's threshold with sigma(Vth) =
      - 22.88 mV
      - 23.57 mV
      - 23.33 mV
-     - goal, reported
+     - 15 mV (stretch row ``slicer_before_sigma``, gates nothing)
    * - Trip point of the nominal slicer at code +31 and -31, no mismatch
        (``make params``, ``lanemodel/corners/``)
      - +81.0 and -81.0 mV
@@ -1102,9 +1103,13 @@ parts or checks that are not built, not run or not met in full.
        to settle after ``pd`` falls, against the 13 ns before the first
        decision. A fix is measured on a copy and not applied.
      - ``doc/notes/slicer.rst``
-   * - Goals ``slicer.before_sigma_mv`` and ``model.bias_startup_ns``
-     - Not seen by signoff's goals check. The benches print both at every
-       corner.
+   * - ``slicer_before_sigma``
+     - Stretch row, printed at every corner and gating nothing. The offset
+       before trim is 22.88 to 23.57 mV rms against the 15 mV target.
+     - ``doc/notes/slicer.rst``
+   * - ``bias_startup``
+     - Stretch row, printed at every corner. The figure still comes from a
+       bias bench with stand-in loads, not from the lane's own bias tree.
      - ``signoff/pending``
    * - Lane with every wire load doubled
      - 60 errors in 264 bits at ss, from the divider release chain
@@ -1114,8 +1119,11 @@ parts or checks that are not built, not run or not met in full.
        outside CI and not run with doubled loads
      - ``doc/notes/demux.rst``
    * - Half-period code step
-     - no row. An edge 5.24 ps from both phases at ss and 28.4 ps at ff, with
-       runt pulses of 20 ps at ff.
+     - no row. A bench figure, not a figure of the lane: the code-step bench
+       jumps half a period, which in the lane only a phase register that lost
+       its state would do (resume keeps the code and moves no pin). It leaves
+       an edge 5.24 ps from both phases at ss and 28.4 ps at ff, with runt
+       pulses of 20 ps at ff.
      - ``doc/notes/codestep.rst``
    * - Bench ``slicer`` at ss with doubled loads
      - no figure. A slicer on a zero input has not decided when the bench

@@ -110,7 +110,11 @@ from the nearer of the two phases, modulo 125 ps. ``edge_distance_ps`` is the
 largest over the steps by 1 and 8, with the step and clock where it occurred.
 The half-period step is given apart as ``half_step_distance_ps``. A jump to the
 inverse phase puts an edge wherever the pins happen to switch, so the limit
-for steps between nearby phases does not apply to it.
+for steps between nearby phases does not apply to it. In the lane the decode
+register and the phase accumulator stay outside the idle reset and the hold
+keeps the code, so resume moves no pin. Only a register that lost its state
+would make this step, and its figures are those of the bench, not of the
+lane.
 The narrowest high and low pulses of any clock from the first load on are the
 runt figures.
 

@@ -116,7 +116,7 @@ These benches run in CI at the corners shown, and the figures below are those of
 | CPU of a sweep, four segments, wire_scale 1 and 2 | 1,335 and 1,328 s | 1,325 and 1,275 s | 1,461 and 1,235 s | 1,500 s budget |
 | Slicer residual after trim, worst of 20 seeds (`slicer`) | 5.69 mV | 5.31 mV | 5.31 mV | at most 12 mV |
 | Smallest trim range of 20 seeds | 45.45 mV | 61.95 mV | 42.57 mV | at least 40 mV |
-| Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | goal |
+| Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | 15 mV (stretch row) |
 | CPU of the slicer bench | 514 s | 462 s | 494 s | 600 s budget |
 | Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 62.5 ps | 60.0 ps | 62.5 ps | at least 0 (project row) |
 | The same with every wire load doubled | 60.0 ps | 52.5 ps | 62.5 ps | at least 0 (project row) |
