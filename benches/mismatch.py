@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 from imphase import lane, spice  # noqa: E402
 from imphase import mismatch  # noqa: E402
 from imphase import phase_sweep as sweep  # noqa: E402
+from lanemodel.params import assumption, excess  # noqa: E402
 
 CODES = (0, 34, 64, 128, 161, 192)
 SEEDS = 12
@@ -191,6 +192,12 @@ def main(argv=None):
                    + " ".join(f"{name}_ps" for name in mismatch.COLUMNS) + " (seed 0 is nominal)")
         print_codes(f"--- sigma over {len(done)} seeds, less nominal", table.std(axis=0, ddof=1), codes)
         values = mismatch.summary(table, nominal, done, codes)
+
+        # the model's duty and spacing errors against the larger path
+        for group, name in (("duty", "duty_error_s"), ("spacing", "spacing_error_s")):
+            values[f"model_{group}_excess_ps"] = excess(name, values[f"{group}_3sigma_ps"], 1e-12)
+            log(f"model {group} error {assumption(name) * 1e12:g} ps (lanemodel/params.py) against "
+                f"{values[f'{group}_3sigma_ps']:.4f} ps at 3 sigma here")
         for group in mismatch.GROUPS:
             log(f"worst {group} of any seed: {values[f'worst_{group}_ps']:+.3f} ps, seed "
                 f"{values[f'worst_{group}_seed']}, code {values[f'worst_{group}_code']}")

@@ -14,7 +14,7 @@ from imphase import lane, parameters  # noqa: E402
 from lanemodel import logic, scenarios  # noqa: E402
 from lanemodel.loop import ModelError  # noqa: E402
 from lanemodel.params import (ASSUMPTIONS, RESIDUAL_TABLE, SLICERS, ParameterError,  # noqa: E402
-                              assumption, load, slicer_residual)
+                              assumption, load, relative_differences, slicer_residual)
 
 LOCK_PPMS = (300.0, -300.0)
 LOCK_SPACING_SIGNS = (1, -1)
@@ -24,6 +24,9 @@ TRAINING_PPMS = (0.0, 300.0, -300.0)
 RESUME_PPMS = (300.0, -300.0)
 IDLES = (10e-6, 100e-6)
 SEEDS = 4
+
+# committed typical set, on which the logic bench runs
+TYPICAL_SET = lane.ROOT / "lanemodel" / "corners" / "tt.json"
 
 # Calibration ends within about 0.5 us, so a run with the far end silent
 # that does not lock is stopped at 5 us.
@@ -79,11 +82,36 @@ def lock_run(params, ppm, bits, residual_v, spacing, duty):
         log(f"{name}: {error}, 0 bits counted")
         return {"ppm": ppm, "spacing_s": spacing, "duty_s": duty, "seed": 1, "bits": 0, "errors": 0,
                 "slips": 0, "failed": str(error)}
+    if result["cal_fail"]:
+        # The residual hook would stand in for trims that could not cancel the offsets,
+        # so the run counts no bits and row lock_bits fails with a number.
+        log(f"{name}: cal_fail set by the calibration, 0 bits counted")
+        return {"ppm": ppm, "spacing_s": spacing, "duty_s": duty, "seed": 1, "bits": 0, "errors": 0,
+                "slips": 0, "failed": "cal_fail"}
     log(f"{name}: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
         f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
         f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
         f"{result['cpu_s']:.1f} CPU s")
     return result
+
+
+def drawn_offsets(params, seeds):
+    """Log each seed's offsets before trim against the trim range; the seeds with one beyond it."""
+    trip = params.trim.trip_v
+    log(f"trim range of the model at {params.corner}: {min(trip[0], trip[-1]) * 1e3:+.2f} to "
+        f"{max(trip[0], trip[-1]) * 1e3:+.2f} mV (trip points at codes -31 and +31)")
+    beyond = []
+    for seed in seeds:
+        offsets = scenarios.before_trim_offsets(seed)
+        outside = scenarios.beyond_range(params, offsets)
+        drawn = ", ".join(f"{name} {value * 1e3:+.2f}" for name, value in zip(SLICERS, offsets))
+        if outside:
+            beyond.append(seed)
+            log(f"seed {seed}: offsets before trim {drawn} mV, beyond the trim range on {', '.join(outside)}, "
+                "so its calibration must report cal_fail")
+        else:
+            log(f"seed {seed}: offsets before trim {drawn} mV, within the trim range")
+    return beyond
 
 
 def training_runs(params, seeds):
@@ -104,6 +132,8 @@ def training_runs(params, seeds):
                 outcome = f"no lock within {result['limit_s'] * 1e6:g} us"
             if result["cal_fail"]:
                 outcome += ", cal_fail set"
+            if result["beyond_range"]:
+                outcome += f", offset beyond the trim range on {', '.join(result['beyond_range'])}"
             left = ", ".join(f"{name} {value * 1e3:+.2f}" for name, value in zip(SLICERS, result["thresholds_v"]))
             log(f"cold training {ppm:+g} ppm seed {seed}: {outcome}, "
                 f"{result.get('check_errors', '-')} errors in {result.get('check_bits', 0)} bits after lock, "
@@ -140,11 +170,24 @@ def resume_runs(params, seeds):
                     continue
                 runs.append(result)
                 locked = result["locked_s"]
+                if result["cal_fail"]:
+                    log(f"resume after {idle * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: cal_fail set by the "
+                        "cold training before the idle")
                 log(f"resume after {result['idle_s'] * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: locked "
                     + (f"{locked * 1e9:.1f} ns" if locked is not None else "never")
                     + f", error-free from {result['resume_s'] * 1e9:.1f} ns (drift {result['drift_ui']:.2f} UI, "
                     f"bias wait {result['bias_wait_s'] * 1e9:.1f} ns), {result['cpu_s']:.1f} CPU s")
     return runs
+
+
+def typical_set_difference(params, path=TYPICAL_SET):
+    """Largest relative difference of this run's parameters from the committed typical set, in %, and its name."""
+    differences = relative_differences(params, load(Path(path)))
+    ranked = sorted(differences.items(), key=lambda item: item[1], reverse=True)
+    log(f"parameters of this run against {path.name}, largest relative differences: "
+        + ", ".join(f"{name} {value * 100:.3g} %" for name, value in ranked[:5]))
+    name, value = ranked[0]
+    return name, value * 100
 
 
 # figures
@@ -303,6 +346,16 @@ def main(argv=None):
     if params.trim.swapped:
         log("the trip point falls as the trim code rises, so calibration drives each offset the wrong way")
 
+    # the committed typical set against this run's own measurement
+    typical = None
+    if args.corner == "tt":
+        try:
+            typical = typical_set_difference(params)
+        except ParameterError as error:
+            log(f"no comparison with {TYPICAL_SET.relative_to(lane.ROOT)}: {error}")
+        else:
+            log(f"largest difference from {TYPICAL_SET.relative_to(lane.ROOT)}: {typical[1]:.4g} % in {typical[0]}")
+
     # logic library, rebuilt here if a source is newer
     log(f"logic: {logic.build()}")
 
@@ -314,10 +367,23 @@ def main(argv=None):
         log(f"smallest data margin in the lock runs: {closest['data_margin_v'] * 1e3:.1f} mV at "
             f"{closest['ppm']:+g} ppm, spacing {closest['spacing_s'] * 1e12:+g} ps, "
             f"duty {closest['duty_s'] * 1e12:+g} ps")
+    beyond = drawn_offsets(params, range(1, args.seeds + 1))
     trainings = training_runs(params, args.seeds)
     resumes = resume_runs(params, args.seeds)
     values = figures(locks, trainings, resumes, params.bias_startup_s)
     values["cal_residual_quiet_mv"] = quiet_residual(params, args.seeds) * 1e3
+    values["seeds_beyond_range"] = len(beyond)
+    if typical is not None:
+        values["tt_set_difference_pct"] = typical[1]
+
+    for run in trainings:
+        if run["beyond_range"] and not run["cal_fail"]:
+            log(f"cold training {run['ppm']:+g} ppm seed {run['seed']}: an offset lies beyond the trim range "
+                "and cal_fail stayed low")
+    if beyond:
+        failed = sorted({run["seed"] for run in trainings if run["cal_fail"]})
+        log(f"seeds {beyond} drew an offset beyond the trim range, and cal_fail was set in the trainings of "
+            f"seeds {failed}")
 
     slowest = worst(trainings, training_time)
     log(f"slowest cold training: {slowest['ppm']:+g} ppm seed {slowest['seed']}")

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from imphase import lane, spice  # noqa: E402
 from imphase import slicer_offset as offset  # noqa: E402
+from lanemodel.params import assumption, excess  # noqa: E402
 
 TABLE = spice.ROOT / "lanemodel" / "corners" / "slicer_residual.json"
 COMMAND = "python3 benches/slicer.py --corner CORNER --table lanemodel/corners/slicer_residual.json"
@@ -60,6 +61,11 @@ def write_table(path, corner, residual_mv, seeds):
     ordered = {"source": data.pop("source")}
     ordered.update({key: data[key] for key in sorted(data)})
     path.write_text(json.dumps(ordered, indent=2) + "\n")
+
+
+def model_sigma_excess(result):
+    """The model's offset spread before trim less this run's sample sigma, in mV."""
+    return excess("offset_before_trim_rms_v", result["before_sigma_mv"], 1e-3)
 
 
 def main(argv=None):
@@ -176,6 +182,11 @@ def main(argv=None):
     print(f"cpu_s = {lane.cpu_seconds():.1f}")
     difference = abs(result["residual_mv"] - table_entry(args.table or TABLE, args.corner))
     print(f"table_difference_mv = {difference:.3f}")
+
+    # the spread that the model draws its offsets before trim from
+    print(f"model offset spread {assumption('offset_before_trim_rms_v') * 1e3:g} mV (lanemodel/params.py) "
+          f"against {result['before_sigma_mv']:.3f} mV here", flush=True)
+    print(f"model_sigma_excess_mv = {model_sigma_excess(result):.3f}")
     return 0
 
 

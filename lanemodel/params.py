@@ -22,19 +22,22 @@ ASSUMPTIONS = {
     "residual_v": (12e-3, "the specification's limit on the slicer residual after trim, for a lock run "
                           "given no residual; the model bench takes each corner's worst measured residual "
                           "from the slicer bench's table"),
-    "offset_before_trim_rms_v": (23.6e-3, "spread of the slicer offsets that calibration starts from, the "
-                                          "largest sample sigma of bench slicer's 20 seeds (22.88, 23.57 and "
-                                          "23.33 mV at tt, ss and ff), whose smallest trim range under "
-                                          "mismatch is 42.6 mV"),
+    "offset_before_trim_rms_v": (23.6e-3, "spread of the slicer offsets that calibration starts from, drawn "
+                                          "unclipped so that an offset beyond its trim range ends in cal_fail, "
+                                          "and held by row model_offset_sigma at or above the sample sigma of "
+                                          "bench slicer's 20 seeds in the same run at every corner (22.88, 23.57 "
+                                          "and 23.33 mV at tt, ss and ff in the clean-clone CI run at e82cb49)"),
     "spacing_error_s": (4.0e-12, "data-to-edge spacing error of the clock paths at 3 sigma that the slicer "
-                                 "mask allows for path mismatch, held by the 12-seed mismatch run of refbuf "
-                                 "and both paths at tt (3.96 ps D1 to E1, 3.49 ps D0 to E0), applied to both "
-                                 "edge clocks with either sign in the lock runs"),
+                                 "mask allows for path mismatch, applied to both edge clocks with either sign "
+                                 "in the lock runs and held by row model_spacing at or above the larger pair "
+                                 "of the 12-seed mismatch run of refbuf and both paths at tt in the same run "
+                                 "(3.96 ps D1 to E1 and 3.49 ps D0 to E0 in the clean-clone CI run at e82cb49)"),
     "duty_error_s": (3.7e-12, "duty error of the clocks, as the rise of each complement clock (D1, E1) "
                               "against half a period after its true clock, applied with either sign in the "
-                              "lock runs: the 12-seed mismatch run of refbuf and both paths at tt measures "
-                              "3.66 ps at 3 sigma, more than the 2.0 ps that the mask's 1.0 ps duty row bears "
-                              "(the loop splits a duty error between D0 and D1)"),
+                              "lock runs and held by row model_duty at or above the larger path of the 12-seed "
+                              "mismatch run of refbuf and both paths at tt in the same run (3.66 ps at 3 sigma "
+                              "in the clean-clone CI run at e82cb49), more than the 2.0 ps that the mask's "
+                              "1.0 ps duty row bears (the loop splits a duty error between D0 and D1)"),
     "code_latency_s": (100e-12, "a new phase code reaches the clock pins after the CMOS part "
                                 "of the clock path, about 100 ps at tt"),
     "ck2g_after_clock_s": (90e-12, "ck2g rises after the falling edge of its 8 GHz clock "
@@ -360,3 +363,68 @@ def load(source):
     except json.JSONDecodeError as error:
         raise ParameterError(f"parameters are not JSON: {error}") from None
     return Parameters.from_dict(table)
+
+
+# the model's constants against what the benches measure
+def excess(name, measured, unit):
+    """An assumption less the figure that a bench measures for it, in the figure's unit.
+
+    unit is the figure's unit in the assumption's own (1e-12 for ps against
+    seconds, 1e-3 for mV against volts). The model covers the circuit while
+    the result is not negative.
+    """
+    value = assumption(name)
+    if isinstance(unit, bool) or not isinstance(unit, (int, float)) or not unit > 0:
+        raise ParameterError(f"unit {unit!r} is not a positive scale")
+    if isinstance(measured, bool) or not isinstance(measured, (int, float, np.floating)):
+        raise ParameterError(f"measured {name} is {measured!r}, not a number")
+    if not math.isfinite(measured) or measured < 0:
+        raise ParameterError(f"measured {name} is {measured!r}, not a finite spread")
+    return value / unit - float(measured)
+
+
+def _flat(table, prefix=""):
+    """Every entry of a parameter dict by its dotted name, source and corner left out."""
+    entries = {}
+    for key, value in table.items():
+        if key in ("source", "corner"):
+            continue
+        name = f"{prefix}{key}"
+        if isinstance(value, dict):
+            entries.update(_flat(value, f"{name}."))
+        else:
+            entries[name] = value
+    return entries
+
+
+def relative_differences(measured, committed):
+    """|measured - committed| / the larger magnitude of the two, for every entry of two parameter sets.
+
+    A list is judged as a whole, by its largest difference over its largest
+    magnitude, so that a sample near zero does not swell the figure. Code grids
+    must be equal, because the two sets would otherwise sample different points.
+    """
+    measured = _flat(load(measured).to_dict())
+    committed = _flat(load(committed).to_dict())
+    if set(measured) != set(committed):
+        raise ParameterError(f"the sets differ in entries {sorted(set(measured) ^ set(committed))}")
+    differences = {}
+    for name in committed:
+        new = np.atleast_1d(np.asarray(measured[name], dtype=float))
+        old = np.atleast_1d(np.asarray(committed[name], dtype=float))
+        if new.shape != old.shape:
+            raise ParameterError(f"{name} holds {new.size} values against {old.size}")
+        if name.endswith("codes"):
+            if not np.array_equal(new, old):
+                raise ParameterError(f"{name} is another grid of codes")
+            continue
+        scale = max(np.abs(new).max(), np.abs(old).max())
+        differences[name] = float(np.abs(new - old).max() / scale) if scale > 0 else 0.0
+    return differences
+
+
+def largest_difference(measured, committed):
+    """Name and value of the largest relative difference between two parameter sets."""
+    differences = relative_differences(measured, committed)
+    name = max(differences, key=differences.get)
+    return name, differences[name]

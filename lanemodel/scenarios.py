@@ -30,10 +30,24 @@ def cpu_seconds():
 
 
 def before_trim_offsets(seed):
-    """Slicer offsets that calibration starts from, seeded, within the trim range."""
+    """Slicer offsets that calibration starts from, seeded and unclipped.
+
+    An offset beyond its slicer's trim range is kept, so that the
+    calibration's range check (cal_fail) is exercised as on silicon.
+    """
     rng = np.random.default_rng([seed, 7])
     sigma = assumption("offset_before_trim_rms_v")
-    return np.clip(rng.normal(0.0, sigma, 4), -0.04, 0.04)
+    return rng.normal(0.0, sigma, 4)
+
+
+def beyond_range(params, offsets):
+    """Slicers whose offset no trim code can cancel, outside the trip points of codes -31 and +31."""
+    trip = load(params).trim.trip_v
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (len(SLICERS),) or not np.all(np.isfinite(offsets)):
+        raise ModelError(f"offsets {offsets!r} are not four finite values")
+    low, high = min(trip[0], trip[-1]), max(trip[0], trip[-1])
+    return [name for name, value in zip(SLICERS, offsets) if not low <= value <= high]
 
 
 def make_lane(params, ppm=0.0, seed=1, offsets=(0.0, 0.0, 0.0, 0.0), trace=False, tx_start_s=0.0,
@@ -201,7 +215,7 @@ def thresholds(link):
 
 # scenarios
 def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=False, registers=None,
-                  edge_shift=0, limit_s=TRAINING_LIMIT_S):
+                  edge_shift=0, limit_s=TRAINING_LIMIT_S, offsets=None):
     """Time from lane_en rising to locked, and the errors of the words that follow.
 
     The slicers start from seeded offsets (the before-trim assumption), the
@@ -209,15 +223,17 @@ def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=
     at a random phase. The far end keeps sending through calibration, so the
     slicers see the CTLE's calibration leak (pulse_cal) while the trims are
     searched, and thresholds_v holds what the trims leave. edge_shift moves the
-    edge word by whole UI, as a wrong divider release order would.
+    edge word by whole UI, as a wrong divider release order would. offsets
+    replaces the seeded draw.
     """
     cpu = cpu_seconds()
-    lane = make_lane(params, ppm, seed, offsets=before_trim_offsets(seed), trace=trace,
-                     edge_shift=edge_shift)
+    offsets = before_trim_offsets(seed) if offsets is None else np.asarray(offsets, dtype=float)
+    lane = make_lane(params, ppm, seed, offsets=offsets, trace=trace, edge_shift=edge_shift)
     start = enable(lane, registers)
     locked = until_locked(lane, start + limit_s)
     result = {"locked": locked, "train_s": lane.t - start if locked else math.inf, "limit_s": limit_s,
               "ppm": ppm, "seed": seed, "cal_fail": lane.state["cal_fail"],
+              "offsets_v": [float(value) for value in offsets], "beyond_range": beyond_range(params, offsets),
               "trims": [lane.link.trim(s) for s in range(4)], "thresholds_v": thresholds(lane.link),
               "code": lane.codes[0], "enabled_at": start}
     if locked:
@@ -237,9 +253,11 @@ def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=Non
 
     Calibration runs on the seeded before-trim offsets. When cal falls, every
     slicer's effective threshold becomes +-residual with the signs of
-    harmful_signs, and the loop then acquires and locks with them. Both edge
-    clocks run spacing_s late against the data clocks, and both complement
-    clocks (D1, E1) duty_s late against their true clocks, throughout. Errors are
+    harmful_signs, and the loop then acquires and locks with them. That
+    would hide a calibration that failed, so cal_fail is returned with the
+    run. Both edge clocks run spacing_s late against the data clocks, and
+    both complement clocks (D1, E1) duty_s late against their true clocks,
+    throughout. Errors are
     counted on the logic's words against the bits sent, slips on the sampled
     TX bit of every data decision.
     """
@@ -276,7 +294,7 @@ def lock(params, ppm=0.0, bits=2_000_000, residual_v=None, seed=1, registers=Non
         "realignments": realignments, "sample_bits": int(index.size),
         "sample_errors": int(np.sum(sent != decided)), "ppm": ppm, "seed": seed,
         "residual_v": residual_v, "signs": signs, "spacing_s": model.spacing_s, "duty_s": model.duty_s,
-        "train_s": locked_at - start,
+        "train_s": locked_at - start, "cal_fail": lane.state["cal_fail"],
         "lost_lock": sum(1 for t, name, level in lane.history if name == "locked" and level == 0
                          and t > locked_at),
         "cpu_s": cpu_seconds() - cpu,
@@ -310,6 +328,7 @@ def resume(params, ppm=0.0, idle_s=100e-6, seed=1, confirm_words=CONFIRM_WORDS, 
     start = enable(lane, registers)
     if not until_locked(lane, start + TRAINING_LIMIT_S):
         raise ModelError(f"no cold lock within {TRAINING_LIMIT_S * 1e6:g} us at {ppm:+g} ppm, seed {seed}")
+    cal_fail = lane.state["cal_fail"]
     lane.run_for(locked_s)
 
     # idle, shortened so that the drift ends at the fraction asked for; the
@@ -349,6 +368,7 @@ def resume(params, ppm=0.0, idle_s=100e-6, seed=1, confirm_words=CONFIRM_WORDS, 
         "drift_ui": ppm * 1e-6 * (restart - stopped) / UI if stopped is not None else math.nan,
         "bias_wait_s": bias_wait,
         "bias_covered": bias_wait is not None and bias_wait >= params.bias_startup_s,
+        "cal_fail": cal_fail,
         "locked_s": locked_at - wake if locked_at is not None else None,
     }
 

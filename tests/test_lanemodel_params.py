@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lanemodel.params import ASSUMPTIONS, UI, ParameterError, Parameters, Pulse, load, slicer_residual
+from lanemodel.params import (ASSUMPTIONS, UI, ParameterError, Parameters, Pulse, excess, largest_difference,
+                              load, relative_differences, slicer_residual)
 
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
 
@@ -195,3 +196,116 @@ def test_duty_error_covers_the_measured_mismatch_with_its_source():
     print(f"duty error {value * 1e12:g} ps: {source}")
     assert value == 3.7e-12
     assert "3.66 ps" in source and "complement" in source and "mask" in source
+
+
+@pytest.mark.parametrize("name, measured, unit, left", [
+    ("duty_error_s", 3.66, 1e-12, 0.04),
+    ("spacing_error_s", 3.96, 1e-12, 0.04),
+    ("spacing_error_s", 4.5, 1e-12, -0.5),
+    ("offset_before_trim_rms_v", 22.88, 1e-3, 0.72),
+    ("offset_before_trim_rms_v", 30.0, 1e-3, -6.4),
+])
+def test_excess_is_the_constant_less_the_measurement(name, measured, unit, left):
+    print(f"{name} less {measured:g} measured: {left:+g}")
+    assert excess(name, measured, unit) == pytest.approx(left, abs=1e-9)
+
+
+@pytest.mark.parametrize("measured, unit", [
+    (float("nan"), 1e-12), (float("inf"), 1e-12), (-0.1, 1e-12), ("3.66", 1e-12), (None, 1e-12), (True, 1e-12),
+    (3.66, 0.0), (3.66, -1e-12), (3.66, "ps"),
+])
+def test_excess_refuses_a_garbled_measurement(measured, unit):
+    print(f"refused: measured {measured!r} in unit {unit!r}")
+    with pytest.raises(ParameterError):
+        excess("duty_error_s", measured, unit)
+
+
+def test_excess_of_an_unknown_constant_is_refused():
+    with pytest.raises(KeyError):
+        excess("duty_error", 3.66, 1e-12)
+
+
+def changed(table, **entries):
+    """A copy of the set with entries (pulse__h_v for pulse.h_v) replaced, each by a function of its value."""
+    table = copy.deepcopy(table)
+    for name, change in entries.items():
+        node = table
+        *path, last = name.split("__")
+        for key in path:
+            node = node[key]
+        node[last] = change(node[last])
+    return table
+
+
+def test_equal_sets_differ_by_nothing(table):
+    differences = relative_differences(table, load(CASE))
+    print(f"{len(differences)} entries compared")
+    assert set(differences) >= {"pulse.h_v", "pulse_cal.dc_v", "trim.trip_v", "clock.en_s", "sample_delay_s",
+                                "noise_rms_v", "divider_latency_s", "bias_startup_s", "vdd"}
+    assert not any(name.endswith("codes") for name in differences)
+    assert max(differences.values()) == 0.0
+
+
+def test_relative_difference_known_answers(table):
+    print("pulse 2 % larger: 0.02/1.02; sample delay with its sign swapped: 2")
+    larger = changed(table, pulse__h_v=lambda values: [1.02 * value for value in values])
+    name, value = largest_difference(larger, table)
+    assert name == "pulse.h_v" and value == pytest.approx(0.02 / 1.02)
+    swapped = changed(table, sample_delay_s=lambda value: -value)
+    assert largest_difference(swapped, table) == ("sample_delay_s", pytest.approx(2.0))
+    doubled = changed(table, bias_startup_s=lambda value: 2 * value)
+    assert largest_difference(doubled, table) == ("bias_startup_s", pytest.approx(0.5))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_difference_in_either_order(table, order):
+    print("noise 1 % and divider latency 3 % off, then the other way round, and the sets swapped")
+    noise, latency = (1.01, 1.03)[::order]
+    other = changed(table, noise_rms_v=lambda value: noise * value,
+                    divider_latency_s=lambda value: latency * value)
+    expected = "divider_latency_s" if order == 1 else "noise_rms_v"
+    for pair in ((other, table), (table, other)):
+        name, value = largest_difference(*pair)
+        assert name == expected and value == pytest.approx(0.03 / 1.03)
+
+
+def other_trim_grid(table):
+    table["trim"]["codes"][1] = -20
+
+
+def shorter_pulse(table):
+    table["pulse"]["h_v"] = table["pulse"]["h_v"][:-8]
+
+
+def fewer_clock_codes(table):
+    for key in ("codes", "dp_s", "dn_s", "ep_s", "en_s"):
+        table["clock"][key] = table["clock"][key][:-1]
+
+
+@pytest.mark.parametrize("change", [other_trim_grid, shorter_pulse, fewer_clock_codes])
+def test_sets_on_other_grids_are_refused(table, change):
+    print(f"refused: {change.__name__.replace('_', ' ')}")
+    other = copy.deepcopy(table)
+    change(other)
+    load(other)
+    with pytest.raises(ParameterError):
+        relative_differences(other, table)
+
+
+def test_missing_or_garbled_committed_set_is_refused(table, tmp_path):
+    with pytest.raises(ParameterError):
+        relative_differences(table, tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps(table)[:-40])
+    with pytest.raises(ParameterError):
+        relative_differences(table, garbled)
+
+
+@pytest.mark.parametrize("name, row", [
+    ("duty_error_s", "model_duty"),
+    ("spacing_error_s", "model_spacing"),
+    ("offset_before_trim_rms_v", "model_offset_sigma"),
+])
+def test_measured_constants_name_the_row_that_holds_them(name, row):
+    print(f"{name} is held by row {row}")
+    assert f"held by row {row} at or above" in ASSUMPTIONS[name][1]

@@ -65,6 +65,43 @@ def test_swapped_trim_sign_fails_calibration(params):
     assert min(abs(value) for value in result["thresholds_v"]) > 40e-3
 
 
+def test_offsets_before_trim_are_not_clipped(params):
+    print("seed 2 draws +70.2 mV on d0, beyond the synthetic set's 55.8 mV trim range")
+    offsets = scenarios.before_trim_offsets(2)
+    assert offsets[0] == pytest.approx(70.18e-3, abs=0.01e-3)
+    assert scenarios.before_trim_offsets(2).tolist() == offsets.tolist()
+    assert scenarios.beyond_range(params, offsets) == ["d0"]
+    assert scenarios.beyond_range(params, scenarios.before_trim_offsets(1)) == []
+
+
+def test_range_check_known_answers(params):
+    print("the synthetic trim reaches -55.8 and +55.8 mV")
+    assert scenarios.beyond_range(params, [55.7e-3, -55.7e-3, 0.0, 0.0]) == []
+    assert scenarios.beyond_range(params, [0.0, 55.9e-3, -55.9e-3, 0.0]) == ["d1", "e0"]
+    assert scenarios.beyond_range(params, [0.0, 0.0, 0.0, -0.1]) == ["e1"]
+    table = copy.deepcopy(params.to_dict())
+    table["trim"]["trip_v"] = [-value for value in table["trim"]["trip_v"]]
+    assert scenarios.beyond_range(load(table), [0.0, 55.9e-3, 0.0, 0.0]) == ["d1"]
+    for garbled in ([0.0, 0.0, 0.0], [0.0, np.nan, 0.0, 0.0]):
+        with pytest.raises(scenarios.ModelError):
+            scenarios.beyond_range(params, garbled)
+
+
+@pytest.mark.parametrize("slicer, offset", [(1, 70e-3), (2, -70e-3)])
+def test_offset_beyond_range_reports_cal_fail(params, slicer, offset):
+    offsets = [5e-3, -5e-3, 5e-3, -5e-3]
+    offsets[slicer] = offset
+    result = scenarios.cold_training(params, 0.0, seed=1, check_words_count=64, offsets=offsets)
+    left = np.array(result["thresholds_v"])
+    print(f"{scenarios.SLICERS[slicer]} at {offset * 1e3:+g} mV: cal_fail {result['cal_fail']}, trims "
+          f"{result['trims']}, thresholds (mV) {np.round(left * 1e3, 1)}")
+    assert result["cal_fail"] == 1
+    assert result["beyond_range"] == [scenarios.SLICERS[slicer]]
+    assert result["trims"][slicer] == (31 if offset > 0 else -31)
+    assert abs(left[slicer]) == pytest.approx(70e-3 - 55.8e-3, abs=1e-6)
+    assert np.all(np.abs(np.delete(left, slicer)) < 4e-3)
+
+
 def test_calibration_without_leak_ends_within_a_step(params):
     table = copy.deepcopy(params.to_dict())
     table["pulse_cal"]["h_v"] = [0.0] * len(table["pulse_cal"]["h_v"])
@@ -99,7 +136,7 @@ def test_lock_is_error_free_without_slips(params):
     print({key: result[key] for key in ("bits", "errors", "slips", "realignments", "data_margin_v")})
     assert result["bits"] >= 64_000
     assert result["errors"] == 0 and result["slips"] == 0 and result["realignments"] == 0
-    assert result["sample_errors"] == 0
+    assert result["sample_errors"] == 0 and result["cal_fail"] == 0
 
 
 def test_harmful_residual_lowers_the_margin(params):
@@ -157,6 +194,8 @@ def test_lock_reports_its_duty_error(params):
           f"{result['data_margin_v'] * 1e3:.1f} mV")
     assert result["duty_s"] == 1e-12 and result["spacing_s"] == -4e-12
     assert result["errors"] == 0 and result["slips"] == 0
+    print("seed 2's d0 offset lies beyond the synthetic trim range, so the lock run reports cal_fail")
+    assert result["cal_fail"] == 1
 
 
 @pytest.mark.parametrize("dc, sign", [(20e-3, -1), (-20e-3, 1)])

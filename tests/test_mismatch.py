@@ -258,6 +258,9 @@ def test_seeds_give_the_planted_spread(monkeypatch, capsys, tmp_path):
     assert float(figures["worst_duty_ps"]) == pytest.approx(-0.5, abs=0.02)
     assert float(figures["nominal_spacing_ps"]) == pytest.approx(0.3, abs=0.02)
     assert (tmp_path / "run" / "mismatch.txt").is_file()
+    print("the model's 3.7 ps duty and 4.0 ps spacing errors less the larger path's 3 sigma")
+    assert float(figures["model_duty_excess_ps"]) == pytest.approx(3.7 - 3 * np.sqrt(1 / 7), abs=0.01)
+    assert float(figures["model_spacing_excess_ps"]) == pytest.approx(4.0 - 3 * np.sqrt(20 / 7), abs=0.01)
     deck = (tmp_path / "run" / "seed03" / "mismatch.sp").read_text()
     assert "tran 2p " in deck and "cells.spice" in deck
 
@@ -273,6 +276,14 @@ def test_a_failed_seed_fails_the_bench(monkeypatch, capsys, tmp_path):
     code, figures, _ = run_bench(monkeypatch, capsys, tmp_path, table, ["--seeds", "3", "--jobs", "1"])
     assert code != 0
     assert figures["seeds"] == "2" and figures["failed"] == "1"
+
+
+def test_no_model_figure_without_seeds(monkeypatch, capsys, tmp_path):
+    print("nominal paths alone: no 3 sigma, so no comparison with the model")
+    code, figures, _ = run_bench(monkeypatch, capsys, tmp_path,
+                                 lambda bench, seed: nominal_table(bench, [0, 96]), ["--seeds", "0"])
+    assert code == 0
+    assert "model_duty_excess_ps" not in figures and "model_spacing_excess_ps" not in figures
 
 
 def test_signoff_netlist_and_header_are_used(monkeypatch, capsys, tmp_path):
@@ -372,3 +383,18 @@ def test_clock_timing_known_answer():
     assert np.isfinite(delay[0]) and np.isnan(delay[1])
     with pytest.raises(ValueError):
         mismatch.clock_timing(t, np.zeros_like(t), clock, 0.7, spans, skip=2 * PERIOD)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_excess_takes_the_larger_path_in_either_order(order):
+    print("duty_d spread 0.8 ps and duty_e 1.6 ps at 1 sigma, then swapped: the model is held to the larger")
+    from lanemodel.params import excess
+
+    table = np.zeros((4, 1, len(mismatch.COLUMNS)))
+    unit = np.array([1.0, -1.0, 1.0, -1.0]) * np.sqrt(3 / 4)
+    first, second = (0.8 * unit, 1.6 * unit)[::order]
+    table[:, 0, mismatch.COLUMNS.index("duty_d")] = first
+    table[:, 0, mismatch.COLUMNS.index("duty_e")] = second
+    values = mismatch.summary(table, np.zeros((1, len(mismatch.COLUMNS))), [1, 2, 3, 4], [0])
+    assert values["duty_3sigma_ps"] == pytest.approx(4.8)
+    assert excess("duty_error_s", values["duty_3sigma_ps"], 1e-12) == pytest.approx(3.7 - 4.8)

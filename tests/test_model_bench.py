@@ -27,7 +27,8 @@ def lock_run(bits=1_000_000, errors=0, slips=0):
 
 def training_run(train_s, check_errors=0, cal_fail=0, thresholds_v=(1e-3, -1e-3, 0.5e-3, 0.0)):
     return {"train_s": train_s, "locked": train_s != math.inf, "cal_fail": cal_fail, "limit_s": 20e-6,
-            "thresholds_v": list(thresholds_v), "check_errors": check_errors, "ppm": 0.0, "seed": 1}
+            "thresholds_v": list(thresholds_v), "check_errors": check_errors, "ppm": 0.0, "seed": 1,
+            "beyond_range": []}
 
 
 def resume_run(locked_s, resume_s, bias_wait_s=11e-9):
@@ -114,7 +115,7 @@ def test_lock_runs_take_either_sign_of_spacing_and_duty_error_at_each_offset(mon
         asked.append((ppm, round(spacing_s * 1e12, 9), round(duty_s * 1e12, 9), residual_v))
         return {"bits": bits, "errors": 0, "slips": 0, "lost_lock": 0, "residual_v": residual_v,
                 "signs": (1, 1, 1, 1), "data_margin_v": 0.1, "cpu_s": 1.0, "ppm": ppm, "spacing_s": spacing_s,
-                "duty_s": duty_s}
+                "duty_s": duty_s, "cal_fail": 0}
 
     monkeypatch.setattr(bench.scenarios, "lock", recorded)
     runs = bench.lock_runs(None, 500_000, 7.5e-3)
@@ -122,6 +123,79 @@ def test_lock_runs_take_either_sign_of_spacing_and_duty_error_at_each_offset(mon
                      for duty in (3.7, -3.7)]
     values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
     assert values["bits"] == 4_000_000
+
+
+def test_lock_run_with_failed_calibration_counts_no_bits(monkeypatch, capsys):
+    print("a lock run whose calibration set cal_fail counts no bits, so row lock_bits fails")
+
+    def failed(params, ppm, bits, residual_v, seed, spacing_s, duty_s):
+        return {"bits": bits, "errors": 0, "slips": 0, "lost_lock": 0, "residual_v": residual_v,
+                "signs": (1, 1, 1, 1), "data_margin_v": 0.1, "cpu_s": 1.0, "ppm": ppm, "spacing_s": spacing_s,
+                "duty_s": duty_s, "cal_fail": 1 if ppm < 0 else 0}
+
+    monkeypatch.setattr(bench.scenarios, "lock", failed)
+    runs = bench.lock_runs(None, 2_000_000, 12e-3)
+    values = bench.figures(runs, [training_run(1e-6)], [resume_run(90e-9, 30e-9)], 2e-9)
+    assert values["bits"] == 4 * 2_000_000
+    assert sum(run.get("failed") == "cal_fail" for run in runs) == 4
+    assert "cal_fail set by the calibration, 0 bits counted" in capsys.readouterr().out
+
+
+def test_drawn_offsets_beyond_the_range_are_named(capsys):
+    print("seeds 1 to 3 on the synthetic set: seed 2's d0 at +70.2 mV lies beyond 55.8 mV")
+    beyond = bench.drawn_offsets(bench.load(CASE), range(1, 4))
+    output = capsys.readouterr().out
+    assert beyond == [2]
+    assert "trim range of the model at tt: -55.80 to +55.80 mV" in output
+    assert "seed 2: offsets before trim d0 +70.18" in output and "beyond the trim range on d0" in output
+    assert "seed 1: offsets before trim d0 +37.74" in output
+
+
+def with_entries(path, **entries):
+    table = bench.load(path).to_dict()
+    for name, scale in entries.items():
+        table[name] *= scale
+    return bench.load(table)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_typical_set_difference_names_the_largest(capsys, order):
+    print("noise 1 % and bias start-up 2 % off the case set, then the other way round")
+    noise, startup = (1.01, 1.02)[::order]
+    measured = with_entries(CASE, noise_rms_v=noise, bias_startup_s=startup)
+    name, percent = bench.typical_set_difference(measured, CASE)
+    assert name == ("bias_startup_s" if order == 1 else "noise_rms_v")
+    assert percent == pytest.approx(100 * 0.02 / 1.02)
+    assert bench.typical_set_difference(bench.load(CASE), CASE)[1] == 0.0
+    assert "largest relative differences" in capsys.readouterr().out
+
+
+def test_typical_set_difference_refuses_a_missing_set(tmp_path):
+    with pytest.raises(bench.ParameterError):
+        bench.typical_set_difference(bench.load(CASE), tmp_path / "tt.json")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_typical_set_figure_at_tt_alone(monkeypatch, capsys, tmp_path, corner):
+    print("the bench's own parameters, noise 1 % above the committed tt set, printed at tt alone")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    measured = with_entries(bench.TYPICAL_SET, noise_rms_v=1.01).to_dict()
+    monkeypatch.setattr(bench.parameters, "measure", lambda *args, **kwargs: dict(measured))
+    monkeypatch.setattr(bench, "lock_runs", lambda *args: [lock_run()])
+    monkeypatch.setattr(bench, "drawn_offsets", lambda *args: [])
+    monkeypatch.setattr(bench, "training_runs", lambda *args: [training_run(1e-6)])
+    monkeypatch.setattr(bench, "resume_runs", lambda *args: [resume_run(90e-9, 30e-9)])
+    monkeypatch.setattr(bench, "quiet_residual", lambda *args: 1e-3)
+    status = bench.main(["--corner", corner, "--out", str(tmp_path), "--residuals", str(RESIDUALS)])
+    output = capsys.readouterr().out
+    found = spice.measures(output)
+    assert status == 0
+    if corner == "tt":
+        assert found["tt_set_difference_pct"] == pytest.approx(100 * 0.01 / 1.01, rel=1e-4)
+        assert "% in noise_rms_v" in output
+    else:
+        assert "tt_set_difference_pct" not in found
 
 
 def test_short_bias_wait_shows():
@@ -198,6 +272,9 @@ def test_short_run_on_the_synthetic_set(capsys, tmp_path):
     assert "tx_jitter_rms_s 0.3 ps" in output and "duty_error_s 3.7 ps" in output
     assert "spacing_error_s 4 ps" in output and "spacing +4 ps" in output and "spacing -4 ps" in output
     assert "duty +3.7 ps" in output and "duty -3.7 ps" in output
+    assert found["seeds_beyond_range"] == 0 and "seed 1: offsets before trim" in output
+    print("the synthetic set samples its trim on another grid of codes than the committed tt set")
+    assert "no comparison with lanemodel/corners/tt.json" in output and "tt_set_difference_pct" not in found
     assert (tmp_path / "results.json").is_file()
 
 

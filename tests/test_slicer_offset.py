@@ -197,3 +197,28 @@ def test_bench_fails_without_table_entry(tmp_path):
     slicer.write_table(path, "ss", 5.1234, 20)
     data = json.loads(path.read_text())
     assert list(data)[0] == "source" and data["ss"] == {"residual_mv": 5.123, "seeds": 20}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_spread_less_the_measured_sigma(order):
+    print("offsets of -20 and +15 mV, either order: sigma 24.75 mV against the model's 23.6 mV")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import slicer
+
+    seeds = [offset.seed_figures(trips(-20e-3, 1.8e-3, 1.8e-3), 10, 1e-3),
+             offset.seed_figures(trips(15e-3, 1.8e-3, 1.8e-3), -8, 1e-3)][::order]
+    assert slicer.model_sigma_excess(offset.summary(seeds)) == pytest.approx(23.6 - np.sqrt(612.5), abs=1e-9)
+    narrow = [offset.seed_figures(trips(value, 1.8e-3, 1.8e-3), 0, 1e-3) for value in (-10e-3, 10e-3)]
+    assert slicer.model_sigma_excess(offset.summary(narrow)) == pytest.approx(23.6 - np.sqrt(200), abs=1e-9)
+
+
+def test_model_spread_refuses_a_missing_or_garbled_sigma():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import slicer
+    from lanemodel.params import ParameterError
+
+    with pytest.raises(KeyError):
+        slicer.model_sigma_excess({"residual_mv": 5.0})
+    for value in (float("nan"), -1.0, "22.9"):
+        with pytest.raises(ParameterError):
+            slicer.model_sigma_excess({"before_sigma_mv": value})
