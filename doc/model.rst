@@ -426,7 +426,10 @@ meets the same fault as the circuit.
 The transmitter keeps sending through calibration, so each trim search decides
 on the leak as well as on the offset. What the trims leave is each slicer's
 threshold *v*\ :sub:`trip`\ (*trim*\ :sub:`p`) - *o*\ :sub:`p`, which a perfect
-calibration makes zero.
+calibration makes zero. An offset beyond the trip points of codes -31 and +31
+is kept as drawn. Its search then ends at the last code with the final check
+still leaning the same way, and the logic sets ``cal_fail``, as it would on the
+circuit.
 
 The demux outputs are packed exactly as ``imphase/bitmap.py`` gives them: the
 output at serial offset *o* with lag *L* holds the decision at *o* - 8\ *L* UI
@@ -794,22 +797,24 @@ they stand until a bench measures them.
      - the specification's limit
    * - Data-to-edge spacing error in the lock runs
      - 4.0 ps on both edge clocks, late in one run and early in another
-     - the mask's allowance for path mismatch, held by the 3 σ spacing error
-       of the larger pair in bench ``mismatch`` (12 fixed seeds of ``refbuf``
+     - the mask's allowance for path mismatch. Row ``model_spacing`` holds it
+       at or above the 3 σ spacing error of the larger pair that bench
+       ``mismatch`` measures in the same run (12 fixed seeds of ``refbuf``
        and both paths at tt, ``doc/notes/phase_mismatch.rst``)
    * - Duty error in the lock runs
      - 3.7 ps on both complement clocks, late in one run and early in another
      - the 3 σ duty error of the larger path in bench ``mismatch`` (3.66 ps,
-       12 fixed seeds at tt, ``doc/notes/phase_mismatch.rst``). It is more
-       than the 2.0 ps that the mask's 1.0 ps duty row bears (the loop splits
-       a duty error between D0 and D1), and row ``path_duty`` stays open.
+       12 fixed seeds at tt, ``doc/notes/phase_mismatch.rst``), which row
+       ``model_duty`` holds it at or above in every run. It is more than the
+       2.0 ps that the mask's 1.0 ps duty row bears (the loop splits a duty
+       error between D0 and D1), and row ``path_duty`` stays open.
    * - Slicer offsets before trim
-     - 23.6 mV rms, seeded, within ±40 mV
+     - 23.6 mV rms, seeded, unclipped
      - the largest of the 22.88, 23.57 and 23.33 mV that bench ``slicer``
-       measures at tt, ss and ff over its 20 seeds. The trims are searched on
-       the nominal slicer's trim table, and ±40 mV lies within the smallest
-       trim range of those seeds (42.6 mV at ff,
-       ``doc/notes/slicer_bench.rst``)
+       measures at tt, ss and ff over its 20 seeds, held at or above that
+       bench's figure at every corner by row ``model_offset_sigma``. The trims
+       are searched on the nominal slicer's trim table (±81.0 mV at tt). An
+       offset beyond it is kept, and its calibration ends with ``cal_fail``.
    * - Far end during calibration
      - sending PRBS7, seen through ``pulse_cal``
      - the open calibration switches of the CTLE
@@ -831,7 +836,9 @@ min *a*\ :sub:`n`\ (*v*\ :sub:`n` - threshold) is taken at the worst of them.
 The combination with the smallest margin, for the worse data slicer and then
 for the other, is used. In the lock runs the slicers calibrate from their
 seeded offsets, and when ``cal`` falls every slicer's offset is replaced so that
-its threshold is exactly that signed residual.
+its threshold is exactly that signed residual. That replacement would hide a
+failed calibration, so a lock run returns ``cal_fail``, and bench ``model``
+counts no bits for a lock run in which it is set.
 
 The loop centres the edge samples on the crossings, so a spacing error moves
 the data samples off the eye centre by its whole value, and the eye's shape
@@ -927,9 +934,9 @@ not results of the design.
    (``python3 -m lanemodel.plots lanemodel/corners/tt.json --out doc/img``).
    The data code is unwrapped from its reset value 0, and start-up,
    calibration, acquisition and lock are shaded. Calibration ends with the
-   trims of D0, D1, E0 and E1 at 12, 13, 0 and -10 against seeded offsets
-   drawn with 23.6 mV rms, which leaves thresholds of -2.38, -1.76, 1.28 and
-   2.41 mV, and the logic locks
+   trims of D0, D1, E0 and E1 at 12, 16, 0 and -10 against seeded offsets
+   drawn with 23.6 mV rms (+37.7, +48.9, -1.7 and -32.0 mV), which leaves
+   thresholds of -2.38, -2.07, 1.28 and 2.41 mV, and the logic locks
    0.724 µs after ``lane_en`` at code 210 (-46 unwrapped). This is a model
    estimate with 1.10 mV rms of noise at the slicer input and 0.3, 0.2 and
    0.2 ps rms of random jitter in the transmitter, the reference and each

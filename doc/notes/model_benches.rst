@@ -436,6 +436,13 @@ model part alone on a parameter file.
      - resumes that did not finish within their 3 µs run
    * - ``bias_startup_ns``
      - the bias start-up of the parameter runs, which the resume times include
+   * - ``seeds_beyond_range``
+     - seeds whose offsets before trim put a slicer beyond the trim range of
+       the corner's trim table, each named in the log with its offsets
+   * - ``tt_set_difference_pct``
+     - at tt alone, the largest relative difference of any parameter of
+       ``lanemodel/corners/tt.json`` from this run's own measurement, named in
+       the log
    * - ``params_cpu_s``, ``model_cpu_s``, ``cpu_s``
      - CPU seconds of the parameter runs, of the model and of the whole bench
 
@@ -444,7 +451,9 @@ shows as a failed row and never as a missing value. A training fails when it
 does not lock within its 20 µs run, and also when its calibration ends with
 ``cal_fail``, because the logic then goes on to acquisition with the trims it
 has and may still lock. A failed training counts as the whole 20 µs in
-``train_us``. A lock run without lock counts no bits. A resume that does not
+``train_us``. A lock run without lock counts no bits, and so does a lock run
+whose calibration sets ``cal_fail``, because its residual hook would otherwise
+stand in for trims that did not cancel the offsets. A resume that does not
 finish, or whose cold training never locked, counts as its whole 3 µs run. The
 bench exits with an error only when a figure is not a finite number.
 
@@ -632,6 +641,84 @@ the worst of 20 seeds), ``python3 benches/model.py --corner tt --jobs 1`` gave
 and 470.4 CPU s (312.2 of them in the parameter runs). At ss and ff the bench
 stops before its first run until the table has those corners. These are model
 estimates under the jitter and noise that ``doc/model.rst`` states.
+
+Unclipped offsets and the typical set
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The offsets before trim were once clipped at ±40 mV, so no cold training met an
+offset that its trim could not cancel. They are now drawn unclipped, and the
+bench logs each seed's four offsets against the trim range of the corner's
+trim table before the cold trainings. An offset beyond the trip points of codes
+-31 and +31 drives its search to the last code, the final check still leans the
+same way, and the logic sets ``cal_fail``. The cold training then counts as its
+whole 20 µs run, its threshold shows in ``cal_residual_mv``, and a lock run
+with ``cal_fail`` counts no bits. ``tests/test_lanemodel_scenarios.py`` holds a
+slicer at +70 mV and at -70 mV against the synthetic set's 55.8 mV range and
+checks that ``cal_fail`` is reported.
+
+At tt the bench also compares its own parameters with
+``lanemodel/corners/tt.json``, on which the logic bench runs, and prints the
+largest relative difference as ``tt_set_difference_pct`` with the name of its
+parameter in the log. Both come from the same decks. Every parameter agrees
+exactly but the CTLE noise, which ngspice prints to 7 digits under ``make
+params`` and to 11 within signoff (signoff's start-up file sets ``numdgt``), a
+difference of 4.1e-5 %. Row ``model_tt_set`` holds the figure to 0.01 %, about
+200 times that rounding, so a set that no longer matches the schematic fails
+it. The set is not stale, and it was not regenerated.
+
+Each column is ``signoff sim signoff/imphase.toml model --corner CORNER`` on
+the schematic with these changes. Every figure is a model estimate under the
+jitter and noise that ``doc/model.rst`` states.
+
+.. list-table:: Bench ``model`` with unclipped offsets, from the schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Trim range of the corner's trim table (mV)
+     - ±80.96
+     - ±85.86
+     - ±81.16
+   * - ``seeds_beyond_range`` (seeds 1 to 4)
+     - 0
+     - 0
+     - 0
+   * - Trim of D0 for seed 2 (+70.18 mV), threshold left (mV)
+     - +26, -0.58
+     - +23, -0.53
+     - +25, -1.86
+   * - ``train_us`` / ``train_failures``
+     - 0.7235 / 0
+     - 0.7235 / 0
+     - 0.7235 / 0
+   * - ``cal_residual_mv``
+     - 4.12
+     - 4.76
+     - 2.92
+   * - ``bits`` / ``errors`` / ``slips``
+     - 16,000,000 / 0 / 0
+     - 16,000,000 / 0 / 0
+     - 16,000,000 / 0 / 0
+   * - ``tt_set_difference_pct``
+     - 4.1e-5 (``noise_rms_v``)
+     -
+     -
+   * - ``cpu_s``
+     - 422.5
+     - 351.5
+     - 357.9
+
+The largest offsets of the bench's seeds, +70.18 mV (seed 2, D0) and
++48.92 mV (seed 1, D1), lie within the trim table of every corner, so no
+calibration fails. Both were clipped to +40 mV before. At ff
+``cal_residual_mv`` fell from the 3.05 mV of the clean-clone CI run to
+2.92 mV, because those two slicers are now trimmed from their drawn offsets,
+while tt and ss gave the figures of that run. Note that the model trims every
+slicer on the nominal slicer's table. Bench ``slicer`` measures ranges under
+mismatch as small as 42.57 mV (ff), so an offset of 70 mV could end with
+``cal_fail`` on such a slicer, which the model does not draw.
 
 Swapped trim sign
 ~~~~~~~~~~~~~~~~~

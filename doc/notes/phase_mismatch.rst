@@ -128,10 +128,24 @@ complements. The mismatch part is each seed's value less the nominal one.
    * - ``worst_spacing_ps``, ``worst_duty_ps``, ``worst_high_time_ps``
      - the largest total value of any seed, code and clock, sign kept, with
        ``_seed`` and ``_code``
+   * - ``model_duty_excess_ps``
+     - the duty error that the model's lock runs apply (``duty_error_s`` in
+       ``lanemodel/params.py``) less ``duty_3sigma_ps``
+   * - ``model_spacing_excess_ps``
+     - the spacing error that the model's lock runs apply
+       (``spacing_error_s``) less ``spacing_3sigma_ps``
    * - ``seeds``, ``failed``
      - seeds that ran, runs that failed (the nominal run included)
    * - ``cpu_s``
      - CPU seconds of the bench and all its ngspice runs
+
+The model's two figures are held at zero or above by the project rows
+``model_duty`` and ``model_spacing``, so a change of the paths that widens
+either error fails a row until the model's constant follows it. The bench
+reads both constants from ``lanemodel/params.py``, which the model bench uses
+too. In ``signoff sim signoff/imphase.toml mismatch --corner tt`` on the
+schematic, with two ngspice runs side by side, they were 0.0400 ps and
+0.0401 ps (3.66 ps and 3.96 ps measured), and the bench took 700.5 CPU s.
 
 Results
 -------

@@ -116,6 +116,10 @@ The bench prints one line a seed and these figures.
    * - ``table_difference_mv``
      - distance of ``residual_mv`` from the corner's entry in
        ``lanemodel/corners/slicer_residual.json``
+   * - ``model_sigma_excess_mv``
+     - the spread that the model draws its offsets before trim from
+       (``offset_before_trim_rms_v`` in ``lanemodel/params.py``) less
+       ``before_sigma_mv``
    * - ``cpu_s``
      - CPU seconds of the bench and its ngspice runs
 
@@ -126,6 +130,16 @@ table ``lanemodel/corners/slicer_residual.json`` when you give
 holds ``residual_mv`` and ``seeds`` for each corner. ``table_difference_mv``
 holds the committed table to the measurement. The bench exits non-zero when
 the table has no entry for its corner.
+
+The model also draws the slicer offsets that its calibration starts from with
+a fixed spread, ``offset_before_trim_rms_v`` in ``lanemodel/params.py``. The
+bench reads that constant and prints it less its own ``before_sigma_mv`` as
+``model_sigma_excess_mv``, which row ``model_offset_sigma`` holds at zero or
+above at every corner, so a wider spread on the slicer fails the row until the
+model follows it. ``signoff sim signoff/imphase.toml slicer --corner CORNER``
+on the schematic, with two ngspice runs side by side, gave 0.724, 0.034 and
+0.268 mV at tt, ss and ff (22.876, 23.566 and 23.332 mV measured) in 398.7,
+440.5 and 414.3 CPU s, with every other figure as in the table below.
 
 You run the bench as::
 

@@ -61,7 +61,13 @@ Each row of the specification and of the project's own configuration, with its f
 | `path_duty` | duty error from threshold mismatch, the rise of each complement clock (D1, E1) less half a period after its true clock, 3 sigma about the mean over 12 fixed seeds and six codes, the larger path; the loop splits it between D0 and D1, so the mask's 1.0 ps duty row bears 2.0 ps | 3.66 |  |  |  |  |  | at most 2.0 ps | schematic | missed |
 | `path_mismatch_seeds` | fixed seeds of the path mismatch bench that ran to the end | 12 |  |  |  |  |  | at least 12 seeds | schematic | met |
 | `slicer_table` | distance of the measured worst slicer residual from its entry in lanemodel/corners/slicer_residual.json, which the model's lock runs use | 0 | 0 | 0 |  |  |  | at most 0.5 mV | schematic | met |
+| `model_duty` | duty error that the model's lock runs apply (duty_error_s in lanemodel/params.py) less the 3 sigma duty error of the larger path that the mismatch bench measures in the same run | 0.04 |  |  |  |  |  | at least 0 ps | schematic against the model's constant | met |
+| `model_spacing` | data-to-edge spacing error that the model's lock runs apply (spacing_error_s in lanemodel/params.py) less the 3 sigma spacing error of the larger pair that the mismatch bench measures in the same run | 0.0401 |  |  |  |  |  | at least 0 ps | schematic against the model's constant | met |
+| `model_offset_sigma` | spread of the slicer offsets before trim that the model draws (offset_before_trim_rms_v in lanemodel/params.py) less the sample sigma of the offsets before trim over the slicer bench's 20 seeds in the same run | 0.724 | 0.034 | 0.268 |  |  |  | at least 0 mV | schematic against the model's constant | met |
+| `model_tt_set` | largest relative difference of any parameter of lanemodel/corners/tt.json, the typical set that the logic bench runs on, from the model bench's own measurement, a list judged by its largest difference over its largest magnitude | 4.1e-05 |  |  |  |  |  | at most 0.01 % | schematic against lanemodel/corners/tt.json | met |
 | `code_step` | largest distance of a rising sampling-clock edge from both the old and the new phase when the phase code steps by 1 or 8 across a quadrant boundary from its register while the clocks run |  | 2.903 | 2.119 |  |  |  | at most 2.2 ps | schematic | missed |
+
+Rows `model_duty`, `model_spacing`, `model_offset_sigma` and `model_tt_set` were added after that run. Their figures above come from `signoff sim signoff/imphase.toml BENCH --corner CORNER` on the schematic with the change that added them: bench `mismatch` at tt (700.5 CPU s), bench `slicer` at tt, ss and ff (398.7, 440.5 and 414.3 CPU s) and bench `model` at tt (422.5 CPU s), each with two ngspice runs side by side.
 
 ### Transistor lane
 
@@ -85,7 +91,7 @@ These runs compare 264 bits a corner, which shows that the lane carries data at 
 
 ### Model estimates
 
-Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 23.6 mV rms, the largest spread that bench `slicer` measures, and its lock runs take each corner's worst measured slicer residual in the harmful direction (5.69, 5.31 and 5.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. The table holds the figures of the clean-clone CI run named above.
+Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 23.6 mV rms, the largest spread that bench `slicer` measures, and are not clipped, so an offset beyond a slicer's trim range ends its calibration with `cal_fail`. Its lock runs take each corner's worst measured slicer residual in the harmful direction (5.69, 5.31 and 5.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. Rows `model_duty`, `model_spacing` and `model_offset_sigma` hold these three constants at or above what benches `mismatch` and `slicer` measure in the same run, and row `model_tt_set` holds the committed typical parameter set, on which the logic bench runs, to the model bench's own measurement at tt. The table holds the figures of the clean-clone CI run named above.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
