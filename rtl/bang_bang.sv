@@ -2,7 +2,6 @@
 
 module bang_bang (
     input  logic        rclk,
-    input  logic        rst_n,
     input  logic [15:0] word_data,
     input  logic [15:0] word_edge,
     input  logic        word_next,
@@ -42,17 +41,12 @@ module bang_bang (
         end
     end
 
-    // majority sign
-    always_ff @(posedge rclk or negedge rst_n) begin
-        if (!rst_n) begin
-            up          <= 1'b0;
-            down        <= 1'b0;
-            edge_errors <= '0;
-        end else begin
-            up          <= early_count > late_count;
-            down        <= late_count > early_count;
-            edge_errors <= stray_count;
-        end
+    // Majority sign, without reset. The loop and the lock detector read it only
+    // after the hold has fallen.
+    always_ff @(posedge rclk) begin
+        up          <= early_count > late_count;
+        down        <= late_count > early_count;
+        edge_errors <= stray_count;
     end
 
 endmodule

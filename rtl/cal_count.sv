@@ -34,15 +34,21 @@ module cal_count (
     // answering toggle has crossed back.
     always_ff @(posedge rclk or negedge rst_n) begin
         if (!rst_n) begin
-            busy  <= 1'b0;
-            words <= '0;
-            done  <= 1'b0;
-            high  <= '0;
-            low   <= '0;
-            for (int slicer = 0; slicer < 4; slicer++) ones[slicer] <= '0;
+            busy <= 1'b0;
+            done <= 1'b0;
         end else if (!busy) begin
+            if (request != done) busy <= 1'b1;
+        end else if (words == LastWord) begin
+            busy <= 1'b0;
+            done <= request;
+        end
+    end
+
+    // The counts and results carry no reset. Every request clears the counts,
+    // and the sequencer reads the results only after the answering toggle.
+    always_ff @(posedge rclk) begin
+        if (!busy) begin
             if (request != done) begin
-                busy  <= 1'b1;
                 words <= '0;
                 for (int slicer = 0; slicer < 4; slicer++) ones[slicer] <= '0;
             end
@@ -51,8 +57,6 @@ module cal_count (
             for (int slicer = 0; slicer < 4; slicer++)
                 ones[slicer] <= ones[slicer] + {3'd0, word_ones[slicer]};
             if (words == LastWord) begin
-                busy <= 1'b0;
-                done <= request;
                 for (int slicer = 0; slicer < 4; slicer++) begin
                     high[slicer] <= ones[slicer] + {3'd0, word_ones[slicer]} > 7'd32;
                     low[slicer]  <= ones[slicer] + {3'd0, word_ones[slicer]} < 7'd32;

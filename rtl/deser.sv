@@ -23,29 +23,23 @@ module deser (
     logic        pair_next;
     logic        pair_load_n;
 
-    // capture the edge word on its own clock
-    always_ff @(posedge ck2g_e or negedge rst_n) begin
-        if (!rst_n) eq_e <= '0;
-        else        eq_e <= eq;
+    // Capture the edge word on its own clock. The samples up to the pair register
+    // carry no reset. They are stale after every idle anyway, and neither the
+    // lock detector nor the held loop uses the first PIPE_DEPTH words after the
+    // clocks start.
+    always_ff @(posedge ck2g_e) begin
+        eq_e <= eq;
     end
 
     // Move the edge word onto ck2g_d about 94 ps after ck2g_e rises. This path is
     // the fixed offset that the flow constrains, and it delays every edge output
     // by one ck2g_d cycle against the bit map's capture.
-    always_ff @(posedge ck2g_d or negedge rst_n) begin
-        if (!rst_n) begin
-            dq_cap    <= '0;
-            dq_old    <= '0;
-            dq7_older <= 1'b0;
-            eq_d      <= '0;
-            eq_old    <= '0;
-        end else begin
-            dq_cap    <= dq;
-            dq_old    <= dq_cap;
-            dq7_older <= dq_old[7];
-            eq_d      <= eq_e;
-            eq_old    <= eq_d[3:1];
-        end
+    always_ff @(posedge ck2g_d) begin
+        dq_cap    <= dq;
+        dq_old    <= dq_cap;
+        dq7_older <= dq_old[7];
+        eq_d      <= eq_e;
+        eq_old    <= eq_d[3:1];
     end
 
     // Assemble the 8-UI half word that dq_old starts. dq7 and eq1..eq3 carry the
@@ -62,37 +56,33 @@ module deser (
     // equals ~rclk, and the rclk net drives clock pins alone.
     always_ff @(posedge ck2g_d or negedge rst_n) begin
         if (!rst_n) begin
-            rclk          <= 1'b0;
-            pair_load_n   <= 1'b1;
-            half_data_old <= '0;
-            half_edge_old <= '0;
-            pair_data     <= '0;
-            pair_edge     <= '0;
-            pair_next     <= 1'b0;
+            rclk        <= 1'b0;
+            pair_load_n <= 1'b1;
         end else begin
-            rclk          <= ~rclk;
-            pair_load_n   <= ~pair_load_n;
-            half_data_old <= half_data;
-            half_edge_old <= half_edge;
-            if (!pair_load_n) begin
-                pair_data <= {half_data, half_data_old};
-                pair_edge <= {half_edge, half_edge_old};
-                pair_next <= dq_cap[0];
-            end
+            rclk        <= ~rclk;
+            pair_load_n <= ~pair_load_n;
         end
     end
 
-    // word register
-    always_ff @(posedge rclk or negedge rst_n) begin
-        if (!rst_n) begin
-            word_data <= '0;
-            word_edge <= '0;
-            word_next <= 1'b0;
-        end else begin
-            word_data <= pair_data;
-            word_edge <= pair_edge;
-            word_next <= pair_next;
+    always_ff @(posedge ck2g_d) begin
+        half_data_old <= half_data;
+        half_edge_old <= half_edge;
+        if (!pair_load_n) begin
+            pair_data <= {half_data, half_data_old};
+            pair_edge <= {half_edge, half_edge_old};
+            pair_next <= dq_cap[0];
         end
+    end
+
+    // Word register. Only the data word leaves the logic, so only it is reset.
+    always_ff @(posedge rclk or negedge rst_n) begin
+        if (!rst_n) word_data <= '0;
+        else        word_data <= pair_data;
+    end
+
+    always_ff @(posedge rclk) begin
+        word_edge <= pair_edge;
+        word_next <= pair_next;
     end
 
 endmodule

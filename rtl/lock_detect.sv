@@ -61,29 +61,26 @@ module lock_detect #(
     // failed windows in a row.
     always_ff @(posedge rclk or negedge rst_n) begin
         if (!rst_n) begin
-            count   <= '0;
-            balance <= '0;
-            strays  <= '0;
-            votes   <= '0;
-            good    <= 1'b1;
-            locked  <= 1'b0;
-            missed  <= 1'b0;
+            locked <= 1'b0;
+            missed <= 1'b0;
         end else if (!active) begin
-            count   <= '0;
-            balance <= '0;
-            strays  <= '0;
-            votes   <= '0;
-            good    <= 1'b1;
-            locked  <= 1'b0;
-            missed  <= 1'b0;
+            locked <= 1'b0;
+            missed <= 1'b0;
         end else if (last) begin
+            locked <= pass || (locked && !missed);
+            missed <= !pass && locked && !missed;
+        end
+    end
+
+    // The window's sums carry no reset. The detector is inactive after a reset,
+    // because fresh starts from zero, and every inactive cycle clears them.
+    always_ff @(posedge rclk) begin
+        if (!active || last) begin
             count   <= '0;
             balance <= '0;
             strays  <= '0;
             votes   <= '0;
             good    <= 1'b1;
-            locked  <= pass || (locked && !missed);
-            missed  <= !pass && locked && !missed;
         end else begin
             count   <= count + 8'd1;
             balance <= balance_next;

@@ -82,6 +82,7 @@ module rx_logic (
     logic [7:0]  loop_kp_r;
     logic [15:0] loop_ki_r;
     logic [7:0]  lock_window_r, balance_limit_r, stray_limit_r;
+    logic [47:0] config_meta;
     logic [15:0] word_data, word_edge;
     logic        word_next;
     logic        up, down;
@@ -165,11 +166,12 @@ module rx_logic (
         .q({hold_r, gear_gray_r, cal_request_r, snap_request_r})
     );
 
-    sync2 #(.WIDTH(48)) config_sync (
-        .clk(rclk), .rst_n(rec_rst_n),
-        .d({loop_kp, loop_ki, lock_window, balance_limit, stray_limit}),
-        .q({loop_kp_r, loop_ki_r, lock_window_r, balance_limit_r, stray_limit_r})
-    );
+    // Loop gains and lock limits, without reset. They are read only once the hold
+    // has fallen, many rclk cycles after the clock starts.
+    always_ff @(posedge rclk) begin
+        config_meta <= {loop_kp, loop_ki, lock_window, balance_limit, stray_limit};
+        {loop_kp_r, loop_ki_r, lock_window_r, balance_limit_r, stray_limit_r} <= config_meta;
+    end
 
     deser deser (
         .ck2g_d(ck2g_d), .ck2g_e(ck2g_e), .rst_n(rec_rst_n), .dq(dq), .eq(eq),
@@ -179,7 +181,7 @@ module rx_logic (
     assign word = word_data;
 
     bang_bang bang_bang (
-        .rclk(rclk), .rst_n(rec_sync_rst_n), .word_data(word_data), .word_edge(word_edge),
+        .rclk(rclk), .word_data(word_data), .word_edge(word_edge),
         .word_next(word_next), .up(up), .down(down), .edge_errors(edge_errors)
     );
 
