@@ -37,5 +37,8 @@ export GPL_TIMING_DRIVEN = 0
 # builder skip the whole rclk net. Every output is a flip-flop's.
 export BUFFER_PORTS_ARGS = -inputs
 
+# global routing with M2 and M3 derated more than the upper layers
+export FASTROUTE_TCL = $(LOGIC_FLOW_DIR)/fastroute.tcl
+
 # no cloning of clock inverters before the tree
 export PRE_CTS_TCL = $(LOGIC_FLOW_DIR)/cts_pre.tcl
