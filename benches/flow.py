@@ -42,6 +42,23 @@ def read(path):
     return path.read_text(errors="replace")
 
 
+def timed(work, folder):
+    """Both corners timed on the routed layout in work; their figures and the smallest derate applied."""
+    # drop the reports of an earlier timing, which a failed step would leave behind
+    for corner in flow.CORNERS:
+        (work / REPORTS / f"timing_{corner}.rpt").unlink(missing_ok=True)
+        (work / REPORTS / f"timing_{corner}.sdc").unlink(missing_ok=True)
+    make(work, "timing", folder / "timing.log")
+    corners = [flow.parse_timing(read(work / REPORTS / f"timing_{corner}.rpt"), corner)
+               for corner in flow.CORNERS]
+    derate = min(flow.parse_derate(read(work / REPORTS / f"timing_{corner}.rpt")) for corner in flow.CORNERS)
+    for result in corners:
+        print(f"corner {result['corner']}: setup slack {result['setup_slack_ns']:.4f} ns "
+              f"({result['setup_violations']} endpoints failing), hold slack "
+              f"{result['hold_slack_ns']:.4f} ns ({result['hold_violations']} failing)")
+    return corners, derate
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", help="run folder (default $SIGNOFF_DIR or build/run/flow)")
@@ -58,29 +75,24 @@ def main(argv=None):
 
     try:
         make(work, "routed", folder / "routed.log")
-        make(work, "timing", folder / "timing.log")
+        corners, derate = timed(work, folder)
 
         route_violations = flow.parse_route_log(read(work / LOGS / "5_2_route.log"))
         listed = flow.parse_drc(read(work / REPORTS / "5_route_drc.rpt"))
         if listed != route_violations:
             raise flow.FlowError(f"the router's log counts {route_violations} violations, its report lists {listed}")
-        corners = [flow.parse_timing(read(work / REPORTS / f"timing_{corner}.rpt"), corner)
-                   for corner in flow.CORNERS]
         worst = flow.worst(corners)
         antenna_violations = max(result["antenna_violations"] for result in corners)
     except flow.FlowError as error:
         print(f"flow bench cannot run: {error}", file=sys.stderr)
         return 1
 
-    for result in corners:
-        print(f"corner {result['corner']}: setup slack {result['setup_slack_ns']:.4f} ns "
-              f"({result['setup_violations']} endpoints failing), hold slack "
-              f"{result['hold_slack_ns']:.4f} ns ({result['hold_violations']} failing)")
     print(f"route_violations = {route_violations}")
     print(f"antenna_violations = {antenna_violations}")
     print(f"violations = {route_violations + antenna_violations}")
     print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+    print(f"derate_pct = {derate:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -28,6 +28,18 @@ set stream [open $report a]
 puts $stream "setup violations [sta::endpoint_violation_count max]"
 puts $stream "hold violations [sta::endpoint_violation_count min]"
 puts $stream "antenna violations [check_antennas]"
+
+# Read back the derates that OpenSTA applied, as write_sdc gives them, so that a
+# derate mistyped or dropped in the SDC shows in the report.
+set applied $::env(REPORTS_DIR)/timing_$corner.sdc
+write_sdc -no_timestamp $applied
+set sdc [open $applied]
+set derates [lsearch -all -inline -regexp [split [string map [list "\\\n" " "] [read $sdc]] "\n"] {^set_timing_derate\s}]
+close $sdc
+puts $stream "applied derates [llength $derates]"
+foreach line $derates {
+    puts $stream "applied $line"
+}
 close $stream
 report_checks -path_delay max -format full_clock_expanded -digits 3 >> $report
 report_checks -path_delay min -format full_clock_expanded -digits 3 >> $report

@@ -4,6 +4,22 @@ import re
 
 CORNERS = ("slow", "fast")
 
+# derate that the flow rows state, in percent
+DERATE_PCT = 5.0
+
+# every delay that a global derate must cover
+_DELAYS = [(kind, path, edge, side)
+           for kind in ("cell_delay", "net_delay")
+           for path in ("data", "clock")
+           for edge in ("rise", "fall")
+           for side in ("early", "late")]
+_DERATE_FLAGS = {
+    "kind": ("cell_delay", "net_delay", "cell_check"),
+    "path": ("data", "clock"),
+    "edge": ("rise", "fall"),
+    "side": ("early", "late"),
+}
+
 _TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0, "1fs": 1e-6}
 _NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
@@ -50,6 +66,65 @@ def parse_timing(text, corner):
     }
 
 
+def _derate_line(line):
+    """Flags, factor and objects of one set_timing_derate line as write_sdc writes it."""
+    words = line.split()
+    chosen = {}
+    position = 1
+    while position < len(words) and words[position].startswith("-"):
+        flag = words[position][1:]
+        group = next((name for name, flags in _DERATE_FLAGS.items() if flag in flags), None)
+        if group is None or group in chosen:
+            raise FlowError(f"derate line not understood: {line}")
+        chosen[group] = flag
+        position += 1
+    if "side" not in chosen or position >= len(words):
+        raise FlowError(f"derate line not understood: {line}")
+    try:
+        factor = float(words[position])
+    except ValueError:
+        raise FlowError(f"derate line not understood: {line}") from None
+    if not 0.0 < factor < 10.0:
+        raise FlowError(f"derate factor out of range: {line}")
+    return chosen, factor, words[position + 1:]
+
+
+def parse_derate(text):
+    """Smallest derate (percent) of the cell and net delays in a timing report's read-back lines.
+
+    Each late factor counts as late - 1 and each early factor as 1 - early. Every
+    cell and net delay, data and clock, rising and falling, early and late must be
+    covered by a global line, so a dropped line fails instead of reading as no derate.
+    """
+    count = int(_one(r"^applied derates (\d+)\s*$", text, "count of applied derates"))
+    lines = re.findall(r"^applied (set_timing_derate\b.*?)\s*$", text, flags=re.MULTILINE)
+    if len(lines) != count:
+        raise FlowError(f"report counts {count} applied derates but lists {len(lines)}")
+    if not lines:
+        raise FlowError("no derate was applied")
+
+    factors = {}
+    margins = []
+    for line in lines:
+        chosen, factor, objects = _derate_line(line)
+        if chosen.get("kind") == "cell_check":
+            continue
+        margin = 100.0 * ((factor - 1.0) if chosen["side"] == "late" else (1.0 - factor))
+        if objects:
+            # a derate of named objects only, which may loosen them
+            margins.append(margin)
+            continue
+        for delay in _DELAYS:
+            if all(delay[index] == chosen[group] for index, group in enumerate(_DERATE_FLAGS) if group in chosen):
+                factors[delay] = margin
+
+    missing = [delay for delay in _DELAYS if delay not in factors]
+    if missing:
+        kind, path, edge, side = missing[0]
+        raise FlowError(f"no {side} derate of {kind} on {path} {edge} and {len(missing) - 1} more delays")
+    return min(margins + list(factors.values()))
+
+
 def worst(results):
     """Smallest setup and hold slack over corners, each with the corner it came from."""
     if not results:
@@ -81,3 +156,4 @@ def parse_route_log(text):
     if "Complete detail routing" not in text:
         raise FlowError("the routing log does not reach the end of detailed routing")
     return int(counts[-1])
+

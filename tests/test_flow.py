@@ -109,3 +109,67 @@ def test_route_log_cut_short_fails(cut):
 def test_antenna_count_known_answer():
     text = (CASES / "timing_slow.rpt").read_text().replace("antenna violations 0", "antenna violations 4")
     assert flow.parse_timing(text, "slow")["antenna_violations"] == 4
+
+
+def derates(*lines):
+    return "".join([f"applied derates {len(lines)}\n"] + [f"applied set_timing_derate {line}\n" for line in lines])
+
+
+def test_derate_known_answer():
+    print("5 % each way")
+    assert flow.parse_derate(derates("-early 0.9500", "-late 1.0500")) == pytest.approx(5.0)
+
+
+def test_derate_takes_the_smaller_side():
+    assert flow.parse_derate(derates("-early 0.9800", "-late 1.0500")) == pytest.approx(2.0)
+    assert flow.parse_derate(derates("-early 0.9000", "-late 1.0000")) == pytest.approx(0.0)
+
+
+def test_derate_early_and_late_swapped():
+    print("early 1.05 and late 0.95 loosen both checks")
+    assert flow.parse_derate(derates("-early 1.0500", "-late 0.9500")) == pytest.approx(-5.0)
+
+
+def test_derate_mistyped_late():
+    print("late 1.005 for 1.05")
+    assert flow.parse_derate(derates("-early 0.9500", "-late 1.0050")) == pytest.approx(0.5)
+
+
+def test_derate_split_by_delay_kind():
+    text = derates("-early 0.9500", "-cell_delay -late 1.0500", "-net_delay -late 1.0050")
+    assert flow.parse_derate(text) == pytest.approx(0.5)
+    text = derates("-early 0.9500", "-cell_delay -clock -rise -late 1.0200", "-cell_delay -clock -fall -late 1.0500",
+                   "-cell_delay -data -late 1.0500", "-net_delay -late 1.0500")
+    assert flow.parse_derate(text) == pytest.approx(2.0)
+
+
+def test_derate_of_named_cells_counts():
+    text = derates("-early 0.9500", "-late 1.0500", "-cell_delay -late 1.0100 [get_cells {deser/rclk_reg}]")
+    assert flow.parse_derate(text) == pytest.approx(1.0)
+
+
+def test_cell_check_derate_is_not_a_delay():
+    text = derates("-cell_delay -early 0.9500", "-net_delay -early 0.9500", "-late 1.0500", "-cell_check -late 1.0000")
+    assert flow.parse_derate(text) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("text", [
+    derates("-early 0.9500"),
+    derates("-late 1.0500"),
+    derates("-early 0.9500", "-cell_delay -late 1.0500"),
+    derates("-early 0.9500", "-late 1.0500", "-late 1.0500 [get_cells x]").replace("derates 3", "derates 1"),
+    derates(),
+    "",
+])
+def test_missing_derate_fails(text):
+    print("a derate left out never reads as zero")
+    with pytest.raises(flow.FlowError):
+        flow.parse_derate(text)
+
+
+@pytest.mark.parametrize("line", ["-early 0.95OO", "-early", "-fast 0.9500", "-early -late 0.9500",
+                                  "0.9500", "-early 0.0000", "-early nan"])
+def test_garbled_derate_fails(line):
+    with pytest.raises(flow.FlowError):
+        flow.parse_derate(derates(line, "-late 1.0500"))
+
