@@ -145,6 +145,12 @@ logic-bench: build
 flow: setup
 	$(PYTHON) benches/flow.py --run build/flow
 
+# the routed logic of the last make flow or bench flow timed again at both corners
+# with the present constraints, failing on a negative slack or too small a derate
+.PHONY: flow-retime
+flow-retime:
+	$(PYTHON) benches/flow.py --retime --run build/flow
+
 # the picture of the routed logic in doc/img, from the last make flow
 flow-image:
 	$(MAKE) -f flow/Makefile FLOW_WORK=$(abspath build/flow/work) gds

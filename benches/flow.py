@@ -59,19 +59,53 @@ def timed(work, folder):
     return corners, derate
 
 
+def retime(work, folder):
+    """Time the routed layout of an earlier run again with the present constraints; 1 when a slack or the derate fails."""
+    for name in ("6_final.odb", "6_final.spef"):
+        if not (work / RESULTS / name).is_file():
+            raise flow.FlowError(f"no routed {name} in {work / RESULTS}; bench flow must run first")
+    corners, derate = timed(work, folder)
+    worst = flow.worst(corners)
+    print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+    print(f"derate_pct = {derate:.2f}")
+    failed = False
+    if derate < flow.DERATE_PCT:
+        print(f"retime failed: applied derate {derate:.2f} % is under the {flow.DERATE_PCT:g} % of the flow rows")
+        failed = True
+    for kind in ("setup", "hold"):
+        if worst[f"{kind}_slack_ns"] < 0:
+            print(f"retime failed: {kind} slack {worst[f'{kind}_slack_ns']:.4f} ns at {worst[f'{kind}_corner']}")
+            failed = True
+    if not failed:
+        print("retime passed")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", help="run folder (default $SIGNOFF_DIR or build/run/flow)")
+    parser.add_argument("--run", help="run folder for logs (default $SIGNOFF_DIR or build/run/flow)")
+    parser.add_argument("--work", help="the flow's work folder (default work in the run folder)")
+    parser.add_argument("--retime", action="store_true",
+                        help="time the routed layout already in the work folder again, without routing")
     args = parser.parse_args(argv)
     folder = Path(args.run or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    work = Path(args.work).resolve() if args.work else folder / "work"
     if not os.environ.get("FLOW_HOME"):
         print("flow bench cannot run: FLOW_HOME is not set", file=sys.stderr)
         return 1
 
+    if args.retime:
+        try:
+            return retime(work, folder)
+        except flow.FlowError as error:
+            print(f"retime cannot run: {error}", file=sys.stderr)
+            return 1
+
     # start from an empty work folder, so no result of an earlier run is read
-    work = folder / "work"
     shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
     try:
         make(work, "routed", folder / "routed.log")
