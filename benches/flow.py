@@ -19,10 +19,11 @@ REPORTS = Path("reports") / "asap7" / "rx_logic" / "base"
 LOGS = Path("logs") / "asap7" / "rx_logic" / "base"
 
 
-# Detailed routing sets the bench's wall time and starts late in a CI run, once
-# the long simulations hold fewer cores, so it gets six threads. The routed
-# result is the same with two.
-THREADS = 6
+# The flow starts first in a sign-off run, beside seven simulations that hold
+# the other cores, so its CPU time matters more than its wall time. On two
+# threads the whole flow took 2,775 CPU s and 26 minutes where six took 2,910 s
+# and about 15 minutes, and it still ends long before the lane bench.
+THREADS = 2
 
 
 def make(work, target, log):
@@ -115,12 +116,16 @@ def main(argv=None):
         listed = flow.parse_drc(read(work / REPORTS / "5_route_drc.rpt"))
         if listed != route_violations:
             raise flow.FlowError(f"the router's log counts {route_violations} violations, its report lists {listed}")
+        first_pass = flow.parse_first_pass(read(work / LOGS / "5_2_route.log"))
+        route_cpu = sum(flow.parse_step_cpu(read(work / LOGS / name)) for name in ("5_1_grt.log", "5_2_route.log"))
         worst = flow.worst(corners)
         antenna_violations = max(result["antenna_violations"] for result in corners)
     except flow.FlowError as error:
         print(f"flow bench cannot run: {error}", file=sys.stderr)
         return 1
 
+    print(f"first_pass_violations = {first_pass}")
+    print(f"route_cpu_s = {route_cpu:.1f}")
     print(f"route_violations = {route_violations}")
     print(f"antenna_violations = {antenna_violations}")
     print(f"violations = {route_violations + antenna_violations}")

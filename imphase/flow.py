@@ -157,3 +157,16 @@ def parse_route_log(text):
         raise FlowError("the routing log does not reach the end of detailed routing")
     return int(counts[-1])
 
+
+def parse_first_pass(text):
+    """Violations left by the detailed router's first iteration."""
+    counts = re.findall(r"Number of violations = (\d+)", text)
+    if not counts:
+        raise FlowError("the routing log reports no violation count")
+    return int(counts[0])
+
+
+def parse_step_cpu(text):
+    """CPU seconds (user and system) that a step's log reports for itself."""
+    user, system = _one(r"CPU time: user ([\d.]+) sys ([\d.]+)", text, "CPU time of the step")
+    return float(user) + float(system)

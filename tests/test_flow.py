@@ -9,6 +9,9 @@ from imphase import flow
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 ROUTE_LOG = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+    Completing 100% with 1601 violations.
+[INFO DRT-0199]   Number of violations = 1601.
 [INFO DRT-0195] Start 3rd stubborn tiles iteration.
     Completing 100% with 0 violations.
 [INFO DRT-0199]   Number of violations = 12.
@@ -17,6 +20,7 @@ Total wire length = 16503 um.
 [INFO DRT-0199]   Number of violations = 0.
 [INFO DRT-0198] Complete detail routing.
 Total wire length = 16511 um.
+Elapsed time: 3:12.50[h:]min:sec. CPU time: user 1021.35 sys 8.65 (534%). Peak memory: 1617348KB.
 """
 
 
@@ -173,3 +177,20 @@ def test_garbled_derate_fails(line):
     with pytest.raises(flow.FlowError):
         flow.parse_derate(derates(line, "-late 1.0500"))
 
+
+def test_first_pass_known_answer():
+    assert flow.parse_first_pass(ROUTE_LOG) == 1601
+
+
+def test_first_pass_without_count_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_first_pass("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_step_cpu_known_answer():
+    assert flow.parse_step_cpu(ROUTE_LOG) == pytest.approx(1030.0)
+
+
+def test_step_cpu_missing_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_step_cpu(ROUTE_LOG.replace("CPU time", "time"))
