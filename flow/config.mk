@@ -25,6 +25,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# One site of room on either side of every cell. Without it the pin access of
+# global and detailed routing took 472 CPU s, with it 76 s.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # margins in ps
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN = 10
