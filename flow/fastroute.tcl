@@ -1,8 +1,8 @@
 # Global routing layers of the lane logic
 
-# Derate M2 and M3 more than the kit's 25 %. The flip-flops' pins crowd those
-# two layers, and a global route that leaves them room there spares the
-# detailed router most of its first pass's violations.
+# Derate M2 and M3 more than the kit's 25 %, because the flip-flops' pins crowd
+# those two layers and most of the detailed router's first-pass violations lie
+# there.
 set_global_routing_layer_adjustment M2 0.60
 set_global_routing_layer_adjustment M3 0.50
 set_global_routing_layer_adjustment M4-$::env(MAX_ROUTING_LAYER) 0.25
