@@ -303,14 +303,39 @@ in the pipeline from before idle cannot confirm lock.
      - Clears
    * - cold (``rec_rst_n``)
      - ``rst_n`` low or ``lane_en`` low
-     - everything, including the frequency register, the accumulator and the
-       decode register
+     - every flip-flop with a reset, including the ``rclk`` divider, the data
+       word, the frequency register, the accumulator, the decode register and
+       the PRBS error count
    * - idle (``rec_sync_rst_n``)
      - with the cold reset, and from idle entry to resume
-     - vote register, lock detector and fresh-word count, PRBS sync and history
+     - lock state and fresh-word count, PRBS sync and history
 
 Both resets are asserted at any time and released only while ``div_rst`` is
 high, when no clock of the recovered domain runs.
+
+Only the flip-flops whose value must be known while ``rclk`` stands (outputs,
+state and counters) have an asynchronous reset. The others have none:
+
+.. list-table:: Recovered-domain flip-flops without reset
+   :header-rows: 1
+
+   * - Flip-flops
+     - Why no reset is needed
+   * - capture and pair words of ``deser``, the edge half of the word register
+     - stale after every idle anyway. The lock detector skips the first
+       ``PIPE_DEPTH`` words after release, and the loop is still held over them.
+   * - vote register, loop gains and lock limits synchronised into ``rclk``
+     - read only after the hold has fallen, many ``rclk`` cycles after the
+       clock starts
+   * - window sums of the lock detector
+     - cleared on every cycle while the detector is inactive, which it is after
+       either reset
+   * - decision counts and results of the calibration counter
+     - cleared by every request, and read by the sequencer only after the
+       answering toggle
+
+The reset test (``reset_unknowns``) holds every output known with the
+recovered clocks stopped.
 
 PRBS checker
 ------------

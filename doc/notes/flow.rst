@@ -6,7 +6,8 @@ OpenROAD flow for ASAP7 (OpenROAD-flow-scripts under ``$FLOW_HOME``):
 synthesis in Yosys with ``read_slang``, floorplan, placement, clock tree,
 global and detailed routing, fill and extraction. The routed layout is then
 timed at the slow and fast corners with a 5 % derate, one corner in each
-OpenSTA session. The flow's files are in ``flow/``:
+OpenSTA session, and each session reports the derate that OpenSTA actually
+applied. The flow's files are in ``flow/``:
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +22,8 @@ OpenSTA session. The flow's files are in ``flow/``:
      - targets ``routed``, ``timing``, ``gds`` around the stock flow
    * - ``flow/timing.tcl``
      - the timing of the routed layout at one corner
+   * - ``flow/fastroute.tcl``
+     - the global router's layer adjustments and routing layers
    * - ``flow/cts_pre.tcl``
      - the hook before the clock tree (see the design failures below)
    * - ``flow/layout_image.py``
@@ -35,9 +38,12 @@ You run the flow and read its figures with::
 
 which runs ``python3 benches/flow.py --run build/flow``. Under signoff the
 same script is the command bench ``flow`` (``signoff sim
-signoff/imphase.toml flow --corner tt``). The script empties its work folder,
-runs ``make -f flow/Makefile routed`` and ``timing`` with six threads, and
-prints these figures:
+signoff/imphase.toml flow --corner tt``), which keeps its logs in signoff's
+run folder and routes in ``build/flow/work``. The layout fault needs the
+routed layout there, because a fault's copy of the project leaves out
+signoff's own run folder. The script empties its work folder, runs ``make -f
+flow/Makefile routed`` and ``timing`` with two threads, and prints these
+figures:
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +56,14 @@ prints these figures:
      - worst setup slack over the slow and fast corners, 5 % derate
    * - ``hold_slack_ns``
      - worst hold slack over both corners, 5 % derate
+   * - ``derate_pct``
+     - smallest derate that the timing applied, over both corners
+   * - ``first_pass_violations``
+     - violations left by the detailed router's first pass
+   * - ``route_cpu_s``
+     - CPU seconds of global and detailed routing, from their logs
    * - ``cpu_s``
-     - CPU seconds of the flow and the script
+     - CPU seconds of the script and every process it waited for
 
 The router's count is read from its log and checked against the entries of
 its DRC report. The slacks are read from ``timing_slow.rpt`` and
@@ -60,8 +72,11 @@ cannot be read, a count that disagrees with its slack or a step that stops
 ends the bench with a non-zero exit (``imphase/flow.py``, tested in
 ``tests/test_flow.py``).
 
-``make flow-image`` streams the GDS of the last ``make flow`` and draws
-``doc/img/flow_layout.png`` with KLayout.
+``make flow-retime`` times the routed layout in ``build/flow/work`` again at
+both corners with the present constraints, without routing. It fails when the
+applied derate is under 5 % or a slack is negative. ``make flow-image``
+streams the GDS of the last ``make flow`` and draws ``doc/img/flow_layout.png``
+with KLayout.
 
 Configuration
 -------------
@@ -72,14 +87,29 @@ lists), with 10 ps of setup and hold margin. The cells are the kit's SLVT
 cells and the adders are left to ABC, because with RVT cells and adders mapped
 to ripple chains of full adders the logic missed 1 GHz at ss by about 700 ps
 (see below). The core is placed at 40 % utilisation and a placement density of
-0.6, and timing-driven global placement is off. Only the inputs are buffered,
+0.6, every cell with one site of room on either side, and timing-driven global
+placement is off. Only the inputs are buffered,
 and the flow does not clone clock inverters (see the design failures below).
+The global router derates M2 by 60 % and M3 by 50 %, against the kit's 25 % on
+every layer, which it keeps for M4 to M7, so that global routes leave room on
+the flip-flops' pin layers (``flow/fastroute.tcl``).
 
 The routed layout is timed by ``flow/timing.tcl``, which loads one corner's
 Liberty alone (the kit's WC list for slow and BC list for fast), the final
 database and its extracted SPEF, and the SDC. Each corner's report holds the
 worst slacks, the counts of failing endpoints, the worst paths and the paths
 of the edge word.
+
+The 5 % derate is read back, not taken from the SDC. After ``read_sdc`` the
+script writes the constraints as OpenSTA holds them (``write_sdc`` to
+``timing_slow.sdc`` or ``timing_fast.sdc`` in the report folder) and copies
+their ``set_timing_derate`` lines into the report. The bench takes each late
+factor as late - 1 and each early factor as 1 - early, over every cell and net
+delay of data and clock paths, rising and falling, and ``derate_pct`` is the
+smallest. A delay that no line covers, or a line that cannot be read, stops
+the bench, so a dropped derate never reads as zero. A derate on named cells
+counts too, and a ``-cell_check`` derate is not a delay and is left out.
+Row ``flow_derate`` holds ``derate_pct`` at 5 % or more.
 
 Constraints
 -----------
@@ -167,20 +197,10 @@ Figures
 -------
 
 The figures below are from the routed logic of the stock flow (extracted
-parasitics of the final layout), made by ``python3 benches/flow.py`` with the
-configuration and SDC of this note on a shared machine, two threads. The
-first run stopped at its own timing step, and the timing step and the report
-reading were then run again on the same routed layout
-(``make -f flow/Makefile FLOW_WORK=... timing``). A whole run of the bench
-on the logic with its later change to the lock detector (traffic after lock,
-``doc/logic.rst``) went from synthesis to the read reports with no step
-repeated and gave the same violations and slacks, in 3,245 CPU s and 31
-minutes of wall time on two threads. The same run on six threads routed the
-same layout (1,601, 153, 82 and then 0 violations after the detailed router's
-passes) with the same slacks, in 3,995 CPU s and 22.5 minutes on a loaded
-machine, so the bench now runs six. In the clean-clone CI run at commit
-e82cb49, on two threads, bench ``flow`` gave the same figures in 3,803 CPU s
-and took 46 minutes, started 35 minutes into the run.
+parasitics of the final layout), made by ``signoff sim signoff/imphase.toml
+flow --corner tt`` on a shared machine, two threads, with the RTL, constraints
+and flow configuration of commit 78508c1 (run 2 in the table of the next
+section).
 
 .. list-table::
    :header-rows: 1
@@ -189,14 +209,17 @@ and took 46 minutes, started 35 minutes into the run.
      - slow
      - fast
    * - Worst setup slack (ps)
-     - 10.9 (``eq_e`` to ``eq_d``, the edge word's transfer)
-     - 45.4
+     - 20.3 (``eq_e`` to ``eq_d``, the edge word's transfer)
+     - 48.8 (the same path)
    * - Worst hold slack (ps)
-     - 10.5 (``eq`` pins to ``eq_e``)
-     - 11.5
+     - 12.4 (``dq`` pins to ``dq_cap``)
+     - 10.0 (register bus into the register block)
    * - Failing endpoints, setup and hold
      - 0, 0
      - 0, 0
+   * - Derate applied, early and late
+     - 0.95, 1.05
+     - 0.95, 1.05
 
 .. list-table::
    :header-rows: 1
@@ -206,41 +229,159 @@ and took 46 minutes, started 35 minutes into the run.
    * - ``violations`` (router and antenna)
      - 0 (0 and 0)
    * - ``setup_slack_ns``, ``hold_slack_ns``
-     - 0.0109, 0.0105
-   * - Cells placed, after the flow's buffers
-     - 6,866
+     - 0.0203, 0.0100
+   * - ``derate_pct``
+     - 5.00
+   * - Cells placed, without taps and fill
+     - 6,432
    * - Global route wire length
-     - 30,588 um
-   * - CPU, whole flow
-     - about 3,600 s, of which detailed routing 2,590 s
+     - 33,090 um
+   * - ``first_pass_violations``
+     - 1,105
+   * - ``route_cpu_s`` (global 122 s, detailed 1,748 s)
+     - 1,870
+   * - ``cpu_s``
+     - 2,298
    * - Wall time
-     - 34 minutes
+     - 22 minutes
 
 The tightest setup path is the transfer of the edge word from ``ck2g_e`` to
 ``ck2g_d``: 93.75 ps less the 10 ps uncertainty, against the ``eq_e``
-flip-flop's clock-to-output (48 ps at slow), one inverter and the ``eq_d``
-setup time (18.5 ps). Both trees delay their clock by about 40 ps, ``ck2g_d``
-by 4 ps more. The tightest hold check is ``eq`` into ``eq_e`` against the
-30 ps minimum input delay.
+flip-flop's clock-to-output (61 ps at slow) and the ``eq_d`` setup time
+(8.5 ps). The ``ck2g_e`` tree delays its clock by 39 ps and the ``ck2g_d``
+tree by 45 ps. Both flip-flops now carry no reset, so they are the kit's
+``DFFHQx4`` with a true output, and the inverter behind the ``DFFASRHQNx1``
+output of the earlier layout is gone.
 
-The flow does not fit the plan's 900 CPU s for bench ``flow``. Detailed
-routing leaves 1,601 violations after its first pass (end-of-line keep-out,
-rechecks, shorts and spacing, mostly on M2 and M3), although global routing
-uses only 11 % of the resources, and needs 22 minutes on two threads to reach
-zero. A run at 25 % core utilisation and a placement density of 0.45 still
-left 1,465 violations after the first pass, in 16 CPU minutes, so more room
-alone does not bring the flow within its budget.
+Routing cost
+------------
 
-``doc/img/flow_layout.png`` shows the routing layers M2 to M7 of that layout,
-drawn by ``flow/layout_image.py`` (``make flow-image``).
+Bench ``flow`` has a budget of 1,800 CPU s, because it starts first in a
+sign-off run and shares the eight cores with seven simulations. Detailed
+routing is most of its cost. Its first two passes each route the whole logic
+again, 640 to 770 CPU s apiece, and the later passes only repair. The
+first pass left 1,601 violations in the earlier layout (end-of-line keep-out,
+rechecks, shorts and spacing, mostly on M2 and M3) where 949 flip-flops with
+asynchronous set and reset (``DFFASRHQNx1``) and a tie cell for each crowded
+the pins. Three changes were made:
 
-The fault ``tests/faults/flow_late_derate.patch`` writes the late derate as
-1.5. With it, the timing step on the same routed layout gives a setup slack of
--33.5 ps at slow (the register read, and -31.0 ps on the edge word's transfer)
-and hold slacks of -10.0 and -15.0 ps. A whole flow run with the fault
-applied has not been made, and the fault is not in the configuration, because
-it would rerun the whole flow after the other benches, which the CI's 90
-minutes cannot hold.
+- Only the flip-flops whose value must be known while ``rclk`` stands keep
+  their asynchronous reset (``doc/logic.rst``). The others are the kit's
+  plain ``DFFHQx4`` and need no tie cell.
+- ``flow/fastroute.tcl`` derates M2 by 60 % and M3 by 50 % in global routing,
+  and M4 to M7 by the kit's 25 %.
+- Every cell is placed with one site of room on either side, which cut the pin
+  access of global and detailed routing from 472 to 76 CPU s.
+
+The bench also runs two threads instead of six. The runs compared are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - run 1
+     - run 2
+     - run 3
+   * - Flip-flops with asynchronous reset
+     - 949
+     - 669
+     - 669
+     - 669
+   * - Flip-flops without reset
+     - 0
+     - 280
+     - 280
+     - 280
+   * - Tie cells
+     - 950
+     - 670
+     - 670
+     - 670
+   * - Cells after floorplan
+     - 6,507
+     - 6,086
+     - 6,086
+     - 6,086
+   * - First-pass violations
+     - 1,601
+     - 1,134
+     - 1,105
+     - 1,134
+   * - Global routing, CPU s
+     - not recorded
+     - 343
+     - 122
+     - 290
+   * - Detailed routing, CPU s
+     - 2,590 (two threads)
+     - 2,119
+     - 1,748
+     - 2,086
+   * - Whole bench, CPU s
+     - 3,803 (CI, two threads), 3,995 (six threads)
+     - 2,910
+     - 2,298
+     - 2,775
+   * - Wall time, minutes
+     - 46 (CI), 22.5 (six threads)
+     - about 15
+     - 22
+     - 26
+
+The runs are these:
+
+- before: the cell counts come from synthesis and floorplan of commit 6a0edc2
+  alone. The first-pass count is that of the six-thread run recorded at
+  commit 02f4863, the detailed routing CPU that of the two-thread run recorded
+  there, and the whole-bench CPU that of bench ``flow`` in the clean-clone CI
+  run at commit e82cb49 and of the six-thread run. Global routing CPU was not
+  recorded then.
+- run 1: ``python3 benches/flow.py --run build/run/flow1`` at commit 03852a2
+  (reset and layer derate), six threads.
+- run 2: ``signoff sim signoff/imphase.toml flow --corner tt`` with the
+  configuration of commit 78508c1 (cell padding), two threads.
+- run 3: the same command at commit 21161f9, two threads, no cell padding.
+
+Every run met the rows: no violation left, and setup and hold slacks of
+20.1 ps and 10.6 ps in runs 1 and 3 and 20.3 ps and 10.0 ps in run 2.
+Run 3 routed the same layout as run 1 (1,134, 93, 34 and 0 violations after
+the router's passes), so the thread count changed only the CPU time.
+
+Bench ``flow`` is still over its budget, at 2,298 CPU s (run 2). These were
+tried and did not bring it within 1,800 s:
+
+- A top routing layer of M5 instead of M7, as the global route and the first
+  pass alone on run 2's placed and globally routed database: 1,130 violations
+  in 616 CPU s, against 1,062 in 589 s with M7, so no gain.
+- A core utilisation of 25 % and a placement density of 0.45, on the earlier
+  logic: 1,465 violations after the first pass, in 16 CPU minutes.
+
+Most of what remains is the router's first two passes, each of which routes
+the whole logic. Neither the padding nor the layer derate brought the first
+pass's violations near zero.
+
+``doc/img/flow_layout.png`` shows the routing layers M2 to M7 of the earlier
+layout, drawn by ``flow/layout_image.py`` (``make flow-image``). It has not
+been drawn again from the present layout.
+
+Layout fault
+------------
+
+``tests/faults/flow_late_derate.patch`` writes the late derate as 1.005 for
+1.05. No slack shrinks with it (on the layout of runs 1 and 3, the worst setup
+slack grows from 20.1 to 24.3 ps and the worst hold slack from 10.6 to
+12.8 ps), so
+only the read-back derate can catch it. The fault is the ``[[fault]]``
+``flow_late_derate`` of ``signoff/imphase.toml``, with ``make flow-retime`` as
+its command. It times the routed database and parasitics that bench ``flow``
+left in ``build/flow/work`` again with the planted constraints, in about a
+minute. On a clean copy the command prints ``derate_pct = 5.00`` and ``retime
+passed``. With the patch it prints ``derate_pct = 0.50`` and ``retime failed:
+applied derate 0.50 % is under the 5 % of the flow rows``, and exits with an
+error. ``signoff run signoff/imphase.toml --only faults``, on a copy of the
+project that held this fault alone and the layout of run 3, reported it
+caught.
 
 Design failures
 ---------------

@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit e82cb49, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF OPEN` (exit 0): 36 of the 38 rows met, the two missed rows (`code_step` at ss and `path_duty`) and the two goals that signoff's goals check cannot see on the pending list, and all three planted faults caught. It took 95 minutes 47 seconds of wall time on eight cores (2 minutes 20 seconds of tests), over the 90 minutes that CI aims at: bench `flow` started 35 minutes into the run and took 46 minutes on two threads, and the faults ran after it for 17 minutes. The flow now runs on six threads, which routed the same layout with the same slacks in 22.5 minutes on a loaded machine outside CI; no whole run of `.ci/run` has been made with it yet. In that run bench `lane` took 3,000, 2,799 and 3,295 CPU s, bench `phase` 1,235 to 1,461 CPU s a run, bench `codestep` 419 and 473 CPU s, and bench `flow` 3,803 CPU s against the plan's 900 (pending `flow-cpu`).
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit e82cb49, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF OPEN` (exit 0): 36 of the 38 rows met, the two missed rows (`code_step` at ss and `path_duty`) and the two goals that signoff's goals check cannot see on the pending list, and all three planted faults caught. It took 95 minutes 47 seconds of wall time on eight cores (2 minutes 20 seconds of tests), over the 90 minutes that CI aims at: bench `flow` started 35 minutes into the run and took 46 minutes on two threads, and the faults ran after it for 17 minutes. The flow now starts first, on two threads, with fewer reset flip-flops, M2 and M3 derated in global routing and padded cells, and took 2,298 CPU s and 22 minutes outside CI (`doc/notes/flow.rst`); no whole run of `.ci/run` has been made with it yet. In that run bench `lane` took 3,000, 2,799 and 3,295 CPU s, bench `phase` 1,235 to 1,461 CPU s a run, bench `codestep` 419 and 473 CPU s, and bench `flow` 3,803 CPU s against the plan's 900 (pending `flow-cpu`).
 
 ### Every row
 
