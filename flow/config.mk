@@ -25,6 +25,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
+# One site of room on either side of every cell. Without it the pin access of
+# global and detailed routing took 472 CPU s, with it 76 s.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # margins in ps
 export SETUP_SLACK_MARGIN = 10
 export HOLD_SLACK_MARGIN = 10
@@ -36,6 +41,9 @@ export GPL_TIMING_DRIVEN = 0
 # Outputs stay unbuffered, because a buffer at the rclk port makes the tree
 # builder skip the whole rclk net. Every output is a flip-flop's.
 export BUFFER_PORTS_ARGS = -inputs
+
+# global routing with M2 and M3 derated more than the upper layers
+export FASTROUTE_TCL = $(LOGIC_FLOW_DIR)/fastroute.tcl
 
 # no cloning of clock inverters before the tree
 export PRE_CTS_TCL = $(LOGIC_FLOW_DIR)/cts_pre.tcl

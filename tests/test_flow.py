@@ -9,6 +9,9 @@ from imphase import flow
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
 ROUTE_LOG = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+    Completing 100% with 1601 violations.
+[INFO DRT-0199]   Number of violations = 1601.
 [INFO DRT-0195] Start 3rd stubborn tiles iteration.
     Completing 100% with 0 violations.
 [INFO DRT-0199]   Number of violations = 12.
@@ -17,6 +20,7 @@ Total wire length = 16503 um.
 [INFO DRT-0199]   Number of violations = 0.
 [INFO DRT-0198] Complete detail routing.
 Total wire length = 16511 um.
+Elapsed time: 3:12.50[h:]min:sec. CPU time: user 1021.35 sys 8.65 (534%). Peak memory: 1617348KB.
 """
 
 
@@ -109,3 +113,84 @@ def test_route_log_cut_short_fails(cut):
 def test_antenna_count_known_answer():
     text = (CASES / "timing_slow.rpt").read_text().replace("antenna violations 0", "antenna violations 4")
     assert flow.parse_timing(text, "slow")["antenna_violations"] == 4
+
+
+def derates(*lines):
+    return "".join([f"applied derates {len(lines)}\n"] + [f"applied set_timing_derate {line}\n" for line in lines])
+
+
+def test_derate_known_answer():
+    print("5 % each way")
+    assert flow.parse_derate(derates("-early 0.9500", "-late 1.0500")) == pytest.approx(5.0)
+
+
+def test_derate_takes_the_smaller_side():
+    assert flow.parse_derate(derates("-early 0.9800", "-late 1.0500")) == pytest.approx(2.0)
+    assert flow.parse_derate(derates("-early 0.9000", "-late 1.0000")) == pytest.approx(0.0)
+
+
+def test_derate_early_and_late_swapped():
+    print("early 1.05 and late 0.95 loosen both checks")
+    assert flow.parse_derate(derates("-early 1.0500", "-late 0.9500")) == pytest.approx(-5.0)
+
+
+def test_derate_mistyped_late():
+    print("late 1.005 for 1.05")
+    assert flow.parse_derate(derates("-early 0.9500", "-late 1.0050")) == pytest.approx(0.5)
+
+
+def test_derate_split_by_delay_kind():
+    text = derates("-early 0.9500", "-cell_delay -late 1.0500", "-net_delay -late 1.0050")
+    assert flow.parse_derate(text) == pytest.approx(0.5)
+    text = derates("-early 0.9500", "-cell_delay -clock -rise -late 1.0200", "-cell_delay -clock -fall -late 1.0500",
+                   "-cell_delay -data -late 1.0500", "-net_delay -late 1.0500")
+    assert flow.parse_derate(text) == pytest.approx(2.0)
+
+
+def test_derate_of_named_cells_counts():
+    text = derates("-early 0.9500", "-late 1.0500", "-cell_delay -late 1.0100 [get_cells {deser/rclk_reg}]")
+    assert flow.parse_derate(text) == pytest.approx(1.0)
+
+
+def test_cell_check_derate_is_not_a_delay():
+    text = derates("-cell_delay -early 0.9500", "-net_delay -early 0.9500", "-late 1.0500", "-cell_check -late 1.0000")
+    assert flow.parse_derate(text) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("text", [
+    derates("-early 0.9500"),
+    derates("-late 1.0500"),
+    derates("-early 0.9500", "-cell_delay -late 1.0500"),
+    derates("-early 0.9500", "-late 1.0500", "-late 1.0500 [get_cells x]").replace("derates 3", "derates 1"),
+    derates(),
+    "",
+])
+def test_missing_derate_fails(text):
+    print("a derate left out never reads as zero")
+    with pytest.raises(flow.FlowError):
+        flow.parse_derate(text)
+
+
+@pytest.mark.parametrize("line", ["-early 0.95OO", "-early", "-fast 0.9500", "-early -late 0.9500",
+                                  "0.9500", "-early 0.0000", "-early nan"])
+def test_garbled_derate_fails(line):
+    with pytest.raises(flow.FlowError):
+        flow.parse_derate(derates(line, "-late 1.0500"))
+
+
+def test_first_pass_known_answer():
+    assert flow.parse_first_pass(ROUTE_LOG) == 1601
+
+
+def test_first_pass_without_count_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_first_pass("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_step_cpu_known_answer():
+    assert flow.parse_step_cpu(ROUTE_LOG) == pytest.approx(1030.0)
+
+
+def test_step_cpu_missing_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_step_cpu(ROUTE_LOG.replace("CPU time", "time"))
