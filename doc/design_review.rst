@@ -453,3 +453,95 @@ netlists.
        (``doc/notes/slicer_bench.rst``). The benches of a clean-clone run of
        ``.ci/run`` finished 53 minutes after it started, build and tests
        included, before its faults ran.
+
+Findings of the review of the corners, the wire loads and the wake-up
+---------------------------------------------------------------------
+
+The lane, its logic, its model and the corner benches were reviewed once more
+after they landed, against a clean-clone CI run. The rows below are the
+findings that concern the sign-off itself. The others (C1 to C9, and Q1, Q2,
+Q4 and Q5 of the review of the changed plan that followed) are not built yet
+and each stands in ``signoff/pending`` (``release-chain``, ``lane-wire-2x``,
+``slip-retry``, ``slicer-trim-settle``, ``bias-startup-lane-loads``,
+``resume-worst-case``, ``duty-trim``, ``imphase:spec:path_duty``,
+``rc-code``, ``imphase:spec:code_step``, ``crossed-phase``,
+``slicer-untrimmable``, ``mismatch-clock-loads`` and
+``codestep-half-period``), apart from C9, whose documents now say that only a
+phase register that lost its state makes the half-period step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C10
+     - A clean-clone CI run took 91 min 54 s. The flow's rows came late in the
+       locked list, so the flow started 36 minutes in and ran alone for its
+       last half hour, at 4,700 CPU s against 900. Its detailed router
+       cleared 1,601 first-pass violations on M2 and M3, where 950
+       flip-flops with asynchronous set and reset and their tie cells crowd
+       the pins.
+     - serious
+     - The locked rows are ordered longest bench first, and the project's
+       rows likewise (path mismatch, code step, then the rest). Only
+       flip-flops that must be known while ``rclk`` stands keep the
+       asynchronous reset (669 of 949). ``flow/fastroute.tcl`` derates M2 by
+       60 % and M3 by 50 % in global routing, against 25 % above, every cell
+       is placed with a site of room on either side, and the flow runs two
+       threads.
+     - Bench ``flow`` prints ``first_pass_violations``, ``route_cpu_s`` and
+       ``cpu_s``. Outside CI it left 1,105 violations after the first pass
+       and took 2,298 CPU s (run 2 of ``doc/notes/flow.rst``), still over
+       its 1,800 s budget (pending ``flow-cpu``, three attempts recorded).
+       The logic bench's reset test with ``rclk`` held still leaves no
+       output unknown. ``.ci/run`` prints the CPU seconds of every bench
+       run and its own wall time.
+   * - C11
+     - The timing script took its 5 % derate from the constraints it
+       checks, so a derate written 1.005 or dropped passed, and the layout
+       fault wrote 1.5, which only tightens timing, outside the
+       configuration.
+     - serious
+     - ``flow/timing.tcl`` writes the constraints as OpenSTA applied them
+       and copies their derates into the report, and bench ``flow`` prints
+       the smallest as ``derate_pct``, held by row ``flow_derate`` at 5 % or
+       more. A missing or unreadable derate stops the bench.
+     - Fault ``flow_late_derate`` writes the late derate as 1.005 and runs
+       ``make flow-retime``, which times this run's routed database and
+       parasitics again at both corners in under a minute: the slacks grow
+       (setup 20.1 to 24.3 ps), and the applied derate of 0.50 % fails.
+       ``tests/test_flow.py`` reads derates of known value, with two
+       unequal sides, swapped, mistyped, missing and garbled.
+   * - C12
+     - The model's lock runs applied a duty error of 3.7 ps and drew offsets
+       before trim with 23.6 mV rms, both typed in, and clipped the offsets
+       at ±40 mV, so a circuit change that made them worse left the model's
+       rows met. Nothing compared the typical parameter set of the logic
+       bench with the model bench's measurement.
+     - serious
+     - Rows ``model_duty`` and ``model_spacing`` hold the model's duty and
+       spacing errors at or above bench ``mismatch``'s 3 σ figures of the
+       same run, ``model_offset_sigma`` the model's spread at or above bench
+       ``slicer``'s ``before_sigma_mv`` at every corner, and ``model_tt_set``
+       the committed ``lanemodel/corners/tt.json`` within 0.01 % of bench
+       ``model``'s own measurement at tt. The offsets are drawn unclipped.
+     - Outside CI, with ``signoff sim`` on the schematic: 0.040 ps of duty
+       and 0.040 ps of spacing to spare at tt, 0.72, 0.03 and 0.27 mV of
+       spread at tt, ss and ff, and 4.1e-5 % on the typical set (the CTLE
+       noise's printed digits). A cold training on the model with a slicer
+       at ±70 mV against a 55.8 mV range reports ``cal_fail``
+       (``tests/test_lanemodel_scenarios.py``). The model trims on the
+       nominal slicer's range (about ±81 mV), so none of its seeds fails
+       calibration (pending ``slicer-untrimmable``).
+   * - Q3
+     - The CPU table summed to 36,500 CPU s, which with the faults and the
+       build is about 98 minutes even perfectly packed.
+     - serious
+     - The lane with doubled wire loads stays a make target, the mismatch
+       bench has 1,200 CPU s, and the table sums to 32,800 CPU s.
+     - ``.ci/run`` prints its wall time and every bench run's CPU seconds.
+       The README's CPU table gives them for the clean-clone run.
