@@ -1002,9 +1002,9 @@ Logic layout
 The logic is placed and routed by the kit's stock OpenROAD flow on SLVT
 cells, with the constraints of ``flow/rx_logic.sdc`` (``doc/notes/flow.rst``).
 The routed logic is timed with extracted parasitics at the slow and fast
-corners with a 5 % derate.
+corners with a 5 % derate, which the timing reads back from OpenSTA.
 
-.. list-table:: Bench ``flow``, routed logic, CI run
+.. list-table:: Bench ``flow``, routed logic, clean-clone CI run at commit b90d59c
    :header-rows: 1
 
    * - Figure
@@ -1014,15 +1014,19 @@ corners with a 5 % derate.
      - 0 (router and antenna)
      - 0
    * - Worst setup slack, slow and fast corners
-     - 10.9 ps (slow corner, the edge word's transfer from ``ck2g_e`` to ``ck2g_d``)
+     - 20.3 ps (slow corner, the edge word's transfer from ``ck2g_e`` to ``ck2g_d``)
      - at least 0
    * - Worst hold slack, slow and fast corners
-     - 10.5 ps (slow corner, ``eq`` into its first flip-flops)
+     - 10.0 ps (fast corner)
      - at least 0
+   * - Derate applied, read back (``derate_pct``)
+     - 5.00 %
+     - at least 5 %
 
 .. figure:: img/flow_layout.png
 
-   The routed logic, metal 2 to metal 7, drawn by ``flow/layout_image.py``.
+   The routed logic of that run, metal 2 to metal 7, drawn by
+   ``flow/layout_image.py``.
 
 Running the model on your channel
 ---------------------------------
@@ -1134,8 +1138,8 @@ parts or checks that are not built, not run or not met in full.
        1.2.
      - ``doc/notes/crossed_corners.rst``
    * - CPU of bench ``flow``
-     - 2,298 CPU s on two threads outside CI (3,803 in the CI run) against a
-       budget of 1,800 s
+     - 2,395 CPU s on two threads in the clean-clone CI run at commit
+       b90d59c (2,298 outside CI) against a budget of 1,800 s
      - ``doc/notes/flow.rst``
    * - Second lane
      - a make target outside CI, in which only the clock paths of the two

@@ -450,9 +450,11 @@ netlists.
        (``tests/faults/trim_weight.patch``, bank 4 of the trim DAC written as
        a copy of bank 2) at bench ``slicer`` and row ``slicer_trim_range``,
        which falls from 45.45 to 29.44 mV at tt on a patched copy
-       (``doc/notes/slicer_bench.rst``). The benches of a clean-clone run of
-       ``.ci/run`` finished 53 minutes after it started, build and tests
-       included, before its faults ran.
+       (``doc/notes/slicer_bench.rst``). The layout fault
+       (``flow_late_derate``) re-times the routed logic (row C11). The
+       clean-clone run of ``.ci/run`` at commit b90d59c took 65 min 12 s
+       with its four faults, after earlier runs of 91 min 54 s and
+       95 min 47 s (row C10).
 
 Findings of the review of the corners, the wire loads and the wake-up
 ---------------------------------------------------------------------
@@ -494,12 +496,13 @@ phase register that lost its state makes the half-period step.
        is placed with a site of room on either side, and the flow runs two
        threads.
      - Bench ``flow`` prints ``first_pass_violations``, ``route_cpu_s`` and
-       ``cpu_s``. Outside CI it left 1,105 violations after the first pass
-       and took 2,298 CPU s (run 2 of ``doc/notes/flow.rst``), still over
-       its 1,800 s budget (pending ``flow-cpu``, three attempts recorded).
-       The logic bench's reset test with ``rclk`` held still leaves no
-       output unknown. ``.ci/run`` prints the CPU seconds of every bench
-       run and its own wall time.
+       ``cpu_s``. In the clean-clone CI run at commit b90d59c it left 1,105
+       violations after the first pass and took 2,395 CPU s (2,298 outside
+       CI, run 2 of ``doc/notes/flow.rst``), still over its 1,800 s budget
+       (pending ``flow-cpu``, three attempts recorded). The logic bench's
+       reset test with ``rclk`` held still leaves no output unknown.
+       ``.ci/run`` prints the CPU seconds of every bench run and its own
+       wall time, 65 min 12 s for that run with its four faults.
    * - C11
      - The timing script took its 5 % derate from the constraints it
        checks, so a derate written 1.005 or dropped passed, and the layout
@@ -544,4 +547,6 @@ phase register that lost its state makes the half-period step.
      - The lane with doubled wire loads stays a make target, the mismatch
        bench has 1,200 CPU s, and the table sums to 32,800 CPU s.
      - ``.ci/run`` prints its wall time and every bench run's CPU seconds.
-       The README's CPU table gives them for the clean-clone run.
+       In the clean-clone run at commit b90d59c the bench runs added up to
+       21,300 CPU s, the benches took 47 minutes, the four faults 15 and the
+       whole run 65 min 12 s. The README's CPU table gives every bench run.

@@ -361,9 +361,15 @@ Most of what remains is the router's first two passes, each of which routes
 the whole logic. Neither the padding nor the layer derate brought the first
 pass's violations near zero.
 
-``doc/img/flow_layout.png`` shows the routing layers M2 to M7 of the earlier
-layout, drawn by ``flow/layout_image.py`` (``make flow-image``). It has not
-been drawn again from the present layout.
+In the clean-clone CI run at commit b90d59c, where the flow started first
+beside seven simulations, bench ``flow`` gave the figures of run 2 (0
+violations, 1,105 after the first pass, setup slack 20.3 ps, hold slack
+10.0 ps, ``derate_pct`` 5.00) in 2,395 CPU s, of which routing took 2,020 s,
+and 48 minutes of wall time on the loaded machine.
+
+``doc/img/flow_layout.png`` shows the routing layers M2 to M7 of the layout
+that bench ``flow`` routed in that run, drawn by ``flow/layout_image.py``
+(``make flow-image``) after the run.
 
 Layout fault
 ------------

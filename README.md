@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit e82cb49, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF OPEN` (exit 0): 36 of the 38 rows met, the two missed rows (`code_step` at ss and `path_duty`) and the two goals that signoff's goals check cannot see on the pending list, and all three planted faults caught. It took 95 minutes 47 seconds of wall time on eight cores (2 minutes 20 seconds of tests), over the 90 minutes that CI aims at: bench `flow` started 35 minutes into the run and took 46 minutes on two threads, and the faults ran after it for 17 minutes. The flow now starts first, on two threads, with fewer reset flip-flops, M2 and M3 derated in global routing and padded cells, and took 2,298 CPU s and 22 minutes outside CI (`doc/notes/flow.rst`); no whole run of `.ci/run` has been made with it yet. In that run bench `lane` took 3,000, 2,799 and 3,295 CPU s, bench `phase` 1,235 to 1,461 CPU s a run, bench `codestep` 419 and 473 CPU s, and bench `flow` 3,803 CPU s against the plan's 900 (pending `flow-cpu`).
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit b90d59c, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF OPEN` (exit 0): 41 of the 43 rows met, the two missed rows (`code_step` at ss and `path_duty`) on the pending list, and all four planted faults caught (two in circuits, one in the logic and one in the logic's constraints). It took 65 minutes 12 seconds of wall time on eight cores: 3 minutes of set-up, build and tests, 47 minutes of benches and 15 minutes of faults. Bench `flow` starts first and took 2,395 CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
 
 ### Every row
 
@@ -45,13 +45,16 @@ Each row of the specification and of the project's own configuration, with its f
 | `cold_training` | cold training, offset calibration then CDR acquisition, worst case | 0.7235 | 0.7235 | 0.7235 |  |  |  | at most 5 us | model estimate | met |
 | `resume` | resume to error-free after up to 100 us idle at +-300 ppm, bias start-up from transistors included | 97 | 129 | 97 |  |  |  | at most 300 ns | model estimate | met |
 | `resume_stretch` | resume to error-free, stretch goal | 97 | 129 | 97 |  |  |  | at most 150 ns | model estimate | met (stretch) |
+| `bias_startup` | bias start-up from the pd release on transistors, every line on the lane's own loads, within the default bias wait | 1.862 | 2.817 | 1.192 |  |  |  | at most 10 ns | schematic (bias bench with stand-in loads, pending `bias-startup-lane-loads`) | met (stretch) |
+| `slicer_before_sigma` | slicer offset before trim, sigma over the mismatch samples | 22.88 | 23.57 | 23.33 |  |  |  | at most 15 mV | schematic | missed (stretch, gates nothing) |
 | `margin_agreement` | model against transistors on the sampling margin, same corner and codes | 0.62 | 2.41 | 0.19 |  |  |  | at most 20 % | schematic against model | met |
 | `logic_failures` | failing cases of the self-checking logic bench around the model | 0 |  |  |  |  |  | at most 0 cases | RTL | met |
 | `logic_reset_unknowns` | outputs of the logic that are unknown after reset in Icarus | 0 |  |  |  |  |  | at most 0 outputs | RTL | met |
 | `flow_violations` | routing violations of the logic in the kit's stock OpenROAD flow | 0 |  |  |  |  |  | at most 0 violations | routed logic | met |
-| `flow_setup_slack` | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0109 |  |  |  |  |  | at least 0 ns | routed logic | met |
-| `flow_hold_slack` | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0105 |  |  |  |  |  | at least 0 ns | routed logic | met |
-| `cal_residual` | largest slicer offset left by calibration on the model, the far end sending PRBS7 through the CTLE's calibration leak | 4.116 | 4.761 | 3.051 |  |  |  | at most 12 mV | model estimate | met |
+| `flow_setup_slack` | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0203 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `flow_hold_slack` | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0100 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `flow_derate` | smallest derate of the cell and net delays that the routed logic's timing applied at the slow and fast corners, read back from OpenSTA | 5.00 |  |  |  |  |  | at least 5 % | routed logic | met |
+| `cal_residual` | largest slicer offset left by calibration on the model, the far end sending PRBS7 through the CTLE's calibration leak | 4.116 | 4.761 | 2.916 |  |  |  | at most 12 mV | model estimate | met |
 | `idle_current` | supply current of the idle lane (pd, park and div_rst high) as a share of its mean active supply current over the compared bits | 0.404 | 0.532 | 0.41 |  |  |  | at most 2 % | schematic | met |
 | `setup_left` | setup time left at the first demux flip-flops, slicer clock moved later, 1 mV at the slicer | 62.5 | 60 | 62.5 |  |  |  | at least 0 ps | schematic | met |
 | `hold_left` | hold time left at the first demux flip-flops, slicer clock moved earlier, 210 mV at the slicer | 38 | 28 | 44 |  |  |  | at least 0 ps | schematic | met |
@@ -67,7 +70,25 @@ Each row of the specification and of the project's own configuration, with its f
 | `model_tt_set` | largest relative difference of any parameter of lanemodel/corners/tt.json, the typical set that the logic bench runs on, from the model bench's own measurement, a list judged by its largest difference over its largest magnitude | 4.1e-05 |  |  |  |  |  | at most 0.01 % | schematic against lanemodel/corners/tt.json | met |
 | `code_step` | largest distance of a rising sampling-clock edge from both the old and the new phase when the phase code steps by 1 or 8 across a quadrant boundary from its register while the clocks run |  | 2.903 | 2.119 |  |  |  | at most 2.2 ps | schematic | missed |
 
-Rows `model_duty`, `model_spacing`, `model_offset_sigma` and `model_tt_set` were added after that run. Their figures above come from `signoff sim signoff/imphase.toml BENCH --corner CORNER` on the schematic with the change that added them: bench `mismatch` at tt (700.5 CPU s), bench `slicer` at tt, ss and ff (398.7, 440.5 and 414.3 CPU s) and bench `model` at tt (422.5 CPU s), each with two ngspice runs side by side.
+### CPU of each bench
+
+Every bench prints its own CPU seconds (`cpu_s`, the bench and every process it waited for), and `.ci/run` lists them after the sign-off. The figures are those of the clean-clone run named above, where signoff started the benches in the order of their first rows, eight runs at a time, and each run may start several ngspice processes of one thread each.
+
+| Bench | Runs in CI | CPU s a run | Budget a run |
+|---|---|---|---|
+| `flow` | once, started first | 2,395 | 1,800 (missed, pending `flow-cpu`) |
+| `lane` | tt, ss, ff | 2,539, 2,320, 2,764 | 4,000 |
+| `phase` | tt, ss, ff, each at `wire_scale` 1 and 2 | 909 to 1,023 | 1,500 |
+| `slicer` | tt, ss, ff | 387, 356, 382 | 600 |
+| `model` | tt, ss, ff | 377, 400, 447 | 600 |
+| `ctle` | ss | 209 | 300 |
+| `channel` | once | 6 | |
+| `logic` | once | 140 | 300 |
+| `mismatch` | tt | 760 | 1,200 |
+| `codestep` | ss, ff | 386, 479 | 600 |
+| `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 154 to 220 | 300 |
+
+The runs add up to 21,300 CPU s, 44 minutes on eight cores if perfectly packed, and the benches took 47 minutes of wall time. The four faults then ran for 15 minutes, each rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
 
 ### Transistor lane
 
@@ -85,7 +106,7 @@ Each column is the run of bench `lane` at its corner in the clean-clone run name
 | Largest data-clock crossing difference, model against transistors | 0.159 ps | 0.077 ps | 0.126 ps | at most 2 ps |
 | Idle supply current (`pd`, `park`, `div_rst` high) | 32.6 uA | 36.2 uA | 41.3 uA | |
 | Idle current as a share of the active current | 0.404 % | 0.532 % | 0.410 % | at most 2 % (project row) |
-| CPU of the bench | 3,000 s | 2,799 s | 3,295 s | 4,000 s budget |
+| CPU of the bench | 2,539 s | 2,320 s | 2,764 s | 4,000 s budget |
 
 These runs compare 264 bits a corner, which shows that the lane carries data at every corner and proves no low error rate. The lane's start at each corner is described in `doc/notes/lane.rst`, and the agreement with the model in `doc/notes/model_agreement.rst`.
 
@@ -99,10 +120,10 @@ Each column is the run of bench `model` at its corner in the clean-clone run nam
 | Bit errors and cycle slips in those bits | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | Smallest data margin in the lock runs | 134.0 mV | 116.2 mV | 134.0 mV | |
 | Worst cold training, 12 seeded starts at 0 and ±300 ppm | 0.724 us | 0.724 us | 0.724 us | at most 5 us |
-| Largest offset left by calibration, far end sending | 4.12 mV | 4.76 mV | 3.05 mV | at most 12 mV (project row) |
+| Largest offset left by calibration, far end sending | 4.12 mV | 4.76 mV | 2.92 mV | at most 12 mV (project row) |
 | Worst resume after 10 and 100 us idle at ±300 ppm, bias start-up included | 97 ns | 129 ns | 97 ns | at most 300 ns (150 ns stretch) |
 | Bias start-up from the `pd` release, transistors | 1.862 ns | 2.817 ns | 1.192 ns | |
-| CPU of the bench | 441 s | 420 s | 459 s | 600 s budget |
+| CPU of the bench | 377 s | 400 s | 447 s | 600 s budget |
 
 A run of 16,000,000 bits with no error bounds the error rate below about 2e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
 
@@ -119,19 +140,19 @@ These benches run in CI at the corners shown, and the figures below are those of
 | Largest INL | 2.99 deg | 6.36 deg | 4.39 deg | at most 16 deg |
 | The same with every wire load doubled | 4.09 deg | 8.15 deg | 3.29 deg | at most 16 deg |
 | Data-to-edge spacing error over 256 codes, nominal paths | 0.092 ps | 0.386 ps | 0.072 ps | |
-| CPU of a sweep, four segments, wire_scale 1 and 2 | 1,335 and 1,328 s | 1,325 and 1,275 s | 1,461 and 1,235 s | 1,500 s budget |
+| CPU of a sweep, four segments, wire_scale 1 and 2 | 944 and 937 s | 932 and 909 s | 1,023 and 1,016 s | 1,500 s budget |
 | Slicer residual after trim, worst of 20 seeds (`slicer`) | 5.69 mV | 5.31 mV | 5.31 mV | at most 12 mV |
 | Smallest trim range of 20 seeds | 45.45 mV | 61.95 mV | 42.57 mV | at least 40 mV |
 | Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | 15 mV (stretch row) |
-| CPU of the slicer bench | 514 s | 462 s | 494 s | 600 s budget |
+| CPU of the slicer bench | 387 s | 356 s | 382 s | 600 s budget |
 | Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 62.5 ps | 60.0 ps | 62.5 ps | at least 0 (project row) |
 | The same with every wire load doubled | 60.0 ps | 52.5 ps | 62.5 ps | at least 0 (project row) |
 | Hold time left, 210 mV at the slicer | 38 ps | 28 ps | 44 ps | at least 0 (project row) |
 | The same with every wire load doubled | 36 ps | 22 ps | 44 ps | at least 0 (project row) |
 | Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.90 ps | 2.12 ps | at most 2.2 ps (project row, missed at ss) |
-| CPU of the code-step bench | | 419 s | 473 s | 600 s budget |
+| CPU of the code-step bench | | 386 s | 479 s | 600 s budget |
 
-The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are met since the trim unit's mirrors and banks were made 16 times wider against that mismatch, and those wider mirrors settle too slowly after `pd` falls at tt and ff (pending `slicer-trim-settle`, `doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 872 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
+The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are met since the trim unit's mirrors and banks were made 16 times wider against that mismatch, and those wider mirrors settle too slowly after `pd` falls at tt and ff (pending `slicer-trim-settle`, `doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 760 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
 
 How each margin moves when every wire load doubles, and the runs at the crossed corners, are in `doc/wire_loads.rst` and `doc/notes/crossed_corners.rst`.
 
@@ -142,7 +163,7 @@ How each margin moves when every wire load doubles, and the runs at the crossed 
 | Failing cases of the logic bench (23 cocotb cases around the model, traffic after lock among them) | 0 | 0 | bench `logic`, measured tt parameters |
 | Logic outputs unknown after reset in Icarus | 0 | 0 | the same run |
 | Routing violations of the logic in the kit's stock OpenROAD flow | 0 | 0 | bench `flow`, routed logic |
-| Worst setup and hold slack at the slow and fast corners, 5 % derate | 10.9 ps and 10.5 ps | at least 0 | the same run |
+| Worst setup and hold slack at the slow and fast corners, 5 % derate | 20.3 ps and 10.0 ps | at least 0 | the same run |
 | Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | bench `channel` |
 | CTLE output eye height and width at ss | 297.6 mV and 0.930 UI | at least 60 mV and 0.5 UI | bench `ctle` at ss, schematic |
 | Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 121.0 and 103.3 mV | 20 mV design target | the same run |
@@ -164,7 +185,7 @@ The eye at the CTLE output, drawn by `make plots` from a lane run at tt made bef
 
 ![Channel insertion loss](doc/img/channel_loss.png)
 
-The logic routed by the kit's stock OpenROAD flow (metal 2 to metal 7, `flow/layout_image.py`, from a run of bench `flow` outside CI with the same constraints):
+The logic routed by the kit's stock OpenROAD flow (metal 2 to metal 7, drawn by `make flow-image` from the layout that bench `flow` routed in the clean-clone run named above):
 
 ![Routed logic](doc/img/flow_layout.png)
 
