@@ -674,7 +674,7 @@ the phase that the reference drifted to while idle, which is up to 30 ns
      -
      - bench ``logic``, tt
 
-The CI run is the clean-clone run of ``.ci/run`` at commit e82cb49 named in
+The CI run is the clean-clone run of ``.ci/run`` at commit b90d59c named in
 the README, and bench ``model`` is ``signoff sim signoff/imphase.toml model
 --corner CORNER``. Bench ``logic`` is ``signoff sim signoff/imphase.toml logic
 --corner tt``, the cocotb cases around the model on the parameter set measured
@@ -686,7 +686,7 @@ Results
 -------
 
 Unless a table says otherwise, each figure is from the clean-clone CI run of
-``.ci/run`` at commit e82cb49 that the README names, in which signoff ran
+``.ci/run`` at commit b90d59c that the README names, in which signoff ran
 every bench at every corner, and at ``wire_scale`` 2 where a row asks for it.
 You repeat one bench at one corner with ``signoff sim signoff/imphase.toml
 BENCH --corner CORNER``. Limits are the specification's unless marked as a
@@ -791,7 +791,7 @@ Model estimates
    * - Largest offset left by calibration, far end sending
      - 4.12 mV
      - 4.76 mV
-     - 3.05 mV
+     - 2.92 mV
      - at most 12 mV (project row)
 
 16,000,000 bits with no error bound the error rate below about 2e-7 at 95 %
