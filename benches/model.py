@@ -75,19 +75,20 @@ def lock_runs(params, bits, residual_v):
 
 def lock_run(params, ppm, bits, residual_v, spacing, duty):
     name = f"lock {ppm:+g} ppm, spacing {spacing * 1e12:+g} ps, duty {duty * 1e12:+g} ps"
+
+    # A failed run counts no bits, so that row lock_bits fails with a number.
+    def failed(reason, said):
+        log(f"{name}: {said}, 0 bits counted")
+        return {"ppm": ppm, "spacing_s": spacing, "duty_s": duty, "seed": 1, "bits": 0, "errors": 0,
+                "slips": 0, "failed": reason}
+
     try:
         result = scenarios.lock(params, ppm, bits, residual_v=residual_v, seed=1, spacing_s=spacing, duty_s=duty)
     except ModelError as error:
-        # count no bits, so that row lock_bits fails with a number
-        log(f"{name}: {error}, 0 bits counted")
-        return {"ppm": ppm, "spacing_s": spacing, "duty_s": duty, "seed": 1, "bits": 0, "errors": 0,
-                "slips": 0, "failed": str(error)}
+        return failed(str(error), error)
     if result["cal_fail"]:
-        # The residual hook would stand in for trims that could not cancel the offsets,
-        # so the run counts no bits and row lock_bits fails with a number.
-        log(f"{name}: cal_fail set by the calibration, 0 bits counted")
-        return {"ppm": ppm, "spacing_s": spacing, "duty_s": duty, "seed": 1, "bits": 0, "errors": 0,
-                "slips": 0, "failed": "cal_fail"}
+        # the residual hook would stand in for trims that could not cancel the offsets
+        return failed("cal_fail", "cal_fail set by the calibration")
     log(f"{name}: {result['bits']} bits, {result['errors']} errors, {result['slips']} slips, "
         f"{result['lost_lock']} losses of lock, residual {result['residual_v'] * 1e3:g} mV with signs "
         f"{result['signs']}, smallest data margin {result['data_margin_v'] * 1e3:.1f} mV, "
@@ -97,9 +98,9 @@ def lock_run(params, ppm, bits, residual_v, spacing, duty):
 
 def drawn_offsets(params, seeds):
     """Log each seed's offsets before trim against the trim range; the seeds with one beyond it."""
-    trip = params.trim.trip_v
-    log(f"trim range of the model at {params.corner}: {min(trip[0], trip[-1]) * 1e3:+.2f} to "
-        f"{max(trip[0], trip[-1]) * 1e3:+.2f} mV (trip points at codes -31 and +31)")
+    low, high = params.trim.range_v
+    log(f"trim range of the model at {params.corner}: {low * 1e3:+.2f} to {high * 1e3:+.2f} mV "
+        "(trip points at codes -31 and +31)")
     beyond = []
     for seed in seeds:
         offsets = scenarios.before_trim_offsets(seed)

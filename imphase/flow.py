@@ -1,5 +1,6 @@
 """Figures of the logic's routed layout from the flow's reports."""
 
+import itertools
 import re
 
 CORNERS = ("slow", "fast")
@@ -7,18 +8,16 @@ CORNERS = ("slow", "fast")
 # derate that the flow rows state, in percent
 DERATE_PCT = 5.0
 
-# every delay that a global derate must cover
-_DELAYS = [(kind, path, edge, side)
-           for kind in ("cell_delay", "net_delay")
-           for path in ("data", "clock")
-           for edge in ("rise", "fall")
-           for side in ("early", "late")]
 _DERATE_FLAGS = {
     "kind": ("cell_delay", "net_delay", "cell_check"),
     "path": ("data", "clock"),
     "edge": ("rise", "fall"),
     "side": ("early", "late"),
 }
+
+# every delay that a global derate must cover, a check limit being no delay
+_DELAYS = list(itertools.product(*([flag for flag in flags if flag != "cell_check"]
+                                   for flags in _DERATE_FLAGS.values())))
 
 _TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0, "1fs": 1e-6}
 _NUMBER = r"([-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
@@ -148,22 +147,25 @@ def parse_drc(text):
     return count
 
 
-def parse_route_log(text):
-    """Violations left after the detailed router's last iteration."""
+def _violation_counts(text):
+    """Violation counts of the detailed router's iterations, in order."""
     counts = re.findall(r"Number of violations = (\d+)", text)
     if not counts:
         raise FlowError("the routing log reports no violation count")
+    return [int(count) for count in counts]
+
+
+def parse_route_log(text):
+    """Violations left after the detailed router's last iteration."""
+    counts = _violation_counts(text)
     if "Complete detail routing" not in text:
         raise FlowError("the routing log does not reach the end of detailed routing")
-    return int(counts[-1])
+    return counts[-1]
 
 
 def parse_first_pass(text):
     """Violations left by the detailed router's first iteration."""
-    counts = re.findall(r"Number of violations = (\d+)", text)
-    if not counts:
-        raise FlowError("the routing log reports no violation count")
-    return int(counts[0])
+    return _violation_counts(text)[0]
 
 
 def parse_step_cpu(text):

@@ -199,6 +199,11 @@ class Trim:
         """True when the trip point falls as the code rises."""
         return bool(self.trip_v[-1] < self.trip_v[0])
 
+    @property
+    def range_v(self):
+        """Lowest and highest offset that a trim code can cancel, the trip points of codes -31 and +31."""
+        return float(min(self.trip_v[0], self.trip_v[-1])), float(max(self.trip_v[0], self.trip_v[-1]))
+
     def trip(self, code):
         """Trip point at a trim code, by linear interpolation of the measured points."""
         return np.interp(code, self.codes, self.trip_v)

@@ -42,11 +42,10 @@ def before_trim_offsets(seed):
 
 def beyond_range(params, offsets):
     """Slicers whose offset no trim code can cancel, outside the trip points of codes -31 and +31."""
-    trip = load(params).trim.trip_v
+    low, high = load(params).trim.range_v
     offsets = np.asarray(offsets, dtype=float)
     if offsets.shape != (len(SLICERS),) or not np.all(np.isfinite(offsets)):
         raise ModelError(f"offsets {offsets!r} are not four finite values")
-    low, high = min(trip[0], trip[-1]), max(trip[0], trip[-1])
     return [name for name, value in zip(SLICERS, offsets) if not low <= value <= high]
 
 
