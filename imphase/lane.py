@@ -10,7 +10,7 @@ import numpy as np
 from imphase import bitmap, code, eye, measure, prbs, spice, start
 
 ROOT = spice.ROOT
-LEAVES = ["rx_term", "ctle", "slicer", "refbuf", "pi", "cml2cmos", "dcdb", "demux", "bias"]
+LEAVES = ["rx_term", "ctle", "slicer", "refbuf", "pi", "cml2cmos", "dcdb", "demux", "release_latch", "bias"]
 UI = 62.5e-12
 PERIOD = 2 * UI
 SLICERS = ("d0", "d1", "e0", "e1")

@@ -34,8 +34,35 @@ Cy1 y1 vss {0.15f*cap_scale*wire_scale}
 Cy2 y2 vss {0.15f*cap_scale*wire_scale}
 .ends aoi221
 
+* level-sensitive latch, open while ck is low, the master of dff with a buffered output
+.subckt latch d ck q vdd vss
+Ncnn cn ck vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; same pin load as a dff clock input
+Ncnp cn ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; pairs with Ncnn
+Ncpn cp cn vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; same load as cn
+Ncpp cp cn vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; pairs with Ncpn
+Nmtn d cn m vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; overpowers the keeper
+Nmtp d cp m vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; passes a high level
+Nmin mb m vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; drives the keeper and the output stage
+Nmip mb m vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; pairs with Nmin
+Nmk1n m mb xmn vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; weak keeper
+Nmk2n xmn cp vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; keeper clock switch
+Nmk1p m mb xmp vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; weak keeper
+Nmk2p xmp cn vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; keeper clock switch
+Xo1 mb o1 vdd vss inv n=1 ; delay, keeps the output off the opening edge
+Xo2 o1 o2 vdd vss inv n=1 ; delay
+Xo3 o2 q vdd vss inv n=2 ; drives one flip-flop input
+Ccn cn vss {0.15f*cap_scale*wire_scale}
+Ccp cp vss {0.15f*cap_scale*wire_scale}
+Cm m vss {0.15f*cap_scale*wire_scale}
+Cmb mb vss {0.15f*cap_scale*wire_scale}
+Cxmn xmn vss {0.15f*cap_scale*wire_scale}
+Cxmp xmp vss {0.15f*cap_scale*wire_scale}
+Co1 o1 vss {0.15f*cap_scale*wire_scale}
+Co2 o2 vss {0.15f*cap_scale*wire_scale}
+.ends latch
+
 * static master-slave flip-flop, rising edge
-.subckt dff d ck q qb vdd vss
+.subckt dff d ck q qb vdd vss nq=3
 * local clock phases
 Ncnn cn ck vss vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; drives two gates and two keepers
 Ncnp cn ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; pairs with Ncnn
@@ -55,8 +82,8 @@ Nmk2p xmp cn vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} pse
 * slave, open while ck is high
 Nstn mb cp s vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; overpowers the keeper
 Nstp mb cn s vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} ; passes a high level
-Nqn q s vss vss nmos_lvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} ; drives 5.5 fF at an output
-Nqp q s vdd vdd pmos_lvt l=20n nfin=3 asej={3*27n*34n} adej={3*27n*34n} psej={2*(3*27n+34n)} pdej={2*(3*27n+34n)} ; drives 5.5 fF at an output
+Nqn q s vss vss nmos_lvt l=20n nfin={nq} asej={nq*27n*34n} adej={nq*27n*34n} psej={2*(nq*27n+34n)} pdej={2*(nq*27n+34n)} ; 3 fins drive 5.5 fF at an output
+Nqp q s vdd vdd pmos_lvt l=20n nfin={nq} asej={nq*27n*34n} adej={nq*27n*34n} psej={2*(nq*27n+34n)} pdej={2*(nq*27n+34n)} ; pairs with Nqn
 Nsk1n s q xsn vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; weak keeper
 Nsk2n xsn cn vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; keeper clock switch
 Nsk1p s q xsp vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} ; weak keeper
@@ -76,16 +103,18 @@ Cxsn xsn vss {0.15f*cap_scale*wire_scale}
 Cxsp xsp vss {0.15f*cap_scale*wire_scale}
 .ends dff
 
-* clock buffers
+* clock buffer
 Xckb clk ckb vdd vss inv n=2 ; light load on the shared 8 GHz clock net
-Xckt ckb ckt vdd vss inv n=2 ; two flip-flop clock inputs
 
-* reset synchroniser on rising clk
-* The second flop takes clk ahead of the buffers, so rst_next leaves two
-* inverter delays earlier than the next demux's first flop samples, which
-* keeps the 62.5 ps hops of the chain in one cycle at ss.
-Xsync1 rst ckt rs1 rs1b vdd vss dff
-Xsync2 rs1 clk rst_next rs2b vdd vss dff
+* reset capture
+* The latch closes on the rising clk, which is the edge on which the demux
+* before launched rst, and opens on the falling clk, on which Xcap and the
+* divider run. Xcap therefore takes rst one and a half periods after its
+* launch whatever the hop's delay, and relaunches it as rst_next on the edge
+* on which the next demux's latch closes. In D0 the latch and Xcap are the
+* synchroniser of div_rst.
+Xlat rst clk rl vdd vss latch
+Xcap rl ckb rst_next rnb vdd vss dff nq=6 ; drives the 3 fF chain net, the next latch and the divider gates
 
 * divide by 2 and 4 on falling clk
 Xnext0 c4 rst_next n0 vdd vss nor2
@@ -114,10 +143,8 @@ Xhb2 hb ck2g q0 q0b vdd vss dff
 
 * inner wire loads
 Cckb ckb vss {0.15f*cap_scale*wire_scale}
-Cckt ckt vss {0.15f*cap_scale*wire_scale}
-Crs1 rs1 vss {0.15f*cap_scale*wire_scale}
-Crs1b rs1b vss {0.15f*cap_scale*wire_scale}
-Crs2b rs2b vss {0.15f*cap_scale*wire_scale}
+Crl rl vss {0.15f*cap_scale*wire_scale}
+Crnb rnb vss {0.15f*cap_scale*wire_scale}
 Cn0 n0 vss {0.15f*cap_scale*wire_scale}
 Cn1 n1 vss {0.15f*cap_scale*wire_scale}
 Cc4 c4 vss {0.15f*cap_scale*wire_scale}

@@ -21,7 +21,10 @@ Xse1 dp dn ck_en qe1 qbe1 trim_e1_5 trim_e1_4 trim_e1_3 trim_e1_2 trim_e1_1 trim
 
 * demuxes in the reset release chain D0, D1, E0, E1
 Xmd0 qd0 ck_dp div_rst rst_d1 dq3 dq2 dq1 dq0 ck2g_d vdd vss demux
-Xmd1 qd1 ck_dn rst_d1 rst_e0 dq7 dq6 dq5 dq4 ck2g_d1 vdd vss demux
+Xmd1 qd1 ck_dn rst_d1 rst_d1e dq7 dq6 dq5 dq4 ck2g_d1 vdd vss demux
+* The release crosses to the edge clock half a data period after D1
+* launches it, so it reaches E0 far from the edges on which E0's latch closes.
+Xrl rst_d1e ck_dn rst_e0 vdd vss release_latch
 Xme0 qe0 ck_ep rst_e0 rst_e1 eq3 eq2 eq1 eq0 ck2g_e vdd vss demux
 Xme1 qe1 ck_en rst_e1 rst_end eq7 eq6 eq5 eq4 ck2g_e1 vdd vss demux
 
@@ -79,6 +82,12 @@ Cw_qd1 qd1 vss {3f*cap_scale*wire_scale}
 Cw_qe0 qe0 vss {3f*cap_scale*wire_scale}
 Cw_qe1 qe1 vss {3f*cap_scale*wire_scale}
 
+* release chain, demux to demux, 3 fF
+Cw_rst_d1 rst_d1 vss {3f*cap_scale*wire_scale}
+Cw_rst_d1e rst_d1e vss {3f*cap_scale*wire_scale}
+Cw_rst_e0 rst_e0 vss {3f*cap_scale*wire_scale}
+Cw_rst_e1 rst_e1 vss {3f*cap_scale*wire_scale}
+
 * demux outputs to the logic, 5 fF
 Cw_dq0 dq0 vss {5f*cap_scale*wire_scale}
 Cw_dq1 dq1 vss {5f*cap_scale*wire_scale}
@@ -116,9 +125,6 @@ Cw_qbd0 qbd0 vss {0.15f*cap_scale*wire_scale}
 Cw_qbd1 qbd1 vss {0.15f*cap_scale*wire_scale}
 Cw_qbe0 qbe0 vss {0.15f*cap_scale*wire_scale}
 Cw_qbe1 qbe1 vss {0.15f*cap_scale*wire_scale}
-Cw_rst_d1 rst_d1 vss {0.15f*cap_scale*wire_scale}
-Cw_rst_e0 rst_e0 vss {0.15f*cap_scale*wire_scale}
-Cw_rst_e1 rst_e1 vss {0.15f*cap_scale*wire_scale}
 Cw_rst_end rst_end vss {0.15f*cap_scale*wire_scale}
 Cw_ck2g_d1 ck2g_d1 vss {0.15f*cap_scale*wire_scale}
 Cw_ck2g_e1 ck2g_e1 vss {0.15f*cap_scale*wire_scale}

@@ -1,5 +1,6 @@
 * demux_chain: four demuxes on ck_d, its complement, ck_e and its complement, divider release chain
 .include ../../spice/demux.sp
+.include ../../spice/release_latch.sp
 
 * data delay after each rising clock and release of div_rst
 .param ddel=32p
@@ -22,7 +23,7 @@ Vck_d0 ck_d0_src 0 pulse({vdd} 0 100.0p 12p 12p 50.5p 125p)
 Rckd0 ck_d0_src ckd0_g {1k*res_scale}
 Xickd01 ckd0_g ckd0_1 vdd_bench 0 bench_inv n=2
 Xickd02 ckd0_1 ckd0_2 vdd_bench 0 bench_inv n=4
-Xickd03 ckd0_2 ck_d0 vdd_bench 0 bench_inv n=6
+Xickd03 ckd0_2 ck_d0 vdd_bench 0 bench_inv n=16
 Cckd0w ck_d0 0 {5f*cap_scale*wire_scale}
 Vdd0 d_d0_src 0 pwl(
 + 0 {vdd} {475.0p+ddel} {vdd} {487.0p+ddel} 0 {600.0p+ddel} 0
@@ -53,7 +54,7 @@ Vck_d1 ck_d1_src 0 pulse({vdd} 0 162.5p 12p 12p 50.5p 125p)
 Rckd1 ck_d1_src ckd1_g {1k*res_scale}
 Xickd11 ckd1_g ckd1_1 vdd_bench 0 bench_inv n=2
 Xickd12 ckd1_1 ckd1_2 vdd_bench 0 bench_inv n=4
-Xickd13 ckd1_2 ck_d1 vdd_bench 0 bench_inv n=6
+Xickd13 ckd1_2 ck_d1 vdd_bench 0 bench_inv n=16
 Cckd1w ck_d1 0 {5f*cap_scale*wire_scale}
 Vdd1 d_d1_src 0 pwl(
 + 0 0 {287.5p+ddel} 0 {299.5p+ddel} {vdd} {537.5p+ddel} {vdd}
@@ -83,7 +84,7 @@ Vck_e0 ck_e0_src 0 pulse({vdd} 0 131.25p 12p 12p 50.5p 125p)
 Rcke0 ck_e0_src cke0_g {1k*res_scale}
 Xicke01 cke0_g cke0_1 vdd_bench 0 bench_inv n=2
 Xicke02 cke0_1 cke0_2 vdd_bench 0 bench_inv n=4
-Xicke03 cke0_2 ck_e0 vdd_bench 0 bench_inv n=6
+Xicke03 cke0_2 ck_e0 vdd_bench 0 bench_inv n=16
 Ccke0w ck_e0 0 {5f*cap_scale*wire_scale}
 Vde0 d_e0_src 0 pwl(
 + 0 {vdd} {506.25p+ddel} {vdd} {518.25p+ddel} 0 {631.25p+ddel} 0
@@ -114,7 +115,7 @@ Vck_e1 ck_e1_src 0 pulse({vdd} 0 193.75p 12p 12p 50.5p 125p)
 Rcke1 ck_e1_src cke1_g {1k*res_scale}
 Xicke11 cke1_g cke1_1 vdd_bench 0 bench_inv n=2
 Xicke12 cke1_1 cke1_2 vdd_bench 0 bench_inv n=4
-Xicke13 cke1_2 ck_e1 vdd_bench 0 bench_inv n=6
+Xicke13 cke1_2 ck_e1 vdd_bench 0 bench_inv n=16
 Ccke1w ck_e1 0 {5f*cap_scale*wire_scale}
 Vde1 d_e1_src 0 pwl(
 + 0 0 {318.75p+ddel} 0 {330.75p+ddel} {vdd} {568.75p+ddel} {vdd}
@@ -146,10 +147,12 @@ Crst div_rst 0 {1f*cap_scale*wire_scale}
 
 * release chain D0, D1, E0, E1
 Xd0 d_d0 ck_d0 div_rst rst_d1 q3_d0 q2_d0 q1_d0 q0_d0 ck2g_d0 vdd_dut 0 demux
-Xd1 d_d1 ck_d1 rst_d1 rst_e0 q3_d1 q2_d1 q1_d1 q0_d1 ck2g_d1 vdd_dut 0 demux
+Xd1 d_d1 ck_d1 rst_d1 rst_d1e q3_d1 q2_d1 q1_d1 q0_d1 ck2g_d1 vdd_dut 0 demux
+Xrl rst_d1e ck_d1 rst_e0 vdd_dut 0 release_latch
 Xe0 d_e0 ck_e0 rst_e0 rst_e1 q3_e0 q2_e0 q1_e0 q0_e0 ck2g_e0 vdd_dut 0 demux
 Xe1 d_e1 ck_e1 rst_e1 rst_done q3_e1 q2_e1 q1_e1 q0_e1 ck2g_e1 vdd_dut 0 demux
 Crd1 rst_d1 0 {3f*cap_scale*wire_scale}
+Crd1e rst_d1e 0 {3f*cap_scale*wire_scale}
 Cre0 rst_e0 0 {3f*cap_scale*wire_scale}
 Cre1 rst_e1 0 {3f*cap_scale*wire_scale}
 Crdone rst_done 0 {3f*cap_scale*wire_scale}
