@@ -6,6 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLBACKEND := Agg
 
 CORNER ?= tt
+JOBS ?= 2
 CONFIG := signoff/imphase.toml
 
 .PHONY: setup build test lane model params channel ctle-cal phase codestep dividers cml2cmos mismatch plots model-plots signoff clean crossed \
@@ -34,6 +35,11 @@ test: build
 # the lane on transistors at one corner
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the lane at the slow corner with every wire load doubled, recorded outside CI
+.PHONY: lane-wire2
+lane-wire2: build
+	signoff sim $(CONFIG) lane --corner ss --at wire_scale=2
 
 # the model bench (block runs and the logic on the model) at one corner
 model: build
@@ -87,8 +93,9 @@ mismatch: setup
 codestep: setup
 	for corner in ss ff; do $(PYTHON) benches/codestep.py --corner $$corner || exit 1; done
 
+# release sweep at the slow and fast corners, at one wire load scale
 dividers: setup
-	$(PYTHON) -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2
+	$(PYTHON) -m imphase.dividers --corner ss --corner ff --points 16 --jobs $(JOBS) --set wire_scale=$(WIRE_SCALE)
 
 # two lanes' clock paths on one reference and supply network, lane A stepping against lane A parked
 .PHONY: second-lane

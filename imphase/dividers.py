@@ -40,6 +40,12 @@ class BenchError(RuntimeError):
     pass
 
 
+# a demux's word is read this long after the ck2g edge that launched it, and
+# only launches more than the guard before a ck2g_d0 capture belong to it
+READ_LATE = 375e-12
+LAUNCH_GUARD = 10e-12
+
+
 def crossings(time, wave, level, rising=True):
     """Times at which wave passes level, found by linear interpolation."""
     above = wave > level
@@ -95,18 +101,41 @@ def fit_words(words, bits):
 
 
 def demux_fit(waves, demux, captures, level):
-    """Fit one demux's outputs, captured at the given instants, to its input."""
+    """Fit one demux's outputs, read for the given ck2g_d0 captures, to its input."""
     time = waves["time"]
     edges, bits = launched_bits(time, waves[f"v(ck_{demux})"], waves[f"v(d_{demux})"], level)
+    instants = read_instants(time, waves[f"v(ck2g_{demux})"], captures, level)
     words = np.array(
-        [sample(time, waves[f"v(q{j}_{demux})"], captures, level) for j in range(4)]
+        [sample(time, waves[f"v(q{j}_{demux})"], instants, level) for j in range(4)]
     ).T
     start, slots, errors = fit_words(words, bits)
     return edges, start, slots, errors
 
 
+def read_instants(time, ck2g, captures, level, guard=LAUNCH_GUARD, late=READ_LATE):
+    """Instants at which a demux's outputs hold what each ck2g_d0 capture means.
+
+    A capture at ck2g_d0 stands for the word that each demux launched on the
+    last rising edge of its own ck2g before the capture (more than guard
+    before it, which leaves out D0's own edge at the capture). The outputs are
+    read late in that word, where they have settled even when they change
+    after the capture itself, as those of E0 do at ss with doubled loads.
+    """
+    launches = crossings(time, ck2g, level)
+    instants = []
+    for capture in captures:
+        earlier = launches[launches < capture - guard]
+        if earlier.size == 0:
+            raise BenchError(f"no ck2g launch before the capture at {capture:.4g} s")
+        instants.append(earlier[-1] + late)
+    instants = np.array(instants)
+    if instants[-1] > time[-1]:
+        raise BenchError(f"the run ends at {time[-1]:.4g} s, before the read at {instants[-1]:.4g} s")
+    return instants
+
+
 def chain_map(waves, release, level, skip=SKIPPED, words=WORDS):
-    """Bit map of the four demuxes, captured on the rising edges of ck2g of D0.
+    """Bit map of the four demuxes, for captures on the rising edges of ck2g of D0.
 
     The first skip rising edges of ck2g_d0 after release are not used. E1
     starts 593.75 ps after D0 and its first word, read at the third capture,
@@ -244,13 +273,13 @@ def release_points(first, count=16):
 
 
 def wave_names():
-    names = ["v(ck2g_d0)"]
+    names = []
     for demux in DEMUXES:
-        names += [f"v(ck_{demux})", f"v(d_{demux})"] + [f"v(q{j}_{demux})" for j in range(4)]
+        names += [f"v(ck2g_{demux})", f"v(ck_{demux})", f"v(d_{demux})"] + [f"v(q{j}_{demux})" for j in range(4)]
     return names
 
 
-def run_release(corner, release, folder, deck=DECK):
+def run_release(corner, release, folder, deck=DECK, overrides=None):
     """Run the chain bench with one release instant; its bit map and ngspice CPU seconds."""
     folder = Path(folder)
     derived = derive_deck(deck, {"trel": f"{release * 1e12:.4f}p"}, folder / deck.name)
@@ -258,7 +287,7 @@ def run_release(corner, release, folder, deck=DECK):
     # remove the waves of an earlier run, so that a run which writes none cannot pass on them
     (folder / WAVES).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run([derived], folder, spice.header(corner))
+    spice.run([derived], folder, spice.header(corner, overrides or {}))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     waves = spice.read_table(folder / WAVES, ["time", *wave_names()])
@@ -266,7 +295,7 @@ def run_release(corner, release, folder, deck=DECK):
     return chain_map(waves, release, level), cpu
 
 
-def sweep(corners, first=1000e-12, count=16, jobs=1, out=None):
+def sweep(corners, first=1000e-12, count=16, jobs=1, out=None, overrides=None):
     """Bit maps over release instants across one period, run jobs at a time.
 
     Every point is its own ngspice process in its own run folder, so the CPU
@@ -274,8 +303,10 @@ def sweep(corners, first=1000e-12, count=16, jobs=1, out=None):
     point's. Returns per corner the maps in release order and their CPU seconds.
     """
     out = Path(out or ROOT / "build" / "run")
+    overrides = dict(overrides or {})
+    suffix = "".join(f"-{name}{value}" for name, value in sorted(overrides.items()))
     points = [
-        (corner, index, release, out / f"dividers-{corner}" / f"release{index:02d}")
+        (corner, index, release, out / f"dividers-{corner}{suffix}" / f"release{index:02d}")
         for corner in corners
         for index, release in enumerate(release_points(first, count))
     ]
@@ -289,11 +320,11 @@ def sweep(corners, first=1000e-12, count=16, jobs=1, out=None):
     # run in this process when one job is asked, so a failure shows its own traceback
     if jobs <= 1:
         for corner, index, release, folder in points:
-            report(corner, index, release, *run_release(corner, release, folder))
+            report(corner, index, release, *run_release(corner, release, folder, overrides=overrides))
     else:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {
-                pool.submit(run_release, corner, release, folder): (corner, index, release)
+                pool.submit(run_release, corner, release, folder, overrides=overrides): (corner, index, release)
                 for corner, index, release, folder in points
             }
             for future in as_completed(futures):
@@ -339,6 +370,8 @@ def main(argv=None):
     parser.add_argument("--points", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=1,
                         help="ngspice processes run side by side, one thread each")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
+                        help="header parameter, such as wire_scale=2")
     parser.add_argument("--single", metavar="FOLDER",
                         help="read a finished run of benches/design/demux_single.sp instead of sweeping")
     args = parser.parse_args(argv)
@@ -347,7 +380,16 @@ def main(argv=None):
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     corners = args.corner or ["ss", "ff"]
-    results = sweep(corners, count=args.points, jobs=args.jobs)
+    overrides = {}
+    for item in args.set:
+        name, separator, value = item.partition("=")
+        if not separator or not name or not value:
+            parser.error(f"--set takes NAME=VALUE, not {item!r}")
+        overrides[name] = value
+    if overrides:
+        print("header parameters: " + ", ".join(f"{name} = {value}" for name, value in overrides.items()),
+              flush=True)
+    results = sweep(corners, count=args.points, jobs=args.jobs, overrides=overrides)
 
     # count map changes and compare with the logic's table
     failed = False

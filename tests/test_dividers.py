@@ -33,8 +33,13 @@ EXPECTED = {
 }
 
 
-def chain_waves(chain=CHAIN, stop=6000.0, seed=SEED):
-    """Ideal waves of four demuxes: 1 ps grid, ps in, seconds out."""
+def chain_waves(chain=CHAIN, stop=6000.0, seed=SEED, output_delay=None):
+    """Ideal waves of four demuxes: 1 ps grid, ps in, seconds out.
+
+    Each demux's outputs change output_delay[demux] ps (20 by default) after
+    its own ck2g rises.
+    """
+    output_delay = output_delay or {}
     time = np.arange(0.0, stop, 1.0)
     rng = random.Random(seed)
     waves = {"time": time * 1e-12}
@@ -44,15 +49,14 @@ def chain_waves(chain=CHAIN, stop=6000.0, seed=SEED):
         clk = ((time - edge0) % 125.0 < 62.5) & (time >= edge0)
         cycle = np.floor((time - edge0 - 30.0) / 125.0).astype(int)
         data = np.where(cycle >= 0, bits[np.clip(cycle, 0, 59)], 0)
-        word = np.floor((time - 1100.0 - launch - 20.0) / 500.0).astype(int)
+        word = np.floor((time - 1100.0 - launch - output_delay.get(demux, 20.0)) / 500.0).astype(int)
         for j in range(4):
             index = np.clip(first + 4 * word + SLOTS[j], 0, 59)
             waves[f"v(q{j}_{demux})"] = np.where(word >= 0, bits[index], 0) * 0.7
         waves[f"v(ck_{demux})"] = clk * 0.7
         waves[f"v(d_{demux})"] = data * 0.7
-        if demux == "d0":
-            ck2g = ((time - 1100.0) % 500.0 < 250.0) & (time >= 1100.0)
-            waves["v(ck2g_d0)"] = ck2g * 0.7
+        ck2g = ((time - 1100.0 - launch) % 500.0 < 250.0) & (time >= 1100.0 + launch)
+        waves[f"v(ck2g_{demux})"] = ck2g * 0.7
     return waves
 
 
@@ -75,7 +79,7 @@ def run_chain(monkeypatch, tmp_path, text):
         return ""
 
     monkeypatch.setattr(dv.spice, "run", run)
-    monkeypatch.setattr(dv.spice, "header", lambda corner: f"* {corner}\n")
+    monkeypatch.setattr(dv.spice, "header", lambda corner, overrides=None: f"* {corner}\n")
     return dv.run_release("ss", RELEASE, tmp_path / "run")
 
 
@@ -109,6 +113,16 @@ def test_chain_map_known_answer(monkeypatch, tmp_path):
     assert table == EXPECTED
     offsets = sorted(table[f"dq{i}"][0] for i in range(8))
     assert offsets == list(range(8))
+
+
+def test_slow_edge_outputs_are_read_in_their_own_word():
+    print("E0 outputs that change 110 ps after their ck2g, after the ck2g_d0 capture, keep the map")
+    slow = chain_waves(output_delay={"e0": 110.0})
+    assert dv.chain_map(slow, RELEASE, LEVEL) == EXPECTED
+    print("a run that ends before the last read raises")
+    short = {name: wave[:5300] for name, wave in slow.items()}
+    with pytest.raises(dv.BenchError):
+        dv.chain_map(short, RELEASE, LEVEL)
 
 
 def test_changed_map_is_counted():
@@ -146,8 +160,8 @@ def test_first_word_of_e1_is_skipped():
 
 
 def test_too_few_captures_raise():
-    print("four captures after the skipped ones are read, three raise")
-    assert dv.chain_map(chain_waves(stop=4200.0), RELEASE, LEVEL) == EXPECTED
+    print("four captures after the skipped ones are read, with the last word of E0, three raise")
+    assert dv.chain_map(chain_waves(stop=4400.0), RELEASE, LEVEL) == EXPECTED
     with pytest.raises(dv.BenchError):
         dv.chain_map(chain_waves(stop=4000.0), RELEASE, LEVEL)
     with pytest.raises(dv.BenchError):
@@ -194,7 +208,7 @@ def test_derive_deck_sets_release(tmp_path):
         dv.derive_deck(dv.DECK, {"nothing": "1"}, tmp_path / "other.sp")
 
 
-def fake_release(corner, release, folder):
+def fake_release(corner, release, folder, overrides=None):
     """Map of a chain whose E0 starts one 8 GHz cycle late for releases after 1060 ps at ss."""
     table = dict(BITMAP)
     if corner == "ss" and release > 1060e-12:
@@ -223,6 +237,26 @@ def test_main_fails_on_a_change(monkeypatch):
     assert dv.main(["--corner", "ss", "--points", "16", "--jobs", "2"]) == 1
     with pytest.raises(SystemExit):
         dv.main(["--jobs", "0"])
+
+
+def test_main_passes_header_parameters(monkeypatch, tmp_path):
+    print("wire_scale reaches every point of the sweep, and a bad --set stops it")
+    seen = []
+
+    def recording_release(corner, release, folder, overrides=None):
+        seen.append((Path(folder).parent.name, dict(overrides or {})))
+        return dict(BITMAP), 1.0
+
+    monkeypatch.setattr(dv, "run_release", recording_release)
+    monkeypatch.setattr(dv, "ROOT", tmp_path)
+    assert dv.main(["--corner", "ss", "--points", "2", "--set", "wire_scale=2"]) == 0
+    assert seen == [("dividers-ss-wire_scale2", {"wire_scale": "2"})] * 2
+    seen.clear()
+    assert dv.main(["--corner", "ff", "--points", "1"]) == 0
+    assert seen == [("dividers-ff", {})]
+    for bad in ("wire_scale", "=2", "wire_scale="):
+        with pytest.raises(SystemExit):
+            dv.main(["--corner", "ss", "--points", "1", "--set", bad])
 
 
 def test_release_points_span_one_period():

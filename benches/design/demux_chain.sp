@@ -180,13 +180,13 @@ Cq3_e1 q3_e1 0 {5.5f*cap_scale*wire_scale}
 Cck2g_e1 ck2g_e1 0 {5.5f*cap_scale*wire_scale}
 
 * start from zero, since the flip-flops give the operating point no unique answer at the fast corner
-* stop just after the seventh ck2g_d0 rise of the latest release, the fourth clean word of E1
-.tran 3p 4.8n uic
+* stop once E0's word of the seventh ck2g_d0 rise of the latest release can be read
+.tran 3p 5.1n uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata demux_chain.txt v(ck2g_d0) v(ck_d0) v(d_d0) v(q0_d0) v(q1_d0) v(q2_d0) v(q3_d0) v(ck_d1) v(d_d1) v(q0_d1) v(q1_d1) v(q2_d1) v(q3_d1) v(ck_e0) v(d_e0) v(q0_e0) v(q1_e0) v(q2_e0) v(q3_e0) v(ck_e1) v(d_e1) v(q0_e1) v(q1_e1) v(q2_e1) v(q3_e1)
+wrdata demux_chain.txt v(ck2g_d0) v(ck2g_d1) v(ck2g_e0) v(ck2g_e1) v(ck_d0) v(d_d0) v(q0_d0) v(q1_d0) v(q2_d0) v(q3_d0) v(ck_d1) v(d_d1) v(q0_d1) v(q1_d1) v(q2_d1) v(q3_d1) v(ck_e0) v(d_e0) v(q0_e0) v(q1_e0) v(q2_e0) v(q3_e0) v(ck_e1) v(d_e1) v(q0_e1) v(q1_e1) v(q2_e1) v(q3_e1)
 .endc
 .end

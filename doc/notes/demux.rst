@@ -22,18 +22,43 @@ the pin.
 Reset and release chain
 -----------------------
 
-``rst`` passes a two-flop synchroniser on the rising edge of ``clk``. Its
-output holds the counter at 00 (``c4`` and ``ck2g`` low) and leaves as
-``rst_next``. The first flop is clocked through the two clock buffers and the
-second straight from the ``clk`` pin, so ``rst_next`` leaves two inverter
-delays before the next demux's first flop samples. Every demux carries the
-same two-flop synchroniser, so one cell serves D0, D1, E0 and E1. In the lane ``rst_next`` of D0 feeds D1, whose
-``clk`` is the complement of ``ck_d``, and so on to E0 (``ck_e``) and E1 (the
-complement of ``ck_e``). Only D0 sees ``div_rst`` at an unknown phase. Each
-later hop has 62.5 ps (D0 to D1, E0 to E1) or 93.75 ps (D1 to E0) from the
-launching edge to the capturing edge, less one clock-to-output delay, so the
-dividers start in one fixed order, D1 187.5 ps after D0, E0 406.25 ps and E1
-593.75 ps after D0.
+Each demux takes ``rst`` through a latch (``Xlat``) into a capture flip-flop
+(``Xcap``). The latch is clocked by the ``clk`` pin, is open while ``clk`` is
+low and closes on the rising edge. ``Xcap`` and both divider flip-flops run on
+``ckb``, the falling edge of ``clk``. ``Xcap``'s output holds the counter at 00
+(``c4`` and ``ck2g`` low) and leaves as ``rst_next``, with 6 output fins
+because it drives the 3 fF chain net, the next latch and the divider's NOR and
+AOI221.
+
+In the lane ``rst_next`` of D0 feeds D1, whose ``clk`` is the complement of
+``ck_d``. D0's ``Xcap`` launches on the falling edge of ``ck_dp``, which is
+the rising edge of ``ck_dn`` on which D1's latch closes, so the hop is taken
+on the edge on which it was launched, a whole period later. The latch opens
+half a period after that, on the edge of D1's ``Xcap``, and its output moves
+only after that edge has been taken, so D1's ``Xcap`` takes the reset exactly
+one and a half periods after D0 launched it, for any hop delay that keeps
+clear of the latch's closing edges. Inside each demux ``Xcap`` and the divider
+share one edge. E0 to E1 works the same way on the edge clock. Note that the
+two dividers of one clock count on opposite edges, so the reset must change
+edge once in every demux. The latch makes that change without a half-period
+hop, because its output cannot move before the edge on which ``Xcap`` takes
+it.
+
+The hop from D1 to E0 crosses from the data clock to the edge clock, whose
+edges lie 31.25 ps from those of the data clock. It goes through the release
+latch (``spice/release_latch.sp``), clocked by ``ck_dn``, open while it is high.
+The latch closes on the falling edge of ``ck_dn``, on which D1's ``Xcap``
+launches, and opens half a period later. Its output therefore reaches E0
+between that opening edge plus its own delay at ff and D1's launch plus both
+delays at ss with doubled loads, a window that lies between two rising edges of
+``ck_ep``, on which E0's latch closes. The dividers start in the same fixed
+order as before: D1 187.5 ps after D0, E0 406.25 ps and E1 593.75 ps after D0.
+Only D0 sees ``div_rst`` at an unknown phase, and its latch and ``Xcap`` are
+the synchroniser. Every chain net carries 3 fF.
+
+A hop's margin is the distance from its arrival (the 50 % crossing of the
+capturing element's input at the release) to the nearer capturing edge (the
+50 % crossing of its clock). Bench ``release`` holds the same hops in CI on both phase paths (below).
 
 Bit map
 -------
@@ -135,8 +160,8 @@ for one ``ck2g_d`` cycle before it assembles the word. The same table is
 
 The offsets follow from the chain. D1, E0 and E1 start 3, 6.5 and 9.5 UI
 after D0, so modulo the word E0 sits 6.5 UI after D0 and E1 6.5 UI after D1.
-Note that this is not the one-cycle edge lag of a chain of single flops, because a two-flop
-synchroniser in every demux adds a whole clock period to each hop. The word
+Note that this is not the one-cycle edge lag of a chain of single flops,
+because the latch in every demux adds half a clock period to each hop. The word
 ``v`` is assembled from capture ``v`` and, for ``dq7``, ``eq1``, ``eq2`` and
 ``eq3``, from capture ``v - 1``.
 
@@ -288,24 +313,16 @@ Bench clock edges at ss
    at ss, slower than the 10 to 15 ps asked of the bench, because its last
    inverter has 6 fins. The demux passed with them.
 
-Release chain slips again with doubled wire loads (open)
+Release chain slips again with doubled wire loads
    With every wire load doubled (``wire_scale=2``) at ss, bench ``lane``
    counted 60 errors in 264 bits at data code 200, although every slicer
-   decision was right. Each demux's words were whole, but the words of D1
-   sat 2 UI (one of its 8 GHz cycles) away from those of D0, against the bit
-   map. A run of ``demux_chain.sp`` at ss with ``wire_scale=2`` and the
-   release at 1000 ps shows the cause. ``rst_next`` of D0 now falls 85.9 ps
-   after its launching clock edge instead of 59.0 ps, which is 23.4 ps after
-   the rising ``clk`` of D1 at its pin instead of 3.5 ps before it, so D1 is
-   released one cycle late. The E0 to E1 hop slips in the same way, and the
-   D1 to E0 hop keeps 9.9 ps (37.7 ps at ``wire_scale=1``). The map read
-   from that run differs from ``imphase/bitmap.py`` in every output of D1,
-   E0 and E1. For this run the last inverter of each bench clock had 16 fins
-   in place of 6, because the bench's own 6-fin clock drivers reach only
-   0.52 V at ss with the doubled loads (the map could not be read with them).
-   No fix is made yet. The two 62.5 ps hops (D0 to D1, E0 to E1) must gain
-   about 30 ps. One way is to launch ``rst_next`` of D0 and E0 on the falling
-   edge of their own clock, which is the rising edge of D1 and E1, so that
-   those hops get a whole period. The D1 to E0 hop needs a check of its own.
-   The bit map must then be read again with the release sweep at ss and ff,
-   at ``wire_scale`` 1 and 2.
+   decision was right. The words of D1 sat one of its 8 GHz cycles away from
+   those of D0. In the chain deck ``rst_next`` of D0 fell 85.9 ps after its
+   launching clock edge (59.0 ps with nominal loads), 23.4 ps after the rising
+   ``clk`` of D1 instead of 3.5 ps before it, because every hop of the old
+   chain, and the path from the synchroniser to the divider inside each demux,
+   was captured half a period after its launch. The chain was rebuilt as
+   described above, with the latch and ``Xcap`` in each demux, the release
+   latch between D1 and E0 and 3 fF on every chain net. The chain bench's
+   last clock inverters now have 16 fins in place of 6, because with 6 they
+   reach only 0.52 V at ss with doubled loads.
