@@ -29,7 +29,11 @@ trim unit was widened (``doc/notes/slicer.rst``) and before the model's
 parameter runs got their present bench clock (``doc/notes/ctle_bench.rst``).
 Between a clean-clone run on that earlier design and the run at e82cb49, the
 lane's smallest differential at ``wire_scale`` 1 moved by 0.1 mV at tt and by
-less than 0.05 mV at ss and ff.
+less than 0.05 mV at ss and ff. The ``ss, 2`` column is a later run,
+``make lane-wire2`` (``signoff sim signoff/imphase.toml lane --corner ss --at
+wire_scale=2``) at commit 6da78d1, after the divider release chain was
+rebuilt (``doc/notes/demux.rst``). The earlier run at ss with doubled loads
+counted 60 errors in 264 bits.
 
 .. list-table:: Bench ``lane``, schematic
    :header-rows: 1
@@ -52,7 +56,7 @@ less than 0.05 mV at ss and ff.
      - 0
      - 0
      - 0
-     - 60
+     - 0
      - 0
      - 0
    * - Smallest differential at the data sampling instants (mV)
@@ -66,33 +70,34 @@ less than 0.05 mV at ss and ff.
      - 0.62
      - 1.34
      - 2.41
-     - 2.72
+     - 2.70
      - 0.19
      - 0.66
    * - Supply energy per bit (pJ)
      - 0.353
      - 0.369
      - 0.283
-     - 0.300
+     - 0.299
      - 0.462
      - 0.478
    * - CPU (s)
      - 3,000
      - 2,676
      - 2,799
-     - 2,729
+     - 2,619
      - 3,295
      - 2,981
 
 The sampling margin and the model's agreement hardly move, and energy per bit
-rises by 4 to 6 %. At ss with doubled loads, though, the lane fails. Every
-slicer decision is right, but the words of D1 sit one of its 8 GHz cycles away
-from those of D0. The release of ``div_rst`` hops from D0 to D1 on a signal
-that now arrives 23.4 ps after D1's clock edge instead of 3.5 ps before it,
-so D1 starts its divider a cycle late and the fixed bit map no longer holds
-(``doc/notes/demux.rst``, "Release chain slips again with doubled wire
-loads"). The model has no release chain, so it cannot show this. The case is
-open in ``signoff/pending`` (``lane-wire-2x``).
+rises by 4 to 6 %. Before the release chain was rebuilt, the lane failed at ss
+with doubled loads. Every slicer decision was right, but the words of D1 sat
+one of its 8 GHz cycles away from those of D0, because the release of
+``div_rst`` reached D1 23.4 ps after D1's clock edge instead of 3.5 ps before
+it. In the rebuilt chain every hop is taken on the edge on which it was
+launched, a whole period later, or through a latch, and the same run compares
+264 bits with no error. Bench ``release`` holds every hop's margin in CI at
+ss and ff with doubled loads, and the release sweep below checks the bit map.
+The model has no release chain, so it cannot show a slip of this kind.
 
 Slicer-to-demux timing
 ----------------------

@@ -42,7 +42,7 @@ class BenchError(RuntimeError):
 
 # a demux's word is read this long after the ck2g edge that launched it, and
 # only launches more than the guard before a ck2g_d0 capture belong to it
-READ_LATE = 375e-12
+READ_LATE = 250e-12
 LAUNCH_GUARD = 10e-12
 
 
@@ -151,6 +151,7 @@ def chain_map(waves, release, level, skip=SKIPPED, words=WORDS):
     time = waves["time"]
     captures = crossings(time, waves["v(ck2g_d0)"], level)
     captures = captures[captures > release][skip:]
+    captures = captures[captures + READ_LATE <= time[-1]]
     if len(captures) < words:
         raise BenchError(
             f"only {len(captures)} ck2g captures after the first {skip} "

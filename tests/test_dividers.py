@@ -119,8 +119,8 @@ def test_slow_edge_outputs_are_read_in_their_own_word():
     print("E0 outputs that change 110 ps after their ck2g, after the ck2g_d0 capture, keep the map")
     slow = chain_waves(output_delay={"e0": 110.0})
     assert dv.chain_map(slow, RELEASE, LEVEL) == EXPECTED
-    print("a run that ends before the last read raises")
-    short = {name: wave[:5300] for name, wave in slow.items()}
+    print("a run that ends before the fourth capture's reads raises")
+    short = {name: wave[:4300] for name, wave in slow.items()}
     with pytest.raises(dv.BenchError):
         dv.chain_map(short, RELEASE, LEVEL)
 
@@ -143,7 +143,7 @@ def test_dropped_bit_gives_no_map():
     print("a demux that drops a bit has no map")
     waves = chain_waves()
     wave = waves["v(q2_e1)"]
-    wave[3000:3400] = 0.7 - wave[3000:3400]
+    wave[2900:3000] = 0.7 - wave[2900:3000]
     assert dv.chain_map(waves, RELEASE, LEVEL) is None
 
 
