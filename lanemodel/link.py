@@ -5,7 +5,7 @@ import math
 import numba as nb
 import numpy as np
 
-from imphase.bitmap import BITMAP
+from imphase.bitmap import BITMAP, WORD_UI
 from imphase.prbs import prbs7
 from lanemodel.clock import CodeMap
 from lanemodel.params import PERIOD, TRIM_LIMIT, UI, ParameterError, assumption
@@ -15,6 +15,11 @@ TX_RING = 8192
 PINS = 4
 D0, D1, E0, E1 = range(PINS)
 OUTPUTS = tuple(f"dq{k}" for k in range(8)) + tuple(f"eq{k}" for k in range(8))
+
+# demux of each output: dq0..dq3 from D0, dq4..dq7 from D1, eq0..eq3 from E0, eq4..eq7 from E1
+DEMUXES = ("D0", "D1", "E0", "E1")
+DEMUX_OF = {name: DEMUXES[2 * (name[0] == "e") + int(name[2]) // 4] for name in OUTPUTS}
+EDGE_WORD = ("E0", "E1")
 
 # random streams; clock and noise streams take one number a pin
 TX, REFERENCE, CLOCK, NOISE, FILL, TRAFFIC = 1, 2, 3, 8, 13, 14
@@ -254,19 +259,27 @@ def roll_back(kind, which, t, state):
     counters[K_DONE] = k
 
 
-def capture_plan(edge_shift=0):
+def capture_plan(edge_shift=0, slip=0, slipped=EDGE_WORD):
     """Slicer and cycle of every output in a capture, the cycle counted from dq0's.
 
     An output at serial offset o with lag L holds the sample at o - 8L UI from
     dq0's bit: cycle floor((o - 8L) / 2) and the slicer that samples the rest.
     edge_shift moves every edge output by whole UI (negative: earlier), the
-    fault of a wrong divider release order.
+    fault of a wrong divider release order. slip delays the outputs of the
+    slipped demuxes by whole ck2g_d cycles of 8 UI (negative: early), as a
+    release that slips in the divider chain puts them one capture late
+    against the bit map.
     """
+    unknown = set(slipped) - set(DEMUXES)
+    if unknown:
+        raise ValueError(f"no demux {sorted(unknown)}, only {DEMUXES}")
     slicers = np.zeros(16, dtype=np.int64)
     cycles = np.zeros(16, dtype=np.int64)
     for j, name in enumerate(OUTPUTS):
         offset, lag = BITMAP[name]
         position = offset - 8 * lag + (edge_shift if name.startswith("eq") else 0)
+        if DEMUX_OF[name] in slipped:
+            position -= WORD_UI * slip
         cycles[j] = int(position // 2)
         slicers[j] = POSITION[position - 2 * cycles[j]]
     return slicers, cycles
@@ -440,6 +453,15 @@ def collect(delivered, count, state, index, decision, value, stored):
     return n
 
 
+def whole_slips(slips):
+    """Slips of successive releases as a tuple of whole cycles, refused unless at least one integer."""
+    slips = tuple(slips)
+    if not slips or any(isinstance(slip, bool) or not isinstance(slip, (int, np.integer))
+                        for slip in slips):
+        raise ValueError(f"slips {slips!r} are not one or more whole ck2g_d cycles")
+    return tuple(int(slip) for slip in slips)
+
+
 def clock_error(value, what):
     """A clock error in seconds, refused unless a finite number within a quarter UI."""
     if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
@@ -456,13 +478,20 @@ class Link:
     and duty_s both complement clocks (dn, en) against their true clocks. The
     transmitter sends PRBS7 until TX bit traffic_from, and from it on seeded
     random bits (traffic_seed), or a steady one when no seed is given.
+    slips gives the slip of the slipped demuxes at each divider release in
+    ck2g_d cycles, the first release first, and its last entry holds for
+    every later release: (1, 0) is one capture late at the first release and
+    on time from the second on, (1,) late at every release.
     """
 
     def __init__(self, params, ppm=0.0, seed=1, tx_start_s=0.0, ref_start_s=0.0, pattern_offset=0,
                  jitter=True, noise=True, offsets=(0.0, 0.0, 0.0, 0.0), edge_shift=0, spacing_s=0.0,
-                 duty_s=0.0, traffic_from=None, traffic_seed=None):
+                 duty_s=0.0, traffic_from=None, traffic_seed=None, slips=(0,), slipped=EDGE_WORD):
         self.params = params
-        self.plan_slicers, self.plan_cycles = capture_plan(edge_shift)
+        self.edge_shift = int(edge_shift)
+        self.slips = whole_slips(slips)
+        self.slipped = tuple(slipped)
+        self.plan_slicers, self.plan_cycles = capture_plan(self.edge_shift, self.slips[0], self.slipped)
         self.seed = int(seed)
         self.ppm = float(ppm)
         self.code_map = CodeMap(params.clock)
@@ -503,6 +532,12 @@ class Link:
                       np.ascontiguousarray(params.trim.table()), self.offsets, self.symbols,
                       np.ascontiguousarray(pulse.h_v), np.ascontiguousarray(leak.h_v),
                       self.tx_times, self.tx_bits, self.ring_reals, self.ring_integers)
+
+    def release(self, index):
+        """Take the bit map of divider release index (0 the first); the slip it applies."""
+        slip = self.slips[min(index, len(self.slips) - 1)]
+        self.plan_slicers, self.plan_cycles = capture_plan(self.edge_shift, slip, self.slipped)
+        return slip
 
     # reference and transmitter
     @property

@@ -87,6 +87,7 @@ class Schedule:
         self.div_rst_fall = None
         self.clocks_from = None
         self.releases = []
+        self.release_slips = []
         self.history = []
         self.trace = []
         self.words = []
@@ -199,7 +200,11 @@ class Schedule:
             self._release_dividers()
 
     def _release_dividers(self):
-        """First ck2g_d rise after the divider latency, at a random phase within one period."""
+        """First ck2g_d rise after the divider latency, at a random phase within one period.
+
+        The link's bit map for this release is taken first, slipped or not.
+        """
+        self.release_slips.append(self.link.release(len(self.releases)))
         after = self.timing[analog.AFTER_CLOCK]
         release = (max(self.div_rst_fall, self.clocks_from) + self.params.divider_latency_s
                    + self.rng.uniform(0, PERIOD) - after)

@@ -51,14 +51,14 @@ def beyond_range(params, offsets):
 
 def make_lane(params, ppm=0.0, seed=1, offsets=(0.0, 0.0, 0.0, 0.0), trace=False, tx_start_s=0.0,
               ref_start_s=None, pattern_offset=0, jitter=True, noise=True, logic=None, edge_shift=0,
-              spacing_s=0.0, duty_s=0.0):
+              spacing_s=0.0, duty_s=0.0, slips=(0,), slipped=analog.EDGE_WORD):
     """A lane at a corner; the reference phase against the transmitter is drawn from the seed."""
     params = load(params)
     if ref_start_s is None:
         ref_start_s = np.random.default_rng([seed, 3]).uniform(0, PERIOD)
     model = Link(params, ppm=ppm, seed=seed, tx_start_s=tx_start_s, ref_start_s=ref_start_s,
                  pattern_offset=pattern_offset, jitter=jitter, noise=noise, offsets=offsets,
-                 edge_shift=edge_shift, spacing_s=spacing_s, duty_s=duty_s)
+                 edge_shift=edge_shift, spacing_s=spacing_s, duty_s=duty_s, slips=slips, slipped=slipped)
     return Lane(model, logic or Logic(), seed=seed, trace=trace)
 
 
@@ -214,7 +214,7 @@ def thresholds(link):
 
 # scenarios
 def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=False, registers=None,
-                  edge_shift=0, limit_s=TRAINING_LIMIT_S, offsets=None):
+                  edge_shift=0, limit_s=TRAINING_LIMIT_S, offsets=None, slips=(0,), slipped=analog.EDGE_WORD):
     """Time from lane_en rising to locked, and the errors of the words that follow.
 
     The slicers start from seeded offsets (the before-trim assumption), the
@@ -222,15 +222,19 @@ def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=
     at a random phase. The far end keeps sending through calibration, so the
     slicers see the CTLE's calibration leak (pulse_cal) while the trims are
     searched, and thresholds_v holds what the trims leave. edge_shift moves the
-    edge word by whole UI, as a wrong divider release order would. offsets
-    replaces the seeded draw.
+    edge word by whole UI, as a wrong divider release order would. slips and
+    slipped put the slipped demuxes whole ck2g_d cycles late at each divider
+    release (lanemodel.link.Link), and releases counts the releases, the
+    first one and one a retry. offsets replaces the seeded draw.
     """
     cpu = cpu_seconds()
     offsets = before_trim_offsets(seed) if offsets is None else np.asarray(offsets, dtype=float)
-    lane = make_lane(params, ppm, seed, offsets=offsets, trace=trace, edge_shift=edge_shift)
+    lane = make_lane(params, ppm, seed, offsets=offsets, trace=trace, edge_shift=edge_shift, slips=slips,
+                     slipped=slipped)
     start = enable(lane, registers)
     locked = until_locked(lane, start + limit_s)
     result = {"locked": locked, "train_s": lane.t - start if locked else math.inf, "limit_s": limit_s,
+              "releases": len(lane.releases), "release_slips": list(lane.release_slips),
               "ppm": ppm, "seed": seed, "cal_fail": lane.state["cal_fail"],
               "offsets_v": [float(value) for value in offsets], "beyond_range": beyond_range(params, offsets),
               "trims": [lane.link.trim(s) for s in range(4)], "thresholds_v": thresholds(lane.link),

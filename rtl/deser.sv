@@ -52,14 +52,16 @@ module deser (
 
     // Load the pair on the ck2g_d edge where rclk falls, so it is steady for half
     // an rclk period either side of the rising edge that takes it. The load
-    // enable toggles beside rclk from the opposite reset value, so it always
-    // equals ~rclk, and the rclk net drives clock pins alone.
+    // enable is the toggle, and rclk takes its next state from it, so a runt
+    // edge at a clock restart that reaches only one of the two flip-flops is
+    // undone on the next edge. The rclk net drives clock pins alone, because
+    // the tree builder fails on a clock net that also feeds logic.
     always_ff @(posedge ck2g_d or negedge rst_n) begin
         if (!rst_n) begin
             rclk        <= 1'b0;
             pair_load_n <= 1'b1;
         end else begin
-            rclk        <= ~rclk;
+            rclk        <= pair_load_n;
             pair_load_n <= ~pair_load_n;
         end
     end

@@ -15,6 +15,7 @@ module regs (
     output logic [7:0]  clock_timeout,
     output logic [7:0]  ack_timeout,
     output logic [15:0] lock_timeout,
+    output logic [3:0]  retry_limit,
     output logic [35:0] cold_gears,
     output logic [35:0] resume_gears,
     output logic [7:0]  kp_shifts,
@@ -36,6 +37,9 @@ module regs (
     input  logic        cal_timed_out,
     input  logic        ack_timed_out,
     input  logic        clock_timed_out,
+    input  logic [3:0]  retry_count,
+    input  logic        lock_failed,
+    input  logic        rec_cold,
     input  logic [5:0]  trim_d0,
     input  logic [5:0]  trim_d1,
     input  logic [5:0]  trim_e0,
@@ -76,9 +80,7 @@ module regs (
     localparam logic [5:0] AddrFrequency   = 6'h15;
     localparam logic [5:0] AddrPrbsErrors  = 6'h16;
     localparam logic [5:0] AddrFresh       = 6'h17;
-
-    // the sequencer's power-down state
-    localparam logic [3:0] StateOff = 4'd0;
+    localparam logic [5:0] AddrRetry       = 6'h18;
 
     logic [11:0] cold_gear8, cold_gear4, cold_gear2;
     logic [11:0] resume_gear8, resume_gear4, resume_gear2;
@@ -98,6 +100,7 @@ module regs (
             clock_timeout <= 8'd64;
             ack_timeout   <= 8'd32;
             lock_timeout  <= 16'd1000;
+            retry_limit   <= 4'd2;
             cold_gear8    <= 12'd200;
             cold_gear4    <= 12'd150;
             cold_gear2    <= 12'd100;
@@ -133,19 +136,21 @@ module regs (
                 AddrTrimD:       trim_values[11:0]    <= {wdata[13:8], wdata[5:0]};
                 AddrTrimE:       trim_values[23:12]   <= {wdata[13:8], wdata[5:0]};
                 AddrTrimControl: trim_override        <= wdata[0];
+                AddrRetry:       retry_limit          <= wdata[3:0];
                 default: ;
             endcase
         end
     end
 
     // Copy the snapshot when its toggle has come back, then ask for the next.
-    // The recovered domain is reset while the lane is off, so the copies are too.
+    // The copies are cleared with the recovered domain's cold reset, which the
+    // lane's power-down and a cold retry assert.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase_code   <= '0;
             frequency    <= '0;
             snap_request <= 1'b0;
-        end else if (state_code == StateOff) begin
+        end else if (rec_cold) begin
             phase_code   <= '0;
             frequency    <= '0;
             snap_request <= 1'b0;
@@ -160,7 +165,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             prbs_base <= '0;
-        else if (state_code == StateOff)
+        else if (rec_cold)
             prbs_base <= '0;
         else if (wr && addr == AddrPrbsErrors)
             prbs_base <= prbs_errors;
@@ -170,7 +175,7 @@ module regs (
     assign resume_gears = {resume_gear2, resume_gear4, resume_gear8};
 
     // read words
-    assign status = {1'b0, trained, range_fail, idle, clock_timed_out, ack_timed_out,
+    assign status = {lock_failed, trained, range_fail, idle, clock_timed_out, ack_timed_out,
                      cal_timed_out, cal_done, locked, state_code};
     assign trim_d_word = {2'd0, trim_d1, 2'd0, trim_d0};
     assign trim_e_word = {2'd0, trim_e1, 2'd0, trim_e0};
@@ -202,6 +207,7 @@ module regs (
             AddrFrequency:   read_value = frequency;
             AddrPrbsErrors:  read_value = prbs_errors - prbs_base;
             AddrFresh:       read_value = {6'd0, fresh};
+            AddrRetry:       read_value = {4'd0, retry_count, 4'd0, retry_limit};
             default:         read_value = '0;
         endcase
     end

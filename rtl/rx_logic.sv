@@ -53,6 +53,8 @@ module rx_logic (
     logic [15:0] cal_timeout;
     logic [7:0]  clock_timeout, ack_timeout;
     logic [15:0] lock_timeout;
+    logic [3:0]  retry_limit, retry_count;
+    logic        lock_failed, rec_cold;
     logic [35:0] cold_gears, resume_gears;
     logic [7:0]  kp_shifts;
     logic [15:0] ki_cold;
@@ -126,6 +128,7 @@ module rx_logic (
         .clk(clk_ctl), .rst_n(rst_ctl_n), .lane_en(lane_en_s), .idle_req(idle_req_s),
         .bias_wait(bias_wait), .cal_settle(cal_settle), .cal_timeout(cal_timeout),
         .clock_timeout(clock_timeout), .ack_timeout(ack_timeout), .lock_timeout(lock_timeout),
+        .retry_limit(retry_limit),
         .cold_gears(cold_gears), .resume_gears(resume_gears), .kp_shifts(kp_shifts),
         .ki_cold(ki_cold), .ki_resume(ki_resume), .lock_window(lock_window),
         .trim_override(trim_override), .trim_values(trim_values),
@@ -138,7 +141,8 @@ module rx_logic (
         .state_code(state_code), .locked(locked), .idle(idle), .cal_fail(cal_fail),
         .cal_done(cal_done), .trained(trained), .range_fail(range_fail),
         .cal_timed_out(cal_timed_out), .ack_timed_out(ack_timed_out),
-        .clock_timed_out(clock_timed_out)
+        .clock_timed_out(clock_timed_out), .retry_count(retry_count), .lock_failed(lock_failed),
+        .rec_cold(rec_cold)
     );
 
     regs regs (
@@ -146,6 +150,7 @@ module rx_logic (
         .rdata(reg_rdata),
         .bias_wait(bias_wait), .cal_settle(cal_settle), .cal_timeout(cal_timeout),
         .clock_timeout(clock_timeout), .ack_timeout(ack_timeout), .lock_timeout(lock_timeout),
+        .retry_limit(retry_limit),
         .cold_gears(cold_gears), .resume_gears(resume_gears), .kp_shifts(kp_shifts),
         .ki_cold(ki_cold), .ki_resume(ki_resume), .lock_window(lock_window),
         .balance_limit(balance_limit), .stray_limit(stray_limit),
@@ -153,6 +158,7 @@ module rx_logic (
         .state_code(state_code), .locked(locked), .idle(idle), .cal_done(cal_done),
         .trained(trained), .range_fail(range_fail), .cal_timed_out(cal_timed_out),
         .ack_timed_out(ack_timed_out), .clock_timed_out(clock_timed_out),
+        .retry_count(retry_count), .lock_failed(lock_failed), .rec_cold(rec_cold),
         .trim_d0(trim_d0), .trim_d1(trim_d1), .trim_e0(trim_e0), .trim_e1(trim_e1),
         .fresh(fresh_s),
         .snap_done(snap_done_s), .snap_code(snap_code), .snap_frequency(snap_frequency),

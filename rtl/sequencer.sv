@@ -15,6 +15,7 @@ module sequencer #(
     input  logic [7:0]  clock_timeout,
     input  logic [7:0]  ack_timeout,
     input  logic [15:0] lock_timeout,
+    input  logic [3:0]  retry_limit,
     input  logic [35:0] cold_gears,
     input  logic [35:0] resume_gears,
     input  logic [7:0]  kp_shifts,
@@ -62,7 +63,10 @@ module sequencer #(
     output logic [3:0]  range_fail,
     output logic        cal_timed_out,
     output logic        ack_timed_out,
-    output logic        clock_timed_out
+    output logic        clock_timed_out,
+    output logic [3:0]  retry_count,
+    output logic        lock_failed,
+    output logic        rec_cold
 );
 
     typedef enum logic [3:0] {
@@ -78,12 +82,16 @@ module sequencer #(
         HOLD        = 4'd9,
         CLEAR       = 4'd10,
         IDLE        = 4'd11,
-        FAULT       = 4'd12
+        FAULT       = 4'd12,
+        RESTART     = 4'd13,
+        LOCK_FAULT  = 4'd14
     } state_t;
 
-    // cycles from park low to div_rst low, and of the idle clear
-    localparam logic [15:0] UnparkWait = 16'd3;
-    localparam logic [15:0] ClearWait  = 16'd3;
+    // cycles from park low to div_rst low, of the idle clear, and with the
+    // dividers held before a retry releases them
+    localparam logic [15:0] UnparkWait  = 16'd3;
+    localparam logic [15:0] ClearWait   = 16'd3;
+    localparam logic [15:0] RestartWait = 16'd3;
     // recovered-domain words that show rclk runs
     localparam logic [9:0]  RunningWords = 10'd4;
     // calibration steps: sign, five magnitude bits, final check
@@ -94,6 +102,10 @@ module sequencer #(
     logic [15:0] cal_timer;
     logic [1:0]  gear;
     logic        resume;
+    logic        retry;
+    logic [3:0]  recent_retries;
+    logic        cal_ended;
+    logic [35:0] gear_lengths;
     logic [2:0]  cal_step;
     logic [5:0]  code [4];
     logic [3:0]  lean_same;
@@ -106,6 +118,8 @@ module sequencer #(
     endfunction
 
     assign timer_done   = timer == '0;
+    assign cal_ended    = cal_done || cal_timed_out;
+    assign gear_lengths = resume ? resume_gears : cold_gears;
     assign rclk_running = fresh >= RunningWords;
     assign measure_done = cal_done_toggle == cal_request;
     assign lock_words   = 11'(PIPE_DEPTH) + {3'd0, lock_window};
@@ -125,6 +139,8 @@ module sequencer #(
             cal_timer       <= '0;
             gear            <= '0;
             resume          <= 1'b0;
+            retry           <= 1'b0;
+            recent_retries  <= '0;
             cal_step        <= '0;
             for (int slicer = 0; slicer < 4; slicer++) code[slicer] <= '0;
             pd              <= 1'b1;
@@ -143,6 +159,8 @@ module sequencer #(
             cal_timed_out   <= 1'b0;
             ack_timed_out   <= 1'b0;
             clock_timed_out <= 1'b0;
+            retry_count     <= '0;
+            lock_failed     <= 1'b0;
         end else begin
             if (!timer_done) timer <= timer - 16'd1;
 
@@ -160,10 +178,12 @@ module sequencer #(
                 cal_request    <= 1'b0;
                 locked         <= 1'b0;
                 idle           <= 1'b0;
+                retry          <= 1'b0;
             end else if (idle_entry) begin
                 // the hold is skipped while rclk cannot run
                 locked <= 1'b0;
                 hold   <= 1'b1;
+                retry  <= 1'b0;
                 if (div_rst) begin
                     state <= CLEAR;
                     timer <= ClearWait;
@@ -192,6 +212,9 @@ module sequencer #(
                         cal_timed_out   <= 1'b0;
                         ack_timed_out   <= 1'b0;
                         clock_timed_out <= 1'b0;
+                        retry_count     <= '0;
+                        recent_retries  <= '0;
+                        lock_failed     <= 1'b0;
                     end
 
                     BIAS: if (timer_done) begin
@@ -208,7 +231,8 @@ module sequencer #(
 
                     RELEASE: begin
                         if (rclk_running) begin
-                            if (!cal_done && !trim_override) begin
+                            // a calibration that ended, by its check or its time-out, is never repeated
+                            if (!cal_ended && !trim_override) begin
                                 state     <= CAL_SETTLE;
                                 timer     <= {8'd0, cal_settle};
                                 cal_timer <= cal_timeout;
@@ -219,7 +243,7 @@ module sequencer #(
                                 state <= ACQUIRE;
                                 hold  <= 1'b0;
                                 gear  <= '0;
-                                timer <= gear_length(resume ? resume_gears : cold_gears, 2'd0);
+                                timer <= gear_length(gear_lengths, 2'd0);
                             end
                         end else if (timer_done) begin
                             state           <= FAULT;
@@ -239,7 +263,7 @@ module sequencer #(
                             cal           <= 1'b0;
                             hold          <= 1'b0;
                             gear          <= '0;
-                            timer         <= gear_length(cold_gears, 2'd0);
+                            timer         <= gear_length(gear_lengths, 2'd0);
                         end else if (state == CAL_SETTLE) begin
                             // ask only when no earlier request is outstanding
                             if (timer_done && measure_done) begin
@@ -267,7 +291,7 @@ module sequencer #(
                                 cal      <= 1'b0;
                                 hold     <= 1'b0;
                                 gear     <= '0;
-                                timer    <= gear_length(cold_gears, 2'd0);
+                                timer    <= gear_length(gear_lengths, 2'd0);
                             end else begin
                                 state    <= CAL_SETTLE;
                                 cal_step <= cal_step + 3'd1;
@@ -282,20 +306,34 @@ module sequencer #(
                             state <= LOCK_WAIT;
                             timer <= lock_timeout;
                         end else begin
-                            timer <= gear_length(resume ? resume_gears : cold_gears, gear + 2'd1);
+                            timer <= gear_length(gear_lengths, gear + 2'd1);
                         end
                     end
 
                     LOCK_WAIT: begin
                         if (rec_locked && {1'b0, fresh} > lock_words) begin
-                            state   <= TRACK;
-                            locked  <= 1'b1;
-                            trained <= 1'b1;
+                            state            <= TRACK;
+                            locked           <= 1'b1;
+                            trained          <= 1'b1;
+                            recent_retries   <= '0;
                         end else if (timer_done) begin
-                            // start the gears again from the present frequency
-                            state <= ACQUIRE;
-                            gear  <= '0;
-                            timer <= gear_length(resume ? resume_gears : cold_gears, 2'd0);
+                            hold <= 1'b1;
+                            if (recent_retries >= retry_limit) begin
+                                // give up, powered down and parked as after a clock fault
+                                state       <= LOCK_FAULT;
+                                lock_failed <= 1'b1;
+                                pd          <= 1'b1;
+                                park        <= 1'b1;
+                                div_rst     <= 1'b1;
+                            end else begin
+                                // Stop the dividers and release them again, because a
+                                // slipped release holds a word one cycle off the bit map.
+                                state            <= HOLD;
+                                timer            <= {8'd0, ack_timeout};
+                                retry            <= 1'b1;
+                                recent_retries   <= recent_retries + 4'd1;
+                                if (retry_count != 4'hF) retry_count <= retry_count + 4'd1;
+                            end
                         end
                     end
 
@@ -319,12 +357,29 @@ module sequencer #(
                         cal            <= 1'b0;
                         gear           <= '0;
                         if (timer_done) begin
-                            state   <= IDLE;
-                            idle    <= 1'b1;
-                            pd      <= 1'b1;
                             park    <= 1'b1;
                             div_rst <= 1'b1;
+                            if (retry) begin
+                                // a cold retry starts the recovered domain from its cold reset
+                                state <= RESTART;
+                                timer <= RestartWait;
+                                if (!resume) rec_rst_n <= 1'b0;
+                            end else begin
+                                state <= IDLE;
+                                idle  <= 1'b1;
+                                pd    <= 1'b1;
+                            end
                         end
+                    end
+
+                    RESTART: if (timer_done) begin
+                        // release the resets with the dividers held, and park before div_rst
+                        state          <= UNPARK;
+                        timer          <= UnparkWait;
+                        park           <= 1'b0;
+                        rec_rst_n      <= 1'b1;
+                        rec_sync_rst_n <= 1'b1;
+                        retry          <= 1'b0;
                     end
 
                     IDLE: if (!idle_req) begin
@@ -337,7 +392,7 @@ module sequencer #(
                         resume         <= trained;
                     end
 
-                    FAULT: ;
+                    FAULT, LOCK_FAULT: ;
 
                     default: state <= OFF;
                 endcase
@@ -370,5 +425,8 @@ module sequencer #(
     end
 
     assign state_code = state;
+
+    // the states in which rec_rst_n is low, for the register block
+    assign rec_cold = state == OFF || (state == RESTART && !resume);
 
 endmodule

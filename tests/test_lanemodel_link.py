@@ -207,6 +207,66 @@ def test_bit_map_packing_round_trips():
                 assert captures[m][name] == stream[int(position)]
 
 
+@pytest.mark.parametrize("slip", [1, -1])
+def test_slip_moves_the_slipped_demuxes_by_whole_captures(slip):
+    print(f"edge word {slip:+d} capture: every edge output 4 cycles {'earlier' if slip > 0 else 'later'}, "
+          "the data outputs as they were")
+    slicers, cycles = analog.capture_plan()
+    slipped_slicers, slipped_cycles = analog.capture_plan(slip=slip)
+    edge = np.array([name.startswith("eq") for name in analog.OUTPUTS])
+    assert slipped_slicers.tolist() == slicers.tolist()
+    assert (slipped_cycles[edge] == cycles[edge] - 4 * slip).all()
+    assert (slipped_cycles[~edge] == cycles[~edge]).all()
+
+
+def test_slip_of_one_demux_moves_its_four_outputs():
+    _, cycles = analog.capture_plan()
+    _, slipped = analog.capture_plan(slip=1, slipped=("D1",))
+    moved = [name for name, before, after in zip(analog.OUTPUTS, cycles, slipped) if before != after]
+    print(f"D1 one capture late moves {moved}")
+    assert moved == ["dq4", "dq5", "dq6", "dq7"]
+    assert (cycles - slipped)[4:8].tolist() == [4, 4, 4, 4]
+
+
+def test_slipped_capture_holds_the_samples_one_capture_back():
+    stream = serial_stream(4 * 4 * 64)
+    decision = np.zeros((4, analog.RING), dtype=np.int64)
+    for cycle in range(stream.size // 4):
+        for slicer, place in ((D0, 0), (E0, 1), (D1, 2), (E1, 3)):
+            decision[slicer, cycle] = stream[4 * cycle + place]
+    changed = 0
+    for m in range(2, 12):
+        first = 8 + 4 * m
+        dq, eq = pack(first, 0, 1, *analog.capture_plan(), decision)
+        slipped_dq, slipped_eq = pack(first, 0, 1, *analog.capture_plan(slip=1), decision)
+        _, earlier_eq = pack(first - 4, 0, 1, *analog.capture_plan(), decision)
+        assert slipped_dq == dq and slipped_eq == earlier_eq
+        changed += slipped_eq != eq
+    print(f"slipped edge word equal to the capture before it in 10 captures, {changed} of them changed")
+    assert changed >= 8
+
+
+def test_slips_follow_the_releases(params):
+    _, cycles = analog.capture_plan()
+    model = Link(params, slips=(1, 0))
+    applied = [model.release(index) for index in range(4)]
+    print(f"slips (1, 0): {applied} at releases 0 to 3")
+    assert applied == [1, 0, 0, 0]
+    assert model.plan_cycles.tolist() == cycles.tolist()
+    model.release(0)
+    assert model.plan_cycles.tolist() != cycles.tolist()
+    late = Link(params, slips=(1,))
+    assert [late.release(index) for index in range(3)] == [1, 1, 1]
+    assert Link(params).release(7) == 0
+
+
+@pytest.mark.parametrize("slips, slipped", [((), ("E0", "E1")), ((0.5,), ("E0", "E1")), ((True,), ("E0",)),
+                                            ((1,), ("D2",))])
+def test_garbled_slips_are_refused(params, slips, slipped):
+    with pytest.raises(ValueError):
+        Link(params, slips=slips, slipped=slipped)
+
+
 def test_garbled_captures_are_random():
     decision = np.zeros((4, analog.RING), dtype=np.int64)
     garbled = {pack(first, 1 << 40, 9, *analog.capture_plan(), decision)

@@ -119,6 +119,25 @@ def test_edge_word_a_sample_off_never_locks(params, shift):
     assert not result["locked"]
 
 
+def test_slip_at_the_first_release_locks_after_one_retry(params):
+    result = scenarios.cold_training(params, 300.0, seed=1, check_words_count=256, slips=(1, 0), limit_s=5e-6)
+    print(f"edge word one capture late at the first release: locked {result['locked']} after "
+          f"{result['train_s'] * 1e6:.3f} us, {result['releases']} releases with slips {result['release_slips']}")
+    assert result["locked"] and result["train_s"] < 5e-6
+    assert result["releases"] == 2 and result["release_slips"] == [1, 0]
+    assert result["check_errors"] == 0
+
+
+def test_persistent_slip_stops_after_the_retry_limit(params):
+    result = scenarios.cold_training(params, 300.0, seed=1, slips=(1,), limit_s=8e-6)
+    lane = result["lane"]
+    print(f"edge word one capture late at every release: locked {result['locked']}, "
+          f"{result['releases']} releases, pd {lane.state['pd']} at {lane.t * 1e6:.2f} us")
+    assert not result["locked"]
+    assert result["releases"] == 3
+    assert lane.state["pd"] == lane.state["park"] == lane.state["div_rst"] == 1
+
+
 @pytest.mark.parametrize("ppm", [300.0, -300.0])
 def test_code_follows_the_frequency_offset(params, ppm):
     result = scenarios.cold_training(params, ppm, seed=2, check_words_count=2048, trace=True)

@@ -189,6 +189,13 @@ def unit_mismatches(run_dir, rtl_dir=RTL):
     return bad_codes, bad_words
 
 
+def toggles_out_of_step(run_dir, rtl_dir=RTL):
+    """Full ck2g_d edges after which the pair load enable is not the inverse of rclk, runt edges included."""
+    image = icarus(run_dir, "deser_tb.sv", "deser_tb", rtl_dir)
+    output = simulate(image, run_dir)
+    return int(figure(output, "out_of_step"))
+
+
 def train(run_dir, case="train", ppm=300.0, seed=1, offsets_mv=None, idle_ns=2000, rtl_dir=RTL):
     """One run of the training testbench; its figures as a dict."""
     run_dir = Path(run_dir)
@@ -250,7 +257,9 @@ def main():
         bad_codes, bad_words = unit_mismatches(run_dir)
         print(f"decode_mismatches = {len(bad_codes)}")
         print(f"prbs_mismatches = {len(bad_words)}")
-        return 1 if bad_codes or bad_words else 0
+        out_of_step = toggles_out_of_step(run_dir / "deser")
+        print(f"toggles_out_of_step = {out_of_step}")
+        return 1 if bad_codes or bad_words or out_of_step else 0
 
     failures = 0
     for index, (case, ppm, seed, offsets) in enumerate(TRAINING_RUNS):

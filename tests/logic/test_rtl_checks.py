@@ -70,6 +70,21 @@ def test_unit_check_sees_a_swapped_delay_decode(tmp_path):
     assert len(bad_codes) == 256
 
 
+def test_load_toggle_rejoins_rclk_after_a_runt_edge(tmp_path):
+    assert rtl_checks.toggles_out_of_step(tmp_path) == 0
+
+
+def test_runt_check_sees_two_independent_toggles(tmp_path):
+    rtl = planted_copy(
+        tmp_path, "deser.sv",
+        "            rclk        <= pair_load_n;\n",
+        "            rclk        <= ~rclk;\n",
+        "rclk toggles on its own beside the load enable")
+    out_of_step = rtl_checks.toggles_out_of_step(tmp_path / "run", rtl)
+    print(f"independent toggles: out of step after {out_of_step} full edges")
+    assert out_of_step >= 3
+
+
 def test_cold_training_locks_and_resumes(tmp_path):
     result = rtl_checks.train(tmp_path, "train", 300.0, 11, (6.2, -20.0, 31.0, -1.0))
     assert result["failures"] == 0

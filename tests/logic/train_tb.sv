@@ -315,10 +315,17 @@ module train_tb;
         $display("frequency register %.3f codes a cycle (%.0f ppm)", frequency,
                  frequency * CodeStep / 1000.0 * 1e6);
 
-        // idle and resume
+        // Idle and resume. A lane that gave up after its last retry stays in its
+        // fault state and never reaches idle.
         idle_req = 1'b1;
-        while (!idle) @(posedge clk_ctl);
-        $display("idle after %.1f ns", ($realtime - start) / 1000.0);
+        start = $realtime;
+        while (!idle && $realtime - start < 1000000.0) @(posedge clk_ctl);
+        if (idle) begin
+            $display("idle after %.1f ns", ($realtime - start) / 1000.0);
+        end else begin
+            $display("FAIL no idle within 1000 ns of idle_req");
+            failures++;
+        end
         #(idle_ns * 1000);
         idle_req = 1'b0;
         start = $realtime;

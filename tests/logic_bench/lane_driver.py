@@ -268,12 +268,12 @@ class BenchLane(Schedule):
 
 
 async def make_lane(dut, params=None, ppm=0.0, seed=1, offsets=(0.0, 0.0, 0.0, 0.0), edge_shift=0,
-                    traffic_from=None, traffic_seed=None):
+                    traffic_from=None, traffic_seed=None, slips=(0,), slipped=analog.EDGE_WORD):
     """A started lane at the typical corner, the reference phase against the transmitter seeded."""
     params = params or parameters()
     ref_start = np.random.default_rng([seed, 3]).uniform(0, PERIOD)
     model = Link(params, ppm=ppm, seed=seed, ref_start_s=ref_start, offsets=offsets, edge_shift=edge_shift,
-                 traffic_from=traffic_from, traffic_seed=traffic_seed)
+                 traffic_from=traffic_from, traffic_seed=traffic_seed, slips=slips, slipped=slipped)
     lane = BenchLane(dut, model, seed=seed)
     await lane.start()
     return lane

@@ -23,10 +23,15 @@ SAME_EDGE_S = 1e-12
 
 # register addresses
 STATUS, CAL_TIMEOUT, TRIM_D, TRIM_E, TRIM_OVERRIDE = 0x00, 0x03, 0x11, 0x12, 0x13
-PHASE, FREQUENCY, PRBS_ERRORS = 0x14, 0x15, 0x16
+PHASE, FREQUENCY, PRBS_ERRORS, RETRY = 0x14, 0x15, 0x16, 0x18
 
 # sequencer states
-BIAS, TRACK, HOLD = 1, 8, 9
+BIAS, CAL_SETTLE, CAL_MEASURE, ACQUIRE, LOCK_WAIT, TRACK, HOLD, LOCK_FAULT = 1, 4, 5, 6, 7, 8, 9, 14
+
+# reset values of the retry limit, the lock time-out and the resume gears, in ns
+RETRY_LIMIT = 2
+LOCK_TIMEOUT_NS = 1000
+RESUME_GEARS_NS = 16 + 8 + 8
 
 # words that a restart must see before lock: the pipeline and one lock window
 PIPE_DEPTH, LOCK_WINDOW = 8, 32
@@ -41,10 +46,10 @@ REGISTERS = (
     (0x08, 100, 0x0FFF), (0x09, 16, 0x0FFF), (0x0A, 8, 0x0FFF), (0x0B, 8, 0x0FFF),
     (0x0C, 0x1B, 0x00FF), (0x0D, 0x3578, 0xFFFF), (0x0E, 3, 0x000F), (0x0F, 0x1020, 0xFFFF),
     (0x10, 2, 0x00FF), (0x13, 0, 0x0001), (0x14, 0, 0x0000), (0x15, 0, 0x0000),
-    (0x16, 0, 0x0000), (0x17, 0, 0x0000),
+    (0x16, 0, 0x0000), (0x17, 0, 0x0000), (0x18, RETRY_LIMIT, 0x000F),
 )
 TRIM_REGISTERS = (0x11, 0x12)
-UNUSED = (0x18, 0x1F, 0x2A, 0x3F)
+UNUSED = (0x19, 0x1F, 0x2A, 0x3F)
 
 
 class Checks:
@@ -73,8 +78,27 @@ def fields(value):
         "state": value & 0xF, "locked": value >> 4 & 1, "cal_done": value >> 5 & 1,
         "cal_timeout": value >> 6 & 1, "ack_timeout": value >> 7 & 1,
         "clock_timeout": value >> 8 & 1, "idle": value >> 9 & 1,
-        "range_fail": value >> 10 & 0xF, "trained": value >> 14 & 1,
+        "range_fail": value >> 10 & 0xF, "trained": value >> 14 & 1, "lock_fail": value >> 15 & 1,
     }
+
+
+async def retries(lane):
+    """Retry count of the retry register."""
+    return await lane.read(RETRY) >> 8 & 0xF
+
+
+def changes(lane, name, level, after):
+    """Times at which an output of the history went to a level after a time."""
+    return [t for t, which, value in lane.history if which == name and value == level and t > after]
+
+
+def state_spans(record, state, after=-math.inf):
+    """Start and length of every stay in a state after a time, from a recorded state_code."""
+    spans = []
+    for (t, level), (end, _) in zip(record, record[1:] + [(math.inf, None)]):
+        if level == state and t > after:
+            spans.append((t, end - t))
+    return spans
 
 
 def signed16(value):
@@ -308,6 +332,117 @@ async def edge_word_one_sample_late(dut):
     await edge_word_shifted(dut, 1)
 
 
+# slipped divider release and retry
+@cocotb.test()
+async def slip_at_first_release(dut):
+    """The edge word one capture late after the first release of div_rst and on time after the second."""
+    check = Checks("slip at the first release")
+    seed = 25
+    lane = await make_lane(dut, ppm=300.0, seed=seed, offsets=before_trim_offsets(seed), slips=(1, 0))
+    state = lane.record(dut.state_code)
+    start = await enable(lane)
+    locked_at = await lock_and_check(check, lane, start, words=512, what="lock after one retry")
+    if locked_at is not None:
+        count = await retries(lane)
+        value = fields(await lane.read(STATUS))
+        check(count == 1, f"retry count {count}")
+        check(value["state"] == TRACK and value["cal_done"] and not value["lock_fail"],
+              f"tracking, calibration done, no lock fault ({value})")
+        check(lane.release_slips == [1, 0], f"releases with slips {lane.release_slips}")
+
+        # the retry raises park and div_rst together, then releases park before div_rst
+        first_release = changes(lane, "div_rst", 0, start)[0]
+        raised = {name: changes(lane, name, 1, first_release) for name in ("park", "div_rst")}
+        lowered = {name: changes(lane, name, 0, first_release) for name in ("park", "div_rst")}
+        retried = raised["park"][0] if raised["park"] else math.nan
+        check(len(raised["park"]) == len(raised["div_rst"]) == 1 and raised["park"] == raised["div_rst"],
+              "park and div_rst raised together once")
+        check(len(lowered["park"]) == 1 and len(lowered["div_rst"]) == 1
+              and retried < lowered["park"][0] < lowered["div_rst"][0],
+              "then park released before div_rst")
+        check(not changes(lane, "pd", 1, start), "pd low throughout")
+        check(len(changes(lane, "cal", 1, start)) == 1, "one calibration")
+        waits = state_spans(state, LOCK_WAIT, start)
+        check(bool(waits) and LOCK_TIMEOUT_NS * NS <= waits[0][1] <= (LOCK_TIMEOUT_NS + 2) * NS,
+              "retry after the lock time-out of the tracking gear"
+              + (f", {waits[0][1] / NS:.1f} ns" if waits else ""))
+        check.note(f"lock {(locked_at - start) * 1e6:.3f} us after lane_en with {count} retry, "
+                   f"the second release {(lowered['div_rst'][0] - start) * 1e6:.3f} us after lane_en")
+    lane.stop()
+    check.done()
+
+
+@cocotb.test()
+async def slip_persists(dut):
+    """The edge word one capture late after every release, with the retry limit programmed to 3."""
+    check = Checks("slip at every release")
+    seed = 26
+    limit = 3
+    lane = await make_lane(dut, ppm=-300.0, seed=seed, offsets=before_trim_offsets(seed), slips=(1,))
+    start = await enable(lane, {RETRY: limit})
+    await lane.run_until(lambda run: run.first("pd", 1, start) is not None, start + (limit + 2) * 2 * US)
+    stopped = lane.first("pd", 1, start)
+    if check(stopped is not None, "the sequencer gives up and powers the lane down"):
+        check.note(f"lock fault {(stopped - start) * 1e6:.3f} us after lane_en")
+        value = fields(await lane.read(STATUS))
+        count = await retries(lane)
+        check(count == limit, f"retry count {count}, the programmed limit {limit}")
+        check(value["lock_fail"] and value["state"] == LOCK_FAULT and not value["locked"],
+              f"lock fault bit and state, locked low ({value})")
+        check(lane.state["locked"] == 0 and lane.first("locked", 1, start) is None, "locked pin never high")
+        check(lane.state["pd"] == lane.state["park"] == lane.state["div_rst"] == 1, "powered down and parked")
+        check(len(lane.releases) == limit + 1 and set(lane.release_slips) == {1},
+              f"{len(lane.releases)} releases, every one slipped")
+        releases = len(lane.releases)
+        await lane.run_for(US)
+        value = fields(await lane.read(STATUS))
+        check(len(lane.releases) == releases and value["state"] == LOCK_FAULT and not lane.state["locked"],
+              "no further retry in the next 1 us")
+    lane.stop()
+    check.done()
+
+
+@cocotb.test()
+async def slip_at_resume(dut):
+    """On time at cold training, one capture late at the resume's release and on time at its retry."""
+    check = Checks("slip at the resume")
+    seed = 27
+    lane = await make_lane(dut, ppm=300.0, seed=seed, offsets=before_trim_offsets(seed), slips=(0, 1, 0))
+    start = await enable(lane)
+    if await lock_and_check(check, lane, start, words=256, what="cold lock") is None:
+        lane.stop()
+        check.done()
+    kept = trims(lane)
+    state = lane.record(dut.state_code)
+    cold_reset = lane.record(dut.rec_rst_n)
+    asked = lane.model_time(now_fs())
+    await lane.set_input("idle_req", 1)
+    if not check(await lane.run_until(lambda run: run.state["idle"] == 1, asked + US), "idle reached"):
+        lane.stop()
+        check.done()
+    await lane.run_until(lambda run: False, asked + 10 * US)
+    await lane.set_input("idle_req", 0)
+    wake = lane.model_time(now_fs())
+    locked_at = await lock_and_check(check, lane, wake, limit_s=2 * LOCK_TIMEOUT_NS * NS, words=256,
+                                     what="lock after resume and one retry")
+    if locked_at is not None:
+        count = await retries(lane)
+        check(count == 1 and lane.release_slips == [0, 1, 0],
+              f"retry count {count}, releases with slips {lane.release_slips}")
+        spans = state_spans(state, ACQUIRE, wake)
+        # each of the three gears takes one cycle more than its length, to load it
+        check(len(spans) == 2 and all(round(length / NS) == RESUME_GEARS_NS + 3 for _, length in spans),
+              "both acquisitions in the resume gears, "
+              + ", ".join(f"{length / NS:.1f} ns" for _, length in spans))
+        check(not state_spans(state, CAL_SETTLE, wake) and not state_spans(state, CAL_MEASURE, wake),
+              "no calibration")
+        check(first_change(cold_reset, 0, wake) is None, "the recovered domain kept, no cold reset")
+        check(trims(lane) == kept, f"trims kept at {kept}")
+        check.note(f"lock {(locked_at - wake) / NS:.1f} ns after idle_req fell, with {count} retry")
+    lane.stop()
+    check.done()
+
+
 # idle entry (S2) and idle without rclk (P3)
 @cocotb.test()
 async def idle_entry_while_tracking(dut):
@@ -479,6 +614,59 @@ async def resume_100us_plus_300ppm(dut):
 @cocotb.test()
 async def resume_100us_minus_300ppm(dut):
     await resume(dut, -300.0, 100 * US, seed=13)
+
+
+@cocotb.test()
+async def resume_after_calibration_timeout(dut):
+    """A calibration time-out of 150 cycles, lock on the trims it left, 10 us of idle and a resume."""
+    check = Checks("resume after a calibration time-out")
+    seed = 28
+    timeout = 150
+    lane = await make_lane(dut, ppm=-300.0, seed=seed, offsets=before_trim_offsets(seed))
+    start = await enable(lane, {CAL_TIMEOUT: timeout})
+    rise, fall = await calibrate(lane, start)
+    if not check(fall is not None and fall - rise <= (timeout + 4) * NS, "calibration ends at its time-out"):
+        lane.stop()
+        check.done()
+    stored = trims(lane)
+    value = fields(await lane.read(STATUS))
+    check(value["cal_timeout"] and not value["cal_done"] and lane.state["cal_fail"] == 1,
+          f"time-out bit, no done bit, cal_fail pin {lane.state['cal_fail']}")
+    if await lock_and_check(check, lane, start, words=256, what="cold lock on the trims left") is None:
+        lane.stop()
+        check.done()
+    check(trims(lane) == stored, f"trims {trims(lane)} still those left at the time-out {stored}")
+    state = lane.record(dut.state_code)
+    pins = {name: lane.record(getattr(dut, name)) for name in ("trim_d0", "trim_d1", "trim_e0", "trim_e1")}
+
+    asked = lane.model_time(now_fs())
+    await lane.set_input("idle_req", 1)
+    if not check(await lane.run_until(lambda run: run.state["idle"] == 1, asked + US), "idle reached"):
+        lane.stop()
+        check.done()
+    await lane.run_until(lambda run: False, asked + 10 * US)
+    await lane.set_input("idle_req", 0)
+    wake = lane.model_time(now_fs())
+    first = len(lane.words)
+    locked_at = await lock_and_check(check, lane, wake, limit_s=RESUME_LOCK_LIMIT_S, what="lock after resume")
+    check(lane.first("cal", 1, asked) is None
+          and not state_spans(state, CAL_SETTLE, asked) and not state_spans(state, CAL_MEASURE, asked),
+          "no calibration from idle entry on")
+    moved = {name: record[1:] for name, record in pins.items() if len(record) > 1}
+    check(not moved and trims(lane) == stored, f"trim pins kept at {stored} through idle and resume"
+          + (f", moved {moved}" if moved else ""))
+    value = fields(await lane.read(STATUS))
+    check(value["cal_timeout"] and value["trained"] and lane.state["cal_fail"] == 1,
+          f"time-out bit and cal_fail kept after the resume ({value})")
+    if locked_at is not None:
+        errors, _ = check_words(lane.words[first:], lane.link)
+        bad = np.nonzero(errors)[0]
+        clean = int(bad[-1]) + 1 if bad.size else 0
+        check.note(f"calibration {(fall - rise) / NS:.1f} ns, trims {stored}, resume locked "
+                   f"{(locked_at - wake) / NS:.1f} ns after idle_req fell, error-free from "
+                   f"{(lane.word_times[first + clean] - wake) / NS:.1f} ns")
+    lane.stop()
+    check.done()
 
 
 # reset during training
