@@ -103,6 +103,7 @@ module sequencer #(
     logic [1:0]  gear;
     logic        resume;
     logic        retry;
+    logic        release_locked;
     logic [3:0]  recent_retries;
     logic        cal_ended;
     logic [35:0] gear_lengths;
@@ -140,6 +141,7 @@ module sequencer #(
             gear            <= '0;
             resume          <= 1'b0;
             retry           <= 1'b0;
+            release_locked  <= 1'b0;
             recent_retries  <= '0;
             cal_step        <= '0;
             for (int slicer = 0; slicer < 4; slicer++) code[slicer] <= '0;
@@ -224,9 +226,10 @@ module sequencer #(
                     end
 
                     UNPARK: if (timer_done) begin
-                        state   <= RELEASE;
-                        timer   <= {8'd0, clock_timeout};
-                        div_rst <= 1'b0;
+                        state          <= RELEASE;
+                        timer          <= {8'd0, clock_timeout};
+                        div_rst        <= 1'b0;
+                        release_locked <= 1'b0;
                     end
 
                     RELEASE: begin
@@ -315,7 +318,14 @@ module sequencer #(
                             state            <= TRACK;
                             locked           <= 1'b1;
                             trained          <= 1'b1;
+                            release_locked   <= 1'b1;
                             recent_retries   <= '0;
+                        end else if (timer_done && release_locked) begin
+                            // A release that has locked is on the bit map, so a lock lost
+                            // in tracking starts the gears again from the present frequency.
+                            state <= ACQUIRE;
+                            gear  <= '0;
+                            timer <= gear_length(gear_lengths, 2'd0);
                         end else if (timer_done) begin
                             hold <= 1'b1;
                             if (recent_retries >= retry_limit) begin

@@ -47,10 +47,11 @@ def test_case_names_are_the_decorated_functions(tmp_path):
 def test_the_bench_has_its_cases():
     names = bench.case_names()
     print(f"{len(names)} cases in {bench.CASES.name}")
-    assert len(names) == len(set(names)) >= 23
+    assert len(names) == len(set(names)) >= 27
     assert {"calibration_offset_beyond_range", "edge_word_one_sample_early",
             "resume_100us_minus_300ppm", "injected_prbs_errors", "traffic_after_lock_plus_300ppm",
-            "traffic_after_lock_minus_300ppm", "held_line_after_lock"} <= set(names)
+            "traffic_after_lock_minus_300ppm", "held_line_after_lock", "slip_at_first_release",
+            "slip_persists", "slip_at_resume", "resume_after_calibration_timeout"} <= set(names)
 
 
 def test_a_file_without_cases_raises(tmp_path):

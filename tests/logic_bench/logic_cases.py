@@ -933,5 +933,15 @@ async def held_line_after_lock(dut):
         check(lost is not None and lost - switched <= HELD_LOSS_LIMIT_S,
               f"lock lost within {HELD_LOSS_LIMIT_S / NS:.0f} ns of the switch"
               + (f": {(lost - switched) / NS:.1f} ns" if lost is not None else ""))
+
+        # a release that has locked is never retried, so the gears restart instead
+        if lost is not None:
+            await lane.run_until(lambda run: False, lost + (RETRY_LIMIT + 1) * (LOCK_TIMEOUT_NS + 500) * NS)
+            value = fields(await lane.read(STATUS))
+            count = await retries(lane)
+            check(len(lane.releases) == 1 and count == 0 and not value["lock_fail"]
+                  and not changes(lane, "div_rst", 1, lost),
+                  f"no retry and no lock fault in the {(lane.t - lost) * 1e6:.2f} us after the loss "
+                  f"(state {value['state']}, retry count {count})")
     lane.stop()
     check.done()
