@@ -291,6 +291,14 @@ release sweep found no change of the bit map at ss and ff with the stated
 wire loads, and the chain slips at ss with every wire load doubled (see
 Unmet rows).
 
+A release that slips leaves the edge word or the words of one demux a cycle
+off the bit map, and then no lock window passes. The sequencer retries after
+the lock time-out with ``park`` and ``div_rst`` raised and released again
+(Modes). The retry catches a hop that noise puts at the edge of its window.
+The margin of the release chain itself is what prevents a slip, because the
+chain is synchronous after the first demux's synchroniser, and a hop without
+margin slips again at every release.
+
 The lock detector needs a window of clean PRBS7 (x\ :sup:`7` + x\ :sup:`6`
 + 1) for every new lock, so the far end must send PRBS7 during cold training,
 at resume and whenever ``locked`` is low. Once ``locked`` is high, the far end
@@ -333,21 +341,41 @@ reads in bits 3:0 of register 0x00. Every time-out is a register in
      - the loop held still
    * - Calibration
      - 4, 5
-     - ``rclk`` runs and calibration has not finished since ``lane_en`` rose,
+     - ``rclk`` runs and no calibration has ended since ``lane_en`` rose,
        with no trim override. ``cal`` is high and the four trims are searched
        at once, sign first, then five magnitude bits and a final check, each
        step ``cal_settle`` cycles and 64 decisions of every slicer.
      - ``cal_timeout`` 1000 for the whole calibration. The trims stay as they
-       are, ``cal_fail`` is set and acquisition follows.
+       are and become the stored trims, ``cal_fail`` is set and acquisition
+       follows. The calibration is not repeated until ``lane_en`` rises
+       again.
      - the loop held still
    * - Acquisition
      - 6, 7
-     - calibration ends, or ``rclk`` runs with calibration done or
+     - calibration ends, or ``rclk`` runs with calibration ended or
        overridden. The loop runs gears of 8, 4 and 2 codes for the gear
        lengths, then waits for lock in the tracking gear of 1 code (state 7).
-     - ``lock_timeout`` 1000 in state 7, which starts the gears again from
-       the present frequency
+     - ``lock_timeout`` 1000 in state 7. If no lock has come since the last
+       release of ``div_rst``, it starts a retry, or enters state 14 (lock
+       fault) once ``retry_limit`` retries have passed since ``lane_en`` rose
+       or since the last lock. After a lock lost in tracking it starts the
+       gears again from the present frequency.
      - the trims, and the frequency between gears
+   * - Retry
+     - 9, 10, 13, then 2, 3
+     - ``lock_timeout`` expires in state 7 with no lock since the last
+       release and with retries left. The retry count steps, the loop is
+       frozen by the hold and its acknowledge, and the lock state is cleared
+       while ``rclk`` runs. ``park`` and ``div_rst`` then rise together with
+       ``pd`` kept low, 4 cycles later ``park`` falls, and 4 cycles after that
+       ``div_rst`` falls. Acquisition follows once ``rclk`` runs, without
+       calibration.
+     - ``ack_timeout`` and ``clock_timeout`` as at idle entry and at cold
+       training
+     - the trims. In cold training the recovered domain takes its cold reset
+       with the dividers held, so the frequency restarts from 0 and the phase
+       from code 0. In a resume the frequency register and the phase code are
+       kept, and the retry takes the resume gears.
    * - Tracking
      - 8
      - one lock window passes (PRBS7 in sync with no error, the vote balance
@@ -369,24 +397,35 @@ reads in bits 3:0 of register 0x00. Every time-out is a register in
        calibration status
    * - Resume
      - 1 to 8
-     - ``idle_req`` falls in state 11. The start-up of cold training runs,
-       calibration is skipped once done, and the stored trims and frequency
-       are used. After a first lock the acquisition takes the resume gear
-       lengths and integral step, from an unknown phase.
-     - as cold training and acquisition
+     - ``idle_req`` falls in state 11. The start-up of cold training runs and
+       the stored trims and frequency are used. A resume never calibrates once
+       a calibration has ended, by its final check or by its time-out. After a
+       first lock every acquisition of the resume, a retry included, takes the
+       resume gear lengths and integral step, from an unknown phase.
+     - as cold training, acquisition and retry
      - the trims and the frequency register. A resume before the first lock
-       runs as cold training.
+       runs as cold training, with calibration only if none has ended.
    * - Clock fault
      - 12
      - ``rclk`` did not start within ``clock_timeout``. The lane is powered
        down and parked, and the status bit is set.
      - none. Take ``lane_en`` low to leave it.
      - the status
+   * - Lock fault
+     - 14
+     - ``lock_timeout`` expires in state 7 with no lock since the last
+       release, when ``retry_limit`` (2) retries have passed with no lock since
+       ``lane_en`` rose or since the last lock. The lane is powered down and
+       parked, ``locked`` stays low and ``lock_fail`` is set.
+     - none. Take ``lane_en`` low to leave it.
+     - the status and the retry count
 
 If ``idle_req`` is already high when ``lane_en`` rises, the lane goes straight
-to idle without training. With ``pd`` high every tail is off, both phase paths
-hold their clocks low and every slicer latch is reset, so the idle lane draws
-leakage, the slicers' trim dividers and the ``vcm_in`` divider. Words in the
+to idle without training. An idle request during a retry is taken once the
+retry has reached state 2, and the clock and lock faults ignore it. With
+``pd`` high every tail is off, both phase paths hold their clocks low and
+every slicer latch is reset, so the idle lane draws leakage, the slicers' trim
+dividers and the ``vcm_in`` divider. Words in the
 pipeline from before idle cannot confirm lock after resume, because the
 fresh-word count restarts at the idle clear.
 
@@ -418,7 +457,7 @@ through plain synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - sequencer state of the mode table (0 power-down, 1 bias wait, 2 park
        released, 3 waiting for ``rclk``, 4 and 5 calibration, 6 acquisition
        gears, 7 waiting for lock, 8 tracking, 9 hold, 10 idle clear, 11 idle,
-       12 clock fault)
+       12 clock fault, 13 retry with the dividers held, 14 lock fault)
    * -
      - locked
      - 4
@@ -442,7 +481,7 @@ through plain synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 7
      - 0
      - R
-     - hold acknowledge time-out expired at idle entry
+     - hold acknowledge time-out expired at idle entry or at a retry
    * -
      - clock_timeout
      - 8
@@ -468,6 +507,12 @@ through plain synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 0
      - R
      - lock reached since ``lane_en`` rose, so a resume takes the resume gears
+   * -
+     - lock_fail
+     - 15
+     - 0
+     - R
+     - no lock after the last retry that ``retry_limit`` allows (state 14)
    * - 0x01
      - bias_wait
      - 11:0
@@ -503,7 +548,8 @@ through plain synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 15:0
      - 1000
      - RW
-     - limit in state 7 before the gears start again
+     - limit in state 7 before a retry, or before the gears start again after
+       a lock lost in tracking
    * - 0x06, 0x07, 0x08
      - cold_gear8, cold_gear4, cold_gear2
      - 11:0
@@ -599,6 +645,19 @@ through plain synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 0
      - R
      - words since the recovered domain's last reset, saturating at 1023
+   * - 0x18
+     - retry_limit
+     - 3:0
+     - 2
+     - RW
+     - retries after a lock time-out before the lock fault, counted since
+       ``lane_en`` rose or since the last lock
+   * -
+     - retries
+     - 11:8
+     - 0
+     - R
+     - retries since ``lane_en`` rose, saturating at 15
 
 One code a cycle is 488 ppm, and the frequency register saturates at ±1.5
 codes a cycle. A trim code is negative with bit 5 set, and a positive code
@@ -608,9 +667,13 @@ Training and resume timing
 --------------------------
 
 Cold training has fixed lengths, because the sequencer's waits, the
-calibration steps and the gears do not depend on the signal. Resume depends on
-the phase that the reference drifted to while idle, which is up to 30 ns
-(480 UI) after 100 µs at 300 ppm, and on the random start of the dividers.
+calibration steps and the gears do not depend on the signal. A retry adds the
+lock time-out, the restart of the dividers and the cold gears again, so with
+the default time-out and gears cold training with one retry ends well within
+the 5 µs limit (table below). Resume depends on the phase that the reference
+drifted to while idle, which is up to 30 ns (480 UI) after 100 µs at 300 ppm,
+and on the random start of the dividers. A retry in a resume adds the lock
+time-out and the resume gears, so such a resume misses the 300 ns limit.
 
 .. list-table:: Training and resume of the logic (``rtl/*.sv`` in Verilator) on the model, with parameters measured on the schematic
    :header-rows: 1
@@ -673,14 +736,51 @@ the phase that the reference drifted to while idle, which is up to 30 ns
      -
      -
      - bench ``logic``, tt
+   * - Cold training with the edge word one ``ck2g_d`` cycle late after the
+       first release of ``div_rst`` and on time after the second,
+       ``lane_en`` to ``locked``, one retry counted
+     - 2.199 µs
+     -
+     -
+     - at most 5 µs
+     - bench ``logic``, tt, at 6cb4433
+   * - The edge word late after every release, ``retry_limit`` written to 3,
+       ``lane_en`` to the lock fault, 3 retries counted
+     - 6.115 µs
+     -
+     -
+     -
+     - bench ``logic``, tt, at 6cb4433
+   * - Resume after 10 µs with the edge word late after its first release,
+       ``idle_req`` falling to lock, one retry in the resume gears
+     - 1.154 µs
+     -
+     -
+     -
+     - bench ``logic``, tt, at 6cb4433
+   * - Resume after 10 µs at -300 ppm following a calibration that ended by a
+       time-out of 150 cycles, ``idle_req`` falling to lock, trims kept and no
+       calibration
+     - 96.7 ns
+     -
+     -
+     - at most 300 ns
+     - bench ``logic``, tt, at 6cb4433
+   * - The same, to the first of the error-free words
+     - 21.8 ns
+     -
+     -
+     -
+     - bench ``logic``, tt, at 6cb4433
 
 The CI run is the clean-clone run of ``.ci/run`` at commit b90d59c named in
 the README, and bench ``model`` is ``signoff sim signoff/imphase.toml model
 --corner CORNER``. Bench ``logic`` is ``signoff sim signoff/imphase.toml logic
 --corner tt``, the cocotb cases around the model on the parameter set measured
-at tt (``doc/notes/logic_bench.rst``). Except the bias start-up, every figure
-here is a model estimate with the noise and jitter stated under Running the
-model on your channel.
+at tt (``doc/notes/logic_bench.rst``). The rows that name commit 6cb4433 come
+from that bench run outside CI at that commit. Except the bias start-up, every
+figure here is a model estimate with the noise and jitter stated under Running
+the model on your channel.
 
 Results
 -------

@@ -113,14 +113,22 @@ bit k then lies between data bits k and k+1.
      - ``eq0``
      - ``eq7``
 
-``rclk`` is a toggle flip-flop on ``ck2g_d``. Two half words enter a pair
-register on the ``ck2g_d`` edge where ``rclk`` falls, together with the next
-data bit (``dq0`` of the capture after), and the word register takes the pair
-on the next rising edge of ``rclk``. The pair register is then steady for half
-an ``rclk`` period on either side of the edge that reads it, so the generated
+``rclk`` is ``ck2g_d`` divided by two. Two half words enter a pair register
+on the ``ck2g_d`` edge where ``rclk`` falls, together with the next data bit
+(``dq0`` of the capture after), and the word register takes the pair on the
+next rising edge of ``rclk``. The pair register is then steady for half an
+``rclk`` period on either side of the edge that reads it, so the generated
 clock needs no balancing against ``ck2g_d``. The next data bit lets the
 detector judge edge 15, which lies between this word's bit 15 and the next
 word's bit 0.
+
+The pair register's load enable is a toggle flip-flop on ``ck2g_d``, and the
+``rclk`` flip-flop takes its next state from it, so ``rclk`` is the enable
+delayed by one edge and always its inverse after a full edge. A runt edge at a
+clock restart that reaches only one of the two flip-flops is therefore undone
+by the next edge. The dependence runs from the enable to ``rclk`` and not the
+other way, because the ``rclk`` net must drive clock pins alone
+(``doc/notes/flow.rst``, "``rclk`` used as data").
 
 Loop
 ----
@@ -233,8 +241,11 @@ point. Five steps then find the magnitude by successive approximation, keeping
 a bit while the slicer still leans the way of its sign. A last step checks the
 final code, and a slicer at magnitude 31 that still leans the same way sets its
 range-fail bit. The calibration time-out stops the search, keeps the trims as
-they are and sets its own bit. Either sets ``cal_fail``. With the trim override
-enabled, calibration is skipped and the trims take the written values.
+they are and sets its own bit. Either sets ``cal_fail``. A calibration that
+ended, by its final check or by its time-out, is not run again until
+``lane_en`` rises, so the trims it left are the stored trims of every retry
+and resume. With the trim override enabled, calibration is skipped and the
+trims take the written values.
 
 Acquisition clears ``cal``, releases the hold and runs the gears for their
 lengths. In the tracking gear, the lock detector judges windows of fresh
@@ -243,8 +254,42 @@ limit, the stray edge samples are within their limit, and, while lock is not
 set, the PRBS checker is in sync and found no error in any word of the window.
 One passing window sets lock, and two failed windows in a row clear it. The
 sequencer accepts lock only when the fresh-word count also exceeds the
-pipeline depth (8 words) plus the window. The lock time-out starts the gears
-again from the present frequency.
+pipeline depth (8 words) plus the window.
+
+A lock that does not come within the lock time-out of the tracking gear after
+a release of ``div_rst`` starts a retry. A release that slips in the divider
+chain leaves the edge word or one demux's words a cycle off the bit map, so
+the stray edge samples or the PRBS checker fail every window, and only a new
+release can mend it. The sequencer steps the retry count, raises the hold,
+waits for its acknowledge and clears the lock state while ``rclk`` runs, as
+at idle entry. It then raises ``park`` and ``div_rst`` together with ``pd``
+kept low, releases the recovered-domain resets with the dividers held,
+releases ``park`` 4 cycles later and ``div_rst`` 4 cycles after that, waits
+for ``rclk`` and runs acquisition again without calibration. In cold training
+the retry also asserts the cold reset of the recovered domain while the
+dividers are held, so the loop starts again from code 0 and a frequency of 0,
+because the votes of a misaligned word leave the frequency register anywhere
+within its range. In a resume the frequency register and the phase code are
+kept, and the retry takes the resume gears. After ``retry_limit`` retries with
+no lock since ``lane_en`` rose or since the last lock, the next lock time-out
+powers the lane down and parks it in the lock fault state with ``lock_fail``
+set, which only ``lane_en`` low leaves. The retry catches a hop that noise
+puts at the edge of its window. It cannot mend a hop without margin, which
+slips again at every release.
+
+A release that has locked is on the bit map, so a lock lost in tracking is no
+slip. Its lock time-out starts the gears again from the present frequency,
+with no retry and no lock fault, and the lane waits there until the far end
+sends PRBS7 again.
+
+The default lock time-out of 1000 cycles is kept. By the loop model above, the
+loop settles within 662 cycles of the start of the cold gears, which last 450,
+and the lock detector then needs about 40 words, so the tracking gear needs at
+most about 250 of the 1000 cycles. In the logic bench at commit 6cb4433 (model estimates
+at tt), the edge word one capture late at the first release locked 2.199 µs
+after ``lane_en`` with one retry, against 0.723 µs without a slip, so each
+retry in cold training adds about 1.48 µs. The retry count is reset only when
+``lane_en`` rises, and saturates at 15.
 
 Traffic after lock
 ------------------
@@ -290,10 +335,12 @@ When ``idle_req`` falls, the sequencer releases the idle reset while the
 dividers are still held, takes ``pd`` low, waits the bias time, releases
 ``park`` and ``div_rst``, waits for ``rclk`` and only then releases the hold.
 The trims, the frequency register and the phase code are those stored.
-Acquisition uses the resume gear lengths and integral step. A resume before
-the first lock runs as a cold training, with calibration if it had not
-finished. Because the fresh-word count restarts at the idle reset, words left
-in the pipeline from before idle cannot confirm lock.
+Acquisition uses the resume gear lengths and integral step, and so does every
+retry of the resume. A resume never calibrates once a calibration has ended,
+by its final check or by its time-out. A resume before the first lock runs as
+a cold training, with calibration only if none has ended, for example after an
+idle request during calibration. Because the fresh-word count restarts at the
+idle reset, words left in the pipeline from before idle cannot confirm lock.
 
 .. list-table:: Resets of the recovered domain, both flip-flops on ``clk_ctl``
    :header-rows: 1
@@ -302,16 +349,22 @@ in the pipeline from before idle cannot confirm lock.
      - Asserted
      - Clears
    * - cold (``rec_rst_n``)
-     - ``rst_n`` low or ``lane_en`` low
+     - ``rst_n`` low or ``lane_en`` low, and in a retry of cold training from
+       the rise of ``div_rst`` to the fall of ``park``
      - every flip-flop with a reset, including the ``rclk`` divider, the data
        word, the frequency register, the accumulator, the decode register and
        the PRBS error count
    * - idle (``rec_sync_rst_n``)
-     - with the cold reset, and from idle entry to resume
+     - with the cold reset, from idle entry to resume, and in a retry from the
+       clear to the fall of ``park``
      - lock state and fresh-word count, PRBS sync and history
 
 Both resets are asserted at any time and released only while ``div_rst`` is
-high, when no clock of the recovered domain runs.
+high, when no clock of the recovered domain runs. The register block clears
+its copies of the phase, the frequency and the PRBS count base in the states
+in which the cold reset is asserted, so after a cold retry the PRBS error
+register reads the errors since the retry and not the difference of two
+unrelated counts.
 
 Only the flip-flops whose value must be known while ``rclk`` stands (outputs,
 state and counters) have an asynchronous reset. The others have none:
@@ -416,7 +469,8 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - R
      - 0 off, 1 bias wait, 2 park released, 3 waiting for ``rclk``, 4 and 5
        calibration, 6 acquisition gears, 7 waiting for lock, 8 tracking,
-       9 hold, 10 idle clear, 11 idle, 12 clock fault
+       9 hold, 10 idle clear, 11 idle, 12 clock fault, 13 retry with the
+       dividers held, 14 lock fault
    * -
      - locked
      - 4
@@ -440,7 +494,7 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 7
      - 0
      - R
-     - hold acknowledge time-out expired at idle entry
+     - hold acknowledge time-out expired at idle entry or at a retry
    * -
      - clock_timeout
      - 8
@@ -465,6 +519,12 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 0
      - R
      - lock reached since cold training, so resume uses the resume gears
+   * -
+     - lock_fail
+     - 15
+     - 0
+     - R
+     - no lock after the last retry that ``retry_limit`` allows (state 14)
    * - 0x01
      - bias_wait
      - 11:0
@@ -500,7 +560,8 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 15:0
      - 1000
      - RW
-     - in the tracking gear before the gears start again
+     - in the tracking gear before a retry, or before the gears start again
+       after a lock lost in tracking
    * - 0x06 to 0x08
      - cold_gear8, 4, 2
      - 11:0
@@ -594,6 +655,19 @@ synchronisers. Times are in ``clk_ctl`` cycles of 1 ns.
      - 0
      - R
      - words since the recovered domain was last reset, saturating at 1023
+   * - 0x18
+     - retry_limit
+     - 3:0
+     - 2
+     - RW
+     - retries before the lock fault, counted since ``lane_en`` rose or since
+       the last lock
+   * -
+     - retries
+     - 11:8
+     - 0
+     - R
+     - retries since ``lane_en`` rose, saturating at 15
 
 The phase and frequency registers are refreshed every few cycles through the
 snapshot handshake and keep their last value while ``rclk`` is stopped.
@@ -617,8 +691,10 @@ its figure, and exits non-zero on a failure.
    * - ``python3 tests/logic/rtl_checks.py reset``
      - Icarus reset test (``tests/logic/reset_tb.sv``), ``reset_unknowns``
    * - ``python3 tests/logic/rtl_checks.py units``
-     - decode of all 256 codes against ``imphase/code.py`` and the generator
-       against ``imphase/prbs.py``
+     - decode of all 256 codes against ``imphase/code.py``, the generator
+       against ``imphase/prbs.py``, and the pair load enable against ``rclk``
+       after a runt edge on either (``tests/logic/deser_tb.sv``,
+       ``toggles_out_of_step``)
    * - ``python3 tests/logic/rtl_checks.py train``
      - five runs of the training testbench
    * - ``python3 -m pytest -q tests/logic``
@@ -633,7 +709,7 @@ each slicer decides on its own offset, its trim (1.5 mV a step) and 1 mV rms of
 noise. Each divider release falls at a random point of the period. Every run
 trains cold, counts PRBS errors for 2 us, idles for 2 us and resumes.
 
-.. list-table:: Results of ``rtl_checks.py`` (Icarus 13, Verilator 5.046, Yosys 0.69)
+.. list-table:: Results of ``make logic`` at commit 6cb4433 (Icarus 13, Verilator 5.046, Yosys 0.69)
    :header-rows: 1
 
    * - Check
@@ -641,29 +717,32 @@ trains cold, counts PRBS errors for 2 us, idles for 2 us and resumes.
    * - Lint
      - no message
    * - Synthesis
-     - 4,624 cells, 949 flip-flops, no latch, every analog control from a flip-flop
+     - 4,696 cells, 964 flip-flops, no latch, every analog control from a flip-flop
    * - Reset test
      - ``reset_unknowns = 0`` of 106 output bits, in reset, after release, with
        ``lane_en`` high and with ``idle_req`` high, ``rclk`` never toggling
    * - Units
-     - no decode mismatch over 256 codes, no PRBS7 mismatch over 128 bits
+     - no decode mismatch over 256 codes, no PRBS7 mismatch over 128 bits, the
+       load enable the inverse of ``rclk`` after every full edge
    * - Cold training at +300, -300 and 0 ppm
-     - lock 726.5 ns after ``lane_en``, every trim within one step of its offset
+     - lock 726.0 to 726.5 ns after ``lane_en``, every trim within one step of
+       its offset
    * - Resume after 2 us idle
      - lock 98 to 99 ns after ``idle_req`` falls
    * - Errors
      - 0 PRBS errors in 32,000 bits after each lock, no loss of lock
    * - Dither of the data clock from the bit centre, locked
-     - ±3.6 ps (±7.3 codes)
+     - -3.69 to +3.63 ps (-7.6 to +7.4 codes)
    * - Offsets of 47.5, -45.5 and -47.5 mV
      - range-fail set for the two beyond 46.5 mV and not for the one inside
    * - Idle at boot and during the bias wait
-     - idle within 16 ns with no hold and no acknowledge time-out, then cold
-       training to lock
+     - idle 10.5 and 15.5 ns after the request with no hold and no
+       acknowledge time-out, then cold training to lock
 
 The training runs are a behavioural lane with an ideal eye, so they show the
-sequence and the loop, not an error rate. The five runs take about 53 CPU s,
-the pytest checks about 52 CPU s, and each of the others a few seconds.
+sequence and the loop, not an error rate. The whole of ``make logic`` took
+66 CPU s in that run. The training testbench has no slipped release, which the
+logic bench covers on the model (``doc/notes/logic_bench.rst``).
 
 Tool subset
 -----------
@@ -673,7 +752,9 @@ Icarus prints a "sorry" for a constant part-select inside ``always_comb`` and
 for ``unique case``, so such logic is written as continuous assignments or as
 functions, and case statements are plain. The Icarus build in
 ``rtl_checks.py`` fails on any compiler message, which keeps the RTL in that
-subset.
+subset. In the testbenches, note that Icarus 13 returns 1 from ``$isunknown``
+of a concatenation of known bits, so each signal is tested on its own, and
+that a ``force`` takes a constant, because a forced expression draws a "sorry".
 
 Design failures
 ---------------
@@ -686,6 +767,13 @@ words to pass. A planted copy at 0 ppm locked after 726 ns and then showed 175
 PRBS errors in 32,000 bits. The fix is the stray edge count, which a correct
 pairing keeps at zero and a misaligned one raises by tens a window. Copies with
 the edge word one capture late or early now never lock.
+
+Retry after a lock lost on traffic. The first version of the retry (commit
+e712a8b) retried after every lock time-out. A lane that lost lock while the far
+end sent other traffic would then have cycled its dividers and, after its
+retries, powered down with a lock fault, although its release was on the bit
+map. A retry now follows only a release that has not locked, and
+``held_line_after_lock`` checks that no retry follows a lock lost in tracking.
 
 Lock lost while tracking. With a window of 16 words and a balance limit of 6,
 the training testbench lost lock 2 to 6 times in 2 us at ±300 ppm with no PRBS

@@ -224,8 +224,8 @@ def cold_training(params, ppm=0.0, seed=1, check_words_count=CHECK_WORDS, trace=
     searched, and thresholds_v holds what the trims leave. edge_shift moves the
     edge word by whole UI, as a wrong divider release order would. slips and
     slipped put the slipped demuxes whole ck2g_d cycles late at each divider
-    release (lanemodel.link.Link), and releases counts the releases, the
-    first one and one a retry. offsets replaces the seeded draw.
+    release (lanemodel.link.Link), and releases counts the divider releases,
+    the first and one for each retry. offsets replaces the seeded draw.
     """
     cpu = cpu_seconds()
     offsets = before_trim_offsets(seed) if offsets is None else np.asarray(offsets, dtype=float)
