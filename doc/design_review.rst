@@ -480,6 +480,41 @@ phase register that lost its state makes the half-period step.
      - Severity
      - Fix
      - Test or run
+   * - C1
+     - At ss with every wire load doubled the lane counted 60 errors in 264
+       bits with every slicer decision right. ``rst_next`` of D0 reached D1
+       23.4 ps after D1's clock edge, because every reset hop was captured
+       half a period after its launch, and the chain's nets carried 0.15 fF.
+     - fatal after layout
+     - Each demux takes ``rst`` through a latch that closes on the edge on
+       which the demux before launched it and a capture flip-flop on the
+       divider's own edge, so every hop between demuxes is taken on its
+       launching edge a whole period later, and the capture flip-flop drives
+       the divider on its own edge. The hop from D1 to E0 passes the release
+       latch on ``ck_dn``, which puts its arrival between two closing edges of
+       E0's latch. Every chain net carries 3 fF. The dividers start in the
+       same order and the bit map is unchanged (``doc/notes/demux.rst``).
+     - Bench ``release`` in CI at ss and ff with ``wire_scale`` 1 and 2 prints
+       every hop's distance from the nearer capturing edge (rows
+       ``release_margin`` and ``release_margin_2x``, at least 15 ps) and the
+       outputs off the bit map (rows ``release_map`` and
+       ``release_map_2x``). ``make lane-wire2`` at commit 6da78d1 compared
+       264 bits at ss with doubled loads with no error
+       (``doc/wire_loads.rst``), and ``make dividers`` at ``wire_scale`` 1
+       and 2 released ``div_rst`` at 16 points a corner (below).
+   * - Q1
+     - A demux that captured the reset on one edge and relaunched it on the
+       other kept a 62.5 ps hop inside itself, as did the path from the
+       synchroniser through the NOR and AOI221 to the divider.
+     - fatal after layout
+     - The two dividers of one clock count on opposite edges, so the reset
+       must change edge once in every demux. The latch makes that change
+       without a flip-flop-to-flip-flop hop, because its output cannot move
+       before the edge on which the capture flip-flop takes it. The capture
+       flip-flop and the divider share one edge, with 6 output fins for the
+       chain net and the divider's gates.
+     - Bench ``release`` prints the latch-to-capture and capture-to-divider
+       hops of every demux beside the hops between demuxes.
    * - C10
      - A clean-clone CI run took 91 min 54 s. The flow's rows came late in the
        locked list, so the flow started 36 minutes in and ran alone for its
