@@ -515,6 +515,44 @@ phase register that lost its state makes the half-period step.
        chain net and the divider's gates.
      - Bench ``release`` prints the latch-to-capture and capture-to-divider
        hops of every demux beside the hops between demuxes.
+   * - C2
+     - After a lock time-out the sequencer restarted the gears with slipped
+       dividers still running, so the lane cycled with ``locked`` low and no
+       status. A calibration that timed out was redone at every resume, and
+       ``rclk`` and the pair register's load toggle were two independent
+       toggles that a runt edge could put out of step for good.
+     - serious
+     - A lock time-out after a release that has not locked raises ``park``
+       and ``div_rst`` and releases them again (state 13), counts the retry
+       (register 0x18, ``retries``) and, after ``retry_limit`` retries (reset
+       value 2), ends in the lock fault (state 14) with status bit
+       ``lock_fail``. A calibration that ended by its time-out keeps its last
+       codes and is not repeated until ``lane_en`` rises, and every
+       acquisition of a resume, a retry included, takes the resume gears.
+       ``rclk`` takes its next state from the load toggle, so a runt edge at
+       one of the two is undone on the next edge. The toggle does not follow
+       ``rclk`` itself, because a ``rclk`` net that also feeds logic breaks
+       the flow's clock tree (``doc/notes/flow.rst``).
+     - Logic bench at commit 6cb4433, model at tt: the edge word one cycle
+       late at the first release and on time at the second locks 2.199 µs
+       after ``lane_en`` with one retry, a slip at every release with
+       ``retry_limit`` 3 ends in the lock fault with three retries and
+       ``locked`` never high, and a calibration time-out followed by 10 µs of
+       idle resumes in 96.7 ns with the trims unchanged and ``cal_fail``
+       kept (``doc/notes/logic_bench.rst``). ``tests/logic/deser_tb.sv``
+       plants a runt edge and a copy with two independent toggles fails it.
+   * - Q4
+     - With a slipped release the votes average to zero, so a duty search
+       before lock would set the trims from noise, and each retry cost about
+       1.5 µs, so at most two fitted in 5 µs.
+     - serious
+     - A retry only follows a release that has not locked, a lock lost in
+       tracking restarts the gears as before, and the default lock time-out
+       (1,000 ns) and gears (200, 150 and 100 ns) leave cold training with
+       one retry at 2.2 µs. No duty search is built yet (pending
+       ``duty-trim``), so nothing runs before the bit map is confirmed.
+     - The logic bench's retry case above, and its cold training without a
+       slip at 0.723 µs.
    * - C10
      - A clean-clone CI run took 91 min 54 s. The flow's rows came late in the
        locked list, so the flow started 36 minutes in and ran alone for its
