@@ -224,44 +224,60 @@ hold. All figures are from the schematic.
 
 The release sweep releases ``div_rst`` at 1000 + 7.8125 k ps (k = 0 to 15),
 one run of ``demux_chain.sp`` a point, and compares every map with the first
-and with ``imphase/bitmap.py``. Each map is read from the fourth to the
-seventh rising edge of ``ck2g_d0`` after the release. The third edge is
-skipped because it still reads the first word of E1, which holds bits from
-before the release. Four words are the fewest that give a unique fit with the
-bench patterns. Two words never do, and three fail at about half the starts.
-The transient stops at 4.8 ns, just after the seventh edge of the latest
-release (4.67 ns at ss). Run the sweep with
+and with ``imphase/bitmap.py``. Each map stands for the fourth to the seventh
+rising edge of ``ck2g_d0`` after the release. The third edge is skipped
+because it still reads the first word of E1, which holds bits from before the
+release. Four words are the fewest that give a unique fit with the bench
+patterns. Two words never do, and three fail at about half the starts. For
+each ``ck2g_d0`` edge, every demux's outputs are read 250 ps after the last
+rising edge of its own ``ck2g`` before that edge. A capture on ``ck2g_d0``
+itself would be wrong at ss with doubled loads, because the outputs of E0 then
+change just after ``ck2g_d0`` rises (the logic takes them on ``ck2g_e``). The
+transient stops at 5.1 ns, after the last read of the latest release. Run the
+sweep with
 
 .. code-block:: sh
 
-   python3 -m imphase.dividers --corner ss --corner ff --points 16 --jobs 2
+   make dividers WIRE_SCALE=1 JOBS=3
+   make dividers WIRE_SCALE=2 JOBS=3
 
-which runs two points side by side, each in its own single-threaded ngspice
-process and run folder, and exits with an error on any change or on a map
-that differs from ``imphase/bitmap.py``. The figures below are from the
-schematic. CPU time was measured on a shared, fully loaded machine, and the
-whole sweep took 57 minutes with two jobs.
+which runs ``python3 -m imphase.dividers --corner ss --corner ff --points 16
+--jobs 3 --set wire_scale=N``, three points side by side, each in its own
+single-threaded ngspice process and run folder, and exits with an error on any
+change or on a map that differs from ``imphase/bitmap.py``. The figures below
+are from the schematic, with the chain of commit 6da78d1 and the readout of
+commit 912c247. CPU time was measured on a shared, fully loaded machine.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Corner, ``wire_scale``
      - Release points
      - Bit-map changes
      - CPU per point (s)
      - CPU in all (min)
-   * - ss
+   * - ss, 1
      - 16
      - 0
-     - 179 to 217
-     - 54.3
-   * - ff
+     - 169 to 231
+     - 52.9
+   * - ss, 2
      - 16
      - 0
-     - 178 to 225
-     - 54.0
+     - 179 to 216
+     - 52.0
+   * - ff, 1
+     - 16
+     - 0
+     - 224 to 265
+     - 66.8
+   * - ff, 2
+     - 16
+     - 0
+     - 180 to 244
+     - 57.7
 
-Every one of the 32 maps equals ``imphase/bitmap.py``.
+Every one of the 64 maps equals ``imphase/bitmap.py``.
 
 Note that the outputs of E0 change 16 ps before ``ck2g_d0`` rises at ss
 (62 ps at ff) at the bench pins, so the capture flip-flops of the logic must

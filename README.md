@@ -205,7 +205,7 @@ To run the model on your own channel, given as its pulse response at the pads or
 
 The datasheet, `doc/datasheet.rst`, gives the ports, modes, register map, timing and results for integrating the lane.
 
-`make phase`, `make slicer`, `make codestep`, `make timing` and `make mismatch` run the benches of the phase paths, the slicers, the code steps, the slicer-to-demux timing and the path mismatch outside signoff, and `make crossed` runs each block's shortest benches at the four crossed corners (`doc/notes/crossed_corners.rst`). Three runs are too long for CI and run as make targets, with their results recorded in `doc/notes/`: `make dividers` (the divider release sweep at ss and ff), `make ctle-cal` (the CTLE's calibration switches with the transmitter sending) and `make second-lane CORNER=tt` (two lanes' clock paths on one reference and supply network, `doc/notes/second_lane.rst`).
+`make phase`, `make slicer`, `make codestep`, `make timing` and `make mismatch` run the benches of the phase paths, the slicers, the code steps, the slicer-to-demux timing and the path mismatch outside signoff, and `make crossed` runs each block's shortest benches at the four crossed corners (`doc/notes/crossed_corners.rst`). Four runs are too long for CI and run as make targets, with their results recorded in `doc/notes/` and `doc/wire_loads.rst`: `make dividers WIRE_SCALE=1` and `WIRE_SCALE=2` (the divider release sweep at ss and ff, while bench `release` holds the chain's margins in CI), `make lane-wire2` (the lane at ss with every wire load doubled), `make ctle-cal` (the CTLE's calibration switches with the transmitter sending) and `make second-lane CORNER=tt` (two lanes' clock paths on one reference and supply network, `doc/notes/second_lane.rst`).
 
 ## Tools
 
