@@ -501,7 +501,8 @@ phase register that lost its state makes the half-period step.
        ``release_map_2x``). ``make lane-wire2`` at commit 6da78d1 compared
        264 bits at ss with doubled loads with no error
        (``doc/wire_loads.rst``), and ``make dividers`` at ``wire_scale`` 1
-       and 2 released ``div_rst`` at 16 points a corner (below).
+       and 2 released ``div_rst`` at 16 points a corner at ss and ff, with
+       all 64 maps equal to ``imphase/bitmap.py`` (``doc/notes/demux.rst``).
    * - Q1
      - A demux that captured the reset on one edge and relaunched it on the
        other kept a 62.5 ps hop inside itself, as did the path from the
