@@ -101,6 +101,11 @@ WIRE_SCALE ?= 1.0
 timing: setup
 	$(PYTHON) benches/timing.py --corner $(CORNER) --set wire_scale=$(WIRE_SCALE)
 
+# reset hops and bit map of the divider release chain, at one corner and wire scale
+.PHONY: release
+release: setup
+	$(PYTHON) benches/release.py --corner $(CORNER) --set wire_scale=$(WIRE_SCALE)
+
 # plots for the documentation
 plots: setup
 	$(PYTHON) benches/channel.py --plot doc/img/channel_loss.png

@@ -128,6 +128,22 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
             stop = settle + periods * PERIOD_PS * len(codes)
     if stop is None:
         raise ValueError("a deck with a schedule needs its stop time")
+    lines = ["* Phase sweep of both phase paths with their slicer and demux loads"]
+    lines += path_lines(netlist_file, schedule, stop, "whole" if full_demux else "load", slicer_park)
+    lines += transient_lines(probes, waveform_file, step_ps, stop)
+    return "\n".join(lines) + "\n"
+
+
+def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park"):
+    """Deck body of refbuf and both phase paths with their lane loads, without title or transient.
+
+    schedule is as deck_text takes it. demux is "load" for the demux clock
+    load part at each clock, "whole" for a whole demux held in reset, or
+    None when the caller places its own demuxes on ck_dp, ck_dn, ck_ep and
+    ck_en.
+    """
+    if demux not in ("load", "whole", None):
+        raise ValueError(f"unknown demux placement {demux!r}")
     if not isinstance(schedule, dict):
         schedule = {path: schedule for path in PATHS}
     for path in PATHS:
@@ -137,7 +153,6 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
 
     parts = Path(__file__).resolve().parent.parent / "benches" / "parts"
     lines = [
-        "* Phase sweep of both phase paths with their slicer and demux loads",
         f".include {netlist_file}",
         f".include {parts / 'refclk.sp'}",
         f".include {parts / 'demux_clock_load.sp'}",
@@ -194,18 +209,16 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
             lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim {slicer_park} vdd 0 slicer")
             lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
             lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
-            if full_demux:
+            if demux == "whole":
                 outputs = [f"m{name}_q{k}" for k in range(3, -1, -1)] + [f"m{name}_ck2g"]
                 lines.append(f"Xm{name} q{name} {clock} rst_{name} next_{name} "
                              f"{' '.join(outputs)} vdd 0 demux")
                 lines.append(f"Rrst_{name} rst_{name} hi 1k")
                 lines.append(_wire(f"next_{name}", 0.15))
                 lines += [_wire(node, 5) for node in outputs]
-            else:
+            elif demux == "load":
                 lines.append(f"Xm{name} {clock} vdd 0 demux_clock_load")
-
-    lines += transient_lines(probes, waveform_file, step_ps, stop)
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def transient_lines(probes, waveform_file, step_ps, stop):
