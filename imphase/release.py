@@ -54,6 +54,10 @@ ARRIVALS = (
     ("xme1.n0", "rst_end", "rise", False),
 )
 
+# Each divider must see its rst_next high for two periods, in which its counter
+# reaches 00, before the release.
+HELD_PS = 2 * PERIOD_PS
+
 # every hop: name, D node, clock node and its capturing direction
 HOPS = tuple(
     hop
@@ -243,6 +247,14 @@ def hops(table):
         except (ReleaseError, ValueError) as exc:
             raise ReleaseError(f"{node}: {exc}") from exc
 
+    # every divider must have been held before its release
+    for name, _, _, reset_out, _, _ in DEMUXES:
+        rises = measure.crossings(t, column(table, reset_out), level, "rise")
+        rises = rises[rises < arrivals[reset_out]]
+        if rises.size and arrivals[reset_out] - rises[-1] < HELD_PS:
+            raise ReleaseError(f"{reset_out} was high for {arrivals[reset_out] - rises[-1]:.1f} ps before its "
+                               f"release, so the divider of {name} was not held")
+
     # time each arrival against its capturing clock
     result = {}
     for name, data, clock, direction in HOPS:
@@ -308,16 +320,14 @@ def word_reads(launches, captures, gap=LAUNCH_GAP_PS, read=WORD_READ_PS):
 def bit_map(table, start, skip=SKIP, words=WORDS):
     """Offset (UI) and lag of every demux output, captured on the rising edges of ck2g_d.
 
-    start is the release of D0's divider, the fall of its rst_next, and ck2g_d
-    must not have risen in the word before it. Offset and lag are those of
-    imphase.bitmap, taken from the launch edge of the bit that each output
-    holds in the first word read, relative to that of dq0.
+    start is the release of D0's divider, the fall of its rst_next. Offset
+    and lag are those of imphase.bitmap, taken from the launch edge of the
+    bit that each output holds in the first word read, relative to that of
+    dq0.
     """
     t = time_ps(table)
     level = supply(table) / 2
     captures = measure.crossings(t, column(table, "ck2g_d"), level, "rise")
-    if np.any((captures > start - 4 * PERIOD_PS) & (captures <= start)):
-        raise ReleaseError("ck2g_d ran until D0's release, so its divider was not held in reset")
     captures = captures[captures > start][skip:skip + words]
     if captures.size < words:
         raise ReleaseError(f"{captures.size} rising edges of ck2g_d after the first {skip} past the release, "

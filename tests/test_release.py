@@ -225,11 +225,12 @@ def test_wrong_captured_bit_gives_no_map():
 
 
 def test_divider_not_held_before_its_release_fails():
-    table = map_table()
+    # rst_d1e rises 100 ps before it falls, less than the two periods that D1's counter needs
+    table = base_table()
     t = table["time"] * 1e12
-    table["v(ck2g_d)"] = pulses(t, CAPTURE0 + 500.0 * np.arange(-2, 8))
-    with pytest.raises(release.ReleaseError, match="not held"):
-        release.bit_map(table, RELEASE)
+    table["v(rst_d1e)"] = np.minimum(ramp(t, ARRIVALS["rst_d1e"] - 100.0, True), ramp(t, ARRIVALS["rst_d1e"], False))
+    with pytest.raises(release.ReleaseError, match="d1 was not held"):
+        release.hops(table)
 
 
 def test_too_few_captures_fail():
