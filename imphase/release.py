@@ -19,8 +19,8 @@ PARTS = Path(__file__).resolve().parent.parent / "benches" / "parts"
 # loads their edges lie within 0.2 ps of their final phase from 770 ps. The
 # release source falls at RELEASE_PS, and div_rst falls after the rising ck_dp
 # that follows the second rising ck_dn after it, 720 to 880 ps into the run.
-# The run stops 45 ps after the last word that the bit map reads at ss with
-# doubled wire loads, and at least 50 ps after it at the latest release.
+# The run stops 95 ps after the last word that the bit map reads at ss with
+# doubled wire loads, and about 40 ps after it with div_rst at 880 ps.
 RELEASE_PS = 500.0
 RELEASE_EDGE_PS = 20.0
 STOP_PS = 4550.0

@@ -2,7 +2,7 @@
 
 * The flip-flop is the demux's static master-slave flip-flop with its slave
 * opened by ck itself rather than by the buffered phase. On a demux clock pin
-* its output then changes 20 ps (ff) to 75 ps (ss, doubled wire loads) after
+* its output then changes 19 ps (ff) to 75 ps (ss, doubled wire loads) after
 * the rising edge, near the slicer's own clock-to-q at each corner. The master
 * closes one inverter after ck rises, which every input of these registers
 * meets, since each changes a clock-to-output delay after the same edge.

@@ -242,6 +242,264 @@ Note that the outputs of E0 change 16 ps before ``ck2g_d0`` rises at ss
 (62 ps at ff) at the bench pins, so the capture flip-flops of the logic must
 have less setup time than that, including the skew of ``ck2g_d`` across them.
 
+Release bench
+-------------
+
+Bench ``release`` (``benches/release.py``, measurement in
+``imphase/release.py``) runs the release chain on the lane's own clocks. Its
+deck holds refbuf and both phase paths at code 0, with the four slicers as
+clock loads on fixed inputs as in the phase bench, and the four demuxes D0,
+D1, E0 and E1 and the release latch wired as in ``spice/rx_lane.sp``. Each
+chain net carries 3 fF, and each output and ``ck2g`` 5 fF of wire and a logic
+input. In place of each slicer a bench pattern register
+(``benches/parts/pattern_register.sp``), a 4-bit LFSR on the demux's own
+clock pin, drives ``d`` through the 3 fF slicer wire. In the runs below its
+output changed 19 ps (ff) to 75 ps (ss, doubled wire loads) after the rising
+clock edge, near the slicer's own clock-to-q at each corner
+(``doc/notes/demux_timing.rst``), and it repeats after 15 bits.
+
+The flip-flops of the chain give the operating point no answer, so the run
+starts from the operating point of the parked paths alone, with the demuxes
+and registers at 0 V. Park falls at 20 ps and the clocks run from about
+400 ps. A bench register takes a source that falls at 500 ps through two
+flip-flops on ``ck_dn`` and a latch that opens on the rising ``ck_dp``, and
+drives ``div_rst`` through 1 kOhm. ``div_rst`` therefore falls once, 720 to
+880 ps into the run and 18 to 47 ps after a rising ``ck_dp``, while the latch
+of D0 is closed, so that D0's first hop is timed like those of the later
+demuxes. The transient runs to 4.55 ns with a largest step of 2 ps. With a
+largest step of 3 ps the run stopped at ff with "timestep too small".
+
+The bench follows the release down the chain. For each D node it takes the
+50 % crossing in the release direction after the release of the node that
+moves it, and a hop's figure is the distance from that crossing to the nearer
+50 % crossing of the capturing clock in its capturing direction, earlier or
+later. Inside a demux, ``rl`` is the latch output and the D of ``Xcap``,
+``ckb`` the capture clock and ``n0`` the D of the divider's first flip-flop.
+The second divider flip-flop's D does not move at the release, so that hop is
+taken at ``rst_next``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - D node
+     - Clock node and edge
+   * - ``hop_X_latch_capture_ps``, X = d0, d1, e0, e1
+     - ``rl``
+     - ``ckb`` rising
+   * - ``hop_X_capture_bit0_ps``
+     - ``n0``
+     - ``ckb`` rising
+   * - ``hop_X_capture_bit1_ps``
+     - ``rst_next`` (``rst_d1``, ``rst_d1e``, ``rst_e1``, ``rst_end``)
+     - ``ckb`` rising
+   * - ``hop_d0_d1_ps``
+     - ``rst_d1``
+     - ``ck_dn`` rising
+   * - ``hop_d1_release_latch_ps``
+     - ``rst_d1e``
+     - ``ck_dn`` falling
+   * - ``hop_release_latch_e0_ps``
+     - ``rst_e0``
+     - ``ck_ep`` rising
+   * - ``hop_e0_e1_ps``
+     - ``rst_e1``
+     - ``ck_en`` rising
+   * - ``margin_ps``
+     - the smallest of the 16 hops
+     -
+   * - ``release_after_ck_dp_ps``
+     - ``div_rst``, from the rising ``ck_dp`` before it
+     -
+   * - ``map_errors``
+     - outputs whose offset or lag differs from ``imphase/bitmap.py``
+     -
+
+The bit map is read on the fourth to seventh rising edges of ``ck2g_d`` after
+the release of D0's divider. Each of these captures takes from every demux the
+word that the demux launched on its own ``ck2g`` last before it, and reads it
+200 ps after that launch, because the outputs of E0 change 17 to 26 ps after
+``ck2g_d`` rises at ss with doubled wire loads, too near the edge to be read
+there. The four words of each demux are fitted to the bits that its pattern
+register launched, the oldest bit searched among the last 15 launches, and the
+fit must be exact and unique. Offsets and lags are then taken as in
+``imphase/bitmap.py``.
+
+The bench exits non-zero, and prints no figure but ``cpu_s``, when ngspice
+fails, the waveform file is missing, garbled or short, a node is missing, a D
+node does not move after the release or moves again, ``div_rst`` falls while
+the latch of D0 is open, a ``rst_next`` stood high for less than two periods
+before its release, or the words fit no launch. Row ``release_margin`` holds
+``margin_ps`` to at least 15 ps at ss and ff, and row ``release_map`` holds
+``map_errors`` to 0 at every corner, each with a ``_2x`` row at
+``wire_scale`` 2.
+
+All figures below are from the schematic, at commit d2a150e. Each corner is
+one run of ``signoff sim signoff/imphase.toml release --corner CORNER -j 2``,
+which runs the bench at ``wire_scale`` 1 and 2. CPU time was measured on a
+shared, loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - tt, ``wire_scale`` 2
+     - ss, ``wire_scale`` 2
+     - ff, ``wire_scale`` 2
+   * - ``hop_d0_latch_capture_ps``
+     - 33.6
+     - 48.3
+     - 23.9
+     - 43.0
+     - 60.6
+     - 29.3
+   * - ``hop_d0_capture_bit0_ps``
+     - 43.0
+     - 61.6
+     - 30.2
+     - 56.1
+     - 25.6
+     - 37.6
+   * - ``hop_d0_capture_bit1_ps``
+     - 34.1
+     - 50.3
+     - 24.1
+     - 44.5
+     - 57.0
+     - 30.0
+   * - ``hop_d1_latch_capture_ps``
+     - 31.1
+     - 47.6
+     - 21.8
+     - 40.8
+     - 52.3
+     - 26.6
+   * - ``hop_d1_capture_bit0_ps``
+     - 43.0
+     - 61.4
+     - 30.3
+     - 56.1
+     - 24.9
+     - 37.6
+   * - ``hop_d1_capture_bit1_ps``
+     - 34.1
+     - 50.3
+     - 24.1
+     - 44.5
+     - 55.9
+     - 30.0
+   * - ``hop_e0_latch_capture_ps``
+     - 31.3
+     - 49.9
+     - 21.9
+     - 42.8
+     - 36.4
+     - 26.7
+   * - ``hop_e0_capture_bit0_ps``
+     - 42.9
+     - 61.7
+     - 30.2
+     - 56.1
+     - 25.3
+     - 37.6
+   * - ``hop_e0_capture_bit1_ps``
+     - 34.0
+     - 50.2
+     - 24.0
+     - 44.5
+     - 56.9
+     - 29.9
+   * - ``hop_e1_latch_capture_ps``
+     - 31.1
+     - 47.7
+     - 21.9
+     - 40.8
+     - 52.1
+     - 26.6
+   * - ``hop_e1_capture_bit0_ps``
+     - 34.1
+     - 48.6
+     - 24.9
+     - 40.0
+     - 58.4
+     - 27.8
+   * - ``hop_e1_capture_bit1_ps``
+     - 26.8
+     - 38.3
+     - 19.7
+     - 31.7
+     - 46.3
+     - 22.4
+   * - ``hop_d0_d1_ps``
+     - 43.5
+     - 61.9
+     - 31.1
+     - 56.6
+     - 41.0
+     - 38.7
+   * - ``hop_d1_release_latch_ps``
+     - 43.6
+     - 61.4
+     - 31.0
+     - 56.6
+     - 38.4
+     - 38.3
+   * - ``hop_release_latch_e0_ps``
+     - 57.2
+     - 50.5
+     - 49.3
+     - 55.8
+     - 19.6
+     - 54.4
+   * - ``hop_e0_e1_ps``
+     - 43.7
+     - 61.7
+     - 31.3
+     - 56.8
+     - 40.6
+     - 38.8
+   * - ``margin_ps``
+     - 26.8
+     - 38.3
+     - 19.7
+     - 31.7
+     - 19.6
+     - 22.4
+   * - ``release_after_ck_dp_ps``
+     - 25.2
+     - 35.8
+     - 18.3
+     - 31.0
+     - 46.6
+     - 21.3
+   * - ``map_errors`` (outputs)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU of the run (s)
+     - 422
+     - 376
+     - 493
+     - 432
+     - 375
+     - 490
+
+The smallest hop is E1's capture of its own ``rst_next`` in every run but ss
+with doubled wire loads, where it is the release latch to E0. At ss with
+doubled wire loads the clocks of the phase paths reach only 0.63 V, with
+rising edges of 29 to 30 ps from 20 to 80 %. ``div_rst`` fell 726 to 823 ps into the runs,
+with every clock edge from then on within 0.15 ps of its final phase, and
+every map equals ``imphase/bitmap.py``. The run outside signoff, ``python3
+benches/release.py --corner ss --set wire_scale=2`` at the same commit,
+printed the same figures in 406 CPU s. At ff the bench takes 490 CPU s,
+more than at ss, within its 600 s budget.
+
 Design failures
 ---------------
 

@@ -87,6 +87,7 @@ Every bench prints its own CPU seconds (`cpu_s`, the bench and every process it 
 | `mismatch` | tt | 760 | 1,200 |
 | `codestep` | ss, ff | 386, 479 | 600 |
 | `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 154 to 220 | 300 |
+| `release` | tt, ss, ff, each at `wire_scale` 1 and 2 | not in that run; 375 to 493 in the runs at d2a150e (`doc/notes/demux.rst`) | 600 |
 
 The runs add up to 21,300 CPU s, 44 minutes on eight cores if perfectly packed, and the benches took 47 minutes of wall time. The four faults then ran for 15 minutes, each rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
 
@@ -205,7 +206,7 @@ To run the model on your own channel, given as its pulse response at the pads or
 
 The datasheet, `doc/datasheet.rst`, gives the ports, modes, register map, timing and results for integrating the lane.
 
-`make phase`, `make slicer`, `make codestep`, `make timing` and `make mismatch` run the benches of the phase paths, the slicers, the code steps, the slicer-to-demux timing and the path mismatch outside signoff, and `make crossed` runs each block's shortest benches at the four crossed corners (`doc/notes/crossed_corners.rst`). Three runs are too long for CI and run as make targets, with their results recorded in `doc/notes/`: `make dividers` (the divider release sweep at ss and ff), `make ctle-cal` (the CTLE's calibration switches with the transmitter sending) and `make second-lane CORNER=tt` (two lanes' clock paths on one reference and supply network, `doc/notes/second_lane.rst`).
+`make phase`, `make slicer`, `make codestep`, `make timing`, `make release` and `make mismatch` run the benches of the phase paths, the slicers, the code steps, the slicer-to-demux timing, the divider release chain and the path mismatch outside signoff, and `make crossed` runs each block's shortest benches at the four crossed corners (`doc/notes/crossed_corners.rst`). Three runs are too long for CI and run as make targets, with their results recorded in `doc/notes/`: `make dividers` (the divider release sweep at ss and ff), `make ctle-cal` (the CTLE's calibration switches with the transmitter sending) and `make second-lane CORNER=tt` (two lanes' clock paths on one reference and supply network, `doc/notes/second_lane.rst`).
 
 ## Tools
 
@@ -230,7 +231,7 @@ The project needs these tools on the machine, and installs only its Python packa
 | `rtl/` | the lane logic in SystemVerilog, top `rx_logic` (register map in `doc/logic.rst`) |
 | `lanemodel/` | the bit-by-bit lane model, its Verilator harness, the measured parameter sets and the command that runs it on a user's channel |
 | `flow/` | the logic's OpenROAD flow: configuration, constraints (`rx_logic.sdc`), the timing script at both corners and the script that draws the routed logic |
-| `benches/` | command benches run by `signoff` (`channel.py`, `lane.py`, `ctle.py`, `model.py`, `logic.py`, `phase.py`, `slicer.py`, `timing.py`, `mismatch.py`, `codestep.py`, `flow.py`), the two-lane bench outside CI (`second_lane.py`), bench parts (`parts/`), design testbenches (`design/`) and the behavioural stand-ins used to bring the lane up (`standins/`) |
+| `benches/` | command benches run by `signoff` (`channel.py`, `lane.py`, `ctle.py`, `model.py`, `logic.py`, `phase.py`, `slicer.py`, `timing.py`, `release.py`, `mismatch.py`, `codestep.py`, `flow.py`), the two-lane bench outside CI (`second_lane.py`), bench parts (`parts/`), design testbenches (`design/`) and the behavioural stand-ins used to bring the lane up (`standins/`) |
 | `imphase/` | measurements, the model's parameter runs, the lane's start, the phase code decode, the bit map and the bench plumbing |
 | `tests/` | short tests of every measurement the project writes, the logic's checks (`logic/`), the cocotb cases (`logic_bench/`), planted faults (`faults/`) and test inputs (`cases/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
