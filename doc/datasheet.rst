@@ -276,7 +276,8 @@ Integration
 ~~~~~~~~~~~
 
 The edge word changes only about 16 ps before the next rising edge of
-``ck2g_d`` at ss, so the logic captures it on ``ck2g_e`` and moves it onto
+``ck2g_d`` at ss, and 17 to 26 ps after it with every wire load doubled, so
+the logic captures it on ``ck2g_e`` and moves it onto
 ``ck2g_d`` about 94 ps later. Your flow must constrain that transfer. For
 timing, ``ck2g_e`` is ``ck2g_d`` delayed by 406 ps, ``rclk`` is a generated
 clock of ``ck2g_d`` divided by two, and ``clk_ctl`` is asynchronous to all

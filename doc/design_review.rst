@@ -461,15 +461,16 @@ Findings of the review of the corners, the wire loads and the wake-up
 
 The lane, its logic, its model and the corner benches were reviewed once more
 after they landed, against a clean-clone CI run. The rows below are the
-findings that concern the sign-off itself. The others (C1 to C9, and Q1, Q2,
-Q4 and Q5 of the review of the changed plan that followed) are not built yet
-and each stands in ``signoff/pending`` (``release-chain``, ``lane-wire-2x``,
-``slip-retry``, ``slicer-trim-settle``, ``bias-startup-lane-loads``,
-``resume-worst-case``, ``duty-trim``, ``imphase:spec:path_duty``,
-``rc-code``, ``imphase:spec:code_step``, ``crossed-phase``,
-``slicer-untrimmable``, ``mismatch-clock-loads`` and
-``codestep-half-period``), apart from C9, whose documents now say that only a
-phase register that lost its state makes the half-period step.
+findings that concern the sign-off itself, with C1, C2, Q1 and Q4, which
+rebuilt the divider release chain and gave the logic its retry. The others
+(C3 to C8, and Q2 and Q5 of the review of the changed plan that followed) are
+not built yet and each stands in ``signoff/pending``
+(``slicer-trim-settle``, ``bias-startup-lane-loads``, ``resume-worst-case``,
+``duty-trim``, ``imphase:spec:path_duty``, ``rc-code``,
+``imphase:spec:code_step``, ``crossed-phase``, ``slicer-untrimmable``,
+``mismatch-clock-loads`` and ``codestep-half-period``), apart from C9, whose
+documents now say that only a phase register that lost its state makes the
+half-period step.
 
 .. list-table::
    :header-rows: 1

@@ -36,6 +36,10 @@ DEMUXES = (
 CHAIN_NETS = ("rst_d1", "rst_d1e", "rst_e0", "rst_e1")
 LANE_NETLIST = Path(__file__).resolve().parent.parent / "spice" / "rx_lane.sp"
 
+# lane nodes renamed in the bench: the slicer outputs are the pattern
+# registers' outputs, since the bench's slicers only load the clocks
+BENCH_NODES = {"vss": "0", "qd0": "pat_d0", "qd1": "pat_d1", "qe0": "pat_e0", "qe1": "pat_e1"}
+
 # lane wires that the bench takes with the chain
 CHAIN_WIRES = CHAIN_NETS + ("rst_end", "ck2g_d1", "ck2g_e1")
 
@@ -124,8 +128,8 @@ def deck_text(netlist_file, waveform_file, start_file, code=CODE, release=RELEAS
         "* pattern registers in place of the slicers, each on its demux's clock",
     ]
     for name, clock, *_ in DEMUXES:
-        lines.append(f"Xp{name} {clock} q{name} vdd 0 pattern_register")
-        lines.append(phase_sweep._wire(f"q{name}", 3))
+        lines.append(f"Xp{name} {clock} pat_{name} vdd 0 pattern_register")
+        lines.append(phase_sweep._wire(f"pat_{name}", 3))
 
     lines += ["", "* demuxes in the release chain D0, D1, E0, E1, from the lane's netlist"]
     lines += chain_lines()
@@ -159,8 +163,9 @@ def deck_text(netlist_file, waveform_file, start_file, code=CODE, release=RELEAS
 def chain_lines(netlist=LANE_NETLIST):
     """The lane's demux and release latch instances and the wires of their nets.
 
-    The lines are those of rx_lane, with vss tied to ground, so that the bench
-    runs the chain exactly as the lane wires it. The wires are those of the
+    The lines are those of rx_lane, with vss tied to ground and the slicer
+    outputs replaced by the pattern registers, so that the bench runs the
+    chain exactly as the lane wires it. The wires are those of the
     chain nets and of the outputs that only the chain uses.
     """
     path = Path(netlist)
@@ -175,7 +180,7 @@ def chain_lines(netlist=LANE_NETLIST):
         words = line.split()
         if not words or line.startswith(("*", "+")):
             continue
-        tied = " ".join("0" if word == "vss" else word for word in words)
+        tied = " ".join(BENCH_NODES.get(word, word) for word in words)
         if words[0][:1] in "Xx" and words[-1] in ("demux", "release_latch"):
             instances.append(tied)
         elif words[0].startswith("Cw_") and words[1] in CHAIN_WIRES:
@@ -194,7 +199,7 @@ def probes():
     names += [ck2g for *_, ck2g in DEMUXES]
     names += list(CHAIN_NETS)
     for name, *_ in DEMUXES:
-        names += [f"xm{name}.rl", f"xm{name}.ckb", f"xm{name}.n0", f"q{name}"]
+        names += [f"xm{name}.rl", f"xm{name}.ckb", f"xm{name}.n0", f"pat_{name}"]
     names += [output for *_, outputs, _ in DEMUXES for output in outputs]
     return [f"v({name})" for name in names]
 
@@ -372,7 +377,7 @@ def bit_map(table, start, skip=SKIP, words=WORDS):
             launches, reads = word_reads(measure.crossings(t, column(table, ck2g), level, "rise"), captures)
             if reads[-1] > t[-1]:
                 raise ReleaseError(f"the run ends before the last word is read at {reads[-1]:.1f} ps")
-            edges, bits = launched_bits(t, column(table, clock), column(table, f"q{name}"), level, start)
+            edges, bits = launched_bits(t, column(table, clock), column(table, f"pat_{name}"), level, start)
             captured = np.array([measure.logic_level(measure.sample(t, column(table, output), reads), 2 * level)
                                  for output in outputs[::-1]]).T
             found = launch_edges(edges, bits, captured, launches[0])

@@ -177,7 +177,7 @@ def map_table(slip=None, flip=None):
         bits = sequence(60, state=(1, index % 2, 0, 1))
         edges = RISES[name] + 125.0 * np.arange(60)
         launched = np.searchsorted(edges + PATTERN_DELAY, t, side="right") - 1
-        table[f"v(q{demux})"] = np.where(launched >= 0, bits[np.clip(launched, 0, 59)], 0) * VDD
+        table[f"v(pat_{demux})"] = np.where(launched >= 0, bits[np.clip(launched, 0, 59)], 0) * VDD
 
         # the word for capture c leaves the demux delay after its launch
         word = np.clip(np.floor((t - (CAPTURE0 - gap + delay)) / 500.0), 0, 7)
@@ -330,13 +330,21 @@ def test_deck_wires_the_chain_as_the_lane(tmp_path):
         ours = deck[name]
         if nodes[-1] == "demux":
             # the lane's slicer output is the bench's pattern register, and vss is ground
-            assert ours[0] == f"q{name[2:]}"
+            assert ours[0] == f"pat_{name[2:]}"
             ours, nodes = ours[1:], nodes[1:]
         assert ours == [node if node != "vss" else "0" for node in nodes], name
     for net in ("rst_d1", "rst_d1e", "rst_e0", "rst_e1"):
         assert f"Cw_{net} {net} 0 {{3f*cap_scale*wire_scale}}" in text
-    for net in ("qd0", "qd1", "qe0", "qe1"):
+    for net in ("pat_d0", "pat_d1", "pat_e0", "pat_e1"):
         assert f"Cw_{net} {net} 0 {{3f*cap_scale*wire_scale}}" in text
+    for name, clock in (("d0", "ck_dp"), ("d1", "ck_dn"), ("e0", "ck_ep"), ("e1", "ck_en")):
+        assert deck[f"Xp{name}"] == [clock, f"pat_{name}", "vdd", "0", "pattern_register"]
+        # the bench's slicers only load the clocks, so their outputs stay off the demuxes
+        assert not any(nodes[-1:] == ["demux"] and nodes[0] == f"q{name}" for nodes in deck.values())
+    circuit = text[:text.index(".control")]
+    names = [line.split()[0] for line in circuit.splitlines() if line.split()[:1]]
+    elements = [name for name in names if name[:1] not in ".+*"]
+    assert len(elements) == len(set(elements)), "an element is placed twice"
     assert "Cw_dq0 dq0 0 {5f*cap_scale*wire_scale}" in text
     assert "Rrst s_rst div_rst 1k" in text
     assert re.search(rf"^tran \S+ {release.STOP_PS:g}p 0 \S+ uic$", text, re.MULTILINE)

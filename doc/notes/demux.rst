@@ -280,8 +280,9 @@ commit 912c247. CPU time was measured on a shared, fully loaded machine.
 Every one of the 64 maps equals ``imphase/bitmap.py``.
 
 Note that the outputs of E0 change 16 ps before ``ck2g_d0`` rises at ss
-(62 ps at ff) at the bench pins, so the capture flip-flops of the logic must
-have less setup time than that, including the skew of ``ck2g_d`` across them.
+(62 ps at ff) at the bench pins, and 17 to 26 ps after it at ss with every
+wire load doubled (bench ``release``), so the logic takes them on ``ck2g_e``
+and moves them onto ``ck2g_d`` about 94 ps later.
 
 Release bench
 -------------
