@@ -62,6 +62,10 @@ ARRIVALS = (
     ("xme1.n0", "rst_end", "rise", False),
 )
 
+# A node joined to the node that moves it by a wire alone crosses with it, and
+# the two crossings, read on the print grid, may lie in either order.
+CAUSE_LEAD_PS = STEP_PS
+
 # Each divider must see its rst_next high for two periods, in which its counter
 # reaches 00, before the release.
 HELD_PS = 2 * PERIOD_PS
@@ -161,7 +165,7 @@ def deck_text(netlist_file, waveform_file, start_file, code=CODE, release=RELEAS
 
 
 def chain_lines(netlist=LANE_NETLIST):
-    """The lane's demux and release latch instances and the wires of their nets.
+    """The lane's demux and release latch instances and every element on their nets.
 
     The lines are those of rx_lane, with vss tied to ground and the slicer
     outputs replaced by the pattern registers, so that the bench runs the
@@ -183,12 +187,12 @@ def chain_lines(netlist=LANE_NETLIST):
         tied = " ".join(BENCH_NODES.get(word, word) for word in words)
         if words[0][:1] in "Xx" and words[-1] in ("demux", "release_latch"):
             instances.append(tied)
-        elif words[0].startswith("Cw_") and words[1] in CHAIN_WIRES:
+        elif words[0][:1] in "RrCcLlVv" and set(words[1:3]) & set(CHAIN_WIRES):
             wires.append(tied)
     names = sorted(line.split()[0].lower() for line in instances)
     if names.count("xmd0") + names.count("xmd1") + names.count("xme0") + names.count("xme1") != 4:
         raise ReleaseError(f"{path} does not hold the demuxes xmd0, xmd1, xme0 and xme1")
-    missing = sorted(set(CHAIN_WIRES) - {line.split()[1] for line in wires})
+    missing = sorted(set(CHAIN_WIRES) - {line.split()[1] for line in wires if line.startswith("Cw_")})
     if missing:
         raise ReleaseError(f"{path} has no wire on {', '.join(missing)}")
     return instances + wires
@@ -251,7 +255,7 @@ def closed_latch(t, clock, level, release):
 def arrival(t, wave, level, after, direction, once):
     """First crossing (ps) of wave in direction after the instant after; with once, its last crossing."""
     wanted = measure.crossings(t, wave, level, direction)
-    wanted = wanted[wanted > after]
+    wanted = wanted[wanted > after - CAUSE_LEAD_PS]
     if wanted.size == 0:
         raise ReleaseError(f"no {direction} after the release")
     moves = measure.crossings(t, wave, level, "both")

@@ -374,6 +374,7 @@ def test_chain_follows_the_lane_netlist(tmp_path):
                                           "Rrl rst_d1e rst_e0 1"))
     lines = release.chain_lines(bypassed)
     assert not any(line.startswith("Xrl ") for line in lines)
+    assert "Rrl rst_d1e rst_e0 1" in lines
     assert any(line.startswith("Xmd1 ") for line in lines)
     assert "Xrl rst_d1e ck_dn rst_e0 vdd 0 release_latch" in release.chain_lines()
 
@@ -388,3 +389,14 @@ def test_chain_follows_the_lane_netlist(tmp_path):
     no_wire.write_text("\n".join(line for line in lane_text.splitlines() if not line.startswith("Cw_rst_e0 ")))
     with pytest.raises(release.ReleaseError):
         release.chain_lines(no_wire)
+
+
+def test_node_wired_to_its_cause_may_cross_first():
+    print("a node joined to its cause by a wire crosses with it, in either order on the print grid")
+    joined = dict(ARRIVALS, **{"rst_e0": ARRIVALS["rst_d1e"] - 0.5})
+    arrivals = release.hops(base_table(joined))[1]
+    assert arrivals["rst_e0"] == pytest.approx(ARRIVALS["rst_d1e"] - 0.5, abs=0.1)
+    print("a node that moves well before its cause fails")
+    early = dict(ARRIVALS, **{"rst_e0": ARRIVALS["rst_d1e"] - 10.0})
+    with pytest.raises(release.ReleaseError, match="rst_e0"):
+        release.hops(base_table(early))

@@ -87,7 +87,7 @@ Every bench prints its own CPU seconds (`cpu_s`, the bench and every process it 
 | `mismatch` | tt | 760 | 1,200 |
 | `codestep` | ss, ff | 386, 479 | 600 |
 | `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 154 to 220 | 300 |
-| `release` | tt, ss, ff, each at `wire_scale` 1 and 2 | not in that run; 375 to 493 in the runs at d2a150e (`doc/notes/demux.rst`) | 600 |
+| `release` | ss, ff, each at `wire_scale` 1 and 2 | not in that run; 375 to 493 in the runs at d2a150e (`doc/notes/demux.rst`) | 600 |
 
 The runs add up to 21,300 CPU s, 44 minutes on eight cores if perfectly packed, and the benches took 47 minutes of wall time. The four faults then ran for 15 minutes, each rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
 
