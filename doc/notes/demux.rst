@@ -291,8 +291,9 @@ Bench ``release`` (``benches/release.py``, measurement in
 ``imphase/release.py``) runs the release chain on the lane's own clocks. Its
 deck holds refbuf and both phase paths at code 0, with the four slicers as
 clock loads on fixed inputs as in the phase bench, and the four demuxes D0,
-D1, E0 and E1 and the release latch wired as in ``spice/rx_lane.sp``. Each
-chain net carries 3 fF, and each output and ``ck2g`` 5 fF of wire and a logic
+D1, E0 and E1 and the release latch. Their instance lines, and every element
+on the chain's nets, are taken from ``spice/rx_lane.sp`` itself, so a change
+of the lane's chain reaches the bench. Each chain net carries 3 fF, and each output and ``ck2g`` 5 fF of wire and a logic
 input. In place of each slicer a bench pattern register
 (``benches/parts/pattern_register.sp``), a 4-bit LFSR on the demux's own
 clock pin, drives ``d`` through the 3 fF slicer wire. In the runs below its
@@ -371,9 +372,14 @@ The bench exits non-zero, and prints no figure but ``cpu_s``, when ngspice
 fails, the waveform file is missing, garbled or short, a node is missing, a D
 node does not move after the release or moves again, ``div_rst`` falls while
 the latch of D0 is open, a ``rst_next`` stood high for less than two periods
-before its release, or the words fit no launch. Row ``release_margin`` holds
+before its release, or the words fit no launch. Fault ``release_latch_bypass``
+(``tests/faults/release_latch_bypass.patch``) leaves the release latch out of
+the lane and wires D1's reset straight to E0. In a run of the bench on a
+patched copy at ff (``python3 benches/release.py --corner ff``, commit
+4f01286 plus the patch) the reset reached E0's latch 4.5 ps from a closing
+edge, against 49.3 ps with the latch, while the map still held. Row ``release_margin`` holds
 ``margin_ps`` to at least 15 ps at ss and ff, and row ``release_map`` holds
-``map_errors`` to 0 at every corner, each with a ``_2x`` row at
+``map_errors`` to 0 at the same corners, each with a ``_2x`` row at
 ``wire_scale`` 2.
 
 All figures below are from the schematic, at commit d2a150e. Each corner is
