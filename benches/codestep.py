@@ -35,9 +35,14 @@ def run_walk(folder, netlist_file, kit_file, header_text, header_file, first_loa
     # The operating point of the whole circuit finds no answer among the register's
     # flip-flops at ff, so it is taken with the pins on their drivers alone, the
     # moving bits' flip-flops apart, and the run starts from those node voltages.
-    nodes = start.take("\n".join(bench.circuit_lines(codes, netlist_file, kit_file, first_load, held=True)),
+    # D0's storage nodes give it none either, so it is taken with the behavioural
+    # demux, and D0's transistors start from 0 V with its reset held.
+    op_cells = folder / "op_cells.spice"
+    op_cells.write_text(lane.start_netlist(netlist_file))
+    nodes = start.take("\n".join(bench.circuit_lines(codes, op_cells.resolve(), kit_file, first_load, held=True)),
                        folder / "op", header_text=header_text, header_file=header_file,
                        required=["ck_dp", "pid_p", "sgn_i_d"])
+    nodes = start.without(nodes, ["xmd0"])
     register = start.take("\n".join(bench.register_lines(codes, kit_file)), folder / "op_register",
                           header_text=header_text, header_file=header_file,
                           required=[pin.lower() for pin in bench.toggling(codes)])

@@ -1,6 +1,7 @@
 """Whole-lane transient: deck, run and comparison with the bits sent."""
 
 import os
+import re
 import resource
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -252,26 +253,41 @@ def instances_of(cell):
     return [f"xlane.{name}" for name in names]
 
 
-def start_netlist(netlist):
-    """Netlist of the start: the lane's own, with the behavioural demux in place of the transistor one."""
-    behavioural = (ROOT / "benches" / "standins" / "demux.sp").read_text()
-    return start.replace_subckt(Path(netlist).read_text(), "demux", behavioural)
+# cells whose storage nodes give the operating point no answer at ff, so the
+# start solves it with their stand-ins and settles their transistors after it
+START_CELLS = ("demux", "release_latch")
+
+
+def start_netlist(netlist, cells=START_CELLS):
+    """Netlist of the start: the lane's own, with the stand-ins of cells in place of the transistor ones.
+
+    A cell that the netlist does not define is left out, so that a bench's own
+    netlist of fewer cells can use it too.
+    """
+    text = Path(netlist).read_text()
+    for cell in cells:
+        if cell != "demux" and not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text,
+                                             re.IGNORECASE | re.MULTILINE):
+            continue
+        behavioural = (ROOT / "benches" / "standins" / f"{cell}.sp").read_text()
+        text = start.replace_subckt(text, cell, behavioural)
+    return text
 
 
 def take_start(setup, folder, header_file=None, header_text=None, netlist_file=None, standins=()):
     """Node voltages that start the lane, as .ic lines; return their file.
 
-    The operating point is solved with the behavioural demux, whose flip-flops
-    converge at every corner. A short run from it with the transistor demuxes
-    at 0 V, every source held, then settles their inner nodes, which replace
-    the behavioural ones.
+    The operating point is solved with the behavioural demux and release
+    latch, whose storage converges at every corner. A short run from it with
+    the transistor cells at 0 V, every source held, then settles their inner
+    nodes, which replace the behavioural ones.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = _netlist(folder, netlist_file, standins)
     behavioural = folder / "start_cells.spice"
     behavioural.write_text(start_netlist(netlist))
-    demuxes = instances_of("demux")
+    demuxes = [name for cell in START_CELLS for name in instances_of(cell)]
 
     outside = start.take(start_text(setup, behavioural.resolve()), folder / "op", header_text=header_text,
                          header_file=header_file, required=START_NODES)
