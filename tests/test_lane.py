@@ -229,3 +229,24 @@ def test_start_netlist_has_the_behavioural_demux_and_every_other_block(tmp_path)
     assert "d_dff" in text and ".subckt dff " not in text
     for block in ("slicer", "ctle", "bias", "cml2cmos", "dcdb", "pi", "refbuf", "rx_term"):
         assert f".subckt {block} " in text
+
+
+def test_start_netlist_swaps_the_release_latch_where_the_netlist_has_it(tmp_path):
+    print("the lane's start takes the release latch's stand-in with the demux's")
+    assert lane.instances_of("release_latch") == ["xlane.xrl"]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(lane.netlist_text())
+    text = lane.start_netlist(cells)
+    assert text.lower().count(".subckt release_latch ") == 1
+    assert "Bq qi vss v=v(d,vss)" in text and "Nmtn d ck m" not in text
+    print("a bench netlist without the release latch keeps its demux swap alone")
+    fewer = tmp_path / "fewer.spice"
+    fewer.write_text(lane.netlist_text(leaves=["refbuf", "pi", "cml2cmos", "dcdb", "slicer", "demux"]))
+    text = lane.start_netlist(fewer)
+    assert ".subckt release_latch" not in text and "d_dff" in text
+    print("the stand-in has the transistor cell's pins")
+    pins = {}
+    for path in (lane.ROOT / "spice" / "release_latch.sp", lane.ROOT / "benches" / "standins" / "release_latch.sp"):
+        line = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
+        pins[path.parent.name] = line.split()[1:]
+    assert pins["spice"] == pins["standins"]
