@@ -594,6 +594,22 @@ Bench clock edges at ss
    at ss, slower than the 10 to 15 ps asked of the bench, because its last
    inverter has 6 fins. The demux passed with them.
 
+Operating points at ff after the chain was rebuilt
+   In the first clean-clone CI run with the rebuilt chain (commit c6332df),
+   bench ``lane`` and bench ``codestep`` stopped at ff because their
+   operating points failed ("timestep too small"). The lane's start solved
+   its operating point with the behavioural demux but the transistor release
+   latch, which is closed while the clocks are parked, and the code-step
+   bench's held operating point held the transistor D0, whose capture
+   flip-flop's master is closed while ``clk`` is parked low. Both storage
+   nodes give Newton no unique answer at -40 C. The lane's start now takes a
+   stand-in of the release latch (``benches/standins/release_latch.sp``) with
+   the behavioural demux and settles the transistor latch with the demuxes,
+   and the code-step bench takes its held operating point with the
+   behavioural demux and starts D0's transistors from 0 V with its reset
+   held. Both benches then ran at ff under ``signoff sim`` (figures in the
+   README).
+
 Release chain slips again with doubled wire loads
    With every wire load doubled (``wire_scale=2``) at ss, bench ``lane``
    counted 60 errors in 264 bits at data code 200, although every slicer
