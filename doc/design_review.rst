@@ -499,7 +499,11 @@ half-period step.
        every hop's distance from the nearer capturing edge (rows
        ``release_margin`` and ``release_margin_2x``, at least 15 ps) and the
        outputs off the bit map (rows ``release_map`` and
-       ``release_map_2x``). ``make lane-wire2`` at commit 6da78d1 compared
+       ``release_map_2x``). In the clean-clone CI run at commit c6332df the
+       smallest hop was 38.3 and 19.7 ps at ss and ff, 19.6 and 22.4 ps with
+       doubled loads, with no output off the map, and fault
+       ``release_latch_bypass`` (the release latch left out) was caught at
+       4.5 ps at ff. ``make lane-wire2`` at commit 6da78d1 compared
        264 bits at ss with doubled loads with no error
        (``doc/wire_loads.rst``), and ``make dividers`` at ``wire_scale`` 1
        and 2 released ``div_rst`` at 16 points a corner at ss and ff, with
