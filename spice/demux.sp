@@ -110,8 +110,8 @@ Xckb clk ckb vdd vss inv n=2 ; light load on the shared 8 GHz clock net
 * The latch closes on the rising clk, which is the edge on which the demux
 * before launched rst, and opens on the falling clk, on which Xcap and the
 * divider run. Xcap therefore takes rst one and a half periods after its
-* launch whatever the hop's delay, and relaunches it as rst_next on the edge
-* on which the next demux's latch closes. In D0 the latch and Xcap are the
+* launch for any hop delay clear of the latch's closing edges, and relaunches
+* it as rst_next on the edge on which the next demux's latch closes. In D0 the latch and Xcap are the
 * synchroniser of div_rst.
 Xlat rst clk rl vdd vss latch
 Xcap rl ckb rst_next rnb vdd vss dff nq=6 ; drives the 3 fF chain net, the next latch and the divider gates
