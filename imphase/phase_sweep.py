@@ -221,8 +221,11 @@ def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park"):
     return lines
 
 
-def transient_lines(probes, waveform_file, step_ps, stop):
-    """Deck tail of a clock-path transient: Gear, KLU, a largest step of step_ps, the probes written out."""
+def transient_lines(probes, waveform_file, step_ps, stop, uic=False):
+    """Deck tail of a clock-path transient: Gear, KLU, a largest step of step_ps, the probes written out.
+
+    With uic the transient starts from the deck's initial conditions, not an operating point.
+    """
     return [
         "",
         ".options method=gear klu",
@@ -231,7 +234,7 @@ def transient_lines(probes, waveform_file, step_ps, stop):
         "set wr_vecnames",
         "option numdgt=8",
         "save " + " ".join(probes),
-        f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p",
+        f"tran {step_ps:g}p {stop:g}p 0 {step_ps:g}p" + (" uic" if uic else ""),
         f"wrdata {waveform_file} " + " ".join(probes),
         ".endc",
         ".end",

@@ -148,19 +148,7 @@ def deck_text(netlist_file, waveform_file, start_file, code=CODE, release=RELEAS
         "* that of the parked paths alone, and the chain and registers from zero.",
         f".include {start_file}",
     ]
-    lines += [
-        "",
-        ".options method=gear klu",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=8",
-        "save " + " ".join(probes()),
-        f"tran {step:g}p {stop:g}p 0 {step:g}p uic",
-        f"wrdata {waveform_file} " + " ".join(probes()),
-        ".endc",
-        ".end",
-    ]
+    lines += phase_sweep.transient_lines(probes(), waveform_file, step, stop, uic=True)
     return "\n".join(lines) + "\n"
 
 
