@@ -23,6 +23,9 @@ LOCK_BITS = 2_000_000
 TRAINING_PPMS = (0.0, 300.0, -300.0)
 RESUME_PPMS = (300.0, -300.0)
 IDLES = (10e-6, 100e-6)
+
+# data samples at wake, in UI from the lock point: on the crossings and either side of them
+RESUME_AIMS = (0.45, 0.5, 0.55)
 SEEDS = 4
 
 # committed typical set, on which the logic bench runs
@@ -155,30 +158,43 @@ def quiet_residual(params, seeds):
 
 
 def resume_runs(params, seeds):
-    """Resumes after each idle, the first seed with the data samples on the crossings at wake."""
+    """Resumes after each idle and offset, aimed at and around the crossings, then at seeded phases.
+
+    The aimed runs take seed 1, and each seed from 1 on takes a wake phase
+    drawn from it.
+    """
     runs = []
+    cpu = scenarios.cpu_seconds()
     for idle in IDLES:
         for ppm in RESUME_PPMS:
-            for seed in range(1, seeds + 1):
-                try:
-                    result = scenarios.resume(params, ppm, idle, seed, drift_ui=0.5 if seed == 1 else None)
-                except ModelError as error:
-                    # a lane that never trained has no resume, so it counts as the whole run
-                    runs.append({"ppm": ppm, "idle_s": idle, "seed": seed, "locked_s": None,
-                                 "resume_s": math.inf, "limit_s": scenarios.RESUME_LIMIT_S,
-                                 "bias_wait_s": None, "failed": str(error)})
-                    log(f"resume after {idle * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: {error}")
-                    continue
-                runs.append(result)
-                locked = result["locked_s"]
-                if result["cal_fail"]:
-                    log(f"resume after {idle * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: cal_fail set by the "
-                        "cold training before the idle")
-                log(f"resume after {result['idle_s'] * 1e6:.2f} us at {ppm:+g} ppm seed {seed}: locked "
-                    + (f"{locked * 1e9:.1f} ns" if locked is not None else "never")
-                    + f", error-free from {result['resume_s'] * 1e9:.1f} ns (drift {result['drift_ui']:.2f} UI, "
-                    f"bias wait {result['bias_wait_s'] * 1e9:.1f} ns), {result['cpu_s']:.1f} CPU s")
+            cases = [(1, aim) for aim in RESUME_AIMS] + [(seed, None) for seed in range(1, seeds + 1)]
+            for seed, aim in cases:
+                runs.append(resume_run(params, ppm, idle, seed, aim))
+    log(f"{len(runs)} resumes, {scenarios.cpu_seconds() - cpu:.1f} CPU s")
     return runs
+
+
+def resume_run(params, ppm, idle, seed, aim):
+    name = f"resume after {idle * 1e6:g} us at {ppm:+g} ppm seed {seed}, " + (
+        f"aimed at {aim:g} UI" if aim is not None else "seeded wake phase")
+    try:
+        result = scenarios.resume(params, ppm, idle, seed, drift_ui=aim)
+    except ModelError as error:
+        # a lane that never trained, or a wake that could not be measured, counts as the whole run
+        log(f"{name}: {error}")
+        return {"ppm": ppm, "idle_s": idle, "seed": seed, "aimed_ui": aim, "locked_s": None,
+                "resume_s": math.inf, "limit_s": scenarios.RESUME_LIMIT_S, "bias_wait_s": None,
+                "failed": str(error)}
+    if result["cal_fail"]:
+        log(f"{name}: cal_fail set by the cold training before the idle")
+    locked = result["locked_s"]
+    log(f"{name}: idle {result['idle_s'] * 1e6:.4f} us, loop frozen {result['frozen_s'] * 1e6:.4f} us "
+        f"(drift {result['drift_ui']:+.3f} UI), data samples at release {result['wake_ui']:+.3f} UI from the "
+        f"lock point and {result['crossing_ui']:.3f} UI from the crossings; locked "
+        + (f"{locked * 1e9:.1f} ns" if locked is not None else "never")
+        + f", error-free from {result['resume_s'] * 1e9:.1f} ns, bias wait {result['bias_wait_s'] * 1e9:.1f} ns, "
+        f"{result['cpu_s']:.1f} CPU s")
+    return result
 
 
 def typical_set_difference(params, path=TYPICAL_SET):
@@ -396,7 +412,9 @@ def main(argv=None):
         f"seed {widest['seed']} with the far end sending PRBS7 through calibration, "
         f"{values['cal_residual_quiet_mv']:.2f} mV with it silent")
     latest = worst(resumes, resume_time)
-    log(f"slowest resume: {latest['idle_s'] * 1e6:.2f} us idle at {latest['ppm']:+g} ppm seed {latest['seed']}")
+    aimed = f", aimed at {latest['aimed_ui']:g} UI" if latest.get("aimed_ui") is not None else ""
+    log(f"slowest resume: {resume_time(latest) * 1e9:.1f} ns, {latest['idle_s'] * 1e6:.4f} us idle at "
+        f"{latest['ppm']:+g} ppm seed {latest['seed']}{aimed}")
     if values["resume_failures"]:
         log(f"{values['resume_failures']} resumes did not finish, each counted as its whole run of "
             f"{scenarios.RESUME_LIMIT_S * 1e9:g} ns")

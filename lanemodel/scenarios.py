@@ -1,5 +1,6 @@
 """Closed-loop runs of the model: training, lock, resume, the lane's codes and margin."""
 
+import bisect
 import itertools
 import math
 import resource
@@ -22,6 +23,15 @@ CHECK_WORDS = 4096
 CONFIRM_WORDS = 1024
 RESUME_LIMIT_S = 3e-6
 LANE_TRACK_WORDS = 4096
+
+# rclk is ck2g_d divided by two, and ck2g_d a quarter of the reference
+RCLK_S = 8 * PERIOD
+
+# rclk rising edges from a change of the hold to the last or first step of the phase accumulator
+HOLD_EDGES = 2
+
+# cycles over which the locked sampling phase is averaged before idle_req
+LOCK_POINT_CYCLES = 2048
 
 
 def cpu_seconds():
@@ -311,51 +321,208 @@ def confirmed_from(errors, confirm):
     return first if errors.size - first >= confirm else None
 
 
+# sampling phase at the freeze and at the release of the loop
+def wrap_ui(value):
+    """Fraction of a UI folded into [-0.5, 0.5)."""
+    return (value + 0.5) % 1.0 - 0.5
+
+
+def sampling_phase(link, pin, k):
+    """Where the sample of pin in cycle k falls, in UI from the eye centre of its TX bit.
+
+    The instant is the clock crossing without jitter (the delay that the
+    codes give, plus the spacing and duty errors) plus the sample delay, and
+    the eye centre of TX bit n is its start without jitter plus the pulse
+    peak. The cycle is read from the link's ring, so it must not be older
+    than the ring holds. Returns a value in [-0.5, 0.5).
+    """
+    done = int(link.counters[analog.K_DONE])
+    if k < link.k_start or k <= done - analog.RING:
+        raise ModelError(f"cycle {k} is no longer held by the model (cycles {done - analog.RING + 1} to {done - 1})")
+    if k >= done:
+        link.compute(k + 1)
+    slot = k & (analog.RING - 1)
+    instant = link.reference(k) + link.ring_reals[analog.DELAY, pin, slot] + link.params.sample_delay_s
+    if pin >= analog.E0:
+        instant += link.spacing_s
+    if pin in (analog.D1, analog.E1):
+        instant += link.duty_s
+    constants = link.constants
+    position = (instant - constants[analog.TX_T0] - constants[analog.EYE_DELAY]) / constants[analog.UI_TX]
+    return wrap_ui(position)
+
+
+def circular_mean_ui(phases):
+    phases = np.asarray(phases, dtype=float)
+    if phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise ModelError("no sampling phases to average")
+    return wrap_ui(float(np.angle(np.mean(np.exp(2j * np.pi * phases)))) / (2 * np.pi))
+
+
+def cycle_at(link, t):
+    """First cycle whose D0 crossing is later than t.
+
+    The crossing lies the path's delay after its reference edge, and a loop
+    that tracks a frequency offset carries that delay over many periods.
+    """
+    k = max(link.first_cycle_after(t), link.k_start)
+    while k > link.k_start and link.crossing_time(analog.D0, k - 1) > t:
+        k -= 1
+    while link.crossing_time(analog.D0, k) <= t:
+        k += 1
+    return k
+
+
+def lock_point(link, before_s, cycles=LOCK_POINT_CYCLES):
+    """Mean sampling phase of D0, D1, E0 and E1 over the cycles that end before a time.
+
+    The edge samples of a locked loop sit on the bit crossings, so the mean
+    of E0 and E1 is where the data samples stand on a crossing.
+    """
+    end = cycle_at(link, before_s)
+    cycles = range(end - cycles, end)
+    return [circular_mean_ui([sampling_phase(link, pin, k) for k in cycles]) for pin in range(4)]
+
+
+def nth_word_after(lane, t, count):
+    """Time of the count-th rising rclk edge after t, or None."""
+    index = bisect.bisect_right(lane.word_times, t) + count - 1
+    return lane.word_times[index] if index < len(lane.word_times) else None
+
+
+def freeze_time(lane, asked):
+    """The rclk edge after idle_req at which the hold has stopped the phase accumulator.
+
+    Idle entry raises the hold on the clk_ctl edge that drops locked, and
+    its synchronised copy stops the accumulator on the second rclk edge after.
+    """
+    hold_rise = lane.first("locked", 0, asked)
+    frozen = nth_word_after(lane, hold_rise, HOLD_EDGES) if hold_rise is not None else None
+    if frozen is None:
+        raise ModelError("no freeze of the loop seen after idle_req")
+    return frozen
+
+
+def hold_release_delay(lane):
+    """Time from a divider release's first ck2g_d edge to the clk_ctl edge that ends the wait for rclk.
+
+    Taken from the cold training, where that edge raises cal. At a resume
+    the same edge releases the hold.
+    """
+    if not lane.releases:
+        raise ModelError("no divider release in the cold training")
+    restart = lane.releases[0][1]
+    cal_rise = lane.first("cal", 1, restart)
+    if cal_rise is None:
+        raise ModelError("cal never rose after the cold training's divider release")
+    return cal_rise - restart
+
+
+def release_time(lane, restart, delay):
+    """The rclk edge after which the released hold lets the accumulator step again, or None."""
+    return nth_word_after(lane, restart + delay, HOLD_EDGES)
+
+
+def held_cycle(link, path, code, first, last):
+    """Last cycle from first to last whose crossings still follow the held code of a path.
+
+    A code change reaches the crossings after its latency, so the cycle
+    before the first one at another code is the last that the held code sets.
+    """
+    pin = 2 * path
+    for k in range(first, last + 1):
+        sampling_phase(link, pin, k)
+        if link.ring_integers[analog.CODE, pin, k & (analog.RING - 1)] != code:
+            if k == first:
+                raise ModelError(f"the {'data' if path == 0 else 'edge'} code had moved from {code} by "
+                                 f"cycle {k}, the first after the restart")
+            return k - 1
+    return last
+
+
 def resume(params, ppm=0.0, idle_s=100e-6, seed=1, confirm_words=CONFIRM_WORDS, locked_s=1e-6,
            drift_ui=None, registers=None):
     """Time from idle_req falling to the first word after which every word is error-free.
 
     The lane trains cold, runs locked, holds idle_req high for at most idle_s
-    with the reference and the transmitter running, and resumes. The
-    transmitter's phase drifts by ppm times the time the clocks stand, and
-    whole UI of drift change nothing, so the idle is shortened by less than the
-    time that drifts one UI, to make the fraction of a UI drifted equal
-    drift_ui (seeded when not given; 0.5 puts the data samples on the
-    crossings at wake). The bias start-up is in the time, because the clocks
-    start only once the bias is up, and the logic's bias wait (pd falling to
-    park falling) is returned with it.
+    with the reference and the transmitter running, and resumes. The loop is
+    frozen from the rclk edge at which the hold stops the phase accumulator
+    to the edge at which its release lets it step again, and over that time
+    the transmitter drifts by ppm against the held sampling phase. Whole UI
+    change nothing, so the idle is shortened by less than the time that
+    drifts one UI, to wake with the data samples drift_ui UI from where the
+    locked loop held them (seeded when not given; 0.5 puts them on the bit
+    crossings). The aim counts the held code's own distance from that lock
+    point, so the bang-bang dither at the freeze does not move the wake.
+
+    The freeze is the second rclk edge after locked falls, which the hold
+    rises with. The release is predicted from the cold training, where cal
+    rises on the clk_ctl edge that releases the hold at a resume, and it is
+    taken after the resume at the last cycle of the held code. The result
+    gives the drift over the frozen time (drift_ui), the data samples' phase
+    at the release from the lock point (wake_ui) and their distance from the
+    crossings (crossing_ui), all from the model's own state. The bias
+    start-up is in the time, because the clocks start only once the bias is
+    up, and the logic's bias wait (pd falling to park falling) is returned
+    with it.
     """
     cpu = cpu_seconds()
     params = load(params)
     lane = make_lane(params, ppm, seed, offsets=before_trim_offsets(seed))
+    link = lane.link
     start = enable(lane, registers)
     if not until_locked(lane, start + TRAINING_LIMIT_S):
         raise ModelError(f"no cold lock within {TRAINING_LIMIT_S * 1e6:g} us at {ppm:+g} ppm, seed {seed}")
     cal_fail = lane.state["cal_fail"]
+    cold_release = lane.releases[0][1]
+    hold_release = hold_release_delay(lane)
     lane.run_for(locked_s)
 
-    # idle, shortened so that the drift ends at the fraction asked for; the
-    # clocks restart as long after wake as they started after lane_en
+    # lock point, then idle entry and the freeze
     asked = lane.t
+    locked_phase = lock_point(link, asked)
+    crossing = circular_mean_ui(locked_phase[analog.E0:])
     lane.set_input("idle_req", 1)
     if not lane.run_until(lambda run: run.state["idle"] == 1, asked + 1e-6):
         raise ModelError("the logic did not reach idle within 1 us")
-    stopped = lane.first("div_rst", 1, asked)
+    frozen_at = freeze_time(lane, asked)
+    frozen_code = lane.codes[0]
+    frozen_cycle = cycle_at(link, frozen_at + link.constants[analog.CODE_LATENCY]) + 1
+    held = sampling_phase(link, analog.D0, held_cycle(link, 0, frozen_code, frozen_cycle, frozen_cycle))
+    held_ui = wrap_ui(held - locked_phase[analog.D0])
+
+    # idle, shortened so that the data samples wake at the fraction asked for;
+    # the clocks restart as long after wake as they started after lane_en
     shorter = 0.0
     if ppm:
         if drift_ui is None:
             drift_ui = np.random.default_rng([seed, 11]).uniform()
-        restart = lane.releases[0][1] - start
-        drift = ppm * 1e-6 * (asked + idle_s + restart - stopped) / UI
-        excess = (drift - drift_ui) % 1.0 if ppm > 0 else (drift_ui - drift) % 1.0
+        unfrozen = asked + idle_s + (cold_release - start) + hold_release + HOLD_EDGES * RCLK_S
+        wake_phase = held_ui + ppm * 1e-6 * (unfrozen - frozen_at) / UI
+        excess = (wake_phase - drift_ui) % 1.0 if ppm > 0 else (drift_ui - wake_phase) % 1.0
         shorter = excess * UI / abs(ppm * 1e-6)
     lane.run_until(lambda run: False, asked + max(idle_s - shorter, 0.0))
 
-    # resume
+    # resume, first to the release of the hold
     lane.set_input("idle_req", 0)
     wake = lane.t
+    releases = len(lane.releases)
     first = len(lane.words)
     limit = wake + RESUME_LIMIT_S
+    lane.run_until(lambda run: len(run.releases) > releases
+                   and run.t > run.releases[releases][1] + hold_release + (HOLD_EDGES + 1) * RCLK_S, limit)
+    wake_ui = crossing_ui = unfrozen_at = math.nan
+    if len(lane.releases) > releases:
+        restart = lane.releases[releases][1]
+        unfrozen_at = release_time(lane, restart, hold_release)
+        if unfrozen_at is None:
+            raise ModelError(f"no rclk edge {(lane.t - restart) * 1e9:.1f} ns after the restart")
+        k = held_cycle(link, 0, frozen_code, link.k_start, cycle_at(link, unfrozen_at) - 1)
+        phases = [sampling_phase(link, pin, k) for pin in (analog.D0, analog.D1)]
+        wake_ui = wrap_ui(phases[0] - locked_phase[analog.D0])
+        crossing_ui = max(abs(wrap_ui(phase - crossing)) for phase in phases)
+
+    # then to lock and the error-free words
     lane.run_until(lambda run: run.state["locked"] == 1, limit)
     lane.run_until(lambda run: len(run.words) >= first + confirm_words
                    and run.word_times[-confirm_words] > (run.first("locked", 1, wake) or math.inf), limit)
@@ -364,11 +531,13 @@ def resume(params, ppm=0.0, idle_s=100e-6, seed=1, confirm_words=CONFIRM_WORDS, 
     pd_fall = lane.first("pd", 0, wake)
     park_fall = lane.first("park", 0, wake)
     locked_at = lane.first("locked", 1, wake)
-    restart = lane.releases[-1][1] if lane.releases else math.nan
     bias_wait = park_fall - pd_fall if pd_fall is not None and park_fall is not None else None
+    frozen_s = unfrozen_at - frozen_at
     result = {
         "ppm": ppm, "idle_s": wake - asked, "seed": seed, "limit_s": RESUME_LIMIT_S,
-        "drift_ui": ppm * 1e-6 * (restart - stopped) / UI if stopped is not None else math.nan,
+        "aimed_ui": drift_ui if ppm else None, "frozen_s": frozen_s,
+        "drift_ui": ppm * 1e-6 * frozen_s / UI, "held_ui": held_ui, "wake_ui": wake_ui,
+        "crossing_ui": crossing_ui,
         "bias_wait_s": bias_wait,
         "bias_covered": bias_wait is not None and bias_wait >= params.bias_startup_s,
         "cal_fail": cal_fail,

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from lanemodel import logic, scenarios
-from lanemodel.clock import STEP_S
+from lanemodel.clock import EDGE_OFFSET, STEP_S
+from lanemodel.loop import ModelError
 from lanemodel.params import UI, load
 
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
@@ -225,14 +226,76 @@ def test_harmful_sign_follows_the_smaller_half_eye(params, dc, sign):
 
 
 @pytest.mark.parametrize("ppm", [300.0, -300.0])
-def test_resume_after_idle_half_a_ui_away(params, ppm):
+def test_resume_aimed_at_half_a_ui_wakes_on_the_crossings(params, ppm):
     result = scenarios.resume(params, ppm, idle_s=2e-6, seed=1, drift_ui=0.5, confirm_words=256)
-    print(f"resume {result['resume_s'] * 1e9:.1f} ns, drift {result['drift_ui']:.3f} UI, "
-          f"bias wait {result['bias_wait_s'] * 1e9:.1f} ns")
+    print(f"resume {result['resume_s'] * 1e9:.1f} ns, frozen {result['frozen_s'] * 1e6:.4f} us, "
+          f"drift {result['drift_ui']:.3f} UI, held {result['held_ui']:+.3f} UI, data samples at release "
+          f"{result['wake_ui']:+.3f} UI from the lock point, {result['crossing_ui']:.3f} UI from the crossings")
     assert result["resume_s"] < 300e-9
     assert result["bias_covered"]
-    assert result["drift_ui"] % 1 == pytest.approx(0.5, abs=0.02)
+    assert result["crossing_ui"] < 0.05 and abs(result["wake_ui"]) > 0.45
     assert 1.9e-6 < result["idle_s"] <= 2e-6 + 1e-9
+
+
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_resume_aimed_at_a_quarter_ui_wakes_on_its_side(params, ppm):
+    print("a quarter of a UI tells the sign of the drift and a factor of 2, which half a UI cannot")
+    result = scenarios.resume(params, ppm, idle_s=2e-6, seed=1, drift_ui=0.25, confirm_words=256)
+    print(f"data samples at release {result['wake_ui']:+.3f} UI from the lock point, "
+          f"{result['crossing_ui']:.3f} UI from the crossings")
+    assert result["wake_ui"] == pytest.approx(0.25, abs=0.05)
+    assert result["crossing_ui"] == pytest.approx(0.25, abs=0.05)
+
+
+@pytest.mark.parametrize("ppm", [300.0, -300.0])
+def test_drift_counts_over_the_frozen_loop(params, ppm):
+    print("the phase moved from the freeze to the release is the drift over the frozen time, which "
+          "counted from div_rst alone would miss by about 0.03 UI")
+    result = scenarios.resume(params, ppm, idle_s=2e-6, seed=1, drift_ui=0.5, confirm_words=256)
+    moved = scenarios.wrap_ui(result["wake_ui"] - result["held_ui"])
+    print(f"moved {moved:+.4f} UI against a drift of {result['drift_ui']:+.4f} UI over "
+          f"{result['frozen_s'] * 1e6:.4f} us")
+    assert scenarios.wrap_ui(moved - result["drift_ui"]) == pytest.approx(0.0, abs=0.01)
+    assert np.sign(result["drift_ui"]) == np.sign(ppm)
+    assert 1.9e-6 < result["frozen_s"] < result["idle_s"] + 150e-9
+
+
+def test_sampling_phase_follows_the_transmitter(params):
+    from lanemodel import link as analog
+    from lanemodel.link import Link
+
+    print("a transmitter a quarter of a UI later moves every sample a quarter of a UI earlier in its bit")
+    phases = []
+    for tx_start in (50e-12, 50e-12 + UI / 4, 50e-12 + UI / 2):
+        model = Link(params, tx_start_s=tx_start, ref_start_s=16.7e-12, jitter=False, noise=False)
+        model.set_code(0, 40, -np.inf)
+        model.set_code(1, 40 + EDGE_OFFSET, -np.inf)
+        model.start_clocks(0.0)
+        k = model.k_start + 10
+        phases.append([scenarios.sampling_phase(model, pin, k) for pin in range(4)])
+        instant = model.crossing_time(analog.D0, k) + params.sample_delay_s
+        expected = (instant - tx_start - params.pulse.peak_s()) / UI
+        assert phases[-1][0] == pytest.approx(scenarios.wrap_ui(expected), abs=1e-9)
+    phases = np.array(phases)
+    print("D0, D1, E0, E1 (UI):", np.round(phases, 4).tolist())
+    assert scenarios.wrap_ui(phases[1, 0] - phases[0, 0]) == pytest.approx(-0.25, abs=1e-9)
+    assert abs(scenarios.wrap_ui(phases[2, 0] - phases[0, 0])) == pytest.approx(0.5, abs=1e-9)
+    assert abs(scenarios.wrap_ui(phases[0, 2] - phases[0, 0])) == pytest.approx(0.5, abs=0.1)
+    with pytest.raises(ModelError):
+        scenarios.sampling_phase(model, 0, model.k_start - 1)
+
+
+def test_phase_helpers_fold_and_average_on_the_circle():
+    assert scenarios.wrap_ui(0.75) == pytest.approx(-0.25)
+    assert scenarios.wrap_ui(-0.5) == pytest.approx(-0.5)
+    assert scenarios.wrap_ui(0.5) == pytest.approx(-0.5)
+    assert abs(scenarios.circular_mean_ui([0.49, -0.49])) == pytest.approx(0.5, abs=1e-9)
+    assert scenarios.circular_mean_ui([0.1, 0.3]) == pytest.approx(0.2, abs=1e-9)
+    assert scenarios.circular_mean_ui([0.3, 0.1]) == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(ModelError):
+        scenarios.circular_mean_ui([])
+    with pytest.raises(ModelError):
+        scenarios.circular_mean_ui([0.1, np.nan])
 
 
 def test_short_bias_wait_shows_in_resume(params):

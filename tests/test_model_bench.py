@@ -303,3 +303,29 @@ def test_residual_file_is_refused_in_signoff(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
     with pytest.raises(SystemExit):
         bench.main(["--residuals", str(RESIDUALS), "--out", str(tmp_path)])
+
+
+def test_resume_runs_cover_the_crossings_and_seeded_phases(monkeypatch, capsys):
+    print("each idle and offset: seed 1 aimed at 0.45, 0.5 and 0.55 UI, then every seed at its own phase")
+    asked = []
+
+    def fake(params, ppm, idle, seed, drift_ui=None):
+        asked.append((idle, ppm, seed, drift_ui))
+        if seed == 2 and ppm < 0 and idle > 50e-6:
+            raise bench.ModelError("no cold lock")
+        return {"ppm": ppm, "idle_s": idle, "seed": seed, "aimed_ui": drift_ui, "frozen_s": idle,
+                "drift_ui": 0.5, "wake_ui": 0.5, "crossing_ui": 0.0, "locked_s": 96e-9,
+                "resume_s": 30e-9, "limit_s": 3e-6, "bias_wait_s": 11e-9, "cal_fail": 0, "cpu_s": 0.5}
+
+    monkeypatch.setattr(bench.scenarios, "resume", fake)
+    runs = bench.resume_runs(None, 2)
+    output = capsys.readouterr().out
+    assert len(runs) == len(asked) == 2 * 2 * (3 + 2)
+    for idle in bench.IDLES:
+        for ppm in (300.0, -300.0):
+            mine = [(seed, aim) for i, p, seed, aim in asked if i == idle and p == ppm]
+            assert mine == [(1, 0.45), (1, 0.5), (1, 0.55), (1, None), (2, None)]
+    assert "0.000 UI from the crossings" in output and "no cold lock" in output
+    values = bench.figures([lock_run()], [training_run(1e-6)], runs, 2e-9)
+    print("the run that never trained counts as the whole resume limit")
+    assert values["resume_ns"] == pytest.approx(3000.0) and values["resume_failures"] == 1

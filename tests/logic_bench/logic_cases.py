@@ -10,7 +10,8 @@ from cocotb.triggers import RisingEdge
 from lane_driver import enable, make_lane, now_fs, parameters
 from lanemodel.clock import EDGE_OFFSET, STEP_S
 from lanemodel.params import UI, load
-from lanemodel.scenarios import before_trim_offsets, check_words, word_bits
+from lanemodel.scenarios import (HOLD_EDGES, RCLK_S, before_trim_offsets, check_words, freeze_time,
+                                  hold_release_delay, release_time, word_bits)
 
 US = 1e-6
 NS = 1e-9
@@ -20,6 +21,9 @@ CHECK_WORDS = 1024
 
 # recorded times of one edge differ by the rounding to the simulator's step
 SAME_EDGE_S = 1e-12
+
+# drift over the frozen loop at a resume: the data samples wake on the bit crossings
+HALF_UI_DRIFT = 0.5
 
 # register addresses
 STATUS, CAL_TIMEOUT, TRIM_D, TRIM_E, TRIM_OVERRIDE = 0x00, 0x03, 0x11, 0x12, 0x13
@@ -546,7 +550,8 @@ async def idle_request_in_bias_wait(dut):
 
 # resume (S1, R8)
 async def resume(dut, ppm, idle_s, seed):
-    check = Checks(f"resume after {idle_s * 1e6:g} us at {ppm:+g} ppm")
+    """Cold lock, then an idle of about idle_s that leaves half a UI of drift over the frozen loop."""
+    check = Checks(f"resume after about {idle_s * 1e6:g} us at {ppm:+g} ppm")
     lane = await make_lane(dut, ppm=ppm, seed=seed, offsets=before_trim_offsets(seed))
     start = await enable(lane)
     if await lock_and_check(check, lane, start, words=512, what="cold lock") is None:
@@ -559,17 +564,42 @@ async def resume(dut, ppm, idle_s, seed):
     if not check(await lane.run_until(lambda run: run.state["idle"] == 1, asked + US), "idle reached"):
         lane.stop()
         check.done()
-    await lane.run_until(lambda run: False, asked + idle_s)
+
+    # Wake so that the transmitter drifts half a UI from the hold to its release,
+    # which follows the restart as cal's rise followed the cold one.
+    frozen = first_change(hold, 1, asked)
+    if not check(frozen is not None, "hold raised at idle entry"):
+        lane.stop()
+        check.done()
+    modelled = freeze_time(lane, asked)
+    check(abs(modelled - frozen) <= SAME_EDGE_S,
+          f"the model's freeze at {(modelled - asked) / NS:.3f} ns, hold_r at {(frozen - asked) / NS:.3f} ns")
+    delay = hold_release_delay(lane)
+    released_guess = asked + idle_s + (lane.releases[0][1] - start) + delay + HOLD_EDGES * RCLK_S
+    drift = ppm * 1e-6 * (released_guess - frozen) / UI
+    excess = (drift - HALF_UI_DRIFT) % 1.0 if ppm > 0 else (HALF_UI_DRIFT - drift) % 1.0
+    idle = idle_s - excess * UI / abs(ppm * 1e-6)
+    await lane.run_until(lambda run: False, asked + idle)
     await lane.set_input("idle_req", 0)
     wake = lane.model_time(now_fs())
+    restarts = len(lane.releases)
     first = len(lane.words)
     locked_at = await lock_and_check(check, lane, wake, limit_s=RESUME_LOCK_LIMIT_S, what="lock after resume")
 
     # The stored code is the one taken on the rclk edge that raises the frozen
     # hold, and it must stay on the pins until the edge that releases it.
-    frozen = first_change(hold, 1, asked)
     released = first_change(hold, 0, wake)
-    if check(frozen is not None and released is not None, "hold raised at idle entry and released after resume"):
+    if check(released is not None, "hold released after resume"):
+        left = ppm * 1e-6 * (released - frozen) / UI
+        fraction = left - math.floor(left)
+        check(abs(fraction - HALF_UI_DRIFT) <= 0.05,
+              f"idle {(wake - asked) / US:.4f} us, loop frozen {(released - frozen) / US:.4f} us, "
+              f"drift {left:+.3f} UI, {fraction:.3f} UI of it within the bit")
+        restart = lane.releases[restarts][1] if len(lane.releases) > restarts else math.inf
+        modelled = release_time(lane, restart, delay)
+        check(modelled is not None and abs(modelled - released) <= RCLK_S + SAME_EDGE_S,
+              f"the model's release {(modelled - wake) / NS:.3f} ns after wake, hold_r's "
+              f"{(released - wake) / NS:.3f} ns" if modelled is not None else "the model finds no release")
         stored = [entry for entry in lane.code_log if entry[0] <= frozen + SAME_EDGE_S][-1][1:]
         moved = [entry for entry in lane.code_log if frozen + SAME_EDGE_S < entry[0] <= released + SAME_EDGE_S]
         check(not moved and stored[1] == (stored[0] + EDGE_OFFSET) % 256,
@@ -579,7 +609,6 @@ async def resume(dut, ppm, idle_s, seed):
         kept = signed16(value_at(frequency, frozen + SAME_EDGE_S))
         check(not changed, f"frequency register kept at {kept} from the hold to its release"
               + (f", moved to {changed[:3]}" if changed else ""))
-        restart = lane.releases[-1][1]
         check(released > restart, f"hold released {(released - restart) / NS:.1f} ns after ck2g_d restarts")
     if locked_at is not None:
         fresh = sum(1 for t in lane.word_times[first:] if t <= locked_at)
