@@ -75,8 +75,9 @@ to call:
    * - ``lock(params, ppm, bits, residual_v, seed, spacing_s, duty_s)``
      - bits, errors and slips after lock, with the residual in the harmful direction,
        the edge clocks ``spacing_s`` late and the complement clocks ``duty_s`` late
-   * - ``resume(params, ppm, idle_s, seed)``
-     - resume time, bias wait and drift
+   * - ``resume(params, ppm, idle_s, seed, drift_ui)``
+     - resume time, bias wait, drift over the frozen loop, and the data
+       samples' phase at its release, aimed at ``drift_ui`` from the lock point
    * - ``margin_scan``, ``training_trace``
      - the data of the two plots below
 
@@ -867,10 +868,22 @@ more than four errors (a realignment). Slips are counted on the model's own
 decisions: the TX bit whose eye centre is nearest each data decision must step
 by exactly one from one decision to the next. A resume is timed from
 ``idle_req`` falling to the first word of the error-free run that ends the
-record, which must be at least 1,024 words long. Because whole UI of drift
-change nothing, each resume shortens its idle by less than the time that
-drifts one UI, so that the phase found at wake is half a UI away for the
-first seed and a seeded fraction of a UI for the others.
+record, which must be at least 1,024 words long. The loop is frozen from the
+``rclk`` edge at which the synchronised hold stops the phase accumulator (the
+second after the ``clk_ctl`` edge that drops ``locked``) to the edge at which
+its release lets the accumulator step again, and the transmitter drifts
+against the held sampling phase over all of that time, not only while the
+dividers stand. The release comes as long after the restart of ``ck2g_d`` as
+the rise of ``cal`` came after it in the cold training, because the same
+``clk_ctl`` edge ends the wait for ``rclk`` in both, and the model finds it
+within one ``rclk`` cycle of the logic's own ``hold_r``. Because whole UI of
+drift change nothing, each resume shortens its idle by less than the time that
+drifts one UI, so that the data samples wake a chosen fraction of a UI from
+where the locked loop held them. The aim includes the held code's own distance
+from that lock point, so the bang-bang dither at the freeze does not move the
+wake. A resume returns the drift over the frozen time and, from the model's
+own clock crossings, the data samples' phase at the release and their
+distance from the crossings, which are where the edge samples sat in lock.
 
 What the model leaves out
 -------------------------

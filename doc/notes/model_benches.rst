@@ -403,7 +403,10 @@ the model with that table. It runs lock at +300 and -300 ppm, each with the
 edge clocks 4 ps late and 4 ps early, over 2,000,000 bits a run with the 12 mV
 residual in the harmful direction, cold training from
 four seeded starts at 0, +300 and -300 ppm, and resume after 10 and 100 µs of
-idle at ±300 ppm from four seeded starts each. You run it as signoff does
+idle at ±300 ppm. Each idle and offset has three resumes of seed 1 that wake
+with the data samples 0.45, 0.5 and 0.55 UI from where the locked loop held
+them (0.5 is on the bit crossings) and four seeded resumes that wake at a
+phase drawn from the seed, 28 resumes in all. You run it as signoff does
 with::
 
     signoff sim signoff/imphase.toml model --corner ss
@@ -431,7 +434,8 @@ model part alone on a parameter file.
    * - ``cal_residual_quiet_mv``
      - the same with the far end silent, for comparison
    * - ``resume_ns``
-     - longest time from ``idle_req`` falling to locked and error-free
+     - longest time from ``idle_req`` falling to locked and error-free, over
+       the resumes on and around the crossings and the seeded ones
    * - ``resume_failures``
      - resumes that did not finish within their 3 µs run
    * - ``bias_startup_ns``
@@ -773,8 +777,82 @@ corner. At ss the resumes that keep those trims also lock late (352 ns at
 The lock runs set each threshold to the harmful residual when ``cal`` falls,
 so their rows hold.
 
+Resume at its worst case
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A resume is hardest when the loop wakes with its data samples on the bit
+crossings, because the votes then carry no direction until the phase has
+moved. The loop is frozen from the ``rclk`` edge at which the synchronised hold
+stops the phase accumulator, about 4 ns after ``idle_req`` rises, to the edge
+at which its release lets it step again, 7.0 to 7.5 ns after ``ck2g_d``
+restarts. The transmitter drifts against the held sampling phase over all of
+that time, so each resume shortens its idle by less than one UI of drift to
+wake at the phase that it aims at. The log prints, for every resume, the idle,
+the frozen time, the drift over it, and the data samples' phase at the release
+from the lock point and from the crossings, read from the model's own clock
+crossings.
+
+The figures below are from ``signoff sim signoff/imphase.toml model --corner
+CORNER -j 1 --out build/run/model-CORNER`` at commit eac8d81, outside CI,
+and are model estimates under the jitter and noise that ``doc/model.rst``
+states, on parameters measured on the schematic in the same run. The resumes
+that aim at the crossings woke 0.001 to 0.004 UI from them, and those aimed at
+0.45 and 0.55 UI woke 0.044 to 0.056 UI from them.
+
+.. list-table:: Resume after 10 and 100 µs at ±300 ppm, model on the schematic's parameters
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``resume_ns`` (``resume`` at most 300 ns, ``resume_stretch`` at most
+       150 ns)
+     - 96.5
+     - 96.5
+     - 97.0
+   * - Slowest resume (the first of those that tie)
+     - 100 µs, -300 ppm, seed 2
+     - 100 µs, -300 ppm, seed 3
+     - 10 µs, -300 ppm, seed 3
+   * - Resumes woken on the crossings, lock / error-free from (ns)
+     - 95.5 / 30.0 to 35.0
+     - 95.5 / 29.1 to 32.0
+     - 96.0 / 30.4 to 31.0
+   * - ``resume_error_free_ns``
+     - 35.0
+     - 32.0
+     - 31.0
+   * - CPU s of the 28 resumes / ``model_cpu_s`` / ``cpu_s``
+     - 11.5 / 170.6 / 240.8
+     - 9.7 / 141.8 / 207.0
+     - 8.3 / 121.6 / 172.1
+
+Every resume locks 95.5 to 97 ns after ``idle_req`` falls, whatever its wake
+phase, because the resume gears (16, 8 and 8 ns) and the lock window after
+them have fixed lengths and the fast gears pull the phase in from a crossing
+well within them. Waking on a crossing shows only in the errors before lock:
+the words are error-free from 29 to 35 ns, against 21 to 29 ns for every other
+wake. The slowest resume of the clean-clone run at e82cb49 (129 ns at ss and
+ff, 100 µs at -300 ppm from seed 3, with ``locked`` rising late) did not come
+back, and that resume locked after 96.5 ns at ss and 97.0 ns at ff in these
+runs. No resume reached 100 ns, so rows ``resume`` and ``resume_stretch`` are
+met at tt, ss and ff.
+
 Failures met
 ------------
+
+Resume drift counted while the dividers stood
+   The model counted the drift of an idle from the rise of ``div_rst`` to the
+   restart of ``ck2g_d``, but the loop is frozen from the hold, about 7 ns
+   earlier, to its release, about 7 ns later. At ±300 ppm the 14 ns left
+   out are about 4 ps (0.07 UI), so a resume aimed at half a UI woke inside
+   the eye, and the dither of the held code about the lock point (0.02 UI rms
+   at tt) moved it further. The model now counts the drift from the freeze to the release, aims
+   at the data samples' phase at the release including the held code's
+   offset from the lock point, and checks that phase from its own clock
+   crossings (``tests/test_lanemodel_scenarios.py``).
+
 
 Bisection trim search over the budget
    ``slicer_trip.sp`` runs eleven transients of 0.41 ns for 13 slicers and
