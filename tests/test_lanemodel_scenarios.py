@@ -394,3 +394,71 @@ def test_sample_slips():
     assert scenarios.sample_slips(np.arange(10, 60)) == 0
     assert scenarios.sample_slips(np.r_[np.arange(10, 30), np.arange(29, 60)]) == 1
     assert scenarios.sample_slips(np.r_[np.arange(10, 30), np.arange(31, 60)]) == 1
+
+
+class StubLane:
+    """History, rclk edges and divider releases of a lane, written out by hand."""
+
+    def __init__(self, history, word_times, releases):
+        self.history = history
+        self.word_times = word_times
+        self.releases = releases
+
+    def first(self, name, value, after=-np.inf):
+        for t, which, level in self.history:
+            if which == name and level == value and t > after:
+                return t
+        return None
+
+
+def test_freeze_and_release_follow_the_hold_by_two_rclk_edges():
+    print("locked falls at 2.9 ns, rclk rises every ns from 0.5 ns: the freeze is the edge at 4.5 ns")
+    edges = [0.5e-9 + n * 1e-9 for n in range(40)]
+    lane = StubLane([(1.0e-9, "cal", 1), (2.9e-9, "locked", 0), (20.0e-9, "cal", 1)], edges,
+                    [(10.0e-9, 12.2e-9)])
+    assert scenarios.freeze_time(lane, 2.0e-9) == pytest.approx(4.5e-9)
+    print("cal rises 7.8 ns after the restart at 12.2 ns, and the one before the restart is ignored")
+    delay = scenarios.hold_release_delay(lane)
+    assert delay == pytest.approx(7.8e-9)
+    assert scenarios.release_time(lane, 30.0e-9, delay) == pytest.approx(39.5e-9)
+    assert scenarios.release_time(lane, 35.0e-9, delay) is None
+
+
+def test_freeze_and_release_refuse_a_missing_edge():
+    edges = [0.5e-9 + n * 1e-9 for n in range(10)]
+    with pytest.raises(ModelError):
+        scenarios.freeze_time(StubLane([], edges, []), 0.0)
+    with pytest.raises(ModelError):
+        scenarios.freeze_time(StubLane([(9.2e-9, "locked", 0)], edges, []), 0.0)
+    with pytest.raises(ModelError):
+        scenarios.hold_release_delay(StubLane([(1e-9, "cal", 1)], edges, []))
+    with pytest.raises(ModelError):
+        scenarios.hold_release_delay(StubLane([(1e-9, "cal", 1)], edges, [(2e-9, 3e-9)]))
+
+
+def test_cycle_at_finds_the_crossing_after_a_time(params):
+    from lanemodel import link as analog
+    from lanemodel.link import Link
+
+    model = Link(params, ref_start_s=16.7e-12, jitter=False, noise=False)
+    model.set_code(0, 200, -np.inf)
+    model.start_clocks(0.0)
+    k = model.k_start + 20
+    crossing = model.crossing_time(analog.D0, k)
+    print(f"cycle {k} crosses at {crossing * 1e12:.2f} ps")
+    assert scenarios.cycle_at(model, crossing - 1e-15) == k
+    assert scenarios.cycle_at(model, crossing) == k + 1
+
+
+def test_sampling_phase_refuses_a_cycle_the_ring_no_longer_holds(params):
+    from lanemodel import link as analog
+    from lanemodel.link import Link
+
+    model = Link(params, ref_start_s=16.7e-12, jitter=False, noise=False)
+    model.start_clocks(0.0)
+    first = model.k_start
+    scenarios.sampling_phase(model, 0, first)
+    for end in range(first + 1024, first + analog.RING + 1024, 1024):
+        model.compute(end)
+    with pytest.raises(ModelError):
+        scenarios.sampling_phase(model, 0, first)
