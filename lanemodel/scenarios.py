@@ -338,7 +338,8 @@ def sampling_phase(link, pin, k):
     """
     done = int(link.counters[analog.K_DONE])
     if k < link.k_start or k <= done - analog.RING:
-        raise ModelError(f"cycle {k} is no longer held by the model (cycles {done - analog.RING + 1} to {done - 1})")
+        raise ModelError(f"cycle {k} is not held by the model (cycles {max(done - analog.RING + 1, link.k_start)} "
+                         f"to {done - 1})")
     if k >= done:
         link.compute(k + 1)
     slot = k & (analog.RING - 1)
@@ -435,7 +436,7 @@ def held_cycle(link, path, code, first, last):
         if link.ring_integers[analog.CODE, pin, k & (analog.RING - 1)] != code:
             if k == first:
                 raise ModelError(f"the {'data' if path == 0 else 'edge'} code had moved from {code} by "
-                                 f"cycle {k}, the first after the restart")
+                                 f"cycle {k}, the first one checked")
             return k - 1
     return last
 
