@@ -832,8 +832,8 @@ Every resume locks 95.5 to 97 ns after ``idle_req`` falls, whatever its wake
 phase, because the resume gears (16, 8 and 8 ns) and the lock window after
 them have fixed lengths and the fast gears pull the phase in from a crossing
 well within them. Waking on a crossing shows only in the errors before lock:
-the words are error-free from 29.1 to 35.0 ns, against 20.9 to 28.5 ns for every other
-wake. The slowest resume of the clean-clone run at e82cb49 (129 ns at ss and
+the words are error-free from 29.1 to 35.0 ns, against 20.9 to 28.5 ns for
+every other wake. The slowest resume of the clean-clone run at e82cb49 (129 ns at ss and
 ff, 100 µs at -300 ppm from seed 3, with ``locked`` rising late) did not come
 back, and that resume locked after 96.5 ns at ss and 97.0 ns at ff in these
 runs. No resume reached 100 ns, so rows ``resume`` and ``resume_stretch`` are
