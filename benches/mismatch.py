@@ -23,7 +23,9 @@ from lanemodel.params import assumption, excess  # noqa: E402
 
 CODES = (0, 34, 64, 128, 161, 192)
 SEEDS = 12
-JOBS = 4
+
+# signoff holds one core for the bench, so two runs side by side at most
+JOBS = 2
 
 # the converter re-biases its coupled inverters within four periods of a jump of 64 codes
 PERIODS = 5
@@ -33,8 +35,10 @@ SETTLE_PS = 600.0
 # saves a third of the CPU time. A 3 ps step moves the mismatch part by 0.2 ps.
 STEP_PS = 2.0
 
-# measured clock pin loads, slicer 1.5 fF and demux 2 fF (dcdb notes)
-PIN_LOAD = "3.5f"
+# The slicers load the clocks as whole cells, nominal, as in the phase deck.
+# The demux clock load part comes from benches/parts through that deck.
+LOAD_LEAVES = ("slicer",)
+CLOCK_LOAD_PART = ROOT / "benches" / "parts" / "demux_clock_load.sp"
 WAVEFORM = "clocks.txt"
 PROBES = ("v(ri_p)", "v(ck_dp)", "v(ck_dn)", "v(ck_ep)", "v(ck_en)")
 
@@ -76,15 +80,16 @@ def seed_table(table, setup):
     return np.column_stack([rows[name] for name in mismatch.COLUMNS])
 
 
-def run_once(folder, setup, shifts, active):
+def run_once(folder, setup, shifts, active, load_values=None):
     """One transient of every code; the seed's table, or an exception on a failed run."""
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"
-    cells.write_text(mismatch.netlist(setup.blocks_text, shifts, active))
+    loads = [setup.blocks_text[leaf] for leaf in LOAD_LEAVES]
+    cells.write_text(mismatch.netlist(setup.blocks_text, shifts, active, loads, load_values))
     text = sweep.deck_text(cells.resolve(), WAVEFORM, codes=setup.codes, settle=SETTLE_PS,
                            periods=PERIODS, step_ps=setup.step_ps)
     deck = folder / "mismatch.sp"
-    deck.write_text(mismatch.retarget(text, PROBES, PIN_LOAD))
+    deck.write_text(mismatch.retarget(text, PROBES, load_copies=load_values is not None))
     waveform = folder / WAVEFORM
     if waveform.exists():
         waveform.unlink()
@@ -101,11 +106,12 @@ def print_codes(label, rows, codes):
 
 
 def blocks_from(netlist_file):
-    """Text of each block, from the netlist that signoff gives or from spice/."""
+    """Text of each block and load leaf, from the netlist that signoff gives or from spice/."""
     blocks_text = {}
-    for block in mismatch.BLOCKS:
+    for block in mismatch.BLOCKS + LOAD_LEAVES:
         source = Path(netlist_file) if netlist_file else ROOT / "spice" / f"{block}.sp"
         blocks_text[block] = mismatch.subckt_text(source.read_text(), block)
+    blocks_text["demux_clock_load"] = mismatch.subckt_text(CLOCK_LOAD_PART.read_text(), "demux_clock_load")
     return blocks_text
 
 
@@ -119,6 +125,8 @@ def main(argv=None):
                         help="blocks given mismatch, comma separated")
     parser.add_argument("--codes", default=",".join(str(value) for value in CODES),
                         help="data codes, comma separated")
+    parser.add_argument("--load-mismatch", action="store_true",
+                        help="give the slicers and demux clock loads their own shifts too")
     parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step, ps")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs side by side")
     parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE",
@@ -140,6 +148,7 @@ def main(argv=None):
     vdd = float(overrides.get("vdd") or os.environ.get("SIGNOFF_VDD")
                 or spice.corners()[args.corner]["vdd"])
     tag = "all" if set(active) == set(mismatch.BLOCKS) else "-".join(active)
+    tag += "-loads" if args.load_mismatch else ""
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR")
                   or ROOT / "build" / "run" / f"mismatch-{args.corner}-{tag}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -147,7 +156,9 @@ def main(argv=None):
     setup = Setup(blocks_from(netlist_file), header_text, header_file, vdd, codes, args.step)
     seeds = list(range(args.first_seed, args.first_seed + args.seeds))
     span = f"seeds {seeds[0]} to {seeds[-1]}" if seeds else "nominal only"
-    log(f"path mismatch at {args.corner}, vdd {vdd} V, blocks {','.join(active)}, {span}, codes {codes}, "
+    loads = "mismatched" if args.load_mismatch else "nominal"
+    log(f"path mismatch at {args.corner}, vdd {vdd} V, blocks {','.join(active)}, clock loads {loads}, "
+        f"{span}, codes {codes}, "
         f"{PERIODS} periods a code, step {args.step:g} ps, {args.jobs} runs side by side, in {folder}")
 
     # run the nominal deck and every seed side by side
@@ -155,10 +166,17 @@ def main(argv=None):
     runs = [(0, folder / "nominal", mismatch.seed_shifts(blocks_text, 0), ())]
     runs += [(seed, folder / f"seed{seed:02d}", mismatch.seed_shifts(blocks_text, seed), active)
              for seed in seeds]
+
+    def load_values(seed):
+        if not args.load_mismatch:
+            return None
+        values = mismatch.load_shifts(blocks_text, seed)
+        return values if seed else {copy: np.zeros(len(shift)) for copy, shift in values.items()}
+
     results = {}
     failed = []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {seed: pool.submit(run_once, path, setup, shifts, blocks)
+        futures = {seed: pool.submit(run_once, path, setup, shifts, blocks, load_values(seed))
                    for seed, path, shifts, blocks in runs}
         for seed, future in futures.items():
             name = f"seed {seed}" if seed else "nominal"

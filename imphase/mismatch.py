@@ -23,12 +23,21 @@ COPIES = (
 
 DEVICE = re.compile(r"^(N\S*)\s.*?\bnfin=(\d+)", re.IGNORECASE)
 
-# slicer and demux lines of the phase deck, with their inputs and outputs
-LOAD_LINE = re.compile(
-    r"^(X[sm][de][01] |Rtrim_|Rrst_|Cw_qb?[de][01] |Cw_next_|Cw_m[de][01]_|"
-    r"V(dp|dn) |R(dp|dn) |Cw_(dp|dn) )"
-)
-CLOCKS = ("ck_dp", "ck_dn", "ck_ep", "ck_en")
+# clock loads of the phase deck: a slicer and a demux clock load part on each clock
+LOADS = {
+    "ck_dp": ("Xsd0", "Xmd0"),
+    "ck_dn": ("Xsd1", "Xmd1"),
+    "ck_ep": ("Xse0", "Xme0"),
+    "ck_en": ("Xse1", "Xme1"),
+}
+LOAD_CELLS = ("slicer", "demux_clock_load")
+
+# position of the clock pin on each load cell's instance line
+CLOCK_PORT = {"slicer": 3, "demux_clock_load": 1}
+
+# each shifted load copy, its cell and its instance, for runs that mismatch the loads too
+LOAD_COPIES = tuple((f"{cell}_{instance[2:]}", cell, instance)
+                    for instances in LOADS.values() for instance, cell in zip(instances, LOAD_CELLS))
 
 
 def subckt_text(text, name):
@@ -101,8 +110,26 @@ def seed_shifts(blocks_text, seed, sigma=SIGMA_VTH):
     return shifts
 
 
-def netlist(blocks_text, shifts, active=BLOCKS):
-    """Shifted copies of every block; blocks not in active keep zero shifts."""
+def load_shifts(cells_text, seed, sigma=SIGMA_VTH):
+    """Shifts of every load copy for one seed, drawn in the order of LOAD_COPIES.
+
+    The loads draw from a stream of their own, so each path device keeps the
+    shift that seed_shifts gives it for the same seed.
+    """
+    rng = np.random.default_rng([seed, 1])
+    shifts = {}
+    for copy, cell, _ in LOAD_COPIES:
+        fins = [count for _, count in devices(cells_text[cell])]
+        shifts[copy] = draw(fins, rng, sigma)
+    return shifts
+
+
+def netlist(blocks_text, shifts, active=BLOCKS, loads=(), load_values=None):
+    """Shifted copies of every block, then the load cells; blocks not in active keep zero shifts.
+
+    The load cells in loads go in unchanged. With load_values, a shift array
+    for each copy of LOAD_COPIES, the shifted load copies follow as well.
+    """
     unknown = set(active) - set(BLOCKS)
     if unknown:
         raise ValueError(f"unknown blocks {sorted(unknown)}")
@@ -110,24 +137,39 @@ def netlist(blocks_text, shifts, active=BLOCKS):
     for copy, block, _ in COPIES:
         values = shifts[copy] if block in active else np.zeros(len(shifts[copy]))
         parts.append(shifted(blocks_text[block], copy, values))
+    for text in loads:
+        if "delvtrand" in text.lower():
+            raise ValueError("a load cell carries delvtrand")
+        parts.append(text)
+    if load_values is not None:
+        for copy, cell, _ in LOAD_COPIES:
+            parts.append(shifted(blocks_text[cell], copy, load_values[copy]))
     return "\n".join(parts)
 
 
-def retarget(deck, probes, pin_load=None):
-    """Point the phase deck's instances at the shifted copies and set its probes.
+def clock_loads(deck):
+    """Check that each clock drives its slicer and demux clock load, as the phase deck places them."""
+    found = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[-1] in LOAD_CELLS:
+            found[words[0]] = words
+    for clock, instances in LOADS.items():
+        for instance, cell in zip(instances, LOAD_CELLS):
+            words = found.get(instance)
+            if words is None or words[-1] != cell or words[CLOCK_PORT[cell]] != clock:
+                raise ValueError(f"deck lacks the {cell} {instance} on {clock}")
 
-    With pin_load (a capacitance in ngspice units) the slicers and demuxes
-    are replaced by that capacitance on each clock output.
+
+def retarget(deck, probes, load_copies=False):
+    """Point the phase deck's path instances at the shifted copies and set its probes.
+
+    The slicers and demux clock loads stay as the phase deck places them, on
+    the nominal cells, or with load_copies on their own copies.
     """
+    clock_loads(deck)
     lines = deck.splitlines()
-    if pin_load is not None:
-        kept = [line for line in lines if not LOAD_LINE.match(line)]
-        if len(lines) - len(kept) < 8:
-            raise ValueError("deck holds no slicer and demux loads to replace")
-        at = next(index for index, line in enumerate(kept) if line.startswith(".options"))
-        loads = [f"Cpin_{clock} {clock} 0 {pin_load}" for clock in CLOCKS]
-        lines = kept[:at] + ["* slicer and demux clock pins"] + loads + [""] + kept[at:]
-    targets = {instance: copy for copy, _, instance in COPIES}
+    targets = {instance: copy for copy, _, instance in COPIES + (LOAD_COPIES if load_copies else ())}
     seen = set()
     for index, line in enumerate(lines):
         words = line.split()

@@ -12,6 +12,12 @@ Cw_a a vss {0.15f*cap_scale*wire_scale}
 """
 
 
+SLICER = """.subckt slicer inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 nb_trim park vdd vss
+Nclk tail clk vss vss nmos_lvt l=20n nfin=8 $ tail
+.ends slicer
+"""
+
+
 def blocks():
     return {name: BLOCK.replace("buf", name) for name in mismatch.BLOCKS}
 
@@ -82,33 +88,87 @@ def test_seeds_and_active_blocks():
         mismatch.netlist(texts, first, active=("ctle",))
 
 
+def test_load_cells_kept_nominal():
+    print("the slicer goes into the run netlist unchanged, after the shifted copies")
+    texts = blocks()
+    shifts = mismatch.seed_shifts(texts, 3)
+    text = mismatch.netlist(texts, shifts, loads=[SLICER])
+    assert mismatch.subckt_text(text, "slicer") == SLICER
+    assert text.index(".subckt slicer") > text.index(".subckt dcdb_e")
+    assert text.count(".subckt") == len(mismatch.COPIES) + 1
+    with pytest.raises(ValueError):
+        mismatch.netlist(texts, shifts, loads=[SLICER.replace("nfin=8", "nfin=8 delvtrand=0.01")])
+
+
+def test_load_copies_draw_their_own_stream():
+    print("mismatched loads: one copy for each slicer and demux clock load, path shifts unchanged")
+    texts = blocks()
+    texts["slicer"] = SLICER
+    texts["demux_clock_load"] = BLOCK.replace("buf", "demux_clock_load")
+    loads = mismatch.load_shifts(texts, 3)
+    assert sorted(loads) == sorted(copy for copy, _, _ in mismatch.LOAD_COPIES) and len(loads) == 8
+    assert all(np.array_equal(loads[key], mismatch.load_shifts(texts, 3)[key]) for key in loads)
+    assert not np.array_equal(loads["slicer_d0"], mismatch.load_shifts(texts, 4)["slicer_d0"])
+    assert not np.array_equal(loads["slicer_d0"], loads["slicer_e1"])
+    assert len(loads["slicer_d0"]) == 1 and len(loads["demux_clock_load_e0"]) == 2
+
+    text = mismatch.netlist(texts, mismatch.seed_shifts(texts, 3), loads=[SLICER], load_values=loads)
+    assert f"delvtrand={loads['slicer_e1'][0]:.6g} " in mismatch.subckt_text(text, "slicer_e1")
+    assert "delvtrand" not in mismatch.subckt_text(text, "slicer")
+    assert text.count(".subckt") == len(mismatch.COPIES) + 1 + len(mismatch.LOAD_COPIES)
+
+    deck = sweep.deck_text("cells.spice", "clocks.txt", codes=[0, 64])
+    lines = mismatch.retarget(deck, ("v(ck_dp)",), load_copies=True).splitlines()
+    for copy, cell, instance in mismatch.LOAD_COPIES:
+        words = next(line for line in lines if line.startswith(instance + " ")).split()
+        assert words[-1] == copy and words[mismatch.CLOCK_PORT[cell]] == f"ck_{instance[2]}{'p' if instance[3] == '0' else 'n'}"
+
+
 def test_retarget_phase_deck():
-    print("phase deck pointed at the copies, slicers replaced by pin loads")
+    print("phase deck pointed at the copies, slicers and demux clock loads kept")
     deck = sweep.deck_text("cells.spice", "clocks.txt", codes=[0, 64])
     probes = ("v(ri_p)", "v(ck_dp)", "v(ck_en)")
-    text = mismatch.retarget(deck, probes, "3.5f")
+    text = mismatch.retarget(deck, probes)
     lines = text.splitlines()
     for copy, _, instance in mismatch.COPIES:
         line = next(line for line in lines if line.startswith(instance + " "))
         assert line.split()[-1] == copy
-    assert not any(line.split()[-1:] in (["slicer"], ["demux"]) for line in lines)
-    assert not any(line.startswith(("Rtrim_", "Cw_qd0", "Vdp")) for line in lines)
-    assert sum(line.startswith("Cpin_ck_") for line in lines) == 4
     assert "save v(ri_p) v(ck_dp) v(ck_en)" in lines
     assert "wrdata clocks.txt v(ri_p) v(ck_dp) v(ck_en)" in lines
-    # the paths still start parked and see park on their own port
+    assert not any(line.startswith("Cpin_") for line in lines)
+    assert any("demux_clock_load.sp" in line for line in lines if line.startswith(".include"))
+
+    print("each clock keeps its own slicer and demux clock load, on the nominal cells")
+    for clock, (slicer, demux) in mismatch.LOADS.items():
+        words = next(line for line in lines if line.startswith(slicer + " ")).split()
+        assert words[3] == clock and words[-1] == "slicer"
+        words = next(line for line in lines if line.startswith(demux + " ")).split()
+        assert words[1] == clock and words[-1] == "demux_clock_load"
+    assert sum(line.split()[-1:] == ["slicer"] for line in lines) == 4
+    assert sum(line.split()[-1:] == ["demux_clock_load"] for line in lines) == 4
+
+    # the paths and the slicers still start parked and see park on their own port
     assert "Rpark s_park park 1k" in lines
     assert any(line.startswith("Vpark ") for line in lines)
-    for instance in ("Xccd", "Xcce", "Xdld", "Xdle"):
+    for instance in ("Xccd", "Xcce", "Xdld", "Xdle", "Xsd0", "Xse1"):
         line = next(line for line in lines if line.startswith(instance + " "))
         assert " park " in line, instance
 
-    kept = mismatch.retarget(deck, probes)
-    assert sum(line.split()[-1:] == ["slicer"] for line in kept.splitlines()) == 4
+    print("a deck with a missing, moved or swapped load is refused")
     with pytest.raises(ValueError):
         mismatch.retarget(deck.replace("Xdle ", "Xdlx "), probes)
+    with pytest.raises(ValueError, match="Xme1"):
+        mismatch.retarget(deck.replace("Xme1 ck_en vdd 0 demux_clock_load\n", ""), probes)
+    with pytest.raises(ValueError, match="Xsd1"):
+        mismatch.retarget(deck.replace("Xsd1 dp dn ck_dn ", "Xsd1 dp dn ck_dp "), probes)
+    with pytest.raises(ValueError, match="Xmd0"):
+        mismatch.retarget(deck.replace("Xmd0 ck_dp ", "Xmd0 ck_ep "), probes)
+    swapped = deck.replace("Xse0 dp dn ck_ep ", "Xse0 dp dn ck_en ").replace("Xse1 dp dn ck_en ", "Xse1 dp dn ck_ep ")
+    assert swapped.count("Xse0 dp dn ck_en ") == 1 and swapped.count("Xse1 dp dn ck_ep ") == 1
+    with pytest.raises(ValueError, match="Xse0"):
+        mismatch.retarget(swapped, probes)
     with pytest.raises(ValueError):
-        mismatch.retarget(text, probes, "3.5f")
+        mismatch.retarget(deck.replace(" 0 demux_clock_load", " 0 demux"), probes)
 
 
 def test_clock_figures_sign_and_wrap():
@@ -289,7 +349,7 @@ def test_no_model_figure_without_seeds(monkeypatch, capsys, tmp_path):
 def test_signoff_netlist_and_header_are_used(monkeypatch, capsys, tmp_path):
     print("in signoff the copies come from SIGNOFF_NETLIST and each run includes SIGNOFF_HEADER")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n" + "".join(blocks().values()))
+    netlist.write_text("* cells\n" + "".join(blocks().values()) + SLICER)
     header = tmp_path / "header.spice"
     header.write_text("* tt\n")
     code, _, runs = run_bench(monkeypatch, capsys, tmp_path,
@@ -299,14 +359,21 @@ def test_signoff_netlist_and_header_are_used(monkeypatch, capsys, tmp_path):
     assert all(kwargs["header_file"] == str(header) for _, kwargs in runs)
     cells = (tmp_path / "run" / "seed01" / "cells.spice").read_text()
     assert mismatch.devices(mismatch.subckt_text(cells, "dcdb_d")) == [("Nn", 4), ("Np", 16)]
+    assert mismatch.subckt_text(cells, "slicer") == SLICER
     with pytest.raises(SystemExit):
         run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
                   ["--seeds", "2", "--set", "vdd=0.6"], signoff=(header, netlist))
 
     print("a netlist without dcdb stops the bench before any run")
     partial = tmp_path / "partial.spice"
-    partial.write_text("".join(text for name, text in blocks().items() if name != "dcdb"))
+    partial.write_text("".join(text for name, text in blocks().items() if name != "dcdb") + SLICER)
     with pytest.raises(ValueError, match="dcdb"):
+        run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
+                  ["--seeds", "2"], signoff=(header, partial))
+
+    print("a netlist without the slicer stops the bench before any run")
+    partial.write_text("".join(blocks().values()))
+    with pytest.raises(ValueError, match="slicer"):
         run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
                   ["--seeds", "2"], signoff=(header, partial))
 

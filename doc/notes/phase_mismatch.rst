@@ -14,17 +14,18 @@ Bench
 
 Bench ``mismatch`` (``benches/mismatch.py``) runs in the configuration at tt.
 It builds the deck of the phase bench (``imphase.phase_sweep.deck_text``) and
-points every block instance at its own copy of the block, written into the run
+points every path instance at its own copy of the block, written into the run
 folder. Each copy gives every transistor its own threshold shift as the
 BSIM-CMG instance parameter ``delvtrand``, drawn from a normal of sigma
 30 mV/sqrt(nfin) by ``numpy.random.default_rng(seed)``. In signoff the copies
-are cut from ``$SIGNOFF_NETLIST`` and every run includes ``$SIGNOFF_HEADER``,
-and outside signoff they come from ``spice/``, whose blocks stay nominal.
+and the slicer are cut from ``$SIGNOFF_NETLIST`` and every run includes
+``$SIGNOFF_HEADER``, so the bench lists ``slicer`` among its cells. Outside
+signoff they come from ``spice/``, whose blocks stay nominal.
 ``imphase/mismatch.py`` holds the netlist edits and the figures, and
 ``tests/test_mismatch.py`` tests them.
 
 A run is the nominal deck (every shift zero) and seeds 1 to 12 of ``refbuf``
-and both paths, four ngspice runs side by side, each on one thread. The bench
+and both paths, two ngspice runs side by side, each on one thread. The bench
 exits non-zero when any run fails, and ``cpu_s`` counts the bench and every
 ngspice run. You run it as::
 
@@ -32,11 +33,14 @@ ngspice run. You run it as::
     signoff sim signoff/imphase.toml mismatch --corner tt
     python3 benches/mismatch.py --corner tt --out build/run/mismatch-tt
     python3 benches/mismatch.py --blocks dcdb --seeds 5 --codes 0,64
+    python3 benches/mismatch.py --corner tt --load-mismatch
     python3 benches/mismatch.py --corner ss --seeds 0 --codes 0,96,160,224
 
 With ``--seeds 0`` the bench runs the nominal deck alone and prints its
-figures. ``benches/design/phase_mismatch.py`` is the same bench at a 1 ps step,
-with which the recorded runs below were made.
+figures. With ``--load-mismatch`` the slicers and demux clock loads get
+shifts of their own as well (see Clock loads), which the configuration never
+uses. ``benches/design/phase_mismatch.py`` is the same bench at a 1 ps step,
+with which the block contributions below were made.
 
 A quick check on one 16-fin ``nmos_lvt`` at 0.45 V gate and 0.7 V drain
 showed that ``delvtrand=7.5m`` changes its current by 5.0 %, so the parameter
@@ -44,24 +48,25 @@ takes effect. A positive ``delvtrand`` raises the current of both device types
 in these cards, which does not matter for a symmetric draw.
 
 The deck holds ``benches/parts/refclk.sp``, ``refbuf`` and both paths with the
-wire loads of the phase bench. Each ``dcdb`` output drives 3.5 fF for the
-slicer and demux clock pins (1.5 fF and 2 fF, as measured for ``dcdb_steps.sp``)
-plus its 10 fF of wire. The real slicers and demuxes were dropped because, with
-mismatch in the paths, the operating point of the deck that held them failed
-(gmin and source stepping) and a seed took about 7 minutes. The bias diodes,
-which both paths share, stay nominal. The deck takes its operating point with
-``park`` high and releases it (1 kOhm, 20 ps edge) at the start of the
-transient. Six data codes (0, 34, 64, 128, 161, 192) run in one transient
-after 600 ps of settling, each held for five periods, and the last period of
-each is measured.
+wire loads of the phase bench, and each of the four clocks drives the
+transistor clock loads that the phase bench gives it: a whole slicer, parked
+through the operating point like the paths, and the demux clock load part
+``benches/parts/demux_clock_load.sp``. The bench checks that every clock
+carries its slicer and its demux clock load on the clock pin before it runs.
+The loads and the bias diodes, which both paths share, stay nominal. The deck
+takes its operating point with ``park`` high and releases it (1 kOhm, 20 ps
+edge) at the start of the transient. Six data codes (0, 34, 64, 128, 161,
+192) run in one transient after 600 ps of settling, each held for five
+periods, and the last period of each is measured.
 
 The largest time step is 2 ps, against the 1 ps default of the phase deck.
 Against 1 ps it moved the nominal spacing errors by at most 0.003 ps and the
-high times by at most 0.06 ps, and it cuts a run from 94 to 62 CPU s. Each
+high times by at most 0.06 ps, and it cut a run from 94 to 62 CPU s. Each
 shorter run that was tried, to bring the bench further inside its budget,
-moved the figures by more than that:
+moved the figures by more than that. These trials were made while the bench
+still loaded each clock with a lumped 3.5 fF:
 
-.. list-table:: Nominal deck, tt, largest change against the bench's settings (ps)
+.. list-table:: Nominal deck with lumped pin loads, tt, largest change against the bench's settings (ps)
    :header-rows: 1
 
    * - Setting
@@ -93,9 +98,9 @@ moved the figures by more than that:
 At a 3 ps step the mismatch part (seed less nominal) of seeds 3 and 4 moved by
 up to 0.20 ps as well, so the step error does not cancel between the runs.
 Dropping one of the six codes would save about 14 % of the CPU time, but on
-the run below it moves the D1 to E1 figure anywhere from 3.80 to 4.07 ps
-depending on the code dropped, across its 4.0 ps allowance, so the code list
-stays as it was set before these figures were known.
+the lumped-load run it moved the D1 to E1 figure anywhere from 3.80 to
+4.07 ps depending on the code dropped, across its 4.0 ps allowance, so the
+code list stays as it was set before these figures were known.
 
 Figures
 -------
@@ -143,18 +148,20 @@ The model's two figures are held at zero or above by the project rows
 ``model_duty`` and ``model_spacing``, so a change of the paths that widens
 either error fails a row until the model's constant follows it. The bench
 reads both constants from ``lanemodel/params.py``, which the model bench uses
-too. In ``signoff sim signoff/imphase.toml mismatch --corner tt`` on the
-schematic, with two ngspice runs side by side, they were 0.0400 ps and
-0.0401 ps (3.66 ps and 3.96 ps measured), and the bench took 700.5 CPU s.
+too.
 
 Results
 -------
 
-All figures are from the schematic with mismatch, at tt. ``python3
-benches/mismatch.py --corner tt --jobs 1`` (the bench's settings, one ngspice
-run at a time) gave:
+All figures are from the schematic with mismatch, at tt, with the transistor
+clock loads. ``signoff sim signoff/imphase.toml mismatch --corner tt -j 1``
+(the bench's settings, two ngspice runs side by side) gave these figures and
+took 295.6 CPU s. ``python3 benches/mismatch.py --corner tt --jobs 2`` gave
+the same figures to the last printed digit in 331.1 CPU s. The bench runs two
+ngspice runs side by side, no longer four, because signoff holds one core for
+it.
 
-.. list-table:: Bench ``mismatch``, tt, 12 seeds, six codes, schematic (ps)
+.. list-table:: Bench ``mismatch``, tt, 12 seeds, six codes, transistor clock loads, schematic (ps)
    :header-rows: 1
 
    * - Figure
@@ -162,34 +169,127 @@ run at a time) gave:
      - D1 to E1 or path e
      - Bench figure
    * - Spacing error, 3 sigma of mismatch
-     - 3.49
-     - 3.96
+     - 3.50
+     - 3.96 (3.9569)
      - 3.96
    * - Duty error, 3 sigma of mismatch
-     - 3.66
-     - 3.23
+     - 3.66 (3.6640)
+     - 3.22
      - 3.66
    * - High time, 3 sigma of mismatch (dp, dn / ep, en)
-     - 3.66, 4.39
+     - 3.65, 4.38
      - 3.34, 3.39
-     - 4.39
+     - 4.38
    * - Nominal, largest over the codes
-     - spacing 0.077, duty -0.128, high time 0.208
+     - spacing 0.119, duty -0.168, high time 0.429
      -
      -
    * - Worst seed, total
-     - spacing -3.26 (seed 11, code 161), duty 3.73 (seed 3, code 192)
+     - spacing -3.23 (seed 11, code 161), duty 3.74 (seed 3, code 192)
      -
      -
 
-Two such runs gave the same figures and took 880.8 and 830.1 CPU s, for 13
-ngspice runs of 51 to 74 s each on a machine shared with other runs. That is
-inside the 900 s budget by 2 to 8 %, with little room for a slower machine.
+No duty trim is built yet, so every figure is untrimmed. Every seed converged.
 The sigma of each code over the seeds lies between 0.84 and 1.62 ps for the
-spacing and between 0.82 and 1.52 ps for the duty error, largest at code 192
-for most columns. A sigma from 12 seeds is
-known to about 25 %, so a run of other seeds can land either side of the
-spacing allowance.
+spacing and between 0.83 and 1.52 ps for the duty error, largest at code 192
+for most columns. A sigma from 12 seeds is known to about 25 %, so a run of
+other seeds can land either side of the spacing allowance. Seeds 1 to 9, 11
+and 12 alone give 4.09 ps of spacing error (D1 to E1), because seed 10 is one
+of the smallest.
+
+The rows of the configuration judged that run as follows.
+
+.. list-table:: Rows of bench ``mismatch``, signoff run above
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Verdict
+   * - ``path_spacing``
+     - 3.9569 ps
+     - at most 4.0 ps
+     - met
+   * - ``path_duty``
+     - 3.664 ps
+     - at most 2.0 ps
+     - missed
+   * - ``path_mismatch_seeds``
+     - 12 seeds
+     - at least 12 seeds
+     - met
+   * - ``model_duty``
+     - 0.036 ps (3.7 ps applied)
+     - at least 0 ps
+     - met
+   * - ``model_spacing``
+     - 0.0431 ps (4.0 ps applied)
+     - at least 0 ps
+     - met
+
+The model's constants in ``lanemodel/params.py`` still cover the measured
+errors, so they stay at 4.0 ps and 3.7 ps.
+
+Clock loads
+-----------
+
+The bench used to load every clock with a lumped 3.5 fF (1.5 fF for a slicer
+and 2 fF for a demux, as measured for ``dcdb_steps.sp``). The lumped load was
+heavier than the transistor loads. Run with the same seeds and settings on the
+same machine, ``python3 benches/mismatch.py --corner tt --jobs 2`` with the
+lumped loads and then with the transistor loads gave:
+
+.. list-table:: Lumped against transistor clock loads, tt, 12 seeds, schematic
+   :header-rows: 1
+
+   * - Figure
+     - 3.5 fF on each clock
+     - Transistor clock loads
+   * - Spacing error, 3 sigma, D0 to E0 and D1 to E1 (ps)
+     - 3.49, 3.96 (3.9599)
+     - 3.50, 3.96 (3.9569)
+   * - Duty error, 3 sigma, path d and path e (ps)
+     - 3.66 (3.6600), 3.23
+     - 3.66 (3.6640), 3.22
+   * - Nominal delay of every clock at every code
+     - reference
+     - 0.515 to 0.527 ps earlier
+   * - Nominal high time of every clock at every code
+     - reference
+     - 0.179 to 0.188 ps longer
+   * - Mismatch part of any seed, code and column
+     - reference
+     - within 0.044 ps (0.017 ps rms)
+   * - Transistors in the deck
+     - 464
+     - 800
+   * - CPU s of the bench
+     - 189.9
+     - 331.1
+
+The loads move every clock by nearly the same amount, so the spacing and duty
+errors from mismatch hardly change. The four slicers (70 transistors each)
+and demux clock loads (14 each) make the deck 1.7 times as costly, close to
+the ratio of the transistor counts, because every device is evaluated at
+every time point. Both runs here took much less CPU time than the earlier
+runs of this bench on a machine shared with other runs (700 to 960 CPU s for
+the lumped deck, the last in the CI run). Scaled by 1.74 from that CI
+figure, the bench would take about 1,670 CPU s in CI against its budget of
+1,200 s, so the next CI run must be checked for it. A clock-pin part for the
+slicer, like the demux clock load part and checked against the whole slicer
+in the same way, would remove most of the added cost.
+
+The slicers and demux clock loads keep nominal thresholds in the bench,
+because the rows are about the paths, and the loads' own threshold mismatch
+only changes their gate charge a little. ``python3 benches/mismatch.py
+--corner tt --jobs 2 --load-mismatch`` checked that. It gave every slicer and
+demux clock load its own shifts, drawn from a stream of its own, so that each
+path device keeps the shift of the bench's run. Seed 10 failed there (see
+Failures met). Over the other 11 seeds the loads' mismatch moved the
+mismatch part of each figure by a sigma of 0.006 to 0.017 ps and by at most
+0.037 ps, and moved the 3 sigma figures from 4.090 to 4.065 ps (spacing,
+D1 to E1) and from 3.734 to 3.738 ps (duty, path d). That is two orders of
+magnitude below the paths' own mismatch.
 
 Allowances
 ----------
@@ -201,7 +301,7 @@ bench's figures are held to the parts of that half width that they spend.
 
 The spacing error moves both data samples by its whole value, because the loop
 centres the edge samples on the crossings. Its allowance is the 4.0 ps of the
-mask, and the measured 3.96 ps (D1 to E1) meets it with 0.04 ps to spare.
+mask, and the measured 3.957 ps (D1 to E1) meets it with 0.043 ps to spare.
 
 The duty error moves D1 and E1 together against D0 and E0, and the loop,
 which sees E0 and E1 a duty error apart, splits it between the two data
@@ -209,7 +309,7 @@ samples. In the model (``doc/model.rst``) the mean decision instant of D0 and
 of D1 each moved by 0.43 to 0.57 of a 4 ps duty error, in opposite directions,
 at 0 and ±300 ppm. The mask's 1.0 ps row for the duty-cycle error of the
 clocks therefore bears 2.0 ps of duty error from every cause together (the
-nominal paths' 0.13 ps at tt included), and row ``path_duty`` holds the
+nominal paths' 0.17 ps at tt included), and row ``path_duty`` holds the
 measured figure to 2.0 ps. The measured 3.66 ps at 3 sigma is 1.66 ps over
 it, so the duty row fails and stays open. The model's lock runs apply the
 measured figure, rounded up to 3.7 ps, to both complement clocks with each
@@ -257,8 +357,9 @@ Block contributions
 -------------------
 
 These runs were made before the bench entered the configuration, with
-``benches/design/phase_mismatch.py`` (a 1 ps step), from the schematic at tt
-with the converter of ``cml2cmos.rst``: seeds 1 to 12 with every block
+``benches/design/phase_mismatch.py`` (a 1 ps step) and the lumped 3.5 fF
+clock loads of that time, from the schematic at tt with the converter of
+``cml2cmos.rst``: seeds 1 to 12 with every block
 mismatched, and seeds 1 to 5 with codes 0 and 64 for one block at a time. Sigma
 and worst are taken over seeds and codes together, of the difference from the
 nominal run, and the duty columns are high times less 62.5 ps.
@@ -327,11 +428,12 @@ are no sigma.
 Verdict
 -------
 
-At tt, 3 sigma of the data-to-edge spacing error from mismatch is 3.49 ps
-between D0 and E0 and 3.96 ps between D1 and E1, which meets the 4.0 ps
-allowance, the second pair with no margin. 3 sigma of the duty error is
-3.66 ps (D0 to D1) and 3.23 ps (E0 to E1) against the 2.0 ps that the mask
-bears, so the duty error is still open.
+At tt, with the transistor clock loads, 3 sigma of the data-to-edge spacing
+error from mismatch is 3.50 ps between D0 and E0 and 3.96 ps between D1 and
+E1, which meets the 4.0 ps allowance, the second pair with no margin. 3 sigma
+of the duty error is 3.66 ps (D0 to D1) and 3.22 ps (E0 to E1) against the
+2.0 ps that the mask bears, so the duty error is still open. The loads moved
+neither figure by more than 0.004 ps against the lumped loads.
 
 The converter is now the smallest of the four contributions to the spacing
 error (0.18 and 0.34 ps sigma, against 3.15 and 3.30 ps for the previous
@@ -456,9 +558,21 @@ Failures met
 Operating point with the real loads
   With mismatch in every path and the four slicers and demuxes as loads, the
   operating point of seed 1 failed (gmin stepping, then source stepping,
-  trouble at ``nb_ref``), while the nominal deck converged. The bench uses the
-  measured clock pin capacitances instead, which also cut a seed from about
-  7 minutes to about 1 minute.
+  trouble at ``nb_ref``), while the nominal deck converged. The bench then
+  used the measured clock pin capacitances instead, which also cut a seed from
+  about 7 minutes to about 1 minute. The phase deck now parks the slicers
+  through the operating point and loads each clock with the demux clock load
+  part in place of a whole demux, and with that deck every seed of the bench
+  converges with the transistor clock loads.
+
+Operating point with mismatched loads
+  With ``--load-mismatch``, which gives the slicers and demux clock loads
+  their own shifts, the operating point of seed 10 failed in the same way
+  (dynamic and true gmin stepping, source stepping, then the transient
+  operating point with the timestep too small at ``nb_ref``). The same seed
+  converges with nominal loads. The bench keeps the loads nominal, which
+  costs under 0.04 ps of any figure (see Clock loads), so the configuration
+  never meets this failure.
 
 Measurement windows of two periods
   With two periods a code (as in the phase bench), seeds 3 and 4 gave no value
