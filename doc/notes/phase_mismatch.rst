@@ -194,8 +194,9 @@ The sigma of each code over the seeds lies between 0.84 and 1.62 ps for the
 spacing and between 0.83 and 1.52 ps for the duty error, largest at code 192
 for most columns. A sigma from 12 seeds is known to about 25 %, so a run of
 other seeds can land either side of the spacing allowance. Seeds 1 to 9, 11
-and 12 alone give 4.09 ps of spacing error (D1 to E1), because seed 10 is one
-of the smallest.
+and 12 alone give 4.09 ps of spacing error (D1 to E1), because seed 10 lies
+closer to the mean than most (0.59 ps above it over its six codes, against a
+sigma of 1.32 ps).
 
 The rows of the configuration judged that run as follows.
 
