@@ -357,7 +357,57 @@ duty-cycle trim of each path are the places to start.
 Block contributions
 -------------------
 
-These runs were made before the bench entered the configuration, with
+With the transistor clock loads, the bench was run once for each block alone,
+with the bench's seeds, codes and step (``python3 benches/mismatch.py --corner
+tt --jobs 2 --blocks BLOCK``, schematic). Every seed converged, and the runs
+took 269.6, 299.0, 287.7 and 359.8 CPU s in the order of the table.
+
+.. list-table:: One block mismatched, 3 sigma of mismatch, 12 seeds, six codes, tt, transistor clock loads (ps)
+   :header-rows: 1
+
+   * - Blocks mismatched
+     - Spacing D0 to E0
+     - Spacing D1 to E1
+     - Duty path d
+     - Duty path e
+   * - ``refbuf``
+     - 1.62
+     - 1.62
+     - 2.16
+     - 2.17
+   * - ``pi``
+     - 1.58
+     - 1.52
+     - 1.58
+     - 1.01
+   * - ``cml2cmos``
+     - 1.10
+     - 1.08
+     - 1.41
+     - 1.36
+   * - ``dcdb``
+     - 2.41
+     - 2.80
+     - 1.38
+     - 1.73
+   * - root sum of the four
+     - 3.48
+     - 3.74
+     - 3.32
+     - 3.25
+   * - all four together (Results)
+     - 3.50
+     - 3.96
+     - 3.66
+     - 3.22
+
+The delay buffer sets most of the spacing error, D1 to E1 above all, and the
+reference buffer most of the duty error. The reference buffer alone gives
+2.17 ps of duty error, more than the 2.0 ps that the mask bears, and the
+other three blocks without it give 2.53 ps (path d) and 2.42 ps (path e)
+root-summed, so no sizing of one block can meet ``path_duty``.
+
+The runs below were made before the bench entered the configuration, with
 ``benches/design/phase_mismatch.py`` (a 1 ps step) and the lumped 3.5 fF
 clock loads of that time, from the schematic at tt with the converter of
 ``cml2cmos.rst``: seeds 1 to 12 with every block
@@ -437,11 +487,12 @@ of the duty error is 3.66 ps (D0 to D1) and 3.22 ps (E0 to E1) against the
 neither figure by more than 0.004 ps against the lumped loads.
 
 The converter is now the smallest of the four contributions to the spacing
-error (0.18 and 0.34 ps sigma, against 3.15 and 3.30 ps for the previous
-converter). The reference buffer (0.76 and 0.83 ps) and the delay buffer
-(0.80 and 0.36 ps) set most of what is left, and the reference buffer sets
-most of the duty error. A further cut has to come from those two blocks or
-from a static skew and duty trim between the paths.
+error (1.10 and 1.08 ps at 3 sigma, against 3.15 and 3.30 ps sigma for the
+previous converter). The delay buffer (2.41 and 2.80 ps at 3 sigma) sets most
+of what is left, ahead of the reference buffer and the interpolator (1.5 to
+1.6 ps each), and the reference buffer sets most of the duty error. A further
+cut of the spacing error has to come from the delay buffer or from a static
+skew trim between the paths, and the duty error needs the duty trim.
 
 Previous converter
 ------------------
