@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from imphase import lane, measure as wave, phase_sweep, prbs, spice
+from imphase import bias_startup, lane, measure as wave, phase_sweep, prbs, spice
 
 ROOT = spice.ROOT
 UI = 62.5e-12
@@ -96,8 +96,6 @@ DIVIDER_RELEASE = 622.5e-12
 DIVIDER_STOP = 1.2e-9
 DIVIDER_STEP = 1e-12
 
-BIAS_DECK = ROOT / "benches" / "design" / "bias_tb.sp"
-BIAS_RELEASE = 10e-9
 
 INVERTER = """\
 .subckt ckinv a y vdd vss nn=2 np=3
@@ -176,6 +174,7 @@ class Run:
     cpu_s: float = 0.0
     log: str = ""
     table: dict = field(default_factory=dict)
+    plan: dict = field(default_factory=dict)
 
 
 def run_deck(run, folder, header_file):
@@ -835,21 +834,14 @@ def read_divider(table, release=DIVIDER_RELEASE):
 
 
 # bias start-up
-def bias_deck(netlist_file, source=BIAS_DECK):
-    """The bias start-up deck on the netlist given."""
-    return spice.deck_on_netlist(source, "bias", netlist_file)
+def bias_deck(netlist_file, waveform_file=bias_startup.WAVEFORM, lane_netlist=bias_startup.LANE_NETLIST):
+    """The start-up deck of the lane's bias tree on the netlist given, and its plan."""
+    return bias_startup.deck(netlist_file, waveform_file, lane_netlist)
 
 
-def read_bias(log):
-    """Start-up (s) from pd falling to every tail within 1 % of its final current."""
-    for name in ("ts_ctle", "ts_ref", "ts_pi", "ts_dl", "ts_trim"):
-        value = printed(log, name)
-        if not BIAS_RELEASE < value:
-            raise spice.SpiceError(f"{name} at {value:g} s is not after the pd release")
-    startup = printed(log, "startup_ns") * 1e-9
-    if not 0 < startup < 60e-9:
-        raise spice.SpiceError(f"bias start-up of {startup * 1e9:g} ns is outside the run")
-    return startup
+def read_bias(table, plan):
+    """Start-up (s) from pd falling to every consumer within 1 % and every trim within a quarter step."""
+    return bias_startup.read(table, plan)
 
 
 # all runs of a corner
@@ -863,7 +855,7 @@ def corner_values(corner):
     return vdd, temp
 
 
-RUNS = ("clock", "pulse", "trim", "divider", "sampling", "pulse_cal", "bias", "noise")
+RUNS = ("clock", "bias", "pulse", "trim", "divider", "sampling", "pulse_cal", "noise")
 
 
 def build_runs(netlist, names=RUNS):
@@ -886,7 +878,8 @@ def build_runs(netlist, names=RUNS):
         elif name == "sampling":
             runs.append(Run(name, sampling_deck(netlist, "sampling.txt"), "sampling.txt"))
         elif name == "bias":
-            runs.append(Run(name, bias_deck(netlist)))
+            deck, plan = bias_deck(netlist, "bias.txt")
+            runs.append(Run(name, deck, "bias.txt", plan=plan))
         elif name == "noise":
             runs.append(Run(name, noise_deck(netlist)))
     unknown = set(names) - set(RUNS)
@@ -958,7 +951,11 @@ def measure(folder, header_file=None, header_text=None, netlist_file=None, corne
         print(f"divider_latency_ps = {params['divider_latency_s'] * 1e12:.1f} "
               f"(release {phase * 1e12:.1f} ps after a rising clock edge)")
     if "bias" in done:
-        params["bias_startup_s"] = read_bias(done["bias"].log)
+        startup = read_bias(done["bias"].table, done["bias"].plan)
+        params["bias_startup_s"] = startup["startup"]
+        for line in bias_startup.LINES + ("trim",):
+            print(f"bias_{line}_ns = {startup[line] * 1e9:.3f}")
+        print(f"bias_trim_voltage_step_mv = {startup['trim_step_v'] * 1e3:.4f}")
         print(f"bias_startup_ns = {params['bias_startup_s'] * 1e9:.3f}")
     total = sum(run.cpu_s for run in done.values())
     print(f"params_cpu_s = {total:.1f}", flush=True)

@@ -332,17 +332,9 @@ def test_divider_latency_from_release_to_the_first_ck2g_rise():
 
 
 def test_logs_parse_and_refuse():
-    print("the bias and noise logs of tests/cases")
-    bias = (CASES / "parameters_bias.log").read_text()
+    print("the noise log of tests/cases")
     noise = (CASES / "parameters_noise.log").read_text()
-    assert pm.read_bias(bias) == pytest.approx(2.81703e-9)
     assert pm.read_noise(noise) == pytest.approx(1.104252e-3)
-    with pytest.raises(spice.SpiceError):
-        pm.read_bias(bias.replace("startup_ns = 2.817030e+00", ""))
-    with pytest.raises(spice.SpiceError):
-        pm.read_bias(bias.replace("startup_ns = 2.817030e+00", "startup_ns = nan"))
-    with pytest.raises(spice.SpiceError):
-        pm.read_bias(bias.replace("1.281703e-08", "9.000000e-09"))
     with pytest.raises(spice.SpiceError):
         pm.read_noise(noise.replace("1.104252e-03", "garbled"))
     with pytest.raises(spice.SpiceError):
@@ -352,14 +344,15 @@ def test_logs_parse_and_refuse():
 
 
 def test_bias_deck_takes_the_given_netlist(tmp_path):
+    print("the bias run includes the netlist given and writes its waveform")
     netlist = tmp_path / "cells.spice"
-    text = pm.bias_deck(netlist)
-    assert f".include {netlist}" in text
-    assert "spice/bias.sp" not in text
-    source = tmp_path / "deck.sp"
-    source.write_text("* title\nV1 a 0 1\n.end\n")
+    text, plan = pm.bias_deck(netlist, "bias.txt")
+    assert text.count(".include") == 1 and f".include {netlist}" in text
+    assert "wrdata bias.txt " in text and plan["release"] > 0
+    runs, _ = pm.build_runs(netlist, ("bias",))
+    assert runs[0].waveform == "bias.txt" and runs[0].plan["consumers"] == plan["consumers"]
     with pytest.raises(spice.SpiceError):
-        pm.bias_deck(netlist, source)
+        pm.bias_deck(netlist, "bias.txt", tmp_path / "absent.sp")
 
 
 def test_decks_hold_their_loads(tmp_path):

@@ -52,7 +52,9 @@ named ``v_nb_ctle`` and so on.
 Figures
 -------
 
-From the schematic, ``benches/design/bias_tb.sp``. Consumers are nmos_lvt tails
+From the schematic, ``benches/design/bias_tb.sp``, which keeps stand-in tails
+for the line error. Bench ``model`` takes its start-up from the lane's own loads
+instead (next section). Consumers are nmos_lvt tails
 on the lines (``ctle`` 250 fins at 0.25 V drain, ``refbuf`` 100 fins at 0.25 V,
 ``pi`` 2 x 100 fins at 0.2 V, ``dcdb`` 2 x 30 fins at 0.3 V, trims 40 fins at
 0.15 V) with 5 fF of wire on each line. Start-up is the time from ``pd``
@@ -117,3 +119,108 @@ current.
 
 With ``wire_scale=2`` at tt the start-up is 1.92 ns and the line error is
 unchanged.
+
+Start-up on the lane's loads
+----------------------------
+
+Bench ``model`` reads the bias start-up from the ``bias`` run of
+``imphase/parameters.py``. Its deck is built by ``imphase/bias_startup.py``
+from ``spice/rx_lane.sp`` at every run. It takes the bias block, every instance
+that connects to a bias line (the CTLE, ``refbuf``, both interpolators, both
+delay buffers and the four slicers), the termination that sets the CTLE's
+input common mode, and every wire of ``rx_lane`` whose nets all lie on those
+instances. A changed instance or wire in ``rx_lane`` therefore reaches the deck
+with no edit. The demuxes, the converters and the release latch draw nothing
+from a bias line and are left out. The deck refuses a lane in which a port on
+these instances has no held state, a line has no consumer, or there is not
+exactly one bias block.
+
+Every other pin is held as in the bias wait. ``park`` is high, so each delay
+buffer holds its clocks low and every slicer rests in precharge. The converter
+outputs at the delay buffers' inputs sit where a parked converter holds them
+(``outp`` low, ``outn`` high). The reference pins sit at the static levels of
+the reference source behind 50 Ohm, ``cal`` is low, and the phase paths hold
+code 0 and its edge code. Slicers D0 and E0 hold trim code +31, D1 and E1 hold
+-31. A fifth slicer, a copy of D0 at code +30, reads its inputs, its clock and
+``nb_trim`` through ideal buffers, so the lines carry exactly the lane's four
+slicers. It gives the trim step of the corner in the same run, as a step of
+v(vtb) - v(vta) (``bias_trim_voltage_step_mv``, about 4.5 mV, where the trim run
+gives 2.7 mV referred to the slicer input).
+
+The operating point is taken with ``pd`` high, and ``pd`` falls at 1 ns
+through 1 kOhm. Each consumer is fed through its own supply ammeter. A line's
+start-up is the last time that the supply current of any of its consumers lies
+more than 1 % from its final value. The trim start-up is the last time that
+v(vtb) - v(vta) of any of the four slicers lies more than a quarter step from
+its final value, the step being the final difference between codes +31 and
++30. ``bias_startup_ns`` is the slowest of all. The run stops 60 ns after the
+release with a largest step of 100 ps. A start-up read near the end of a run
+is measured against a final value that still moves, so the reading fails
+unless the run goes on for half the start-up (at least 1 ns) after it. A
+consumer whose current does not rise by a tenth of its final value, a trim
+that ends on the wrong side or below half its code, and a missing column fail
+too.
+
+Note that the delay buffers' legs carry no current while ``park`` is high. The
+``nb_dl`` figure is therefore that of each buffer's p-side mirror (20 uA) with
+the line's two 20 fF capacitors and the legs' gates on it, as in the lane.
+
+.. list-table:: Start-up from ``pd`` falling, schematic, ``python3 -m imphase.parameters --corner CORNER --runs bias --out build/run/bias-CORNER``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - ``nb_ctle``, CTLE supply within 1 % (ns)
+     - 1.906
+     - 2.855
+     - 1.157
+   * - ``nb_ref``, ``refbuf`` supply within 1 % (ns)
+     - 1.802
+     - 2.696
+     - 1.146
+   * - ``nb_pi``, both interpolators within 1 % (ns)
+     - 1.912
+     - 2.757
+     - 1.234
+   * - ``nb_dl``, both delay buffers within 1 % (ns)
+     - 2.801
+     - 4.002
+     - 1.857
+   * - ``nb_trim``, four slicers' supply within 1 % (ns)
+     - 19.146
+     - 8.145
+     - 8.657
+   * - trim voltages at ±31 within a quarter step (ns)
+     - 32.267
+     - 11.256
+     - 27.508
+   * - step of v(vtb) - v(vta), code +31 less +30 (mV)
+     - 4.4566
+     - 4.5759
+     - 4.7838
+   * - ``bias_startup_ns``
+     - 32.267
+     - 11.256
+     - 27.508
+   * - CPU s of the run
+     - 4.7
+     - 4.3
+     - 5.3
+
+The lines themselves settle within 4 ns at every corner, a little slower than
+the stand-in tails of the table above (1.86, 2.82 and 1.19 ns), because
+``nb_dl`` carries the delay buffers' own capacitors. The trim voltages set the
+start-up everywhere, and at tt and ff they miss the 10 ns bias wait of the
+``bias_startup`` row. The cause is the trim unit's 0.1 uA diode mirror, which
+charges the gates of the banks slowly. The fix belongs to the slicer, whose mirrors are
+to run at about 1 uA or more (``doc/notes/slicer.rst``). The deck takes the
+new trim unit from ``spice/slicer.sp`` with no edit, and the run can then be
+cut to about 1.5 times the new start-up, although it costs only 4 to 5 CPU s
+now.
+
+The same deck at tt run to 120 ns with a largest step of 20 ps gave 32.418 ns
+for the trim voltages, 18.992 ns for ``nb_trim`` and within 0.02 ns of the
+table for the other lines (20.6 CPU s), so the step and the length above do
+not bias the figures.

@@ -60,7 +60,8 @@ Runs
      - the D0 demux on a clock driven like the ``dcdb`` output
      - ``divider_latency_s``
    * - ``bias``
-     - ``benches/design/bias_tb.sp`` on the netlist given
+     - the lane's bias tree, built from ``spice/rx_lane.sp`` by
+       ``imphase/bias_startup.py`` (``doc/notes/bias.rst``)
      - ``bias_startup_s``
 
 Every deck carries the wire loads of ``rx_lane`` (8 fF on each CTLE input,
@@ -239,10 +240,12 @@ at ff, and stops at 1.2 ns. The latency runs from ``div_rst`` crossing
 vdd/2 to the first rising crossing of ``ck2g``. A release at another phase
 moves it by whole clock periods, which the model draws at every start.
 
-The bias run is ``benches/design/bias_tb.sp`` with the netlist given in
-place of its include: ``pd`` falls at 10 ns and every line drives a tail of
-its consumer's size, and the start-up is the last time that any tail is more
-than 1 % from its final current.
+The bias run holds the bias block with every instance of ``rx_lane`` that
+takes a bias line, their wires and the termination, with ``park`` high and
+trim codes +31 and -31 on two slicers each. ``pd`` falls at 1 ns. The
+start-up is the last time that any consumer's supply current is more than
+1 % from its final value or any trim voltage difference more than a quarter
+step from its own (``doc/notes/bias.rst``).
 
 Results
 -------
