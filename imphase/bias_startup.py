@@ -171,8 +171,7 @@ def deck(netlist_file, waveform_file=WAVEFORM, lane_netlist=LANE_NETLIST, stop=S
     by_name = {line.split()[0].lower(): line for line in instances}
 
     # every lane port on the tree needs a held state
-    pins, sources = [], []
-    trims, codes = {}, {}
+    pins, trims, codes = [], {}, {}
     for name, sign in zip(slicers, TRIM_SIGNS):
         bits = trim_bits(instance_nets(by_name[name]))
         full = 2 ** (len(bits) - 1) - 1
@@ -309,6 +308,22 @@ def before(t, x, release):
     return float(np.asarray(x)[kept[-1]])
 
 
+def release_time(t, pd, nominal):
+    """Time at which pd falls through half its starting level, once and for good."""
+    t, pd = np.asarray(t, dtype=float), np.asarray(pd, dtype=float)
+    if not pd[0] > 0.3:
+        raise BiasError(f"pd starts at {pd[0]:.3g} V, not high")
+    low = np.nonzero(pd < pd[0] / 2)[0]
+    if low.size == 0 or np.any(pd[low[0]:] >= pd[0] / 2):
+        raise BiasError("pd does not fall once and stay low")
+    k = low[0]
+    share = (pd[k - 1] - pd[0] / 2) / (pd[k - 1] - pd[k])
+    fall = t[k - 1] + share * (t[k] - t[k - 1])
+    if abs(fall - nominal) > 0.1e-9:
+        raise BiasError(f"pd falls at {fall * 1e9:.3f} ns, not at {nominal * 1e9:g} ns")
+    return float(fall)
+
+
 def column(table, key):
     if key not in table:
         raise BiasError(f"the run wrote no {key}")
@@ -323,7 +338,7 @@ def read(table, plan):
     the start-ups as 'startup'.
     """
     t = column(table, "time")
-    release = plan["release"]
+    release = release_time(t, column(table, "v(pd)"), plan["release"])
     result = {}
     for name, line in plan["consumers"].items():
         current = column(table, f"i(vi_{name})")

@@ -32,7 +32,7 @@ def plan():
 def table(taus, trim_taus=(6 * NS, 6 * NS), step_tau=6 * NS, t=None):
     """A run with each consumer and trim on its own time constant."""
     t = times() if t is None else t
-    columns = {"time": t, "v(pd)": np.where(t < RELEASE, 0.7, 0.0)}
+    columns = {"time": t, "v(pd)": np.interp(t, [0, RELEASE, RELEASE + 20e-12, t[-1]], [0.7, 0.7, 0.0, 0.0])}
     for name, tau in taus.items():
         columns[f"i(vi_{name})"] = rise(t, 1e-3, tau, off=1e-6)
     for (name, value), tau in zip({"xsd0": 31, "xsd1": -31}.items(), trim_taus):
@@ -124,6 +124,17 @@ def test_read_refuses_a_missing_column():
         del columns[key]
         with pytest.raises(bs.BiasError):
             bs.read(columns, plan())
+
+
+def test_read_refuses_a_pd_that_does_not_fall_once():
+    print("pd held high, and pd falling and rising again")
+    columns = table(even_taus())
+    columns["v(pd)"] = np.full_like(columns["time"], 0.7)
+    with pytest.raises(bs.BiasError, match="pd"):
+        bs.read(columns, plan())
+    columns["v(pd)"] = np.where((columns["time"] > RELEASE) & (columns["time"] < 5 * NS), 0.0, 0.7)
+    with pytest.raises(bs.BiasError, match="pd"):
+        bs.read(columns, plan())
 
 
 def test_read_refuses_a_consumer_that_never_turns_on():

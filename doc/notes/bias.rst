@@ -165,7 +165,7 @@ Note that the delay buffers' legs carry no current while ``park`` is high. The
 ``nb_dl`` figure is therefore that of each buffer's p-side mirror (20 uA) with
 the line's two 20 fF capacitors and the legs' gates on it, as in the lane.
 
-.. list-table:: Start-up from ``pd`` falling, schematic, ``python3 -m imphase.parameters --corner CORNER --runs bias --out build/run/bias-CORNER``
+.. list-table:: Start-up from ``pd`` falling, schematic, ``python3 -m imphase.parameters --corner CORNER``
    :header-rows: 1
 
    * - Figure
@@ -173,41 +173,47 @@ the line's two 20 fF capacitors and the legs' gates on it, as in the lane.
      - ss
      - ff
    * - ``nb_ctle``, CTLE supply within 1 % (ns)
-     - 1.906
-     - 2.855
-     - 1.157
-   * - ``nb_ref``, ``refbuf`` supply within 1 % (ns)
-     - 1.802
-     - 2.696
+     - 1.895
+     - 2.844
      - 1.146
+   * - ``nb_ref``, ``refbuf`` supply within 1 % (ns)
+     - 1.791
+     - 2.685
+     - 1.135
    * - ``nb_pi``, both interpolators within 1 % (ns)
-     - 1.912
-     - 2.757
-     - 1.234
+     - 1.901
+     - 2.747
+     - 1.223
    * - ``nb_dl``, both delay buffers within 1 % (ns)
-     - 2.801
-     - 4.002
-     - 1.857
+     - 2.790
+     - 3.991
+     - 1.846
    * - ``nb_trim``, four slicers' supply within 1 % (ns)
-     - 19.146
-     - 8.145
-     - 8.657
+     - 19.135
+     - 8.134
+     - 8.645
    * - trim voltages at ±31 within a quarter step (ns)
-     - 32.267
-     - 11.256
-     - 27.508
+     - 32.256
+     - 11.245
+     - 27.497
    * - step of v(vtb) - v(vta), code +31 less +30 (mV)
      - 4.4566
      - 4.5759
      - 4.7838
    * - ``bias_startup_ns``
-     - 32.267
-     - 11.256
-     - 27.508
+     - 32.256
+     - 11.245
+     - 27.497
    * - CPU s of the run
-     - 4.7
-     - 4.3
      - 5.3
+     - 4.4
+     - 9.1
+
+The leaf netlists are those of cdd2a65, with the slicer's trim unit before its
+redesign. The start-up counts from ``pd`` crossing half its starting level,
+11 ps after its source falls. The same runs made ``lanemodel/corners/*.json``, whose other
+parameters did not change. The CPU of the run varies by about a factor of two
+with the load on the machine (4.7 and 5.3 s at tt and ff in a run alone).
 
 The lines themselves settle within 4 ns at every corner, a little slower than
 the stand-in tails of the table above (1.86, 2.82 and 1.19 ns), because
@@ -220,7 +226,7 @@ new trim unit from ``spice/slicer.sp`` with no edit, and the run can then be
 cut to about 1.5 times the new start-up, although it costs only 4 to 5 CPU s
 now.
 
-The same deck at tt run to 120 ns with a largest step of 20 ps gave 32.418 ns
-for the trim voltages, 18.992 ns for ``nb_trim`` and within 0.02 ns of the
-table for the other lines (20.6 CPU s), so the step and the length above do
-not bias the figures.
+The same deck at tt run to 120 ns with a largest step of 20 ps, read from the
+source's fall, gave 32.418 ns for the trim voltages (0.15 ns more than the
+table), 18.992 ns for ``nb_trim`` and within 0.03 ns of the table for the other
+lines (20.6 CPU s), so the step and the length above do not bias the figures.
