@@ -13,7 +13,8 @@ LINES = ("nb_ctle", "nb_ref", "nb_pi", "nb_dl", "nb_trim")
 TRIM_LINE = "nb_trim"
 WAVEFORM = "bias.txt"
 
-# run timing
+# Run timing. The 60 ns after the release read a start-up of up to 40 ns,
+# against 32.3 ns for the trim voltages at tt.
 RELEASE = 1e-9
 RELEASE_EDGE = 20e-12
 STOP = 61e-9
