@@ -217,6 +217,13 @@ redesign. The start-up counts from ``pd`` crossing half its starting level,
 parameters did not change. The CPU of the run varies by about a factor of two
 with the load on the machine (4.7 and 5.3 s at tt and ff in a run alone).
 
+Bench ``model`` with this run (``signoff sim signoff/imphase.toml model
+--corner CORNER -j 1``, schematic) printed the same ``bias_startup_ns`` and took
+192.2 CPU s at tt, 214.4 s at ss and 242.3 s at ff against its 600 s, of which
+the bias run took 5.5, 6.2 and 8.2 s. Its model runs add the start-up to cold
+training and resume, and they report that the logic's bias wait of 11 ns does
+not cover it.
+
 The lines themselves settle within 4 ns at every corner, a little slower than
 the stand-in tails of the table above (1.86, 2.82 and 1.19 ns), because
 ``nb_dl`` carries the delay buffers' own capacitors. The trim voltages set the
