@@ -48,11 +48,6 @@ REFERENCE_OHM = 50
 # lane ports held at a level through 1 kOhm
 PORT_LEVELS = {"park": 1, "cal": 0}
 
-# Duty trim and RC code pins of the phase paths select legs and capacitors
-# that draw nothing from a bias line while the paths are parked, so they are
-# held low whatever their number.
-LOW_FAMILIES = re.compile(r"^(duty|rc)_?[a-z]*\d+$")
-
 # phase code of the data path; the edge path sits at its offset from it
 DATA_CODE = 0
 
@@ -187,7 +182,6 @@ def deck(netlist_file, waveform_file=WAVEFORM, lane_netlist=LANE_NETLIST, stop=S
     path_pins = lane._code_pins("d", DATA_CODE) + lane._code_pins("e", code.edge_code(DATA_CODE))
     pins += [(name, level) for name, level in path_pins if name in nets]
     pins += [(name, level) for name, level in PORT_LEVELS.items() if name in nets]
-    pins += [(port, 0) for port in ports if port in nets and LOW_FAMILIES.match(port)]
     held = {name for name, _ in pins} | set(REFERENCE) | {"ibias", "pd", "vdd", "vss", "padp", "padn"}
     loose = [port for port in ports if port in nets and port not in held]
     if loose:

@@ -211,14 +211,6 @@ def test_a_changed_instance_shows_up_in_the_deck(tmp_path):
     assert plan["consumers"]["xdle"] == "nb_dl"
 
 
-def test_duty_and_rc_pins_are_held_low(tmp_path):
-    print("a delay buffer with duty trim and RC code pins from new lane ports")
-    path = lane_copy(tmp_path, ".subckt rx_lane padp", ".subckt rx_lane duty_e4 rc1 padp",
-                     "park nb_dl vdd vss dcdb\n\n* edge", "park nb_dl duty_e4 rc1 vdd vss dcdb\n\n* edge")
-    deck, _ = bs.deck("cells.spice", lane_netlist=path)
-    assert "Rduty_e4 duty_e4 lo 1k" in deck and "Rrc1 rc1 lo 1k" in deck
-
-
 def test_the_deck_refuses_a_lane_it_cannot_hold(tmp_path):
     print("a new port on a consumer, a line with no consumer, a second bias block")
     path = lane_copy(tmp_path, ".subckt rx_lane padp", ".subckt rx_lane spare_in padp",

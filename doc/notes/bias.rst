@@ -140,9 +140,7 @@ buffer holds its clocks low and every slicer rests in precharge. The converter
 outputs at the delay buffers' inputs sit where a parked converter holds them
 (``outp`` low, ``outn`` high). The reference pins sit at the static levels of
 the reference source behind 50 Ohm, ``cal`` is low, and the phase paths hold
-code 0 and its edge code. A duty trim or RC code pin on these instances is
-held low, because the legs and capacitors that it selects draw nothing from a
-line while the paths are parked. Slicers D0 and E0 hold trim code +31, D1 and E1 hold
+code 0 and its edge code. Slicers D0 and E0 hold trim code +31, D1 and E1 hold
 -31. A fifth slicer, a copy of D0 at code +30, reads its inputs, its clock and
 ``nb_trim`` through ideal buffers, so the lines carry exactly the lane's four
 slicers. It gives the trim step of the corner in the same run, as a step of
