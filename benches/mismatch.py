@@ -35,10 +35,10 @@ SETTLE_PS = 600.0
 # saves a third of the CPU time. A 3 ps step moves the mismatch part by 0.2 ps.
 STEP_PS = 2.0
 
-# The slicers load the clocks as whole cells, nominal, as in the phase deck.
-# The demux clock load part comes from benches/parts through that deck.
-LOAD_LEAVES = ("slicer",)
-CLOCK_LOAD_PART = ROOT / "benches" / "parts" / "demux_clock_load.sp"
+# The slicer and demux clock load parts load the clocks, nominal, as in the
+# phase deck, which includes them from benches/parts.
+LOAD_LEAVES = ()
+CLOCK_LOAD_PARTS = {cell: ROOT / "benches" / "parts" / f"{cell}.sp" for cell in mismatch.LOAD_CELLS}
 WAVEFORM = "clocks.txt"
 PROBES = ("v(ri_p)", "v(ck_dp)", "v(ck_dn)", "v(ck_ep)", "v(ck_en)")
 
@@ -111,7 +111,8 @@ def blocks_from(netlist_file):
     for block in mismatch.BLOCKS + LOAD_LEAVES:
         source = Path(netlist_file) if netlist_file else ROOT / "spice" / f"{block}.sp"
         blocks_text[block] = mismatch.subckt_text(source.read_text(), block)
-    blocks_text["demux_clock_load"] = mismatch.subckt_text(CLOCK_LOAD_PART.read_text(), "demux_clock_load")
+    for cell, part in CLOCK_LOAD_PARTS.items():
+        blocks_text[cell] = mismatch.subckt_text(part.read_text(), cell)
     return blocks_text
 
 

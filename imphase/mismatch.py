@@ -23,17 +23,17 @@ COPIES = (
 
 DEVICE = re.compile(r"^(N\S*)\s.*?\bnfin=(\d+)", re.IGNORECASE)
 
-# clock loads of the phase deck: a slicer and a demux clock load part on each clock
+# clock loads of the phase deck: a slicer clock load part and a demux clock load part on each clock
 LOADS = {
     "ck_dp": ("Xsd0", "Xmd0"),
     "ck_dn": ("Xsd1", "Xmd1"),
     "ck_ep": ("Xse0", "Xme0"),
     "ck_en": ("Xse1", "Xme1"),
 }
-LOAD_CELLS = ("slicer", "demux_clock_load")
+LOAD_CELLS = ("slicer_clock_load", "demux_clock_load")
 
 # position of the clock pin on each load cell's instance line
-CLOCK_PORT = {"slicer": 3, "demux_clock_load": 1}
+CLOCK_PORT = {"slicer_clock_load": 3, "demux_clock_load": 1}
 
 # each shifted load copy, its cell and its instance, for runs that mismatch the loads too
 LOAD_COPIES = tuple((f"{cell}_{instance[2:]}", cell, instance)
@@ -148,7 +148,7 @@ def netlist(blocks_text, shifts, active=BLOCKS, loads=(), load_values=None):
 
 
 def clock_loads(deck):
-    """Check that each clock drives its slicer and demux clock load, as the phase deck places them."""
+    """Check that each clock drives its slicer and demux clock load parts, as the phase deck places them."""
     found = {}
     for line in deck.splitlines():
         words = line.split()
@@ -164,8 +164,8 @@ def clock_loads(deck):
 def retarget(deck, probes, load_copies=False):
     """Point the phase deck's path instances at the shifted copies and set its probes.
 
-    The slicers and demux clock loads stay as the phase deck places them, on
-    the nominal cells, or with load_copies on their own copies.
+    The slicer and demux clock load parts stay as the phase deck places
+    them, on the nominal cells, or with load_copies on their own copies.
     """
     clock_loads(deck)
     lines = deck.splitlines()

@@ -685,7 +685,8 @@ def code_steps(codes, settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS):
 
 
 def clock_deck(netlist_file, waveform_file, codes=CLOCK_CODES, full_demux=False,
-               settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS, step=CLOCK_STEP, slicer_park="park"):
+               settle=CLOCK_SETTLE_PS, periods=CLOCK_PERIODS, step=CLOCK_STEP, slicer_park="park",
+               full_slicer=False):
     """refbuf and both phase paths with their slicers and demux clock loads, code by code.
 
     The deck is the phase bench's (imphase/phase_sweep.py), with the same
@@ -696,7 +697,7 @@ def clock_deck(netlist_file, waveform_file, codes=CLOCK_CODES, full_demux=False,
     probes = ["v(ri_p)"] + [f"v({pin})" for _, pin in CLOCK_PINS]
     return phase_sweep.deck_text(netlist_file, waveform_file, schedule=code_steps(codes, settle, periods),
                                  stop=float(stop), step_ps=step * 1e12, probes=probes,
-                                 full_demux=full_demux, slicer_park=slicer_park)
+                                 full_demux=full_demux, slicer_park=slicer_park, full_slicer=full_slicer)
 
 
 def reference_instants(t, ref):
@@ -975,19 +976,49 @@ def check_demux_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
     netlist = folder / "cells.spice"
     netlist.write_text(lane.netlist_text())
     # whole demuxes give no operating point with parked slicers, so both decks tie the slicers' park low
+    # the slicers are whole in both decks, as when the part was checked
     runs = [Run(name, clock_deck(netlist.resolve(), "clock.txt", codes=codes, full_demux=name == "full",
-                                 settle=600.0, periods=periods, slicer_park="0"), "clock.txt")
+                                 settle=600.0, periods=periods, slicer_park="0", full_slicer=True), "clock.txt")
             for name in ("full", "reduced")]
     done = run_all(runs, folder, header_file, jobs)
-    full, _ = read_clock(done["full"].table, vdd, codes, 600.0, periods)
-    reduced, _ = read_clock(done["reduced"].table, vdd, codes, 600.0, periods)
+    worst = load_error(done["full"].table, done["reduced"].table, vdd, codes, periods)
+    print(f"demux_load_error_ps = {worst * 1e12:.3f}")
+    return worst
+
+
+def load_error(full_table, reduced_table, vdd, codes, periods, settle=600.0):
+    """Largest difference (s) of any clock pin's delay between a reduced deck and the full one, printed by code."""
+    full, _ = read_clock(full_table, vdd, codes, settle, periods)
+    reduced, _ = read_clock(reduced_table, vdd, codes, settle, periods)
     worst = 0.0
     for index, value in enumerate(codes):
         differences = [reduced[f"{key}_s"][index] - full[f"{key}_s"][index] for key, _ in CLOCK_PINS]
+        if not all(np.isfinite(differences)):
+            raise spice.SpiceError(f"code {value} has no delay at some clock pin")
         worst = max(worst, max(abs(x) for x in differences))
         print(f"code {value:3d}: reduced less full " +
               ", ".join(f"{key} {x * 1e12:+.3f}" for (key, _), x in zip(CLOCK_PINS, differences)) + " ps")
-    print(f"demux_load_error_ps = {worst * 1e12:.3f}")
+    return worst
+
+
+def check_slicer_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
+    """Clock delays with the slicer clock load and with whole slicers, at a few codes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, _ = corner_values(corner)
+    header_file = folder / "header.spice"
+    header_file.write_text(spice.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text(lane.netlist_text())
+    # both decks park the paths through the operating point, as the phase bench does
+    runs = [Run(name, clock_deck(netlist.resolve(), "clock.txt", codes=codes, settle=600.0, periods=periods,
+                                 full_slicer=name == "full"), "clock.txt")
+            for name in ("full", "reduced")]
+    done = run_all(runs, folder, header_file, jobs)
+    worst = load_error(done["full"].table, done["reduced"].table, vdd, codes, periods)
+    print(f"slicer_load_error_ps = {worst * 1e12:.4f}")
+    for name in ("full", "reduced"):
+        print(f"{name} deck: {done[name].cpu_s:.1f} CPU s")
     return worst
 
 
@@ -1000,11 +1031,16 @@ def main(argv=None):
     parser.add_argument("--netlist", help="leaf netlists to use outside signoff (default: spice/*.sp now)")
     parser.add_argument("--check-demux-load", action="store_true",
                         help="compare the clock delays with whole demuxes and with the clock load part")
+    parser.add_argument("--check-slicer-load", action="store_true",
+                        help="compare the clock delays with whole slicers and with the slicer clock load part")
     args = parser.parse_args(argv)
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "params" / args.corner)
     if args.check_demux_load:
         check_demux_load(folder / "demux-load", args.corner, jobs=args.jobs)
+        return 0
+    if args.check_slicer_load:
+        check_slicer_load(folder / "slicer-load", args.corner, jobs=args.jobs)
         return 0
     header_file, netlist_file = lane.signoff_files()
     if args.netlist:

@@ -112,14 +112,15 @@ def _wire(node, femto):
 
 def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
               periods=WINDOW_PERIODS, step_ps=STEP_PS, schedule=None, stop=None,
-              probes=PROBES, full_demux=False, slicer_park="park"):
+              probes=PROBES, full_demux=False, slicer_park="park", full_slicer=False):
     """Bench deck of refbuf and both phase paths with their lane loads.
 
     Each path takes its data codes (the edge path adds 64) from schedule, a
     list of (time in ps, code) from time 0 or a dict of one list a path. By
     default every code in codes is held for periods after settle. Each clock
-    drives a slicer and the demux clock load part, or with full_demux a whole
-    demux held in reset. The slicers' park input is on slicer_park.
+    drives the slicer clock load part and the demux clock load part, or with
+    full_slicer a whole slicer and with full_demux a whole demux held in
+    reset. The whole slicers' park input is on slicer_park.
     """
     if schedule is None:
         codes = sweep_codes() if codes is None else list(codes)
@@ -129,21 +130,26 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
     if stop is None:
         raise ValueError("a deck with a schedule needs its stop time")
     lines = ["* Phase sweep of both phase paths with their slicer and demux loads"]
-    lines += path_lines(netlist_file, schedule, stop, "whole" if full_demux else "load", slicer_park)
+    lines += path_lines(netlist_file, schedule, stop, "whole" if full_demux else "load", slicer_park,
+                        "whole" if full_slicer else "load")
     lines += transient_lines(probes, waveform_file, step_ps, stop)
     return "\n".join(lines) + "\n"
 
 
-def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park"):
+def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park", slicer="load"):
     """Deck body of refbuf and both phase paths with their lane loads, without title or transient.
 
     schedule is as deck_text takes it. demux is "load" for the demux clock
     load part at each clock, "whole" for a whole demux held in reset, or
     None when the caller places its own demuxes on ck_dp, ck_dn, ck_ep and
-    ck_en.
+    ck_en. slicer is "load" for the slicer clock load part at each clock or
+    "whole" for a whole slicer with its park input on slicer_park. A whole
+    demux behind a slicer clock load part takes its data held low.
     """
     if demux not in ("load", "whole", None):
         raise ValueError(f"unknown demux placement {demux!r}")
+    if slicer not in ("load", "whole"):
+        raise ValueError(f"unknown slicer placement {slicer!r}")
     if not isinstance(schedule, dict):
         schedule = {path: schedule for path in PATHS}
     for path in PATHS:
@@ -156,6 +162,7 @@ def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park"):
         f".include {netlist_file}",
         f".include {parts / 'refclk.sp'}",
         f".include {parts / 'demux_clock_load.sp'}",
+        f".include {parts / 'slicer_clock_load.sp'}",
         "",
         "* supplies",
         "Vdd vdd 0 {vdd}",
@@ -205,10 +212,15 @@ def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park"):
         # true clock drives slicer and demux 0, complement slicer and demux 1
         for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
             name = f"{path}{index}"
-            trims = " ".join(f"trim_{name}_{k}" for k in range(5, -1, -1))
-            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim {slicer_park} vdd 0 slicer")
-            lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
-            lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
+            if slicer == "whole":
+                trims = " ".join(f"trim_{name}_{k}" for k in range(5, -1, -1))
+                lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim {slicer_park} vdd 0 slicer")
+                lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
+                lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
+            else:
+                lines.append(f"Xs{name} dp dn {clock} vdd 0 slicer_clock_load")
+                if demux == "whole":
+                    lines += [f"Rq{name} q{name} lo 1k", _wire(f"q{name}", 3)]
             if demux == "whole":
                 outputs = [f"m{name}_q{k}" for k in range(3, -1, -1)] + [f"m{name}_ck2g"]
                 lines.append(f"Xm{name} q{name} {clock} rst_{name} next_{name} "

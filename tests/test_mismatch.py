@@ -17,6 +17,11 @@ Nclk tail clk vss vss nmos_lvt l=20n nfin=8 $ tail
 .ends slicer
 """
 
+SLICER_LOAD = """.subckt slicer_clock_load inp inn clk vdd vss
+Ntail tail clk vss vss nmos_slvt l=20n nfin=20 $ tail
+.ends slicer_clock_load
+"""
+
 
 def blocks():
     return {name: BLOCK.replace("buf", name) for name in mismatch.BLOCKS}
@@ -101,21 +106,21 @@ def test_load_cells_kept_nominal():
 
 
 def test_load_copies_draw_their_own_stream():
-    print("mismatched loads: one copy for each slicer and demux clock load, path shifts unchanged")
+    print("mismatched loads: one copy for each slicer and demux clock load part, path shifts unchanged")
     texts = blocks()
-    texts["slicer"] = SLICER
+    texts["slicer_clock_load"] = SLICER_LOAD
     texts["demux_clock_load"] = BLOCK.replace("buf", "demux_clock_load")
     loads = mismatch.load_shifts(texts, 3)
     assert sorted(loads) == sorted(copy for copy, _, _ in mismatch.LOAD_COPIES) and len(loads) == 8
     assert all(np.array_equal(loads[key], mismatch.load_shifts(texts, 3)[key]) for key in loads)
-    assert not np.array_equal(loads["slicer_d0"], mismatch.load_shifts(texts, 4)["slicer_d0"])
-    assert not np.array_equal(loads["slicer_d0"], loads["slicer_e1"])
-    assert len(loads["slicer_d0"]) == 1 and len(loads["demux_clock_load_e0"]) == 2
+    first, last = "slicer_clock_load_d0", "slicer_clock_load_e1"
+    assert not np.array_equal(loads[first], mismatch.load_shifts(texts, 4)[first])
+    assert not np.array_equal(loads[first], loads[last])
+    assert len(loads[first]) == 1 and len(loads["demux_clock_load_e0"]) == 2
 
-    text = mismatch.netlist(texts, mismatch.seed_shifts(texts, 3), loads=[SLICER], load_values=loads)
-    assert f"delvtrand={loads['slicer_e1'][0]:.6g} " in mismatch.subckt_text(text, "slicer_e1")
-    assert "delvtrand" not in mismatch.subckt_text(text, "slicer")
-    assert text.count(".subckt") == len(mismatch.COPIES) + 1 + len(mismatch.LOAD_COPIES)
+    text = mismatch.netlist(texts, mismatch.seed_shifts(texts, 3), load_values=loads)
+    assert f"delvtrand={loads[last][0]:.6g} " in mismatch.subckt_text(text, last)
+    assert text.count(".subckt") == len(mismatch.COPIES) + len(mismatch.LOAD_COPIES)
 
     deck = sweep.deck_text("cells.spice", "clocks.txt", codes=[0, 64])
     lines = mismatch.retarget(deck, ("v(ck_dp)",), load_copies=True).splitlines()
@@ -138,19 +143,22 @@ def test_retarget_phase_deck():
     assert not any(line.startswith("Cpin_") for line in lines)
     assert any("demux_clock_load.sp" in line for line in lines if line.startswith(".include"))
 
-    print("each clock keeps its own slicer and demux clock load, on the nominal cells")
+    assert any("slicer_clock_load.sp" in line for line in lines if line.startswith(".include"))
+
+    print("each clock keeps its own slicer and demux clock load part, on the nominal cells")
     for clock, (slicer, demux) in mismatch.LOADS.items():
         words = next(line for line in lines if line.startswith(slicer + " ")).split()
-        assert words[3] == clock and words[-1] == "slicer"
+        assert words[3] == clock and words[-1] == "slicer_clock_load"
         words = next(line for line in lines if line.startswith(demux + " ")).split()
         assert words[1] == clock and words[-1] == "demux_clock_load"
-    assert sum(line.split()[-1:] == ["slicer"] for line in lines) == 4
+    assert sum(line.split()[-1:] == ["slicer_clock_load"] for line in lines) == 4
     assert sum(line.split()[-1:] == ["demux_clock_load"] for line in lines) == 4
+    assert not any(line.split()[-1:] == ["slicer"] for line in lines)
 
-    # the paths and the slicers still start parked and see park on their own port
+    # the paths still start parked and see park on their own port
     assert "Rpark s_park park 1k" in lines
     assert any(line.startswith("Vpark ") for line in lines)
-    for instance in ("Xccd", "Xcce", "Xdld", "Xdle", "Xsd0", "Xse1"):
+    for instance in ("Xccd", "Xcce", "Xdld", "Xdle"):
         line = next(line for line in lines if line.startswith(instance + " "))
         assert " park " in line, instance
 
@@ -169,6 +177,11 @@ def test_retarget_phase_deck():
         mismatch.retarget(swapped, probes)
     with pytest.raises(ValueError):
         mismatch.retarget(deck.replace(" 0 demux_clock_load", " 0 demux"), probes)
+    with pytest.raises(ValueError, match="Xsd0"):
+        mismatch.retarget(deck.replace("Xsd0 dp dn ck_dp vdd 0 slicer_clock_load",
+                                       "Xsd0 dp dn ck_dp vdd 0 slicer"), probes)
+    with pytest.raises(ValueError, match="Xse1"):
+        mismatch.retarget(deck.replace("Xse1 dp dn ck_en vdd 0 slicer_clock_load\n", ""), probes)
 
 
 def test_clock_figures_sign_and_wrap():
@@ -359,7 +372,9 @@ def test_signoff_netlist_and_header_are_used(monkeypatch, capsys, tmp_path):
     assert all(kwargs["header_file"] == str(header) for _, kwargs in runs)
     cells = (tmp_path / "run" / "seed01" / "cells.spice").read_text()
     assert mismatch.devices(mismatch.subckt_text(cells, "dcdb_d")) == [("Nn", 4), ("Np", 16)]
-    assert mismatch.subckt_text(cells, "slicer") == SLICER
+    assert ".subckt slicer " not in cells
+    deck = (tmp_path / "run" / "seed01" / "mismatch.sp").read_text()
+    assert deck.count(" slicer_clock_load\n") == 4 and "slicer_clock_load.sp" in deck
     with pytest.raises(SystemExit):
         run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
                   ["--seeds", "2", "--set", "vdd=0.6"], signoff=(header, netlist))
@@ -371,11 +386,30 @@ def test_signoff_netlist_and_header_are_used(monkeypatch, capsys, tmp_path):
         run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
                   ["--seeds", "2"], signoff=(header, partial))
 
-    print("a netlist without the slicer stops the bench before any run")
+    print("a netlist without the slicer runs, because the clocks drive the slicer clock load part")
     partial.write_text("".join(blocks().values()))
-    with pytest.raises(ValueError, match="slicer"):
-        run_bench(monkeypatch, capsys, tmp_path, lambda bench, seed: nominal_table(bench, [0, 96]),
-                  ["--seeds", "2"], signoff=(header, partial))
+    code, _, runs = run_bench(monkeypatch, capsys, tmp_path,
+                              lambda bench, seed: nominal_table(bench, [0, 96], seed=seed),
+                              ["--seeds", "2"], signoff=(header, partial))
+    assert code == 0 and len(runs) == 3
+
+
+def test_a_missing_clock_load_part_stops_the_bench(monkeypatch, capsys, tmp_path):
+    print("a slicer clock load part that is missing or holds another subckt stops the bench before any run")
+    bench = load_bench()
+    parts = dict(bench.CLOCK_LOAD_PARTS)
+    monkeypatch.setitem(bench.CLOCK_LOAD_PARTS, "slicer_clock_load", tmp_path / "absent.sp")
+    with pytest.raises(FileNotFoundError):
+        bench.blocks_from(None)
+    wrong = tmp_path / "wrong.sp"
+    wrong.write_text(SLICER)
+    monkeypatch.setitem(bench.CLOCK_LOAD_PARTS, "slicer_clock_load", wrong)
+    with pytest.raises(ValueError, match="slicer_clock_load"):
+        bench.blocks_from(None)
+    monkeypatch.setitem(bench.CLOCK_LOAD_PARTS, "slicer_clock_load", parts["slicer_clock_load"])
+    texts = bench.blocks_from(None)
+    assert texts["slicer_clock_load"].startswith(".subckt slicer_clock_load inp inn clk vdd vss")
+    assert set(texts) == set(mismatch.BLOCKS) | set(mismatch.LOAD_CELLS)
 
 
 def test_complement_offset_sign_and_wrap():

@@ -169,6 +169,37 @@ def test_read_clock_reads_the_last_rise_before_the_next_code():
     assert drift == pytest.approx(1e-12, abs=0.01e-12)
 
 
+def clock_table(shifts=None, codes=(5, 100)):
+    """Clocks 40 ps after ri_p at code 5 and 90 ps at code 100, each pin moved by its shift in ps."""
+    shifts = shifts or {}
+    t = np.arange(0.0, 1.4e-9, 0.25e-12)
+    table = {"time": t, "v(ri_p)": square(t, 16.7e-12, low=0.325, high=0.575)}
+    for key, pin in pm.CLOCK_PINS:
+        shift = shifts.get(key, 0.0) * 1e-12
+        table[f"v({pin})"] = np.where(t < 915e-12, square(t, 16.7e-12 + 40e-12 + shift),
+                                      square(t, 16.7e-12 + 90e-12 + shift))
+    return table
+
+
+def test_load_error_is_the_largest_pin_difference():
+    print("reduced deck with dp 0.05 ps late and en 0.08 ps early reads 0.08 ps, in both orders")
+    full = clock_table()
+    keys = [key for key, _ in pm.CLOCK_PINS]
+    worst = pm.load_error(full, clock_table({keys[0]: 0.05, keys[-1]: -0.08}), 0.7, (5, 100), 3)
+    assert worst == pytest.approx(0.08e-12, abs=0.005e-12)
+    worst = pm.load_error(full, clock_table({keys[0]: -0.08, keys[-1]: 0.05}), 0.7, (5, 100), 3)
+    assert worst == pytest.approx(0.08e-12, abs=0.005e-12)
+    assert pm.load_error(full, full, 0.7, (5, 100), 3) == pytest.approx(0.0, abs=0.001e-12)
+
+    print("a stopped clock pin in either deck fails the check")
+    stopped = clock_table()
+    stopped[f"v({pm.CLOCK_PINS[1][1]})"] = np.zeros_like(stopped["time"])
+    with pytest.raises(spice.SpiceError):
+        pm.load_error(full, stopped, 0.7, (5, 100), 3)
+    with pytest.raises(spice.SpiceError):
+        pm.load_error(stopped, full, 0.7, (5, 100), 3)
+
+
 def test_read_windows_refuse_a_code_held_too_briefly():
     with pytest.raises(ValueError):
         pm.read_windows((5, 100), settle=600.0, periods=2)
@@ -379,15 +410,21 @@ def test_decks_hold_their_loads(tmp_path):
     # code +16 is slicer 7: sign bit low, magnitude 10000
     assert "Rtrim_t7_5 trim_t7_5 lo 1k" in deck and "Rtrim_t7_4 trim_t7_4 hi 1k" in deck
 
-    # the phase bench's deck, with the slicers parked as in the lane
+    # the phase bench's deck, with the clock load parts
     deck = pm.clock_deck(netlist, "clock.txt")
     assert deck.count(" demux_clock_load\n") == 4 and " demux\n" not in deck
-    assert deck.count(" nb_trim park vdd 0 slicer\n") == 4 and "Vpark s_park 0 pwl(0 {vdd} 20p 0)" in deck
+    assert deck.count(" slicer_clock_load\n") == 4 and " slicer\n" not in deck
+    assert "Vpark s_park 0 pwl(0 {vdd} 20p 0)" in deck
     assert deck.startswith("* Phase sweep of both phase paths") and "tran 1p " in deck
     assert "save v(ri_p) v(ck_dp) v(ck_dn) v(ck_ep) v(ck_en)" in deck
-    deck = pm.clock_deck(netlist, "clock.txt", codes=(5,), periods=3, full_demux=True, slicer_park="0")
+    deck = pm.clock_deck(netlist, "clock.txt", codes=(5,), periods=3, full_demux=True, slicer_park="0",
+                         full_slicer=True)
     assert deck.count(" demux\n") == 4 and "Xmd0 qd0 ck_dp" in deck
     assert deck.count(" nb_trim 0 vdd 0 slicer\n") == 4
+    # whole slicers parked as in the lane, the check of the slicer clock load part
+    deck = pm.clock_deck(netlist, "clock.txt", codes=(5,), periods=3, full_slicer=True)
+    assert deck.count(" nb_trim park vdd 0 slicer\n") == 4 and " slicer_clock_load\n" not in deck
+    assert deck.count(" demux_clock_load\n") == 4
 
 
 def test_a_failed_run_raises(tmp_path):

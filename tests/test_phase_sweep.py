@@ -262,25 +262,42 @@ def deck_lines(text):
 
 
 def test_deck_has_both_paths_and_loads():
-    print("deck text with the demux clock load part, and with whole demuxes")
+    print("deck text with the slicer and demux clock load parts")
     text = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1])
     for part in ("Xpid ", "Xpie ", "Xccd ", "Xcce ", "Xdld ", "Xdle ", "Xref ",
-                 "Xsd0 dp dn ck_dp", "Xsd1 dp dn ck_dn", "Xse0 dp dn ck_ep", "Xse1 dp dn ck_en",
+                 "Xsd0 dp dn ck_dp vdd 0 slicer_clock_load", "Xsd1 dp dn ck_dn vdd 0 slicer_clock_load",
+                 "Xse0 dp dn ck_ep vdd 0 slicer_clock_load", "Xse1 dp dn ck_en vdd 0 slicer_clock_load",
                  "Xmd0 ck_dp vdd 0 demux_clock_load", "Xmd1 ck_dn vdd 0 demux_clock_load",
                  "Xme0 ck_ep vdd 0 demux_clock_load", "Xme1 ck_en vdd 0 demux_clock_load",
                  "Cw_ck_dp ck_dp 0 {10f", "Cw_oi_p oi_p 0 {12f", "Cw_ri_p ri_p 0 {15f",
                  "Cw_pid_p pid_p 0 {2f", "Inb_dl vbench nb_dl {20u/res_scale}", "demux_clock_load.sp",
-                 ".options method=gear klu"):
+                 "slicer_clock_load.sp", ".options method=gear klu"):
         assert part in text, part
     assert text.startswith("*")
     assert text.count(" pi\n") == 2 and text.count(" dcdb\n") == 2
-    assert text.count(" slicer\n") == 4 and " demux\n" not in text
+    assert " slicer\n" not in text and " demux\n" not in text
+    assert text.count(" slicer_clock_load\n") == 4 and "Rtrim_" not in text and "Cw_qd0 " not in text
 
+    print("whole demuxes behind the slicer clock load parts take their data held low")
     full = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1], full_demux=True)
     for part in ("Xmd0 qd0 ck_dp rst_d0", "Xmd1 qd1 ck_dn", "Xme0 qe0 ck_ep", "Xme1 qe1 ck_en",
-                 "Rrst_d0 rst_d0 hi 1k"):
+                 "Rrst_d0 rst_d0 hi 1k", "Rqd0 qd0 lo 1k", "Rqe1 qe1 lo 1k"):
         assert part in full, part
     assert full.count(" demux\n") == 4 and "demux_clock_load\n" not in full
+    assert full.count(" slicer_clock_load\n") == 4
+
+    print("whole slicers, with whole demuxes or the demux clock load part")
+    whole = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1], full_slicer=True)
+    assert whole.count(" nb_trim park vdd 0 slicer\n") == 4 and "slicer_clock_load\n" not in whole
+    assert whole.count(" demux_clock_load\n") == 4 and "Rqd0 " not in whole
+    assert "Xsd1 dp dn ck_dn qd1 qbd1 " in whole and "Rtrim_e1_5 trim_e1_5 lo 1k" in whole
+    both = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1], full_demux=True, full_slicer=True)
+    assert both.count(" slicer\n") == 4 and both.count(" demux\n") == 4 and "Rqd0 " not in both
+    assert "Xmd0 qd0 ck_dp rst_d0" in both
+
+    print("an unknown placement is refused")
+    with pytest.raises(ValueError, match="slicer"):
+        sweep.path_lines("cells.spice", [(0.0, 0)], 500.0, slicer="part")
 
 
 def test_deck_starts_parked_and_releases_park():
@@ -295,6 +312,10 @@ def test_deck_starts_parked_and_releases_park():
     assert "Rpark s_park park 1k" in text
     assert " uic" not in text
     parked = [line for line in text.splitlines() if line.startswith("X") and " park " in line]
+    assert len(parked) == 4
+    assert not any("slicer" in line for line in parked)
+    whole = sweep.deck_text("cells.spice", "phase.txt", codes=[0, 1], full_slicer=True)
+    parked = [line for line in whole.splitlines() if line.startswith("X") and " park " in line]
     assert len(parked) == 8
     assert sum(" nb_trim park vdd 0 slicer" in line for line in parked) == 4
 
