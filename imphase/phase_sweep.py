@@ -136,15 +136,16 @@ def deck_text(netlist_file, waveform_file, codes=None, settle=SETTLE_PS,
     return "\n".join(lines) + "\n"
 
 
-def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park", slicer="load"):
+def path_lines(netlist_file, schedule, stop, demux="load", slicer_park="park", slicer="whole"):
     """Deck body of refbuf and both phase paths with their lane loads, without title or transient.
 
     schedule is as deck_text takes it. demux is "load" for the demux clock
     load part at each clock, "whole" for a whole demux held in reset, or
     None when the caller places its own demuxes on ck_dp, ck_dn, ck_ep and
-    ck_en. slicer is "load" for the slicer clock load part at each clock or
-    "whole" for a whole slicer with its park input on slicer_park. A whole
-    demux behind a slicer clock load part takes its data held low.
+    ck_en. slicer is "whole" for a whole slicer with its park input on
+    slicer_park, or "load" for the slicer clock load part at each clock,
+    which deck_text places. A whole demux behind a slicer clock load part
+    takes its data held low.
     """
     if demux not in ("load", "whole", None):
         raise ValueError(f"unknown demux placement {demux!r}")

@@ -295,6 +295,12 @@ def test_deck_has_both_paths_and_loads():
     assert both.count(" slicer\n") == 4 and both.count(" demux\n") == 4 and "Rqd0 " not in both
     assert "Xmd0 qd0 ck_dp rst_d0" in both
 
+    print("path_lines keeps whole slicers unless asked, for the benches that place their own demuxes")
+    lines = sweep.path_lines("cells.spice", [(0.0, 0)], 500.0, demux=None)
+    assert sum(line.endswith(" nb_trim park vdd 0 slicer") for line in lines) == 4
+    lines = sweep.path_lines("cells.spice", [(0.0, 0)], 500.0, demux=None, slicer="load")
+    assert sum(line.endswith(" vdd 0 slicer_clock_load") for line in lines) == 4
+
     print("an unknown placement is refused")
     with pytest.raises(ValueError, match="slicer"):
         sweep.path_lines("cells.spice", [(0.0, 0)], 500.0, slicer="part")
