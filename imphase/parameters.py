@@ -1001,6 +1001,10 @@ def load_error(full_table, reduced_table, vdd, codes, periods, settle=600.0):
     return worst
 
 
+# largest clock delay error that the slicer clock load part may add
+SLICER_LOAD_LIMIT = 0.1e-12
+
+
 def check_slicer_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
     """Clock delays with the slicer clock load and with whole slicers, at a few codes."""
     folder = Path(folder)
@@ -1040,7 +1044,10 @@ def main(argv=None):
         check_demux_load(folder / "demux-load", args.corner, jobs=args.jobs)
         return 0
     if args.check_slicer_load:
-        check_slicer_load(folder / "slicer-load", args.corner, jobs=args.jobs)
+        worst = check_slicer_load(folder / "slicer-load", args.corner, jobs=args.jobs)
+        if not worst <= SLICER_LOAD_LIMIT:
+            print(f"the slicer clock load part is more than {SLICER_LOAD_LIMIT * 1e12:g} ps off the whole slicers")
+            return 1
         return 0
     header_file, netlist_file = lane.signoff_files()
     if args.netlist:

@@ -200,6 +200,15 @@ def test_load_error_is_the_largest_pin_difference():
         pm.load_error(stopped, full, 0.7, (5, 100), 3)
 
 
+@pytest.mark.parametrize("worst,code", [(0.05e-12, 0), (0.1e-12, 0), (0.15e-12, 1), (float("nan"), 1)])
+def test_slicer_load_check_fails_over_its_limit(monkeypatch, tmp_path, worst, code):
+    print(f"slicer clock load part {worst * 1e12:g} ps off the whole slicers exits {code}")
+    calls = []
+    monkeypatch.setattr(pm, "check_slicer_load", lambda folder, corner, jobs: calls.append(folder) or worst)
+    assert pm.main(["--check-slicer-load", "--out", str(tmp_path)]) == code
+    assert calls == [tmp_path / "slicer-load"]
+
+
 def test_read_windows_refuse_a_code_held_too_briefly():
     with pytest.raises(ValueError):
         pm.read_windows((5, 100), settle=600.0, periods=2)

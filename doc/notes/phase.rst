@@ -204,6 +204,117 @@ of a quadrant still shows up to 1.66 ps of duty-cycle error at tt, so the sign
 change has not settled even then. The single-ended error at ss (2.3 ps)
 comes from the driver inverters, whose p to n balance was set at tt.
 
+Slicer clock load
+-----------------
+
+The phase bench, the model's clock run and the path mismatch bench load each
+sampling clock with ``benches/parts/slicer_clock_load.sp`` in place of a
+whole slicer, beside the demux clock load part. The part holds the slicer
+devices whose gates are on ``clk`` (``Ntail``, ``Natail`` and the four
+precharge devices) and the StrongARM core nodes that they drive and that move
+during evaluation. These are the input pair on the bench's ``dp`` and ``dn``,
+the trim pair, both cross-coupled pairs and the inner wire loads of those
+nodes, so the Miller charge on the clock follows the real edges. The trim-pair
+gates sit on the slicer's own divider (``Rtop``, ``Rbot``, ``Rta``, ``Rtb`` and
+their capacitors), where the trim DAC leaves them at code 0. The SR latch,
+the output buffers and the trim DAC are left out, because the clock pin never
+sees them. The part has 14 transistors against the slicer's 70, each with the
+name, type and size that it has in ``spice/slicer.sp``.
+
+``tests/test_slicer_clock_load.py`` compares every element of the part with
+the element of the same name in ``spice/slicer.sp`` (nodes, model, fins and
+junction areas) and fails when the slicer has a device with its gate on
+``clk`` that the part lacks. When you resize the slicer's core, that test
+fails until the part follows.
+
+``deck_text`` of ``imphase/phase_sweep.py`` places the part. With
+``full_slicer=True`` it places whole slicers instead, parked through the
+operating point as the paths are. ``path_lines`` keeps whole slicers unless
+it is asked for the part, because the release chain bench, which places its
+own demuxes, still uses them. A whole demux behind the part (the demux check
+of the phase bench) takes its data input held low through 1 kOhm.
+
+Check against whole slicers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's clock deck was run at tt once with whole slicers and once with
+the part, at codes 5, 110 and 236, each held for three periods after 600 ps,
+from the schematic netlists of ``spice/``::
+
+    python3 -m imphase.parameters --corner tt --check-slicer-load --out build/run/params-tt
+
+The part's delays were within 0.0003 ps of the whole slicers' at every code
+and every clock pin (``ck_dp``, ``ck_dn``, ``ck_ep``, ``ck_en``), and after
+600 ps the clock waveforms of the two decks lay within 0.45 mV of each other.
+The whole slicers took 13.6 CPU s and the part 11.9 CPU s. The check prints
+``slicer_load_error_ps`` and exits non-zero when any delay is more than 0.1 ps
+off.
+
+Cost and figures of the phase bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 benches/phase.py --corner tt --jobs 2`` was run with whole slicers
+and with the part, one after the other on the same machine, twice each, and
+once each with ``--set wire_scale=2``. Figures are from the schematic.
+
+.. list-table:: Bench phase with whole slicers and with the slicer clock load part, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt, whole slicers
+     - tt, part
+     - tt wire_scale 2, whole slicers
+     - tt wire_scale 2, part
+   * - ``codes``
+     - 256
+     - 256
+     - 256
+     - 256
+   * - ``turns``
+     - 0.9994
+     - 0.9994
+     - 1.0000
+     - 1.0000
+   * - ``step_ps``
+     - 1.8307
+     - 1.8308
+     - 1.6371
+     - 1.6370
+   * - ``inl_deg``
+     - 2.9895
+     - 2.9894
+     - 4.0909
+     - 4.0922
+   * - ``spacing_error_ps``
+     - 0.0921
+     - 0.0921
+     - 0.2066
+     - 0.2065
+   * - ``duty_error_ps``
+     - 0.5317
+     - 0.5316
+     - 0.6873
+     - 0.6864
+   * - ``delay_0_ps``
+     - 87.6412
+     - 87.6413
+     - 98.7473
+     - 98.7485
+   * - ``cpu_s``
+     - 186.1, 190.3
+     - 150.6, 131.3
+     - 196.1
+     - 159.9
+
+The rows ``phase_codes``, ``phase_turns``, ``phase_step`` and ``phase_inl``
+(and their doubled-wire rows) are met in every run. With the part no figure
+moved by more than 0.0001 ps or 0.0001 degrees at tt, and by at most
+0.0013 ps or 0.0013 degrees with doubled wires. The part cut the bench's CPU
+time by 19 to 31 % at tt and by 18 % with doubled wires, against 28 % fewer
+transistors in the deck (576 against 800). These runs cost far less than the same bench in CI (1,388
+to 1,561 CPU s a corner), so the CI cost with the part is an estimate, about
+1,000 to 1,200 CPU s a corner against the 1,500 s budget.
+
 Open failures
 -------------
 

@@ -18,9 +18,9 @@ points every path instance at its own copy of the block, written into the run
 folder. Each copy gives every transistor its own threshold shift as the
 BSIM-CMG instance parameter ``delvtrand``, drawn from a normal of sigma
 30 mV/sqrt(nfin) by ``numpy.random.default_rng(seed)``. In signoff the copies
-and the slicer are cut from ``$SIGNOFF_NETLIST`` and every run includes
-``$SIGNOFF_HEADER``, so the bench lists ``slicer`` among its cells. Outside
-signoff they come from ``spice/``, whose blocks stay nominal.
+are cut from ``$SIGNOFF_NETLIST`` and every run includes ``$SIGNOFF_HEADER``.
+Outside signoff they come from ``spice/``, whose blocks stay nominal. The
+clock loads are parts from ``benches/parts``, which the bench reads itself.
 ``imphase/mismatch.py`` holds the netlist edits and the figures, and
 ``tests/test_mismatch.py`` tests them.
 
@@ -49,10 +49,11 @@ in these cards, which does not matter for a symmetric draw.
 
 The deck holds ``benches/parts/refclk.sp``, ``refbuf`` and both paths with the
 wire loads of the phase bench, and each of the four clocks drives the
-transistor clock loads that the phase bench gives it: a whole slicer, parked
-through the operating point like the paths, and the demux clock load part
+transistor clock loads that the phase bench gives it: the slicer clock load
+part ``benches/parts/slicer_clock_load.sp`` and the demux clock load part
 ``benches/parts/demux_clock_load.sp``. The bench checks that every clock
-carries its slicer and its demux clock load on the clock pin before it runs.
+carries both parts on their clock pins before it runs, and a whole slicer in
+place of a part stops it.
 The loads and the bias diodes, which both paths share, stay nominal. The deck
 takes its operating point with ``park`` high and releases it (1 kOhm, 20 ps
 edge) at the start of the transient. Six data codes (0, 34, 64, 128, 161,
@@ -155,11 +156,11 @@ Results
 
 All figures are from the schematic with mismatch, at tt, with the transistor
 clock loads. ``signoff sim signoff/imphase.toml mismatch --corner tt -j 1``
-(the bench's settings, two ngspice runs side by side) gave these figures and
-took 295.6 CPU s. ``python3 benches/mismatch.py --corner tt --jobs 2`` gave
-the same figures to the last printed digit in 331.1 CPU s. The bench runs two
-ngspice runs side by side, no longer four, because signoff holds one core for
-it.
+(the bench's settings, two ngspice runs side by side) gave these figures with
+the slicer clock load part and took 171.4 CPU s. With whole slicers the same
+command had given them within 0.0002 ps in 295.6 CPU s (see Clock loads). The
+bench runs two ngspice runs side by side, no longer four, because signoff
+holds one core for it.
 
 .. list-table:: Bench ``mismatch``, tt, 12 seeds, six codes, transistor clock loads, schematic (ps)
    :header-rows: 1
@@ -170,10 +171,10 @@ it.
      - Bench figure
    * - Spacing error, 3 sigma of mismatch
      - 3.50
-     - 3.96 (3.9569)
+     - 3.96 (3.9567)
      - 3.96
    * - Duty error, 3 sigma of mismatch
-     - 3.66 (3.6640)
+     - 3.66 (3.6638)
      - 3.22
      - 3.66
    * - High time, 3 sigma of mismatch (dp, dn / ep, en)
@@ -190,13 +191,13 @@ it.
      -
 
 No duty trim is built yet, so every figure is untrimmed. Every seed converged.
-The sigma of each code over the seeds lies between 0.84 and 1.62 ps for the
-spacing and between 0.83 and 1.52 ps for the duty error, largest at code 192
-for most columns. A sigma from 12 seeds is known to about 25 %, so a run of
-other seeds can land either side of the spacing allowance. Seeds 1 to 9, 11
-and 12 alone give 4.09 ps of spacing error (D1 to E1), because seed 10 lies
-closer to the mean than most (0.59 ps above it over its six codes, against a
-sigma of 1.32 ps).
+In the run with whole slicers the sigma of each code over the seeds lay
+between 0.84 and 1.62 ps for the spacing and between 0.83 and 1.52 ps for the
+duty error, largest at code 192 for most columns. A sigma from 12 seeds is
+known to about 25 %, so a run of other seeds can land either side of the
+spacing allowance. Seeds 1 to 9, 11 and 12 alone gave 4.09 ps of spacing error
+(D1 to E1) in that run, because seed 10 lies closer to the mean than most
+(0.59 ps above it over its six codes, against a sigma of 1.32 ps).
 
 The rows of the configuration judged that run as follows.
 
@@ -208,11 +209,11 @@ The rows of the configuration judged that run as follows.
      - Limit
      - Verdict
    * - ``path_spacing``
-     - 3.9569 ps
+     - 3.9567 ps
      - at most 4.0 ps
      - met
    * - ``path_duty``
-     - 3.664 ps
+     - 3.6638 ps
      - at most 2.0 ps
      - missed
    * - ``path_mismatch_seeds``
@@ -220,11 +221,11 @@ The rows of the configuration judged that run as follows.
      - at least 12 seeds
      - met
    * - ``model_duty``
-     - 0.036 ps (3.7 ps applied)
+     - 0.0362 ps (3.7 ps applied)
      - at least 0 ps
      - met
    * - ``model_spacing``
-     - 0.0431 ps (4.0 ps applied)
+     - 0.0433 ps (4.0 ps applied)
      - at least 0 ps
      - met
 
@@ -275,18 +276,55 @@ the ratio of the transistor counts, because every device is evaluated at
 every time point. Both runs here took much less CPU time than the earlier
 runs of this bench on a machine shared with other runs (700 to 960 CPU s for
 the lumped deck, the last in the CI run). Scaled by 1.74 from that CI
-figure, the bench would take about 1,670 CPU s in CI against its budget of
-1,200 s, so the next CI run must be checked for it. A clock-pin part for the
-slicer, like the demux clock load part and checked against the whole slicer
-in the same way, would remove most of the added cost.
+figure, the bench with whole slicers would take about 1,670 CPU s in CI
+against its budget of 1,200 s.
 
-The slicers and demux clock loads keep nominal thresholds in the bench,
+The bench now loads each clock with the slicer clock load part in place of a
+whole slicer. The part holds the 14 devices of the slicer's StrongARM core
+that the clock pin drives or that move with its charge, and leaves out the SR
+latch, output buffers and trim DAC (``doc/notes/phase.rst``). On the same
+machine, one after the other, ``python3 benches/mismatch.py --corner tt --jobs
+2`` gave:
+
+.. list-table:: Whole slicers against the slicer clock load part, tt, 12 seeds, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Whole slicers
+     - Slicer clock load part
+   * - Spacing error, 3 sigma, D0 to E0 and D1 to E1 (ps)
+     - 3.4952, 3.9569
+     - 3.4950, 3.9567
+   * - Duty error, 3 sigma, path d and path e (ps)
+     - 3.6640, 3.2226
+     - 3.6638, 3.2225
+   * - Nominal delay and high time of every clock at every code
+     - reference
+     - within 0.0001 ps
+   * - Mismatch part of any seed, code and column
+     - reference
+     - within 0.0022 ps (0.0003 ps rms)
+   * - Transistors in the deck
+     - 800
+     - 576
+   * - CPU s of the bench
+     - 254.3
+     - 189.4
+
+The part costs 25 % less CPU time here, a little less than the 28 % fewer
+transistors. ``signoff sim signoff/imphase.toml mismatch --corner tt -j 1``
+with the part took 171.4 CPU s (see Results). Scaled by 0.75 from the whole
+slicers' CI estimate above, the bench would take about 1,250 CPU s in CI
+against its budget of 1,200 s. This is an estimate from runs on a quieter
+machine, so the next CI run must be checked for it.
+
+The slicer and demux clock loads keep nominal thresholds in the bench,
 because the rows are about the paths, and the loads' own threshold mismatch
 only changes their gate charge a little. ``python3 benches/mismatch.py
---corner tt --jobs 2 --load-mismatch`` checked that. It gave every slicer and
-demux clock load its own shifts, drawn from a stream of its own, so that each
-path device keeps the shift of the bench's run. Seed 10 failed there (see
-Failures met). Over the other 11 seeds the loads' mismatch moved the
+--corner tt --jobs 2 --load-mismatch`` checked that with whole slicers. It
+gave every slicer and demux clock load its own shifts, drawn from a stream of
+its own, so that each path device keeps the shift of the bench's run. Seed 10
+failed there (see Failures met). Over the other 11 seeds the loads' mismatch moved the
 mismatch part of each figure by a sigma of 0.006 to 0.017 ps and by at most
 0.037 ps, and moved the 3 sigma figures from 4.090 to 4.065 ps (spacing,
 D1 to E1) and from 3.734 to 3.738 ps (duty, path d). That is two orders of
