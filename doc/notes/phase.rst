@@ -315,6 +315,18 @@ transistors in the deck (576 against 800). These runs cost far less than the sam
 to 1,561 CPU s a corner), so the CI cost with the part is an estimate, about
 1,000 to 1,200 CPU s a corner against the 1,500 s budget.
 
+With the part, ``python3 benches/phase.py --corner ss --jobs 2`` gave 256
+codes, 1.0007 turns, a largest step of 1.8889 ps and 6.36 degrees of INL in
+127.3 CPU s, and ``--corner ff`` gave 256 codes, 0.9997 turns, 1.5058 ps and
+4.39 degrees in 143.6 CPU s. Both meet the rows. Those corners were not run
+with whole slicers here, nor with doubled wires.
+
+The phase bench's own check of the demux clock load part
+(``python3 benches/phase.py --corner tt --codes 5-12 --check-demux``) now runs
+with the slicer clock load part in both of its decks. It gave a largest
+difference of 0.0003 ps in delay and 0.0004 ps in high time against whole
+demuxes, and took 96.3 CPU s with its probe run.
+
 Open failures
 -------------
 

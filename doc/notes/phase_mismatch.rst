@@ -328,7 +328,12 @@ failed there (see Failures met). Over the other 11 seeds the loads' mismatch mov
 mismatch part of each figure by a sigma of 0.006 to 0.017 ps and by at most
 0.037 ps, and moved the 3 sigma figures from 4.090 to 4.065 ps (spacing,
 D1 to E1) and from 3.734 to 3.738 ps (duty, path d). That is two orders of
-magnitude below the paths' own mismatch.
+magnitude below the paths' own mismatch. With the slicer clock load part the
+same command ran every seed to the end. Against the bench's run with nominal
+part loads, the parts' mismatch moved the mismatch part of each figure by a
+sigma of 0.006 to 0.013 ps and by at most 0.025 ps, and moved the 3 sigma
+figures from 3.9567 to 3.9642 ps (spacing, D1 to E1) and from 3.6638 to
+3.6593 ps (duty, path d). That run took 219.3 CPU s.
 
 Allowances
 ----------
@@ -662,7 +667,8 @@ Operating point with mismatched loads
   operating point with the timestep too small at ``nb_ref``). The same seed
   converges with nominal loads. The bench keeps the loads nominal, which
   costs under 0.04 ps of any figure (see Clock loads), so the configuration
-  never meets this failure.
+  never meets this failure. With the slicer clock load part in place of the
+  whole slicers, seed 10 converges with mismatched loads as well.
 
 Measurement windows of two periods
   With two periods a code (as in the phase bench), seeds 3 and 4 gave no value
