@@ -246,9 +246,9 @@ from the schematic netlists of ``spice/``::
 The part's delays were within 0.0003 ps of the whole slicers' at every code
 and every clock pin (``ck_dp``, ``ck_dn``, ``ck_ep``, ``ck_en``), and after
 600 ps the clock waveforms of the two decks lay within 0.45 mV of each other.
-The whole slicers took 13.6 CPU s and the part 11.9 CPU s. The check prints
-``slicer_load_error_ps`` and exits non-zero when any delay is more than 0.1 ps
-off.
+In two runs of the check the whole slicers took 13.6 and 17.3 CPU s and the
+part 11.9 and 12.2 CPU s, and both printed a ``slicer_load_error_ps`` of
+0.0003. The check exits non-zero when any delay is more than 0.1 ps off.
 
 Cost and figures of the phase bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
