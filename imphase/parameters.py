@@ -976,7 +976,7 @@ def check_demux_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
     netlist = folder / "cells.spice"
     netlist.write_text(lane.netlist_text())
     # whole demuxes give no operating point with parked slicers, so both decks tie the slicers' park low
-    # the slicers are whole in both decks, as when the part was checked
+    # both decks keep whole slicers, as in the recorded check
     runs = [Run(name, clock_deck(netlist.resolve(), "clock.txt", codes=codes, full_demux=name == "full",
                                  settle=600.0, periods=periods, slicer_park="0", full_slicer=True), "clock.txt")
             for name in ("full", "reduced")]
