@@ -178,8 +178,10 @@ Clock delays
 The clock run uses the phase bench's deck (``deck_text`` of
 ``imphase/phase_sweep.py``, ``doc/notes/phase_bench.rst``): ``refbuf`` and both
 phase paths with the wire loads of ``rx_lane``, the same bias lines and slicer
-inputs, and the edge path at code + 64. Each ``dcdb`` output drives one slicer
-and one ``demux_clock_load`` (``benches/parts/demux_clock_load.sp``): the
+inputs, and the edge path at code + 64. Each ``dcdb`` output drives one
+``slicer_clock_load`` (``benches/parts/slicer_clock_load.sp``), the StrongARM
+core that a slicer clock pin drives, and one ``demux_clock_load``
+(``benches/parts/demux_clock_load.sp``): the
 demux's divider clock buffer and the clock inverter of its second synchroniser
 flip-flop, each with the gates that its output drives. The operating point
 is taken with ``park`` high on the paths and the slicers, and ``park`` is

@@ -21,12 +21,16 @@ Deck
 ``imphase/phase_sweep.py`` writes the deck. It holds
 ``benches/parts/refclk.sp``, one ``refbuf`` and both paths (``pi``,
 ``cml2cmos``, ``dcdb``), with the wire loads of ``rx_lane``. Each ``dcdb``
-output drives one ``slicer`` clock pin and one ``demux_clock_load``
+output drives one ``slicer_clock_load`` (``benches/parts/slicer_clock_load.sp``)
+in place of the slicer and one ``demux_clock_load``
 (``benches/parts/demux_clock_load.sp``) in place of the demux, as in the lane
-(``outp`` clocks D0 or E0, ``outn`` clocks D1 or E1). The part holds the
-stages that a demux clock pin drives, with the demux's own devices. The
-slicers see 0.51 V and 0.49 V through 200 Ohm, their trims are 0, each slicer
-output carries its 3 fF wire, and their ``park`` input is the paths' ``park``.
+(``outp`` clocks D0 or E0, ``outn`` clocks D1 or E1). The slicer part holds
+the StrongARM core that the clock pin drives, with the slicer's own devices
+and its trim voltages at code 0, and leaves out the SR latch, the output
+buffers and the trim DAC. The demux part holds the stages that a demux clock
+pin drives, with the demux's own devices. The slicer parts see 0.51 V and
+0.49 V through 200 Ohm. Both parts were checked against whole slicers and
+whole demuxes at a few codes (``doc/notes/phase.rst``).
 The bias lines ``nb_ref``, ``nb_pi``, ``nb_dl`` and ``nb_trim`` are bench
 diodes of 2 fins, each fed with 20 uA/``res_scale``. Every code pin is driven
 through 1 kOhm from a PWL level source with 10 ps edges. The edge path takes
