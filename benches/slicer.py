@@ -157,8 +157,21 @@ def main(argv=None):
                 header_text, header_file)
     sampling = offset.read_sampling(table)
 
+    # trim settling after pd falls, every seed at codes +31 and -31, parked
+    entries = [(name, sign, 31) for name in names for sign in (0, 1)]
+    size = 2 * offset.SETTLE_GROUP * 2
+    parts = [entries[start:start + size] for start in range(0, len(entries), size)]
+    tasks = [(f"settle{number}",
+              lambda wave, part=part: offset.settle_deck(netlist_file, copies_text, part, wave))
+             for number, part in enumerate(parts)]
+    settles = [time for table, part in zip(run_all(tasks, folder, header_text, header_file, args.jobs), parts)
+               for time in offset.read_settle(table, part)]
+    print(f"trim settling after pd falls, parked slicers on a pd-released nb_trim line: worst "
+          f"{max(settles) * 1e9:.2f} ns, cpu {lane.cpu_seconds():.1f} s", flush=True)
+
     per_seed = []
-    print("seed  code  fail  before_mv  residual_mv  range_pos_mv  range_neg_mv  asymmetry_mv  step_min_mv")
+    print("seed  code  fail  before_mv  residual_mv  range_pos_mv  range_neg_mv  asymmetry_mv  step_min_mv  "
+          "midscale_lsb  settle_pos_ns  settle_neg_ns")
     for index, seed in enumerate(seeds):
         found = {0: before[index], 16: middle[2 * index], -16: middle[2 * index + 1],
                  31: ends[2 * index], -31: ends[2 * index + 1]}
@@ -167,17 +180,25 @@ def main(argv=None):
         print(f"{seed:4d}  {figures['final_code']:+4d}  {int(fails[index]):4d}  {figures['before'] * 1e3:+9.2f}  "
               f"{figures['residual'] * 1e3:+11.2f}  {figures['range_positive'] * 1e3:12.2f}  "
               f"{figures['range_negative'] * 1e3:12.2f}  {figures['asymmetry'] * 1e3:+12.2f}  "
-              f"{figures['step_min'] * 1e3:11.3f}")
+              f"{figures['step_min'] * 1e3:11.3f}  {figures['midscale']:+12.2f}  "
+              f"{settles[2 * index] * 1e9:13.2f}  {settles[2 * index + 1] * 1e9:13.2f}")
 
     result = offset.summary(per_seed)
+    probability, cover_positive, cover_negative = offset.untrimmable(
+        [entry["before"] for entry in per_seed], [entry["range_positive"] for entry in per_seed],
+        [entry["range_negative"] for entry in per_seed])
     if args.table:
         write_table(args.table, args.corner, result["residual_mv"], len(seeds))
         print(f"wrote {args.corner} into {args.table}", flush=True)
     for key in ("samples", "residual_mv", "residual_worst_mv", "trim_range_mv", "before_sigma_mv",
-                "before_worst_mv", "step_min_mv", "range_asymmetry_mv"):
+                "before_worst_mv", "step_min_mv", "range_asymmetry_mv", "midscale_lsb", "midscale_low_lsb"):
         value = result[key]
         print(f"{key} = {value}" if key == "samples" else f"{key} = {value:.3f}")
     print(f"cal_fail = {sum(fails)}")
+    print(f"coverage_positive_sigma = {cover_positive:.3f}")
+    print(f"coverage_negative_sigma = {cover_negative:.3f}")
+    print(f"untrimmable = {probability:.3e}")
+    print(f"trim_settle_ns = {max(settles) * 1e9:.3f}")
     print(f"sampling_ps = {sampling * 1e12:.2f}")
     print(f"cpu_s = {lane.cpu_seconds():.1f}")
     difference = abs(result["residual_mv"] - table_entry(args.table or TABLE, args.corner))

@@ -1,6 +1,7 @@
 """Slicer offset, trim search and trim range over fixed mismatch seeds."""
 
 import numpy as np
+from scipy.stats import norm
 
 from imphase import measure as wave
 from imphase import mismatch, spice
@@ -16,14 +17,13 @@ SOURCE_OHM = 160
 PARK_RELEASE = 10e-12
 
 # The offset before trim and the residual are searched over +-128 mV down to
-# 0.125 mV steps. Codes +-16 and +-31 are searched over +-256 mV, because
-# the trim range of a seed can be more than twice its nominal value, down to
-# 1 and 0.5 mV, which is enough for the range and for a step over 15 or 16
-# codes.
+# 0.125 mV steps. Codes +-16 are searched over +-256 mV down to 1 mV, and codes
+# +-31 over +-320 mV down to 0.625 mV, because a seed's offset adds to its
+# range of about 170 mV.
 TRIP_WARMUP = 1
 FINE = (64e-3, 10)
 MIDDLE = (128e-3, 8)
-RANGE = (128e-3, 9)
+RANGE = (160e-3, 9)
 TRIP_CODES = (0, 16, -16, 31, -31)
 RUN_STEP = 2e-12
 CHUNK = 5
@@ -43,6 +43,20 @@ SAMPLE_RANGE = 18.0
 # rail-to-rail edge at tt, so it is carried as 0.19 fF. The devices themselves
 # cost a third of the run time.
 DEMUX_PIN = 0.19e-15
+
+# Trim settling after pd falls, on parked slicers with the clock held low.
+# Each group of four slicers shares one nb_trim line that a 2-fin device holds
+# at vss while pd is high, as in the bias block, fed by an ideal 20 uA.
+SETTLE_PD = 1e-9
+SETTLE_STOP = 25e-9
+SETTLE_STEP = 20e-12
+SETTLE_TAIL = 5e-9
+SETTLE_GROUP = 4
+
+# A probability of an untrimmable offset, and the middle code's share of the
+# range in steps from a binary DAC's 16/31
+UNTRIMMABLE_MAX = 1e-5
+MIDDLE_SHARE = 16 / 31
 
 # calibration: sign, five magnitude bits, final check
 SEARCH_STEPS = 7
@@ -276,6 +290,49 @@ def sampling_deck(netlist_file, waveform_file):
     return "\n".join(lines + closing_lines(SAMPLE_STEP, stop, probes, waveform_file)) + "\n"
 
 
+def settle_deck(netlist_file, copies_text, entries, waveform_file):
+    """Parked slicers whose nb_trim lines are released when pd falls at SETTLE_PD.
+
+    entries holds (subckt, sign, magnitude) for each slicer. The clock is held
+    low and park high, so the trim pair draws nothing and only the trim unit
+    and its resistors move.
+    """
+    lines = ["* slicer trim settling after pd falls, clocks held low"]
+    lines += [f".include {netlist_file}", "", copies_text]
+    lines += [
+        "",
+        "* supplies and pd, through a 1 kOhm register output",
+        "Vdd vdd 0 {vdd}",
+        "Vhi hi 0 {vdd}",
+        "Vlo lo 0 0",
+        f"Vpd pd_src 0 pwl(0 {{vdd}} {SETTLE_PD * 1e9:g}n {{vdd}} {SETTLE_PD * 1e9 + 0.02:g}n 0)",
+        "Rpd pd_src pd 1k",
+        "* CTLE common mode on every input",
+        ".param vcm={0.5 + (vdd - 0.7)*0.857}",
+        "Vin in 0 {vcm}",
+    ]
+    for group in range((len(entries) + SETTLE_GROUP - 1) // SETTLE_GROUP):
+        lines += [
+            "",
+            f"* nb_trim line {group}, held at vss while pd is high",
+            f"Ib{group} vdd nb{group} {{20u/res_scale}}",
+            f"Nb{group} nb{group} nb{group} 0 0 nmos_lvt l=20n nfin=2 asej={{2*27n*34n}} adej={{2*27n*34n}} "
+            "psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)}",
+            f"Noff{group} nb{group} pd 0 0 nmos_lvt l=20n nfin=2 asej={{2*27n*34n}} adej={{2*27n*34n}} "
+            "psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)}",
+            wire(f"nb{group}", 5),
+        ]
+    probes = ["v(vdd)"]
+    for index, (subckt, sign, magnitude) in enumerate(entries):
+        levels = trim_levels(sign, magnitude)
+        pins = " ".join("hi" if level else "lo" for level in levels)
+        lines += [f"X{index} in in lo q{index} qb{index} {pins} nb{index // SETTLE_GROUP} hi vdd 0 {subckt}"]
+        probes += [f"v(x{index}.vtb)", f"v(x{index}.vta)"]
+    lines += ["", "* 1 GOhm on every node, as the other slicer decks", ".option rshunt=1e9"]
+    lines += spice.transient_lines(SETTLE_STEP / 2, SETTLE_STOP, probes, waveform_file, SETTLE_STEP)
+    return "\n".join(lines) + "\n"
+
+
 # reading
 def supply(table):
     vdd = np.asarray(table["v(vdd)"], dtype=float)
@@ -380,6 +437,48 @@ def read_sampling(table):
     return float(start + SAMPLE_REF + offset * 1e-12 + lag - clock[0])
 
 
+def settle_time(t, difference, event, steps=31):
+    """Time (s) from event after which difference stays within a quarter step of its final value.
+
+    The final value is that at the end of the run and a step is its magnitude
+    over steps. The last SETTLE_TAIL of the run must already lie within a
+    twentieth of a step of the final value, or the run is too short to tell.
+    """
+    t, difference = wave.checked_waveform(t, difference)
+    if t[0] > event or t[-1] < event + 2 * SETTLE_TAIL:
+        raise ValueError("the run does not span the event and the settled tail")
+    final = float(difference[-1])
+    step = abs(final) / steps
+    if not step > 0:
+        raise ValueError("no trim voltage at the end of the run")
+    tail = t >= t[-1] - SETTLE_TAIL
+    if np.max(np.abs(difference[tail] - final)) > step / 20:
+        raise ValueError("the trim voltage still moves at the end of the run")
+    after = t >= event
+    outside = np.flatnonzero(after & (np.abs(difference - final) > step / 4))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= t.size:
+        raise ValueError("the trim voltage ends outside a quarter step")
+    return float(t[last + 1] - event)
+
+
+def read_settle(table, entries):
+    """Settling time (s) of each slicer of a settle run, with its differential trim voltage's sign checked."""
+    supply(table)
+    times = []
+    for index, (_, sign, magnitude) in enumerate(entries):
+        difference = table[f"v(x{index}.vtb)"] - table[f"v(x{index}.vta)"]
+        final = float(difference[-1])
+        want = np.sign(code_value(sign, magnitude))
+        if want != 0 and np.sign(final) != want:
+            raise spice.SpiceError(f"slicer {index} at code {code_value(sign, magnitude):+d} ends at "
+                                   f"{final * 1e3:+.1f} mV, the wrong sign")
+        times.append(settle_time(table["time"], difference, SETTLE_PD))
+    return times
+
+
 # figures
 def seed_figures(trips, final_code, residual):
     """Figures of one seed from its trip points (V) at TRIP_CODES and at its final code."""
@@ -392,6 +491,11 @@ def seed_figures(trips, final_code, residual):
     negative = trips[0] - trips[-31]
     segments = ((0, 16), (16, 31), (0, -16), (-16, -31))
     steps = [(trips[high] - trips[low]) / (high - low) for low, high in segments]
+    if not (positive > 0 and negative > 0):
+        raise ValueError("a code +-31 moves the trip point the wrong way")
+    middle = [(trips[16] - trips[0]) / positive, (trips[0] - trips[-16]) / negative]
+    if not all(np.isfinite(middle)):
+        raise ValueError("no share of the range at code 16")
     return {
         "before": trips[0],
         "residual": residual,
@@ -400,6 +504,7 @@ def seed_figures(trips, final_code, residual):
         "range_negative": negative,
         "asymmetry": positive - negative,
         "step_min": min(steps),
+        "midscale": min((share - MIDDLE_SHARE) * 31 for share in middle),
     }
 
 
@@ -425,4 +530,30 @@ def summary(per_seed):
         "before_worst_mv": worst(before) * 1e3,
         "step_min_mv": min(entry["step_min"] for entry in per_seed) * 1e3,
         "range_asymmetry_mv": worst([entry["asymmetry"] for entry in per_seed]) * 1e3,
+        "midscale_lsb": worst([entry["midscale"] for entry in per_seed]),
+        "midscale_low_lsb": min(entry["midscale"] for entry in per_seed),
     }
+
+
+def untrimmable(before, range_positive, range_negative):
+    """Probability that an offset before trim lies beyond the trim range in its direction.
+
+    Normals are fitted to the offsets before trim and to each direction's
+    range (magnitudes). A positive offset, a trip point above zero, needs a
+    negative code, so it is covered by range_negative, and a negative offset
+    by range_positive. Returns the probability and the coverage of positive
+    and negative offsets in sigma.
+    """
+    fits = []
+    for values in (before, range_positive, range_negative):
+        values = np.asarray(values, dtype=float).ravel()
+        if values.size < 3 or not np.all(np.isfinite(values)):
+            raise ValueError("need three or more finite values for each fit")
+        fits.append((float(values.mean()), float(values.std(ddof=1))))
+    if fits[1][0] <= 0 or fits[2][0] <= 0:
+        raise ValueError("a mean range is not positive")
+    (mean, sigma), (mean_pos, sigma_pos), (mean_neg, sigma_neg) = fits
+    cover_positive = (mean_neg - mean) / np.hypot(sigma, sigma_neg)
+    cover_negative = (mean_pos + mean) / np.hypot(sigma, sigma_pos)
+    probability = float(norm.sf(cover_positive) + norm.sf(cover_negative))
+    return probability, float(cover_positive), float(cover_negative)

@@ -22,11 +22,12 @@ ASSUMPTIONS = {
     "residual_v": (12e-3, "the specification's limit on the slicer residual after trim, for a lock run "
                           "given no residual; the model bench takes each corner's worst measured residual "
                           "from the slicer bench's table"),
-    "offset_before_trim_rms_v": (23.6e-3, "spread of the slicer offsets that calibration starts from, drawn "
+    "offset_before_trim_rms_v": (26.6e-3, "spread of the slicer offsets that calibration starts from, drawn "
                                           "unclipped so that an offset beyond its trim range ends in cal_fail, "
                                           "and held by row model_offset_sigma at or above the sample sigma of "
-                                          "bench slicer's 20 seeds in the same run at every corner (22.88, 23.57 "
-                                          "and 23.33 mV at tt, ss and ff in the clean-clone CI run at e82cb49)"),
+                                          "bench slicer's 20 seeds in the same run at every corner (25.05, 26.48 "
+                                          "and 25.17 mV at tt, ss and ff on the resistor-referenced trim, "
+                                          "doc/notes/slicer_bench.rst)"),
     "spacing_error_s": (4.0e-12, "data-to-edge spacing error of the clock paths at 3 sigma that the slicer "
                                  "mask allows for path mismatch, applied to both edge clocks with either sign "
                                  "in the lock runs and held by row model_spacing at or above the larger pair "

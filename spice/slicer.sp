@@ -8,13 +8,13 @@ Npair_p xp inp tail vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*3
 Npair_n xn inn tail vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ matches Npair_p
 
 * trim pair, gates on the trim voltages
-Natail atail clk vss vss nmos_slvt l=20n nfin=12 asej={12*27n*34n} adej={12*27n*34n} psej={2*(12*27n+34n)} pdej={2*(12*27n+34n)} $ same current density as Ntail
-Naux_p xp vta atail vss nmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ gm ratio to the input pair sets the step
-Naux_n xn vtb atail vss nmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ matches Naux_p
+Natail atail clk vss vss nmos_slvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ same current density as Ntail
+Naux_p xp vta atail vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ gm ratio to the input pair sets the step
+Naux_n xn vtb atail vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ matches Naux_p
 
 * regeneration
-Ncross_p lp ln xp vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ regeneration gain
-Ncross_n ln lp xn vss nmos_slvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ matches Ncross_p
+Ncross_p lp ln xp vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ regeneration gain, 10 fins to hold its share of the offset before trim
+Ncross_n ln lp xn vss nmos_slvt l=20n nfin=10 asej={10*27n*34n} adej={10*27n*34n} psej={2*(10*27n+34n)} pdej={2*(10*27n+34n)} $ matches Ncross_p
 Npcross_p lp ln vdd vdd pmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ pulls the losing side back to vdd
 Npcross_n ln lp vdd vdd pmos_slvt l=20n nfin=6 asej={6*27n*34n} adej={6*27n*34n} psej={2*(6*27n+34n)} pdej={2*(6*27n+34n)} $ matches Npcross_p
 
@@ -62,52 +62,56 @@ Ninv1 trim1b trim1 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34
 Npinv0 trim0b trim0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
 Ninv0 trim0b trim0 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ minimum, static
 
-* trim unit, nb_trim divided by 10 twice into ntrim, mirrored once more into ptrim
-Ntref tref_p nb_trim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 10 uA from the bias line
-Nptref_d tref_p tref_p vdd vdd pmos_lvt l=20n nfin=160 asej={160*27n*34n} adej={160*27n*34n} psej={2*(160*27n+34n)} pdej={2*(160*27n+34n)} $ 10 uA, wide because a threshold shift moves a weak-inversion current exponentially
-Nptref_m ntrim tref_p vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ 1 uA, a tenth of Nptref_d
-Ntrim_d ntrim ntrim vss vss nmos_lvt l=20n nfin=160 asej={160*27n*34n} adej={160*27n*34n} psej={2*(160*27n+34n)} pdej={2*(160*27n+34n)} $ 1 uA, 16 fins for each 0.1 uA unit as in the banks
-Ntrim_m ptrim ntrim vss vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ 0.1 uA, one unit
-Nptrim_d ptrim ptrim vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ 0.1 uA, one unit
+* trim enable, off while pd holds nb_trim at vss
+Ren vdd enb {200k*res_scale}
+Nen enb nb_trim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ sinks up to 10 uA against the pull-up's 3.5 uA
+Npsw rtop enb vdd vdd pmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ a few hundred Ohm against Rref_a
+Noff ng enb vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ holds the bank gates at vss while off
 
-* trim voltages about vc, 0.71 vdd to sit near the CTLE common mode
-Rtop vdd vc {40k*res_scale}
-Rbot vc vss {100k*res_scale}
-Rta vc vta {12.5k*res_scale}
-Rtb vc vtb {12.5k*res_scale}
+* full-scale reference
+* The replica runs at the bank's current density on the weight-8 resistor, so
+* ng less a bank device's Vgs is each bank resistor's drop, and the full-scale
+* current is vdd less one Vgs over resistors.
+Rref_a rtop ng {94k*res_scale}
+Nrep ng ng sr vss nmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ same fins a unit as the bank, so the same Vgs, and 32 fins to keep its mismatch small
+Rref_b sr vss {62.5k*res_scale}
+
+* trim voltages about vc, which carries the whole full-scale current at every code
+Rtop vdd vc {6k*res_scale}
+Rta vc vta {23k*res_scale}
+Rtb vc vtb {23k*res_scale}
 * hold the trim voltages against the kick of the trim pair at each clock edge
-Cta vta vss {40f*cap_scale}
-Ctb vtb vss {40f*cap_scale}
+Cta vta vss {30f*cap_scale}
+Ctb vtb vss {30f*cap_scale}
 Cvc vc vss {40f*cap_scale}
 
-* push-pull binary banks, sourcing into one trim node and sinking from the other
-* The bit switches are rvt because lvt switches, off at code 0, leaked enough at
-* 125 C to shift codes +0 and -0 apart by 0.9 mV.
-Npdac0 p0 ptrim vdd vdd pmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 1, 16 fins a unit
-Npbit0 psum trim0b p0 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Nndac0 n0 ntrim vss vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 1, 16 fins a unit
-Nnbit0 nsum trim0 n0 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Npdac1 p1 ptrim vdd vdd pmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ weight 2, 16 fins a unit
-Npbit1 psum trim1b p1 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Nndac1 n1 ntrim vss vss nmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ weight 2, 16 fins a unit
-Nnbit1 nsum trim1 n1 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Npdac2 p2 ptrim vdd vdd pmos_lvt l=20n nfin=64 asej={64*27n*34n} adej={64*27n*34n} psej={2*(64*27n+34n)} pdej={2*(64*27n+34n)} $ weight 4, 16 fins a unit
-Npbit2 psum trim2b p2 vdd pmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Nndac2 n2 ntrim vss vss nmos_lvt l=20n nfin=64 asej={64*27n*34n} adej={64*27n*34n} psej={2*(64*27n+34n)} pdej={2*(64*27n+34n)} $ weight 4, 16 fins a unit
-Nnbit2 nsum trim2 n2 vss nmos_rvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ rvt, leaks little at 125 C
-Npdac3 p3 ptrim vdd vdd pmos_lvt l=20n nfin=128 asej={128*27n*34n} adej={128*27n*34n} psej={2*(128*27n+34n)} pdej={2*(128*27n+34n)} $ weight 8, 16 fins a unit
-Npbit3 psum trim3b p3 vdd pmos_rvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ rvt, leaks little at 125 C
-Nndac3 n3 ntrim vss vss nmos_lvt l=20n nfin=128 asej={128*27n*34n} adej={128*27n*34n} psej={2*(128*27n+34n)} pdej={2*(128*27n+34n)} $ weight 8, 16 fins a unit
-Nnbit3 nsum trim3 n3 vss nmos_rvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ rvt, leaks little at 125 C
-Npdac4 p4 ptrim vdd vdd pmos_lvt l=20n nfin=256 asej={256*27n*34n} adej={256*27n*34n} psej={2*(256*27n+34n)} pdej={2*(256*27n+34n)} $ weight 16, 16 fins a unit
-Npbit4 psum trim4b p4 vdd pmos_rvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ rvt, leaks little at 125 C
-Nndac4 n4 ntrim vss vss nmos_lvt l=20n nfin=256 asej={256*27n*34n} adej={256*27n*34n} psej={2*(256*27n+34n)} pdej={2*(256*27n+34n)} $ weight 16, 16 fins a unit
-Nnbit4 nsum trim4 n4 vss nmos_rvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ rvt, leaks little at 125 C
-* A positive code raises vtb above vta, so inp needs more drive to win.
-Npsign_b vtb trim5 psum vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
-Npsign_a vta trim5b psum vdd pmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
-Nsign_a vta trim5b nsum vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
-Nsign_b vtb trim5 nsum vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ sign switch
+* binary bank, each branch degenerated by its own resistor and steered to won or dumped into vc
+* A branch's current is its resistor's drop of about 0.2 V over the resistor,
+* so a threshold shift moves it by the shift over 0.2 V rather than
+* exponentially, and the branches run near 0.1 uA a fin.
+Ndac0 d0 ng s0 vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ weight 1, 4 fins a unit
+Rdac0 s0 vss {500k*res_scale}
+Non0 won trim0 d0 vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 0.4 uA, a small drop
+Ndump0 vc trim0b d0 vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ matches Non0
+Ndac1 d1 ng s1 vss nmos_lvt l=20n nfin=8 asej={8*27n*34n} adej={8*27n*34n} psej={2*(8*27n+34n)} pdej={2*(8*27n+34n)} $ weight 2, 4 fins a unit
+Rdac1 s1 vss {250k*res_scale}
+Non1 won trim1 d1 vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 0.8 uA, a small drop
+Ndump1 vc trim1b d1 vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ matches Non1
+Ndac2 d2 ng s2 vss nmos_lvt l=20n nfin=16 asej={16*27n*34n} adej={16*27n*34n} psej={2*(16*27n+34n)} pdej={2*(16*27n+34n)} $ weight 4, 4 fins a unit
+Rdac2 s2 vss {125k*res_scale}
+Non2 won trim2 d2 vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ 1.6 uA, a small drop
+Ndump2 vc trim2b d2 vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ matches Non2
+Ndac3 d3 ng s3 vss nmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ weight 8, 4 fins a unit
+Rdac3 s3 vss {62.5k*res_scale}
+Non3 won trim3 d3 vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ 3.2 uA, a small drop
+Ndump3 vc trim3b d3 vss nmos_lvt l=20n nfin=2 asej={2*27n*34n} adej={2*27n*34n} psej={2*(2*27n+34n)} pdej={2*(2*27n+34n)} $ matches Non3
+Ndac4 d4 ng s4 vss nmos_lvt l=20n nfin=64 asej={64*27n*34n} adej={64*27n*34n} psej={2*(64*27n+34n)} pdej={2*(64*27n+34n)} $ weight 16, 4 fins a unit
+Rdac4 s4 vss {31.25k*res_scale}
+Non4 won trim4 d4 vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ 6.4 uA, a small drop
+Ndump4 vc trim4b d4 vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ matches Non4
+* A positive code sinks from vta, so vtb sits above vta and inp needs more drive to win.
+Nsign_a vta trim5b won vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ carries up to 12 uA
+Nsign_b vtb trim5 won vss nmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ matches Nsign_a
 
 * inner wire loads
 Cw_tail tail vss {0.15f*cap_scale*wire_scale}
@@ -127,23 +131,23 @@ Cw_trim3b trim3b vss {0.15f*cap_scale*wire_scale}
 Cw_trim2b trim2b vss {0.15f*cap_scale*wire_scale}
 Cw_trim1b trim1b vss {0.15f*cap_scale*wire_scale}
 Cw_trim0b trim0b vss {0.15f*cap_scale*wire_scale}
-Cw_tref_p tref_p vss {0.15f*cap_scale*wire_scale}
-Cw_ntrim ntrim vss {0.15f*cap_scale*wire_scale}
-Cw_ptrim ptrim vss {0.15f*cap_scale*wire_scale}
 Cw_vc vc vss {0.15f*cap_scale*wire_scale}
 Cw_vta vta vss {0.15f*cap_scale*wire_scale}
 Cw_vtb vtb vss {0.15f*cap_scale*wire_scale}
-Cw_psum psum vss {0.15f*cap_scale*wire_scale}
-Cw_nsum nsum vss {0.15f*cap_scale*wire_scale}
-Cw_p0 p0 vss {0.15f*cap_scale*wire_scale}
-Cw_p1 p1 vss {0.15f*cap_scale*wire_scale}
-Cw_p2 p2 vss {0.15f*cap_scale*wire_scale}
-Cw_p3 p3 vss {0.15f*cap_scale*wire_scale}
-Cw_p4 p4 vss {0.15f*cap_scale*wire_scale}
-Cw_n0 n0 vss {0.15f*cap_scale*wire_scale}
-Cw_n1 n1 vss {0.15f*cap_scale*wire_scale}
-Cw_n2 n2 vss {0.15f*cap_scale*wire_scale}
-Cw_n3 n3 vss {0.15f*cap_scale*wire_scale}
-Cw_n4 n4 vss {0.15f*cap_scale*wire_scale}
 
+Cw_enb enb vss {0.15f*cap_scale*wire_scale}
+Cw_rtop rtop vss {0.15f*cap_scale*wire_scale}
+Cw_ng ng vss {0.15f*cap_scale*wire_scale}
+Cw_sr sr vss {0.15f*cap_scale*wire_scale}
+Cw_s0 s0 vss {0.15f*cap_scale*wire_scale}
+Cw_s1 s1 vss {0.15f*cap_scale*wire_scale}
+Cw_s2 s2 vss {0.15f*cap_scale*wire_scale}
+Cw_s3 s3 vss {0.15f*cap_scale*wire_scale}
+Cw_s4 s4 vss {0.15f*cap_scale*wire_scale}
+Cw_won won vss {0.15f*cap_scale*wire_scale}
+Cw_d0 d0 vss {0.15f*cap_scale*wire_scale}
+Cw_d1 d1 vss {0.15f*cap_scale*wire_scale}
+Cw_d2 d2 vss {0.15f*cap_scale*wire_scale}
+Cw_d3 d3 vss {0.15f*cap_scale*wire_scale}
+Cw_d4 d4 vss {0.15f*cap_scale*wire_scale}
 .ends slicer

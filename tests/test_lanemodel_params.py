@@ -202,8 +202,8 @@ def test_duty_error_covers_the_measured_mismatch_with_its_source():
     ("duty_error_s", 3.66, 1e-12, 0.04),
     ("spacing_error_s", 3.96, 1e-12, 0.04),
     ("spacing_error_s", 4.5, 1e-12, -0.5),
-    ("offset_before_trim_rms_v", 22.88, 1e-3, 0.72),
-    ("offset_before_trim_rms_v", 30.0, 1e-3, -6.4),
+    ("offset_before_trim_rms_v", 26.48, 1e-3, 0.12),
+    ("offset_before_trim_rms_v", 30.0, 1e-3, -3.4),
 ])
 def test_excess_is_the_constant_less_the_measurement(name, measured, unit, left):
     print(f"{name} less {measured:g} measured: {left:+g}")
