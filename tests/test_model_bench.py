@@ -142,13 +142,13 @@ def test_lock_run_with_failed_calibration_counts_no_bits(monkeypatch, capsys):
 
 
 def test_drawn_offsets_beyond_the_range_are_named(capsys):
-    print("seeds 1 to 3 on the synthetic set: seed 2's d0 at +70.2 mV lies beyond 55.8 mV")
+    print("seeds 1 to 3 on the synthetic set: seed 2's d0 at +79.1 mV lies beyond 55.8 mV")
     beyond = bench.drawn_offsets(bench.load(CASE), range(1, 4))
     output = capsys.readouterr().out
     assert beyond == [2]
     assert "trim range of the model at tt: -55.80 to +55.80 mV" in output
-    assert "seed 2: offsets before trim d0 +70.18" in output and "beyond the trim range on d0" in output
-    assert "seed 1: offsets before trim d0 +37.74" in output
+    assert "seed 2: offsets before trim d0 +79.10" in output and "beyond the trim range on d0" in output
+    assert "seed 1: offsets before trim d0 +42.54" in output
 
 
 def with_entries(path, **entries):

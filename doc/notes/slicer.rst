@@ -11,23 +11,37 @@ whole clock period. The latch nodes ``qi`` and ``qbi`` drive only each other and
 one inverter each, and the inverters drive the pins (``q`` from ``qbi``, ``qb``
 from ``qi``).
 
-The offset trim is a second, smaller input pair (6 fins against 10, on its own
-clocked tail of 12 fins) whose gates sit on the trim voltages ``vta`` (beside
-``inp``) and ``vtb`` (beside ``inn``). Both are tied through 12.5 kOhm to
-``vc``, a divider at 0.71 ``vdd`` that follows the CTLE common mode from corner
-to corner. A PMOS bank sources the code current into one trim node and an NMOS
-bank sinks the same current from the other, so ``vc`` carries no code current
-and the common mode of the trim pair stays put. The banks are binary (1, 2, 4, 8
-and 16 units), switched by ``trim4`` to ``trim0``, and ``trim5`` steers them. The
-unit is ``nb_trim`` (10 uA a fin) divided by 10 twice in a local mirror into
-0.1 uA. The mirror and bank devices are wide for their currents (a bank unit
-has 16 fins, weight 16 has 256, and the mirror diodes 160), because they work
-in weak inversion, where a threshold shift moves the current exponentially.
-Because the unit follows 1/``res_scale`` and the resistors follow
-``res_scale``, the trim voltage step holds over corners (5.63 mV at the trim
-gates at ss), and the trip step is that voltage times the ratio of the two
-pairs' gm. The nominal trip step is 2.68 mV at tt, and codes +31 and -31 trip
-at +81.0 and -81.0 mV (the trim run of bench ``model`` at tt).
+The offset trim is a second, smaller input pair (8 fins against 10, on its own
+clocked tail of 16 fins) whose gates sit on the trim voltages ``vta`` (beside
+``inp``) and ``vtb`` (beside ``inn``). Both are tied through 23 kOhm to ``vc``,
+which 6 kOhm from ``vdd`` holds about 75 mV below ``vdd``. A binary current DAC
+sinks the code current from one trim node, ``vta`` for a positive code and
+``vtb`` for a negative one, and every bank that is off dumps its current into
+``vc`` instead. ``vc`` therefore carries the whole full-scale current at every
+code, so it does not move with the code, and the trim node that carries no
+code current stays at ``vc``.
+
+Each bank is an ``lvt`` device with 4 fins a unit (4 to 64 fins) on the gate
+line ``ng``, with its own source resistor (500 kOhm over its weight). A replica
+of 32 fins on the weight-8 resistor, fed from ``vdd`` through 94 kOhm, sets
+``ng``. Because the replica runs at the banks' current density, every bank
+resistor carries the replica's drop of about 0.2 V, and the full-scale current
+is ``vdd`` less one ``Vgs`` over a resistor ratio. A threshold shift of a bank
+device therefore moves its current by the shift over 0.2 V, not exponentially
+as in a weak-inversion mirror. The full-scale current is about 12.4 uA
+(0.4 uA a unit), the same at every corner within a few percent, because
+``vdd`` and ``Vgs`` move together across the corners and ``res_scale`` cancels
+between the bank resistors and the trim resistors. The bit switches steer each
+bank to ``won`` or to ``vc``, and the two sign switches take ``won`` to ``vta``
+or ``vtb``.
+
+``nb_trim`` now only enables the trim. Its level turns on ``Nen``, which pulls
+``enb`` low against 200 kOhm, so ``Npsw`` feeds the replica and ``Noff``
+releases ``ng``. With ``pd`` high the bias block holds ``nb_trim`` at ``vss``,
+``enb`` rises to ``vdd``, ``Noff`` holds ``ng`` at ``vss``, and the DAC, the
+replica and the pull-up draw no current. The trim unit draws about 19 uA a
+slicer while enabled (12.4 uA in the DAC, 3.2 uA in the replica and 3.5 uA in
+the pull-up), against 16 to 22 uA for the mirror design it replaces.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +59,7 @@ at +81.0 and -81.0 mV (the trim run of bench ``model`` at tt).
    * - ``trim4`` to ``trim0``
      - magnitude, 0 to 31
    * - ``nb_trim``
-     - bias line, 10 uA a fin
+     - bias line, enables the trim while biased, held at ``vss`` while ``pd`` is high
    * - ``park``
      - high resets the latch (``q`` low, ``qb`` high), asserted only while ``clk`` is low
 
@@ -66,120 +80,73 @@ point. The reset latch conducts nothing but leakage. With ``park`` low the
 slicer works as before, and the only load added to the latch is the drain of
 ``Npark`` on ``qi``.
 
-The trim divider and, while ``nb_trim`` is biased, the trim mirror stay on in
-park. They set the trim voltages, which take several nanoseconds to return from
-a rail (the divider and its capacitors alone have a time constant of about
-3.5 ns), while the lane compares data 1.8 ns after ``park`` falls. With ``pd``
-high the bias block holds ``nb_trim`` at ``vss``, so an idle slicer draws its
-divider current and leakage only.
+While ``nb_trim`` is biased the trim unit stays on in park, so the trim
+voltages hold their values while the lane compares data 1.8 ns after ``park``
+falls. With ``pd`` high the bias block holds ``nb_trim`` at ``vss``, the trim
+unit is off, ``vc``, ``vta`` and ``vtb`` sit at ``vdd``, and an idle slicer
+draws leakage only.
 
 Trim settling
 -------------
 
-The trim unit runs on 0.1 to 1 uA, and its mirror and bank gates are wide, so
-``ptrim`` and ``ntrim`` settle slowly. The logic gives the trim voltages two
-intervals (``doc/logic.rst``). After each code change of
-calibration the sequencer waits ``cal_settle`` (16 ``clk_ctl`` cycles, 16 ns)
-before it asks for the 64 decisions, and the decisions it counts are all taken
-later than that less the 4 to 5 ns that they spend in the demux and the word
-pipeline. At resume the trims hold their stored codes while ``pd`` is high, and
-``nb_trim`` is at ``vss``, so the whole mirror starts from off. ``park`` falls
-``bias_wait`` (10 ns) after ``pd``, and ``div_rst`` 3 cycles later, so the
-clocks start and the first decision is taken about 13 ns after ``pd`` falls.
+The logic gives the trim voltages two intervals (``doc/logic.rst``). After each
+code change of calibration the sequencer waits ``cal_settle`` (16 ``clk_ctl``
+cycles, 16 ns) before it asks for the 64 decisions. At resume the trims hold
+their stored codes while ``pd`` is high, ``nb_trim`` is at ``vss`` and the trim
+unit is off, so the trim voltages start from ``vdd``. ``park`` falls
+``bias_wait`` (10 ns by default) after ``pd``.
 
-``slicer_settle.sp`` measures both. Five slicers on a ``nb_trim`` line
-as in bench ``slicer`` (a 2-fin diode on 20 uA/``res_scale``) are clocked at
-8 GHz with a zero input and change code 4 ns into the run. Four slicers on the
-bias block's ``nb_trim`` hold codes +31, -31, +16 and +1, ``pd`` falls 4 ns into
-the run, ``park`` 10 ns later, and their clock starts 13 ns after ``pd``. The
-deck averages the differential trim voltage ``v(vtb) - v(vta)`` over each clock
-period and gives the time after the event at which it last lay more than a
-quarter of a step from its mean over the last 10 ns of the 44 ns run. The
-step at the trim gates is 5.63 mV at ss (code +31 gives 174.6 mV).
+The trim unit has no slow node. When ``nb_trim`` rises, ``enb`` falls within
+a few hundred picoseconds, ``ng`` follows through 94 kOhm onto the bank gates
+(about 0.3 ns), and the bank currents then charge the trim nodes with the time
+constant of the trim resistors and capacitors (23 kOhm and 30 fF, 0.7 ns at tt
+and 1.0 ns at ss). A quarter step of code 31 is 1/124 of the final value, so
+the differential trim voltage settles in about five time constants.
 
-.. list-table:: Settling to a quarter step at ss (schematic, ``build/venv/bin/python3 -m imphase.spice benches/design/slicer_settle.sp --corner ss``, 936 s on one core)
+Bench ``slicer`` measures the settling after ``pd`` falls on every seed at
+codes +31 and -31 (``trim_settle_ns``, ``doc/notes/slicer_bench.rst``). Its
+slicers are parked with the clock low, and each group of four shares an
+``nb_trim`` line that a 2-fin device holds at ``vss`` while ``pd`` is high, as
+in the bias block, fed from an ideal 20 uA source. The bias block's own
+start-up is therefore not in that figure. ``slicer_resume.sp`` adds it. It
+holds the four slicers of a lane at codes +31, -31, +16 and +1 on the bias
+block's ``nb_trim`` with the clocks low, lets ``pd`` fall at 1 ns, and gives the
+time after ``pd`` falls at which the differential trim voltage last lay more
+than a quarter step of code 31 from its value at the end of the 25 ns run.
+
+.. list-table:: Settling after ``pd`` falls to a quarter step of code 31 (schematic, ``build/venv/bin/python3 -m imphase.spice benches/design/slicer_resume.sp --corner CORNER``, about 9 CPU s a run)
    :header-rows: 1
 
-   * - Event
-     - Settling
-     - Interval of the logic
-   * - Code 0 to +16 and 0 to -16
-     - 7.25 ns
-     - 16 ns (``cal_settle``)
-   * - Code +16 to +8
-     - 4.25 ns
-     - 16 ns
-   * - Code -16 to -24
-     - 5.13 ns
-     - 16 ns
-   * - Code +30 to +31
-     - 0.13 ns
-     - 16 ns
-   * - ``pd`` falls, codes +31 and -31
-     - 10.9 ns
-     - 13 ns (``bias_wait`` and 3 cycles)
-   * - ``pd`` falls, code +16
-     - 9.5 ns
-     - 13 ns
-   * - ``pd`` falls, code +1
-     - 4.9 ns
-     - 13 ns
-
-At ss the trims settle within both intervals. ss is not the slowest corner,
-however. The deck was run again at every corner with only slicers 0 (code 0
-to +16), 5 and 6 (``pd`` falls, codes +31 and -31), both on the nominal
-slicer and on seed 13 of bench ``slicer``, whose range is the smallest at ss
-and at tt (the seed copy of the bench's run at the corner, about 260 CPU s a
-run).
-
-.. list-table:: Settling to a quarter step, slicers 0, 5 and 6 (schematic)
-   :header-rows: 1
-
-   * - Slicer
-     - Corner
-     - Code 0 to +16
-     - ``pd`` falls, codes +31 and -31
-     - Step at the trim gates
-   * - Nominal
+   * - Code
      - tt
-     - 6.75 ns
-     - 27.25 ns
-     - 4.90 mV
-   * -
      - ss
-     - 7.25 ns
-     - 10.9 ns
-     - 5.63 mV
-   * -
      - ff
-     - 5.13 ns
-     - 23.5 ns
-     - 5.18 mV
-   * - Seed 13
-     - tt
-     - 12.4 ns
-     - 30 ns or more
-     - 2.79 mV
-   * -
-     - ss
-     - 8.25 ns
-     - 12.0 ns
-     - 4.23 mV
-   * -
-     - ff
-     - 10.0 ns
-     - 29.25 ns
-     - 2.67 mV
+   * - +31 and -31
+     - 5.50 ns
+     - 6.06 ns
+     - 4.02 ns
+   * - +16
+     - 4.20 ns
+     - 5.68 ns
+     - 2.88 ns
+   * - +1
+     - 2.40 ns
+     - 3.04 ns
+     - 1.72 ns
+   * - Trim voltage at code +31
+     - 284.5 mV
+     - 282.2 mV
+     - 289.9 mV
 
-After ``pd`` falls the trims miss the 13 ns interval at tt and ff. 13 ns after
-``pd`` falls the nominal slicer at code +31 is still 2.9 steps short at tt
-(about 8 mV at the input) and 1.7 steps at ff, and seed 13 is 5.5 and 4.1
-steps short. After a code change the nominal slicer settles in at most
-7.25 ns, but seed 13 at tt needs 12.4 ns, about as long as the logic's
-interval less the pipeline. The slowest cases decay with a time constant of
-about 6 ns and are not fully settled when the reference window of the 44 ns
-run begins, so their figures are somewhat short. This is the open entry under
-Design failures.
+With the bias block's start-up the nominal slicer settles about 0.5 ns later
+than on the bench's stand-in line (4.6 to 5.0 ns at tt over the seeds), and
+every case is inside the default ``bias_wait`` of 10 ns.
+
+A code change during calibration only moves bank currents between ``won`` and
+``vc`` while the DAC runs, so it settles with the same time constant of the
+trim nodes and no slower than the start after ``pd``. It was not measured
+separately on this design. ``slicer_settle.sp``, the clocked deck of the
+mirror design, still runs on the present netlist but was not run again.
 
 Design failures
 ---------------
@@ -329,37 +296,133 @@ settle within a quarter step 7.25 ns after a code change and 10.9 ns after
 at tt and ff (next entry). A trim whose step comes from resistor ratios rather
 than from a current mirror would not depend on the thresholds at all.
 
-**Trim slow to settle after pd falls (open).** With the widened mirror, the
-trim voltages at code +31 take 27.25 ns at tt and 23.5 ns at ff to come within
-a quarter step after ``pd`` falls, against the 13 ns that ``bias_wait`` and the
-divider release give, and seed 13 takes 30 ns at tt (Trim settling, above).
-The cause is ``ptrim``, the gate line of the PMOS bank. While ``pd`` is high
-the whole mirror is off and ``ptrim`` sits near ``vdd``. When ``pd`` falls its
-diode ``Nptrim_d`` carries one unit (0.1 uA) in 16 fins and must pull down the
-gates of 512 fins. At 125 C the step of ``ptrim`` is small (it sits 54 mV
-below ``vdd`` at ss), but at 25 C and -40 C it is larger, and a seed with a
-smaller unit is slower still. The first attempt, not applied yet, runs
-``Ntrim_m`` and ``Nptrim_d`` at 1 uA with 160 fins each, so the PMOS bank's
-unit is a tenth of the diode and ``ptrim`` is driven by ten times the
-current, for 0.9 uA more a slicer. On seed 13 at tt (the same deck, slicers 0,
-5 and 6, with the seed copy drawn on the changed netlist) it settles in
-12.0 ns after ``pd`` falls and 5.0 ns after the change to +16, against 30 ns
-and 12.4 ns before, and it is 0.13 steps short 13 ns after ``pd`` falls. The
-nominal slicer with it settles in 6.4 ns after ``pd`` falls and 2.6 ns after
-the change to +16 at ff, against 23.5 and 5.1 ns before (260 CPU s a run).
-Bench ``slicer`` on a copy of the project with it (``python3 benches/slicer.py
---corner CORNER``, schematic, 454 and 436 CPU s) gives a residual of 5.44 and
-5.81 mV and a smallest range of 45.4 and 43.2 mV at tt and ff, with no
-calibration failure. It still needs bench ``slicer`` at ss, this deck at every
-corner and the lanes to be run again before it is applied. A longer ``bias_wait`` (40 ns) would also cover
-the present design, at the cost of 30 ns in every resume.
+**Trim slow to settle after pd falls.** With the mirror and banks widened
+16 times, the trim voltages at codes +31 and -31 took 27.25 ns at tt and
+23.5 ns at ff (``slicer_settle.sp``, nominal slicer) to come within a quarter
+step after ``pd`` falls, and seed 13 of bench ``slicer`` took 30 ns or more at
+tt, against the 13 ns that ``bias_wait`` and the divider release give before
+the first decision. ss met it (10.9 ns). The cause was ``ptrim``, the gate line
+of the PMOS bank, whose 16-fin diode carried one 0.1 uA unit and had to pull
+down the gates of 512 fins when ``pd`` fell. Running ``Ntrim_m`` and
+``Nptrim_d`` at 1 uA brought seed 13 to 12.0 ns at tt but was not applied. The
+resistor-referenced DAC (next entries) has no such node and settles in 5 to
+6 ns over every seed and corner.
+
+**Trim range short of the offsets' tails.** The mirror design met the 40 mV
+row, but its ranges spread from about 43 to 112 mV over the 20 seeds, so a
+normal fitted to them and one to the offsets before trim put the probability
+that an offset lies beyond the range in its direction far above 1e-5. The
+trim was therefore rebuilt as a DAC whose full-scale current is a resistor
+ratio (the design above). The attempts on the way are listed below. The
+screens use the trip search of bench ``slicer`` on its 20 seed copies at codes
+0, +31 and -31 only (build/run/screen, about 45 CPU s a screen on two
+ngspice runs), and compute the probability as the bench does. All figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Offset sigma
+     - Range, positive and negative (mean and sigma)
+     - Probability
+   * - 6-fin trim pair, 25 kOhm, ``vc`` at 0.60 V, one source resistor for all banks, 2 fins a unit
+     - tt
+     - 23.3 mV
+     - 127.2 and 16.2, 125.9 and 15.6 mV
+     - 7.5e-6
+   * - 8-fin trim pair on a 16-fin tail, 14 kOhm
+     - tt
+     - 25.9 mV
+     - 127.4 and 14.8, 127.0 and 16.4 mV
+     - 2.9e-5
+   * - As above, 18 kOhm
+     - tt, ss, ff
+     - 25.9, 27.1, 26.1 mV
+     - 158.8 and 21.9, 156.0 and 22.0 mV at tt, 155.7 and 20.4, 154.5 and 23.8 mV at ss
+     - 3.9e-6, 1.2e-5, 7.2e-7
+   * - As above, 20 kOhm
+     - ss
+     - 27.1 mV
+     - 165.6 and 24.1, 165.5 and 26.0 mV
+     - 7.9e-6
+   * - As above with ``vc`` 0.03 V higher (``Rtop`` 3 kOhm), 18 kOhm
+     - ss
+     - 27.9 mV
+     - 155.1 and 20.5, 153.1 and 24.4 mV
+     - 2.2e-5
+
+With the 6-fin pair and 25 kOhm, shifting one group of devices at a time gave
+a range sigma of 2.4 to 2.8 mV from the trim unit, 10.3 to 13.1 mV from the
+trim pair and its tail, 8.1 to 9.0 mV from the input pair and its tail and 3.0
+to 3.2 mV from the cross pairs and precharge devices, so the mirror's spread
+was gone and the two pairs' gain now sets the range's spread.
+
+**Bank split in weak inversion.** The first cut of the new DAC had one source
+resistor for all five banks at 2 fins a unit (20 kOhm trim resistors, 8-fin
+trim pair). Its full scale held, but the split between the banks followed
+each bank's threshold exponentially, as in the mirror design, because every
+bank ran at 0.2 uA a fin. Bench ``slicer`` at tt gave a residual of 13.3 mV
+(seed 8 ended at code -5, with code -6 beyond its offset) against the 12 mV
+row, with an untrimmable probability of 2.0e-6 and a worst settling of
+3.90 ns (``python3 benches/slicer.py --corner tt``, 172.5 CPU s). Each bank now
+has its own source resistor, carrying the replica's 0.2 V, at 4 fins a unit.
+At tt that gave a residual of 5.94 mV and 2.8e-6 (186.5 CPU s), but at ss the
+probability was 2.0e-5, with a range sigma of 26 to 28 mV on a mean of 165 mV
+(pos and neg ranges correlated by 0.8, so a gain spread), and the middle code
+was 6.9 steps above 16/31.
+
+**Range spread from the pairs' gain at ss.** At ss the input pair works at a
+small overdrive, so at trip points of about 165 mV its transfer compresses and
+every gain error of the trim path is magnified. One group of devices at a time
+at ss (20 kOhm, 8-fin trim pair) gave a range sigma of 21 mV from the trim pair,
+21 mV from the input pair, 16 mV from the cross pairs and precharge devices,
+11 mV from the trim unit and 7.5 mV from the latch, and more range only
+raised the spread with it (23 kOhm: 1.2e-5, 26 kOhm: 1.1e-5). What helped was a
+smaller offset before trim and a better replica:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt at ss
+     - Offset sigma
+     - Range, positive and negative (mean and sigma)
+     - Probability
+   * - Cross NMOS 12 fins and PMOS 9 fins
+     - 25.9 mV
+     - 165.8 and 20.4, 170.1 and 29.8 mV
+     - 8.0e-6
+   * - Replica 32 fins
+     - 27.0 mV
+     - 162.3 and 24.4, 163.4 and 25.9 mV
+     - 1.0e-5
+   * - Both, 23 kOhm
+     - 25.9 mV
+     - 177.2 and 21.9, 182.1 and 28.9 mV
+     - 1.4e-6
+   * - Cross NMOS 12 and PMOS 6 fins, replica 32 fins, 23 kOhm
+     - 25.6 mV
+     - 178.4 and 24.4, 179.0 and 27.4 mV
+     - 1.1e-6
+   * - Cross NMOS 10 and PMOS 6 fins, replica 32 fins, 23 kOhm (applied)
+     - 26.0 mV
+     - 175.3 and 26.5, 177.3 and 28.9 mV
+     - 3.6e-6
+
+The cross PMOS at 9 fins left the slicer undecided at 1 mV at ss in
+``slicer_dynamic.sp`` (``ln`` still at 0.25 to 0.3 V when ``q`` was read), and
+with the cross NMOS at 12 fins clock-to-q at 1 mV rose from 59.7 to 68.4 ps at
+ss. With 10 fins it is 60.3 ps, as before the trim was replaced, so the
+applied design has 10 NMOS and 6 PMOS fins in the cross pairs.
 
 Figures
 -------
 
-All figures are from the schematic. The figures of this section and the park
-figures were measured before the trim unit's mirror and bank devices were
-widened, which changed no device outside the trim unit. The benches drive each input through
+All figures are from the schematic. The first table is of the present
+design. The tables after it and the park figures were measured on the mirror
+design, with a 6-fin trim pair on a 12-fin tail and 8-fin cross NMOS, and were
+not run again except where a row says so. The benches drive each input through
 160 Ohm with 12 fF at the pin, at the CTLE common mode of the corner (0.50 V at
 tt, 0.47 V at ss, 0.53 V at ff), clock each slicer from a pulse source through
 1 kOhm and three inverters, and load ``q`` with 4 fF (one demux input and 3 fF
@@ -371,6 +434,75 @@ trip point is found by bisection over noiseless transient runs on the decision
 of the third clock edge, with ``q`` low from the edge before. Each deck is run
 at one corner with ``build/venv/bin/python3 -m imphase.spice
 benches/design/DECK.sp --corner CORNER``.
+
+.. list-table:: Present design (``slicer_dynamic.sp`` about 3 CPU s a run, DC operating point of four slicers on one bench line, trip search of bench ``slicer`` on the nominal slicer, bench ``slicer`` runs of ``doc/notes/slicer_bench.rst``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Before the trim was replaced
+   * - Clock edge at ``clk``, 20-80 %
+     - 8.8 ps
+     - 14.4 ps
+     - 5.7 ps
+     - 8.6, 14.1 and 5.6 ps
+   * - Clock-to-q, 1 mV
+     - 40.9 ps
+     - 60.3 ps
+     - 29.8 ps
+     - 41.8, 60.3 and 30.4 ps
+   * - Clock-to-q, 10 mV
+     - 37.2 ps
+     - 53.6 ps
+     - 26.9 ps
+     - 37.7, 54.4 and 27.2 ps
+   * - Clock-to-q, 100 mV
+     - 33.6 ps
+     - 48.2 ps
+     - 24.2 ps
+     - 34.0, 48.8 and 24.5 ps
+   * - First output, 1 mV
+     - 33.7 ps
+     - 48.1 ps
+     - 24.9 ps
+     - 34.7, 47.7 and 25.6 ps
+   * - Supply current, 8 GHz, toggling data, 1 mV
+     - 101 uA
+     - 99 uA
+     - 112 uA
+     - 91, 89 and 100 uA
+   * - Trim voltage ``v(vtb) - v(vta)`` at codes +16 and +31 (DC)
+     - 148.6 and 284.5 mV
+     - 151.2 and 282.2 mV
+     - 150.8 and 289.9 mV
+     -
+   * - Trip point at codes +16 and -16, nominal
+     - +106.3 and -106.9 mV
+     - +107.2 and -106.3 mV
+     - +106.3 and -106.9 mV
+     -
+   * - Trip point at codes +31 and -31, nominal
+     - +186.3 and -186.9 mV
+     - +186.9 and -186.3 mV
+     - +200.0 and -200.7 mV
+     - +56.9 and -58.2, +58.1 and -60.8, +59.2 and -60.0 mV
+   * - Trip point at code 0, nominal
+     - +0.31 mV
+     - -0.31 mV
+     - +0.31 mV
+     - -0.44, -0.51 and -0.31 mV
+   * - Sampling instant after the clock crossing, bench ``slicer``
+     - 1.07 ps
+     - -0.15 ps
+     - 0.97 ps
+     - 1.49, 0.92 and 1.07 ps
+
+The trip points of the nominal slicer are found to 0.625 mV. The supply
+current rose by about 10 uA, the trim unit's full-scale current, which now
+flows at every code, together with the larger trim tail. Clock-to-q is within
+1 ps of its value before the trim was replaced.
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ seeds 1 to 20 it writes a copy of the slicer in which every transistor has its
 own threshold shift ``delvtrand``, drawn from a normal of sigma
 σ(Vth) = 30 mV/√(nfin) by ``numpy.random.default_rng(seed)`` in the order of
 the netlist (``imphase.mismatch.draw``). Every shifted device is in the copy,
-the trim DAC and its mirror included. The measurement code is in
+the trim DAC and its reference included. The measurement code is in
 ``imphase/slicer_offset.py`` and ``tests/test_slicer_offset.py`` tests it.
 
 Every slicer sees the lane's surroundings:
@@ -46,9 +46,10 @@ pulse after each decision moves down when ``q`` was high and up when it was
 low. The first two clock edges see zero input. The search at code 0 (the
 offset before trim) and at the final code (the residual) starts with 64 mV and
 ends with 0.125 mV, and the last decision halves the last step. The searches
-at codes +16, -16, +31 and -31 start with 128 mV, because a seed's range can be
-twice its nominal value, and end with 1 mV and 0.5 mV. A search that ends at
-the edge of its reach fails the bench.
+at codes +16 and -16 start with 128 mV and end with 1 mV, and those at codes
++31 and -31 start with 160 mV and end with 0.625 mV, because a seed's offset
+adds to a range of up to about 235 mV. A search that ends at the edge of its
+reach fails the bench.
 
 The trim search follows the sequencer (``rtl/sequencer.sv``) with one decision
 a step, each on a zero differential input at the common mode:
@@ -71,7 +72,34 @@ code 0 less that at code -31, both input-referred. A step is the change of the
 trip point between codes 0 and +-16 or +-16 and +-31 divided by the code
 difference, and ``step_min_mv`` is the smallest over the four segments and the
 seeds. The range asymmetry of a seed is its positive range less its negative
-range.
+range. The middle share of a seed is code 16's share of its range in each
+direction less 16/31, in steps of the range over 31, the lower of the two
+directions. The trim pair's compression raises it, and a bank 4 that is too
+weak lowers it, while the end codes, which carry every bank, cannot show a
+wrong weight inside the DAC.
+
+The probability that a slicer cannot be trimmed is taken from normals fitted
+to the 20 offsets before trim and to each direction's 20 ranges (sample mean
+and sigma). An offset is the trip point at code 0, so a positive offset needs
+a negative code and is covered by the negative range. The probability is
+
+    P = Q((m_neg - m_o) / sqrt(s_o² + s_neg²)) + Q((m_pos + m_o) / sqrt(s_o² + s_pos²))
+
+where Q is the upper tail of the standard normal, m and s are the fitted means
+and sigmas of the offsets (o) and of the positive and negative ranges, and the
+two arguments are the coverage of positive and of negative offsets in sigma.
+
+Trim settling after ``pd`` falls is measured on every seed at codes +31 and -31
+in three unclocked runs. The slicers are parked with the clock low, four to an
+``nb_trim`` line, which a 2-fin device holds at ``vss`` until ``pd`` falls 1 ns
+into the 25 ns run, as the bias block's ``Nofftrim`` does, and which is fed
+from an ideal 20 uA/``res_scale``. The settling time is the time after ``pd``
+falls from which the differential trim voltage ``v(vtb) - v(vta)`` stays within
+a quarter of a step (its final value over 31) of its value at the end of the
+run. The last 5 ns of the run must lie within a twentieth of a step of that
+value, the final value must have the code's sign, and a run that is still
+moving fails the bench. The bias block's own start-up is not in this figure
+(``doc/notes/slicer.rst``, Trim settling).
 
 The sampling instant is measured on the nominal slicer by a second search that
 moves a 20 mV differential step across the clock edge, with time steps of
@@ -109,6 +137,16 @@ The bench prints one line a seed and these figures.
      - smallest step over the segments and seeds
    * - ``range_asymmetry_mv``
      - largest range asymmetry, with its sign
+   * - ``midscale_lsb``
+     - middle share of largest magnitude over the seeds, with its sign
+   * - ``midscale_low_lsb``
+     - lowest middle share over the seeds
+   * - ``coverage_positive_sigma``, ``coverage_negative_sigma``
+     - coverage of positive and of negative offsets by the fitted ranges, in sigma
+   * - ``untrimmable``
+     - probability that an offset lies beyond the range in its direction
+   * - ``trim_settle_ns``
+     - worst settling after ``pd`` falls over the seeds and codes +31 and -31
    * - ``cal_fail``
      - seeds whose final check reports a calibration failure
    * - ``sampling_ps``
@@ -150,10 +188,13 @@ You run the bench as::
 Results
 -------
 
-The figures below are from the schematic, each from one run of
-``python3 benches/slicer.py --corner CORNER --table lanemodel/corners/slicer_residual.json``
-at the corner named, with ``--jobs 2``. The run at each corner wrote the
-corner's entry of the table.
+The figures below are from the schematic of the resistor-referenced trim, each
+from one run of
+``python3 benches/slicer.py --corner CORNER --jobs 2 --table lanemodel/corners/slicer_residual.json``
+at the corner named. The run at each corner wrote the corner's entry of the
+table. ``model_sigma_excess_mv`` is given against the raised model spread of
+26.6 mV. The runs printed it against the 23.6 mV before the raise (-1.450,
+-2.877 and -1.566 mV).
 
 .. list-table::
    :header-rows: 1
@@ -169,121 +210,185 @@ corner's entry of the table.
      - 20
      - at least 20
    * - ``residual_mv``
-     - 5.69
-     - 5.31
-     - 5.31
+     - 6.69
+     - 7.94
+     - 8.69
      - at most 12
    * - ``trim_range_mv``
-     - 45.45
-     - 61.95
-     - 42.57
+     - 132.9
+     - 120.6
+     - 145.8
      - at least 40
    * - ``before_sigma_mv``
-     - 22.88
-     - 23.57
-     - 23.33
+     - 25.05
+     - 26.48
+     - 25.17
      - recorded
    * - ``before_worst_mv``
-     - -37.19
-     - -40.63
-     - -37.32
+     - -40.69
+     - -47.57
+     - -40.57
      -
    * - ``step_min_mv``
-     - 1.384
-     - 1.450
-     - 1.250
+     - 3.280
+     - 2.271
+     - 3.946
      - 1.45 design target
    * - ``range_asymmetry_mv``
-     - -13.13
-     - -17.88
-     - +11.63
+     - +22.50
+     - -52.76
+     - +31.26
      -
+   * - ``midscale_lsb``
+     - +3.51
+     - +4.68
+     - +1.29
+     -
+   * - ``midscale_low_lsb``
+     - +0.30
+     - +0.46
+     - +0.01
+     - at least -3
+   * - ``coverage_positive_sigma``
+     - 4.814
+     - 4.527
+     - 5.411
+     -
+   * - ``coverage_negative_sigma``
+     - 4.997
+     - 4.495
+     - 5.493
+     -
+   * - ``untrimmable``
+     - 1.03e-6
+     - 6.46e-6
+     - 5.11e-8
+     - at most 1e-5
+   * - ``trim_settle_ns``
+     - 4.98
+     - 5.56
+     - 3.64
+     - at most 10
    * - ``cal_fail``
      - 0
      - 0
      - 0
      -
    * - ``sampling_ps``
-     - 1.49
-     - 0.92
      - 1.07
+     - -0.15
+     - 0.97
      -
+   * - ``model_sigma_excess_mv``
+     - 1.550
+     - 0.123
+     - 1.434
+     - at least 0
    * - ``cpu_s``
-     - 535
-     - 441
-     - 496
+     - 154.3
+     - 149.6
+     - 190.3
      - 600 budget
 
-The slicer meets the residual and trim range rows at every corner, and no
-seed's final check reports a calibration failure. The offsets before trim have
-a sigma of about 23 mV, and the largest of the 20 is about 40 mV. The ranges
-of the seeds run from 43 to 122 mV, and the smallest range (42.6 mV, seed 6
-at ff) still covers the largest offset. After the table was written,
-``signoff sim signoff/imphase.toml slicer --corner CORNER`` gave the same
-figures and met rows ``slicer_residual``, ``slicer_samples``,
-``slicer_trim_range`` and ``slicer_table`` (0 mV from the table) at every
-corner, in 441, 447 and 477 CPU s at tt, ss and ff.
+The fitted ranges and offsets behind the probability are below (mV, mean and
+sample sigma over the 20 seeds, smallest and largest in brackets).
 
-The largest residuals are 1.5 to 3 average steps of their seeds rather than
-half a step, because the small banks still mismatch by a fraction of a unit. Seed 20 at tt, with an
-average step of 3.5 mV, decided low at code +2 and ended at code +1, which
-trips at -5.69 mV, so its step from code +1 to +2, where bank 1 replaces bank
-0, is at least 5.7 mV.
+.. list-table::
+   :header-rows: 1
 
-The first design, with mirrors of 1 to 10 fins, gave a residual of 18.07,
-10.81 and 22.69 mV, a smallest range of 12.06, 17.94 and 7.94 mV and 3, 2 and
-3 calibration failures at tt, ss and ff, with the same offsets before trim
-(``doc/notes/slicer.rst``).
+   * - Corner
+     - Offset before trim
+     - Positive range
+     - Negative range
+   * - tt
+     - +1.15 and 25.05
+     - 184.5 and 27.4 (132.9 to 223.7)
+     - 182.7 and 28.2 (144.3 to 233.7)
+   * - ss
+     - -0.34 and 26.48
+     - 174.4 and 28.2 (120.7 to 214.7)
+     - 176.9 and 28.8 (130.7 to 219.0)
+   * - ff
+     - +1.44 and 25.17
+     - 195.7 and 25.6 (145.8 to 227.3)
+     - 194.5 and 25.3 (157.4 to 233.5)
+
+After the table was written, ``signoff sim signoff/imphase.toml slicer
+--corner CORNER -j 2`` gave the same figures and met rows ``slicer_residual``,
+``slicer_samples``, ``slicer_trim_range``, ``slicer_table``, ``trim_settle``,
+``untrimmable``, ``trim_midscale`` and ``model_offset_sigma`` at every corner,
+in 169.6, 143.4 and 176.3 CPU s at tt, ss and ff. The stretch row
+``slicer_before_sigma`` (at most 15 mV) is missed, as it was before, now by
+more.
+
+No seed's final check reports a calibration failure. The ranges still spread by 13 to 16 % of their
+mean over the seeds, from the gain of the trim and input pairs rather than from
+the trim current (``doc/notes/slicer.rst``, Design failures), so the
+probability is met by a mean range about seven times the offset sigma, with
+the least coverage (4.50 sigma) at ss. Settling after ``pd`` falls takes 3.3 to
+5.6 ns over all seeds and both codes. The offset before trim rose from about
+23 mV to 25 to 26.5 mV, because the trim pair is larger, and the model's
+spread was raised to 26.6 mV to cover it.
+
+The residual is at most one step near code 0 (5 to 9 mV), because the trim
+pair's gain is highest at balance. The bench takes 150 to 190 CPU s a corner,
+of which the settling runs take about 30 s.
+
+The mirror design before it (Ntref, Nptref and Ntrim mirrors in weak
+inversion) gave a residual of 5.69, 5.31 and 5.31 mV, a smallest range of
+45.45, 61.95 and 42.57 mV, offsets of 22.88, 23.57 and 23.33 mV rms and 535,
+441 and 496 CPU s at tt, ss and ff. Its ranges ran from 43 to 122 mV, so a
+normal fitted to them put the probability of an untrimmable offset far above
+1e-5.
 
 Trim weight fault
 -----------------
 
 ``tests/faults/trim_weight.patch`` is a deliberate test bug. Bank 4 of the
-trim DAC is written as a copy of bank 2 with only its names and gates
-changed, so its current devices have 64 fins instead of 256 and code 31
-gives 19 units instead of 31. The figures below are those of the first
-design, whose bank 4 had 16 fins and the fault 4. The fault was applied with
-``git apply`` to a copy of the project, and the bench was run there at each
-corner (``python3 benches/slicer.py --corner CORNER``, schematic), against
-the table of the first design. On the widened banks the fault was run with
-``signoff sim signoff/imphase.toml slicer --corner tt`` in a patched copy of
-the project: the smallest trim range fell from 45.45 mV to 29.44 mV, so row
-``slicer_trim_range``, which the widened banks meet, fails, and the
-configuration aims the fault at that row. Rows ``slicer_residual`` and
-``slicer_table`` were still met in that run.
+trim DAC is written as a copy of bank 2 with only its names and gates changed,
+so its device has 16 fins instead of 64 and its resistor 125 kOhm instead of
+31.25 kOhm, and code 31 carries 19 units instead of 31. The range then falls
+to about 19/31 of its design value, which stays far above the 40 mV of row
+``slicer_trim_range``, so the configuration aims the fault at row
+``trim_midscale``. Code 16 carries 4 of the 19 units, so its share of the
+range falls about 9.5 steps below 16/31, against the row's -3 steps.
+
+The fault was applied with ``patch -p1`` to a copy of the project, and the
+bench was run there at tt (``python3 benches/slicer.py --corner tt --jobs 2``,
+schematic, 152.8 CPU s, against the committed table).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure with the fault
-     - tt
-     - ss
-     - ff
-   * - ``residual_mv``
-     - 22.69
-     - 18.82
-     - 25.19
+   * - Figure at tt
+     - Design
+     - With the fault
+   * - ``midscale_low_lsb``
+     - +0.30
+     - -9.79
    * - ``trim_range_mv``
-     - 7.94
-     - 12.94
-     - 5.44
+     - 132.9
+     - 92.9
+   * - ``untrimmable``
+     - 1.03e-6
+     - 2.85e-5
+   * - ``residual_mv``
+     - 6.69
+     - 5.94
    * - ``step_min_mv``
-     - 0.074
-     - 0.176
-     - 0.074
-   * - ``cal_fail``
-     - 6
-     - 5
-     - 6
+     - 3.280
+     - 1.364
    * - ``table_difference_mv``
-     - 4.626
-     - 8.002
-     - 2.501
-   * - ``cpu_s``
-     - 475
-     - 472
-     - 451
+     - 0
+     - 0.751
+   * - ``cal_fail``
+     - 0
+     - 0
 
-On the first design the fault failed ``slicer_trim_range`` and
-``slicer_residual`` at every corner, which that design missed as well, and it
-moved the residual 2.5 to 8.0 mV away from the committed table.
+With the fault, rows ``trim_midscale``, ``untrimmable`` and ``slicer_table``
+fail at tt, and ``slicer_residual`` and ``slicer_trim_range`` are still met.
+
+``tests/faults/trim_sign.patch``, aimed at bench ``model`` and row
+``cold_training``, swaps the gates of the two sign switches, so a positive
+code lowers the trip point. It applies to the present netlist
+(``patch -p1 --dry-run`` on a copy) but was not run on it.
