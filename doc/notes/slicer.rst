@@ -315,9 +315,13 @@ that an offset lies beyond the range in its direction far above 1e-5. The
 trim was therefore rebuilt as a DAC whose full-scale current is a resistor
 ratio (the design above). The attempts on the way are listed below. The
 screens use the trip search of bench ``slicer`` on its 20 seed copies at codes
-0, +31 and -31 only (build/run/screen, about 45 CPU s a screen on two
-ngspice runs), and compute the probability as the bench does. All figures are
-from the schematic.
+0, +31 and -31 only, and compute the probability as the bench does, with
+``build/venv/bin/python3 benches/design/slicer_screen.py --corner CORNER --out
+FOLDER`` on the netlist of each attempt (``--netlist``), and ``--shift REGEX``
+to shift one group of devices only (about 45 CPU s a screen on two ngspice
+runs). A screen finds code 0 to 0.625 mV and the bench to 0.125 mV, so their
+figures differ a little (3.6e-6 against 6.5e-6 at ss on the applied design).
+All figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
