@@ -25,8 +25,8 @@ Each bank is an ``lvt`` device with 4 fins a unit (4 to 64 fins) on the gate
 line ``ng``, with its own source resistor (500 kOhm over its weight). A replica
 of 32 fins on the weight-8 resistor, fed from ``vdd`` through 94 kOhm, sets
 ``ng``. Because the replica runs at the banks' current density, every bank
-resistor carries the replica's drop of about 0.2 V, and the full-scale current
-is ``vdd`` less one ``Vgs`` over a resistor ratio. A threshold shift of a bank
+resistor carries the replica's drop of about 0.2 V, a resistor ratio's share
+of ``vdd`` less one ``Vgs``. A threshold shift of a bank
 device therefore moves its current by the shift over 0.2 V, not exponentially
 as in a weak-inversion mirror. The full-scale current is about 12.4 uA
 (0.4 uA a unit), the same at every corner within a few percent, because
@@ -96,11 +96,10 @@ their stored codes while ``pd`` is high, ``nb_trim`` is at ``vss`` and the trim
 unit is off, so the trim voltages start from ``vdd``. ``park`` falls
 ``bias_wait`` (10 ns by default) after ``pd``.
 
-The trim unit has no slow node. When ``nb_trim`` rises, ``enb`` falls within
-a few hundred picoseconds, ``ng`` follows through 94 kOhm onto the bank gates
-(about 0.3 ns), and the bank currents then charge the trim nodes with the time
-constant of the trim resistors and capacitors (23 kOhm and 30 fF, 0.7 ns at tt
-and 1.0 ns at ss). A quarter step of code 31 is 1/124 of the final value, so
+The trim unit has no slow node. When ``nb_trim`` rises, ``enb`` falls, ``ng``
+follows through 94 kOhm onto the bank gates, and the bank currents then charge
+the trim nodes with the time constant of the trim resistors and capacitors
+(23 kOhm and 30 fF, 0.7 ns at tt and 1.0 ns at ss). A quarter step of code 31 is 1/124 of the final value, so
 the differential trim voltage settles in about five time constants.
 
 Bench ``slicer`` measures the settling after ``pd`` falls on every seed at
@@ -138,9 +137,10 @@ than a quarter step of code 31 from its value at the end of the 25 ns run.
      - 282.2 mV
      - 289.9 mV
 
-With the bias block's start-up the nominal slicer settles about 0.5 ns later
-than on the bench's stand-in line (4.6 to 5.0 ns at tt over the seeds), and
-every case is inside the default ``bias_wait`` of 10 ns.
+The bias block's start-up adds about 0.5 ns against the bench's stand-in line
+(4.6 to 5.0 ns at tt, 4.6 to 5.6 ns at ss and 3.3 to 3.6 ns at ff over the
+seeds at codes +31 and -31), and every case is inside the default
+``bias_wait`` of 10 ns.
 
 A code change during calibration only moves bank currents between ``won`` and
 ``vc`` while the DAC runs, so it settles with the same time constant of the
@@ -250,7 +250,7 @@ at ff). The input-referred figures below scale the DC trim voltage by the
 bench's nominal ratio at the corner, so they are estimates, and they ignore
 the trim pair's compression at large codes. The last two columns are from
 bench ``slicer`` (schematic). The first row's were run on the first design,
-and the third row's are those of the design now in ``spice/slicer.sp``, from
+and the third row's are those of the widened mirror design, from
 ``python3 benches/slicer.py --corner CORNER --table
 lanemodel/corners/slicer_residual.json`` (535 CPU s at tt, 496 at ff).
 
@@ -272,7 +272,7 @@ lanemodel/corners/slicer_residual.json`` (535 CPU s at tt, 496 at ff).
      - 27 and 23 mV
      -
      -
-   * - Mirror and bank devices 16 times wider, same currents (applied)
+   * - Mirror and bank devices 16 times wider, same currents (applied, then replaced)
      - 0.30 and 0.37
      - 47 and 45 mV
      - 45.4 and 42.6 mV
@@ -284,17 +284,15 @@ lanemodel/corners/slicer_residual.json`` (535 CPU s at tt, 496 at ff).
      -
      -
 
-The mirror and bank devices are now 16 times wider at the same currents,
-which gives a smallest range of 45.4, 61.9 and 42.6 mV and a residual of 5.7,
+The mirror and bank devices were then made 16 times wider at the same
+currents, which gave a smallest range of 45.4, 61.9 and 42.6 mV and a residual of 5.7,
 5.3 and 5.3 mV at tt, ss and ff, with no calibration failure over the 20
-seeds (``doc/notes/slicer_bench.rst``). Its smallest step is 1.38 mV at tt
-and 1.25 mV at ff, against the design target of 1.45 mV, and its smallest
-range at ff is under the 45 mV target. The sizing puts 496 fins in each bank
-and 160 in ``Ntrim_d`` on nodes that carry 0.1 to 1 uA. The trim voltages then
-settle within a quarter step 7.25 ns after a code change and 10.9 ns after
+seeds. Its smallest step was 1.38 mV at tt and 1.25 mV at ff, against the
+design target of 1.45 mV, and its smallest range at ff was under the 45 mV
+target. The sizing put 496 fins in each bank and 160 in ``Ntrim_d`` on nodes
+that carried 0.1 to 1 uA. The trim voltages then settled within a quarter step 7.25 ns after a code change and 10.9 ns after
 ``pd`` falls at ss, inside the 16 ns and 13 ns that the logic gives, but not
-at tt and ff (next entry). A trim whose step comes from resistor ratios rather
-than from a current mirror would not depend on the thresholds at all.
+at tt and ff (next entry).
 
 **Trim slow to settle after pd falls.** With the mirror and banks widened
 16 times, the trim voltages at codes +31 and -31 took 27.25 ns at tt and
