@@ -3,7 +3,7 @@
 .include ../../spice/slicer.sp
 
 * CTLE common mode, 0.47 V at ss to 0.53 V at ff
-.param vcm={0.5 + (vdd - 0.7)*0.857} rsrc=160 pre=-25m
+.param vcm={0.5 + (vdd - 0.7)*0.857} rsrc=160 pre=-300m
 
 .subckt ckinv a y vdd vss nn=2 np=3
 Nn y a vss vss nmos_lvt l=20n nfin={nn} asej={nn*27n*34n} adej={nn*27n*34n} psej={2*(nn*27n+34n)} pdej={2*(nn*27n+34n)}
@@ -263,35 +263,38 @@ X12 inp12 inn12 clk12 q12 qb12 thi thi thi thi thi thi nb vss vdd vss slicer
 Cq12 q12 vss {4f*cap_scale*wire_scale}
 Cqb12 qb12 vss {0.15f*cap_scale*wire_scale}
 
+* 1 GOhm on every node, as the other slicer decks need for an operating point at ff
+.option rshunt=1e9
+
 * bisect each slicer's input differential on the decision of the third clock edge
 .control
-let lo0 = -0.07
-let hi0 = 0.07
-let lo1 = -0.07
-let hi1 = 0.07
-let lo2 = -0.07
-let hi2 = 0.07
-let lo3 = -0.07
-let hi3 = 0.07
-let lo4 = -0.07
-let hi4 = 0.07
-let lo5 = -0.07
-let hi5 = 0.07
-let lo6 = -0.07
-let hi6 = 0.07
-let lo7 = -0.07
-let hi7 = 0.07
-let lo8 = -0.07
-let hi8 = 0.07
-let lo9 = -0.07
-let hi9 = 0.07
-let lo10 = -0.07
-let hi10 = 0.07
-let lo11 = -0.07
-let hi11 = 0.07
-let lo12 = -0.07
-let hi12 = 0.07
-repeat 11
+let lo0 = -0.28
+let hi0 = 0.28
+let lo1 = -0.28
+let hi1 = 0.28
+let lo2 = -0.28
+let hi2 = 0.28
+let lo3 = -0.28
+let hi3 = 0.28
+let lo4 = -0.28
+let hi4 = 0.28
+let lo5 = -0.28
+let hi5 = 0.28
+let lo6 = -0.28
+let hi6 = 0.28
+let lo7 = -0.28
+let hi7 = 0.28
+let lo8 = -0.28
+let hi8 = 0.28
+let lo9 = -0.28
+let hi9 = 0.28
+let lo10 = -0.28
+let hi10 = 0.28
+let lo11 = -0.28
+let hi11 = 0.28
+let lo12 = -0.28
+let hi12 = 0.28
+repeat 13
   let half = (lo0 + hi0)/4
   let mhalf = -half
   alter vp0 dc = $&half

@@ -501,6 +501,57 @@ benches/design/DECK.sp --corner CORNER``.
      - 0.97 ps
      - 1.49, 0.92 and 1.07 ps
 
+.. list-table:: Trip points of the present design (``slicer_trip.sp``, bisection over +-280 mV in 13 steps, input at -300 mV on the two edges before, 79 to 116 CPU s a run)
+   :header-rows: 1
+
+   * - Trip point
+     - tt
+     - ss
+     - ff
+   * - Code 0
+     - -0.44 mV
+     - +0.79 mV
+     - -0.24 mV
+   * - Codes +1 and -1
+     - +6.32 and -7.42 mV
+     - +8.03 and -6.80 mV
+     - +6.39 and -7.08 mV
+   * - Codes +4 and -4
+     - +26.69 and -27.86 mV
+     - +29.36 and -29.09 mV
+     - +26.63 and -27.31 mV
+   * - Codes +8 and -8
+     - +53.63 and -55.13 mV
+     - +57.05 and -58.69 mV
+     - +53.63 and -54.45 mV
+   * - Codes +16 and -16
+     - +105.72 and -108.32 mV
+     - +106.54 and -114.95 mV
+     - +107.43 and -108.59 mV
+   * - Codes +31 and -31
+     - +181.94 and -187.61 mV
+     - +167.58 and -191.92 mV
+     - +193.08 and -195.13 mV
+   * - Step, codes 16 to 31
+     - 5.08 and 5.29 mV
+     - 4.07 and 5.13 mV
+     - 5.71 and 5.77 mV
+   * - Step, code 0 to +1 and -1
+     - 6.77 and 6.97 mV
+     - 7.25 and 7.59 mV
+     - 6.63 and 6.84 mV
+
+The deck was widened for this design (its window was +-70 mV and its input
+before the test edge -25 mV) and given the 1 GOhm shunts of the other decks,
+without which its operating point failed at ff. With 300 mV at the input on the
+edges before, code +31 at ss trips 19 mV lower than in the bench's search,
+which alternates about the trip point (+186.9 mV). The kick of the trim pair
+on ``vta`` and ``vtb`` depends on the input of the last few edges and decays
+with the trim nodes' 1 ns time constant at ss. The mirror design shows the
+same in this deck (+85.1 mV at code +31 at ss, against +58.1 mV with -25 mV
+before the test edge). Near code 0, where calibrated slicers sit, the two
+searches agree within about 1 mV.
+
 The trip points of the nominal slicer are found to 0.625 mV. The supply
 current rose by about 10 uA, the trim unit's full-scale current, which now
 flows at every code, together with the larger trim tail. Clock-to-q is within
