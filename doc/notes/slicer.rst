@@ -545,12 +545,12 @@ The deck was widened for this design (its window was +-70 mV and its input
 before the test edge -25 mV) and given the 1 GOhm shunts of the other decks,
 without which its operating point failed at ff. With 300 mV at the input on the
 edges before, code +31 at ss trips 19 mV lower than in the bench's search,
-which alternates about the trip point (+186.9 mV). The kick of the trim pair
-on ``vta`` and ``vtb`` depends on the input of the last few edges and decays
-with the trim nodes' 1 ns time constant at ss. The mirror design shows the
-same in this deck (+85.1 mV at code +31 at ss, against +58.1 mV with -25 mV
-before the test edge). Near code 0, where calibrated slicers sit, the two
-searches agree within about 1 mV.
+which alternates about the trip point (+186.9 mV). The likely cause, not
+checked, is the kick of the trim pair on ``vta`` and ``vtb``, which depends on
+the input of the last few edges and decays with the trim nodes' 1 ns time
+constant at ss. The widened mirror design gives +85.1 mV at code +31 at ss in
+the same deck. Near code 0, where calibrated slicers sit, the two searches
+agree within about 1 mV.
 
 The trip points of the nominal slicer are found to 0.625 mV. The supply
 current rose by about 10 uA, the trim unit's full-scale current, which now
