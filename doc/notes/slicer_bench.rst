@@ -341,6 +341,18 @@ inversion) gave a residual of 5.69, 5.31 and 5.31 mV, a smallest range of
 normal fitted to them put the probability of an untrimmable offset far above
 1e-5.
 
+With every wire load doubled
+---------------------------
+
+``signoff sim signoff/imphase.toml slicer --corner ss --at wire_scale=2 -j 2``
+(schematic, 125.6 CPU s) now runs to the end. It gives a residual of 7.53 mV,
+a smallest range of 107.7 mV, no calibration failure and a settling of
+5.84 ns, but an offset sigma of 27.16 mV (worst -64.1 mV) and ranges that
+spread more (asymmetry up to -89.2 mV), so the probability of an untrimmable
+offset is 1.24e-4 (coverage 3.76 and 3.95 sigma) and the model's 26.6 mV
+falls 0.56 mV short. No row runs the slicer bench with doubled loads, so
+these figures gate nothing. Table and residual rows are met.
+
 Trim weight fault
 -----------------
 
