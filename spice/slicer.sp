@@ -65,13 +65,13 @@ Ninv0 trim0b trim0 vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34
 * trim enable, off while pd holds nb_trim at vss
 Ren vdd enb {200k*res_scale}
 Nen enb nb_trim vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ sinks up to 10 uA against the pull-up's 3.5 uA
-Npsw rtop enb vdd vdd pmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ a few hundred Ohm against Rref_a
+Npsw rtop enb vdd vdd pmos_lvt l=20n nfin=4 asej={4*27n*34n} adej={4*27n*34n} psej={2*(4*27n+34n)} pdej={2*(4*27n+34n)} $ on-resistance small against Rref_a's 94 kOhm
 Noff ng enb vss vss nmos_lvt l=20n nfin=1 asej={1*27n*34n} adej={1*27n*34n} psej={2*(1*27n+34n)} pdej={2*(1*27n+34n)} $ holds the bank gates at vss while off
 
 * full-scale reference
 * The replica runs at the bank's current density on the weight-8 resistor, so
 * ng less a bank device's Vgs is each bank resistor's drop, and the full-scale
-* current is vdd less one Vgs over resistors.
+* current is a resistor ratio's share of vdd less one Vgs.
 Rref_a rtop ng {94k*res_scale}
 Nrep ng ng sr vss nmos_lvt l=20n nfin=32 asej={32*27n*34n} adej={32*27n*34n} psej={2*(32*27n+34n)} pdej={2*(32*27n+34n)} $ same fins a unit as the bank, so the same Vgs, and 32 fins to keep its mismatch small
 Rref_b sr vss {62.5k*res_scale}
