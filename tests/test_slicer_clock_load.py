@@ -57,17 +57,19 @@ def test_part_follows_the_slicer():
 
 
 def test_part_ports_and_what_it_leaves_out():
-    print("ports of the part, and no latch, buffer or trim DAC device in it")
+    print("ports of the part, and no latch, buffer or trim switch device in it")
     text = part_text()
     assert text.splitlines()[0].split()[2:] == PORTS
     part = elements(text)
     for name in ("Ntail", "Natail", "Nppre_lp", "Nppre_ln", "Nppre_xp", "Nppre_xn", "Npair_p", "Npair_n",
                  "Naux_p", "Naux_n", "Ncross_p", "Ncross_n", "Npcross_p", "Npcross_n"):
         assert name in part, name
-    for name in ("Npset_a", "Nset_a", "Nbuf_q", "Npbuf_qb", "Ntref", "Npdac4", "Nsign_a", "Ninv0"):
+    for name in ("Npset_a", "Nset_a", "Nbuf_q", "Npbuf_qb", "Nen", "Noff", "Non4", "Nsign_a", "Ninv0"):
         assert name not in part, name
     nodes = {node for words in part.values() for node in words[1:5 if words[0][0] == "N" else 3]}
-    assert nodes <= set(PORTS) | {"tail", "atail", "xp", "xn", "lp", "ln", "vc", "vta", "vtb"}
+    dac = {"enb", "rtop", "ng", "sr"} | {f"{node}{k}" for node in ("s", "d") for k in range(5)}
+    dac |= {f"trim{k}b" for k in range(5)}
+    assert nodes <= set(PORTS) | {"tail", "atail", "xp", "xn", "lp", "ln", "vc", "vta", "vtb"} | dac
 
 
 def test_differences_catch_a_changed_slicer():
@@ -75,8 +77,8 @@ def test_differences_catch_a_changed_slicer():
     part, slicer = part_text(), slicer_text()
     assert differences(part, slicer) == []
 
-    resized = slicer.replace("Natail atail clk vss vss nmos_slvt l=20n nfin=12",
-                             "Natail atail clk vss vss nmos_slvt l=20n nfin=16")
+    resized = slicer.replace("Natail atail clk vss vss nmos_slvt l=20n nfin=16",
+                             "Natail atail clk vss vss nmos_slvt l=20n nfin=12")
     assert resized != slicer
     assert any(problem.startswith("Natail differs") for problem in differences(part, resized))
 
