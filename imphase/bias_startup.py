@@ -235,7 +235,9 @@ def deck(netlist_file, waveform_file=WAVEFORM, lane_netlist=LANE_NETLIST, stop=S
     lines += [
         "",
         "* A shunt on every node lets the operating point start with the lines off.",
-        ".option rshunt=1e12",
+        "* Gear integration, because the trapezoidal rule stopped at ff as the trim",
+        "* units switched on (timestep too small 0.6 ns after pd fell).",
+        ".option rshunt=1e12 method=gear",
     ]
     lines += spice.transient_lines(RELEASE_EDGE / 2, stop, probes, waveform_file, MAX_STEP)
     plan = {"consumers": consumers, "codes": codes, "step_code": codes[slicers[0]] - 1,

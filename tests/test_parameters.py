@@ -269,7 +269,8 @@ def test_trim_search_returns_known_trip_points():
     print("known trip points through a model of the search")
     table = sar_table(trips, pm.TRIM_FIRST, pm.TRIM_STEPS, pm.TRIM_WARMUP, upward=False)
     found = pm.read_trim(table, CODES_9)
-    assert found == pytest.approx(trips, abs=0.06e-3)
+    half_step = 1.01 * pm.sar_steps(pm.TRIM_FIRST, pm.TRIM_STEPS)[-1] / 2
+    assert found == pytest.approx(trips, abs=half_step)
     assert pm.trim_slope(CODES_9, found) == pytest.approx(1.92e-3, rel=0.02)
 
 
