@@ -206,6 +206,8 @@ and this runs the tests (the same command that `.ci/run` calls):
 
     make test
 
+One test is a listed miss, marked as an expected failure and printed as `xfailed`: with the model's offset spread of 26.6 mV, calibration on the model without the far end's leak ends seed 1's slicer E1 1.90 mV from its offset, one code short of the nearest trip point, against the test's bound of 1.8 mV (`tests/test_lanemodel_scenarios.py`).
+
 `make model` runs the model bench (parameters measured on transistors, then lock, cold training and resume of the logic on the model), `make logic-bench` the cocotb cases of the logic around the model, and `make logic` the logic's lint, synthesis, reset and unit checks. `CORNER=ss make lane` runs a bench at another corner. `make signoff` runs every bench at every corner, `make params` writes the model's parameters at every corner, `make plots` redraws the eye and channel plots (it runs the lane again) and `make model-plots` the training trace and margin scan.
 
 To run the model on your own channel, given as its pulse response at the pads or as an ngspice deck of the channel, use `python3 -m lanemodel --corner tt --pulse FILE` or `--deck FILE` (or `make model-channel CORNER=tt PULSE=FILE`), as `doc/model.rst` (Running the model on your channel) describes. `make flow` runs the logic through the kit's stock OpenROAD flow (`doc/notes/flow.rst`).
