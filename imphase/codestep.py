@@ -14,7 +14,7 @@ PERIOD_PS = code.PERIOD_PS
 CODES = code.CODES
 HALF = CODES // 2
 
-LEAVES = ["refbuf", "pi", "cml2cmos", "dcdb", "slicer", "demux"]
+LEAVES = ["refbuf", "pi", "cml2cmos", "dcdb", "demux"]
 CLOCKS = ("ck_dp", "ck_dn", "ck_ep", "ck_en")
 PATHS = ("d", "e")
 BIAS_LINES = ("nb_ref", "nb_pi", "nb_dl", "nb_trim")
@@ -212,6 +212,7 @@ def circuit_lines(codes, netlist_file, kit_file, first_load, held=False):
         f".include {netlist_file}",
         f".include {PARTS / 'refclk.sp'}",
         f".include {PARTS / 'demux_clock_load.sp'}",
+        f".include {PARTS / 'slicer_clock_load.sp'}",
         f".include {kit_file}",
         f".include {PARTS / 'code_register.sp'}",
         "",
@@ -277,12 +278,10 @@ def circuit_lines(codes, netlist_file, kit_file, first_load, held=False):
         # true clock to slicer and demux 0, complement to slicer and demux 1
         for index, clock in ((0, f"ck_{path}p"), (1, f"ck_{path}n")):
             name = f"{path}{index}"
-            trims = " ".join(f"trim_{name}_{k}" for k in range(5, -1, -1))
-            lines.append(f"Xs{name} dp dn {clock} q{name} qb{name} {trims} nb_trim park vdd 0 slicer")
-            lines += [f"Rtrim_{name}_{k} trim_{name}_{k} lo 1k" for k in range(5, -1, -1)]
-            lines += [_wire(f"q{name}", 3), _wire(f"qb{name}", 0.15)]
+            lines.append(f"Xs{name} dp dn {clock} vdd 0 slicer_clock_load")
             if name == "d0":
-                # D0 whole, as its ck2g_d clocks the register
+                # D0 whole, as its ck2g_d clocks the register; its data held low
+                lines += [f"Rq_{name} q{name} lo 1k", _wire(f"q{name}", 3)]
                 outputs = [f"dq{k}" for k in range(3, -1, -1)]
                 lines.append(f"Xm{name} q{name} {clock} rst_d0 next_d0 {' '.join(outputs)} ck2g_d vdd 0 demux")
                 lines += [_wire(node, 5) for node in outputs + ["ck2g_d"]]

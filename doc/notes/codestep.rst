@@ -19,11 +19,14 @@ Deck
 
 The deck holds ``benches/parts/refclk.sp``, one ``refbuf`` and both phase paths
 (``pi``, ``cml2cmos``, ``dcdb``) with the wire loads of ``rx_lane``. Each
-``dcdb`` output drives its slicer's clock pin and a demux clock pin, as in the
+``dcdb`` output drives a slicer clock pin and a demux clock pin, as in the
 lane (``outp`` clocks D0 or E0, ``outn`` clocks D1 or E1). D0 is the whole
-``demux``, because its ``ck2g`` output clocks the register. The other three
-demuxes are ``benches/parts/demux_clock_load.sp``. The slicers see 0.51 V and
-0.49 V through 200 Ohm with their trims at 0. The bias lines are bench diodes
+``demux``, because its ``ck2g`` output clocks the register, and its data input
+is held low through 1 kOhm. The other three demuxes are
+``benches/parts/demux_clock_load.sp``, and the four slicers are
+``benches/parts/slicer_clock_load.sp``, the StrongARM core that the clock pin
+drives, as in the phase bench. The slicer parts see 0.51 V and 0.49 V through
+200 Ohm. The bias lines are bench diodes
 of 2 fins fed with 20 uA/``res_scale``, as in the phase bench.
 
 The operating point is taken with ``park`` high and D0's divider in reset,
@@ -277,3 +280,15 @@ CPU time
    that starts from the operating points with ``uic`` it takes 470 CPU s at
    ss and 520 at ff. A largest time step of 2 ps saved 16 % in a short run and
    moved the distances by up to 0.15 ps, so the bench keeps 1 ps.
+
+
+Operating point at ff with the resistor-referenced trim
+   With whole slicers carrying the resistor-referenced trim DAC, the held
+   operating point at ff found no answer (timestep too small, singular
+   matrix at nodes of D1's and E0's clock loads and of the edge path's delay
+   buffer), although the same slicers converge in bench ``slicer``, in the
+   lane and in the release and timing decks. The bench now places the slicer
+   clock load part, which the phase bench checks against whole slicers
+   within 0.001 ps. ``signoff sim signoff/imphase.toml codestep`` then gave
+   2.143 ps at ff (met) and 2.899 ps at ss (missed as before), at 46.9 CPU s
+   at ff on this machine.
