@@ -288,7 +288,7 @@ Operating point at ff with the resistor-referenced trim
    matrix at nodes of D1's and E0's clock loads and of the edge path's delay
    buffer), although the same slicers converge in bench ``slicer``, in the
    lane and in the release and timing decks. The bench now places the slicer
-   clock load part, which the phase bench checks against whole slicers
-   within 0.001 ps. ``signoff sim signoff/imphase.toml codestep`` then gave
+   clock load part, which is within 0.001 ps of whole slicers at tt
+   (``python3 -m imphase.parameters --check-slicer-load``). ``signoff sim signoff/imphase.toml codestep`` then gave
    2.143 ps at ff (met) and 2.899 ps at ss (missed as before), at 46.9 CPU s
    at ff on this machine.
