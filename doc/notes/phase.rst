@@ -215,11 +215,13 @@ precharge devices) and the StrongARM core nodes that they drive and that move
 during evaluation. These are the input pair on the bench's ``dp`` and ``dn``,
 the trim pair, both cross-coupled pairs and the inner wire loads of those
 nodes, so the Miller charge on the clock follows the real edges. The trim-pair
-gates sit on the slicer's own divider (``Rtop``, ``Rbot``, ``Rta``, ``Rtb`` and
-their capacitors), where the trim DAC leaves them at code 0. The SR latch,
-the output buffers and the trim DAC are left out, because the clock pin never
-sees them. The part has 14 transistors against the slicer's 70, each with the
-name, type and size that it has in ``spice/slicer.sp``.
+gates sit on ``vc`` through ``Rta`` and ``Rtb``, where the trim DAC leaves
+them at code 0, with the DAC's reference and every bank switched to the dump
+into ``vc``, so that ``vc`` carries the DAC's full-scale current as in the
+slicer. The SR latch, the output buffers, the enable and the steering
+switches are left out, because the clock pin never sees them. The part has 26
+transistors against the slicer's 71, each with the name, type and size that
+it has in ``spice/slicer.sp``.
 
 ``tests/test_slicer_clock_load.py`` compares every element of the part with
 the element of the same name in ``spice/slicer.sp`` (nodes, model, fins and
@@ -249,6 +251,12 @@ and every clock pin (``ck_dp``, ``ck_dn``, ``ck_ep``, ``ck_en``), and after
 In two runs of the check the whole slicers took 13.6 and 17.3 CPU s and the
 part 11.9 and 12.2 CPU s, and both printed a ``slicer_load_error_ps`` of
 0.0003. The check exits non-zero when any delay is more than 0.1 ps off.
+
+After the slicer took the resistor-referenced trim DAC and the larger trim
+and cross-coupled pairs, the part followed it and the check at tt gave
+0.0007 ps (whole slicers 11.1 CPU s, part 10.7 CPU s). At ff the deck with
+whole slicers no longer finds its first time point (timestep too small at
+``nb_ref``), while the part's deck runs, so the check was not repeated at ff.
 
 Cost and figures of the phase bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
