@@ -220,7 +220,7 @@ them at code 0, with the DAC's reference and every bank switched to the dump
 into ``vc``, so that ``vc`` carries the DAC's full-scale current as in the
 slicer. The SR latch, the output buffers, the enable and the steering
 switches are left out, because the clock pin never sees them. The part has 26
-transistors against the slicer's 71, each with the name, type and size that
+transistors against the slicer's 61, each with the name, type and size that
 it has in ``spice/slicer.sp``.
 
 ``tests/test_slicer_clock_load.py`` compares every element of the part with
