@@ -428,8 +428,8 @@ If ``idle_req`` is already high when ``lane_en`` rises, the lane goes straight
 to idle without training. An idle request during a retry is taken once the
 retry has reached state 2, and the clock and lock faults ignore it. With
 ``pd`` high every tail is off, both phase paths hold their clocks low and
-every slicer latch is reset, so the idle lane draws leakage, the slicers' trim
-dividers and the ``vcm_in`` divider. Words in the
+every slicer latch is reset, so the idle lane draws leakage and the
+``vcm_in`` divider. The slicers' trim units are off with ``nb_trim``. Words in the
 pipeline from before idle cannot confirm lock after resume, because the
 fresh-word count restarts at the idle clear.
 
@@ -1207,19 +1207,11 @@ parts or checks that are not built, not run or not met in full.
      - Unmet. Duty error 3.66 ps at 3 sigma at tt against 2.0 ps, most of it
        from the reference buffer.
      - ``doc/notes/phase_mismatch.rst``
-   * - Trim settling after ``pd``
-     - The trim voltages at code ±31 take 27.25 ns at tt and 23.5 ns at ff
-       to settle after ``pd`` falls, against the 13 ns before the first
-       decision. A fix is measured on a copy and not applied.
-     - ``doc/notes/slicer.rst``
    * - ``slicer_before_sigma``
      - Stretch row, printed at every corner and gating nothing. The offset
-       before trim is 22.88 to 23.57 mV rms against the 15 mV target.
+       before trim is 25.05 to 26.48 mV rms against the 15 mV target (bench
+       ``slicer`` at commit 716fb5e, outside CI).
      - ``doc/notes/slicer.rst``
-   * - ``bias_startup``
-     - Stretch row, printed at every corner. The figure still comes from a
-       bias bench with stand-in loads, not from the lane's own bias tree.
-     - ``signoff/pending``
    * - Half-period code step
      - no row. A bench figure, not a figure of the lane: the code-step bench
        jumps half a period, which in the lane only a phase register that lost
@@ -1228,9 +1220,11 @@ parts or checks that are not built, not run or not met in full.
        pulses of 20 ps at ff.
      - ``doc/notes/codestep.rst``
    * - Bench ``slicer`` at ss with doubled loads
-     - no figure. A slicer on a zero input has not decided when the bench
-       reads it.
-     - ``doc/wire_loads.rst``
+     - no row. The probability of an untrimmable offset is 1.24e-4 against
+       the 1e-5 of row ``untrimmable`` at ``wire_scale`` 1, with an offset
+       spread of 27.16 mV before trim (outside CI). Residual, range and
+       settling hold.
+     - ``doc/notes/slicer_bench.rst``
    * - Phase paths at the crossed corners
      - not run. The delay buffer's steps reach 0.99 ps at ff with passives at
        1.2.
