@@ -284,14 +284,47 @@ Slicer residual
 
 Bench ``slicer`` (``doc/notes/slicer_bench.rst``) runs 20 fixed seeds of
 threshold mismatch through the logic's trim search. Its clock driver, the
-demux clock pins and the input wires carry their wire loads. The slicer's
-trim unit was widened after the doubled-load runs below, and those runs have
-not been made again with it. With the present trim unit, the clean-clone CI
-run at e82cb49 gave a worst residual of 5.69, 5.31 and 5.31 mV and a smallest
-trim range of 45.45, 61.95 and 42.57 mV at tt, ss and ff, at ``wire_scale`` 1
-only.
+demux clock pins and the input wires carry their wire loads. The slicer now
+has the resistor-referenced trim DAC (``doc/notes/slicer.rst``), and with it
+bench ``slicer`` was run with doubled loads at ss only (``signoff sim
+signoff/imphase.toml slicer --corner ss --at wire_scale=2``, schematic,
+outside CI, 125.6 CPU s). Against the same bench at ``wire_scale`` 1 it gave:
 
-.. list-table:: Bench ``slicer`` with the earlier, narrower trim unit, schematic, ``python3 benches/slicer.py --corner CORNER`` and ``signoff sim signoff/imphase.toml slicer --corner CORNER --at wire_scale=2``
+.. list-table:: Bench ``slicer`` with the resistor-referenced trim at ss, schematic, outside CI
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1
+     - ss, 2
+     - Row at ``wire_scale`` 1
+   * - Worst residual after trim (mV)
+     - 7.94
+     - 7.53
+     - at most 12
+   * - Smallest trim range (mV)
+     - 120.6
+     - 107.7
+     - at least 40
+   * - Offset before trim, sigma (mV)
+     - 26.48
+     - 27.16
+     -
+   * - Probability of an untrimmable offset
+     - 6.46e-6
+     - 1.24e-4
+     - at most 1e-5
+   * - Trim settling after ``pd`` (ns)
+     - 5.56
+     - 5.84
+     - at most 10
+
+With doubled loads the ranges spread more over the seeds (an asymmetry of up
+to -89.2 mV), so the probability of an untrimmable offset misses the 1e-5 of
+row ``untrimmable``, which holds the bench at ``wire_scale`` 1 only (pending
+``slicer-bench-ss-2x``). tt and ff were not run with doubled loads. The table
+below keeps the runs of the earlier mirror-based trim unit.
+
+.. list-table:: Bench ``slicer`` with the earlier mirror-based trim unit, before it was widened, schematic, ``python3 benches/slicer.py --corner CORNER`` and ``signoff sim signoff/imphase.toml slicer --corner CORNER --at wire_scale=2``
    :header-rows: 1
 
    * - Figure
@@ -335,7 +368,8 @@ With that earlier trim unit the doubled loads moved the residual by less than
 trim code lands on its uneven steps. At ss with ``wire_scale`` 2 the bench
 stopped, because a slicer on a zero input had not decided 280 ps after its
 clock edge (``q`` at 0.78 of the supply), where the bench reads each
-decision, so that column has no figure (pending ``slicer-bench-ss-2x``).
+decision, so that column has no figure. The resistor-referenced trim runs to
+the end there (above).
 
 Model: lock, training and resume
 --------------------------------
