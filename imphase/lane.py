@@ -25,7 +25,9 @@ SETTLE = 1.8e-9
 LOGIC_LOAD = 0.5e-15
 
 # idle transient, and the stretch at its end over which the supply current is read
-IDLE_STOP = 2e-9
+# The slicers' trim nodes charge to vdd through their resistors for a few ns
+# after pd rises, so the run lasts 4 ns.
+IDLE_STOP = 4e-9
 IDLE_READ = 0.5e-9
 
 # The idle current still falls slowly at the end of the idle run, so the last
