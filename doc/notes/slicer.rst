@@ -418,6 +418,17 @@ with the cross NMOS at 12 fins clock-to-q at 1 mV rose from 59.7 to 68.4 ps at
 ss. With 10 fins it is 60.3 ps, as before the trim was replaced, so the
 applied design has 10 NMOS and 6 PMOS fins in the cross pairs.
 
+**Precharge short at ss with doubled wire loads.** With the cross NMOS at 10
+fins and the trim pair at 8, the clean-clone CI run at commit e905c4b stopped
+bench ``timing`` at ss with ``wire_scale`` 2: at the nominal clock shift the
+slicer never gave a 1, at 1 mV and at 8 mV alike. Its waveforms showed ``ln``
+back at only 0.57 V and ``xp`` and ``xn`` at 0.47 and 0.52 V when the clock
+rose again, so the node left lower by the last decision won the next one,
+and the slicer repeated its decision. The precharge devices, 4 fins on ``lp``
+and ``ln`` and 2 on ``xp`` and ``xn``, had been sized for the smaller cross
+pair. With 6 and 3 fins the same deck gave the pattern at 1 mV, and they are
+applied.
+
 Figures
 -------
 
