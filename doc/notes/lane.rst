@@ -156,7 +156,7 @@ Idle
 The bench ends with a run of the idle lane: ``pd``, ``park`` and ``div_rst``
 high, ``cal`` low, the transmitter at rest and the reference sources held at
 their t = 0 values. It starts from the lane's own start, which was taken with
-``pd`` low, so the bias turns off at the start of the run, and it runs 2 ns.
+``pd`` low, so the bias turns off at the start of the run, and it runs 4 ns.
 ``idle_ua`` is the mean lane supply current over the last 0.5 ns (the
 ``vcm_in`` divider included, the reference current into ``ibias`` not), and
 the bench fails if the 0.5 ns before differ from it by more than 0.05 % of the
@@ -193,6 +193,14 @@ resets each slicer's output latch while the lane is parked.
 The current still falls by 2 to 4 % from one 0.5 ns stretch to the next at
 the end of the run, so ``idle_ua`` is a little above the current that the
 idle lane settles to.
+
+The table is from the slicer's earlier, mirror-based trim unit and a 2 ns run.
+The resistor-referenced trim unit is off with ``nb_trim``, and its trim nodes
+then charge to ``vdd`` through their resistors for a few nanoseconds. In the
+clean-clone CI run at commit e905c4b the 2 ns run fell from 23.25 to 18.95 uA
+at tt and from 33.72 to 29.35 uA at ss over its last two stretches, more than
+0.05 % of the active current, so the bench stopped at tt and ss. The run now
+lasts 4 ns.
 
 Before the slicer park
    The table below is from an idle operating point of the earlier slicer,
