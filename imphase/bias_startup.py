@@ -18,7 +18,10 @@ WAVEFORM = "bias.txt"
 RELEASE = 1e-9
 RELEASE_EDGE = 20e-12
 STOP = 61e-9
-MAX_STEP = 100e-12
+
+# A largest step of 100 ps stopped the run at ff, by the trapezoidal rule and
+# by Gear alike (timestep too small at ibias 0.5 ns after pd fell).
+MAX_STEP = 10e-12
 
 # settling bands
 CURRENT_BAND = 0.01
@@ -235,8 +238,6 @@ def deck(netlist_file, waveform_file=WAVEFORM, lane_netlist=LANE_NETLIST, stop=S
     lines += [
         "",
         "* A shunt on every node lets the operating point start with the lines off.",
-        "* Gear integration, because the trapezoidal rule stopped at ff as the trim",
-        "* units switched on (timestep too small 0.6 ns after pd fell).",
         ".option rshunt=1e12 method=gear",
     ]
     lines += spice.transient_lines(RELEASE_EDGE / 2, stop, probes, waveform_file, MAX_STEP)
