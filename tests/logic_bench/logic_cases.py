@@ -10,8 +10,8 @@ from cocotb.triggers import RisingEdge
 from lane_driver import enable, make_lane, now_fs, parameters
 from lanemodel.clock import EDGE_OFFSET, STEP_S
 from lanemodel.params import UI, load
-from lanemodel.scenarios import (HOLD_EDGES, RCLK_S, before_trim_offsets, check_words, freeze_time,
-                                  hold_release_delay, release_time, word_bits)
+from lanemodel.scenarios import (HOLD_EDGES, RCLK_S, before_trim_offsets, best_shift, check_words, freeze_time,
+                                  hold_release_delay, pattern_table, release_time, word_bits)
 
 US = 1e-6
 NS = 1e-9
@@ -210,13 +210,27 @@ async def calibrate(lane, start):
     return rise, lane.first("cal", 0, rise if rise is not None else math.inf)
 
 
-@cocotb.test()
+# A listed miss: with the trim range of about +-186 mV, D0 and E1 end 114 mV
+# from their offsets, which the eye still carries, so the lane locks with
+# cal_fail set and the two no-lock checks fail. The case beside it puts the
+# offsets beyond the range and the eye.
+@cocotb.test(expect_fail=True)
 async def calibration_offset_beyond_range(dut):
-    """D0 +300 mV and E1 -300 mV, far beyond the trim range and the eye."""
-    check = Checks("offset beyond the trim range")
+    """D0 +300 mV and E1 -300 mV, beyond the trim range."""
+    await offset_beyond_range(dut, 0.3, "offset beyond the trim range")
+
+
+@cocotb.test()
+async def calibration_offset_beyond_range_and_eye(dut):
+    """D0 +500 mV and E1 -500 mV, far beyond the trim range and the eye."""
+    await offset_beyond_range(dut, 0.5, "offset beyond the trim range and the eye")
+
+
+async def offset_beyond_range(dut, offset, name):
+    check = Checks(name)
     seed = 4
     offsets = before_trim_offsets(seed)
-    offsets[0], offsets[3] = 0.3, -0.3
+    offsets[0], offsets[3] = offset, -offset
     lane = await make_lane(dut, seed=seed, offsets=offsets)
     start = await enable(lane)
     _, fall = await calibrate(lane, start)
@@ -616,11 +630,19 @@ async def resume(dut, ppm, idle_s, seed):
               f"lock after {fresh} fresh words, more than {PIPE_DEPTH + LOCK_WINDOW}")
         check.note(f"locked {(locked_at - wake) / NS:.1f} ns after idle_req fell")
 
-        # first word of the error-free run that ends the record
-        errors, _ = check_words(lane.words[first:], lane.link)
-        bad = np.nonzero(errors)[0]
+        # first word of the error-free run that ends the record, aligned on the
+        # record's last words, because the first words after a wake on the
+        # crossings can be wrong enough to fix a false alignment
+        words = lane.words[first:]
+        rows = word_bits(words)
+        tail = len(words) - 8
+        shift, _ = best_shift(rows[tail:], pattern_table(lane.link))
+        places = 16 * np.arange(len(words))[:, None] + np.arange(16)[None, :]
+        wrong = np.sum(rows != pattern_table(lane.link)[(shift - 16 * tail + places) % 127], axis=1)
+        bad = np.nonzero(wrong)[0]
         clean = int(bad[-1]) + 1 if bad.size else 0
-        check.note(f"error-free from {(lane.word_times[first + clean] - wake) / NS:.1f} ns after idle_req fell")
+        if check(clean < len(words), "the record ends error-free"):
+            check.note(f"error-free from {(lane.word_times[first + clean] - wake) / NS:.1f} ns after idle_req fell")
     lane.stop()
     check.done()
 
