@@ -1176,16 +1176,16 @@ assumptions below (``doc/model.rst``, Stated assumptions, and the README).
        edge words one capture later in the logic (``doc/logic.rst``,
        Deserialiser)
    * - Slicer residual in the lock runs
-     - each corner's worst measured residual in the harmful direction (5.69,
-       5.31 and 5.31 mV at tt, ss and ff, ``lanemodel/corners/slicer_residual.json``)
+     - each corner's worst measured residual in the harmful direction (6.69,
+       8.06 and 9.31 mV at tt, ss and ff, ``lanemodel/corners/slicer_residual.json``)
        in bench ``model``, and 12 mV in ``python3 -m lanemodel``
    * - Spacing and duty error in the lock runs
      - 4.0 ps on both edge clocks and 3.7 ps on both complement clocks, each
        sign in its own run
    * - Slicer offsets before trim
-     - 23.6 mV rms, the largest spread that bench ``slicer`` measures (22.9
-       to 23.6 mV rms), trimmed on the nominal slicer's table (about ±81 mV
-       at tt)
+     - 26.6 mV rms, above the largest spread that bench ``slicer`` measures
+       (25.1 to 25.7 mV rms), trimmed on the nominal slicer's table (about
+       ±188 mV at tt)
    * - Divider start
      - a random cycle within one reference period at every start
    * - Code to clock latency, demux output timing

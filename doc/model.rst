@@ -259,7 +259,7 @@ On your channel the model assumes what it assumes on the project's channel
 (Stated assumptions below): random jitter of 0.3, 0.2 and 0.2 ps rms in the
 transmitter, the reference and each clock path, a 12 mV slicer residual in the
 harmful direction, spacing errors of ±4 ps and duty errors of ±3.7 ps, ±300 ppm
-as a phase ramp, and slicer offsets of 23.6 mV rms before trim. The noise is as
+as a phase ramp, and slicer offsets of 26.6 mV rms before trim. The noise is as
 in the table above. The bit map is the lane's own (``imphase/bitmap.py``), so
 the bits of your channel reach ``dq`` and ``eq`` as they do on the project's.
 
@@ -810,11 +810,12 @@ they stand until a bench measures them.
        2.0 ps that the mask's 1.0 ps duty row bears (the loop splits a duty
        error between D0 and D1), and row ``path_duty`` stays open.
    * - Slicer offsets before trim
-     - 23.6 mV rms, seeded, unclipped
-     - the largest of the 22.88, 23.57 and 23.33 mV that bench ``slicer``
-       measures at tt, ss and ff over its 20 seeds, held at or above that
-       bench's figure at every corner by row ``model_offset_sigma``. The trims
-       are searched on the nominal slicer's trim table (±81.0 mV at tt). An
+     - 26.6 mV rms, seeded, unclipped
+     - above the 25.07, 25.72 and 25.51 mV that bench ``slicer`` measures at
+       tt, ss and ff over its 20 seeds (runs at commit e1f5954, outside CI),
+       held at or above that bench's figure at every corner by row
+       ``model_offset_sigma``. The trims are searched on the nominal slicer's
+       trim table (±187.7 mV at tt). An
        offset beyond it is kept, and its calibration ends with ``cal_fail``.
    * - Far end during calibration
      - sending PRBS7, seen through ``pulse_cal``
@@ -947,10 +948,10 @@ not results of the design.
    (``python3 -m lanemodel.plots lanemodel/corners/tt.json --out doc/img``).
    The data code is unwrapped from its reset value 0, and start-up,
    calibration, acquisition and lock are shaded. Calibration ends with the
-   trims of D0, D1, E0 and E1 at 12, 16, 0 and -10 against seeded offsets
-   drawn with 23.6 mV rms (+37.7, +48.9, -1.7 and -32.0 mV), which leaves
-   thresholds of -2.38, -2.07, 1.28 and 2.41 mV, and the logic locks
-   0.724 µs after ``lane_en`` at code 210 (-46 unwrapped). This is a model
+   trims of D0, D1, E0 and E1 at 6, 8, 0 and -5 against seeded offsets
+   drawn with 26.6 mV rms (+42.5, +55.1, -2.0 and -36.1 mV), which leaves
+   thresholds of -2.17, -1.31, 1.39 and 2.47 mV, and the logic locks
+   0.724 µs after ``lane_en`` at code 209 (-47 unwrapped). This is a model
    estimate with 1.10 mV rms of noise at the slicer input and 0.3, 0.2 and
    0.2 ps rms of random jitter in the transmitter, the reference and each
    clock path.
@@ -961,7 +962,7 @@ not results of the design.
    decisions over 254 PRBS7 bits against the phase offset from the lane code
    22 (trims 0), from the same run on ``lanemodel/corners/tt.json``. The top
    axis converts codes at the nominal 0.49 ps a code. It is a model estimate
-   with noise and jitter off. The margin is 150.5 mV at the lane code and stays positive
+   with noise and jitter off. The margin is 151.0 mV at the lane code and stays positive
    from -60 to +60 codes (about ±29 ps). The dashed line is 7.03 times the
    set's 1.10 mV rms of noise, the margin at which that noise alone gives
    about one error in 10\ :sup:`12` decisions. The 0.3, 0.2 and 0.2 ps rms of

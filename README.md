@@ -117,7 +117,7 @@ These runs compare 264 bits a corner, which shows that the lane carries data at 
 
 ### Model estimates
 
-Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 23.6 mV rms, the largest spread that bench `slicer` measures, and are not clipped, so an offset beyond a slicer's trim range ends its calibration with `cal_fail`. Its lock runs take each corner's worst measured slicer residual in the harmful direction (5.69, 5.31 and 5.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. Rows `model_duty`, `model_spacing` and `model_offset_sigma` hold these three constants at or above what benches `mismatch` and `slicer` measure in the same run, and row `model_tt_set` holds the committed typical parameter set, on which the logic bench runs, to the model bench's own measurement at tt. The table holds the figures of the clean-clone CI run named above.
+Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 26.6 mV rms, above the largest spread that bench `slicer` measures, and are not clipped, so an offset beyond a slicer's trim range ends its calibration with `cal_fail`. Its lock runs take each corner's worst measured slicer residual in the harmful direction (6.69, 8.06 and 9.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. Rows `model_duty`, `model_spacing` and `model_offset_sigma` hold these three constants at or above what benches `mismatch` and `slicer` measure in the same run, and row `model_tt_set` holds the committed typical parameter set, on which the logic bench runs, to the model bench's own measurement at tt. The table holds the figures of the clean-clone CI run named above.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -174,7 +174,7 @@ How each margin moves when every wire load doubles, and the runs at the crossed 
 | Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | bench `channel` |
 | CTLE output eye height and width at ss | 297.6 mV and 0.930 UI | at least 60 mV and 0.5 UI | bench `ctle` at ss, schematic |
 | Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 121.0 and 103.3 mV | 20 mV design target | the same run |
-| Trip point of the nominal slicer at trim code +31 and -31, no mismatch | +81.0 and -81.0 mV | | `make params` at tt, schematic (`lanemodel/corners/tt.json`) |
+| Trip point of the nominal slicer at trim code +31 and -31, no mismatch | +187.7 and -187.7 mV | | `make params` at tt, schematic (`lanemodel/corners/tt.json`) |
 
 The model's training trace and margin scan at tt, and the margin scans at tt, ss and ff (`make model-plots`, on the parameter sets in `lanemodel/corners/`, model estimates with noise and jitter off):
 
@@ -184,7 +184,7 @@ The model's training trace and margin scan at tt, and the margin scans at tt, ss
 
 ![Margin scans on the model at tt, ss and ff](doc/img/model_margin_scan_corners.png)
 
-At the lane codes that the logic finds on the model (22, 230 and 191 at tt, ss and ff, the codes of the transistor lane above), the model's margin is 150.5, 147.3 and 145.5 mV, and it stays positive from -60 to +60, -56 to +58 and -62 to +62 codes (`python3 -m lanemodel.plots --corners ...`, 6 CPU s, noise and jitter off). The three parameter sets were generated by `make params` on the present schematic.
+At the lane codes that the logic finds on the model (22, 230 and 191 at tt, ss and ff, the codes of the transistor lane above), the model's margin is 151.0, 147.3 and 145.7 mV, and it stays positive from -60 to +60, -56 to +56 and -62 to +60 codes (`python3 -m lanemodel.plots --corners ...`, 6 CPU s, noise and jitter off). The three parameter sets were generated by `make params` on the present schematic (the lane codes on them are 22, 229 and 191).
 
 The eye at the CTLE output, drawn by `make plots` from a lane run at tt made before the lane ran on trained codes, and the channel's loss:
 
