@@ -689,13 +689,14 @@ time-out and the resume gears, so such a resume misses the 300 ns limit.
      - ff
      - Limit
      - Run
-   * - Bias start-up from ``pd`` falling to every tail within 1 %
-       (schematic)
-     - 1.862 ns
-     - 2.817 ns
-     - 1.192 ns
+   * - Bias start-up from ``pd`` falling on the lane's own bias tree, every
+       consumer within 1 % and the trim voltages at codes ±31 within a
+       quarter step (schematic)
+     - 6.81 ns
+     - 8.34 ns
+     - 4.55 ns
      - covered by ``bias_wait`` (10 ns)
-     - bench ``model``, CI run
+     - bench ``model``, CI run at 90c71dd
    * - Worst cold training, ``lane_en`` to ``locked``, 12 seeded starts at 0
        and ±300 ppm
      - 0.724 µs
@@ -710,24 +711,27 @@ time-out and the resume gears, so such a resume misses the 300 ns limit.
      -
      - bench ``logic``, tt
    * - Worst resume, ``idle_req`` falling to locked and error-free, after 10
-       and 100 µs idle at ±300 ppm, bias start-up included
+       and 100 µs idle at ±300 ppm, woken with the data samples at 0.45, 0.5
+       and 0.55 UI of drift over the frozen loop and at seeded phases, bias
+       start-up included
      - 97 ns
-     - 129 ns
+     - 96.5 ns
      - 97 ns
      - at most 300 ns (stretch 150 ns)
-     - bench ``model``, CI run
-   * - Resume after 10 and 100 µs at ±300 ppm, ``idle_req`` falling to lock
-     - 95.7 to 96.7 ns
+     - bench ``model``, CI run at 90c71dd
+   * - Resume after about 10 and 100 µs at ±300 ppm, each idle leaving
+       0.5 UI of drift over the frozen loop, ``idle_req`` falling to lock
+     - 95.7 to 96.2 ns
      -
      -
      -
-     - bench ``logic``, tt
+     - bench ``logic``, tt, CI run at 90c71dd
    * - The same, to the first of the error-free words
-     - 21.2 to 22.3 ns
+     - 28.3 to 38.4 ns
      -
      -
      -
-     - bench ``logic``, tt
+     - bench ``logic``, tt, CI run at 90c71dd
    * - Idle entry at +300 ppm, ``idle_req`` rising to ``pd`` rising
      - 10.77 ns
      -
@@ -1032,7 +1036,7 @@ range in its direction, from a normal fitted to the offsets and one to each
 direction's range, and the time that the trim voltages at codes ±31 take to
 settle within a quarter step after ``pd`` falls.
 
-.. list-table:: Bench ``slicer``, schematic, CI run, and the nominal slicer
+.. list-table:: Bench ``slicer``, schematic, CI run at 90c71dd, and the nominal slicer
    :header-rows: 1
 
    * - Figure
@@ -1041,34 +1045,42 @@ settle within a quarter step after ``pd`` falls.
      - ff
      - Limit
    * - Residual offset after trim, worst of 20 seeds
-     - 5.69 mV
-     - 5.31 mV
-     - 5.31 mV
+     - 6.69 mV
+     - 8.06 mV
+     - 9.31 mV
      - at most 12 mV
    * - Smallest trim range of 20 seeds
-     - 45.4 mV
-     - 61.9 mV
-     - 42.6 mV
+     - 135.0 mV
+     - 129.9 mV
+     - 146.4 mV
      - at least 40 mV
    * - Smallest trim step of 20 seeds
-     - 1.38 mV
-     - 1.45 mV
-     - 1.25 mV
+     - 3.53 mV
+     - 3.01 mV
+     - 3.88 mV
      -
+   * - Probability of an untrimmable offset
+     - 2.7e-7
+     - 1.6e-6
+     - 2.1e-8
+     - at most 1e-5 (project row)
+   * - Trim voltages at codes ±31 within a quarter step after ``pd`` falls,
+       worst of 20 seeds
+     - 4.98 ns
+     - 5.56 ns
+     - 3.64 ns
+     - at most 10 ns (project row)
    * - Offset before trim, sigma of 20 seeds
-     - 22.88 mV
-     - 23.57 mV
-     - 23.33 mV
+     - 25.07 mV
+     - 25.72 mV
+     - 25.51 mV
      - 15 mV (stretch row ``slicer_before_sigma``, gates nothing)
    * - Trip point of the nominal slicer at code +31 and -31, no mismatch
        (``make params``, ``lanemodel/corners/``)
-     - +81.0 and -81.0 mV
-     - +85.9 and -85.9 mV
-     - +81.2 and -81.2 mV
+     - ±187.7 mV
+     - ±181.3 mV
+     - ±192.0 mV
      -
-
-The trim voltages settle too slowly after ``pd`` falls at tt and ff (see
-Unmet rows).
 
 CTLE, channel and logic
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit c6332df, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF FAIL`, because benches `lane` and `codestep` stopped at ff on their operating points, which the rebuilt divider release chain had broken (`doc/notes/demux.rst`, "Operating points at ff after the chain was rebuilt"). Both were mended at commit d807652 and run again at ff at that commit with `signoff sim signoff/imphase.toml lane --corner ff` and `signoff sim signoff/imphase.toml codestep --corner ff`, and their ff figures below come from those two runs. Every other row of the CI run was met or is on the pending list (`code_step` at ss and `path_duty`), and all five planted faults were caught (two in circuits, one in the release chain's netlist, one in the logic and one in the logic's constraints). The run took 89 minutes 21 seconds of wall time on eight cores: 62 minutes of benches and 22 minutes of faults after the set-up, build and tests. Every bench took about 1.3 to 1.6 times the CPU seconds of the run at commit b90d59c on the same machine, and the lane at ff, which stopped early in CI, would have run beside the other lanes. No clean-clone run has been made since the mend. Bench `flow` starts first and took 3,184 CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit 90c71dd, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended @@VERDICT@@. Every row of the specification and of the project was met or is on the pending list (`code_step` at ss and `path_duty`), and @@FAULTS@@. The run took @@WALL@@ of wall time on eight cores. An earlier clean-clone run at commit e905c4b on the same day found three faults that this run no longer shows: the slicer never gave a 1 in bench `timing` at ss with doubled wire loads (its precharge devices, `doc/notes/slicer.rst`), the lane's idle run at tt and ss ended before the trim nodes had charged (`doc/notes/lane.rst`), and a logic bench case on an offset of 300 mV expected no lock with the wider trim range (`doc/notes/logic_bench.rst`). Every bench took about a fifth of the CPU seconds of the clean-clone run at commit c6332df (the lane 644 against 3,433 s at tt, the phase sweep 246 against 1,430 s), on another machine, so compare CPU seconds within one run only. Bench `flow` starts first and took @@FLOWCPU@@ CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
 
 ### Every row
 
@@ -80,38 +80,38 @@ Every bench prints its own CPU seconds (`cpu_s`, the bench and every process it 
 
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| `flow` | once, started first | 3,184 | 1,800 (missed, pending `flow-cpu`) |
-| `lane` | tt, ss, ff | 3,433, 3,148, and at ff 3,584 (separate run) | 4,000 |
-| `phase` | tt, ss, ff, each at `wire_scale` 1 and 2 | 1,388 to 1,561 | 1,500 |
-| `slicer` | tt, ss, ff | 621, 571, 621 | 600 |
-| `model` | tt, ss, ff | 531, 494, 529 | 600 |
-| `ctle` | ss | 252 | 300 |
+| `flow` | once, started first | @@FLOWCPU@@ | 1,800 (missed, pending `flow-cpu`) |
+| `lane` | tt, ss, ff | 644, 621, 708 | 4,000 |
+| `phase` | tt, ss, ff, each at `wire_scale` 1 and 2 | 206 to 263 | 1,500 |
+| `slicer` | tt, ss, ff | 212, 186, 210 | 600 |
+| `model` | tt, ss, ff | 272, 259, 270 | 600 |
+| `ctle` | ss | 46 | 300 |
 | `channel` | once | 5 | |
-| `logic` | once | 179 | 300 |
-| `mismatch` | tt | 960 | 1,200 |
-| `codestep` | ss, ff | 446, and at ff 465 (separate run) | 600 |
-| `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 178 to 426 | 300 |
-| `release` | ss, ff, each at `wire_scale` 1 and 2 | 380 to 451 | 600 |
+| `logic` | once | 149 | 300 |
+| `mismatch` | tt | 278 | 1,200 |
+| `codestep` | ss, ff | 71, 87 | 600 |
+| `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 79 to 116 | 300 |
+| `release` | ss, ff, each at `wire_scale` 1 and 2 | 81 to 95 | 600 |
 
-With the lane's separate run at ff in place of its early stop, the runs add up to 31,000 CPU s, 65 minutes on eight cores if perfectly packed, and the benches took 62 minutes of wall time in CI. The five faults then ran for 22 minutes, each rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
+The runs add up to @@TOTALCPU@@ CPU s. The benches took @@SPECMIN@@ minutes of wall time in CI and the faults @@FAULTMIN@@, each fault rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
 
 ### Transistor lane
 
-Each column is the run of bench `lane` at its corner in the clean-clone run named above, and the ff column its separate run at commit d807652, on the schematic (`signoff sim signoff/imphase.toml lane --corner CORNER` repeats one). The bench measures the model's parameters at its corner, trains the RTL on the model with nominal slicers, and then runs the whole transistor lane at the data code and trims that the logic found, in three segments of 88 bits side by side.
+Each column is the run of bench `lane` at its corner in the clean-clone run named above, on the schematic (`signoff sim signoff/imphase.toml lane --corner CORNER` repeats one). The bench measures the model's parameters at its corner, trains the RTL on the model with nominal slicers, and then runs the whole transistor lane at the data code and trims that the logic found, in three segments of 88 bits side by side.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Data code and trims found on the model | 22, all trims 0 | 230, all trims 0 | 191, all trims 0 | |
+| Data code and trims found on the model | 22, all trims 0 | 229, all trims 0 | 191, all trims 0 | |
 | PRBS7 bits compared | 264 | 264 | 264 | at least 254 |
 | Bit errors in those bits | 0 | 0 | 0 | 0 |
-| Supply energy per bit | 0.353 pJ | 0.282 pJ | 0.462 pJ | at most 1.0 pJ (tt) |
-| Smallest differential at the data sampling instants, transistors | 150.9 mV | 143.3 mV | 145.2 mV | |
-| The same on the model, at the same codes and bits | 150.0 mV | 146.8 mV | 145.5 mV | |
-| Margin error of the model | 0.61 % | 2.41 % | 0.20 % | at most 20 % |
-| Largest data-clock crossing difference, model against transistors | 0.159 ps | 0.078 ps | 0.126 ps | at most 2 ps |
-| Idle supply current (`pd`, `park`, `div_rst` high) | 32.7 uA | 36.5 uA | 41.3 uA | |
-| Idle current as a share of the active current | 0.405 % | 0.537 % | 0.411 % | at most 2 % (project row) |
-| CPU of the bench | 3,433 s | 3,148 s | 3,584 s | 4,000 s budget |
+| Supply energy per bit | 0.355 pJ | 0.284 pJ | 0.464 pJ | at most 1.0 pJ (tt) |
+| Smallest differential at the data sampling instants, transistors | 151.0 mV | 143.4 mV | 145.3 mV | |
+| The same on the model, at the same codes and bits | 150.4 mV | 146.8 mV | 145.6 mV | |
+| Margin error of the model | 0.38 % | 2.39 % | 0.22 % | at most 20 % |
+| Largest data-clock crossing difference, model against transistors | 0.162 ps | 0.085 ps | 0.129 ps | at most 2 ps |
+| Idle supply current (`pd`, `park`, `div_rst` high) | 12.7 uA | 22.6 uA | 14.3 uA | |
+| Idle current as a share of the active current | 0.156 % | 0.330 % | 0.141 % | at most 2 % (project row) |
+| CPU of the bench | 644 s | 621 s | 708 s | 4,000 s budget |
 
 These runs compare 264 bits a corner, which shows that the lane carries data at every corner and proves no low error rate. The lane's start at each corner is described in `doc/notes/lane.rst`, and the agreement with the model in `doc/notes/model_agreement.rst`.
 
@@ -123,12 +123,12 @@ Each column is the run of bench `model` at its corner in the clean-clone run nam
 |---|---|---|---|---|
 | Bits checked after lock, at +300 and -300 ppm, spacing error +4 and -4 ps, duty error +3.7 and -3.7 ps | 16,000,000 | 16,000,000 | 16,000,000 | at least 2,000,000 |
 | Bit errors and cycle slips in those bits | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| Smallest data margin in the lock runs | 134.0 mV | 116.2 mV | 134.0 mV | |
+| Smallest data margin in the lock runs | 135.1 mV | 111.9 mV | 128.8 mV | |
 | Worst cold training, 12 seeded starts at 0 and ±300 ppm | 0.724 us | 0.724 us | 0.724 us | at most 5 us |
-| Largest offset left by calibration, far end sending | 4.12 mV | 4.76 mV | 2.92 mV | at most 12 mV (project row) |
-| Worst resume after 10 and 100 us idle at ±300 ppm, bias start-up included | 97 ns | 129 ns | 97 ns | at most 300 ns (150 ns stretch) |
-| Bias start-up from the `pd` release, transistors | 1.862 ns | 2.817 ns | 1.192 ns | |
-| CPU of the bench | 531 s | 494 s | 529 s | 600 s budget |
+| Largest offset left by calibration, far end sending | 5.92 mV | 7.46 mV | 5.73 mV | at most 12 mV (project row) |
+| Worst resume after 10 and 100 us idle at ±300 ppm, woken at 0.45, 0.5 and 0.55 UI of drift and at seeded phases, bias start-up included | 97 ns | 96.5 ns | 97 ns | at most 300 ns (150 ns stretch) |
+| Bias start-up from the `pd` release on the lane's own bias tree, trim voltages at codes ±31 included | 6.81 ns | 8.34 ns | 4.55 ns | 10 ns (stretch row, the default bias wait) |
+| CPU of the bench | 272 s | 259 s | 270 s | 600 s budget |
 
 A run of 16,000,000 bits with no error bounds the error rate below about 2e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
 
@@ -140,26 +140,30 @@ These benches run in CI at the corners shown, and the figures below are those of
 |---|---|---|---|---|
 | Codes measured, both phase paths (`phase`) | 256 | 256 | 256 | 256 |
 | Phase advance over 256 codes and back | 0.9994 | 1.0007 | 0.9997 | 0.99 to 1.01 periods |
-| Largest step between adjacent codes, wrap included | 1.831 ps | 1.889 ps | 1.506 ps | at most 2.2 ps |
-| The same with every wire load doubled | 1.637 ps | 1.815 ps | 1.895 ps | at most 2.2 ps |
-| Largest INL | 2.99 deg | 6.36 deg | 4.39 deg | at most 16 deg |
-| The same with every wire load doubled | 4.09 deg | 8.15 deg | 3.29 deg | at most 16 deg |
-| Data-to-edge spacing error over 256 codes, nominal paths | 0.092 ps | 0.386 ps | 0.072 ps | |
-| CPU of a sweep, four segments, wire_scale 1 and 2 | 1,430 and 1,439 s | 1,424 and 1,389 s | 1,561 and 1,460 s | 1,500 s budget |
-| Slicer residual after trim, worst of 20 seeds (`slicer`) | 5.69 mV | 5.31 mV | 5.31 mV | at most 12 mV |
-| Smallest trim range of 20 seeds | 45.45 mV | 61.95 mV | 42.57 mV | at least 40 mV |
-| Offset before trim, sigma of 20 seeds | 22.88 mV | 23.57 mV | 23.33 mV | 15 mV (stretch row) |
-| CPU of the slicer bench | 621 s | 571 s | 621 s | 600 s budget |
+| Largest step between adjacent codes, wrap included | 1.832 ps | 1.891 ps | 1.488 ps | at most 2.2 ps |
+| The same with every wire load doubled | 1.640 ps | 1.808 ps | 1.890 ps | at most 2.2 ps |
+| Largest INL | 3.00 deg | 6.38 deg | 4.42 deg | at most 16 deg |
+| The same with every wire load doubled | 4.10 deg | 8.18 deg | 3.27 deg | at most 16 deg |
+| Data-to-edge spacing error over 256 codes, nominal paths | 0.092 ps | 0.384 ps | 0.087 ps | |
+| CPU of a sweep, four segments, wire_scale 1 and 2 | 246 and 244 s | 238 and 206 s | 263 and 232 s | 1,500 s budget |
+| Slicer residual after trim, worst of 20 seeds (`slicer`) | 6.69 mV | 8.06 mV | 9.31 mV | at most 12 mV |
+| Smallest trim range of 20 seeds | 135.0 mV | 129.9 mV | 146.4 mV | at least 40 mV |
+| Smallest trim step of 20 seeds | 3.53 mV | 3.01 mV | 3.88 mV | |
+| Probability of an untrimmable offset (normal fits to the offsets and to each direction's range) | 2.7e-7 | 1.6e-6 | 2.1e-8 | at most 1e-5 (project row `untrimmable`) |
+| Coverage of positive and negative offsets | 5.07 and 5.28 sigma | 4.71 and 4.97 sigma | 5.57 and 5.65 sigma | |
+| Trim voltages at codes ±31 within a quarter step after `pd` falls, worst of 20 seeds | 4.98 ns | 5.56 ns | 3.64 ns | at most 10 ns (project row `trim_settle`) |
+| Offset before trim, sigma of 20 seeds | 25.07 mV | 25.72 mV | 25.51 mV | 15 mV (stretch row) |
+| CPU of the slicer bench | 212 s | 186 s | 210 s | 600 s budget |
 | Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 70.0 ps | 72.5 ps | 70.0 ps | at least 0 (project row) |
-| The same with every wire load doubled | 70.0 ps | 67.5 ps | 70.0 ps | at least 0 (project row) |
+| The same with every wire load doubled | 70.0 ps | 70.0 ps | 70.0 ps | at least 0 (project row) |
 | Hold time left, 210 mV at the slicer | 50 ps | 46 ps | 52 ps | at least 0 (project row) |
-| The same with every wire load doubled | 50 ps | 42 ps | 52 ps | at least 0 (project row) |
-| Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.91 ps | 2.11 ps (separate run at d807652) | at most 2.2 ps (project row, missed at ss) |
-| CPU of the code-step bench | | 446 s | 465 s | 600 s budget |
+| The same with every wire load doubled | 50 ps | 44 ps | 52 ps | at least 0 (project row) |
+| Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.89 ps | 2.11 ps | at most 2.2 ps (project row, missed at ss) |
+| CPU of the code-step bench | | 71 s | 87 s | 600 s budget |
 
-The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. Its residual and range rows are met since the trim unit's mirrors and banks were made 16 times wider against that mismatch, and those wider mirrors settle too slowly after `pd` falls at tt and ff (pending `slicer-trim-settle`, `doc/notes/slicer.rst`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, 760 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
+The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. The slicer's offset trim is a current DAC whose full scale is set by resistor ratios and one degenerated threshold rather than by weak-inversion mirrors, so its range spreads little over the seeds, covers the offsets before trim with the probability above, and settles well inside the 10 ns bias wait (`doc/notes/slicer.rst`). With every wire load doubled at ss, outside CI, that probability is 1.24e-4 (pending `slicer-bench-ss-2x`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, their clocks loaded by the slicer and demux clock load parts, 278 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
 
-The setup and hold time left at the first demux flip-flops rose by 5 to 18 ps against the run at commit b90d59c, with the rebuilt release chain and clock load part. No run has yet shown whether the flip-flops gained that time or the bench now judges later captures of its divider, which starts at another clock cycle with the new chain, so take the earlier, smaller figures as the design's until it is shown.
+The setup and hold time left at the first demux flip-flops are 5 to 18 ps above the run at commit b90d59c, since the release chain and the clock load part were rebuilt. No run has yet shown whether the flip-flops gained that time or the bench now judges later captures of its divider, which starts at another clock cycle with the new chain, so take the earlier, smaller figures as the design's until it is shown.
 
 How each margin moves when every wire load doubles, and the runs at the crossed corners, are in `doc/wire_loads.rst` and `doc/notes/crossed_corners.rst`.
 
@@ -172,8 +176,8 @@ How each margin moves when every wire load doubles, and the runs at the crossed 
 | Routing violations of the logic in the kit's stock OpenROAD flow | 0 | 0 | bench `flow`, routed logic |
 | Worst setup and hold slack at the slow and fast corners, 5 % derate | 21.0 ps and 11.0 ps | at least 0 | the same run |
 | Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | bench `channel` |
-| CTLE output eye height and width at ss | 297.6 mV and 0.930 UI | at least 60 mV and 0.5 UI | bench `ctle` at ss, schematic |
-| Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 121.0 and 103.3 mV | 20 mV design target | the same run |
+| CTLE output eye height and width at ss | 297.4 mV and 0.930 UI | at least 60 mV and 0.5 UI | bench `ctle` at ss, schematic |
+| Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 121.0 and 103.5 mV | 20 mV design target | the same run |
 | Trip point of the nominal slicer at trim code +31 and -31, no mismatch | +187.7 and -187.7 mV | | `make params` at tt, schematic (`lanemodel/corners/tt.json`) |
 
 The model's training trace and margin scan at tt, and the margin scans at tt, ss and ff (`make model-plots`, on the parameter sets in `lanemodel/corners/`, model estimates with noise and jitter off):
