@@ -645,12 +645,11 @@ built yet and each stands in ``signoff/pending`` (``duty-trim``,
        ``trim_settle`` at the 10 ns bias wait: 4.98, 5.56 and 3.64 ns at
        tt, ss and ff over the 20 seeds. Bench ``model`` prints
        ``bias_startup_ns`` from the lane's own loads, the slowest line
-       with the trim voltages: 6.81, 8.34 and 4.53 ns (``nb_trim``'s
+       with the trim voltages: 6.81, 8.34 and 4.55 ns (``nb_trim``'s
        consumers; the trim voltages alone 5.57, 6.22 and 4.01 ns), so the
        stretch row ``bias_startup`` is met at every corner and the model's
-       training and resume add it. Figures from the schematic, outside CI
-       (``python3 -m imphase.parameters --corner CORNER`` at commit
-       5b586ed and bench ``slicer`` at commit 716fb5e).
+       training and resume add it. Figures from the schematic, in the
+       clean-clone CI run at commit 90c71dd.
    * - C4
      - The model counted an idle's drift only while the dividers stood,
        but the loop is frozen from the hold to its release, so a resume
@@ -664,13 +663,14 @@ built yet and each stands in ``signoff/pending`` (``duty-trim``,
        seeded phases, after 10 and 100 µs at ±300 ppm. The logic bench's
        resume cases idle so that 0.5 UI of drift is left over the frozen
        time.
-     - ``resume_ns`` is 97, 96.5 and 97.0 ns at tt, ss and ff (model
-       estimates with the model's jitter and noise; bench ``model`` at
-       commit eac8d81 for ss and ff and at ce127f5 for tt), every resume
-       locking 95.5 to 97 ns after ``idle_req`` falls. The runs aimed at
-       the crossings woke within 0.004 UI of them. The logic bench's
-       resumes left 0.498 to 0.503 UI and locked 95.7 to 96.2 ns after
-       ``idle_req`` fell (``doc/notes/model_benches.rst``,
+     - ``resume_ns`` is 97, 96.5 and 97 ns at tt, ss and ff (model
+       estimates with the model's jitter and noise, bench ``model`` in the
+       clean-clone CI run at commit 90c71dd). The runs aimed at the
+       crossings woke within 0.004 UI of them. In an earlier clean-clone
+       run, on the parameter sets before the slicer's precharge was
+       widened, one such wake at ss locked only after 127.5 ns. The logic
+       bench's resumes left 0.498 to 0.503 UI and locked 95.7 to 96.2 ns
+       after ``idle_req`` fell (``doc/notes/model_benches.rst``,
        ``doc/notes/logic_bench.rst``).
    * - C7
      - Offsets before trim of 23 mV rms against trim ranges of 43 to
@@ -685,12 +685,13 @@ built yet and each stands in ``signoff/pending`` (``duty-trim``,
        (the model's trim run at tt), and the logic, registers and code
        format are unchanged.
      - Bench ``slicer`` prints ``untrimmable``, held by project row
-       ``untrimmable`` at 1e-5: 1.03e-6, 6.46e-6 and 5.11e-8 at tt, ss and
-       ff (coverage 4.81 and 5.00, 4.53 and 4.50, 5.41 and 5.49 σ), with
-       residuals of 6.69, 7.94 and 8.69 mV, smallest ranges of 132.9,
-       120.6 and 145.8 mV and offsets of 25.05, 26.48 and 25.17 mV rms
-       (bench ``slicer`` at commit 716fb5e, schematic, outside CI). With
-       every wire load doubled at ss the probability is 1.24e-4 (pending
+       ``untrimmable`` at 1e-5: 2.7e-7, 1.6e-6 and 2.1e-8 at tt, ss and ff
+       (coverage 5.07 and 5.28, 4.71 and 4.97, 5.57 and 5.65 σ), with
+       residuals of 6.69, 8.06 and 9.31 mV, smallest ranges of 135.0, 129.9
+       and 146.4 mV and offsets of 25.07, 25.72 and 25.51 mV rms (bench
+       ``slicer`` in the clean-clone CI run at commit 90c71dd, schematic).
+       With every wire load doubled at ss, before the precharge devices
+       were widened, the probability was 1.24e-4 (pending
        ``slicer-bench-ss-2x``). The end codes no longer see a wrong bank
        weight, so fault ``trim_weight`` aims at project row
        ``trim_midscale`` (code 16's share of the range against 16/31),
@@ -714,8 +715,9 @@ built yet and each stands in ``signoff/pending`` (``duty-trim``,
        voltages at code 0, which the phase bench and the model's clock run
        use as well. The part is within 0.0007 ps of whole slicers at tt
        (``python3 -m imphase.parameters --check-slicer-load``).
-     - ``path_spacing`` is 3.957 ps at 3 σ against 4.0 ps, and the duty
-       error 3.664 ps (bench ``mismatch`` at tt, schematic, outside CI).
+     - ``path_spacing`` is 3.958 ps at 3 σ against 4.0 ps, and the duty
+       error 3.663 ps (bench ``mismatch`` at tt, schematic, in the
+       clean-clone CI run at commit 90c71dd).
        Giving the loads their own threshold shifts moved the 3 σ figures
        by less than 0.04 ps (``doc/notes/phase_mismatch.rst``).
    * - C9
