@@ -1245,10 +1245,11 @@ parts or checks that are not built, not run or not met in full.
        pulses of 20 ps at ff.
      - ``doc/notes/codestep.rst``
    * - Bench ``slicer`` at ss with doubled loads
-     - no row. The probability of an untrimmable offset is 1.24e-4 against
-       the 1e-5 of row ``untrimmable`` at ``wire_scale`` 1, with an offset
-       spread of 27.16 mV before trim (outside CI). Residual, range and
-       settling hold.
+     - no row and no figure of the present slicer. The bench stops, because
+       a slicer on its trip point has not decided when the bench reads it.
+       Before the precharge devices were widened it gave a probability of an
+       untrimmable offset of 1.24e-4 against the 1e-5 of row ``untrimmable``
+       at ``wire_scale`` 1 (outside CI).
      - ``doc/notes/slicer_bench.rst``
    * - Phase paths at the crossed corners
      - not run. The delay buffer's steps reach 0.99 ps at ff with passives at

@@ -321,7 +321,10 @@ outside CI, 125.6 CPU s). Against the same bench at ``wire_scale`` 1 it gave:
 With doubled loads the ranges spread more over the seeds (an asymmetry of up
 to -89.2 mV), so the probability of an untrimmable offset misses the 1e-5 of
 row ``untrimmable``, which holds the bench at ``wire_scale`` 1 only (pending
-``slicer-bench-ss-2x``). tt and ff were not run with doubled loads. The table
+``slicer-bench-ss-2x``). Both columns are from the slicer before its
+precharge devices were widened to 6 and 3 fins. With them the run at ss with
+doubled loads stops, because a slicer on its trip point has not decided
+280 ps after its clock edge, where the bench reads each decision. tt and ff were not run with doubled loads. The table
 below keeps the runs of the earlier mirror-based trim unit.
 
 .. list-table:: Bench ``slicer`` with the earlier mirror-based trim unit, before it was widened, schematic, ``python3 benches/slicer.py --corner CORNER`` and ``signoff sim signoff/imphase.toml slicer --corner CORNER --at wire_scale=2``

@@ -353,6 +353,11 @@ offset is 1.24e-4 (coverage 3.76 and 3.95 sigma) and the model's 26.6 mV
 falls 0.56 mV short. No row runs the slicer bench with doubled loads, so
 these figures gate nothing. Table and residual rows are met.
 
+That run had the precharge devices of 4 and 2 fins. With 6 and 3 fins, the
+same command stops, because a slicer on its trip point has not decided 280 ps
+after its clock edge (``q`` at 0.69 of the supply), where the bench reads each
+decision, so the present slicer has no figure with doubled loads at ss.
+
 Trim weight fault
 -----------------
 

@@ -161,7 +161,7 @@ These benches run in CI at the corners shown, and the figures below are those of
 | Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.89 ps | 2.11 ps | at most 2.2 ps (project row, missed at ss) |
 | CPU of the code-step bench | | 71 s | 87 s | 600 s budget |
 
-The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. The slicer's offset trim is a current DAC whose full scale is set by resistor ratios and one degenerated threshold rather than by weak-inversion mirrors, so its range spreads little over the seeds, covers the offsets before trim with the probability above, and settles well inside the 10 ns bias wait (`doc/notes/slicer.rst`). With every wire load doubled at ss, outside CI, that probability is 1.24e-4 (pending `slicer-bench-ss-2x`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, their clocks loaded by the slicer and demux clock load parts, 278 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
+The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. The slicer's offset trim is a current DAC whose full scale is set by resistor ratios and one degenerated threshold rather than by weak-inversion mirrors, so its range spreads little over the seeds, covers the offsets before trim with the probability above, and settles well inside the 10 ns bias wait (`doc/notes/slicer.rst`). With every wire load doubled at ss, outside CI, the bench stops on a slicer that has not decided when it is read, and before the precharge devices were widened that probability was 1.24e-4 (pending `slicer-bench-ss-2x`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, their clocks loaded by the slicer and demux clock load parts, 278 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
 
 The setup and hold time left at the first demux flip-flops are 5 to 18 ps above the run at commit b90d59c, since the release chain and the clock load part were rebuilt. No run has yet shown whether the flip-flops gained that time or the bench now judges later captures of its divider, which starts at another clock cycle with the new chain, so take the earlier, smaller figures as the design's until it is shown.
 
