@@ -196,6 +196,14 @@ table. ``model_sigma_excess_mv`` is given against the raised model spread of
 26.6 mV. The runs printed it against the 23.6 mV before the raise (-1.450,
 -2.877 and -1.566 mV).
 
+The table is of the slicer before its precharge devices were widened to 6
+and 3 fins (``doc/notes/slicer.rst``). With them, bench ``slicer`` in the
+clean-clone CI run at commit 90c71dd gave a residual of 6.69, 8.06 and
+9.31 mV, a smallest range of 135.0, 129.9 and 146.4 mV, offsets of 25.07,
+25.72 and 25.51 mV rms, an untrimmable probability of 2.7e-7, 1.6e-6 and
+2.1e-8, a settling of 4.98, 5.56 and 3.64 ns and no calibration failure at
+tt, ss and ff, in 212, 186 and 210 CPU s.
+
 .. list-table::
    :header-rows: 1
 
