@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit 90c71dd, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended @@VERDICT@@. Every row of the specification and of the project was met or is on the pending list (`code_step` at ss and `path_duty`), and @@FAULTS@@. The run took @@WALL@@ of wall time on eight cores. An earlier clean-clone run at commit e905c4b on the same day found three faults that this run no longer shows: the slicer never gave a 1 in bench `timing` at ss with doubled wire loads (its precharge devices, `doc/notes/slicer.rst`), the lane's idle run at tt and ss ended before the trim nodes had charged (`doc/notes/lane.rst`), and a logic bench case on an offset of 300 mV expected no lock with the wider trim range (`doc/notes/logic_bench.rst`). Every bench took about a fifth of the CPU seconds of the clean-clone run at commit c6332df (the lane 644 against 3,433 s at tt, the phase sweep 246 against 1,430 s), on another machine, so compare CPU seconds within one run only. Bench `flow` starts first and took @@FLOWCPU@@ CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit 90c71dd, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended @@VERDICT@@. Every row of the specification and of the project was met or is on the pending list (`code_step` at ss and `path_duty`), and @@FAULTS@@. The run took @@WALL@@ of wall time on eight cores. An earlier clean-clone run at commit e905c4b on the same day found three faults that this run no longer shows: the slicer never gave a 1 in bench `timing` at ss with doubled wire loads (its precharge devices, `doc/notes/slicer.rst`), the lane's idle run at tt and ss ended before the trim nodes had charged (`doc/notes/lane.rst`), and a logic bench case on an offset of 300 mV expected no lock with the wider trim range (`doc/notes/logic_bench.rst`). Every bench took about a fifth of the CPU seconds of the clean-clone run at commit c6332df (the lane 644 against 3,433 s at tt, the phase sweep 246 against 1,430 s), on another machine, so compare CPU seconds within one run only. Bench `flow` starts first and took 3,008 CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
 
 ### Every row
 
@@ -23,56 +23,59 @@ Each row of the specification and of the project's own configuration, with its f
 
 | Row | Meaning | tt | ss | ff | tt, 2x | ss, 2x | ff, 2x | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `channel_loss` | insertion loss of the package and route model at 8 GHz | 6.148 |  |  |  |  |  | at least 6.0, at most 6.3 dB | schematic | met |
-| `prbs_tt` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 |  |  |  |  |  | at most 0 bits | schematic | met |
-| `prbs` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 | 0 | 0 |  |  |  | at most 0 bits | schematic | met |
-| `prbs_bits` | bits compared with those sent, after the lane has settled (two PRBS7 periods) | 264 | 264 | 264 |  |  |  | at least 254 bits | schematic | met |
-| `phase_codes` | codes measured on transistors, interpolator and delay buffer together | 256 | 256 | 256 |  |  |  | at least 256 codes | schematic | met |
-| `phase_turns` | phase advance from code 0 through code 255 and back to code 0 | 0.9994 | 1.001 | 0.9997 |  |  |  | at least 0.99, at most 1.01 periods | schematic | met |
-| `phase_step` | largest step between adjacent codes, in either direction, the wrap from 255 to 0 included | 1.831 | 1.889 | 1.506 |  |  |  | at most 2.2 ps | schematic | met |
-| `phase_inl` | largest integral nonlinearity over the 256 codes, in degrees of the 8 GHz period | 2.99 | 6.358 | 4.392 |  |  |  | at most 16 deg | schematic | met |
-| `phase_step_2x` | largest phase step with every wire load doubled |  |  |  | 1.637 | 1.815 | 1.895 | at most 2.2 ps | schematic | met |
-| `phase_inl_2x` | largest integral nonlinearity with every wire load doubled |  |  |  | 4.091 | 8.152 | 3.292 | at most 16 deg | schematic | met |
-| `slicer_residual` | largest slicer offset left after trim, over the mismatch samples | 5.688 | 5.313 | 5.313 |  |  |  | at most 12 mV | schematic | met |
-| `slicer_samples` | mismatch samples in the slicer bench, each with its own fixed seed | 20 | 20 | 20 |  |  |  | at least 20 samples | schematic | met |
-| `slicer_trim_range` | smaller of the two offset-trim ranges, positive and negative, input-referred | 45.45 | 61.95 | 42.57 |  |  |  | at least 40 mV | schematic | met |
-| `ctle_eye_height` | differential eye height at the CTLE output, PRBS7 through the channel |  | 297.6 |  |  |  |  | at least 60 mV | schematic | met |
-| `ctle_eye_width` | eye width at the CTLE output at zero differential, PRBS7 through the channel |  | 0.9298 |  |  |  |  | at least 0.5 UI | schematic | met |
-| `energy` | supply energy per bit of the transistor lane, interpolators and clock buffers included | 0.3525 |  |  |  |  |  | at most 1.0 pJ/bit | schematic | met |
-| `lock_slips` | cycle slips of the model at +300 ppm and at -300 ppm after lock | 0 | 0 | 0 |  |  |  | at most 0 slips | model estimate | met |
-| `lock_errors` | bit errors of the model at +300 ppm and at -300 ppm after lock | 0 | 0 | 0 |  |  |  | at most 0 bits | model estimate | met |
-| `lock_bits` | bits checked by the model after lock, both signs of offset together | 16,000,000 | 16,000,000 | 16,000,000 |  |  |  | at least 2000000 bits | model estimate | met |
-| `cold_training` | cold training, offset calibration then CDR acquisition, worst case | 0.7235 | 0.7235 | 0.7235 |  |  |  | at most 5 us | model estimate | met |
-| `resume` | resume to error-free after up to 100 us idle at +-300 ppm, bias start-up from transistors included | 97 | 129 | 97 |  |  |  | at most 300 ns | model estimate | met |
-| `resume_stretch` | resume to error-free, stretch goal | 97 | 129 | 97 |  |  |  | at most 150 ns | model estimate | met (stretch) |
-| `bias_startup` | bias start-up from the pd release on transistors, every line on the lane's own loads, within the default bias wait | 1.862 | 2.817 | 1.192 |  |  |  | at most 10 ns | schematic (bias bench with stand-in loads, pending `bias-startup-lane-loads`) | met (stretch) |
-| `slicer_before_sigma` | slicer offset before trim, sigma over the mismatch samples | 22.88 | 23.57 | 23.33 |  |  |  | at most 15 mV | schematic | missed (stretch, gates nothing) |
-| `margin_agreement` | model against transistors on the sampling margin, same corner and codes | 0.61 | 2.41 | 0.2 |  |  |  | at most 20 % | schematic against model | met |
-| `logic_failures` | failing cases of the self-checking logic bench around the model | 0 |  |  |  |  |  | at most 0 cases | RTL | met |
-| `logic_reset_unknowns` | outputs of the logic that are unknown after reset in Icarus | 0 |  |  |  |  |  | at most 0 outputs | RTL | met |
 | `flow_violations` | routing violations of the logic in the kit's stock OpenROAD flow | 0 |  |  |  |  |  | at most 0 violations | routed logic | met |
 | `flow_setup_slack` | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | 0.021 |  |  |  |  |  | at least 0 ns | routed logic | met |
 | `flow_hold_slack` | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | 0.011 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `prbs_tt` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 |  |  |  |  |  | at most 0 bits | schematic | met |
+| `prbs` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 | 0 | 0 |  |  |  | at most 0 bits | schematic | met |
+| `prbs_bits` | bits compared with those sent, after the lane has settled (two PRBS7 periods) | 264 | 264 | 264 |  |  |  | at least 254 bits | schematic | met |
+| `energy` | supply energy per bit of the transistor lane, interpolators and clock buffers included | 0.3548 |  |  |  |  |  | at most 1 pJ/bit | schematic | met |
+| `margin_agreement` | model against transistors on the sampling margin, same corner and codes | 0.38 | 2.39 | 0.22 |  |  |  | at most 20 % | schematic against model | met |
+| `phase_codes` | codes measured on transistors, interpolator and delay buffer together | 256 | 256 | 256 |  |  |  | at least 256 codes | schematic | met |
+| `phase_turns` | phase advance from code 0 through code 255 and back to code 0 | 0.9994 | 1.001 | 0.9997 |  |  |  | at least 0.99, at most 1.01 periods | schematic | met |
+| `phase_step` | largest step between adjacent codes, in either direction, the wrap from 255 to 0 included | 1.832 | 1.891 | 1.488 |  |  |  | at most 2.2 ps | schematic | met |
+| `phase_inl` | largest integral nonlinearity over the 256 codes, in degrees of the 8 GHz period | 2.999 | 6.384 | 4.422 |  |  |  | at most 16 deg | schematic | met |
+| `phase_step_2x` | largest phase step with every wire load doubled |  |  |  | 1.64 | 1.808 | 1.89 | at most 2.2 ps | schematic | met |
+| `phase_inl_2x` | largest integral nonlinearity with every wire load doubled |  |  |  | 4.098 | 8.175 | 3.272 | at most 16 deg | schematic | met |
+| `slicer_residual` | largest slicer offset left after trim, over the mismatch samples | 6.689 | 8.064 | 9.314 |  |  |  | at most 12 mV | schematic | met |
+| `slicer_samples` | mismatch samples in the slicer bench, each with its own fixed seed | 20 | 20 | 20 |  |  |  | at least 20 samples | schematic | met |
+| `slicer_trim_range` | smaller of the two offset-trim ranges, positive and negative, input-referred | 135 | 129.9 | 146.4 |  |  |  | at least 40 mV | schematic | met |
+| `lock_slips` | cycle slips of the model at +300 ppm and at -300 ppm after lock | 0 | 0 | 0 |  |  |  | at most 0 slips | model estimate | met |
+| `lock_errors` | bit errors of the model at +300 ppm and at -300 ppm after lock | 0 | 0 | 0 |  |  |  | at most 0 bits | model estimate | met |
+| `lock_bits` | bits checked by the model after lock, both signs of offset together | 16,000,000 | 16,000,000 | 16,000,000 |  |  |  | at least 2e+06 bits | model estimate | met |
+| `cold_training` | cold training, offset calibration then CDR acquisition, worst case | 0.7235 | 0.7235 | 0.7235 |  |  |  | at most 5 us | model estimate | met |
+| `resume` | resume to error-free after up to 100 us idle at +-300 ppm, bias start-up from transistors included | 97 | 96.5 | 97 |  |  |  | at most 300 ns | model estimate | met |
+| `resume_stretch` | resume to error-free, stretch goal | 97 | 96.5 | 97 |  |  |  | at most 150 ns | model estimate | met (stretch) |
+| `ctle_eye_height` | differential eye height at the CTLE output, PRBS7 through the channel |  | 297.4 |  |  |  |  | at least 60 mV | schematic | met |
+| `ctle_eye_width` | eye width at the CTLE output at zero differential, PRBS7 through the channel |  | 0.9296 |  |  |  |  | at least 0.5 UI | schematic | met |
+| `channel_loss` | insertion loss of the package and route model at 8 GHz | 6.148 |  |  |  |  |  | at least 6, at most 6.3 dB | schematic | met |
+| `logic_failures` | failing cases of the self-checking logic bench around the model | 0 |  |  |  |  |  | at most 0 cases | RTL | met |
+| `logic_reset_unknowns` | outputs of the logic that are unknown after reset in Icarus | 0 |  |  |  |  |  | at most 0 outputs | RTL | met |
+| `slicer_before_sigma` | slicer offset before trim, sigma over the mismatch samples | 25.07 | 25.72 | 25.51 |  |  |  | at most 15 mV | schematic | missed (stretch, gates nothing) |
+| `bias_startup` | bias start-up from the pd release on transistors, every line on the lane's own loads, within the default bias wait | 6.805 | 8.339 | 4.551 |  |  |  | at most 10 ns | schematic (the lane's own bias tree) | met (stretch) |
 | `flow_derate` | smallest derate of the cell and net delays that the routed logic's timing applied at the slow and fast corners, read back from OpenSTA | 5 |  |  |  |  |  | at least 5 % | routed logic | met |
-| `cal_residual` | largest slicer offset left by calibration on the model, the far end sending PRBS7 through the CTLE's calibration leak | 4.116 | 4.761 | 2.916 |  |  |  | at most 12 mV | model estimate | met |
-| `idle_current` | supply current of the idle lane (pd, park and div_rst high) as a share of its mean active supply current over the compared bits | 0.405 | 0.537 | 0.411 |  |  |  | at most 2 % | schematic | met |
+| `path_spacing` | data-to-edge spacing error from threshold mismatch of refbuf and both phase paths, 3 sigma about the mean over 12 fixed seeds and six codes, the larger of the pairs D0 to E0 and D1 to E1 | 3.958 |  |  |  |  |  | at most 4 ps | schematic | met |
+| `path_duty` | duty error from threshold mismatch, the rise of each complement clock (D1, E1) less half a period after its true clock, 3 sigma about the mean over 12 fixed seeds and six codes, the larger path; the loop splits it between D0 and D1, so the mask's 1.0 ps duty row bears 2.0 ps | 3.663 |  |  |  |  |  | at most 2 ps | schematic | missed |
+| `path_mismatch_seeds` | fixed seeds of the path mismatch bench that ran to the end | 12 |  |  |  |  |  | at least 12 seeds | schematic | met |
+| `code_step` | largest distance of a rising sampling-clock edge from both the old and the new phase when the phase code steps by 1 or 8 across a quadrant boundary from its register while the clocks run |  | 2.889 | 2.114 |  |  |  | at most 2.2 ps | schematic | missed |
+| `release_margin` | smallest distance of a divider reset hop's arrival from the nearer capturing clock edge, over every flip-flop-to-flip-flop hop of the release chain (inside each demux and between demuxes), on both phase paths |  | 38.3 | 19.8 |  |  |  | at least 15 ps | schematic | met |
+| `release_margin_2x` | smallest distance of a divider reset hop's arrival from the nearer capturing clock edge with every wire load doubled |  |  |  |  | 19.5 | 22.4 | at least 15 ps | schematic | met |
+| `release_map` | demux outputs whose bit-map position (offset and lag) after the release of the chain differs from imphase/bitmap.py |  | 0 | 0 |  |  |  | at most 0 outputs | schematic | met |
+| `release_map_2x` | demux outputs whose bit-map position after the release differs from imphase/bitmap.py with every wire load doubled |  |  |  |  | 0 | 0 | at most 0 outputs | schematic | met |
+| `cal_residual` | largest slicer offset left by calibration on the model, the far end sending PRBS7 through the CTLE's calibration leak | 5.917 | 7.46 | 5.734 |  |  |  | at most 12 mV | model estimate | met |
+| `idle_current` | supply current of the idle lane (pd, park and div_rst high) as a share of its mean active supply current over the compared bits | 0.156 | 0.33 | 0.141 |  |  |  | at most 2 % | schematic | met |
 | `setup_left` | setup time left at the first demux flip-flops, slicer clock moved later, 1 mV at the slicer | 70 | 72.5 | 70 |  |  |  | at least 0 ps | schematic | met |
 | `hold_left` | hold time left at the first demux flip-flops, slicer clock moved earlier, 210 mV at the slicer | 50 | 46 | 52 |  |  |  | at least 0 ps | schematic | met |
-| `setup_left_2x` | setup time left at the first demux flip-flops with every wire load doubled |  |  |  | 70 | 67.5 | 70 | at least 0 ps | schematic | met |
-| `hold_left_2x` | hold time left at the first demux flip-flops with every wire load doubled |  |  |  | 50 | 42 | 52 | at least 0 ps | schematic | met |
-| `path_spacing` | data-to-edge spacing error from threshold mismatch of refbuf and both phase paths, 3 sigma about the mean over 12 fixed seeds and six codes, the larger of the pairs D0 to E0 and D1 to E1 | 3.96 |  |  |  |  |  | at most 4.0 ps | schematic | met |
-| `path_duty` | duty error from threshold mismatch, the rise of each complement clock (D1, E1) less half a period after its true clock, 3 sigma about the mean over 12 fixed seeds and six codes, the larger path; the loop splits it between D0 and D1, so the mask's 1.0 ps duty row bears 2.0 ps | 3.66 |  |  |  |  |  | at most 2.0 ps | schematic | missed |
-| `path_mismatch_seeds` | fixed seeds of the path mismatch bench that ran to the end | 12 |  |  |  |  |  | at least 12 seeds | schematic | met |
+| `setup_left_2x` | setup time left at the first demux flip-flops with every wire load doubled |  |  |  | 70 | 70 | 70 | at least 0 ps | schematic | met |
+| `hold_left_2x` | hold time left at the first demux flip-flops with every wire load doubled |  |  |  | 50 | 44 | 52 | at least 0 ps | schematic | met |
 | `slicer_table` | distance of the measured worst slicer residual from its entry in lanemodel/corners/slicer_residual.json, which the model's lock runs use | 0 | 0 | 0 |  |  |  | at most 0.5 mV | schematic | met |
-| `model_duty` | duty error that the model's lock runs apply (duty_error_s in lanemodel/params.py) less the 3 sigma duty error of the larger path that the mismatch bench measures in the same run | 0.04 |  |  |  |  |  | at least 0 ps | schematic against the model's constant | met |
-| `model_spacing` | data-to-edge spacing error that the model's lock runs apply (spacing_error_s in lanemodel/params.py) less the 3 sigma spacing error of the larger pair that the mismatch bench measures in the same run | 0.0401 |  |  |  |  |  | at least 0 ps | schematic against the model's constant | met |
-| `model_offset_sigma` | spread of the slicer offsets before trim that the model draws (offset_before_trim_rms_v in lanemodel/params.py) less the sample sigma of the offsets before trim over the slicer bench's 20 seeds in the same run | 0.724 | 0.034 | 0.268 |  |  |  | at least 0 mV | schematic against the model's constant | met |
-| `model_tt_set` | largest relative difference of any parameter of lanemodel/corners/tt.json, the typical set that the logic bench runs on, from the model bench's own measurement, a list judged by its largest difference over its largest magnitude | 4.1e-05 |  |  |  |  |  | at most 0.01 % | schematic against lanemodel/corners/tt.json | met |
-| `code_step` | largest distance of a rising sampling-clock edge from both the old and the new phase when the phase code steps by 1 or 8 across a quadrant boundary from its register while the clocks run |  | 2.908 | 2.106 |  |  |  | at most 2.2 ps | schematic | missed |
-| `release_margin` | smallest distance of a divider reset hop's arrival from the nearer capturing clock edge, over every hop of the release chain, on both phase paths |  | 38.3 | 19.7 |  |  |  | at least 15 ps | schematic | met |
-| `release_margin_2x` | the same with every wire load doubled |  |  |  |  | 19.6 | 22.4 | at least 15 ps | schematic | met |
-| `release_map` | demux outputs whose bit-map position after the release differs from `imphase/bitmap.py` |  | 0 | 0 |  |  |  | at most 0 outputs | schematic | met |
-| `release_map_2x` | the same with every wire load doubled |  |  |  |  | 0 | 0 | at most 0 outputs | schematic | met |
+| `trim_settle` | within the logic's default bias wait: worst over the 20 seeds and codes +31 and -31 of the time from pd falling to the last time the differential trim voltage lay more than a quarter step from its final value, parked slicers on a pd-released nb_trim line | 4.984 | 5.564 | 3.641 |  |  |  | at most 10 ns | schematic | met |
+| `untrimmable` | probability that an offset before trim lies beyond the trim range in its direction, from a normal fitted to the 20 offsets before trim and one to each direction's range, summed over both directions | 2.71e-07 | 1.58e-06 | 2.1e-08 |  |  |  | at most 1e-05 probability | schematic | met |
+| `trim_midscale` | code 16's share of the trim range less a binary DAC's 16/31, in steps of the range over 31, lowest over the 20 seeds and both signs; the trim pair's compression raises the share, and bank 4 with the weight of bank 2 puts it about 7 steps below while the trim range stays far above row slicer_trim_range | 0.434 | 0.79 | -0.015 |  |  |  | at least -3 steps | schematic | met |
+| `model_duty` | duty error that the model's lock runs apply (duty_error_s in lanemodel/params.py) less the 3 sigma duty error of the larger path that the mismatch bench measures in the same run | 0.037 |  |  |  |  |  | at least 0 ps | schematic against the model's constant | met |
+| `model_spacing` | data-to-edge spacing error that the model's lock runs apply (spacing_error_s in lanemodel/params.py) less the 3 sigma spacing error of the larger pair that the mismatch bench measures in the same run | 0.0424 |  |  |  |  |  | at least 0 ps | schematic against the model's constant | met |
+| `model_offset_sigma` | spread of the slicer offsets before trim that the model draws (offset_before_trim_rms_v in lanemodel/params.py) less the sample sigma of the offsets before trim over the slicer bench's 20 seeds in the same run | 1.533 | 0.884 | 1.088 |  |  |  | at least 0 mV | schematic against the model's constant | met |
+| `model_tt_set` | largest relative difference of any parameter of lanemodel/corners/tt.json, the typical set that the logic bench runs on, from the model bench's own measurement, a list judged by its largest difference over its largest magnitude | 4.13e-05 |  |  |  |  |  | at most 0.01 % | schematic against lanemodel/corners/tt.json | met |
 
 ### CPU of each bench
 
@@ -80,7 +83,7 @@ Every bench prints its own CPU seconds (`cpu_s`, the bench and every process it 
 
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| `flow` | once, started first | @@FLOWCPU@@ | 1,800 (missed, pending `flow-cpu`) |
+| `flow` | once, started first | 3,008 | 1,800 (missed, pending `flow-cpu`) |
 | `lane` | tt, ss, ff | 644, 621, 708 | 4,000 |
 | `phase` | tt, ss, ff, each at `wire_scale` 1 and 2 | 206 to 263 | 1,500 |
 | `slicer` | tt, ss, ff | 212, 186, 210 | 600 |
