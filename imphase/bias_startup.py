@@ -355,17 +355,22 @@ def read(table, plan):
     differences = {}
     for name in list(plan["codes"]) + [STEP_SLICER]:
         differences[name] = column(table, f"v({name}.vtb)") - column(table, f"v({name}.vta)")
-    step = float(differences[plan["copied"]][-1] - differences[STEP_SLICER][-1])
+    # The trims' sign is the trim run's and calibration's to judge. Here every
+    # slicer must only follow the step slicer's sign, so that a DAC with its
+    # sign swapped still has a start-up and a wrong probe or code does not.
+    difference = float(differences[plan["copied"]][-1] - differences[STEP_SLICER][-1])
+    step, polarity = abs(difference), np.sign(difference)
     if not step > 0:
-        raise BiasError(f"code {plan['codes'][plan['copied']]:+d} lies {step * 1e3:.4g} mV from code "
-                        f"{plan['step_code']:+d}, not above it")
+        raise BiasError(f"code {plan['codes'][plan['copied']]:+d} and code {plan['step_code']:+d} end at the "
+                        "same trim voltage")
     result["trim_step_v"] = step
+    result["trim_polarity"] = int(polarity)
     trim = 0.0
     for name, value in plan["codes"].items():
         final = float(differences[name][-1])
-        if np.sign(final) != np.sign(value) or abs(final) < abs(value) * step / 2:
+        if np.sign(final) != polarity * np.sign(value) or abs(final) < abs(value) * step / 2:
             raise BiasError(f"{name} at code {value:+d} ends at {final * 1e3:+.4g} mV against a step of "
-                            f"{step * 1e3:.4g} mV")
+                            f"{polarity * step * 1e3:+.4g} mV")
         trim = max(trim, settle_time(t, differences[name], TRIM_BAND * step, release, f"{name} trim"))
     result["trim"] = trim
     result["startup"] = max(value for key, value in result.items() if key in LINES or key == "trim")

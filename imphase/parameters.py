@@ -956,7 +956,7 @@ def measure(folder, header_file=None, header_text=None, netlist_file=None, corne
         params["bias_startup_s"] = startup["startup"]
         for line in bias_startup.LINES + ("trim",):
             print(f"bias_{line}_ns = {startup[line] * 1e9:.3f}")
-        print(f"bias_trim_voltage_step_mv = {startup['trim_step_v'] * 1e3:.4f}")
+        print(f"bias_trim_voltage_step_mv = {startup['trim_step_v'] * startup['trim_polarity'] * 1e3:+.4f}")
         print(f"bias_startup_ns = {params['bias_startup_s'] * 1e9:.3f}")
     total = sum(run.cpu_s for run in done.values())
     print(f"params_cpu_s = {total:.1f}", flush=True)

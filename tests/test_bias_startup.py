@@ -163,6 +163,17 @@ def test_read_refuses_a_swapped_trim_sign_or_step():
         bs.read(columns, plan())
 
 
+def test_read_takes_a_trim_whose_sign_is_swapped_throughout():
+    print("every trim and the step slicer reversed, as a DAC with its sign swapped gives")
+    columns = table(even_taus())
+    for name in ("xsd0", "xsd1", "xstep"):
+        columns[f"v({name}.vta)"], columns[f"v({name}.vtb)"] = columns[f"v({name}.vtb)"], columns[f"v({name}.vta)"]
+    swapped, drawn = bs.read(columns, plan()), bs.read(table(even_taus()), plan())
+    assert swapped["trim_polarity"] == -1 and drawn["trim_polarity"] == 1
+    assert swapped["trim"] == pytest.approx(drawn["trim"])
+    assert swapped["trim_step_v"] == pytest.approx(drawn["trim_step_v"])
+
+
 def test_trim_levels_are_sign_and_magnitude():
     bits = [f"trim_d0_{k}" for k in range(5, -1, -1)]
     assert bs.trim_levels(bits, 31) == [(bits[0], 0)] + [(bit, 1) for bit in bits[1:]]
