@@ -154,12 +154,15 @@ more than 1 % from its final value. The trim start-up is the last time that
 v(vtb) - v(vta) of any of the four slicers lies more than a quarter step from
 its final value, the step being the final difference between codes +31 and
 +30. ``bias_startup_ns`` is the slowest of all. The run stops 60 ns after the
-release with a largest step of 100 ps. A start-up read near the end of a run
-is measured against a final value that still moves, so the reading fails
-unless the run goes on for half the start-up (at least 1 ns) after it. A
-consumer whose current does not rise by a tenth of its final value, a trim
-that ends on the wrong side or below half its code, and a missing column fail
-too.
+release, by Gear integration with a largest step of 10 ps. A start-up read
+near the end of a run is measured against a final value that still moves, so
+the reading fails unless the run goes on for half the start-up (at least 1 ns)
+after it. A consumer whose current does not rise by a tenth of its final
+value, a trim that ends on another side than the step slicer's sign gives it
+or below half its code, and a missing column fail too. The trims' sign itself
+is judged by the model's trim run and by calibration, so a trim DAC whose sign
+is swapped throughout still has a start-up here, and fault ``trim_sign``
+fails row ``cold_training`` with a value rather than stopping the bench.
 
 Note that the delay buffers' legs carry no current while ``park`` is high. The
 ``nb_dl`` figure is therefore that of each buffer's p-side mirror (20 uA) with
@@ -232,6 +235,15 @@ to run at about 1 uA or more (``doc/notes/slicer.rst``). The deck takes the
 new trim unit from ``spice/slicer.sp`` with no edit, and the run can then be
 cut to about 1.5 times the new start-up, although it costs only 4 to 5 CPU s
 now.
+
+**Runs with the resistor-referenced trim.** With the slicer's trim unit
+replaced (``doc/notes/slicer.rst``), the trim voltages settle in 5.57, 6.22
+and 4.01 ns and ``nb_trim``'s consumers in 6.81, 8.34 and 4.55 ns at tt, ss
+and ff, so ``bias_startup_ns`` is 6.81, 8.34 and 4.55 ns and the stretch row
+is met (bench ``model`` in the clean-clone CI run at commit 90c71dd). With a
+largest step of 100 ps the run stopped at ff (timestep too small at
+``ibias`` 0.5 ns after ``pd`` fell), by the trapezoidal rule and by Gear
+alike, so it now takes Gear with steps of at most 10 ps, about 28 CPU s.
 
 The same deck at tt run to 120 ns with a largest step of 20 ps, read from the
 source's fall, gave 32.418 ns for the trim voltages (0.15 ns more than the
