@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit 90c71dd, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. Every row of the specification and of the project was met in that run or is on the pending list (`code_step` at ss and `path_duty`), and four of the five planted faults were caught. The fifth, `trim_sign`, stopped bench `model` instead of failing its row, because the bias start-up reading refused a trim whose sign did not match the drawn one, so the run ended `SIGNOFF FAIL` after 42 minutes 8 seconds of wall time on eight cores. The reading now follows the step slicer's sign and leaves the trims' sign to calibration (`doc/notes/bias.rst`), and bench `model` on a copy with that fault applied then missed `cold_training` with 20 us at tt. The next clean-clone run, at commit 229a72b, which changed only that reading and documents, @@RUN3@@. An earlier clean-clone run at commit e905c4b on the same day found three faults that this run no longer shows: the slicer never gave a 1 in bench `timing` at ss with doubled wire loads (its precharge devices, `doc/notes/slicer.rst`), the lane's idle run at tt and ss ended before the trim nodes had charged (`doc/notes/lane.rst`), and a logic bench case on an offset of 300 mV expected no lock with the wider trim range (`doc/notes/logic_bench.rst`). Every bench took about a fifth of the CPU seconds of the clean-clone run at commit c6332df (the lane 644 against 3,433 s at tt, the phase sweep 246 against 1,430 s), on another machine, so compare CPU seconds within one run only. Bench `flow` starts first and took 3,008 CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit 90c71dd, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. Every row of the specification and of the project was met in that run or is on the pending list (`code_step` at ss and `path_duty`), and four of the five planted faults were caught. The fifth, `trim_sign`, stopped bench `model` instead of failing its row, because the bias start-up reading refused a trim whose sign did not match the drawn one, so the run ended `SIGNOFF FAIL` after 42 minutes 8 seconds of wall time on eight cores. The reading now follows the step slicer's sign and leaves the trims' sign to calibration (`doc/notes/bias.rst`), and bench `model` on a copy with that fault applied then missed `cold_training` with 20 us at tt. The next clean-clone run, at commit 229a72b, which changed only that reading and documents, ended `SIGNOFF OPEN` in 47 minutes 51 seconds of wall time (34 minutes of benches, 11 of faults), with the same two rows open and all five planted faults caught. An earlier clean-clone run at commit e905c4b on the same day found three faults that this run no longer shows: the slicer never gave a 1 in bench `timing` at ss with doubled wire loads (its precharge devices, `doc/notes/slicer.rst`), the lane's idle run at tt and ss ended before the trim nodes had charged (`doc/notes/lane.rst`), and a logic bench case on an offset of 300 mV expected no lock with the wider trim range (`doc/notes/logic_bench.rst`). Every bench took about a fifth of the CPU seconds of the clean-clone run at commit c6332df (the lane 644 against 3,433 s at tt, the phase sweep 246 against 1,430 s), on another machine, so compare CPU seconds within one run only. Bench `flow` starts first and took 3,008 CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
 
 ### Every row
 
