@@ -963,8 +963,8 @@ def measure(folder, header_file=None, header_text=None, netlist_file=None, corne
     return params
 
 
-def check_demux_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
-    """Clock delays with the demux clock load and with whole demuxes, at a few codes."""
+def check_files(folder, corner):
+    """Run folder, supply, header and leaf netlists of a load check at a corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, _ = corner_values(corner)
@@ -972,6 +972,12 @@ def check_demux_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
     header_file.write_text(spice.header(corner))
     netlist = folder / "cells.spice"
     netlist.write_text(lane.netlist_text())
+    return folder, vdd, header_file, netlist
+
+
+def check_demux_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
+    """Clock delays with the demux clock load and with whole demuxes, at a few codes."""
+    folder, vdd, header_file, netlist = check_files(folder, corner)
     # whole demuxes give no operating point with parked slicers, so both decks tie the slicers' park low
     # both decks keep whole slicers, as in the recorded check
     runs = [Run(name, clock_deck(netlist.resolve(), "clock.txt", codes=codes, full_demux=name == "full",
@@ -1004,13 +1010,7 @@ SLICER_LOAD_LIMIT = 0.1e-12
 
 def check_slicer_load(folder, corner, codes=(5, 110, 236), periods=3, jobs=2):
     """Clock delays with the slicer clock load and with whole slicers, at a few codes."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd, _ = corner_values(corner)
-    header_file = folder / "header.spice"
-    header_file.write_text(spice.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text(lane.netlist_text())
+    folder, vdd, header_file, netlist = check_files(folder, corner)
     # both decks park the paths through the operating point, as the phase bench does
     runs = [Run(name, clock_deck(netlist.resolve(), "clock.txt", codes=codes, settle=600.0, periods=periods,
                                  full_slicer=name == "full"), "clock.txt")

@@ -53,9 +53,7 @@ SETTLE_STEP = 20e-12
 SETTLE_TAIL = 5e-9
 SETTLE_GROUP = 4
 
-# A probability of an untrimmable offset, and the middle code's share of the
-# range in steps from a binary DAC's 16/31
-UNTRIMMABLE_MAX = 1e-5
+# the middle code's share of the range in steps from a binary DAC's 16/31
 MIDDLE_SHARE = 16 / 31
 
 # calibration: sign, five magnitude bits, final check
