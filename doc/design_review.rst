@@ -713,7 +713,7 @@ built yet and each stands in ``signoff/pending`` (``duty-trim``,
        clock load part and ``benches/parts/slicer_clock_load.sp``, the
        StrongARM core that a slicer clock pin drives with its trim
        voltages at code 0, which the phase bench and the model's clock run
-       use as well. The part is within 0.0007 ps of whole slicers at tt
+       use as well. The part is within 0.001 ps of whole slicers at tt
        (``python3 -m imphase.parameters --check-slicer-load``).
      - ``path_spacing`` is 3.958 ps at 3 σ against 4.0 ps, and the duty
        error 3.663 ps (bench ``mismatch`` at tt, schematic, in the

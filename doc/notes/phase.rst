@@ -257,6 +257,8 @@ and cross-coupled pairs, the part followed it and the check at tt gave
 0.0007 ps (whole slicers 11.1 CPU s, part 10.7 CPU s). At ff the deck with
 whole slicers no longer finds its first time point (timestep too small at
 ``nb_ref``), while the part's deck runs, so the check was not repeated at ff.
+With the slicer's precharge devices widened to 6 and 3 fins, the check at tt
+gave 0.0010 ps (11.2 and 11.0 CPU s).
 
 Cost and figures of the phase bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
