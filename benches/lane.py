@@ -9,13 +9,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from imphase import code, eye, lane, parameters, spice, training  # noqa: E402
+from imphase import code, edge_pairing, eye, lane, parameters, spice, training  # noqa: E402
 from lanemodel.params import load  # noqa: E402
 
 
 def run_segment(vdd, setup, folder, files, standins, params, index, start_file):
     """One lane transient carrying its own stretch of the PRBS7 sequence, and the model over its bits."""
-    table = lane.run(setup, folder / f"lane{index}", *files, standins=standins, start_file=start_file)
+    segment = folder / f"lane{index}"
+    table = lane.run(setup, segment, *files, standins=standins, start_file=start_file)
     errors, bits, window, shift = lane.compare(table, vdd)
     instants, crossings = lane.data_samples(table, vdd, window, params.sample_delay_s)
     model = training.model_segment(params, setup.code_d, setup.trims, instants, crossings,
@@ -36,6 +37,12 @@ def run_segment(vdd, setup, folder, files, standins, params, index, start_file):
           f"transistors, {model['margin_v'] * 1e3:.2f} mV on the model over its {model['bits']} bits; "
           f"ck_dp model less transistors {model['differences_s'].min() * 1e12:+.3f} to "
           f"{model['differences_s'].max() * 1e12:+.3f} ps", flush=True)
+
+    # demux outputs replayed into the shipped deserialiser and phase detector
+    strays, words, _ = edge_pairing.count_strays(table, vdd, segment / "edge_pairing")
+    result["edge_strays"], result["edge_words"] = strays, words
+    print(f"segment {index}: {strays} stray edge samples in {words} words through rtl/deser.sv and "
+          f"rtl/bang_bang.sv", flush=True)
     return result
 
 
@@ -125,6 +132,8 @@ def main(argv=None):
     print(f"code_offset_ps = {offset * 1e12:.3f}")
     print(f"bits = {bits}")
     print(f"errors = {errors}")
+    print(f"edge_strays = {sum(result['edge_strays'] for result in results)}")
+    print(f"edge_words = {sum(result['edge_words'] for result in results)}")
     print(f"energy_pj = {energy * 1e12:.4f}")
     print(f"margin_mv = {agreement['margin_mv']:.2f}")
     print(f"margin_model_mv = {agreement['margin_model_mv']:.2f}")
