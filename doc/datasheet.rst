@@ -174,8 +174,9 @@ through 5 fF of wire.
      - 5 fF of wire each and the logic's input
    * - ``eq7`` to ``eq0``
      - out
-     - edge samples, launched by the E0 and E1 demuxes on their own 2 GHz
-       clocks and captured by the logic on ``ck2g_e``
+     - edge samples, ``eq0`` to ``eq3`` launched by the E0 demux on
+       ``ck2g_e`` and ``eq4`` to ``eq7`` by the E1 demux on its own 2 GHz
+       clock 187.5 ps later, all captured by the logic on ``ck2g_e``
      - 5 fF of wire each and the logic's input
    * - ``ck2g_d``, ``ck2g_e``
      - out
@@ -189,7 +190,10 @@ through 5 fF of wire.
 
 A demux output settles 47 to 49 ps after its ``ck2g`` rises at tt, 73 to
 77 ps at ss and 31 to 32 ps at ff (``benches/design/demux_single.sp`` on the
-schematic, ``doc/notes/demux.rst``).
+schematic, ``doc/notes/demux.rst``). In the lane, ``eq4`` to ``eq7`` change
+216, 229 and 208 ps after ``ck2g_e`` rises at tt, ss and ff, because E1's
+clock rises 187.5 ps after ``ck2g_e`` (launch run of the model's parameters on
+the schematic).
 
 Inside the lane, the CTLE output carries 12 fF to the four slicers, each
 ``refbuf`` output 6 fF to each interpolator, each interpolator output 2 fF,
@@ -275,10 +279,15 @@ the dividers are held.
 Integration
 ~~~~~~~~~~~
 
-The edge word changes only about 16 ps before the next rising edge of
-``ck2g_d`` at ss, and 17 to 26 ps after it with every wire load doubled, so
-the logic captures it on ``ck2g_e`` and moves it onto
-``ck2g_d`` about 94 ps later. Your flow must constrain that transfer. For
+E0's edge outputs change only about 16 ps before the next rising edge of
+``ck2g_d`` at ss, and 17 to 26 ps after it with every wire load doubled, and
+E1's change 114 to 135 ps after it, so the logic captures the edge word on
+``ck2g_e`` and moves it onto ``ck2g_d`` about 94 ps later. E1's outputs then
+arrive one capture ahead of E0's, and the logic takes them one ``ck2g_d``
+capture further back (``doc/logic.rst``, Deserialiser). Your flow must
+constrain the transfer, with ``eq4`` to ``eq7`` arriving 150 to 300 ps after
+``ck2g_e`` and the other demux outputs 30 to 80 ps after their clock
+(``flow/rx_logic.sdc``). For
 timing, ``ck2g_e`` is ``ck2g_d`` delayed by 406 ps, ``rclk`` is a generated
 clock of ``ck2g_d`` divided by two, and ``clk_ctl`` is asynchronous to all
 three. The two resets of the recovered domain are released only while its
@@ -1184,9 +1193,9 @@ assumptions below (``doc/model.rst``, Stated assumptions, and the README).
      - a phase ramp of the bit boundaries, ±300 ppm in the benches. A
        positive offset is a transmitter faster than the reference.
    * - Bit map
-     - the demux outputs packed as ``imphase/bitmap.py`` gives them, with the
-       edge words one capture later in the logic (``doc/logic.rst``,
-       Deserialiser)
+     - the demux outputs packed as ``imphase/bitmap.py`` gives them, E0's
+       half of the edge word launched on ``ck2g_e`` and E1's 187.5 ps later
+       (``doc/model.rst``)
    * - Slicer residual in the lock runs
      - each corner's worst measured residual in the harmful direction (6.69,
        8.06 and 9.31 mV at tt, ss and ff, ``lanemodel/corners/slicer_residual.json``)
@@ -1202,7 +1211,9 @@ assumptions below (``doc/model.rst``, Stated assumptions, and the README).
      - a random cycle within one reference period at every start
    * - Code to clock latency, demux output timing
      - 100 ps from a code change to the clock pins, ``ck2g`` 90 ps after its
-       clock, ``dq`` 40 ps after ``ck2g_d`` and ``eq`` 77 ps after ``ck2g_e``
+       clock and ``dq`` 40 ps after ``ck2g_d``. ``eq0`` to ``eq3`` and ``eq4``
+       to ``eq7`` change after ``ck2g_e`` at the delays that the launch run
+       measures at the corner (48 and 216 ps at tt)
 
 The model leaves out the clock waveforms (an edge is an instant), the
 slicers' metastability and kickback, any CTLE nonlinearity, supply and

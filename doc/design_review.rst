@@ -351,6 +351,11 @@ field names below are those of the register map in ``doc/logic.rst``.
        ``signoff sim signoff/imphase.toml model --corner CORNER``
        (``doc/notes/model_benches.rst``). The switches therefore need no more
        isolation for calibration.
+   * - L8
+     - E1's outputs change after ``ck2g_d``, so ``deser.sv`` paired them with the next word.
+     - fatal
+     - ``eq4`` to ``eq7`` taken one capture further back, and the model launches E1 as measured.
+     - Rows ``edge_strays`` and ``edge_words`` (bench ``lane``).
 
 Findings of the review of the changed plan
 ------------------------------------------

@@ -437,8 +437,20 @@ output at serial offset *o* with lag *L* holds the decision at *o* - 8\ *L* UI
 from the bit on ``dq0``. ``ck2g_d`` rises 90 ps after the ``ck_dp`` crossing of
 cycle *k*\ :sub:`0` + 4\ *m* (capture *m*), ``ck2g_e`` rises 406.25 ps after
 ``ck2g_d``, and both fall two cycles after they rise. ``dq`` takes the values of
-capture *m* + 1 40 ps after ``ck2g_d`` rises for capture *m*, and ``eq`` 77 ps
-after ``ck2g_e`` rises, 17 ps before the next ``ck2g_d``. ``clk_ctl`` runs at
+capture *m* + 1 40 ps after ``ck2g_d`` rises for capture *m*.
+
+E0 launches its half of ``eq`` on ``ck2g_e`` and E1 on its own ``ck2g``,
+which rises 187.5 ps (1.5 periods) later because E1's divider leaves reset
+that much after E0's. A launch holds what the bit map gives at the first
+``ck2g_d`` capture after its launching edge e, capture
+*m* + 1 + ⌊(406.25 ps + e) / 500 ps⌋: *m* + 1 for E0 and *m* + 2 for E1. The
+outputs of each half change at their own delay δ after ``ck2g_e`` rises, the
+``eq_after_ck2g_e_s`` of the parameters, which must lie between the half's
+launching edge and its next one. In the parameter run ``launch`` on the
+schematic, E0's outputs change 48, 74 and 31 ps after ``ck2g_e`` rises at tt,
+ss and ff, before the next ``ck2g_d``, and E1's 216, 229 and 208 ps after it,
+after the next ``ck2g_d``. Each launch sets the whole ``eq`` byte, with the
+other half as that half's latest change left it. ``clk_ctl`` runs at
 1 GHz, locked to the reference at a seeded phase, so it slides against ``rclk``
 as the code moves. The logic sees every edge in time order and is evaluated
 after each.
@@ -447,8 +459,9 @@ The clocks run while ``pd`` is low, the bias has had ``bias_startup_s`` since
 ``pd`` fell, and ``park`` is low. The dividers start ``divider_latency_s``
 after ``div_rst`` falls (or after the clocks start, if later), plus a random
 part of one reference period that decides which cycle they start on. The first
-two captures after a start carry random bits. ``park``, ``pd`` or ``div_rst``
-rising stops the dividers.
+two captures after a start carry random bits, counted by the capture that a
+launch holds. ``park``, ``pd`` or ``div_rst`` rising stops the dividers. After
+the stop, E1 still launches for a ``ck2g_e`` rise that came before it.
 
 Noise and jitter are drawn from a hash of the seed and the index of the bit,
 cycle or decision, so a decision recomputed after a control change sees the
@@ -731,8 +744,9 @@ The parameters of one corner are a JSON table, made by the short transistor
 runs of ``imphase/parameters.py`` at that corner and checked by
 ``lanemodel.params``, which refuses a missing field, an unknown field, a
 non-finite number, a sample time outside (0, UI/8], codes out of range or not
-rising, a delay outside [0, 125 ps), trim codes that do not reach both ends
-and trip points that do not move one way with the code.
+rising, a clock delay outside [0, 125 ps), a launch delay outside
+(0, 500 ps), trim codes that do not reach both ends and trip points that do
+not move one way with the code.
 
 .. list-table::
    :header-rows: 1
@@ -765,6 +779,12 @@ and trip points that do not move one way with the code.
    * - ``bias_startup_s``
      - ``pd`` falling to every tail within 1 % of its final current
      - ``bias``: the bias block with its line loads from the ``pd`` release
+   * - ``eq_after_ck2g_e_s``
+     - ``ck2g_e`` rising to the outputs of E0 and of E1 changing, each the
+       mean of its rising and falling changes
+     - ``launch``: the lane's four demuxes and release latch on four clocks
+       through the delay buffer's driver, each input a 1 ns square wave,
+       ``div_rst`` released once and three E1 launches read
 
 Stated assumptions
 ------------------
@@ -823,9 +843,9 @@ they stand until a bench measures them.
    * - Latency of a code to the clock pins
      - 100 ps
      - the CMOS part of the clock path at tt
-   * - ``ck2g`` after its clock, ``dq`` and ``eq`` after ``ck2g``
-     - 90, 40 and 77 ps
-     - the demux benches (``eq`` at ss, the latest)
+   * - ``ck2g`` after its clock, ``dq`` after ``ck2g_d``
+     - 90 and 40 ps
+     - the demux benches
    * - Divider start
      - a random cycle within one period, every start
      - the divider release sweep

@@ -43,11 +43,15 @@ set_load 5 [all_outputs]
 
 # Demux words. dq and eq settle 31 to 77 ps after their own ck2g rises (demux
 # bench, ff to ss). At ss eq0..eq3 change 16.4 ps before ck2g_d rises, so eq is
-# timed against ck2g_e, on which the logic captures it.
+# timed against ck2g_e, on which the logic captures it. E1's divider runs
+# 187.5 ps behind E0's, so eq4..eq7 change 208 to 229 ps after ck2g_e (launch
+# run of the model's parameters, ff to ss).
 set_input_delay -clock ck2g_d -min 30 [get_ports {dq[*]}]
 set_input_delay -clock ck2g_d -max 80 [get_ports {dq[*]}]
-set_input_delay -clock ck2g_e -min 30 [get_ports {eq[*]}]
-set_input_delay -clock ck2g_e -max 80 [get_ports {eq[*]}]
+set_input_delay -clock ck2g_e -min 30 [get_ports {eq[0] eq[1] eq[2] eq[3]}]
+set_input_delay -clock ck2g_e -max 80 [get_ports {eq[0] eq[1] eq[2] eq[3]}]
+set_input_delay -clock ck2g_e -min 150 [get_ports {eq[4] eq[5] eq[6] eq[7]}]
+set_input_delay -clock ck2g_e -max 300 [get_ports {eq[4] eq[5] eq[6] eq[7]}]
 
 # Pair register to word register. The pair loads only on the ck2g_d edge where
 # rclk falls, so the hold check is half an rclk period away from the rising

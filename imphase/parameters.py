@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from imphase import bias_startup, lane, measure as wave, phase_sweep, prbs, spice
+from imphase import bias_startup, lane, measure as wave, phase_sweep, prbs, release as chain, spice
 
 ROOT = spice.ROOT
 UI = 62.5e-12
@@ -96,6 +96,24 @@ DIVIDER_RELEASE = 622.5e-12
 DIVIDER_STOP = 1.2e-9
 DIVIDER_STEP = 1e-12
 
+# edge word launch
+# The four clocks keep the lane's order, each source offset from ck_dp's. Each
+# demux input is a 1 ns square wave, so every output changes at every capture
+# once the first word after the release has gone. Its edges come about 45 ps
+# after its own clock rises at tt, clear of the first stage's sampling edges at
+# every corner. Started from zero, E0 runs freely until the reset reaches it,
+# so div_rst falls four periods in, after its last free-running ck2g_e rise.
+# E1's third launch changes its outputs 2.60 ns into the run at ss.
+LAUNCH_CLOCKS = (("dp", 0.0), ("dn", 62.5e-12), ("ep", 31.25e-12), ("en", 93.75e-12))
+LAUNCH_INPUTS = (("d0", "dp"), ("d1", "dn"), ("e0", "ep"), ("e1", "en"))
+LAUNCH_DATA_DELAY = 55e-12
+LAUNCH_RELEASE = 497.5e-12
+LAUNCH_STOP = 2.68e-9
+LAUNCH_STEP = 1e-12
+LAUNCH_GROUPS = (("E0", ("eq0", "eq1", "eq2", "eq3")), ("E1", ("eq4", "eq5", "eq6", "eq7")))
+LAUNCH_CAPTURES = 3
+LAUNCH_SPREAD = 5e-12
+
 
 INVERTER = """\
 .subckt ckinv a y vdd vss nn=2 np=3
@@ -126,23 +144,25 @@ def supplies():
     return ["Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
 
 
-def clock_driver(index, load):
+def clock_driver(index, load, source="ck0", output=None):
     """Clock at a slicer pin through a chain sized as the delay buffer's driver."""
+    output = output or f"clk{index}"
     lines = [
-        f"Rck{index} ck0 cka{index} 1k",
+        f"Rck{index} {source} cka{index} 1k",
         f"Xck1_{index} cka{index} ckb{index} vdd 0 ckinv nn=2 np=3",
         f"Xck2_{index} ckb{index} ckc{index} vdd 0 ckinv nn=5 np=6",
-        f"Xck3_{index} ckc{index} clk{index} vdd 0 ckinv nn=20 np=25",
-        wire(f"clk{index}", 10),
+        f"Xck3_{index} ckc{index} {output} vdd 0 ckinv nn=20 np=25",
+        wire(output, 10),
     ]
     if load:
-        lines.append(f"Xdm{index} clk{index} vdd 0 demux_clock_load")
+        lines.append(f"Xdm{index} {output} vdd 0 demux_clock_load")
     return lines
 
 
-def clock_source():
-    """8 GHz source; the slicer clocks rise 40 ps (tt) to 54 ps (ss) into each period."""
-    return f"Vclk ck0 0 pulse({{vdd}} 0 {CLOCK_DELAY * 1e12:g}p 10p 10p 52.5p 125p)"
+def clock_source(node="ck0", delay=0.0, name="Vclk"):
+    """8 GHz source; the slicer clocks rise 40 ps (tt) to 54 ps (ss) into each period, plus delay."""
+    start = (CLOCK_DELAY + delay) * 1e12
+    return f"{name} {node} 0 pulse({{vdd}} 0 {start:g}p 10p 10p 52.5p 125p)"
 
 
 def sar_pwl(sizes, warmup):
@@ -834,6 +854,109 @@ def read_divider(table, release=DIVIDER_RELEASE):
     return float(rises[0] - falls[0]), float(falls[0] - edges[-1])
 
 
+# edge word launch
+def launch_deck(netlist_file, waveform_file, release=LAUNCH_RELEASE, stop=LAUNCH_STOP, step=LAUNCH_STEP):
+    """The lane's four demuxes and release latch on four driven clocks, div_rst released once."""
+    lines = [
+        "* edge word launch, the outputs of E0 and E1 after ck2g_e rises",
+        f".include {netlist_file}",
+        f".include {PARTS / 'slicer_clock_load.sp'}",
+        "",
+        INVERTER,
+        "* supplies",
+        *supplies(),
+        "",
+        "* CTLE output as the slicers see it, 20 mV apart",
+        "Vdp sdp 0 0.51", "Rdp sdp dp 200", "Vdn sdn 0 0.49", "Rdn sdn dn 200",
+        wire("dp", 12), wire("dn", 12),
+    ]
+    for name, delay in LAUNCH_CLOCKS:
+        lines += ["", f"* ck_{name} through the driver chain, with its slicer's clock pin",
+                  clock_source(f"src_{name}", delay, f"Vsrc_{name}"),
+                  *clock_driver(name, load=False, source=f"src_{name}", output=f"ck_{name}"),
+                  f"Xs{name} dp dn ck_{name} vdd 0 slicer_clock_load"]
+
+    # Each input is a slicer output: a 1 kOhm source with 10 ps edges.
+    lines += ["", "* demux inputs, 1 ns square waves"]
+    for name, clock in LAUNCH_INPUTS:
+        delay = dict(LAUNCH_CLOCKS)[clock] + CLOCK_DELAY + LAUNCH_DATA_DELAY
+        lines += [f"Vpat_{name} src_pat_{name} 0 pulse(0 {{vdd}} {delay * 1e12:g}p 10p 10p 490p 1000p)",
+                  f"Rpat_{name} src_pat_{name} pat_{name} 1k", wire(f"pat_{name}", 3)]
+    lines += [
+        "",
+        "* div_rst from a logic register through 1 kOhm",
+        f"Vrst s_rst 0 pwl(0 {{vdd}} {release * 1e12:g}p {{vdd}} {release * 1e12 + 20:g}p 0)",
+        "Rrst s_rst div_rst 1k",
+        wire("div_rst", 0.15),
+        "",
+        "* demuxes and release latch as the lane wires them",
+        *chain.chain_lines(),
+        "",
+        "* demux outputs to the logic, 5 fF of wire and an input",
+    ]
+    for name in lane.OUTPUTS:
+        lines += [wire(name, 5), f"Cl_{name} {name} 0 {lane.LOGIC_LOAD:.3e}"]
+    lines += ["", "* start from zero, because the flip-flops give no unique operating point at ff"]
+    text = "\n".join(lines) + "\n"
+    probes = ["v(vdd)", "v(div_rst)", "v(ck2g_e)"] + [f"v({name})" for _, group in LAUNCH_GROUPS
+                                                     for name in group]
+    tail = spice.transient_lines(step / 2, stop, probes, waveform_file, step)
+    tail[0] += " uic"
+    return text + "\n".join(tail) + "\n"
+
+
+def read_launch(table, spread=LAUNCH_SPREAD, captures=LAUNCH_CAPTURES):
+    """Delay (s) from ck2g_e rising through vdd/2 to the outputs of E0 and of E1 changing.
+
+    Each change of an output after the first ck2g_e rise that follows the
+    release is read from the last ck2g_e rise before it. A group's delay is
+    the mean of its rising and its falling changes, so that the mix of the two
+    does not move it. An output that never changes, a group that changes
+    after fewer than captures rises of ck2g_e or in one direction only, or
+    one whose changes spread by more than spread, is refused.
+    """
+    needed = ["time", "v(vdd)", "v(div_rst)", "v(ck2g_e)"]
+    needed += [f"v({name})" for _, group in LAUNCH_GROUPS for name in group]
+    missing = [name for name in needed if name not in table]
+    if missing:
+        raise spice.SpiceError(f"the launch waveform lacks {', '.join(missing)}")
+    t = table["time"]
+    vdd = float(np.median(table["v(vdd)"]))
+    falls = wave.crossings(t, table["v(div_rst)"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise spice.SpiceError(f"div_rst falls {falls.size} times, not once")
+    rises = wave.crossings(t, table["v(ck2g_e)"], vdd / 2, "rise")
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise spice.SpiceError("ck2g_e does not rise after the release")
+
+    delays = []
+    for group, names in LAUNCH_GROUPS:
+        changes = {"rise": [], "fall": []}
+        launches = set()
+        for name in names:
+            if not np.any(wave.crossings(t, table[f"v({name})"], vdd / 2, "both") > rises[0]):
+                raise spice.SpiceError(f"{name} of {group} never changes after ck2g_e rises")
+            for direction, found in changes.items():
+                moves = wave.crossings(t, table[f"v({name})"], vdd / 2, direction)
+                moves = moves[moves > rises[0]]
+                before = np.searchsorted(rises, moves) - 1
+                launches.update(before.tolist())
+                found.extend(moves - rises[before])
+        if len(launches) < captures:
+            raise spice.SpiceError(f"the outputs of {group} change after {len(launches)} rises of ck2g_e, "
+                                   f"fewer than {captures}")
+        if not changes["rise"] or not changes["fall"]:
+            raise spice.SpiceError(f"the outputs of {group} change in one direction only")
+        every = np.concatenate([changes["rise"], changes["fall"]])
+        if np.ptp(every) > spread:
+            raise spice.SpiceError(f"the outputs of {group} change {every.min() * 1e12:.1f} to "
+                                   f"{every.max() * 1e12:.1f} ps after ck2g_e rises, more than "
+                                   f"{spread * 1e12:g} ps apart")
+        delays.append(float(np.mean(changes["rise"]) + np.mean(changes["fall"])) / 2)
+    return delays
+
+
 # bias start-up
 def bias_deck(netlist_file, waveform_file=bias_startup.WAVEFORM, lane_netlist=bias_startup.LANE_NETLIST):
     """The start-up deck of the lane's bias tree on the netlist given, and its plan."""
@@ -856,7 +979,7 @@ def corner_values(corner):
     return vdd, temp
 
 
-RUNS = ("clock", "bias", "pulse", "trim", "divider", "sampling", "pulse_cal", "noise")
+RUNS = ("launch", "clock", "bias", "pulse", "trim", "divider", "sampling", "pulse_cal", "noise")
 
 
 def build_runs(netlist, names=RUNS):
@@ -876,6 +999,8 @@ def build_runs(netlist, names=RUNS):
             runs.append(Run(name, trim_deck(netlist, "trim.txt"), "trim.txt"))
         elif name == "divider":
             runs.append(Run(name, divider_deck(netlist, "divider.txt"), "divider.txt"))
+        elif name == "launch":
+            runs.append(Run(name, launch_deck(netlist, "launch.txt"), "launch.txt"))
         elif name == "sampling":
             runs.append(Run(name, sampling_deck(netlist, "sampling.txt"), "sampling.txt"))
         elif name == "bias":
@@ -951,6 +1076,11 @@ def measure(folder, header_file=None, header_text=None, netlist_file=None, corne
         params["divider_latency_s"], phase = read_divider(done["divider"].table)
         print(f"divider_latency_ps = {params['divider_latency_s'] * 1e12:.1f} "
               f"(release {phase * 1e12:.1f} ps after a rising clock edge)")
+    if "launch" in done:
+        params["eq_after_ck2g_e_s"] = read_launch(done["launch"].table)
+        for (group, names), delay in zip(LAUNCH_GROUPS, params["eq_after_ck2g_e_s"]):
+            print(f"{group.lower()}_after_ck2g_e_ps = {delay * 1e12:.2f} ({names[0]}..{names[-1]} after ck2g_e rises, "
+                  "mean of rising and falling changes)")
     if "bias" in done:
         startup = read_bias(done["bias"].table, done["bias"].plan)
         params["bias_startup_s"] = startup["startup"]

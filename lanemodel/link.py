@@ -43,11 +43,31 @@ CROSSING, DELAY, VALUE = range(3)
 CODE, DECISION, INDEX = range(3)
 
 # divider and control-clock timing, real and integer, and the event kinds
+# EQ_DELAY and EQ_AHEAD, EQ_HELD hold E0's entry, and E1's follows each.
 STOPPED, CONTROL_T0, AFTER_CLOCK, DQ_DELAY, EQ_DELAY = range(5)
-FIRST_CYCLE, NEXT_CAPTURE, CONTROL_EDGE, GARBLED = range(4)
+FIRST_CYCLE, NEXT_CAPTURE, CONTROL_EDGE, GARBLED, EQ_AHEAD, EQ_HELD = 0, 1, 2, 3, 4, 6
+TIMING, TIMING_COUNTS = 6, 8
 D_RISE, D_FALL, E_RISE, E_FALL, DQ_SET, EQ_SET, CTL_RISE, CTL_FALL = range(8)
 CONTROL_HALF = 0.5e-9
 EVENT_LIMIT = 48
+
+# done flags of a capture: one for each event kind up to EQ_SET, which is
+# E0's launch, and one for E1's launch, an EQ_SET of its own
+E1_SET = 6
+FLAGS = 7
+D_FLAGS = 1 << D_RISE | 1 << D_FALL | 1 << DQ_SET
+E_FLAGS = 1 << E_RISE | 1 << E_FALL | 1 << EQ_SET | 1 << E1_SET
+
+# A plan holds the events of at most six captures and the clk_ctl edges.
+PLAN_SIZE = 6 * FLAGS + EVENT_LIMIT
+
+# nominal ck2g_e rise after ck2g_d (E0 starts 406.25 ps after D0) and capture period
+E_START = 3.25 * PERIOD
+CAPTURE = 4 * PERIOD
+
+# launching edges of E0 and E1 after ck2g_e rises: E1's divider leaves reset
+# 1.5 periods after E0's in the release chain
+LAUNCH_EDGES = (0.0, 1.5 * PERIOD)
 
 
 @nb.njit(cache=True)
@@ -307,13 +327,40 @@ def pack(first_cycle, valid_from, seed, slicers, cycles, decision):
     return dq, eq
 
 
+def launch_captures(delays):
+    """Captures that the launches of E0 and E1 carry, from their delays after ck2g_e rises.
+
+    A group's outputs carry what the bit map gives at the first ck2g_d
+    capture after the clock edge that launches them, whenever they change.
+    ck2g_e of capture m rises E_START after its ck2g_d and group g launches
+    e_g after it (LAUNCH_EDGES), so the launch carries capture m + a_g,
+    a_g = 1 + floor((E_START + e_g) / CAPTURE). Its outputs change d_g after
+    ck2g_e rises, which must lie between its launching edge and the next.
+    A launch sets the whole eq byte, the other group's nibble h as its latest
+    change left it: capture m + floor((d_g - d_h) / CAPTURE) + a_h. Returns
+    the offsets a_g and those of the other nibble, E0's first.
+    """
+    if isinstance(delays, (str, bytes)) or not hasattr(delays, "__len__") or len(delays) != 2:
+        raise ParameterError(f"launch delays {delays!r} are not one for E0 and one for E1")
+    for delay, edge in zip(delays, LAUNCH_EDGES):
+        if isinstance(delay, bool) or not isinstance(delay, (int, float, np.integer, np.floating)):
+            raise ParameterError(f"launch delay {delay!r} is not a number")
+        if not math.isfinite(delay) or not edge < delay < edge + CAPTURE:
+            raise ParameterError(f"launch delay of {delay!r} s is not a finite delay within one capture "
+                                 f"after its launching edge {edge * 1e12:g} ps after ck2g_e")
+    ahead = [1 + math.floor((E_START + edge) / CAPTURE) for edge in LAUNCH_EDGES]
+    held = [math.floor((delays[g] - delays[1 - g]) / CAPTURE) + ahead[1 - g] for g in (0, 1)]
+    return ahead, held
+
+
 @nb.njit(cache=True)
 def event_time(m, kind, timing, timing_counts, ring_reals):
-    """Time of an event of capture m, from crossings already computed.
+    """Time of an event of capture m, from crossings already computed; kind E1_SET is E1's launch.
 
     ck2g_d rises after the ck_dp crossing of cycle k_m = k_first + 4m, falls two
     cycles later; ck2g_e rises 3.25 cycles after ck2g_d (E0 starts 406.25 ps after
-    D0) and falls two cycles later. dq and eq settle after their clock's rise.
+    D0) and falls two cycles later. dq settles after ck2g_d rises, and E0's and
+    E1's outputs each at their own delay after ck2g_e rises.
     """
     k = timing_counts[FIRST_CYCLE] + 4 * m
     mask = RING - 1
@@ -327,17 +374,41 @@ def event_time(m, kind, timing, timing_counts, ring_reals):
         return ring_reals[CROSSING, E0, (k + 5) & mask] + timing[AFTER_CLOCK]
     if kind == DQ_SET:
         return ring_reals[CROSSING, D0, k & mask] + timing[AFTER_CLOCK] + timing[DQ_DELAY]
-    return ring_reals[CROSSING, E0, (k + 3) & mask] + timing[AFTER_CLOCK] + timing[EQ_DELAY]
+    group = 1 if kind == E1_SET else 0
+    return ring_reals[CROSSING, E0, (k + 3) & mask] + timing[AFTER_CLOCK] + timing[EQ_DELAY + group]
+
+
+@nb.njit(cache=True)
+def content(c, timing_counts, counters, slicers, cycles, decision):
+    """dq and eq that the bit map gives at capture c; a capture before GARBLED holds random bits."""
+    first = timing_counts[FIRST_CYCLE] + 4 * c - 8
+    valid_from = counters[K_START] if c >= timing_counts[GARBLED] else 1 << 62
+    return pack(first, valid_from, counters[SEED], slicers, cycles, decision)
+
+
+@nb.njit(cache=True)
+def launch_value(m, kind, timing_counts, counters, slicers, cycles, decision):
+    """dq or the eq byte that an event of capture m sets."""
+    if kind == DQ_SET:
+        return content(m + 1, timing_counts, counters, slicers, cycles, decision)[0]
+    group = 1 if kind == E1_SET else 0
+    own = content(m + timing_counts[EQ_AHEAD + group], timing_counts, counters, slicers, cycles, decision)[1]
+    other = content(m + timing_counts[EQ_HELD + group], timing_counts, counters, slicers, cycles, decision)[1]
+    nibble = 0xF0 if group else 0x0F
+    return (own & nibble) | (other & (0xFF ^ nibble))
 
 
 @nb.njit(cache=True)
 def plan(timing, timing_counts, done, state, slicers, cycles, times, kinds, values, captures, which):
     """Events up to the second next ck2g_d rise, with clk_ctl's, in time order.
 
-    The dq and eq set after the rise of capture m carry capture m + 1, as the
-    demux launches on its own rise what the logic captures on the next. After
-    a stop, a capture whose rise comes later than the stop never comes. Returns
-    the number of events, or -1 when a stopped divider has nothing left.
+    The dq set after the rise of capture m carries capture m + 1, as D0 and D1
+    launch on their own rise what the logic captures on the next. E0 and E1
+    each launch at their own delay after the ck2g_e rise of capture m, and
+    carry the capture that launch_captures gives. After a stop, a capture
+    whose rise comes later than the stop never comes, and an E1 launch comes
+    only when its ck2g_e rise came before the stop. Returns the number of
+    events, or -1 when a stopped divider has nothing left.
     """
     counters, ring_reals, ring_integers = state[1], state[12], state[13]
     while done[timing_counts[NEXT_CAPTURE]] & 1:
@@ -346,28 +417,34 @@ def plan(timing, timing_counts, done, state, slicers, cycles, times, kinds, valu
     stopped = timing[STOPPED]
     running = stopped == np.inf
 
+    # cycles that the events of a capture m reach, from k_first + 4m: the
+    # ck2g_e fall, and the latest sample of the latest capture that they carry
+    ahead = max(1, timing_counts[EQ_AHEAD], timing_counts[EQ_AHEAD + 1], timing_counts[EQ_HELD],
+                timing_counts[EQ_HELD + 1])
+    reach = max(6, 4 * ahead - 7 + cycles.max())
+
     # every crossing and decision that the window can need, computed once
-    advance(timing_counts[FIRST_CYCLE] + 4 * m_next + 10, state)
+    advance(timing_counts[FIRST_CYCLE] + 4 * (m_next + 1) + reach, state)
     end = event_time(m_next + 2, D_RISE, timing, timing_counts, ring_reals) if running else np.inf
 
     count = 0
     m = max(0, m_next - 2)
     while m < m_next + 2 or not running:
+        if count + FLAGS > times.size - EVENT_LIMIT:
+            raise IndexError("the plan holds more events than its arrays")
         flags = done[m]
         if not running:
-            advance(timing_counts[FIRST_CYCLE] + 4 * m + 6, state)
+            advance(timing_counts[FIRST_CYCLE] + 4 * m + reach, state)
             d_rise = event_time(m, D_RISE, timing, timing_counts, ring_reals)
             e_rise = event_time(m, E_RISE, timing, timing_counts, ring_reals)
             if not flags & 1 and d_rise > stopped:
-                flags |= 0b010011
+                flags |= D_FLAGS
             if not flags & 4 and e_rise > stopped:
-                flags |= 0b101100
+                flags |= E_FLAGS
             done[m] = flags
             if d_rise > stopped and e_rise > stopped:
                 break
-        dq = -1
-        eq = 0
-        for kind in range(6):
+        for kind in range(FLAGS):
             if flags & (1 << kind):
                 continue
             t = event_time(m, kind, timing, timing_counts, ring_reals)
@@ -375,14 +452,10 @@ def plan(timing, timing_counts, done, state, slicers, cycles, times, kinds, valu
                 continue
             value = 0
             if kind >= DQ_SET:
-                if dq < 0:
-                    first = timing_counts[FIRST_CYCLE] + 4 * (m + 1) - 8
-                    valid_from = counters[K_START] if m + 1 >= timing_counts[GARBLED] else 1 << 62
-                    dq, eq = pack(first, valid_from, counters[SEED], slicers, cycles,
-                                  ring_integers[DECISION])
-                value = dq if kind == DQ_SET else eq
+                value = launch_value(m, kind, timing_counts, counters, slicers, cycles,
+                                     ring_integers[DECISION])
             times[count] = t
-            kinds[count] = kind
+            kinds[count] = EQ_SET if kind == E1_SET else kind
             values[count] = value
             captures[count] = m
             which[count] = kind

@@ -59,18 +59,24 @@ class Schedule:
         self.trace_on = trace
 
         # clk_ctl is locked to the reference at a phase drawn once
-        self.timing = np.zeros(5)
+        self.timing = np.zeros(analog.TIMING)
         self.timing[analog.STOPPED] = np.inf
         self.timing[analog.CONTROL_T0] = link.ref_t0 + self.rng.uniform(0, 8 * PERIOD)
         self.timing[analog.AFTER_CLOCK] = assumption("ck2g_after_clock_s")
         self.timing[analog.DQ_DELAY] = assumption("dq_after_ck2g_d_s")
-        self.timing[analog.EQ_DELAY] = assumption("eq_after_ck2g_e_s")
-        self.timing_counts = np.zeros(4, dtype=np.int64)
+        self.timing_counts = np.zeros(analog.TIMING_COUNTS, dtype=np.int64)
         self.timing_counts[analog.GARBLED] = GARBLED_CAPTURES
+
+        # E0 and E1 launch at their measured delays after ck2g_e rises
+        delays = self.params.eq_after_ck2g_e_s
+        ahead, held = analog.launch_captures(delays)
+        self.timing[analog.EQ_DELAY:analog.EQ_DELAY + 2] = delays
+        self.timing_counts[analog.EQ_AHEAD:analog.EQ_AHEAD + 2] = ahead
+        self.timing_counts[analog.EQ_HELD:analog.EQ_HELD + 2] = held
         self.done = np.zeros(CAPTURES, dtype=np.int64)
         self.dividers = False
 
-        count = analog.EVENT_LIMIT + 32
+        count = analog.PLAN_SIZE
         self.times = np.zeros(count)
         self.kinds = np.zeros(count, dtype=np.int32)
         self.values = np.zeros(count, dtype=np.uint32)

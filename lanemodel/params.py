@@ -13,6 +13,8 @@ CODES = 256
 TRIM_LIMIT = 31
 PINS = ("dp", "dn", "ep", "en")
 SLICERS = ("d0", "d1", "e0", "e1")
+EDGE_DEMUXES = ("E0", "E1")
+LAUNCH_LIMIT = 500e-12
 
 # stated assumptions of the model, each with its source
 ASSUMPTIONS = {
@@ -44,7 +46,6 @@ ASSUMPTIONS = {
     "ck2g_after_clock_s": (90e-12, "ck2g rises after the falling edge of its 8 GHz clock "
                                    "through the demux counter"),
     "dq_after_ck2g_d_s": (40e-12, "dq settles 31 to 77 ps after ck2g rises in the demux bench"),
-    "eq_after_ck2g_e_s": (77e-12, "eq settles 77 ps after ck2g_e rises at ss, the latest corner"),
 }
 
 # frequency offset, noise and divider release phase are not constants:
@@ -254,6 +255,7 @@ class Parameters:
     clock: ClockDelays
     divider_latency_s: float
     bias_startup_s: float
+    eq_after_ck2g_e_s: tuple
     source: str = ""
 
     @classmethod
@@ -262,7 +264,7 @@ class Parameters:
         if not isinstance(table, dict):
             raise ParameterError("parameters are not a table")
         known = ("corner", "vdd", "temp", "pulse", "pulse_cal", "sample_delay_s", "noise_rms_v",
-                 "trim", "clock", "divider_latency_s", "bias_startup_s", "source")
+                 "trim", "clock", "divider_latency_s", "bias_startup_s", "eq_after_ck2g_e_s", "source")
         _no_extra(table, known, where)
 
         corner = _field(table, "corner", where)
@@ -290,6 +292,12 @@ class Parameters:
         startup = _number(table, "bias_startup_s", where)
         if not 0 <= startup < 10e-6:
             raise ParameterError(f"parameters.bias_startup_s of {startup:g} s is out of range")
+        launch = _array(table, "eq_after_ck2g_e_s", where, minimum=len(EDGE_DEMUXES))
+        if launch.size != len(EDGE_DEMUXES):
+            raise ParameterError(f"parameters.eq_after_ck2g_e_s holds {launch.size} delays, not one for E0 and E1")
+        if np.any(launch <= 0) or np.any(launch >= LAUNCH_LIMIT):
+            raise ParameterError(f"parameters.eq_after_ck2g_e_s holds a delay outside (0, 500 ps): "
+                                 f"{launch.tolist()}")
 
         return cls(
             corner=corner, vdd=vdd, temp=temp,
@@ -298,7 +306,8 @@ class Parameters:
             sample_delay_s=sample_delay, noise_rms_v=noise,
             trim=Trim.from_dict(_field(table, "trim", where), "parameters.trim"),
             clock=ClockDelays.from_dict(_field(table, "clock", where), "parameters.clock"),
-            divider_latency_s=latency, bias_startup_s=startup, source=source,
+            divider_latency_s=latency, bias_startup_s=startup,
+            eq_after_ck2g_e_s=tuple(float(x) for x in launch), source=source,
         )
 
     def to_dict(self):
@@ -308,6 +317,7 @@ class Parameters:
             "sample_delay_s": self.sample_delay_s, "noise_rms_v": self.noise_rms_v,
             "trim": self.trim.to_dict(), "clock": self.clock.to_dict(),
             "divider_latency_s": self.divider_latency_s, "bias_startup_s": self.bias_startup_s,
+            "eq_after_ck2g_e_s": list(self.eq_after_ck2g_e_s),
         }
         if self.source:
             table["source"] = self.source

@@ -16,7 +16,7 @@ module deser (
     logic [7:0] dq_cap, dq_old;
     logic       dq7_older;
     logic [7:0] eq_d;
-    logic [3:1] eq_old;
+    logic [7:1] eq_old;
     logic [7:0] half_data, half_edge;
     logic [7:0] half_data_old, half_edge_old;
     logic [15:0] pair_data, pair_edge;
@@ -32,23 +32,25 @@ module deser (
     end
 
     // Move the edge word onto ck2g_d about 94 ps after ck2g_e rises. This path is
-    // the fixed offset that the flow constrains, and it delays every edge output
-    // by one ck2g_d cycle against the bit map's capture.
+    // the fixed offset that the flow constrains. E0's outputs change before
+    // ck2g_d rises, so eq_d holds them one capture behind dq_cap. E1's divider
+    // runs 187.5 ps behind E0's and its outputs change after ck2g_d rises, so
+    // eq_d holds them in step with dq_cap.
     always_ff @(posedge ck2g_d) begin
         dq_cap    <= dq;
         dq_old    <= dq_cap;
         dq7_older <= dq_old[7];
         eq_d      <= eq_e;
-        eq_old    <= eq_d[3:1];
+        eq_old    <= eq_d[7:1];
     end
 
     // Assemble the 8-UI half word that dq_old starts. dq7 and eq1..eq3 carry the
-    // next word in the bit map, so they come from one capture further back, and
-    // eq_d already holds the capture before dq_cap's.
+    // next word in the bit map, so they come from one capture further back.
+    // eq0 is in step with dq_old in eq_d, and eq4..eq7 in eq_old.
     assign half_data = {dq_old[5], dq_old[3], dq_old[6], dq_old[1],
                         dq_old[4], dq_old[2], dq7_older, dq_old[0]};
-    assign half_edge = {eq_d[7], eq_d[0], eq_d[5], eq_old[3],
-                        eq_d[6], eq_old[1], eq_d[4], eq_old[2]};
+    assign half_edge = {eq_old[7], eq_d[0], eq_old[5], eq_old[3],
+                        eq_old[6], eq_old[1], eq_old[4], eq_old[2]};
 
     // Load the pair on the ck2g_d edge where rclk falls, so it is steady for half
     // an rclk period either side of the rising edge that takes it. The load

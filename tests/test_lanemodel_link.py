@@ -1,5 +1,6 @@
-"""Bit-by-bit link: pulse sum, frequency offset, slicers and bit map."""
+"""Bit-by-bit link: pulse sum, frequency offset, slicers, bit map and demux launches."""
 
+import dataclasses
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,7 @@ from imphase.bitmap import BITMAP, data_word
 from lanemodel import link as analog
 from lanemodel.clock import STEP_S
 from lanemodel.link import D0, D1, E0, E1, Link, ctle_output, pack
+from lanemodel.loop import Schedule
 from lanemodel.params import PERIOD, UI, ParameterError, load
 
 CASE = Path(__file__).parent / "cases" / "lanemodel_synthetic_tt.json"
@@ -337,3 +339,152 @@ def test_pulse_sum_uses_the_traffic(params):
 def test_a_negative_traffic_seed_raises(params):
     with pytest.raises(ValueError):
         Link(params, traffic_from=10, traffic_seed=-3)
+
+
+# demux launches
+PS = 1e-12
+
+
+def released_schedule(params, delays, seed=3):
+    """A schedule of a lane whose clocks run from 0 and whose dividers are released, E0 and E1 at delays."""
+    model = Link(dataclasses.replace(params, eq_after_ck2g_e_s=delays), seed=seed)
+    model.set_code(0, 180, -1.0)
+    model.set_code(1, 244, -1.0)
+    schedule = Schedule(model, seed=seed)
+    schedule.clocks_from = 0.0
+    model.start_clocks(0.0)
+    schedule.div_rst_fall = 0.0
+    schedule._release_dividers()
+    return schedule
+
+
+def applied_events(schedule, until):
+    """Every divider event in time order, as a logic applying the schedule sees them, up to a time."""
+    events = []
+    while schedule.dividers and schedule.t < until:
+        count = schedule.plan()
+        if count <= 0:
+            break
+        for i in range(count):
+            if schedule.captures[i] >= 0:
+                events.append((float(schedule.times[i]), int(schedule.kinds[i]), int(schedule.values[i]),
+                               int(schedule.captures[i]), int(schedule.which[i])))
+        schedule.commit(count)
+    return events
+
+
+def bit_map_content(schedule, c):
+    """dq and eq of capture c from the slicer decisions and the bit map's offsets."""
+    model = schedule.link
+    first = int(schedule.timing_counts[analog.FIRST_CYCLE]) + 4 * c - 8
+    slicers, cycles = analog.capture_plan()
+    bits = [model.samples(int(slicer), first + int(cycle))[2] for slicer, cycle in zip(slicers, cycles)]
+    return (sum(bit << j for j, bit in enumerate(bits[:8])), sum(bit << j for j, bit in enumerate(bits[8:])))
+
+
+def seen_at_edges(events):
+    """eq just before each ck2g_e rise and dq just before each ck2g_d rise, by capture."""
+    dq = eq = 0
+    at_e, at_d = {}, {}
+    for _, kind, value, capture, _ in events:
+        if kind == analog.E_RISE:
+            at_e[capture] = eq
+        elif kind == analog.D_RISE:
+            at_d[capture] = dq
+        elif kind == analog.DQ_SET:
+            dq = value
+        elif kind == analog.EQ_SET:
+            eq = value
+    return at_e, at_d
+
+
+@pytest.mark.parametrize("delays, behind", [
+    ((77 * PS, 210 * PS), (1, 0)),
+    ((48 * PS, 216 * PS), (1, 0)),
+    ((120 * PS, 230 * PS), (1, 0)),
+    ((480 * PS, 200 * PS), (1, 0)),
+])
+def test_edge_word_at_ck2g_e_against_the_next_dq_capture(params, delays, behind):
+    print(f"E0 {delays[0] / PS:g} ps, E1 {delays[1] / PS:g} ps after ck2g_e: at each ck2g_e rise E0's "
+          f"nibble is {behind[0]} and E1's {behind[1]} captures behind the dq of the next ck2g_d")
+    schedule = released_schedule(params, delays)
+    events = applied_events(schedule, 40e-9)
+    at_e, at_d = seen_at_edges(events)
+    checked = 0
+    for m in range(4, 60):
+        if m not in at_e or m + 1 not in at_d:
+            continue
+        dq, _ = bit_map_content(schedule, m + 1)
+        assert at_d[m + 1] == dq
+        for nibble, late in zip((0x0F, 0xF0), behind):
+            _, eq = bit_map_content(schedule, m + 1 - late)
+            assert at_e[m] & nibble == eq & nibble
+        checked += 1
+    print(f"{checked} captures checked")
+    assert checked >= 50
+
+
+@pytest.mark.parametrize("delays", [(77 * PS, 210 * PS), (480 * PS, 200 * PS)])
+def test_each_launch_sets_its_own_nibble_at_its_own_delay(params, delays):
+    schedule = released_schedule(params, delays)
+    events = applied_events(schedule, 20e-9)
+    rises = {capture: t for t, kind, _, capture, _ in events if kind == analog.E_RISE}
+    eq = None
+    launches = [0, 0]
+    for t, kind, value, capture, which in events:
+        if kind != analog.EQ_SET:
+            continue
+        group = 1 if which == analog.E1_SET else 0
+        assert which in (analog.EQ_SET, analog.E1_SET)
+        assert t - rises[capture] == pytest.approx(delays[group], abs=1e-18)
+        if eq is not None and capture >= 4:
+            assert (value ^ eq) & (0x0F if group else 0xF0) == 0
+        eq = value
+        launches[group] += 1
+    print(f"{launches[0]} launches of E0 and {launches[1]} of E1, each changing its own nibble alone")
+    assert min(launches) >= 30 and abs(launches[0] - launches[1]) <= 1
+
+
+@pytest.mark.parametrize("delays, ahead, held", [
+    ((77 * PS, 210 * PS), [1, 2], [1, 1]),
+    ((120 * PS, 230 * PS), [1, 2], [1, 1]),
+    ((30 * PS, 480 * PS), [1, 2], [1, 1]),
+    ((480 * PS, 200 * PS), [1, 2], [2, 0]),
+])
+def test_launch_captures_known_answers(delays, ahead, held):
+    assert analog.launch_captures(delays) == (ahead, held)
+
+
+@pytest.mark.parametrize("delays", [(77 * PS,), (77 * PS, 210 * PS, 5 * PS), (0.0, 210 * PS), (-5 * PS, 210 * PS),
+                                    (77 * PS, 77 * PS), (77 * PS, 690 * PS), (500 * PS, 210 * PS),
+                                    (float("nan"), 210 * PS), (77 * PS, float("inf")),
+                                    ("77p", 210 * PS), (True, 210 * PS), None, "77p"])
+def test_launch_delay_out_of_range_raises(params, delays):
+    print(f"refused: launch delays {delays!r}")
+    with pytest.raises(ParameterError):
+        analog.launch_captures(delays)
+
+
+def test_schedule_refuses_a_launch_delay_out_of_range(params):
+    with pytest.raises(ParameterError):
+        released_schedule(params, (77 * PS, float("nan")))
+    with pytest.raises(ParameterError):
+        released_schedule(params, (77 * PS, 700 * PS))
+
+
+@pytest.mark.parametrize("offset", [0.1, 0.3, 0.5])
+def test_e1_launches_only_after_a_ck2g_e_rise_before_the_stop(params, offset):
+    schedule = released_schedule(params, (77 * PS, 210 * PS))
+    events = applied_events(schedule, 10e-9)
+    stop = schedule.t + offset * 4 * PERIOD
+    schedule.div_rst_fall = None
+    schedule._stop_dividers(stop)
+    events += applied_events(schedule, 20e-9)
+    rises = {capture: t for t, kind, _, capture, _ in events if kind == analog.E_RISE}
+    launched = {capture for _, _, _, capture, which in events if which == analog.E1_SET}
+    before = {capture for capture, t in rises.items() if t < stop}
+    print(f"stop {offset:g} captures after the last event: E1 launched for captures up to {max(launched)}, "
+          f"ck2g_e rose before the stop up to {max(before)}, its last rise {(stop - max(rises.values())) / PS:.0f} ps "
+          "before the stop")
+    assert launched == before
+    assert all(t < stop for t in rises.values())

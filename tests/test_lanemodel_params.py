@@ -33,6 +33,19 @@ def test_round_trip_through_dict(table):
     again = load(params.to_dict())
     assert np.array_equal(again.pulse.h_v, params.pulse.h_v)
     assert again.clock.delays_s["en"].tolist() == params.clock.delays_s["en"].tolist()
+    assert again.eq_after_ck2g_e_s == params.eq_after_ck2g_e_s
+
+
+@pytest.mark.parametrize("delays", [(50e-12, 215e-12), (215e-12, 50e-12)])
+def test_launch_delays_keep_their_order(table, delays):
+    print(f"E0 {delays[0] * 1e12:g} ps, E1 {delays[1] * 1e12:g} ps after ck2g_e rises")
+    params = load(dict(table, eq_after_ck2g_e_s=list(delays)))
+    assert params.eq_after_ck2g_e_s == delays
+    assert load(params.to_dict()).to_dict()["eq_after_ck2g_e_s"] == list(delays)
+
+
+def test_launch_delays_are_measured_not_assumed():
+    assert "eq_after_ck2g_e_s" not in ASSUMPTIONS
 
 
 def test_peak_of_the_pulse_is_the_main_cursor(table):
@@ -93,6 +106,17 @@ def broken(table, path, value):
     (("clock", "dp_s"), [130e-12] * 12),
     (("clock", "dn_s"), [10e-12] * 11),
     (("divider_latency_s",), 0.0),
+    (("eq_after_ck2g_e_s",), KeyError),
+    (("eq_after_ck2g_e_s",), [50e-12]),
+    (("eq_after_ck2g_e_s",), [50e-12, 215e-12, 215e-12]),
+    (("eq_after_ck2g_e_s",), 50e-12),
+    (("eq_after_ck2g_e_s",), [50e-12, float("nan")]),
+    (("eq_after_ck2g_e_s",), [50e-12, float("inf")]),
+    (("eq_after_ck2g_e_s",), [0.0, 215e-12]),
+    (("eq_after_ck2g_e_s",), [-50e-12, 215e-12]),
+    (("eq_after_ck2g_e_s",), [50e-12, 500e-12]),
+    (("eq_after_ck2g_e_s",), [50e-12, "215p"]),
+    (("eq_after_ck2g_e_s",), [True, 215e-12]),
     (("corner",), ""),
     (("extra_field",), 1.0),
 ])
@@ -241,7 +265,7 @@ def test_equal_sets_differ_by_nothing(table):
     differences = relative_differences(table, load(CASE))
     print(f"{len(differences)} entries compared")
     assert set(differences) >= {"pulse.h_v", "pulse_cal.dc_v", "trim.trip_v", "clock.en_s", "sample_delay_s",
-                                "noise_rms_v", "divider_latency_s", "bias_startup_s", "vdd"}
+                                "noise_rms_v", "divider_latency_s", "bias_startup_s", "eq_after_ck2g_e_s", "vdd"}
     assert not any(name.endswith("codes") for name in differences)
     assert max(differences.values()) == 0.0
 
@@ -255,6 +279,8 @@ def test_relative_difference_known_answers(table):
     assert largest_difference(swapped, table) == ("sample_delay_s", pytest.approx(2.0))
     doubled = changed(table, bias_startup_s=lambda value: 2 * value)
     assert largest_difference(doubled, table) == ("bias_startup_s", pytest.approx(0.5))
+    later = changed(table, eq_after_ck2g_e_s=lambda values: [values[0] + 4.3e-12, values[1]])
+    assert largest_difference(later, table) == ("eq_after_ck2g_e_s", pytest.approx(4.3 / 215))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -372,6 +372,82 @@ def test_divider_latency_from_release_to_the_first_ck2g_rise():
         pm.read_divider(table)
 
 
+# edge word launch: div_rst falls at 500 ps, ck2g_e rises once before it and at 1300, 1800 and 2300 ps
+LAUNCH_RISES = (1300e-12, 1800e-12, 2300e-12)
+
+
+def toggles(t, times, edge=8e-12, high=0.7):
+    """Logic level that starts low and changes at each mid-level crossing time."""
+    level = np.zeros(t.size)
+    for index, at in enumerate(times):
+        step = np.clip((t - at + edge / 2) / edge, 0, 1)
+        level += step if index % 2 == 0 else -step
+    return high * level
+
+
+def launch_table(delays, rises=LAUNCH_RISES, skew=1e-12):
+    """Waveforms of the launch run: each edge output changes delays[g] after every ck2g_e rise.
+
+    Rising changes come skew later and falling ones skew earlier. Every
+    output also changes once before the release, which must not count.
+    """
+    t = np.arange(0.0, 2.68e-9, 0.5e-12)
+    clock = [time for rise in (300e-12,) + tuple(rises) for time in (rise, rise + 250e-12)]
+    table = {"time": t, "v(vdd)": np.full(t.size, 0.7),
+             "v(div_rst)": 0.7 * np.clip((510e-12 - t) / 20e-12, 0, 1),
+             "v(ck2g_e)": toggles(t, clock)}
+    for group, (_, names) in enumerate(pm.LAUNCH_GROUPS):
+        for index, name in enumerate(names):
+            times = [400e-12]
+            for rise in rises:
+                rising = len(times) % 2 == 0
+                times.append(rise + delays[group] + (skew if rising else -skew) + 0.1e-12 * index)
+            table[f"v({name})"] = toggles(t, times)
+    return table
+
+
+@pytest.mark.parametrize("delays", [(48e-12, 216e-12), (216e-12, 48e-12), (31e-12, 229e-12)])
+def test_launch_delays_of_each_group(delays):
+    print(f"E0 outputs {delays[0] * 1e12:g} ps and E1 outputs {delays[1] * 1e12:g} ps after ck2g_e rises")
+    read = pm.read_launch(launch_table(delays))
+    print(f"read {read[0] * 1e12:.2f} and {read[1] * 1e12:.2f} ps")
+    assert read == pytest.approx([delays[0] + 0.15e-12, delays[1] + 0.15e-12], abs=0.05e-12)
+
+
+def test_launch_delay_is_the_mean_of_rising_and_falling_changes():
+    print("rising changes 2 ps late and falling ones 2 ps early, in unequal numbers")
+    read = pm.read_launch(launch_table((60e-12, 200e-12), skew=2e-12))
+    assert read == pytest.approx([60.15e-12, 200.15e-12], abs=0.05e-12)
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_release", "no_edge", "quiet_group", "quiet_output",
+                                    "late_output", "short_run", "rising_only"])
+def test_launch_refuses_a_garbled_run(damage):
+    print(f"refused: {damage.replace('_', ' ')}")
+    table = launch_table((48e-12, 216e-12))
+    t = table["time"]
+    if damage == "missing":
+        del table["v(eq5)"]
+    elif damage == "no_release":
+        table["v(div_rst)"] = np.full(t.size, 0.7)
+    elif damage == "no_edge":
+        table["v(ck2g_e)"] = np.where(t < 500e-12, table["v(ck2g_e)"], 0.0)
+    elif damage == "quiet_group":
+        for name in ("eq4", "eq5", "eq6", "eq7"):
+            table[f"v({name})"] = np.where(t < 500e-12, table[f"v({name})"], 0.7)
+    elif damage == "quiet_output":
+        table["v(eq2)"] = np.where(t < 500e-12, table["v(eq2)"], 0.7)
+    elif damage == "late_output":
+        table["v(eq6)"] = launch_table((48e-12, 222e-12))["v(eq6)"]
+    elif damage == "short_run":
+        table = launch_table((48e-12, 216e-12), rises=LAUNCH_RISES[:2])
+    elif damage == "rising_only":
+        for name, rise in zip(("eq0", "eq1", "eq2", "eq3"), LAUNCH_RISES + LAUNCH_RISES[:1]):
+            table[f"v({name})"] = toggles(t, [rise + 48e-12])
+    with pytest.raises(spice.SpiceError):
+        pm.read_launch(table)
+
+
 def test_logs_parse_and_refuse():
     print("the noise log of tests/cases")
     noise = (CASES / "parameters_noise.log").read_text()
@@ -428,6 +504,27 @@ def test_decks_hold_their_loads(tmp_path):
     deck = pm.clock_deck(netlist, "clock.txt", codes=(5,), periods=3, full_slicer=True)
     assert deck.count(" nb_trim park vdd 0 slicer\n") == 4 and " slicer_clock_load\n" not in deck
     assert deck.count(" demux_clock_load\n") == 4
+
+    # the lane's four demuxes and release latch on four driven clocks
+    deck = pm.launch_deck(netlist, "launch.txt")
+    assert deck.count(" vdd 0 demux\n") == 4 and deck.count(" vdd 0 release_latch\n") == 1
+    for line in ("Xmd0 pat_d0 ck_dp div_rst rst_d1 dq3 dq2 dq1 dq0 ck2g_d vdd 0 demux",
+                 "Xmd1 pat_d1 ck_dn rst_d1 rst_d1e dq7 dq6 dq5 dq4 ck2g_d1 vdd 0 demux",
+                 "Xrl rst_d1e ck_dn rst_e0 vdd 0 release_latch",
+                 "Xme0 pat_e0 ck_ep rst_e0 rst_e1 eq3 eq2 eq1 eq0 ck2g_e vdd 0 demux",
+                 "Xme1 pat_e1 ck_en rst_e1 rst_end eq7 eq6 eq5 eq4 ck2g_e1 vdd 0 demux"):
+        assert line + "\n" in deck
+    assert deck.count(" slicer_clock_load\n") == 4 and " demux_clock_load" not in deck
+    for name, start in (("dp", 20), ("dn", 82.5), ("ep", 51.25), ("en", 113.75)):
+        assert f"Vsrc_{name} src_{name} 0 pulse({{vdd}} 0 {start:g}p 10p 10p 52.5p 125p)" in deck
+        assert f"Cw_ck_{name} ck_{name} 0 {{10f*cap_scale*wire_scale}}" in deck
+    for net in ("rst_d1", "rst_d1e", "rst_e0", "rst_e1", "pat_d0", "pat_d1", "pat_e0", "pat_e1"):
+        assert f"Cw_{net} {net} 0 {{3f*cap_scale*wire_scale}}" in deck
+    for net in ("rst_end", "ck2g_d1", "ck2g_e1"):
+        assert f"Cw_{net} {net} 0 {{0.15f*cap_scale*wire_scale}}" in deck
+    for net in ("dq0", "eq7", "ck2g_d", "ck2g_e"):
+        assert f"Cw_{net} {net} 0 {{5f*cap_scale*wire_scale}}" in deck and f"Cl_{net} {net} 0 5.000e-16" in deck
+    assert deck.count("Rpat_") == 4 and "1000p)" in deck and " uic\n" in deck and "tran 5.000e-13 " in deck
 
 
 def test_a_failed_run_raises(tmp_path):

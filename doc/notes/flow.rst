@@ -145,13 +145,16 @@ dividers' own delays.
 
 The demux outputs settle 31 to 77 ps after their own ``ck2g`` rises (demux
 bench, ff to ss), so ``dq`` has input delays of 30 ps (min) and 80 ps (max)
-against ``ck2g_d`` and ``eq`` the same against ``ck2g_e``. At ss ``eq0`` to
-``eq3`` change only 16.4 ps before ``ck2g_d`` rises, which is why the logic
-captures ``eq`` on ``ck2g_e``. With the delays stated against ``ck2g_e`` the
-routed logic is timed against that arrival, so a capture of ``eq`` on
-``ck2g_d`` would show as a setup failure of about the same size. The hold
-checks of both words are against the 30 ps minimum, after the clock tree's
-own delay.
+against ``ck2g_d`` and ``eq0`` to ``eq3`` the same against ``ck2g_e``. E1's
+``ck2g`` rises 187.5 ps after ``ck2g_e``, and ``eq4`` to ``eq7`` change 208 to
+229 ps after ``ck2g_e`` (launch run of the model's parameters, ff to ss), so
+they have input delays of 150 ps (min) and 300 ps (max) against ``ck2g_e``.
+At ss ``eq0`` to ``eq3`` change only 16.4 ps before ``ck2g_d`` rises, which
+is why the logic captures ``eq`` on ``ck2g_e``. With the delays stated
+against ``ck2g_e`` the routed logic is timed against that arrival, so a
+capture of ``eq`` on ``ck2g_d`` would show as a setup failure of about the
+same size. The hold checks are against the minimum delays, after the clock
+tree's own delay.
 
 Other ports:
 

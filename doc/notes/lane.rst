@@ -150,6 +150,27 @@ no error but took 4,292 CPU s, over the 4,000 s that the bench may take. The
 bench now runs three segments of 88 bits, which pays the 1.8 ns of settling
 three times instead of four and still compares 264 bits.
 
+Edge pairing
+------------
+
+Each segment's demux outputs and both ``ck2g`` clocks are turned into their
+crossings of ``vdd``/2 and replayed in Icarus into the shipped
+``rtl/deser.sv`` and ``rtl/bang_bang.sv`` (``imphase/edge_pairing.py``). A
+word is counted when its oldest sample, captured five ``ck2g_d`` edges before
+the ``rclk`` edge that takes it, lies after the 1.8 ns of settling, which
+leaves two words in a segment of 88 bits. The data bits of every counted word
+must equal the bits that the comparison reads, and ``edge_strays`` sums the
+stray edge samples that ``bang_bang.sv`` registers for them (rows
+``edge_strays`` and ``edge_words``).
+
+E0's outputs change 31 to 75 ps after ``ck2g_e`` and E1's 208 to 229 ps
+after it (launch run of the model's parameters, schematic, ff to ss).
+``deser.sv`` delays E1's group by one ``ck2g_d`` capture more than E0's, so
+that every edge output lags the bit map by one capture (``doc/logic.rst``,
+Deserialiser). Replayed on the waveforms of
+``python3 benches/lane.py --corner tt --code 22`` (schematic, 6 words), the
+present deserialiser gives no stray edge sample.
+
 Idle
 ----
 

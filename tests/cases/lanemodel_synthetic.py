@@ -4,7 +4,8 @@
 This writes tests/cases/lanemodel_synthetic_tt.json, in which nothing is
 measured: a Gaussian main cursor of 0.15 V 255 ps after the bit boundary with
 4 % of it one UI either side and a -3 % tail, clock delays on the tangent law
-of the interpolator's cells, and 1.8 mV a trim code.
+of the interpolator's cells, 1.8 mV a trim code, and E0 and E1 launching 50
+and 215 ps after ck2g_e rises.
 """
 
 import json
@@ -71,6 +72,7 @@ def main():
         },
         "divider_latency_s": 1.5e-9,
         "bias_startup_s": 1.9e-9,
+        "eq_after_ck2g_e_s": [50e-12, 215e-12],
     }
     OUT.write_text(json.dumps(table, indent=1) + "\n")
     print(f"wrote {OUT}")

@@ -95,8 +95,8 @@ def test_cold_training_locks_and_resumes(tmp_path):
 @pytest.mark.parametrize("name, old, new", [
     ("late", "        eq_d      <= eq_e;\n",
              "        eq_d      <= eq_late;\n        eq_late   <= eq_e;\n"),
-    ("early", "eq_d[6], eq_old[1], eq_d[4], eq_old[2]}",
-              "eq_e[6], eq_d[1], eq_e[4], eq_d[2]}"),
+    ("early", "eq_old[6], eq_old[1], eq_old[4], eq_old[2]}",
+              "eq_d[6], eq_d[1], eq_d[4], eq_d[2]}"),
 ])
 def test_misaligned_edge_word_never_locks(tmp_path, name, old, new):
     rtl = planted_copy(tmp_path, "deser.sv", old, new,

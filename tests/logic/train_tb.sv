@@ -108,10 +108,13 @@ module train_tb;
 
     // The data clock sits at phase_ps on the 125 ps grid of the reference, and
     // each sample step follows the code. ck2g_d rises every eight samples, three
-    // words after the samples it presents.
+    // words after the samples it presents. E1's divider runs 187.5 ps behind
+    // E0's, so eq4..eq7 change after the next ck2g_d edge, with the capture
+    // after it.
     initial begin : lane
         integer step, capture, data_code, edge_code, delta;
         real    now, spacing, wait_ps, offset_ps;
+        logic [7:0] e0_word, e1_word;
         forever begin
             wait (!div_rst && !park);
             // divider release at a random point of its period
@@ -155,7 +158,10 @@ module train_tb;
                     capture = (step - 24) / 8;
                     ck2g_d = 1'b1;
                     dq <= #40 dq_capture(capture + 1);
-                    eq <= #466 eq_capture(capture + 1);
+                    e0_word = eq_capture(capture + 1);
+                    e1_word = eq_capture(capture + 2);
+                    eq[3:0] <= #466 e0_word[3:0];
+                    eq[7:4] <= #616 e1_word[7:4];
                     ck2g_e <= #406 1'b1;
                     ck2g_e <= #656 1'b0;
                 end else if (step % 8 == 4) begin
