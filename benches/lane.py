@@ -159,6 +159,9 @@ def main(argv=None):
         idle = lane.run_idle(idle_setup, folder / "idle", *files, standins=standins)
     print(f"idle_ua = {idle * 1e6:.2f}")
     print(f"idle_pct = {100 * idle / active:.3f}")
+    # the reference current that pd shunts to vss comes from the bench's vbench, not from vdd
+    reference = lane.reference_current(Path(header_file).read_text() if header_file else header_text)
+    print(f"idle_ibias_ua = {(idle + reference) * 1e6:.2f}")
     print(f"cpu_s = {lane.cpu_seconds():.1f}")
     return 0
 

@@ -42,6 +42,10 @@ DEMUX_SETTLE = 100e-12
 # nodes that every start must hold
 START_NODES = ("vdd", "ibias", "xlane.dp", "xlane.dn")
 
+# reference current into ibias at res_scale 1; the bench draws it from vbench,
+# not from the lane's supply, and pd shunts it to vss while the lane is idle
+IREF = 20e-6
+
 
 @dataclass
 class Setup:
@@ -109,7 +113,7 @@ def source_lines(pattern, start):
         "Vbench vbench 0 {vdd}",
         "Vhi hi 0 {vdd}",
         "Vlo lo 0 0",
-        "Iref vbench ibias {20u/res_scale}",
+        "Iref vbench ibias {%gu/res_scale}" % (IREF * 1e6),
         "",
         "* transmitter and channel",
         prbs.tx_lines(pattern, start, "tx", "txp", "txn"),
@@ -461,6 +465,25 @@ def eye_centre_offset(table, vdd, sample_delay, start):
 
 def supply_energy(table, vdd, window):
     return measure.energy_per_bit(table["time"], -table["i(vlane)"], vdd, window[0], window[1], UI)
+
+
+def header_param(text, name):
+    """Value of one .param line of a corner header; a missing or garbled value raises."""
+    values = re.findall(rf"^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise spice.SpiceError(f"the header sets {name} {len(values)} times, not once")
+    try:
+        return float(values[0])
+    except ValueError as exc:
+        raise spice.SpiceError(f"{name} in the header is not a number: {values[0]}") from exc
+
+
+def reference_current(header_text):
+    """Current that the bench drives into ibias at the header's res_scale."""
+    scale = header_param(header_text, "res_scale")
+    if scale <= 0:
+        raise spice.SpiceError(f"res_scale must be positive, not {scale}")
+    return IREF / scale
 
 
 def signoff_files():

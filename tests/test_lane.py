@@ -250,3 +250,20 @@ def test_start_netlist_swaps_the_release_latch_where_the_netlist_has_it(tmp_path
         line = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
         pins[path.parent.name] = line.split()[1:]
     assert pins["spice"] == pins["standins"]
+
+
+def test_reference_current_follows_the_header_res_scale():
+    assert lane.reference_current(spice.header("tt")) == pytest.approx(20e-6)
+    assert lane.reference_current(".param vdd=0.7\n.param res_scale=1.25\n") == pytest.approx(16e-6)
+    assert lane.reference_current(".param res_scale=0.8\n.param vdd=0.7\n") == pytest.approx(25e-6)
+
+
+def test_lane_deck_drives_the_reference_current_from_the_bench_supply():
+    assert "Iref vbench ibias {20u/res_scale}" in lane.source_lines([0, 1], lane.TX_START)
+
+
+@pytest.mark.parametrize("text", ["", ".param vdd=0.7\n", ".param res_scale=x\n",
+                                  ".param res_scale=1\n.param res_scale=1.2\n", ".param res_scale=0\n"])
+def test_reference_current_refuses_a_missing_or_garbled_res_scale(text):
+    with pytest.raises(spice.SpiceError):
+        lane.reference_current(text)
