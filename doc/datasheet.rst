@@ -438,7 +438,8 @@ to idle without training. An idle request during a retry is taken once the
 retry has reached state 2, and the clock and lock faults ignore it. With
 ``pd`` high every tail is off, both phase paths hold their clocks low and
 every slicer latch is reset, so the idle lane draws leakage and the
-``vcm_in`` divider. The slicers' trim units are off with ``nb_trim``. Words in the
+``vcm_in`` divider from ``vdd``, and ``pd`` shunts the reference current into
+``ibias`` to ``vss``. The slicers' trim units are off with ``nb_trim``. Words in the
 pipeline from before idle cannot confirm lock after resume, because the
 fresh-word count restarts at the idle clear.
 
@@ -816,7 +817,7 @@ Bench ``lane`` measures the model's parameters at its corner, trains the logic
 on the model with nominal slicers, and runs the whole transistor lane at the
 data code and trims found, in three segments of 88 bits.
 
-.. list-table:: Bench ``lane``, schematic, CI run
+.. list-table:: Bench ``lane``, schematic, clean-clone CI run at commit e413875
    :header-rows: 1
 
    * - Figure
@@ -826,7 +827,7 @@ data code and trims found, in three segments of 88 bits.
      - Limit
    * - Data code and trims found on the model
      - 22, all 0
-     - 230, all 0
+     - 229, all 0
      - 191, all 0
      -
    * - PRBS7 bits compared
@@ -840,39 +841,48 @@ data code and trims found, in three segments of 88 bits.
      - 0
      - 0
    * - Supply energy per bit
-     - 0.353 pJ
-     - 0.283 pJ
-     - 0.462 pJ
+     - 0.355 pJ
+     - 0.284 pJ
+     - 0.464 pJ
      - at most 1.0 pJ (tt)
    * - Smallest differential at the data sampling instants
      - 151.0 mV
-     - 143.3 mV
-     - 145.2 mV
+     - 143.4 mV
+     - 145.3 mV
      -
    * - The same on the model, same codes and bits
-     - 150.0 mV
+     - 150.4 mV
      - 146.8 mV
-     - 145.5 mV
+     - 145.6 mV
      -
    * - Margin error of the model
-     - 0.62 %
-     - 2.41 %
-     - 0.19 %
+     - 0.38 %
+     - 2.39 %
+     - 0.22 %
      - at most 20 %
    * - Largest data-clock crossing difference, model against transistors
-     - 0.159 ps
-     - 0.077 ps
-     - 0.126 ps
+     - 0.162 ps
+     - 0.085 ps
+     - 0.129 ps
      -
-   * - Idle supply current (``pd``, ``park``, ``div_rst`` high)
-     - 32.6 µA
-     - 36.2 µA
-     - 41.3 µA
+   * - Stray edge samples through ``rtl/deser.sv`` and ``rtl/bang_bang.sv``,
+       in the words replayed
+     - 0 in 6 words
+     - 0 in 6 words
+     - 0 in 9 words
+     - at most 2 (project row)
+   * - Idle supply current (``pd``, ``park``, ``div_rst`` high), ``ibias``
+       included: ``vdd`` current plus the 20 µA/``res_scale`` that the bench
+       drives into ``ibias`` and ``pd`` shunts to ``vss``
+     - 32.7 µA
+     - 39.3 µA
+     - 39.3 µA
      -
-   * - Idle current as a share of the active current
-     - 0.404 %
-     - 0.532 %
-     - 0.410 %
+   * - Idle ``vdd`` current, ``ibias`` not counted, as a share of the mean
+       active ``vdd`` current
+     - 0.156 %
+     - 0.330 %
+     - 0.141 %
      - at most 2 % (project row)
 
 264 bits a corner show that the lane carries data at every corner and prove
@@ -881,7 +891,7 @@ no low error rate, because ngspice's devices are silent in a transient.
 Model estimates
 ~~~~~~~~~~~~~~~
 
-.. list-table:: Bench ``model``, model estimates, CI run
+.. list-table:: Bench ``model``, model estimates, clean-clone CI run at commit e413875
    :header-rows: 1
 
    * - Figure
@@ -901,14 +911,14 @@ Model estimates
      - 0 and 0
      - 0 and 0
    * - Smallest data margin in the lock runs
-     - 134.0 mV
-     - 116.2 mV
-     - 134.0 mV
+     - 135.1 mV
+     - 111.9 mV
+     - 128.8 mV
      -
    * - Largest offset left by calibration, far end sending
-     - 4.12 mV
-     - 4.76 mV
-     - 2.92 mV
+     - 5.92 mV
+     - 7.46 mV
+     - 5.73 mV
      - at most 12 mV (project row)
 
 16,000,000 bits with no error bound the error rate below about 2e-7 at 95 %
@@ -1143,7 +1153,7 @@ cells, with the constraints of ``flow/rx_logic.sdc`` (``doc/notes/flow.rst``).
 The routed logic is timed with extracted parasitics at the slow and fast
 corners with a 5 % derate, which the timing reads back from OpenSTA.
 
-.. list-table:: Bench ``flow``, routed logic, clean-clone CI run at commit b90d59c
+.. list-table:: Bench ``flow``, routed logic, clean-clone CI run at commit e413875
    :header-rows: 1
 
    * - Figure
@@ -1153,10 +1163,10 @@ corners with a 5 % derate, which the timing reads back from OpenSTA.
      - 0 (router and antenna)
      - 0
    * - Worst setup slack, slow and fast corners
-     - 20.3 ps (slow corner, the edge word's transfer from ``ck2g_e`` to ``ck2g_d``)
+     - 19.2 ps (slow corner, the edge word's transfer from ``ck2g_e`` to ``ck2g_d``)
      - at least 0
    * - Worst hold slack, slow and fast corners
-     - 10.0 ps (fast corner)
+     - 9.5 ps (fast corner, ``dq7`` into its first flip-flop)
      - at least 0
    * - Derate applied, read back (``derate_pct``)
      - 5.00 %
@@ -1164,7 +1174,8 @@ corners with a 5 % derate, which the timing reads back from OpenSTA.
 
 .. figure:: img/flow_layout.png
 
-   The routed logic of that run, metal 2 to metal 7, drawn by
+   The routed logic of the clean-clone CI run at commit b90d59c, before the
+   ``eq`` input delays were split, metal 2 to metal 7, drawn by
    ``flow/layout_image.py``.
 
 Running the model on your channel
@@ -1268,7 +1279,8 @@ parts or checks that are not built, not run or not met in full.
      - ``doc/notes/crossed_corners.rst``
    * - CPU of bench ``flow``
      - 2,395 CPU s on two threads in the clean-clone CI run at commit
-       b90d59c (2,298 outside CI) against a budget of 1,800 s
+       b90d59c (2,298 outside CI) against a budget of 1,800 s, and 1,098 CPU s
+       in the one at commit e413875 on another machine
      - ``doc/notes/flow.rst``
    * - Second lane
      - a make target outside CI, in which only the clock paths of the two

@@ -256,6 +256,14 @@ tree by 45 ps. Both flip-flops now carry no reset, so they are the kit's
 ``DFFHQx4`` with a true output, and the inverter behind the ``DFFASRHQNx1``
 output of the earlier layout is gone.
 
+The clean-clone CI run at commit e413875, with ``eq4`` to ``eq7`` given input
+delays of 150 to 300 ps against ``ck2g_e``, routed the logic with 0
+violations (1,386 after the detailed router's first pass, 881 CPU s of
+routing, ``cpu_s`` 1,098 on another machine than the table's). Its worst
+setup slack is 19.2 ps at slow and 47.3 ps at fast, both on the same
+``eq_e`` to ``eq_d`` transfer, and its worst hold slack 10.3 ps at slow and
+9.5 ps at fast, both from the ``dq7`` pin into ``dq_cap``.
+
 Routing cost
 ------------
 

@@ -182,9 +182,13 @@ their t = 0 values. It starts from the lane's own start, which was taken with
 ``vcm_in`` divider included, the reference current into ``ibias`` not), and
 the bench fails if the 0.5 ns before differ from it by more than 0.05 % of the
 active current. It also prints the mean supply current over the compared bits
-(``active_ua``) and their ratio (``idle_pct``).
+(``active_ua``), their ratio (``idle_pct``), and ``idle_ibias_ua``, which adds
+the 20 uA/``res_scale`` that the bench's ``Iref`` drives into ``ibias`` from its
+own ``vbench`` source and ``pd`` shunts to ``vss``, at the ``res_scale`` of the
+header that the run used. ``idle_ibias_ua`` is the figure to budget a lane's
+idle supply current with.
 
-.. list-table::
+.. list-table:: Bench ``lane``, schematic, clean-clone CI run at commit e413875
    :header-rows: 1
 
    * - Figure
@@ -192,30 +196,30 @@ active current. It also prints the mean supply current over the compared bits
      - ss
      - ff
    * - ``idle_ua``
-     - 32.34
-     - 35.09
-     - 41.01
+     - 12.69
+     - 22.61
+     - 14.29
    * - ``idle_before_ua`` (the 0.5 ns before)
-     - 33.25
-     - 36.35
-     - 41.72
+     - 13.45
+     - 23.56
+     - 14.67
+   * - ``idle_ibias_ua`` (``ibias`` included)
+     - 32.69
+     - 39.27
+     - 39.29
    * - ``active_ua``
-     - 8,070
-     - 6,804
-     - 10,059
+     - 8,110
+     - 6,841
+     - 10,106
    * - ``idle_pct``
-     - 0.401
-     - 0.516
-     - 0.408
+     - 0.156
+     - 0.330
+     - 0.141
 
-The figures are from the runs in the results table of
-``doc/notes/model_agreement.rst``, with the slicers' ``park`` input, which
-resets each slicer's output latch while the lane is parked.
-The current still falls by 2 to 4 % from one 0.5 ns stretch to the next at
+The current still falls by 2.6 to 5.7 % from one 0.5 ns stretch to the next at
 the end of the run, so ``idle_ua`` is a little above the current that the
 idle lane settles to.
 
-The table is from the slicer's earlier, mirror-based trim unit and a 2 ns run.
 The resistor-referenced trim unit is off with ``nb_trim``, and its trim nodes
 then charge to ``vdd`` through their resistors for a few nanoseconds. In the
 clean-clone CI run at commit e905c4b the 2 ns run fell from 23.25 to 18.95 uA

@@ -751,8 +751,10 @@ with the slicers replaced by their stand-ins, so the slicers are not its cause.
 
 With the widened trim unit, bench ``lane`` takes the idle lane from its start
 transient (``signoff sim signoff/imphase.toml lane --corner CORNER``,
-schematic) and gives 32.64 uA (0.404 %) at tt, 36.19 uA (0.532 %) at ss and
-41.26 uA (0.410 %) at ff against the 2 % row.
+schematic) and gave ``vdd`` currents, ``ibias`` not counted, of 32.64 uA
+(0.404 %) at tt, 36.19 uA (0.532 %) at ss and 41.26 uA (0.410 %) at ff
+against the 2 % row at that step. The present figures, with ``ibias`` counted and not, are in
+``doc/notes/lane.rst``, Idle.
 
 The park reset moved the slicer's own figures as below. The earlier figures are
 from the same decks on the slicer without ``park``.

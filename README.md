@@ -15,7 +15,7 @@ Every block of the data path is a hand-written SPICE subcircuit in `spice/`, one
 
 ## Results
 
-Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit 90c71dd, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. Every row of the specification and of the project was met in that run or is on the pending list (`code_step` at ss and `path_duty`), and four of the five planted faults were caught. The fifth, `trim_sign`, stopped bench `model` instead of failing its row, because the bias start-up reading refused a trim whose sign did not match the drawn one, so the run ended `SIGNOFF FAIL` after 42 minutes 8 seconds of wall time on eight cores. The reading now follows the step slicer's sign and leaves the trims' sign to calibration (`doc/notes/bias.rst`), and bench `model` on a copy with that fault applied then missed `cold_training` with 20 us at tt. The next clean-clone run, at commit 229a72b, which changed only that reading and documents, ended `SIGNOFF OPEN` in 47 minutes 51 seconds of wall time (34 minutes of benches, 11 of faults), with the same two rows open and all five planted faults caught. An earlier clean-clone run at commit e905c4b on the same day found three faults that this run no longer shows: the slicer never gave a 1 in bench `timing` at ss with doubled wire loads (its precharge devices, `doc/notes/slicer.rst`), the lane's idle run at tt and ss ended before the trim nodes had charged (`doc/notes/lane.rst`), and a logic bench case on an offset of 300 mV expected no lock with the wider trim range (`doc/notes/logic_bench.rst`). Every bench took about a fifth of the CPU seconds of the clean-clone run at commit c6332df (the lane 644 against 3,433 s at tt, the phase sweep 246 against 1,430 s), on another machine, so compare CPU seconds within one run only. Bench `flow` starts first and took 3,008 CPU s, over its 1,800 s budget (pending `flow-cpu`). The CPU of every bench run is in the table below.
+Nothing of the lane is drawn on ASAP7, so every transistor figure below comes from the schematic. Model figures are estimates of the bit-by-bit model at the parameters that its bench measured on the schematic at the same corner. The logic is drawn: bench `flow` places, routes and times it in the kit's stock OpenROAD flow. The sign-off itself is whatever `signoff run signoff/imphase.toml` prints, and `signoff/pending` lists what is still open. The figures below are those of a run of `.ci/run` on a clean clone at commit e413875, with every bench at every corner and at `wire_scale` 2 where a row asks for it, unless a table names another run. That run ended `SIGNOFF OPEN` in 36 minutes 55 seconds of wall time on eight cores (26 minutes of benches, 8.5 of faults): every row of the specification and of the project was met or is on the pending list (`code_step` at ss and `path_duty`), and all five planted faults were caught. In it, bench `lane` replayed the transistor demux outputs through the shipped `rtl/deser.sv` and `rtl/bang_bang.sv` at every corner and counted no stray edge sample (rows `edge_strays` and `edge_words`), and bench `model` launched E0's and E1's edge outputs at the delays that its launch run measured at each corner. CPU seconds depend on the machine: bench `lane` took 1,519 CPU s at tt in this run and 644 s in the clean-clone run at commit 90c71dd on another machine, so compare CPU seconds within one run only. Bench `flow` took 1,098 CPU s, within its 1,800 s budget for the first time, and stays on the pending list (`flow-cpu`) because earlier runs took up to 3,008 s. The CPU of every bench run is in the table below.
 
 ### Every row
 
@@ -24,8 +24,8 @@ Each row of the specification and of the project's own configuration, with its f
 | Row | Meaning | tt | ss | ff | tt, 2x | ss, 2x | ff, 2x | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | `flow_violations` | routing violations of the logic in the kit's stock OpenROAD flow | 0 |  |  |  |  |  | at most 0 violations | routed logic | met |
-| `flow_setup_slack` | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | 0.021 |  |  |  |  |  | at least 0 ns | routed logic | met |
-| `flow_hold_slack` | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | 0.011 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `flow_setup_slack` | worst setup slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0192 |  |  |  |  |  | at least 0 ns | routed logic | met |
+| `flow_hold_slack` | worst hold slack of the routed logic at the slow and fast corners with a 5 % derate | 0.0095 |  |  |  |  |  | at least 0 ns | routed logic | met |
 | `prbs_tt` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 |  |  |  |  |  | at most 0 bits | schematic | met |
 | `prbs` | PRBS7 bit errors at 16 Gb/s through the channel, every data-path block as transistors | 0 | 0 | 0 |  |  |  | at most 0 bits | schematic | met |
 | `prbs_bits` | bits compared with those sent, after the lane has settled (two PRBS7 periods) | 264 | 264 | 264 |  |  |  | at least 254 bits | schematic | met |
@@ -64,6 +64,8 @@ Each row of the specification and of the project's own configuration, with its f
 | `release_map_2x` | demux outputs whose bit-map position after the release differs from imphase/bitmap.py with every wire load doubled |  |  |  |  | 0 | 0 | at most 0 outputs | schematic | met |
 | `cal_residual` | largest slicer offset left by calibration on the model, the far end sending PRBS7 through the CTLE's calibration leak | 5.917 | 7.46 | 5.734 |  |  |  | at most 12 mV | model estimate | met |
 | `idle_current` | supply current of the idle lane (pd, park and div_rst high) as a share of its mean active supply current over the compared bits | 0.156 | 0.33 | 0.141 |  |  |  | at most 2 % | schematic | met |
+| `edge_strays` | stray edge samples (an edge sample between two equal data bits that differs from them) counted by the shipped deser.sv and bang_bang.sv over the compared words of the transistor lane, against the logic's default stray_limit of 2 in a 32-word lock window | 0 | 0 | 0 |  |  |  | at most 2 samples | schematic through the RTL | met |
+| `edge_words` | 16-bit words of the transistor lane, every sample of each inside the compared window, counted by the replay of its demux outputs into deser.sv and bang_bang.sv (two or three in each of the three segments of 88 bits, as the word boundaries fall) | 6 | 6 | 9 |  |  |  | at least 6 words | schematic through the RTL | met |
 | `setup_left` | setup time left at the first demux flip-flops, slicer clock moved later, 1 mV at the slicer | 70 | 72.5 | 70 |  |  |  | at least 0 ps | schematic | met |
 | `hold_left` | hold time left at the first demux flip-flops, slicer clock moved earlier, 210 mV at the slicer | 50 | 46 | 52 |  |  |  | at least 0 ps | schematic | met |
 | `setup_left_2x` | setup time left at the first demux flip-flops with every wire load doubled |  |  |  | 70 | 70 | 70 | at least 0 ps | schematic | met |
@@ -83,20 +85,20 @@ Every bench prints its own CPU seconds (`cpu_s`, the bench and every process it 
 
 | Bench | Runs in CI | CPU s a run | Budget a run |
 |---|---|---|---|
-| `flow` | once, started first | 3,008 | 1,800 (missed, pending `flow-cpu`) |
-| `lane` | tt, ss, ff | 644, 621, 708 | 4,000 |
-| `phase` | tt, ss, ff, each at `wire_scale` 1 and 2 | 206 to 263 | 1,500 |
-| `slicer` | tt, ss, ff | 212, 186, 210 | 600 |
-| `model` | tt, ss, ff | 272, 259, 270 | 600 |
-| `ctle` | ss | 46 | 300 |
-| `channel` | once | 5 | |
-| `logic` | once | 149 | 300 |
-| `mismatch` | tt | 278 | 1,200 |
-| `codestep` | ss, ff | 71, 87 | 600 |
-| `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 79 to 116 | 300 |
-| `release` | ss, ff, each at `wire_scale` 1 and 2 | 81 to 95 | 600 |
+| `flow` | once, started first | 1,098 | 1,800 (met in this run, missed in earlier ones, pending `flow-cpu`) |
+| `lane` | tt, ss, ff | 1,519, 1,445, 1,654 | 4,000 |
+| `phase` | tt, ss, ff, each at `wire_scale` 1 and 2 | 390 to 484 | 1,500 |
+| `slicer` | tt, ss, ff | 216, 206, 237 | 600 |
+| `model` | tt, ss, ff | 305, 283, 317 | 600 |
+| `ctle` | ss | 76 | 300 |
+| `channel` | once | 2 | |
+| `logic` | once | 69 | 300 |
+| `mismatch` | tt | 491 | 1,200 |
+| `codestep` | ss, ff | 166, 184 | 600 |
+| `timing` | tt, ss, ff, each at `wire_scale` 1 and 2 | 66 to 123 | 300 |
+| `release` | ss, ff, each at `wire_scale` 1 and 2 | 159 to 184 | 600 |
 
-The runs add up to 9,384 CPU s. The benches took 35 minutes of wall time in CI, the last 18 of them with only the flow running, and the faults 4 minutes, each fault rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
+The runs add up to 12,150 CPU s. The benches took 26 minutes of wall time in CI and the faults 8.5 minutes, each fault rerunning the benches of its row at every corner (the layout fault only re-times the routed logic).
 
 ### Transistor lane
 
@@ -112,15 +114,16 @@ Each column is the run of bench `lane` at its corner in the clean-clone run name
 | The same on the model, at the same codes and bits | 150.4 mV | 146.8 mV | 145.6 mV | |
 | Margin error of the model | 0.38 % | 2.39 % | 0.22 % | at most 20 % |
 | Largest data-clock crossing difference, model against transistors | 0.162 ps | 0.085 ps | 0.129 ps | at most 2 ps |
-| Idle supply current (`pd`, `park`, `div_rst` high) | 12.7 uA | 22.6 uA | 14.3 uA | |
-| Idle current as a share of the active current | 0.156 % | 0.330 % | 0.141 % | at most 2 % (project row) |
-| CPU of the bench | 644 s | 621 s | 708 s | 4,000 s budget |
+| Stray edge samples through `rtl/deser.sv` and `rtl/bang_bang.sv`, in the words replayed | 0 in 6 words | 0 in 6 words | 0 in 9 words | at most 2 (project row) |
+| Idle supply current (`pd`, `park`, `div_rst` high), `ibias` included: `vdd` current plus the 20 uA/`res_scale` that the bench drives into `ibias` and `pd` shunts to `vss` | 32.7 uA | 39.3 uA | 39.3 uA | |
+| Idle `vdd` current, `ibias` not counted, as a share of the mean active `vdd` current | 0.156 % | 0.330 % | 0.141 % | at most 2 % (project row) |
+| CPU of the bench | 1,519 s | 1,445 s | 1,654 s | 4,000 s budget |
 
 These runs compare 264 bits a corner, which shows that the lane carries data at every corner and proves no low error rate. The lane's start at each corner is described in `doc/notes/lane.rst`, and the agreement with the model in `doc/notes/model_agreement.rst`.
 
 ### Model estimates
 
-Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 26.6 mV rms, above the largest spread that bench `slicer` measures, and are not clipped, so an offset beyond a slicer's trim range ends its calibration with `cal_fail`. Its lock runs take each corner's worst measured slicer residual in the harmful direction (6.69, 8.06 and 9.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. Rows `model_duty`, `model_spacing` and `model_offset_sigma` hold these three constants at or above what benches `mismatch` and `slicer` measure in the same run, and row `model_tt_set` holds the committed typical parameter set, on which the logic bench runs, to the model bench's own measurement at tt. The table holds the figures of the clean-clone CI run named above.
+Each column is the run of bench `model` at its corner in the clean-clone run named above (`signoff sim signoff/imphase.toml model --corner CORNER` repeats one). The bench measures its parameters on the schematic at the corner (pulse response, slicer delay, noise and trim step, clock delays, divider latency, the launch times of both edge demuxes, bias start-up) and closes the RTL, built with Verilator, around the model. Every figure is a model estimate. The model assumes the CTLE output noise that its parameter runs measured (1.10, 1.10 and 1.04 mV rms at tt, ss and ff, without the slicer's own noise), 0.3 ps rms of random jitter at the transmitter, 0.2 ps at the reference and 0.2 ps in each clock path, and a random divider start at every start. Its slicer offsets before trim are drawn with 26.6 mV rms, above the largest spread that bench `slicer` measures, and are not clipped, so an offset beyond a slicer's trim range ends its calibration with `cal_fail`. Its lock runs take each corner's worst measured slicer residual in the harmful direction (6.69, 8.06 and 9.31 mV at tt, ss and ff, from `lanemodel/corners/slicer_residual.json`, which bench `slicer` generates), a data-to-edge spacing error of 4.0 ps on both edge clocks and a duty error of 3.7 ps on both complement clocks, each sign of each in its own run. Rows `model_duty`, `model_spacing` and `model_offset_sigma` hold these three constants at or above what benches `mismatch` and `slicer` measure in the same run, and row `model_tt_set` holds the committed typical parameter set, on which the logic bench runs, to the model bench's own measurement at tt. The table holds the figures of the clean-clone CI run named above.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -131,7 +134,7 @@ Each column is the run of bench `model` at its corner in the clean-clone run nam
 | Largest offset left by calibration, far end sending | 5.92 mV | 7.46 mV | 5.73 mV | at most 12 mV (project row) |
 | Worst resume after 10 and 100 us idle at ±300 ppm, woken at 0.45, 0.5 and 0.55 UI of drift and at seeded phases, bias start-up included | 97 ns | 96.5 ns | 97 ns | at most 300 ns (150 ns stretch) |
 | Bias start-up from the `pd` release on the lane's own bias tree, trim voltages at codes ±31 included | 6.81 ns | 8.34 ns | 4.55 ns | 10 ns (stretch row, the default bias wait) |
-| CPU of the bench | 272 s | 259 s | 270 s | 600 s budget |
+| CPU of the bench | 305 s | 283 s | 317 s | 600 s budget |
 
 A run of 16,000,000 bits with no error bounds the error rate below about 2e-7 at 95 % confidence under these assumptions, and says nothing about lower rates.
 
@@ -148,7 +151,7 @@ These benches run in CI at the corners shown, and the figures below are those of
 | Largest INL | 3.00 deg | 6.38 deg | 4.42 deg | at most 16 deg |
 | The same with every wire load doubled | 4.10 deg | 8.18 deg | 3.27 deg | at most 16 deg |
 | Data-to-edge spacing error over 256 codes, nominal paths | 0.092 ps | 0.384 ps | 0.087 ps | |
-| CPU of a sweep, four segments, wire_scale 1 and 2 | 246 and 244 s | 238 and 206 s | 263 and 232 s | 1,500 s budget |
+| CPU of a sweep, four segments, wire_scale 1 and 2 | 449 and 449 s | 445 and 390 s | 484 and 444 s | 1,500 s budget |
 | Slicer residual after trim, worst of 20 seeds (`slicer`) | 6.69 mV | 8.06 mV | 9.31 mV | at most 12 mV |
 | Smallest trim range of 20 seeds | 135.0 mV | 129.9 mV | 146.4 mV | at least 40 mV |
 | Smallest trim step of 20 seeds | 3.53 mV | 3.01 mV | 3.88 mV | |
@@ -156,13 +159,13 @@ These benches run in CI at the corners shown, and the figures below are those of
 | Coverage of positive and negative offsets | 5.07 and 5.28 sigma | 4.71 and 4.97 sigma | 5.57 and 5.65 sigma | |
 | Trim voltages at codes ±31 within a quarter step after `pd` falls, worst of 20 seeds | 4.98 ns | 5.56 ns | 3.64 ns | at most 10 ns (project row `trim_settle`) |
 | Offset before trim, sigma of 20 seeds | 25.07 mV | 25.72 mV | 25.51 mV | 15 mV (stretch row) |
-| CPU of the slicer bench | 212 s | 186 s | 210 s | 600 s budget |
+| CPU of the slicer bench | 216 s | 206 s | 237 s | 600 s budget |
 | Setup time left at the first demux flip-flops, 1 mV at the slicer (`timing`) | 70.0 ps | 72.5 ps | 70.0 ps | at least 0 (project row) |
 | The same with every wire load doubled | 70.0 ps | 70.0 ps | 70.0 ps | at least 0 (project row) |
 | Hold time left, 210 mV at the slicer | 50 ps | 46 ps | 52 ps | at least 0 (project row) |
 | The same with every wire load doubled | 50 ps | 44 ps | 52 ps | at least 0 (project row) |
 | Largest edge distance from both phases, code steps of 1 and 8 (`codestep`) | not run | 2.89 ps | 2.11 ps | at most 2.2 ps (project row, missed at ss) |
-| CPU of the code-step bench | | 71 s | 87 s | 600 s budget |
+| CPU of the code-step bench | | 166 s | 184 s | 600 s budget |
 
 The slicer bench draws every device's threshold with sigma(Vth) = 30 mV/sqrt(nfin) from fixed seeds. The slicer's offset trim is a current DAC whose full scale is set by resistor ratios and one degenerated threshold rather than by weak-inversion mirrors, so its range spreads little over the seeds, covers the offsets before trim with the probability above, and settles well inside the 10 ns bias wait (`doc/notes/slicer.rst`). With every wire load doubled at ss, outside CI, the bench stops on a slicer that has not decided when it is read, and before the precharge devices were widened that probability was 1.24e-4 (pending `slicer-bench-ss-2x`). The path mismatch bench (`mismatch`, 12 fixed seeds of `refbuf` and both paths at tt, their clocks loaded by the slicer and demux clock load parts, 278 CPU s) gives 3.49 ps (D0 to E0) and 3.96 ps (D1 to E1) of data-to-edge spacing error at 3 sigma, against the project row of 4.0 ps, and 3.66 ps of duty error against the 2.0 ps that the mask bears (project row `path_duty`, missed).
 
@@ -177,7 +180,7 @@ How each margin moves when every wire load doubles, and the runs at the crossed 
 | Failing cases of the logic bench (28 cocotb cases around the model, one a listed miss, traffic after lock and the release retries among them) | 0 | 0 | bench `logic`, measured tt parameters |
 | Logic outputs unknown after reset in Icarus | 0 | 0 | the same run |
 | Routing violations of the logic in the kit's stock OpenROAD flow | 0 | 0 | bench `flow`, routed logic |
-| Worst setup and hold slack at the slow and fast corners, 5 % derate | 21.0 ps and 11.0 ps | at least 0 | the same run |
+| Worst setup and hold slack at the slow and fast corners, 5 % derate | 19.2 ps and 9.5 ps | at least 0 | the same run |
 | Channel insertion loss at 8 GHz | 6.148 dB | 6.0 to 6.3 dB | bench `channel` |
 | CTLE output eye height and width at ss | 297.4 mV and 0.930 UI | at least 60 mV and 0.5 UI | bench `ctle` at ss, schematic |
 | Half opening over ±12.2 ps and ±16.2 ps about the lock point at ss | 121.0 and 103.5 mV | 20 mV design target | the same run |
