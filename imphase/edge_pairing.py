@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from imphase import bitmap, lane, measure
+from imphase import lane, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -132,15 +132,10 @@ def strays(data, edge, next_bit):
 
 def compared_stream(table, vdd, settle):
     """ck2g_d captures and serial data bits as imphase.lane.compare reads them."""
-    edges, words = lane.data_words(table, vdd)
-    keep = edges > settle
-    edges, words = edges[keep], words[keep]
-    names = [f"dq{k}" for k in range(8)]
-    offsets = [int(bitmap.BITMAP[name][0]) for name in names]
-    lags = [bitmap.BITMAP[name][1] for name in names]
+    edges, stream = lane.compared_stream(table, vdd, settle)
     if edges.size < 2:
         raise ValueError("fewer than two ck2g_d captures after the settle time")
-    return edges, measure.serialize(words, offsets, lags)
+    return edges, stream
 
 
 def count_strays(table, vdd, folder, rtl_dir=RTL, settle=lane.SETTLE):

@@ -406,15 +406,20 @@ def data_words(table, vdd):
     return edges, words
 
 
-def compare(table, vdd, settle=SETTLE):
-    """Errors, compared bits and the window of the comparison."""
+def compared_stream(table, vdd, settle=SETTLE):
+    """ck2g_d captures after settle, and the serial data bits that the bit map reads from them."""
     edges, words = data_words(table, vdd)
     keep = edges > settle
     edges, words = edges[keep], words[keep]
     names = [f"dq{k}" for k in range(8)]
     offsets = [int(bitmap.BITMAP[name][0]) for name in names]
     lags = [bitmap.BITMAP[name][1] for name in names]
-    stream = measure.serialize(words, offsets, lags)
+    return edges, measure.serialize(words, offsets, lags)
+
+
+def compare(table, vdd, settle=SETTLE):
+    """Errors, compared bits and the window of the comparison."""
+    edges, stream = compared_stream(table, vdd, settle)
     errors, shift = measure.pattern_errors(stream, prbs.prbs7(127))
     return errors, stream.size, (edges[0], edges[-1]), shift
 

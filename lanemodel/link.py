@@ -392,8 +392,11 @@ def launch_value(m, kind, timing_counts, counters, slicers, cycles, decision):
     if kind == DQ_SET:
         return content(m + 1, timing_counts, counters, slicers, cycles, decision)[0]
     group = 1 if kind == E1_SET else 0
-    own = content(m + timing_counts[EQ_AHEAD + group], timing_counts, counters, slicers, cycles, decision)[1]
-    other = content(m + timing_counts[EQ_HELD + group], timing_counts, counters, slicers, cycles, decision)[1]
+    ahead, held = timing_counts[EQ_AHEAD + group], timing_counts[EQ_HELD + group]
+    own = content(m + ahead, timing_counts, counters, slicers, cycles, decision)[1]
+    if held == ahead:
+        return own
+    other = content(m + held, timing_counts, counters, slicers, cycles, decision)[1]
     nibble = 0xF0 if group else 0x0F
     return (own & nibble) | (other & (0xFF ^ nibble))
 
